@@ -1,0 +1,1 @@
+"""Measurements that turn Tapro's simulated waveforms into figures."""

@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from tapro.lock import cycle_phases, final_phase, locked_cycles, mean_over, spur_dbc
+from tapro.waves import WaveformError
+
+PERIOD = 20e-9
+
+
+def test_phases_take_sign_of_fb_minus_reference():
+    ref = np.arange(10) * PERIOD
+    phases = cycle_phases(ref, ref + 30e-12, PERIOD)
+    assert np.allclose(phases, 30e-12)
+    phases = cycle_phases(ref, ref - 45e-12, PERIOD)
+    assert np.allclose(phases, -45e-12)
+
+
+def test_a_missing_fb_edge_gives_nan():
+    ref = np.arange(6) * PERIOD
+    fb = np.delete(ref + 1e-9, 3)
+    phases = cycle_phases(ref, fb, PERIOD)
+    assert np.isnan(phases[3]) and np.allclose(np.delete(phases, 3), 1e-9)
+
+
+def settling(count, error=500e-12, final=-12e-12, decay=0.9):
+    return final + error * decay ** np.arange(count)
+
+
+def test_locked_cycles_counts_back_to_the_first_edge_outside_tolerance():
+    phases = settling(100)
+    # |500 ps * 0.9^k| <= 20 ps from k = 31 on
+    assert locked_cycles(phases) == 100 - 31
+    assert final_phase(phases) == pytest.approx(-12e-12, abs=1e-13)
+
+
+def test_locked_cycles_is_zero_for_a_loop_that_never_settles():
+    phases = np.where(np.arange(100) % 2, 1e-9, -1e-9)
+    assert locked_cycles(phases) == 0
+    assert locked_cycles(np.append(settling(60), np.nan)) == 0
+    assert locked_cycles(settling(10)) == 0
+
+
+def test_one_late_outlier_stops_the_count():
+    phases = np.full(100, 5e-12)
+    phases[90] = 40e-12
+    assert locked_cycles(phases) == 9
+
+
+def test_final_phase_rejects_short_or_unsettled_runs():
+    with pytest.raises(WaveformError):
+        final_phase(np.zeros(5))
+    with pytest.raises(WaveformError):
+        final_phase(np.append(np.zeros(30), np.nan))
+
+
+def modulated_edges(deviation, carrier=600e6, offset=50e6, cycles=20):
+    count = np.arange(int(round(carrier / offset)) * cycles + 1)
+    ideal = count / carrier + 1.234e-9
+    return ideal + deviation * np.sin(2 * np.pi * offset * ideal + 0.7)
+
+
+def test_spur_of_a_known_phase_modulation():
+    # 1 ps of timing deviation at 600 MHz is beta = 3.77 mrad, sidebands at beta/2
+    expected = 20 * np.log10(2 * np.pi * 600e6 * 1e-12 / 2)
+    assert spur_dbc(modulated_edges(1e-12), 600e6, 50e6) == pytest.approx(expected, abs=0.05)
+    assert spur_dbc(modulated_edges(2e-12), 600e6, 50e6) == pytest.approx(expected + 6.02, abs=0.05)
+
+
+def test_spur_ignores_a_steady_frequency_error_and_other_tones():
+    edges = modulated_edges(1e-12) * 1.001
+    edges += 3e-12 * np.sin(2 * np.pi * 100e6 * edges)
+    expected = 20 * np.log10(2 * np.pi * 600e6 * 1e-12 * 1.001 / 2)
+    assert spur_dbc(edges, 600e6, 50e6) == pytest.approx(expected, abs=0.3)
+
+
+def test_spur_needs_whole_offset_periods():
+    with pytest.raises(WaveformError):
+        spur_dbc(modulated_edges(1e-12)[:-7], 600e6, 50e6)
+    with pytest.raises(WaveformError):
+        spur_dbc([0, 1e-9], 600e6, 50e6)
+
+
+def test_mean_over_a_window():
+    time = np.linspace(0, 10e-9, 101)
+    ramp = time / 10e-9
+    assert mean_over(time, ramp, 2e-9, 6e-9) == pytest.approx(0.4)
+    assert mean_over(time, np.where(time < 5e-9, 1.0, 3.0), 0, 10e-9) == pytest.approx(2.0, abs=0.02)
+    with pytest.raises(WaveformError):
+        mean_over(time, ramp, 5e-9, 11e-9)
+    with pytest.raises(WaveformError):
+        mean_over(time, ramp[:-1], 0, 1e-9)
