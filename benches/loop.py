@@ -44,7 +44,7 @@ class Setting:
                 sys.exit(f"loop: {path} does not exist")
 
 
-def deck(setting, title, band, trim, vctrl, stop, pump_enable_at=None, reference_delay=0.0, save=()):
+def deck(setting, title, band, trim, vctrl, stop, pump_enable_at=None, reference_delay=None, save=()):
     """A deck of tapro_pll with its output load, codes held by sources, vctrl and the filter preset."""
     bits = lambda value, count: [(value >> index) & 1 for index in range(count)]
     high = setting.dvdd
@@ -66,9 +66,12 @@ def deck(setting, title, band, trim, vctrl, stop, pump_enable_at=None, reference
     else:
         lines.append(f"vpump_en pump_en 0 pwl(0 0 {pump_enable_at:.6e} 0 {pump_enable_at + 100e-12:.6e} {high})")
     width = PERIOD / 2 - REFERENCE_EDGE
+    if reference_delay is None:
+        lines.append("vrefsource refsource 0 0")
+    else:
+        lines.append(f"vrefsource refsource 0 pulse(0 {high} {reference_delay:.6e} {REFERENCE_EDGE:.3e} {REFERENCE_EDGE:.3e} {width:.6e} {PERIOD:.6e})")
     lines += [
         "* reference through 50 ohm with 100 ps edges",
-        f"vrefsource refsource 0 pulse(0 {high} {reference_delay:.6e} {REFERENCE_EDGE:.3e} {REFERENCE_EDGE:.3e} {width:.6e} {PERIOD:.6e})",
         "rrefsource refsource refin 50",
         "xpll avdd 0 refin en pump_en b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref tapro_pll",
         "* serializer load: eight flop clock pins and 20 fF of wire",
@@ -138,7 +141,7 @@ def find_presets(setting):
 
 
 def first_fb_edge(setting, band, trim, vctrl):
-    """Time of the first fb rising edge after the pump would be enabled, with the pump held off."""
+    """Time of the first fb rising edge after the pump would be enabled, with the pump off and no reference."""
     stop = ENABLE_AT + 2 * PERIOD
     waves, _ = simulate(setting, "phase", deck(setting, "fb phase with the pump off", band, trim, vctrl, stop), stop)
     edges = crossings(waves["time"], waves["v(fb)"], setting.vdd / 2, "rise", setting.vdd / 10)
@@ -153,11 +156,12 @@ def main():
     started = time.monotonic()
     band, trim, vctrl = find_presets(setting)
 
-    # reference leads the chosen fb edge by 0.5 ns
+    # The reference stays low until its first edge, 0.5 ns ahead of the chosen fb edge, so the
+    # run matches the pump-off run that found that edge until then.
     target_edge = first_fb_edge(setting, band, trim, vctrl)
     reference_edge = target_edge - INITIAL_LEAD
-    delay = (reference_edge - REFERENCE_EDGE / 2) % PERIOD
-    enable = reference_edge - 3e-9
+    delay = reference_edge - REFERENCE_EDGE / 2
+    enable = reference_edge - 1e-9
     stop = enable + SETTLE
     text = deck(setting, "closed loop at N = 12", band, trim, vctrl, stop, enable, delay,
                 save=("v(xpll.vctrl)", "i(vavdd)", "i(vdvdd)"))

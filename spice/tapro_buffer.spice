@@ -1,0 +1,16 @@
+* Tapro output buffer: full swing from ph4 to the serializer and to the divider
+.subckt tapro_buffer avdd vss ph4 clkout clkdiv
+* input stage, shared
+Xni a ph4 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small, about 3 fF on ph4
+Xpi a ph4 avdd avdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice the NMOS, threshold near AVDD/2
+* clkout chain, fan-out of about four per stage
+Xno1 b a vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; second stage
+Xpo1 b a avdd avdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; second stage
+Xno2 clkout b vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  ; drives eight flop clock pins and 20 fF
+Xpo2 clkout b avdd avdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u  ; drives eight flop clock pins and 20 fF
+* clkdiv chain, a separate copy so the divider does not load clkout
+Xnd1 c a vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; second stage
+Xpd1 c a avdd avdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; second stage
+Xnd2 clkdiv c vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; drives div2 and 5 fF of wire
+Xpd2 clkdiv c avdd avdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; drives div2 and 5 fF of wire
+.ends tapro_buffer

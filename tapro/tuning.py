@@ -1,0 +1,67 @@
+"""Oscillator tuning curves: band choice, control voltage for a frequency, gain and runt pulses."""
+
+import numpy as np
+
+from tapro.waves import WaveformError, crossings
+
+
+def _curve(vctrl_points, frequencies):
+    vctrl = np.asarray(vctrl_points, float)
+    frequency = np.asarray(frequencies, float)
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 2:
+        raise ValueError("a tuning curve needs two or more points, as equal arrays of vctrl and frequency")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+        raise ValueError("a tuning curve holds a value that is not finite")
+    order = np.argsort(vctrl)
+    vctrl, frequency = vctrl[order], frequency[order]
+    if np.any(np.diff(vctrl) == 0):
+        raise ValueError("a tuning curve repeats a control voltage")
+    return vctrl, frequency
+
+
+def vctrl_for(vctrl_points, frequencies, target):
+    """Control voltage at which a rising tuning curve reaches target, by linear interpolation."""
+    vctrl, frequency = _curve(vctrl_points, frequencies)
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("the tuning curve does not rise monotonically")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise ValueError(
+            f"target {target:.4g} lies outside the curve, {frequency[0]:.4g} to {frequency[-1]:.4g}")
+    return float(np.interp(target, frequency, vctrl))
+
+
+def best_band(frequency_at_mid, target):
+    """The band code whose frequency at vctrl = 0.6 V is nearest target (the lower code on a tie)."""
+    if not frequency_at_mid:
+        raise ValueError("no band frequencies given")
+    for code, frequency in frequency_at_mid.items():
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"band {code} has no valid frequency ({frequency})")
+    return min(sorted(frequency_at_mid), key=lambda code: abs(frequency_at_mid[code] - target))
+
+
+def kvco_per_f(vctrl_points, frequencies, at=0.6):
+    """Local tuning slope over frequency at vctrl = at, from the two points on either side of it."""
+    vctrl, frequency = _curve(vctrl_points, frequencies)
+    below, above = vctrl[vctrl < at], vctrl[vctrl > at]
+    if below.size == 0 or above.size == 0:
+        raise ValueError(f"the curve does not straddle {at} V")
+    low, high = np.searchsorted(vctrl, below[-1]), np.searchsorted(vctrl, above[0])
+    slope = (frequency[high] - frequency[low]) / (vctrl[high] - vctrl[low])
+    return float(slope / np.interp(at, vctrl, frequency))
+
+
+def pulse_ratio(time, value, level, steady_period):
+    """Shortest high or low time of a clock, over half of steady_period (1 for a clean 50% clock)."""
+    if not np.isfinite(steady_period) or steady_period <= 0:
+        raise ValueError(f"steady period must be positive, not {steady_period}")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if rises.size < 2 or falls.size < 2:
+        raise WaveformError("too few edges to time a pulse")
+    edges = np.sort(np.concatenate([rises, falls]))
+    # pulses between alternate edges only, so a missed edge shows as a garbled clock
+    kinds = np.isin(edges, rises)
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise WaveformError("rising and falling edges do not alternate")
+    return float(np.min(np.diff(edges)) / (0.5 * steady_period))

@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+from tapro.tuning import best_band, kvco_per_f, pulse_ratio, vctrl_for
+from tapro.waves import WaveformError
+
+VCTRL = [0.3, 0.45, 0.55, 0.6, 0.65, 0.75, 0.9]
+
+
+def line(vctrl, f06=500e6, gain=0.6):
+    return [f06 * (1 + gain * (v - 0.6)) for v in vctrl]
+
+
+def clock(period, duty, stop, step=2e-12, delay=0.1e-9, high=1.2, rise=40e-12):
+    time = np.arange(0, stop, step)
+    phase = np.mod(time - delay, period)
+    value = np.clip(phase / rise, 0, 1) - np.clip((phase - duty * period) / rise, 0, 1)
+    return time, high * value
+
+
+def test_vctrl_for_interpolates_a_known_line():
+    assert vctrl_for(VCTRL, line(VCTRL), 530e6) == pytest.approx(0.7, abs=1e-9)
+    assert vctrl_for(VCTRL, line(VCTRL), 470e6) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_vctrl_for_takes_points_in_any_order():
+    order = [3, 0, 6, 1, 5, 2, 4]
+    vctrl = [VCTRL[k] for k in order]
+    assert vctrl_for(vctrl, line(vctrl), 530e6) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_vctrl_for_refuses_a_target_off_the_curve():
+    with pytest.raises(ValueError):
+        vctrl_for(VCTRL, line(VCTRL), 600e6)
+    with pytest.raises(ValueError):
+        vctrl_for(VCTRL, line(VCTRL), 400e6)
+
+
+def test_vctrl_for_refuses_a_falling_or_flat_curve():
+    with pytest.raises(ValueError):
+        vctrl_for(VCTRL, line(VCTRL, gain=-0.6), 500e6)
+    frequencies = line(VCTRL)
+    frequencies[2] = frequencies[1]
+    with pytest.raises(ValueError):
+        vctrl_for(VCTRL, frequencies, 500e6)
+
+
+def test_vctrl_for_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        vctrl_for(VCTRL, line(VCTRL)[:-1], 500e6)
+    with pytest.raises(ValueError):
+        vctrl_for([0.6], [500e6], 500e6)
+    with pytest.raises(ValueError):
+        vctrl_for(VCTRL, [float("nan")] * len(VCTRL), 500e6)
+
+
+def test_best_band_picks_the_nearest_in_both_orders():
+    assert best_band({0: 400e6, 1: 480e6}, 450e6) == 1
+    assert best_band({0: 480e6, 1: 400e6}, 450e6) == 0
+    assert best_band({2: 560e6, 3: 650e6}, 600e6) == 2
+    assert best_band({2: 650e6, 3: 560e6}, 600e6) == 3
+
+
+def test_best_band_refuses_missing_or_bad_frequencies():
+    with pytest.raises(ValueError):
+        best_band({}, 500e6)
+    with pytest.raises(ValueError):
+        best_band({0: 400e6, 1: float("nan")}, 500e6)
+
+
+def test_kvco_per_f_of_a_known_line():
+    assert kvco_per_f(VCTRL, line(VCTRL, gain=0.6)) == pytest.approx(0.6, rel=1e-9)
+    assert kvco_per_f(VCTRL, line(VCTRL, gain=0.3)) == pytest.approx(0.3, rel=1e-9)
+    assert kvco_per_f(VCTRL, line(VCTRL, gain=-0.6)) == pytest.approx(-0.6, rel=1e-9)
+
+
+def test_kvco_per_f_needs_points_on_both_sides():
+    with pytest.raises(ValueError):
+        kvco_per_f([0.3, 0.45, 0.6], line([0.3, 0.45, 0.6]))
+    with pytest.raises(ValueError):
+        kvco_per_f([0.6, 0.6, 0.7], [1, 2, 3])
+
+
+def test_pulse_ratio_of_a_clean_and_a_lopsided_clock():
+    time, value = clock(2e-9, 0.5, 20e-9)
+    assert pulse_ratio(time, value, 0.6, 2e-9) == pytest.approx(1.0, abs=0.01)
+    time, value = clock(2e-9, 0.3, 20e-9)
+    assert pulse_ratio(time, value, 0.6, 2e-9) == pytest.approx(0.6, abs=0.01)
+    time, value = clock(2e-9, 0.7, 20e-9)
+    assert pulse_ratio(time, value, 0.6, 2e-9) == pytest.approx(0.6, abs=0.01)
+
+
+def test_pulse_ratio_finds_a_runt():
+    time, value = clock(2e-9, 0.5, 20e-9)
+    runt = (time > 8.4e-9) & (time < 8.6e-9)
+    value = np.where(runt, 0.0, value)
+    assert pulse_ratio(time, value, 0.6, 2e-9) == pytest.approx(0.2, abs=0.03)
+
+
+def test_pulse_ratio_refuses_bad_input():
+    time, value = clock(2e-9, 0.5, 20e-9)
+    with pytest.raises(ValueError):
+        pulse_ratio(time, value, 0.6, 0.0)
+    with pytest.raises(WaveformError):
+        pulse_ratio(time, np.zeros_like(value), 0.6, 2e-9)
+    with pytest.raises(WaveformError):
+        pulse_ratio(time[:1], value[:1], 0.6, 2e-9)
