@@ -1,0 +1,132 @@
+import numpy as np
+import pytest
+
+from tapro import pump
+from tapro.waves import WaveformError
+
+PERIOD = 20e-9
+
+
+def pulse_train(phases, current=10e-6, step=1e-12, start=5e-9):
+    """Pump current of an ideal detector: +current for a leading reference, -current for a lagging one."""
+    time = np.arange(0, start + (len(phases) + 1) * PERIOD, step)
+    value = np.zeros_like(time)
+    ref_edges = start + PERIOD * np.arange(len(phases))
+    fb_edges = ref_edges + np.array(phases)
+    for ref, fb in zip(ref_edges, fb_edges):
+        low, high = min(ref, fb), max(ref, fb)
+        value[(time >= low) & (time < high)] = current if fb > ref else -current
+    return time, value, ref_edges, fb_edges
+
+
+def test_net_charge_of_a_known_pulse_and_its_sign():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where((time >= 2e-9) & (time < 3e-9), 5e-6, 0.0)
+    assert pump.net_charge(time, current, 0, 10e-9) == pytest.approx(5e-15, rel=2e-3)
+    assert pump.net_charge(time, -current, 0, 10e-9) == pytest.approx(-5e-15, rel=2e-3)
+    assert pump.net_charge(time, current, 2.5e-9, 10e-9) == pytest.approx(2.5e-15, rel=2e-3)
+
+
+def test_net_charge_rejects_a_window_outside_the_waveform_and_garbled_input():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(WaveformError):
+        pump.net_charge(time, np.zeros(11), -1e-9, 5e-9)
+    with pytest.raises(WaveformError):
+        pump.net_charge(time, np.zeros(11), 5e-9, 5e-9)
+    with pytest.raises(WaveformError):
+        pump.net_charge(time, np.zeros(10), 0, 5e-9)
+    with pytest.raises(WaveformError):
+        pump.net_charge(time, np.full(11, np.nan), 0, 5e-9)
+
+
+def test_cycle_charges_give_phase_and_charge_of_each_cycle():
+    time, current, ref, fb = pulse_train([0, 100e-12, -50e-12])
+    phase, charge = pump.cycle_charges(time, current, ref, fb, PERIOD)
+    assert np.allclose(phase, [0, 100e-12, -50e-12], atol=1e-15)
+    assert np.allclose(charge, [0, 1e-15, -0.5e-15], atol=2e-17)
+
+
+def test_cycle_charges_fail_without_a_nearby_fb_edge():
+    time, current, ref, fb = pulse_train([0, 0])
+    with pytest.raises(WaveformError):
+        pump.cycle_charges(time, current, ref, fb + 8e-9, PERIOD)
+    with pytest.raises(WaveformError):
+        pump.cycle_charges(time, current, ref, [], PERIOD)
+
+
+def test_zero_crossing_is_interpolated_in_either_order_of_points():
+    phase = np.array([-100, -50, 0, 50, 100]) * 1e-12
+    charge = (phase + 30e-12) * 1e-2
+    assert pump.zero_crossing(phase, charge) == pytest.approx(-30e-12, abs=1e-16)
+    assert pump.zero_crossing(phase[::-1], charge[::-1]) == pytest.approx(-30e-12, abs=1e-16)
+
+
+def test_zero_crossing_takes_the_rising_crossing_nearest_zero_phase():
+    phase = np.array([-300, -200, -100, 0, 100, 200]) * 1e-12
+    charge = np.array([-1, 1, -1, -1, 1, 1]) * 1e-15
+    assert pump.zero_crossing(phase, charge) == pytest.approx(50e-12, abs=1e-16)
+    assert pump.zero_crossing(phase[::-1], charge[::-1]) == pytest.approx(50e-12, abs=1e-16)
+
+
+def test_zero_crossing_fails_without_a_sign_change_or_with_garbled_input():
+    phase = np.array([-100, 0, 100]) * 1e-12
+    with pytest.raises(WaveformError):
+        pump.zero_crossing(phase, np.array([1, 2, 3]) * 1e-15)
+    with pytest.raises(WaveformError):
+        pump.zero_crossing(phase, np.array([3, 2, -1]) * 1e-15)
+    with pytest.raises(WaveformError):
+        pump.zero_crossing(phase, np.array([-1, np.nan, 1]))
+    with pytest.raises(WaveformError):
+        pump.zero_crossing(phase[:2], np.array([-1, 0, 1]))
+
+
+def test_gain_ratio_is_one_for_a_linear_detector_and_zero_in_a_dead_zone():
+    phase = np.arange(-300, 301, 5) * 1e-12
+    linear = phase * 1e-5
+    assert pump.gain_ratio(phase, linear, 0, 10e-12, 200e-12) == pytest.approx(1.0, rel=1e-9)
+    dead = np.sign(phase) * np.clip(np.abs(phase) - 20e-12, 0, None) * 1e-5
+    assert pump.gain_ratio(phase, dead, 0, 10e-12, 200e-12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_gain_ratio_catches_a_factor_of_two_near_zero():
+    phase = np.arange(-300, 301, 5) * 1e-12
+    doubled = np.where(np.abs(phase) <= 20e-12, 2 * phase, phase + np.sign(phase) * 20e-12) * 1e-5
+    assert pump.gain_ratio(phase, doubled, 0, 10e-12, 200e-12) == pytest.approx(2 / 1.1, rel=1e-6)
+
+
+def test_gain_ratio_fails_outside_the_sweep_or_on_a_falling_curve():
+    phase = np.arange(-100, 101, 5) * 1e-12
+    with pytest.raises(WaveformError):
+        pump.gain_ratio(phase, phase * 1e-5, 0, 10e-12, 200e-12)
+    wide = np.arange(-300, 301, 5) * 1e-12
+    with pytest.raises(WaveformError):
+        pump.gain_ratio(wide, -wide * 1e-5, 0, 10e-12, 200e-12)
+
+
+def test_pulse_width_of_active_low_and_active_high_pulses():
+    time = np.linspace(0, 2e-9, 2001)
+    high = np.where((time >= 0.5e-9) & (time < 0.6e-9), 1.2, 0.0)
+    assert pump.pulse_width(time, high, 0.6, False, 0, 2e-9) == pytest.approx(100e-12, abs=2e-12)
+    assert pump.pulse_width(time, 1.2 - high, 0.6, True, 0, 2e-9) == pytest.approx(100e-12, abs=2e-12)
+    assert pump.pulse_width(time, high, 0.6, True, 0, 2e-9) == pytest.approx(1.9e-9, abs=2e-12)
+    with pytest.raises(WaveformError):
+        pump.pulse_width(time, high, 0.6, False, 0, 3e-9)
+
+
+def test_up_is_wider_in_both_orders_and_rejects_bad_widths():
+    assert pump.up_is_wider(120e-12, 20e-12) == 1
+    assert pump.up_is_wider(20e-12, 120e-12) == 0
+    assert pump.up_is_wider(50e-12, 50e-12) == 0
+    with pytest.raises(WaveformError):
+        pump.up_is_wider(-1e-12, 0)
+    with pytest.raises(WaveformError):
+        pump.up_is_wider(np.nan, 0)
+
+
+def test_frequency_detector_sign_needs_both_cases_right():
+    assert pump.frequency_detector_sign(-1e-15, 2e-15) == 1
+    assert pump.frequency_detector_sign(2e-15, -1e-15) == -1
+    assert pump.frequency_detector_sign(-1e-15, -2e-15) == -1
+    assert pump.frequency_detector_sign(1e-15, 2e-15) == -1
+    with pytest.raises(WaveformError):
+        pump.frequency_detector_sign(np.nan, 1e-15)
