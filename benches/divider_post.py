@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tapro.counting import (  # noqa: E402
-    code_segments, cycles_per_period, duty_cycles, edge_delays, mean_over, switch_is_clean, worst_levels)
-from tapro.waves import WaveformError, crossings, read_wrdata  # noqa: E402
+    code_segments, cycles_per_period, duty_cycles, edge_delays, switch_is_clean, worst_levels)
+from tapro.waves import WaveformError, crossings, mean_over, read_wrdata  # noqa: E402
 
 MODULUS = {0: 4, 1: 5, 2: 6, 3: 6}
 LEAST_DIV2_PERIODS = 6

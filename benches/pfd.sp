@@ -180,28 +180,38 @@ wrdata pump_dn7.txt -i(vdcctrl)
 tran 1p 1244n 0 50p
 wrdata sweep.txt v(ref) v(fb) v(up) v(dn) i(vhold)
 
-* frequency detection, fb 20% fast and 20% slow at 50% and 40% duty cycle
+* frequency detection, fb 20% fast and 20% slow at the duty cycle of div456's output for each N
 alterparam swamp=0
 alterparam fdamp=1
 alterparam fdper=16.6667n
-alterparam fdhigh=8.3333n
+alterparam fdhigh=8.33333n
 reset
 tran 1p 464n 0 50p
-wrdata fd_fast_50.txt v(ref) v(fb) i(vhold)
+wrdata fd_fast_n8.txt v(ref) v(fb) i(vhold)
 alterparam fdper=24n
 alterparam fdhigh=12n
 reset
 tran 1p 544n 0 50p
-wrdata fd_slow_50.txt v(ref) v(fb) i(vhold)
+wrdata fd_slow_n8.txt v(ref) v(fb) i(vhold)
 alterparam fdper=16.6667n
-alterparam fdhigh=6.6667n
+alterparam fdhigh=10n
 reset
 tran 1p 464n 0 50p
-wrdata fd_fast_40.txt v(ref) v(fb) i(vhold)
+wrdata fd_fast_n10.txt v(ref) v(fb) i(vhold)
 alterparam fdper=24n
-alterparam fdhigh=9.6n
+alterparam fdhigh=14.4n
 reset
 tran 1p 544n 0 50p
-wrdata fd_slow_40.txt v(ref) v(fb) i(vhold)
+wrdata fd_slow_n10.txt v(ref) v(fb) i(vhold)
+alterparam fdper=16.6667n
+alterparam fdhigh=11.1111n
+reset
+tran 1p 464n 0 50p
+wrdata fd_fast_n12.txt v(ref) v(fb) i(vhold)
+alterparam fdper=24n
+alterparam fdhigh=16n
+reset
+tran 1p 544n 0 50p
+wrdata fd_slow_n12.txt v(ref) v(fb) i(vhold)
 .endc
 .end

@@ -74,9 +74,9 @@ def main():
     offset, ratio, slopes, leads, up_width, dn_width = phase_sweep(run, vdd)
     currents, mismatch = trim_sweep(run)
     charge = {}
-    for duty in (50, 40):
-        charge[duty] = (frequency_run(run, f"fd_fast_{duty}.txt", FAST_CYCLES, vdd),
-                        frequency_run(run, f"fd_slow_{duty}.txt", SLOW_CYCLES, vdd))
+    for divide in (8, 10, 12):
+        charge[divide] = (frequency_run(run, f"fd_fast_n{divide}.txt", FAST_CYCLES, vdd),
+                          frequency_run(run, f"fd_slow_n{divide}.txt", SLOW_CYCLES, vdd))
 
     print(f"gain_ratio = {ratio:.4g}")
     print(f"up_leads = {leads}")
@@ -90,14 +90,14 @@ def main():
         print(f"icp_ua_t{code} = {current * 1e6:.4g}")
     print(f"mismatch_pct = {mismatch:.4g}")
 
-    # /4 and /6 both give fb a 50% duty cycle, so N = 8 and N = 12 share one pair of runs
-    print(f"fd_sign_n8 = {pump.frequency_detector_sign(*charge[50])}")
-    print(f"fd_sign_n10 = {pump.frequency_detector_sign(*charge[40])}")
-    print(f"fd_sign_n12 = {pump.frequency_detector_sign(*charge[50])}")
-    print(f"fd_charge_fast_pc = {charge[50][0] * 1e12:.4g}")
-    print(f"fd_charge_slow_pc = {charge[50][1] * 1e12:.4g}")
-    print(f"fd_charge_fast_n10_pc = {charge[40][0] * 1e12:.4g}")
-    print(f"fd_charge_slow_n10_pc = {charge[40][1] * 1e12:.4g}")
+    # fb has div456's duty cycle in each case, 50% at N = 8, 60% at N = 10 and 66.7% at N = 12
+    for divide in (8, 10, 12):
+        print(f"fd_sign_n{divide} = {pump.frequency_detector_sign(*charge[divide])}")
+    print(f"fd_charge_fast_pc = {charge[12][0] * 1e12:.4g}")
+    print(f"fd_charge_slow_pc = {charge[12][1] * 1e12:.4g}")
+    for divide in (8, 10):
+        print(f"fd_charge_fast_n{divide}_pc = {charge[divide][0] * 1e12:.4g}")
+        print(f"fd_charge_slow_n{divide}_pc = {charge[divide][1] * 1e12:.4g}")
 
 
 if __name__ == "__main__":

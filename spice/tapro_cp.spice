@@ -59,7 +59,7 @@ Xupleg1 upsum upg1 avdd avdd sg13_lv_pmos w=32u l=2u ng=2 ad=5.44p as=10.88p pd=
 Xupon2 upg2 t2b vbp avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ connects leg 2 to vbp
 Xupoff2 upg2 t2 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                         $ parks leg 2 at avdd
 Xupleg2 upsum upg2 avdd avdd sg13_lv_pmos w=64u l=2u ng=4 ad=10.88p as=16.32p pd=65.36u ps=98.04u                      $ 4 units
-Xupsw vctrl up upsum avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                           $ small, driven straight from the PFD
+Xupsw vctrl up upsum avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                           $ narrow, its saturation current sets the dump rate of a short pulse
 
 * dn legs, self-cascode units
 Xdnbaseb dnbm vbn vss vss sg13_lv_nmos w=12u l=4u ng=6 ad=2.04p as=2.72p pd=14.04u ps=18.72u                           $ six units
@@ -76,5 +76,5 @@ Xdnon2 dng2 t2 vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 Xdnoff2 dng2 t2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                        $ parks leg 2 at vss
 Xdnleg2b dnm2 dng2 vss vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u                            $ 4 units
 Xdnleg2t dnsum dng2 dnm2 vss sg13_lv_nmos w=32u l=1u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u                        $ 4 units, upper device
-Xdnsw vctrl dn dnsum vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                            $ small, driven straight from the PFD
+Xdnsw vctrl dn dnsum vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ narrow, its saturation current sets the dump rate of a short pulse
 .ends tapro_cp

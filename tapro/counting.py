@@ -93,17 +93,6 @@ def switch_is_clean(starts, counts, switch_time, old, new):
     return bool(np.all(seen[:first_new] == old) and np.all(seen[first_new:] == new) and first_new <= 2)
 
 
-def mean_over(time, value, start, stop):
-    """Time average of a waveform between start and stop, by the trapezoid rule."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise WaveformError(f"the window {start:.4g} to {stop:.4g} s lies outside the waveform")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate([[start], time[inside], [stop]])
-    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
-    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
-
-
 def edge_delays(causes, effects):
     """Delay from each cause edge to the first effect edge after it, before the next cause edge."""
     causes, effects = np.asarray(causes, float), np.sort(np.asarray(effects, float))

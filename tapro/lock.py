@@ -1,4 +1,4 @@
-"""Figures of a closed-loop run: phase per reference cycle, settled cycles, spur and power."""
+"""Figures of a closed-loop run: phase per reference cycle, settled cycles and spur."""
 
 import numpy as np
 
@@ -77,16 +77,3 @@ def spur_dbc(edges, carrier, offset):
     amplitude = 2 * abs(np.mean(deviation[:-1] * np.exp(-1j * phase)))
     beta = 2 * np.pi * carrier * amplitude
     return 20 * np.log10(max(beta / 2, 1e-15))
-
-
-def mean_over(time, value, start, stop):
-    """Time average of value from start to stop, by the trapezoid rule on the samples between."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.shape != value.shape or time.size < 2:
-        raise WaveformError("time and value must be equal arrays of two samples or more")
-    if not time[0] <= start < stop <= time[-1]:
-        raise WaveformError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    samples = np.interp(grid, time, value)
-    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))

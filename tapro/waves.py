@@ -103,3 +103,16 @@ def frequency(edges, last=None):
     if np.any(periods <= 0):
         raise WaveformError("edge times are not increasing")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def mean_over(time, value, start, stop):
+    """Time average of value from start to stop, by the trapezoid rule on the samples between."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise WaveformError("time and value must be equal arrays of two samples or more")
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))

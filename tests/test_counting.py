@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tapro.counting import (
-    code_segments, cycles_per_period, divides_by, duty_cycles, edge_delays, mean_over, switch_is_clean,
+    code_segments, cycles_per_period, divides_by, duty_cycles, edge_delays, switch_is_clean,
     worst_levels)
 from tapro.waves import WaveformError
 
@@ -118,14 +118,6 @@ def test_switch_needs_periods_on_both_sides():
         switch_is_clean(starts, counts, -1e-9, 4, 6)
     with pytest.raises(WaveformError):
         switch_is_clean(starts, counts[:2], 1e-9, 4, 6)
-
-
-def test_mean_over_a_window_of_a_ramp():
-    time = np.linspace(0, 10e-9, 11)
-    value = np.linspace(0, 10e-6, 11)
-    assert mean_over(time, value, 2.5e-9, 6.5e-9) == pytest.approx(4.5e-6)
-    with pytest.raises(WaveformError):
-        mean_over(time, value, 5e-9, 11e-9)
 
 
 def test_edge_delays_picks_the_next_effect():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tapro.lock import cycle_phases, final_phase, locked_cycles, mean_over, spur_dbc
+from tapro.lock import cycle_phases, final_phase, locked_cycles, spur_dbc
 from tapro.waves import WaveformError
 
 PERIOD = 20e-9
@@ -78,14 +78,3 @@ def test_spur_needs_whole_offset_periods():
         spur_dbc(modulated_edges(1e-12)[:-7], 600e6, 50e6)
     with pytest.raises(WaveformError):
         spur_dbc([0, 1e-9], 600e6, 50e6)
-
-
-def test_mean_over_a_window():
-    time = np.linspace(0, 10e-9, 101)
-    ramp = time / 10e-9
-    assert mean_over(time, ramp, 2e-9, 6e-9) == pytest.approx(0.4)
-    assert mean_over(time, np.where(time < 5e-9, 1.0, 3.0), 0, 10e-9) == pytest.approx(2.0, abs=0.02)
-    with pytest.raises(WaveformError):
-        mean_over(time, ramp, 5e-9, 11e-9)
-    with pytest.raises(WaveformError):
-        mean_over(time, ramp[:-1], 0, 1e-9)

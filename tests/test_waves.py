@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tapro.waves import WaveformError, crossings, frequency, read_wrdata
+from tapro.waves import WaveformError, crossings, frequency, mean_over, read_wrdata
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -59,3 +59,22 @@ def test_read_wrdata_missing_file_and_column(tmp_path):
         read_wrdata(tmp_path / "absent.txt")
     with pytest.raises(WaveformError):
         read_wrdata(CASES / "wrdata_two_vectors.txt", ["v(c)"])
+
+
+def test_mean_over_a_window():
+    time = np.linspace(0, 10e-9, 101)
+    ramp = time / 10e-9
+    assert mean_over(time, ramp, 2e-9, 6e-9) == pytest.approx(0.4)
+    assert mean_over(time, np.where(time < 5e-9, 1.0, 3.0), 0, 10e-9) == pytest.approx(2.0, abs=0.02)
+    with pytest.raises(WaveformError):
+        mean_over(time, ramp, 5e-9, 11e-9)
+    with pytest.raises(WaveformError):
+        mean_over(time, ramp[:-1], 0, 1e-9)
+
+
+def test_mean_over_a_window_of_a_ramp():
+    time = np.linspace(0, 10e-9, 11)
+    value = np.linspace(0, 10e-6, 11)
+    assert mean_over(time, value, 2.5e-9, 6.5e-9) == pytest.approx(4.5e-6)
+    with pytest.raises(WaveformError):
+        mean_over(time, value, 5e-9, 11e-9)

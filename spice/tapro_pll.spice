@@ -1,0 +1,39 @@
+* Tapro analog top: the leaves and the estimated wire load of each net between them
+.subckt tapro_pll avdd vss refin en pump_en b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref
+
+* oscillator
+xbias avdd vss en vbn vbp tapro_bias
+xbands avdd vss en vctrl vbn b0 b1 b2 tune tapro_bands
+xring avdd vss tune ph0 ph1 ph2 ph3 ph4 tapro_ring
+xbuffer avdd vss ph4 clkout clkdiv tapro_buffer
+
+* dividers
+xdiv2 avdd vss clkdiv div2 tapro_div2
+xdiv456 avdd vss div2 s0 s1 fb tapro_div456
+
+* phase detector, pump, filter and taps
+xrefbuf avdd vss refin ref tapro_refbuf
+xpfd avdd vss ref fb up dn tapro_pfd
+xcp avdd vss pump_en up dn t0 t1 t2 vctrl tapro_cp
+xlf vctrl vss tapro_lf
+xtaps avdd vss sel_lo sel_mid sel_hi vctrl tapro_taps
+
+* Wire loads, taken as 0.1 fF/um for a minimum-width Metal2 or Metal3 track over the
+* substrate, fringe included. Gate loads stay inside the leaves.
+cph0 ph0 vss 4f       $ about 40 um of Metal2 from one stage to the next around the ring
+cph1 ph1 vss 4f       $ about 40 um of Metal2 from one stage to the next around the ring
+cph2 ph2 vss 4f       $ about 40 um of Metal2 from one stage to the next around the ring
+cph3 ph3 vss 4f       $ about 40 um of Metal2 from one stage to the next around the ring
+cph4 ph4 vss 4f       $ about 40 um of Metal2, closing the ring and reaching the buffer
+ctune tune vss 10f    $ about 100 um of Metal2 along the five starved stages
+cvbn vbn vss 10f      $ about 100 um of Metal3 from the bias to the band legs
+cvbp vbp vss 10f      $ about 100 um of Metal3 routed beside vbn
+cvctrl vctrl vss 30f  $ about 300 um of Metal2 joining the pump, filter, taps and band V-to-I
+cclkdiv clkdiv vss 5f $ about 50 um of Metal2 from the buffer to the divide-by-2
+cdiv2 div2 vss 5f     $ about 50 um of Metal2 from the divide-by-2 to the divide-by-4/5/6
+cfb fb vss 20f        $ about 200 um of Metal3 to the PFD and across to the control logic
+cref ref vss 10f      $ about 100 um of Metal3 to the PFD and the logic clock
+cup up vss 3f         $ about 30 um of Metal2, the pump sits beside the PFD
+cdn dn vss 3f         $ about 30 um of Metal2, the pump sits beside the PFD
+
+.ends tapro_pll

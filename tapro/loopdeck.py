@@ -1,0 +1,131 @@
+"""Closed-loop decks of tapro_pll at N = 12, the runs behind them and their lock figures."""
+
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import lock
+from .waves import WaveformError, crossings, frequency, read_wrdata
+
+TARGET_HZ = 600e6
+REFERENCE_HZ = 50e6
+PERIOD = 1 / REFERENCE_HZ
+STEP = 1 / (50 * TARGET_HZ)
+ENABLE_AT = 100e-9
+SETTLE = 4.5e-6
+INITIAL_LEAD = 0.5e-9
+EDGE = 100e-12
+NSEL = {"s0": 0, "s1": 1}
+PROBES = ("v(clkout)", "v(fb)", "v(refin)", "v(xpll.vctrl)")
+
+
+def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_delay=None,
+         extra_pulse_at=None, flops=True, ring_kick=True, save=()):
+    """A deck of tapro_pll with its output load, the codes held by sources and vctrl preset.
+
+    models are the lines that bring in the corner's models, the leaves and the top. The
+    reference stays low until reference_delay when that is given, so a run matches a run
+    without reference until then.
+    """
+    codes = {f"b{k}": band >> k & 1 for k in range(3)} | {f"t{k}": trim >> k & 1 for k in range(3)}
+    codes |= NSEL | {"sel_lo": 0, "sel_mid": 0, "sel_hi": 0, "en": 1}
+    lines = [f"* {title}", *models, "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}"]
+    lines += [f"v{name} {name} 0 {'{dvdd}' if bit else 0}" for name, bit in codes.items()]
+    if pump_enable_at is None:
+        lines.append("vpump_en pump_en 0 0")
+    else:
+        lines.append(f"vpump_en pump_en 0 pwl(0 0 {pump_enable_at:.6e} 0 {pump_enable_at + EDGE:.6e} {{dvdd}})")
+
+    lines.append("* reference through 50 ohm with 100 ps edges")
+    width = PERIOD / 2 - EDGE
+    if reference_delay is None:
+        lines.append("vrefsource refsource 0 0")
+    else:
+        lines.append(f"vrefsource refsource 0 pulse(0 {{dvdd}} {reference_delay:.6e} {EDGE:.1e} {EDGE:.1e} {width:.6e} {PERIOD:.6e})")
+    if extra_pulse_at is None:
+        lines.append("rrefsource refsource refin 50")
+    else:
+        lines.append(f"vrefextra refextra refsource pulse(0 {{dvdd}} {extra_pulse_at:.6e} {EDGE:.1e} {EDGE:.1e} {2e-9 - EDGE:.1e} 1)")
+        lines.append("rrefsource refextra refin 50")
+
+    lines.append("xpll avdd 0 refin en pump_en b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref tapro_pll")
+    if flops:
+        lines.append("* serializer load, eight flop clock pins and 20 fF of wire")
+        lines += [f"xload{k} q{k} qb{k} clkout qb{k} dvdd dvdd 0 sg13g2_dfrbp_1" for k in range(8)]
+        lines.append("cclkout clkout 0 20f")
+    else:
+        lines.append("* screening load, about 3 fF for each of eight flop clock pins and 20 fF of wire")
+        lines.append("cclkout clkout 0 44f")
+
+    # A transistor ring needs one phase preset, without which its operating point does not converge.
+    kick = " v(xpll.ph0)=0" if ring_kick else ""
+    probes = [*PROBES, *save]
+    lines += [
+        f".ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlf.zero)={vctrl:.4f}{kick}",
+        ".save " + " ".join(probes),
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.txt " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, text, stop, environment=None):
+    """Run one deck in its own folder; the waveforms and the wall-clock seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    started = time.monotonic()
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    seconds = time.monotonic() - started
+    if result.returncode != 0:
+        raise WaveformError(f"ngspice failed in {folder}, see run.log")
+    waves = read_wrdata(folder / "wave.txt", PROBES)
+    if waves["time"][-1] < stop * (1 - 1e-6):
+        raise WaveformError(f"ngspice stopped at {waves['time'][-1]:.4g} s in {folder}, before {stop:.4g} s")
+    return waves, seconds
+
+
+def edges(waves, name, vdd, edge="rise"):
+    return crossings(waves["time"], waves[name], vdd / 2, edge, vdd / 10)
+
+
+def first_fb_edge(waves, vdd):
+    """The first fb rising edge more than 5 ns after the time the pump would be enabled."""
+    later = edges(waves, "v(fb)", vdd)
+    later = later[later > ENABLE_AT + 5e-9]
+    if later.size == 0:
+        raise WaveformError("fb has no edge after the pump enable, so the oscillator or dividers do not run")
+    return later[0]
+
+
+def phases(waves, vdd, dvdd, enable, stop):
+    """Reference edges after the pump enable and fb minus reference at each."""
+    references = edges(waves, "v(refin)", dvdd)
+    references = references[(references > enable) & (references < stop - PERIOD / 2)]
+    return references, lock.cycle_phases(references, edges(waves, "v(fb)", vdd), PERIOD)
+
+
+def settled_figures(waves, vdd, stop, window=20 * PERIOD):
+    """Output frequency, spur and vctrl over the last `window` of a settled run."""
+    outputs = edges(waves, "v(clkout)", vdd)
+    tail = outputs[outputs > stop - window - PERIOD]
+    cycles = int(round(TARGET_HZ * window))
+    if tail.size < cycles + 1:
+        raise WaveformError("too few output edges in the settled tail")
+    tail = tail[:cycles + 1]
+    vctrl = waves["v(xpll.vctrl)"][waves["time"] > stop - window]
+    return {
+        "clkout_mhz": frequency(tail) / 1e6,
+        "spur_dbc": lock.spur_dbc(tail, TARGET_HZ, REFERENCE_HZ),
+        "vctrl_final_v": float(np.mean(vctrl)),
+        "vctrl_ripple_mv": float(np.ptp(vctrl) * 1e3),
+    }

@@ -20,6 +20,8 @@ The control logic `tapro_ctrl` is not built yet. It will be synthesisable System
 The sequencer runs OFF, BIAS, BAND, TRIM, RELEASE, ACQUIRE and LOCKED as the plan describes. Two rules are added to it.
 
 - ACQUIRE has a time limit (DR12). When lock has not risen within a fixed number of reference cycles of entering ACQUIRE, the sequencer returns to BAND and searches again. The logic bench gets a case in which the reference changes frequency after the band search.
+- The pump enable stays low while a tap forces vctrl. The taps hold vctrl only against the filter, because their source resistance is 8 to 11 kohm and the full pump current would move vctrl by 0.2 V.
+- A count starts only once vctrl has settled after a tap change. The filter's C0 charges through R1 and the tap's source resistance with a time constant of about 1.2 us, so vctrl needs about 4 us to come within 6 mV of a new tap. The lock time budget of the plan has no room for two such waits in TRIM, so either the taps get a stiffer divider while forcing or the budget is redone with the model.
 - The presets that the loop bench finds stand in for BAND and TRIM until the logic exists. They follow the same rules: the band whose frequency at the mid tap is nearest the target, and a trim code from the count difference between the low and high taps, chosen so that (6 + code) x difference stays near 437 (9.5 units of I0 at a difference of 46, which is Kvco = 360 MHz/V at N = 12).
 
 ## Crossings
