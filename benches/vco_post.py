@@ -1,4 +1,4 @@
-"""Figures of the oscillator bench from the band sweep tables that benches/vco.sp writes."""
+"""Figures of the oscillator bench from the tables that benches/vco.sp writes."""
 
 import os
 import sys
@@ -8,18 +8,26 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tapro.tuning import best_band, kvco_per_f, vctrl_for  # noqa: E402
+from tapro.tuning import best_band, kvco_per_f, pulse_ratio, vctrl_for  # noqa: E402
 from tapro.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 
 BANDS = range(8)
 TARGETS = (400e6, 500e6, 600e6)
-SETTLE = 8e-9
-CYCLES = 10
-TUNING_RANGE = (0.0, 0.9)
+CYCLES = 5
+CURVE = (0.3, 0.45, 0.6, 0.75, 0.9)
+SUPPLY_STEP = 0.03
+# switching run: the first band code event and the end of the run
+FIRST_EVENT = 20.37e-9
+STEADY_CYCLES = 5
+
+
+def settle(step):
+    """Settling time that the deck leaves after a vctrl step of this size."""
+    return 3e-9 + 20e-9 * abs(step)
 
 
 def plateaus(time, vctrl):
-    """Start, stop and level of each flat stretch of the vctrl staircase."""
+    """Start, stop, level and step size of each flat stretch of the vctrl staircase."""
     steps = np.flatnonzero(np.abs(np.diff(vctrl)) > 1e-4)
     bounds, start = [], 0
     for index in steps:
@@ -27,61 +35,141 @@ def plateaus(time, vctrl):
             bounds.append((start, index))
         start = index + 1
     bounds.append((start, time.size - 1))
-    return [(time[a], time[b], float(np.median(vctrl[a:b + 1]))) for a, b in bounds if time[b] - time[a] > 1e-9]
+    found, previous = [], None
+    for a, b in bounds:
+        level = float(np.median(vctrl[a:b + 1]))
+        if time[b] - time[a] > 1e-9:
+            found.append((time[a], time[b], level, 0.0 if previous is None else level - previous))
+        previous = level
+    return found
 
 
-def measure(table, vdd):
-    """Frequency and mean ring current on each plateau, over the last CYCLES periods."""
-    time, clkout, vctrl = table["time"], table["v(clkout)"], table["v(vctrl)"]
-    ring = table["i(vring)"]
+def measure(path, vdd):
+    """Frequency and mean ring current on each plateau of one table, over its last CYCLES periods."""
+    table = read_wrdata(path, ["v(clkout)", "v(vctrl)", "i(vring)"])
+    time, clkout, vctrl, ring = table["time"], table["v(clkout)"], table["v(vctrl)"], table["i(vring)"]
     rises = crossings(time, clkout, vdd / 2, "rise", 0.1 * vdd)
     points = {}
-    for start, stop, level in plateaus(time, vctrl):
-        edges = rises[(rises > start + SETTLE) & (rises <= stop)]
+    for start, stop, level, step in plateaus(time, vctrl):
+        edges = rises[(rises > start + settle(step)) & (rises <= stop)]
         if edges.size < CYCLES + 1:
-            raise WaveformError(f"{edges.size - 1} settled cycles at vctrl = {level:.3f} V, {CYCLES} needed")
+            raise WaveformError(f"{path.name}: {edges.size - 1} settled cycles at vctrl = {level:.3f} V, "
+                                f"{CYCLES} needed")
         edges = edges[-(CYCLES + 1):]
         window = (time >= edges[0]) & (time <= edges[-1])
-        points[round(level, 4)] = (CYCLES / (edges[-1] - edges[0]), float(np.mean(ring[window])))
+        points[round(level, 4)] = (CYCLES / (edges[-1] - edges[0]), abs(float(np.mean(ring[window]))))
     return points
+
+
+def gather(folder, pattern, vdd):
+    """Plateaus of every table matching pattern, merged by band code."""
+    merged = {}
+    for code in BANDS:
+        for path in sorted(folder.glob(pattern.format(code=code))):
+            merged.setdefault(code, {}).update(measure(path, vdd))
+    return merged
+
+
+def curve(points, code, where, needed=CURVE, span=(CURVE[0], CURVE[-1])):
+    """The tuning curve of one band over span, with at least the levels needed."""
+    if code not in points:
+        raise WaveformError(f"band {code} has no table {where}")
+    missing = [v for v in needed if v not in points[code]]
+    if missing:
+        raise WaveformError(f"band {code} has no plateau at {missing} V {where}")
+    levels = sorted(v for v in points[code] if span[0] <= v <= span[1])
+    return levels, [points[code][v][0] for v in levels]
+
+
+def side(points, code, target):
+    """The levels a drift curve needs: 0.6 V and the two on the side of it where target lies."""
+    if code not in points or 0.6 not in points[code]:
+        raise WaveformError(f"band {code} has no plateau at 0.6 V")
+    return (0.3, 0.45, 0.6) if target < points[code][0.6][0] else (0.6, 0.75, 0.9)
+
+
+def at_mid(points, where):
+    if sorted(points) != list(BANDS) or any(0.6 not in points[c] for c in BANDS):
+        raise WaveformError(f"not every band has a plateau at 0.6 V {where}")
+    return {code: points[code][0.6][0] for code in BANDS}
+
+
+def switching(folder, vdd):
+    """Shortest output pulse while the band code and the taps switch, over half the shorter steady period."""
+    table = read_wrdata(folder / "switching.txt", ["v(clkout)"])
+    time, clkout = table["time"], table["v(clkout)"]
+    rises = crossings(time, clkout, vdd / 2, "rise", 0.1 * vdd)
+    before = rises[rises < FIRST_EVENT]
+    if before.size < STEADY_CYCLES + 1 or rises.size < STEADY_CYCLES + 1:
+        raise WaveformError("too few output cycles around the switching events")
+    periods = (np.mean(np.diff(before[-(STEADY_CYCLES + 1):])), np.mean(np.diff(rises[-(STEADY_CYCLES + 1):])))
+    start = before[-(STEADY_CYCLES + 1)]
+    window = time >= start
+    return pulse_ratio(time[window], clkout[window], vdd / 2, min(periods))
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        vdd = float(max(np.max(read_wrdata(folder / "sweep_b0.txt")["v(vctrl)"]), 0.0))
-    sweep = {code: measure(read_wrdata(folder / f"sweep_b{code}.txt"), vdd) for code in BANDS}
+    top = read_wrdata(folder / "corner_b7.txt", ["v(vctrl)"])["v(vctrl)"]
+    vdd = float(np.max(top))
+    if not 1.0 < vdd < 1.4:
+        raise WaveformError(f"band 7 reached no plateau at AVDD (highest vctrl {vdd:.3f} V)")
 
-    curves = {}
-    for code, points in sweep.items():
+    # corner sweep
+    corner = gather(folder, "corner_b{code}.txt", vdd)
+    for code, points in gather(folder, "corner_curve_b{code}.txt", vdd).items():
+        corner[code].update(points)
+    for code in BANDS:
+        points = corner.get(code, {})
         for level in (0.0, 0.55, 0.6, 0.65):
             if level not in points:
                 raise WaveformError(f"band {code} has no plateau at vctrl = {level} V")
-        tuning = sorted((v, f) for v, (f, _) in points.items() if TUNING_RANGE[0] <= v <= TUNING_RANGE[1])
-        curves[code] = tuning
-        middle = [(v, f) for v, f in tuning if 0.5 <= v <= 0.7]
+        middle = [(v, points[v][0]) for v in (0.55, 0.6, 0.65)]
         print(f"f06_mhz_b{code} = {points[0.6][0] / 1e6:.2f}")
         print(f"f0_mhz_b{code} = {points[0.0][0] / 1e6:.2f}")
         print(f"kvco_per_f_b{code} = {kvco_per_f(*zip(*middle)):.4f}")
+    fmax = [f for v, (f, _) in corner[7].items() if abs(v - vdd) < 0.01]
+    if not fmax:
+        raise WaveformError("band 7 has no plateau at AVDD")
+    print(f"fmax_mhz = {fmax[0] / 1e6:.2f}")
 
-    top = max(sweep[7])
-    if abs(top - vdd) > 0.01:
-        raise WaveformError(f"band 7 has no plateau at AVDD ({vdd} V)")
-    print(f"fmax_mhz = {sweep[7][top][0] / 1e6:.2f}")
-
-    at_mid = {code: sweep[code][0.6][0] for code in BANDS}
+    mid = at_mid(corner, "at the corner")
     for target in TARGETS:
-        code = best_band(at_mid, target)
-        vctrl, frequency = zip(*curves[code])
-        voltage = vctrl_for(vctrl, frequency, target)
+        code = best_band(mid, target)
+        levels, frequency = curve(corner, code, "at the corner")
+        voltage = vctrl_for(levels, frequency, target)
         name = f"{target / 1e6:.0f}"
         print(f"best_band_{name} = {code}")
         print(f"vctrl_{name}_v = {voltage:.4f}")
         if target == 600e6:
-            levels = sorted(v for v in sweep[code] if TUNING_RANGE[0] <= v <= TUNING_RANGE[1])
-            currents = [sweep[code][v][1] for v in levels]
+            currents = [corner[code][v][1] for v in levels]
             print(f"ring_ma_600 = {np.interp(voltage, levels, currents) * 1e3:.4f}")
+            low = measure(folder / "supply_-30m.txt", vdd - SUPPLY_STEP)
+            high = measure(folder / "supply_30m.txt", vdd + SUPPLY_STEP)
+            if len(low) != 1 or len(high) != 1:
+                raise WaveformError("the supply runs need one plateau each")
+            slope = (next(iter(high.values()))[0] - next(iter(low.values()))[0]) / (2 * SUPPLY_STEP)
+            print(f"df_davdd_mhz_per_v = {slope / 1e6:.1f}")
+
+    # drift: band chosen at one temperature end, control voltage found at the other
+    cold = gather(folder, "cold_scan_b{code}.txt", vdd)
+    hot = gather(folder, "hot_scan_b{code}.txt", vdd)
+    cold_mid, hot_mid = at_mid(cold, "at -40 C"), at_mid(hot, "at 125 C")
+    for code, points in gather(folder, "cold_curve_b{code}_*.txt", vdd).items():
+        cold[code].update(points)
+    for code, points in gather(folder, "hot_curve_b{code}_*.txt", vdd).items():
+        hot[code].update(points)
+    drift = []
+    for target in TARGETS:
+        for chosen, other, where in ((hot_mid, cold, "at -40 C"), (cold_mid, hot, "at 125 C")):
+            code = best_band(chosen, target)
+            # out to 0 V and AVDD, so a band that drifts too far still gives its true control voltage
+            levels = curve(other, code, where, side(other, code, target), (0.0, vdd + 0.01))
+            drift.append(vctrl_for(*levels, target))
+    print(f"drift_vctrl_min_v = {min(drift):.4f}")
+    print(f"drift_vctrl_max_v = {max(drift):.4f}")
+
+    print(f"pulse_ratio = {switching(folder, vdd):.4f}")
     return 0
 
 

@@ -10,11 +10,11 @@ Xn1 b1b b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.6
 Xp2 b2b b2 avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; logic, minimum
 Xn2 b2b b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; logic, minimum
 * degenerated V-to-I
-Xnv pt vctrl sv vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; small gate, so the source node settles in about 2 ns on the 78 kohm
+Xnv pt vctrl sv vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; small gate, so the source node settles in about 2 ns on the 83 kohm
 Xnse sv en sr vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; cuts the V-to-I with en low, under 1 kohm on
-Xrv sr vss vss rppd w=0.5u l=150u  ; slope of the V-to-I, sets Kvco/f
+Xrv sr vss vss rppd w=0.5u l=160u  ; slope of the V-to-I, sets Kvco/f near 0.6 /V with the offset current
 * offset current from the bias
-Xnb pt vbn vss vss sg13_lv_nmos w=2.5u l=1u ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; 0.6 of the bias diode, sets Kvco/f near 0.6 /V with the V-to-I
+Xnb pt vbn vss vss sg13_lv_nmos w=2.5u l=1u ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; 0.625 of the bias diode, about 8 uA of offset at tt
 * tuning current diode and its legs, one unit is 8 um of PMOS at L = 0.5 um
 Xpd pt pt sd avdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; one unit, wide for a low Vsg and headroom above the V-to-I
 Xsd sd enb avdd avdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; matches the leg switches

@@ -1,16 +1,32 @@
-* Tapro beta-multiplier bias with start-up and power-down
+* Tapro bias: beta multiplier and a Vgs/R cell with start-up and power-down
 .subckt tapro_bias avdd vss en vbn vbp
 * beta multiplier
-Xn1 vbn vbn vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; diode of the core, long to match the band mirror
-Xn2 vbp vbn rs vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; four times n1, so K = 4
-Xr rs vss vss rppd w=1u l=30u  ; sets the core current, about 10 uA at tt
+Xn1 core core vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; diode of the core, long for matching
+Xn2 vbp core rs vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; four times n1, so K = 4
+Xr rs vss vss rppd w=1u l=30u  ; sets the core current, about 11 uA at tt
 Xp3 vbp vbp avdd avdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; PMOS diode, long for output resistance
-Xp4 vbn vbp avdd avdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; copies p3 into n1
-* start-up
+Xp4 core vbp avdd avdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; copies p3 into n1
+* start-up of the beta multiplier
 Xns vbp sn vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; kick, pulls vbp low while the core is off
 Xps sn enb avdd avdd sg13_lv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; weak and long, under 1 uA once the core runs
-Xnd sn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; twice n1 at the same length, turns the kick off as vbn rises
+Xnd sn core vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; twice n1 at the same length, turns the kick off as the core starts
 Xnk sn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; holds the kick off with en low
+
+* Vgs/R cell
+* Its current falls with temperature as Vgs does, and it is the whole offset current of the band
+* legs, because a current that rises with temperature made the ring run 59% faster from -40 to 125 C.
+Xc1 cb ca vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; Vgs across the resistor, sized like n1
+Xrc ca vss vss rppd w=1u l=173u  ; Vgs/R, about 7 uA at tt
+Xc2 cc cb ca vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; follower, wide for a low Vgs so cb stays below AVDD less 0.3 V
+Xc3 cc cc avdd avdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; PMOS diode of the cell
+Xc4 cb cc avdd avdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; loads c1 with the cell current
+Xck cb vbp avdd avdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; start-up, about 0.7 uA from the beta multiplier into cb
+Xcpo cc en avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the cell off with en low
+Xcno cb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the cell off with en low
+
+* output diode
+Xoc vbn cc avdd avdd sg13_lv_pmos w=13.2u l=1u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u  ; 1.65 times the cell, about 12 uA at tt, sets f(3, 0.6 V) near 600 MHz
+Xod vbn vbn vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; diode that the band legs copy
 * power-down
 Xpo vbp en avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; pulls vbp to avdd
 Xno vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; pulls vbn to vss

@@ -105,3 +105,12 @@ def test_pulse_ratio_refuses_bad_input():
         pulse_ratio(time, np.zeros_like(value), 0.6, 2e-9)
     with pytest.raises(WaveformError):
         pulse_ratio(time[:1], value[:1], 0.6, 2e-9)
+
+
+def test_pulse_ratio_follows_a_clean_frequency_step():
+    slow_time, slow = clock(2e-9, 0.5, 20e-9)
+    fast_time, fast = clock(1.6e-9, 0.5, 16e-9, delay=0)
+    time = np.concatenate([slow_time, 20e-9 + fast_time])
+    value = np.concatenate([slow, fast])
+    assert pulse_ratio(time, value, 0.6, 2e-9) == pytest.approx(0.8, abs=0.02)
+    assert pulse_ratio(time, value, 0.6, 1.6e-9) == pytest.approx(1.0, abs=0.02)
