@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP := build/.setup
 
-.PHONY: setup test sim loop behavioural signoff clean
+.PHONY: setup test sim loop behavioural signoff datasheet clean
 
 $(SETUP): requirements.txt
 	mkdir -p build
@@ -31,6 +31,12 @@ behavioural: $(SETUP)
 
 signoff: $(SETUP)
 	signoff run $(CONFIG)
+
+# datasheet and plots from the last whole sign-off run
+datasheet: $(SETUP)
+	$(PYTHON) scripts/datasheet.py build/signoff/tapro doc/datasheet.md
+	$(PYTHON) scripts/plot_tuning.py build/signoff/tapro/spec/vco doc/tuning_curves.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/tapro/spec/loop/tt doc/lock_transient.png
 
 clean:
 	rm -rf build spec

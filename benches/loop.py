@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from tapro import lock, loopdeck, presets, tuning  # noqa: E402
 from tapro.loopdeck import ENABLE_AT, INITIAL_LEAD, EDGE, PERIOD, SETTLE, TARGET_HZ  # noqa: E402
-from tapro.waves import WaveformError, frequency, mean_over  # noqa: E402
+from tapro.waves import WaveformError, frequency  # noqa: E402
 
 N = 12
 SWEEP_FROM = 15e-9
@@ -104,9 +104,8 @@ def main():
     print(f"phase_error_ps = {abs(lock.final_phase(phases)) * 1e12:.2f}")
     for name, value in loopdeck.settled_figures(waves, setting.vdd, stop).items():
         print(f"{name} = {value:.4f}")
-    t, window = waves["time"], 20 * PERIOD
-    avdd = -mean_over(t, waves["i(vavdd)"], stop - window, stop) * setting.vdd
-    dvdd = -mean_over(t, waves["i(vdvdd)"], stop - window, stop) * setting.dvdd
+    avdd = loopdeck.supply_power(waves, "i(vavdd)", setting.vdd)
+    dvdd = loopdeck.supply_power(waves, "i(vdvdd)", setting.dvdd)
     print(f"power_avdd_mw = {avdd * 1e3:.3f}")
     print(f"power_dvdd_mw = {dvdd * 1e3:.3f}")
     print(f"power_mw = {(avdd + dvdd) * 1e3:.3f}")

@@ -26,7 +26,8 @@ covers the finding. Where that test belongs to a part not built yet, the finding
        beta-multiplier bias that holds the ring's corner spread near 1.45:1, with 15% kept for
        extraction.
      - Rows reach_400, reach_500 and reach_600 at tt, ss and ff (vco bench, which also prints Kvco/f
-       and the frequency at 0.6 V in every band). The extracted ring is a later part.
+       and the frequency at 0.6 V in every band, with the corner spread in ``doc/datasheet.md``). The
+       extracted ring is a later part.
    * - DR2
      - serious
      - A pump current taken from the beta multiplier makes Icp x R1 vary as 1/(mobility x R), by
@@ -89,7 +90,8 @@ covers the finding. Where that test belongs to a part not built yet, the finding
        passes, because the vco bench picks the best band afresh at each corner.
      - The vco bench picks the band at -40 and at 125 C for each target and sweeps it at the other
        end with the code held. Its control voltage must stay within 0.3 to 0.9 V.
-     - Rows band_drift_low and band_drift_high (vco bench).
+     - Rows band_drift_low and band_drift_high (vco bench). The high row is still missed at ss and
+       listed, with its attempts in ``doc/attempts/band_drift.md``.
    * - DR10
      - serious
      - At N = 8 the target can fall midway between bands, and RELEASE leaves fb 4 to 8 MHz off the
@@ -99,7 +101,8 @@ covers the finding. Where that test belongs to a part not built yet, the finding
      - The pfd bench drives fb 20% above and below the reference with each N's fb duty cycle and
        requires the mean pump current to have the right sign. The model's PFD is to be built from
        these results.
-     - Rows pfd_frequency_n8, pfd_frequency_n10 and pfd_frequency_n12 (pfd bench).
+     - Rows pfd_frequency_n8, pfd_frequency_n10 and pfd_frequency_n12 (pfd bench). All three are
+       missed and listed: the pump's switch dumps decide the sign, see ``doc/attempts/pfd_frequency.md``.
    * - DR11
      - serious
      - In BAND and TRIM fb is asynchronous to ref, so the falling-edge capture of a binary count can

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import lock
-from .waves import WaveformError, crossings, frequency, read_wrdata
+from .waves import WaveformError, crossings, frequency, mean_over, read_wrdata
 
 TARGET_HZ = 600e6
 REFERENCE_HZ = 50e6
@@ -129,3 +129,14 @@ def settled_figures(waves, vdd, stop, window=20 * PERIOD):
         "vctrl_final_v": float(np.mean(vctrl)),
         "vctrl_ripple_mv": float(np.ptp(vctrl) * 1e3),
     }
+
+
+def supply_power(waves, source, volts, window=20 * PERIOD):
+    """Power drawn through a supply source over the last `window` of a run, in watts.
+
+    The window ends at the run's last sample, which can fall a rounding error short of the
+    stop time asked of ngspice.
+    """
+    time = waves["time"]
+    end = time[-1]
+    return -mean_over(time, waves[source], end - window, end) * volts

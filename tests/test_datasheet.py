@@ -1,0 +1,18 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from datasheet import figures  # noqa: E402
+
+
+def test_figures_are_read_from_every_log(tmp_path):
+    (tmp_path / "run.log").write_text("tp                  =  7.0e-11 targ=  1.1e-09\nf06_mhz_b0 = 410.5\n")
+    (tmp_path / "post.log").write_text("vctrl_600_v = 0.5878\nspur_dbc = -63.67\nnote = not a number\n")
+    assert figures(tmp_path) == {"f06_mhz_b0": 410.5, "vctrl_600_v": 0.5878, "spur_dbc": -63.67}
+
+
+def test_a_run_with_no_log_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        figures(tmp_path)
