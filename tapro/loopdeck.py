@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from . import lock
+from .presets import REFERENCE_HZ
 from .waves import WaveformError, crossings, frequency, mean_over, read_wrdata
 
 TARGET_HZ = 600e6
-REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 STEP = 1 / (50 * TARGET_HZ)
 ENABLE_AT = 100e-9
