@@ -61,7 +61,7 @@ xbands avdd 0 en vctrl vbn b0 b1 b2 tune tapro_bands
 xring avring 0 tune ph0 ph1 ph2 ph3 ph4 tapro_ring
 xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer
 xtaps avdd 0 sel_lo sel_mid sel_hi vctrl tapro_taps
-xlf vctrl 0 tapro_lf
+xlf vctrl zero 0 tapro_lf
 
 * estimated wire loads
 cph0 ph0 0 4f

@@ -1,5 +1,5 @@
 * Tapro analog top: the leaves and the estimated wire load of each net between them
-.subckt tapro_pll avdd vss refin en pump_en b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref
+.subckt tapro_pll avdd vss refin en pump_en assist_up assist_dn b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref
 
 * oscillator
 xbias avdd vss en vbn vbp tapro_bias
@@ -14,9 +14,9 @@ xdiv456 avdd vss div2 s0 s1 fb tapro_div456
 * phase detector, pump, filter and taps
 xrefbuf avdd vss refin ref tapro_refbuf
 xpfd avdd vss ref fb up dn tapro_pfd
-xcp avdd vss pump_en up dn t0 t1 t2 vctrl tapro_cp
-xlf vctrl vss tapro_lf
-xtaps avdd vss sel_lo sel_mid sel_hi vctrl tapro_taps
+xcp avdd vss en pump_en up dn assist_up assist_dn t0 t1 t2 vctrl zero tapro_cp
+xlf vctrl zero vss tapro_lf
+xtaps avdd vss sel_lo sel_mid sel_hi vctrl zero tapro_taps
 
 * Wire loads, taken as 0.1 fF/um for a minimum-width Metal2 or Metal3 track over the
 * substrate, fringe included. Gate loads stay inside the leaves.
@@ -29,6 +29,7 @@ ctune tune vss 10f    $ about 100 um of Metal2 along the five starved stages
 cvbn vbn vss 10f      $ about 100 um of Metal3 from the bias to the band legs
 cvbp vbp vss 10f      $ about 100 um of Metal3 routed beside vbn
 cvctrl vctrl vss 30f  $ about 300 um of Metal2 joining the pump, filter, taps and band V-to-I
+czero zero vss 20f    $ about 200 um of Metal2 from the assist legs and taps to C0
 cclkdiv clkdiv vss 5f $ about 50 um of Metal2 from the buffer to the divide-by-2
 cdiv2 div2 vss 5f     $ about 50 um of Metal2 from the divide-by-2 to the divide-by-4/5/6
 cfb fb vss 20f        $ about 200 um of Metal3 to the PFD and across to the control logic

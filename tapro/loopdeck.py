@@ -30,7 +30,7 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
     without reference until then.
     """
     codes = {f"b{k}": band >> k & 1 for k in range(3)} | {f"t{k}": trim >> k & 1 for k in range(3)}
-    codes |= NSEL | {"sel_lo": 0, "sel_mid": 0, "sel_hi": 0, "en": 1}
+    codes |= NSEL | {"sel_lo": 0, "sel_mid": 0, "sel_hi": 0, "assist_up": 0, "assist_dn": 0, "en": 1}
     lines = [f"* {title}", *models, "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}"]
     lines += [f"v{name} {name} 0 {'{dvdd}' if bit else 0}" for name, bit in codes.items()]
     if pump_enable_at is None:
@@ -50,7 +50,7 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
         lines.append(f"vrefextra refextra refsource pulse(0 {{dvdd}} {extra_pulse_at:.6e} {EDGE:.1e} {EDGE:.1e} {2e-9 - EDGE:.1e} 1)")
         lines.append("rrefsource refextra refin 50")
 
-    lines.append("xpll avdd 0 refin en pump_en b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref tapro_pll")
+    lines.append("xpll avdd 0 refin en pump_en assist_up assist_dn b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref tapro_pll")
     if flops:
         lines.append("* serializer load, eight flop clock pins and 20 fF of wire")
         lines += [f"xload{k} q{k} qb{k} clkout qb{k} dvdd dvdd 0 sg13g2_dfrbp_1" for k in range(8)]
