@@ -1,9 +1,19 @@
 * Switched-source charge pump, Icp = (6 + code) x (AVDD/4)/Rref, up active low, dn active high
-.subckt tapro_cp avdd vss en up dn t0 t1 t2 vctrl
+.subckt tapro_cp avdd vss en pump_en up dn assist_up assist_dn t0 t1 t2 vctrl zero
 
-* enable and code inverters
+* enable, trim and assist inverters
 Xenbp enb en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                            $ logic
 Xenbn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                            $ logic
+Xpebp pumpenb pump_en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                   $ logic
+Xpebn pumpenb pump_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                   $ logic
+Xaubp assistupb assist_up avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u               $ logic
+Xaubn assistupb assist_up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u               $ logic
+Xupbp upb up avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                               $ drives the up clamp, light load on the detector
+Xupbn upb up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                               $ drives the up clamp, light load on the detector
+Xdnbp dnb dn avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                               $ drives the dn clamp, light load on the detector
+Xdnbn dnb dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                               $ drives the dn clamp, light load on the detector
+Xadbp assistdnb assist_dn avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u               $ logic
+Xadbn assistdnb assist_dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u               $ logic
 Xt0bp t0b t0 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                            $ logic
 Xt0bn t0b t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                            $ logic
 Xt1bp t1b t1 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                            $ logic
@@ -40,41 +50,71 @@ Xrref7 rref7 rref8 vss rppd w=1u l=81.5u                                        
 Xrref8 rref8 rref9 vss rppd w=1u l=81.5u                                                                               $ Rref
 Xrref9 rref9 vss vss rppd w=1u l=81.5u                                                                                 $ Rref
 
-* bias lines
-Xref0 vbp vbp avdd avdd sg13_lv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u                             $ I0 diode, unit of every up leg
-Xvbpoff vbp en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ turns every up leg off while disabled
-Xref1 vbn vbp avdd avdd sg13_lv_pmos w=15.6u l=2u ng=1 ad=5.304p as=5.304p pd=31.88u ps=31.88u                         $ copies I0 into the dn diode
-Xrefnb refnm vbn vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ self-cascode diode, unit of every dn leg
-Xrefnt vbn vbn refnm vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                             $ self-cascode diode, upper device
-Xvbnoff vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         $ turns every dn leg off while disabled
+* I0 diode and the trimmed reference branch, (6 + code) x I0 into the dn reference diode
+Xref0 vbp vbp avdd avdd sg13_lv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u                             $ I0 diode, unit of every trim leg
+Xvbpoff vbp en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ turns the trim legs off while disabled
+Xtrbase vbn vbp avdd avdd sg13_lv_pmos w=96u l=2u ng=6 ad=16.32p as=21.76p pd=98.04u ps=130.7u                         $ six units
+Xtron0 trg0 t0b vbp avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ connects leg 0 to vbp, static
+Xtroff0 trg0 t0 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                         $ parks leg 0 at avdd
+Xtrleg0 vbn trg0 avdd avdd sg13_lv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u                          $ 1 unit
+Xtron1 trg1 t1b vbp avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ connects leg 1 to vbp, static
+Xtroff1 trg1 t1 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                         $ parks leg 1 at avdd
+Xtrleg1 vbn trg1 avdd avdd sg13_lv_pmos w=32u l=2u ng=2 ad=5.44p as=10.88p pd=32.68u ps=65.36u                         $ 2 units
+Xtron2 trg2 t2b vbp avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ connects leg 2 to vbp, static
+Xtroff2 trg2 t2 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                         $ parks leg 2 at avdd
+Xtrleg2 vbn trg2 avdd avdd sg13_lv_pmos w=64u l=2u ng=4 ad=10.88p as=16.32p pd=65.36u ps=98.04u                        $ 4 units
 
-* up legs, base of six units and binary legs switched at the gate
-Xupbase upsum vbp avdd avdd sg13_lv_pmos w=96u l=2u ng=6 ad=16.32p as=21.76p pd=98.04u ps=130.7u                       $ six units
-Xupon0 upg0 t0b vbp avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ connects leg 0 to vbp
-Xupoff0 upg0 t0 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                         $ parks leg 0 at avdd
-Xupleg0 upsum upg0 avdd avdd sg13_lv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u                        $ 1 unit
-Xupon1 upg1 t1b vbp avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ connects leg 1 to vbp
-Xupoff1 upg1 t1 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                         $ parks leg 1 at avdd
-Xupleg1 upsum upg1 avdd avdd sg13_lv_pmos w=32u l=2u ng=2 ad=5.44p as=10.88p pd=32.68u ps=65.36u                       $ 2 units
-Xupon2 upg2 t2b vbp avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ connects leg 2 to vbp
-Xupoff2 upg2 t2 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                         $ parks leg 2 at avdd
-Xupleg2 upsum upg2 avdd avdd sg13_lv_pmos w=64u l=2u ng=4 ad=10.88p as=16.32p pd=65.36u ps=98.04u                      $ 4 units
-Xupsw vctrl up upsum avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                           $ narrow, its saturation current sets the dump rate of a short pulse
+* dn reference diode, a replica of the dn output stage with its switch and enable held on
+Xdnrt vbn vbn dnrm vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                             $ self-cascode upper device, as the dn output
+Xdnrb dnrm vbn dnrs vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ self-cascode lower device, as the dn output
+Xdnrsw dnrs avdd dnre vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                            $ replica of the dn switch
+Xdnren dnre avdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                            $ replica of the dn enable
+Xvbnoff vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         $ parks vbn at vss while disabled
+Xvbncap vss vbn vss vss sg13_lv_nmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u                               $ 5.5 pF, holds vbn against the switching of the source nodes
 
-* dn legs, self-cascode units
-Xdnbaseb dnbm vbn vss vss sg13_lv_nmos w=12u l=4u ng=6 ad=2.04p as=2.72p pd=14.04u ps=18.72u                           $ six units
-Xdnbaset dnsum vbn dnbm vss sg13_lv_nmos w=48u l=1u ng=6 ad=8.16p as=10.88p pd=50.04u ps=66.72u                        $ six units, upper device
-Xdnon0 dng0 t0 vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                          $ connects leg 0 to vbn
-Xdnoff0 dng0 t0b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                        $ parks leg 0 at vss
-Xdnleg0b dnm0 dng0 vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                             $ 1 unit
-Xdnleg0t dnsum dng0 dnm0 vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                         $ 1 unit, upper device
-Xdnon1 dng1 t1 vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                          $ connects leg 1 to vbn
-Xdnoff1 dng1 t1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                        $ parks leg 1 at vss
-Xdnleg1b dnm1 dng1 vss vss sg13_lv_nmos w=4u l=4u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u                             $ 2 units
-Xdnleg1t dnsum dng1 dnm1 vss sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                        $ 2 units, upper device
-Xdnon2 dng2 t2 vbn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                          $ connects leg 2 to vbn
-Xdnoff2 dng2 t2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                        $ parks leg 2 at vss
-Xdnleg2b dnm2 dng2 vss vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u                            $ 4 units
-Xdnleg2t dnsum dng2 dnm2 vss sg13_lv_nmos w=32u l=1u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u                        $ 4 units, upper device
-Xdnsw vctrl dn dnsum vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ narrow, its saturation current sets the dump rate of a short pulse
+* copy of Icp into the up reference diode
+Xcpyt vbpu vbn cpym vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                            $ replica of the dn output, upper device
+Xcpyb cpym vbn cpys vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ replica of the dn output, lower device
+Xcpysw cpys avdd cpye vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                            $ replica of the dn switch
+Xcpyen cpye avdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                            $ replica of the dn enable
+Xuprd vbpu vbpu uprs avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=3.4p as=1.9p pd=20.68u ps=10.76u                            $ up reference diode, as the up output
+Xuprsw uprs vss upre avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                            $ replica of the up switch
+Xupren upre vss avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                         $ replica of the up enable
+Xvbpuoff vbpu en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                        $ parks vbpu at avdd while disabled
+Xvbpucap avdd vbpu avdd avdd sg13_lv_pmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u                          $ 5.5 pF, holds vbpu against the switching of the source nodes
+
+* up output, switched in its source and clamped to vbpu while off
+Xupen upe pumpenb avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                       $ static enable, wide so the switch draws on a stiff node
+Xupsw ups up upe avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                                $ lifts the source node within about 40 ps of the up edge
+Xupclamp ups upb vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                           $ holds the source at the gate line while up is high
+Xupout vctrl vbpu ups avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u                           $ short, so its source node is small and quick to lift
+
+* dn output, switched in its source and clamped to vbn while off
+Xdnen dne pump_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                           $ static enable, wide for a small drop
+Xdnsw dns dn dne vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ pulls the source node down within about 30 ps of the dn edge
+Xdnclamp dns dnb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ holds the source at the gate line while dn is low
+Xdnoutb dnm vbn dns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ self-cascode lower device
+Xdnoutt vctrl vbn dnm vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                          $ self-cascode upper device, raises the output resistance
+
+* dn bleed of Icp/250 while pump_en is high
+Xbleeden bleeds pump_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                 $ gates the bleed with the pump
+Xbleed vctrl vbn bleeds vss sg13_lv_nmos w=0.3u l=95u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                       $ long and narrow, near Icp/250
+
+* assist legs of 4 x Icp into the filter's zero node, whole reference cycles
+Xaupsw aups assistupb avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ assist up switch
+Xaupclamp aups assist_up vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                 $ holds the source at the gate line while off
+Xaup0 zero vbpu aups avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u                            $ one up output unit
+Xaup1 zero vbpu aups avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u                            $ one up output unit
+Xaup2 zero vbpu aups avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u                            $ one up output unit
+Xaup3 zero vbpu aups avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u                            $ one up output unit
+Xadnsw adns assist_dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                       $ assist dn switch
+Xadnclamp adns assistdnb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                   $ holds the source at the gate line while off
+Xadnb0 adnm0 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
+Xadnt0 zero vbn adnm0 vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                          $ one dn output unit, upper device
+Xadnb1 adnm1 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
+Xadnt1 zero vbn adnm1 vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                          $ one dn output unit, upper device
+Xadnb2 adnm2 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
+Xadnt2 zero vbn adnm2 vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                          $ one dn output unit, upper device
+Xadnb3 adnm3 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
+Xadnt3 zero vbn adnm3 vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                          $ one dn output unit, upper device
 .ends tapro_cp

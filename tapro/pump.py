@@ -140,3 +140,66 @@ def frequency_detector_sign(charge_fast, charge_slow):
     if not np.all(np.isfinite(charges)):
         raise WaveformError("a frequency-detector charge is not finite")
     return 1 if charges[0] < 0 < charges[1] else -1
+
+
+def pulse_charge(time, current, edge, period, quiet_start, quiet_stop):
+    """Charge of one cycle's pump pulse, with the steady current of that cycle taken away.
+
+    The cycle runs from a quarter period before the reference edge to three quarters after
+    it. The steady current (the bleed, and any leakage) is the mean over quiet_start to
+    quiet_stop after the edge, a stretch with no pulse in it.
+    """
+    if not 0 < quiet_start < quiet_stop <= 3 * period / 4:
+        raise ValueError("the quiet stretch must lie after the edge and inside the cycle")
+    total = net_charge(time, current, edge - period / 4, edge + 3 * period / 4)
+    steady = net_charge(time, current, edge + quiet_start, edge + quiet_stop) / (quiet_stop - quiet_start)
+    return total - steady * period
+
+
+def transfer_fit(widths, charges, low, high):
+    """Slope and intercept of charge against pulse width, fitted over widths low to high.
+
+    Fails with fewer than three distinct widths in the range.
+    """
+    widths, charges = np.asarray(widths, float), np.asarray(charges, float)
+    if widths.ndim != 1 or widths.shape != charges.shape:
+        raise WaveformError("widths and charges must be equal arrays")
+    if not (np.all(np.isfinite(widths)) and np.all(np.isfinite(charges))):
+        raise WaveformError("a width or charge is not finite")
+    inside = (widths >= low) & (widths <= high)
+    if np.unique(widths[inside]).size < 3:
+        raise WaveformError(f"fewer than three distinct pulse widths between {low:.3g} and {high:.3g} s")
+    slope, intercept = np.polyfit(widths[inside], charges[inside], 1)
+    return float(slope), float(intercept)
+
+
+def worst_mismatch(vctrl, up, dn):
+    """Largest |up - dn| over their mean, in percent, over a sweep of vctrl."""
+    vctrl, up, dn = (np.asarray(x, float) for x in (vctrl, up, dn))
+    if vctrl.ndim != 1 or vctrl.size < 2 or up.shape != vctrl.shape or dn.shape != vctrl.shape:
+        raise WaveformError("vctrl, up and dn must be equal arrays of two points or more")
+    if not all(np.all(np.isfinite(x)) for x in (vctrl, up, dn)):
+        raise WaveformError("a current is not finite")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise WaveformError("a pump current is not positive")
+    return float(np.max(np.abs(up - dn) / (0.5 * (up + dn))) * 100)
+
+
+def start_time(enable, edges, charges, settled_count, tolerance):
+    """Time from the enable to the first pulse whose charge is within tolerance of the settled charge.
+
+    edges and charges belong to the cycles after the enable, in order. The settled charge is
+    the mean of the last settled_count of them.
+    """
+    edges, charges = np.asarray(edges, float), np.asarray(charges, float)
+    if edges.ndim != 1 or edges.shape != charges.shape or edges.size <= settled_count or settled_count < 1:
+        raise WaveformError("too few cycles after the enable to find the settled charge")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(charges))):
+        raise WaveformError("an edge or charge is not finite")
+    if np.any(edges <= enable) or np.any(np.diff(edges) <= 0):
+        raise WaveformError("the cycles must follow the enable in order")
+    settled = float(np.mean(charges[-settled_count:]))
+    if settled == 0:
+        raise WaveformError("the settled charge is zero")
+    close = np.abs(charges - settled) <= tolerance * abs(settled)
+    return float(edges[int(np.argmax(close))] - enable)

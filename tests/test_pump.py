@@ -130,3 +130,66 @@ def test_frequency_detector_sign_needs_both_cases_right():
     assert pump.frequency_detector_sign(1e-15, 2e-15) == -1
     with pytest.raises(WaveformError):
         pump.frequency_detector_sign(np.nan, 1e-15)
+
+
+def square_pulse(start, width, current, stop=40e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    return time, np.where((time >= start) & (time < start + width), current, 0.0)
+
+
+def test_pulse_charge_takes_away_the_steady_current():
+    time, current = square_pulse(10e-9, 100e-12, 10e-6)
+    bleed = -50e-9
+    charge = pump.pulse_charge(time, current + bleed, 10e-9, PERIOD, 4e-9, 9e-9)
+    assert charge == pytest.approx(1e-15, rel=1e-3)
+    assert pump.pulse_charge(time, -current + bleed, 10e-9, PERIOD, 4e-9, 9e-9) == pytest.approx(-1e-15, rel=1e-3)
+    with pytest.raises(ValueError):
+        pump.pulse_charge(time, current, 10e-9, PERIOD, 9e-9, 4e-9)
+    with pytest.raises(WaveformError):
+        pump.pulse_charge(time, current, 30e-9, PERIOD, 4e-9, 9e-9)
+
+
+def test_transfer_fit_gives_slope_and_intercept_within_the_range():
+    widths = np.array([10, 20, 40, 100, 200, 400]) * 1e-12
+    charges = 12e-6 * widths + 0.2e-15
+    charges[0] = 0.0
+    slope, intercept = pump.transfer_fit(widths, charges, 20e-12, 400e-12)
+    assert slope == pytest.approx(12e-6, rel=1e-9)
+    assert intercept == pytest.approx(0.2e-15, rel=1e-6)
+    slope, _ = pump.transfer_fit(widths[::-1], -charges[::-1], 20e-12, 400e-12)
+    assert slope == pytest.approx(-12e-6, rel=1e-9)
+
+
+def test_transfer_fit_fails_with_too_few_points_or_garbled_input():
+    widths = np.array([10, 20, 40]) * 1e-12
+    with pytest.raises(WaveformError):
+        pump.transfer_fit(widths, widths * 1e-5, 20e-12, 400e-12)
+    with pytest.raises(WaveformError):
+        pump.transfer_fit(widths, np.array([0, np.nan, 1]), 0, 400e-12)
+    with pytest.raises(WaveformError):
+        pump.transfer_fit(widths, widths[:2], 0, 400e-12)
+
+
+def test_worst_mismatch_in_both_orders():
+    vctrl = np.array([0.25, 0.6, 0.95])
+    up = np.array([10.0, 10.0, 10.0])
+    dn = np.array([10.0, 10.5, 9.0])
+    assert pump.worst_mismatch(vctrl, up, dn) == pytest.approx(100 / 9.5, rel=1e-9)
+    assert pump.worst_mismatch(vctrl, dn, up) == pytest.approx(100 / 9.5, rel=1e-9)
+    with pytest.raises(WaveformError):
+        pump.worst_mismatch(vctrl, up, -dn)
+    with pytest.raises(WaveformError):
+        pump.worst_mismatch(vctrl, up, dn[:2])
+
+
+def test_start_time_finds_the_first_settled_pulse():
+    edges = 1e-9 + PERIOD * np.arange(6)
+    charges = np.array([0.3, 0.97, 1.0, 1.0, 1.0, 1.0]) * 1e-15
+    assert pump.start_time(0.5e-9, edges, charges, 3, 0.05) == pytest.approx(edges[1] - 0.5e-9)
+    late = np.array([0.3, 0.5, 0.9, 1.0, 1.0, 1.0]) * 1e-15
+    assert pump.start_time(0.5e-9, edges, late, 3, 0.05) == pytest.approx(edges[3] - 0.5e-9)
+    assert pump.start_time(0.5e-9, edges, -late, 3, 0.05) == pytest.approx(edges[3] - 0.5e-9)
+    with pytest.raises(WaveformError):
+        pump.start_time(2e-9, edges, charges, 3, 0.05)
+    with pytest.raises(WaveformError):
+        pump.start_time(0.5e-9, edges[:3], charges[:3], 3, 0.05)
