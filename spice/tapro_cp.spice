@@ -65,7 +65,7 @@ Xtroff2 trg2 t2 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=
 Xtrleg2 vbn trg2 avdd avdd sg13_lv_pmos w=64u l=2u ng=4 ad=10.88p as=16.32p pd=65.36u ps=98.04u                        $ 4 units
 
 * dn reference diode, a replica of the dn output stage with its switch and enable held on
-Xdnrt vbn vbn dnrm vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                             $ self-cascode upper device, as the dn output
+Xdnrt vbn vbn dnrm vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                             $ self-cascode upper device, as the dn output
 Xdnrb dnrm vbn dnrs vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ self-cascode lower device, as the dn output
 Xdnrsw dnrs avdd dnre vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                            $ replica of the dn switch
 Xdnren dnre avdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                            $ replica of the dn enable
@@ -73,28 +73,28 @@ Xvbnoff vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=
 Xvbncap vss vbn vss vss sg13_lv_nmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u                               $ 5.5 pF, holds vbn against the switching of the source nodes
 
 * copy of Icp into the up reference diode
-Xcpyt vbpu vbn cpym vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                            $ replica of the dn output, upper device
+Xcpyt vbpu vbn cpym vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                            $ replica of the dn output, upper device
 Xcpyb cpym vbn cpys vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ replica of the dn output, lower device
 Xcpysw cpys avdd cpye vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                            $ replica of the dn switch
 Xcpyen cpye avdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                            $ replica of the dn enable
-Xuprd vbpu vbpu uprs avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=3.4p as=1.9p pd=20.68u ps=10.76u                            $ up reference diode, as the up output
-Xuprsw uprs vss upre avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                            $ replica of the up switch
+Xuprd vbpu vbpu uprs avdd sg13_lv_pmos w=6u l=0.35u ng=2 ad=2.04p as=1.14p pd=13.36u ps=6.76u                            $ up reference diode, as the up output
+Xuprsw uprs vss upre avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                            $ replica of the up switch
 Xupren upre vss avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                         $ replica of the up enable
 Xvbpuoff vbpu en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                        $ parks vbpu at avdd while disabled
 Xvbpucap avdd vbpu avdd avdd sg13_lv_pmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u                          $ 5.5 pF, holds vbpu against the switching of the source nodes
 
 * up output, switched in its source and clamped to vbpu while off
 Xupen upe pumpenb avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                       $ static enable, wide so the switch draws on a stiff node
-Xupsw ups up upe avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                                $ lifts the source node within about 40 ps of the up edge
+Xupsw ups up upe avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                $ lifts the source node within about 40 ps of the up edge
 Xupclamp ups upb vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                           $ holds the source at the gate line while up is high
-Xupout vctrl vbpu ups avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u                           $ short, so its source node is small and quick to lift
+Xupout vctrl vbpu ups avdd sg13_lv_pmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u                           $ short, so its source node is small and quick to lift
 
 * dn output, switched in its source and clamped to vbn while off
 Xdnen dne pump_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                           $ static enable, wide for a small drop
 Xdnsw dns dn dne vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ pulls the source node down within about 30 ps of the dn edge
 Xdnclamp dns dnb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ holds the source at the gate line while dn is low
 Xdnoutb dnm vbn dns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ self-cascode lower device
-Xdnoutt vctrl vbn dnm vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                          $ self-cascode upper device, raises the output resistance
+Xdnoutt vctrl vbn dnm vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                          $ self-cascode upper device, raises the output resistance
 
 * dn bleed of Icp/250 while pump_en is high
 Xbleeden bleeds pump_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                 $ gates the bleed with the pump
@@ -103,18 +103,18 @@ Xbleed vctrl vbn bleeds vss sg13_lv_nmos w=0.3u l=95u ng=1 ad=0.102p as=0.102p p
 * assist legs of 4 x Icp into the filter's zero node, whole reference cycles
 Xaupsw aups assistupb avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ assist up switch
 Xaupclamp aups assist_up vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                 $ holds the source at the gate line while off
-Xaup0 zero vbpu aups avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u                            $ one up output unit
-Xaup1 zero vbpu aups avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u                            $ one up output unit
-Xaup2 zero vbpu aups avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u                            $ one up output unit
-Xaup3 zero vbpu aups avdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u                            $ one up output unit
+Xaup0 zero vbpu aups avdd sg13_lv_pmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u                            $ one up output unit
+Xaup1 zero vbpu aups avdd sg13_lv_pmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u                            $ one up output unit
+Xaup2 zero vbpu aups avdd sg13_lv_pmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u                            $ one up output unit
+Xaup3 zero vbpu aups avdd sg13_lv_pmos w=6u l=0.35u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u                            $ one up output unit
 Xadnsw adns assist_dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                       $ assist dn switch
 Xadnclamp adns assistdnb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                   $ holds the source at the gate line while off
 Xadnb0 adnm0 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
-Xadnt0 zero vbn adnm0 vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                          $ one dn output unit, upper device
+Xadnt0 zero vbn adnm0 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                          $ one dn output unit, upper device
 Xadnb1 adnm1 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
-Xadnt1 zero vbn adnm1 vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                          $ one dn output unit, upper device
+Xadnt1 zero vbn adnm1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                          $ one dn output unit, upper device
 Xadnb2 adnm2 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
-Xadnt2 zero vbn adnm2 vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                          $ one dn output unit, upper device
+Xadnt2 zero vbn adnm2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                          $ one dn output unit, upper device
 Xadnb3 adnm3 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
-Xadnt3 zero vbn adnm3 vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=32.68u                          $ one dn output unit, upper device
+Xadnt3 zero vbn adnm3 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                          $ one dn output unit, upper device
 .ends tapro_cp
