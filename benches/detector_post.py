@@ -25,17 +25,12 @@ def mean_current(path, case, vdd):
     ref = crossings(time, table["v(ref)"], vdd / 2, "rise", 0.1 * vdd)
     if ref.size < FIRST_EDGE + 1:
         raise WaveformError(f"{path.name} holds {ref.size} reference edges")
-    start = ref[FIRST_EDGE]
-    stop = start + BEAT
     rises = crossings(time, table["v(fb)"], vdd / 2, "rise", 0.1 * vdd)
     falls = crossings(time, table["v(fb)"], vdd / 2, "fall", 0.1 * vdd)
-    inside = rises[(rises >= start) & (rises < stop)]
-    # fb must run at its intended frequency, or the divider did not divide by N
-    if inside.size != FB_EDGES[case]:
-        raise WaveformError(f"{path.name}: fb rises {inside.size} times in a beat, {FB_EDGES[case]} expected")
-    highs = [falls[falls > rise][0] - rise for rise in inside[:-1] if np.any(falls > rise)]
-    duty = float(np.mean(highs) / np.mean(np.diff(inside)))
-    return pump.net_charge(time, table["i(vhold)"], start, stop) / BEAT, duty
+    try:
+        return pump.beat_mean(time, table["i(vhold)"], ref[FIRST_EDGE], BEAT, rises, falls, FB_EDGES[case])
+    except WaveformError as error:
+        raise WaveformError(f"{path.name}: {error}") from None
 
 
 def main():
@@ -57,6 +52,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (WaveformError, KeyError, ValueError, IndexError) as error:
+    except (WaveformError, KeyError, ValueError) as error:
         print(f"detector_post: {error}", file=sys.stderr)
         sys.exit(1)

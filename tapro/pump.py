@@ -203,3 +203,24 @@ def start_time(enable, edges, charges, settled_count, tolerance):
         raise WaveformError("the settled charge is zero")
     close = np.abs(charges - settled) <= tolerance * abs(settled)
     return float(edges[int(np.argmax(close))] - enable)
+
+
+def beat_mean(time, current, start, beat, fb_rises, fb_falls, fb_cycles):
+    """Mean current over one beat from start, and fb's duty cycle over that beat.
+
+    fb must rise exactly fb_cycles times in the beat, or the divider did not divide as meant.
+    """
+    fb_rises, fb_falls = np.asarray(fb_rises, float), np.asarray(fb_falls, float)
+    inside = fb_rises[(fb_rises >= start) & (fb_rises < start + beat)]
+    if inside.size != fb_cycles:
+        raise WaveformError(f"fb rises {inside.size} times in the beat, {fb_cycles} expected")
+    highs = []
+    for rise in inside[:-1]:
+        later = fb_falls[fb_falls > rise]
+        if later.size == 0:
+            raise WaveformError("fb never falls after a rising edge")
+        highs.append(later[0] - rise)
+    if not highs:
+        raise WaveformError("too few fb cycles in the beat for a duty cycle")
+    duty = float(np.mean(highs) / np.mean(np.diff(inside)))
+    return net_charge(time, current, start, start + beat) / beat, duty

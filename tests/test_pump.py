@@ -193,3 +193,24 @@ def test_start_time_finds_the_first_settled_pulse():
         pump.start_time(2e-9, edges, charges, 3, 0.05)
     with pytest.raises(WaveformError):
         pump.start_time(0.5e-9, edges[:3], charges[:3], 3, 0.05)
+
+
+def test_beat_mean_gives_the_mean_current_and_fb_duty():
+    time = np.linspace(0, 200e-9, 200001)
+    current = np.where(time < 100e-9, -1e-6, 3e-6)
+    rises = 5e-9 + 25e-9 * np.arange(8)
+    falls = rises + 10e-9
+    mean, duty = pump.beat_mean(time, current, 50e-9, 100e-9, rises, falls, 4)
+    assert mean == pytest.approx(1e-6, rel=1e-3)
+    assert duty == pytest.approx(0.4, rel=1e-9)
+    mean, _ = pump.beat_mean(time, -current, 50e-9, 100e-9, rises, falls, 4)
+    assert mean == pytest.approx(-1e-6, rel=1e-3)
+
+
+def test_beat_mean_fails_on_a_wrong_fb_count_or_a_missing_fall():
+    time = np.linspace(0, 200e-9, 2001)
+    rises = 5e-9 + 25e-9 * np.arange(8)
+    with pytest.raises(WaveformError):
+        pump.beat_mean(time, np.zeros_like(time), 50e-9, 100e-9, rises, rises + 10e-9, 5)
+    with pytest.raises(WaveformError):
+        pump.beat_mean(time, np.zeros_like(time), 50e-9, 100e-9, rises, [], 4)
