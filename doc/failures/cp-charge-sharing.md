@@ -1,27 +1,50 @@
-# Pump: charge sharing sets the gain near lock
+# Pump: charge sharing set the gain near lock
 
 ## Symptom
 
-The pfd bench measures far more charge per picosecond of phase error than the pump current gives. With the first switch sizes, at tt and trim code 3, the pump current is 12.9 µA, yet the bench printed pd_gain_near_ua = 130 (over ±10 ps about the zero crossing) and pd_gain_far_ua = 229 (over ±200 ps). The frequency detector's sign is set by the same extra charge.
+The pfd bench measured far more charge per picosecond of phase error than the pump current gives. With the first switch sizes, at tt and trim code 3, the pump current was 12.9 µA, yet the bench printed pd_gain_near_ua = 130 (over ±10 ps about the zero crossing) and pd_gain_far_ua = 229 (over ±200 ps). The frequency detector's sign seemed to be set by the same extra charge.
 
 ## Cause
 
-While a switch is open, the node between the current-source legs and the switch runs to the rail: up to AVDD through the PMOS legs and down to vss through the NMOS legs. The legs are wide so that they stay saturated at vctrl 0.95 V with AVDD at 1.14 V, and their drains load that node with about 100 fF. When the switch closes, this node empties into vctrl. A conventional detector fires both switches near lock, so the two dumps largely cancel. The reset-free detector fires only one, so each dump adds to the net charge.
+The first pump had its switches between the current-source legs and vctrl. While a switch was open, the node between the legs and the switch ran to the rail, and when the switch closed this node emptied into vctrl at the switch's own saturation current. A conventional detector fires both switches near lock, so the two dumps largely cancel. The reset-free detector fires only one, so each dump added to the net charge.
 
-A pump driven by ideal pulses of known width (vctrl held at 0.6 V, tt, code 3) shows how the extra charge grows with the pulse width. An ideal pump would give 0.13 fC at 10 ps and 2.6 fC at 200 ps.
+A pump driven by ideal pulses of known width (vctrl held at 0.6 V, tt, code 3) showed how the extra charge grew with the pulse width. An ideal pump would give 0.13 fC at 10 ps and 2.6 fC at 200 ps.
 
 | Up pulse width | 10 ps | 20 ps | 50 ps | 100 ps | 200 ps |
 |---|---|---|---|---|---|
 | First sizes (switches 2 µm and 1 µm) | 1.74 fC | 5.1 fC | 14.5 fC | 28.8 fC | 49.9 fC |
 | Legs at half width | 1.66 fC | 4.8 fC | 12.4 fC | 20.6 fC | 29.1 fC |
-| Switches at half width (adopted) | 0.88 fC | 2.6 fC | 7.6 fC | 15.6 fC | 30.1 fC |
+| Switches at half width | 0.88 fC | 2.6 fC | 7.6 fC | 15.6 fC | 30.1 fC |
 
-The dn side gives the same figures within 10% with the opposite sign. For a short pulse the node charge is not the limit. The switch closes with the full rail-to-vctrl voltage across it, so it runs at its saturation current, hundreds of µA, for as long as the pulse lasts. Narrower legs therefore shrink only the charge of wide pulses, while a narrower switch lowers the rate itself.
+Halving the switches cut the extra charge by half but could not cure it, because the node behind each switch still swung by hundreds of millivolts against vctrl.
 
 ## Fix
 
-The up switch is now 1 µm wide and the dn switch 0.5 µm. This halves the extra charge of pulses up to 100 ps and keeps the UP/DN match over vctrl 0.25 to 0.95 V at 4.0% at ss and 3.9% at ff. At ss the worst case is now code 7, from the larger drop across the narrower switch. Narrower legs were tried and dropped, because they cut the charge of a 10 ps pulse by only 5% and raised the mismatch to 4.9% at ss and 7.2% at ff.
+tapro_cp is now a switched-source pump. Each side has one output device with its drain on vctrl and a small switch in its source, driven straight from the detector. Its current can never exceed what the output device carries at its gate line. While the switch is open a clamp holds the source node at the device's own gate line, so the device is off and nothing behind it can empty into vctrl. The trim scales a static reference branch, (6 + code) × I0, and no trim leg switches at the reference rate. The reference branch runs whenever en is high, and pump_en gates only the switches and the DN bleed of Icp/250. Assist legs of four output units drive the filter's zero node for whole reference cycles. A replica of both outputs and a trim amplifier keep the up current equal to the dn current over the whole vctrl range (`cp-match-headroom.md`).
+
+## Results
+
+The figures below come from the pump and pfd benches on the schematic at commit f676b6a, Icp and the slopes at trim code 3.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Icp, codes 0 to 7 | 8.6 to 18.7 µA (plan) | 8.83 to 18.81 µA | 7.48 to 15.86 µA | 10.51 to 22.39 µA |
+| UP slope over 20 to 400 ps, over Icp | 0.9 to 1.1 | 1.042 | 1.095 | 0.995 |
+| DN slope over 20 to 400 ps, over Icp | 0.9 to 1.1 | 0.954 | 0.943 | 0.922 |
+| UP Q0 | ±0.3 fC | -0.12 fC | -0.25 fC | -0.01 fC |
+| DN Q0, extra charge taken | measured | -0.45 fC | -0.55 fC | -0.24 fC |
+| UP/DN mismatch, vctrl 0.25 to 0.95 V, AVDD 1.14 V | 5% | 2.0% | 4.1% | 2.1% |
+| pump_en to the first settled pulse | 21 ns | 19.55 ns | 19.56 ns | 19.54 ns |
+| Icp over the bleed | 250 (plan) | 248 | 268 | 234 |
+| assist legs, up and dn | about 4 × Icp (plan) | 42.4 and 47.5 µA | 35.8 and 40.3 µA | 51.2 and 55.9 µA |
+| pfd gain_ratio | at least 0.5 | 1.43 | 1.82 | 1.36 |
+| pfd offset_ps | at most 200 ps | 33.5 ps | 22.4 ps | 43.3 ps |
+| net charge per ps near lock (pd_gain_near_ua) | | 22.7 µA | 26.7 µA | 24.6 µA |
+| the same over Icp | | 1.73 | 2.40 | 1.57 |
+| net charge per ps over ±200 ps (pd_gain_far_ua), over Icp | | 1.21 | 1.32 | 1.15 |
+
+The Icp range at ss and ff follows the kit's rppd corners, since I0 is AVDD/4 across Rref. The pfd figures are those of the nominal run. Over the ten mismatch samples at tt the offset ranged from 28.3 to 37.7 ps and the near-lock gain from 19.8 to 27.0 µA.
 
 ## Status
 
-Reduced, not cured. The pfd bench now gives pd_gain_near_ua = 79 at tt (from 130), 52 at ss and 122 at ff, still six, five and eight times Icp, with gain_ratio 0.56, 0.55 and 0.60. To keep it within 30% of Icp, a 10 ps pulse could carry no more than about 0.04 fC of extra charge. A node that swings by hundreds of millivolts against vctrl cannot meet that through any practical switch. The node behind each switch would have to sit at vctrl while the switch is open, which needs a unity-gain buffer or current steering. The other route is a detector that fires both switches near lock. Each of these changes the architecture and needs the same design review as any other change to it.
+The dumps are gone, and the gain near lock fell from 6 to 8 times Icp to 1.6 to 2.4 times. It is not yet Icp, for two reasons that the pump bench shows. The detector's UP pulse is about 45 ps wider than the phase error at tt, and wider still at ss, and between 10 and 20 ps of phase it widens by about 1.3 ps per ps. The pump's charge also rises faster than Icp for pulses under about 100 ps, because a short pulse from the detector barely reaches the low rail and the source node is still charging when it ends. With the bleed at Icp/250 the loop settles where the UP charge is about 1 fC a cycle, which is a pulse of 80 to 100 ps at the pump, at the end of that steep part. A larger bleed, or faster edges on up from tapro_pfd, should move the operating point onto the linear part. Neither has been run yet. The model takes the measured transfer, so the bandwidth rows will show what this costs.
