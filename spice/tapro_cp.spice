@@ -8,10 +8,10 @@ Xpebp pumpenb pump_en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.1
 Xpebn pumpenb pump_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                   $ logic
 Xaubp assistupb assist_up avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u               $ logic
 Xaubn assistupb assist_up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u               $ logic
-Xupbp upb up avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                               $ drives the up clamp, light load on the detector
-Xupbn upb up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                               $ drives the up clamp, light load on the detector
-Xdnbp dnb dn avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                               $ drives the dn clamp, light load on the detector
-Xdnbn dnb dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                               $ drives the dn clamp, light load on the detector
+Xupbp upb up avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                              $ drives the up clamp, light load on the detector
+Xupbn upb up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                              $ drives the up clamp, light load on the detector
+Xdnbp dnb dn avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                              $ drives the dn clamp, light load on the detector
+Xdnbn dnb dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                              $ drives the dn clamp, light load on the detector
 Xadbp assistdnb assist_dn avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u               $ logic
 Xadbn assistdnb assist_dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u               $ logic
 Xt0bp t0b t0 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                            $ logic
@@ -36,7 +36,7 @@ Xota1 ota1 vref tail avdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u
 Xota2 otaout vr tail avdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                              $ input pair, matched to ota1
 Xota3 ota1 ota1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                              $ mirror load, gate near the follower gate to null the offset
 Xota4 otaout ota1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                            $ mirror load, matched to ota3
-Xcomp otaout vss cap_cmim w=14u l=14u                                                                                   $ 0.3 pF, dominant pole of the forcing loop
+Xcomp otaout vss cap_cmim w=14u l=14u                                                                                  $ 0.3 pF, dominant pole of the forcing loop
 Xotaoff otaout enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                      $ holds the follower off while disabled
 Xfollow vbp otaout vr vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u                           $ source follower onto Rref, weak inversion
 Xrref0 vr rref1 vss rppd w=1u l=81.5u                                                                                  $ Rref, ten units of 21 kohm, the width of the filter's R1
@@ -65,59 +65,59 @@ Xtroff2 trg2 t2 avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=
 Xtrleg2 vbn trg2 avdd avdd sg13_lv_pmos w=64u l=2u ng=4 ad=10.88p as=16.32p pd=65.36u ps=98.04u                        $ 4 units
 
 * dn reference diode, a replica of the dn output stage with its switch and enable held on
-Xdnrt vbn vbn dnrm vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                             $ self-cascode upper device, as the dn output
-Xdnrb dnrm vbn dnrs vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ self-cascode lower device, as the dn output
-Xdnrsw dnrs avdd dnre vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                            $ replica of the dn switch
+Xdnrt vbn vbn dnrm vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                              $ self-cascode upper device, as the dn output
+Xdnrb dnrm vbn dnrs vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                $ self-cascode lower device, as the dn output
+Xdnrsw dnrs avdd dnre vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                           $ replica of the dn switch
 Xdnren dnre avdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                            $ replica of the dn enable
 Xvbnoff vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                         $ parks vbn at vss while disabled
-Xvbncap vss vbn vss vss sg13_lv_nmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u                               $ 5.5 pF, holds vbn against the switching of the source nodes
+Xvbncap vss vbn vss vss sg13_lv_nmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u                              $ 5.5 pF, holds vbn against the switching of the source nodes
 
 * copy of Icp into the up reference diode
-Xcpyt vbpu vbn cpym vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                            $ replica of the dn output, upper device
-Xcpyb cpym vbn cpys vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ replica of the dn output, lower device
-Xcpysw cpys avdd cpye vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                            $ replica of the dn switch
+Xcpyt vbpu vbn cpym vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                             $ replica of the dn output, upper device
+Xcpyb cpym vbn cpys vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                $ replica of the dn output, lower device
+Xcpysw cpys avdd cpye vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                           $ replica of the dn switch
 Xcpyen cpye avdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                            $ replica of the dn enable
-Xuprd vbpu vbpu uprs avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=4.08p as=2.28p pd=25.36u ps=12.76u                            $ up reference diode, as the up output
-Xuprsw uprs vss upre avdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u                            $ replica of the up switch
-Xupren upre vss avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                         $ replica of the up enable
+Xuprd vbpu vbpu uprs avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=4.08p as=2.28p pd=25.36u ps=12.76u                        $ up reference diode, as the up output
+Xuprsw uprs vss upre avdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u                           $ replica of the up switch
+Xupren upre vss avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                        $ replica of the up enable
 Xvbpuoff vbpu en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                        $ parks vbpu at avdd while disabled
-Xvbpucap avdd vbpu avdd avdd sg13_lv_pmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u                          $ 5.5 pF, holds vbpu against the switching of the source nodes
+Xvbpucap avdd vbpu avdd avdd sg13_lv_pmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u                         $ 5.5 pF, holds vbpu against the switching of the source nodes
 
 * replica of both outputs with their drains joined at rep, which the trim amplifier holds at vctrl
-Xrupen rupe vss avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                         $ replica of the up enable
-Xrupsw rups vss rupe avdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u                            $ replica of the up switch
-Xrup rep vbpu rups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                              $ replica of the up output
+Xrupen rupe vss avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                        $ replica of the up enable
+Xrupsw rups vss rupe avdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u                           $ replica of the up switch
+Xrup rep vbpu rups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                          $ replica of the up output
 Xrdnt rep vbn rdnm vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                              $ replica of the dn output, upper device
-Xrdnb rdnm vbn rdns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ replica of the dn output, lower device
-Xrdnsw rdns avdd rdne vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                            $ replica of the dn switch
+Xrdnb rdnm vbn rdns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                $ replica of the dn output, lower device
+Xrdnsw rdns avdd rdne vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                           $ replica of the dn switch
 Xrdnen rdne avdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                            $ replica of the dn enable
-Xrepcap rep vss cap_cmim w=36.5u l=36.5u                                                                                $ 2 pF, dominant pole of the trim loop
+Xrepcap rep vss cap_cmim w=36.5u l=36.5u                                                                               $ 2 pF, dominant pole of the trim loop
 
 * trim amplifier, a current into the up diode that moves vbpu until rep sits at vctrl.
 * An NMOS pair covers vctrl above about 0.45 V and a PMOS pair below about 0.65 V.
-Xtnin1 tnm rep tntail vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ NMOS input pair
-Xtnin2 vbpu vctrl tntail vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                            $ NMOS input pair, on vctrl
-Xtnld1 tnm tnm avdd avdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                $ mirror into vbpu
-Xtnld2 vbpu tnm avdd avdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                               $ mirror into vbpu
-Xtntail tntail vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                              $ about Icp/4, so the reach scales with the trim
-Xtpin1 tpm rep tptail avdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                              $ PMOS input pair
-Xtpin2 vbpu vctrl tptail avdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                           $ PMOS input pair, on vctrl
-Xtpld1 tpm tpm vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                  $ mirror out of vbpu
-Xtpld2 vbpu tpm vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                 $ mirror out of vbpu
-Xtptail tptail vbp avdd avdd sg13_lv_pmos w=48u l=2u ng=3 ad=5.44p as=10.88p pd=32.68u ps=65.36u                        $ three I0 units
+Xtnin1 tnm rep tntail vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                              $ NMOS input pair
+Xtnin2 vbpu vctrl tntail vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                           $ NMOS input pair, on vctrl
+Xtnld1 tnm tnm avdd avdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                               $ mirror into vbpu
+Xtnld2 vbpu tnm avdd avdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                              $ mirror into vbpu
+Xtntail tntail vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                             $ about Icp/4, so the reach scales with the trim
+Xtpin1 tpm rep tptail avdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                             $ PMOS input pair
+Xtpin2 vbpu vctrl tptail avdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                          $ PMOS input pair, on vctrl
+Xtpld1 tpm tpm vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                 $ mirror out of vbpu
+Xtpld2 vbpu tpm vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                $ mirror out of vbpu
+Xtptail tptail vbp avdd avdd sg13_lv_pmos w=48u l=2u ng=3 ad=5.44p as=10.88p pd=32.68u ps=65.36u                       $ three I0 units
 
 * up output, switched in its source and clamped to vbpu while off
-Xupen upe pumpenb avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                       $ static enable, wide so the switch draws on a stiff node
-Xupsw ups up upe avdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u                                $ lifts the source node in about 40 ps, small to keep the detector's edge fast
-Xupclamp ups upb vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                           $ holds the source at the gate line while up is high
-Xupout vctrl vbpu ups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                           $ short for a small source node, wide to stay saturated at 0.19 V
+Xupen upe pumpenb avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                      $ static enable, wide so the switch draws on a stiff node
+Xupsw ups up upe avdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u                               $ lifts the source node in about 40 ps, small to keep the detector's edge fast
+Xupclamp ups upb vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                          $ holds the source at the gate line while up is high
+Xupout vctrl vbpu ups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                       $ short for a small source node, wide to stay saturated at 0.19 V
 
 * dn output, switched in its source and clamped to vbn while off
 Xdnen dne pump_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                           $ static enable, wide for a small drop
-Xdnsw dns dn dne vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ pulls the source node down in about 30 ps
+Xdnsw dns dn dne vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                $ pulls the source node down in about 30 ps
 Xdnclamp dns dnb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ holds the source at the gate line while dn is low
-Xdnoutb dnm vbn dns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ self-cascode lower device
-Xdnoutt vctrl vbn dnm vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                          $ self-cascode upper device, raises the output resistance
+Xdnoutb dnm vbn dns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                $ self-cascode lower device
+Xdnoutt vctrl vbn dnm vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ self-cascode upper device, raises the output resistance
 
 * dn bleed of Icp/250 while pump_en is high
 Xbleeden bleeds pump_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                 $ gates the bleed with the pump
@@ -125,19 +125,19 @@ Xbleed vctrl vbn bleeds vss sg13_lv_nmos w=0.3u l=95u ng=1 ad=0.102p as=0.102p p
 
 * assist legs of 4 x Icp into the filter's zero node, whole reference cycles
 Xaupsw aups assistupb avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ assist up switch
-Xaupclamp aups assist_up vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                 $ holds the source at the gate line while off
-Xaup0 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                            $ one up output unit
-Xaup1 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                            $ one up output unit
-Xaup2 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                            $ one up output unit
-Xaup3 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                            $ one up output unit
+Xaupclamp aups assist_up vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                  $ holds the source at the gate line while off
+Xaup0 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                        $ one up output unit
+Xaup1 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                        $ one up output unit
+Xaup2 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                        $ one up output unit
+Xaup3 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                        $ one up output unit
 Xadnsw adns assist_dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                       $ assist dn switch
-Xadnclamp adns assistdnb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                   $ holds the source at the gate line while off
-Xadnb0 adnm0 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
-Xadnt0 zero vbn adnm0 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                          $ one dn output unit, upper device
-Xadnb1 adnm1 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
-Xadnt1 zero vbn adnm1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                          $ one dn output unit, upper device
-Xadnb2 adnm2 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
-Xadnt2 zero vbn adnm2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                          $ one dn output unit, upper device
-Xadnb3 adnm3 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ one dn output unit, lower device
-Xadnt3 zero vbn adnm3 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                          $ one dn output unit, upper device
+Xadnclamp adns assistdnb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                  $ holds the source at the gate line while off
+Xadnb0 adnm0 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                              $ one dn output unit, lower device
+Xadnt0 zero vbn adnm0 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ one dn output unit, upper device
+Xadnb1 adnm1 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                              $ one dn output unit, lower device
+Xadnt1 zero vbn adnm1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ one dn output unit, upper device
+Xadnb2 adnm2 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                              $ one dn output unit, lower device
+Xadnt2 zero vbn adnm2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ one dn output unit, upper device
+Xadnb3 adnm3 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                              $ one dn output unit, lower device
+Xadnt3 zero vbn adnm3 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ one dn output unit, upper device
 .ends tapro_cp

@@ -18,9 +18,9 @@ When fb is high for more than half its period, there are phases where a referenc
 
 | Attempt | Change | fd_sign_n8, n10, n12 | Mean pump current at tt, fast and slow |
 |---|---|---|---|
-| 1 | first cut of the pump, switches between the legs and vctrl; pfd bench with fb from a 50 ohm source (duty cycles then taken as 50%, 40% and 50%) | -1, +1, -1 at every corner | N = 12: -0.061 and -0.015 pC per cycle |
+| 1 | first cut of the pump with its switches between the legs and vctrl, pfd bench with fb from a 50 ohm source (duty cycles then taken as 50%, 40% and 50%) | -1, +1, -1 at every corner | N = 12: -0.061 and -0.015 pC per cycle |
 | 2 | switches halved, bench corrected to the divider's duty cycles | -1, -1, -1 at every corner | N = 12: -0.104 and -0.054 pC per cycle |
-| 3 | switched-source pump; detector bench with fb from the divider chain over whole beats; divider as before (50%, 60% and 67% high) | +1, -1, -1 at tt | see below |
+| 3 | switched-source pump, and the detector bench with fb from the divider chain over whole beats, divider as before (50%, 60% and 67% high) | +1, -1, -1 at tt | see below |
 
 In attempt 3 the detector bench ran at tt (bench of commit 5ee68a3, pump of commit 9d56d4f, schematic) and gave these mean currents, beside Icp = 13.25 uA at trim code 3 from the pump bench at tt on the same pump:
 
