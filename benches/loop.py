@@ -1,5 +1,6 @@
 """Tapro's closed loop at N = 12 on transistors, from presets that its own tuning sweep finds."""
 
+import math
 import os
 import sys
 import time
@@ -17,6 +18,7 @@ from tapro.waves import WaveformError, frequency  # noqa: E402
 N = 12
 SWEEP_FROM = 15e-9
 SWEEP_STOP = 45e-9
+PRE_ROLL = 10e-9
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TOP = ROOT / "spice/tapro_pll.spice"
 
@@ -76,20 +78,35 @@ def find_presets(setting):
     return band, trim, vctrl
 
 
+def whole_run_corners(arguments):
+    """Corners that the configuration gives the whole transistor run, from --whole tt,ss,ff."""
+    if len(arguments) != 2 or arguments[0] != "--whole":
+        sys.exit("loop: usage: loop.py --whole CORNER[,CORNER...]")
+    return arguments[1].split(",")
+
+
 def main():
     setting = Setting()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in whole_run_corners(sys.argv[1:]):
+        sys.exit(f"loop: the configuration gives corner {corner!r} the two-run pair, which this bench does not build")
     started = time.monotonic()
     band, trim, vctrl = find_presets(setting)
 
-    # The reference stays low until its first edge, 0.5 ns ahead of the fb edge that a
-    # pump-off run found, so the closed-loop run matches that run until then.
+    # fb with the pump off, which the closed-loop run repeats until the step
     stop = ENABLE_AT + 2 * PERIOD
     waves, _ = setting.run("phase", "fb phase with the pump off and no reference", band, trim, vctrl, stop)
-    reference_edge = loopdeck.first_fb_edge(waves, setting.vdd) - INITIAL_LEAD
-    enable = reference_edge - 1e-9
-    stop = enable + SETTLE
+    step_edge = loopdeck.first_fb_edge(waves, setting.vdd) - INITIAL_LEAD
+
+    # The reference runs from the start with the pump's reference branch up, so the detector is
+    # in its running state at the step. pump_en rises a quarter period ahead of the step edge,
+    # while the reference and fb are both low and neither pump switch is on.
+    first_edge = step_edge - math.floor((step_edge - PRE_ROLL) / PERIOD) * PERIOD
+    enable = step_edge - PERIOD / 4
+    stop = step_edge + SETTLE
     waves, seconds = setting.run("loop", "closed loop at N = 12", band, trim, vctrl, stop, pump_enable_at=enable,
-                                 reference_delay=reference_edge - EDGE / 2, save=("i(vavdd)", "i(vdvdd)"))
+                                 reference_delay=first_edge - EDGE / 2, save=("i(vavdd)", "i(vdvdd)"))
+    print(f"loop_run_minutes = {seconds / 60:.1f}")
 
     references, phases = loopdeck.phases(waves, setting.vdd, setting.dvdd, enable, stop)
     np.savetxt(setting.folder / "phases.txt", np.column_stack([references, phases]),
@@ -101,6 +118,7 @@ def main():
         sys.exit("loop: the loop did not settle, so phase error, spur and power are not given")
 
     # figures over the settled tail
+    print(f"settle_10ps_us = {lock.settling_time(references, phases) * 1e6:.3f}")
     print(f"phase_error_ps = {abs(lock.final_phase(phases)) * 1e12:.2f}")
     for name, value in loopdeck.settled_figures(waves, setting.vdd, stop).items():
         print(f"{name} = {value:.4f}")
@@ -113,7 +131,6 @@ def main():
     loads = presets.device_count(STDCELL.read_text(), "sg13g2_dfrbp_1") * 8
     pll = presets.device_count(setting.netlist.read_text() + TOP.read_text(), "tapro_pll")
     print(f"devices = {pll + loads}")
-    print(f"loop_run_minutes = {seconds / 60:.1f}")
     print(f"bench_minutes = {(time.monotonic() - started) / 60:.1f}")
 
 

@@ -77,3 +77,17 @@ def spur_dbc(edges, carrier, offset):
     amplitude = 2 * abs(np.mean(deviation[:-1] * np.exp(-1j * phase)))
     beta = 2 * np.pi * carrier * amplitude
     return 20 * np.log10(max(beta / 2, 1e-15))
+
+
+def settling_time(references, phases, tolerance=10e-12, last=20):
+    """Time from the first reference edge to the edge from which every fb edge stays within
+    tolerance of the final mean phase; NaN when the run ends before that has held for `last` cycles."""
+    references, phases = np.asarray(references, float), np.asarray(phases, float)
+    if references.size != phases.size:
+        raise WaveformError("there must be one phase for each reference edge")
+    settled = final_phase(phases, last)
+    outside = np.flatnonzero(np.isnan(phases) | (np.abs(phases - settled) > tolerance))
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if phases.size - first < last:
+        return float("nan")
+    return float(references[first] - references[0])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tapro.lock import cycle_phases, final_phase, locked_cycles, spur_dbc
+from tapro.lock import cycle_phases, final_phase, locked_cycles, settling_time, spur_dbc
 from tapro.waves import WaveformError
 
 PERIOD = 20e-9
@@ -78,3 +78,26 @@ def test_spur_needs_whole_offset_periods():
         spur_dbc(modulated_edges(1e-12)[:-7], 600e6, 50e6)
     with pytest.raises(WaveformError):
         spur_dbc([0, 1e-9], 600e6, 50e6)
+
+
+def test_settling_time_is_the_edge_after_the_last_one_outside_tolerance():
+    references = np.arange(100) * PERIOD
+    # |500 ps * 0.9^k| <= 10 ps from k = 38 on, and <= 20 ps from k = 31 on
+    assert settling_time(references, settling(100)) == pytest.approx(38 * PERIOD)
+    assert settling_time(references, settling(100), tolerance=20e-12) == pytest.approx(31 * PERIOD)
+
+
+def test_settling_time_follows_the_sign_of_the_error():
+    references = np.arange(100) * PERIOD
+    early = settling(100, error=-500e-12, final=12e-12)
+    assert settling_time(references, early) == pytest.approx(38 * PERIOD)
+
+
+def test_settling_time_is_nan_when_the_run_ends_too_soon():
+    references = np.arange(50) * PERIOD
+    assert np.isnan(settling_time(references, settling(50, decay=0.95)))
+
+
+def test_settling_time_needs_a_phase_for_every_reference_edge():
+    with pytest.raises(WaveformError):
+        settling_time(np.arange(10) * PERIOD, settling(9))
