@@ -1,0 +1,333 @@
+`timescale 1ns / 1fs
+
+// Real-number stand-in for tapro_pll with its output load. Every block follows its measured
+// transfer: the reference buffer's delays, the detector's set and clear rules, the pump's charge
+// per pulse with its bleed and assist legs, the filter solved exactly between events, the taps,
+// the ring's band curves and the dividers. The values come from the file named by
+// +tapro_params=PATH, one "name value" a line in SI units, or else from the typical set below.
+module tapro_analog (
+    input  logic       refin,
+    input  logic       en, pump_en, assist_up, assist_dn,
+    input  logic [2:0] band, trim,
+    input  logic [1:0] nsel,
+    input  logic       sel_lo, sel_mid, sel_hi,
+    output logic       refclk,
+    output logic       fb,
+    output logic       clkout
+);
+
+    localparam int POINTS = 7;
+
+    // state a bench may read
+    real vctrl = 0.0;
+    real zero = 0.0;
+    real frequency_hz = 0.0;
+
+    // knobs a bench may write
+    real frequency_scale = 1.0;
+    real tuning_scale = 1.0;
+    real assist_scale = 1.0;
+
+    int violations = 0;
+
+    // Typical values, from the model bench at tt on the schematic (see doc/model.md).
+    real avdd_v = 1.2;
+    real refbuf_rise_s = 50.5e-12;
+    real refbuf_fall_s = 95.0e-12;
+    real up_set_s = 45.0e-12;
+    real up_clear_s = 60.0e-12;
+    real dn_set_s = 40.0e-12;
+    real dn_clear_s = 35.0e-12;
+    real pulse_min_s = 15.0e-12;
+    real icp_a [8] = '{8.57e-6, 9.99e-6, 11.41e-6, 12.83e-6, 14.24e-6, 15.66e-6, 17.07e-6, 18.48e-6};
+    real up_slope = 1.0;
+    real dn_slope = 1.0;
+    real up_q0_c = 0.2e-15;
+    real dn_q0_c = 0.6e-15;
+    real bleed_ratio = 0.004;
+    real assist_ratio = 4.0;
+    real r1_ohm = 20.0e3;
+    real c0_f = 39.6e-12;
+    real c2_f = 1.03e-12;
+    real tap_v [3] = '{0.3, 0.6, 0.9};
+    real tap_vctrl_tau_s = 0.15e-6;
+    real tap_zero_tau_s = 0.15e-6;
+    real ring_start_s = 20.0e-9;
+    real ring_v [POINTS] = '{0.0, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2};
+    real ring_hz [8][POINTS] = '{
+        '{307e6, 346e6, 378e6, 410e6, 441e6, 470e6, 520e6},
+        '{359e6, 404e6, 441e6, 477e6, 513e6, 546e6, 604e6},
+        '{409e6, 459e6, 501e6, 542e6, 582e6, 619e6, 684e6},
+        '{458e6, 513e6, 559e6, 604e6, 648e6, 689e6, 760e6},
+        '{505e6, 565e6, 615e6, 664e6, 712e6, 756e6, 833e6},
+        '{551e6, 615e6, 668e6, 720e6, 771e6, 818e6, 900e6},
+        '{595e6, 663e6, 720e6, 777e6, 830e6, 880e6, 966e6},
+        '{638e6, 708e6, 770e6, 831e6, 885e6, 935e6, 1025e6}
+    };
+    real clkout_delay_s = 60.0e-12;
+    real fb_rise_s = 400.0e-12;
+    real fb_fall_s = 400.0e-12;
+    real fb_duty [3] = '{0.5, 0.5, 0.5};
+
+    // parameter file, and a preset of vctrl and C0 for benches that start near lock
+    initial begin : read_parameters
+        string path, name;
+        real value, preset;
+        int file, fields;
+        bit known;
+        if ($value$plusargs("tapro_vctrl=%f", preset)) begin
+            vctrl = preset;
+            zero = preset;
+        end
+        if ($value$plusargs("tapro_params=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "tapro_analog: cannot open %s", path);
+            while (!$feof(file)) begin
+                fields = $fscanf(file, "%s %f\n", name, value);
+                if (fields == 2) begin
+                    known = set_parameter(name, value);
+                    if (!known) $fatal(1, "tapro_analog: unknown parameter %s in %s", name, path);
+                end else if (fields > 0) begin
+                    $fatal(1, "tapro_analog: unreadable line in %s", path);
+                end
+            end
+            $fclose(file);
+        end
+    end
+
+    function automatic bit set_parameter(string name, real value);
+        case (name)
+            "avdd_v": avdd_v = value;
+            "refbuf_rise_s": refbuf_rise_s = value;
+            "refbuf_fall_s": refbuf_fall_s = value;
+            "up_set_s": up_set_s = value;
+            "up_clear_s": up_clear_s = value;
+            "dn_set_s": dn_set_s = value;
+            "dn_clear_s": dn_clear_s = value;
+            "pulse_min_s": pulse_min_s = value;
+            "up_slope": up_slope = value;
+            "dn_slope": dn_slope = value;
+            "up_q0_c": up_q0_c = value;
+            "dn_q0_c": dn_q0_c = value;
+            "bleed_ratio": bleed_ratio = value;
+            "assist_ratio": assist_ratio = value;
+            "r1_ohm": r1_ohm = value;
+            "c0_f": c0_f = value;
+            "c2_f": c2_f = value;
+            "tap_vctrl_tau_s": tap_vctrl_tau_s = value;
+            "tap_zero_tau_s": tap_zero_tau_s = value;
+            "ring_start_s": ring_start_s = value;
+            "clkout_delay_s": clkout_delay_s = value;
+            "fb_rise_s": fb_rise_s = value;
+            "fb_fall_s": fb_fall_s = value;
+            default: begin
+                for (int code = 0; code < 8; code++)
+                    if (name == $sformatf("icp_a_%0d", code)) begin icp_a[code] = value; return 1; end
+                for (int k = 0; k < 3; k++) begin
+                    if (name == $sformatf("tap_v_%0d", k)) begin tap_v[k] = value; return 1; end
+                    if (name == $sformatf("fb_duty_%0d", k)) begin fb_duty[k] = value; return 1; end
+                end
+                for (int k = 0; k < POINTS; k++) begin
+                    if (name == $sformatf("ring_v_%0d", k)) begin ring_v[k] = value; return 1; end
+                    for (int code = 0; code < 8; code++)
+                        if (name == $sformatf("ring_hz_%0d_%0d", code, k)) begin ring_hz[code][k] = value; return 1; end
+                end
+                return 0;
+            end
+        endcase
+        return 1;
+    endfunction
+
+    // Under Verilator 5.046, $realtime inside an arithmetic expression counts whole time units,
+    // so the time is copied into a real before it is scaled.
+    function automatic real now_s();
+        real time_ns;
+        time_ns = $realtime;
+        return time_ns * 1.0e-9;
+    endfunction
+
+    function automatic void violation(string what);
+        violations++;
+        $error("tapro_analog: %s at %.3f ns", what, $realtime);
+    endfunction
+
+    // Filter: R1 in series with C0, C2 across. Between events the currents into vctrl and zero
+    // are constant, so the total charge grows linearly and the difference v - z relaxes with
+    // tau = R1 C0 C2 / (C0 + C2). While a tap forces, both nodes relax towards the tap instead.
+    real vctrl_current = 0.0;
+    real zero_current = 0.0;
+    int forcing = -1;
+    real updated_s = 0.0;
+
+    function automatic void advance();
+        real dt, sum, charge, difference, settled, tau;
+        dt = now_s() - updated_s;
+        updated_s = now_s();
+        if (dt <= 0.0) return;
+        if (forcing >= 0) begin
+            vctrl = tap_v[forcing] + (vctrl - tap_v[forcing]) * $exp(-dt / tap_vctrl_tau_s);
+            zero = tap_v[forcing] + (zero - tap_v[forcing]) * $exp(-dt / tap_zero_tau_s);
+        end else begin
+            sum = c0_f + c2_f;
+            charge = c2_f * vctrl + c0_f * zero + (vctrl_current + zero_current) * dt;
+            settled = r1_ohm * (vctrl_current * c0_f - zero_current * c2_f) / sum;
+            tau = r1_ohm * c0_f * c2_f / sum;
+            difference = settled + (vctrl - zero - settled) * $exp(-dt / tau);
+            vctrl = (charge + c0_f * difference) / sum;
+            zero = (charge - c2_f * difference) / sum;
+        end
+        if (vctrl < 0.0 || vctrl > avdd_v) violation($sformatf("vctrl = %.4f V lies outside 0 to AVDD", vctrl));
+    endfunction
+
+    // Currents that hold until the next change of an input
+    function automatic void drive();
+        real icp;
+        int selected;
+        icp = icp_a[trim];
+        vctrl_current = (en && pump_en) ? -bleed_ratio * icp : 0.0;
+        zero_current = 0.0;
+        if (en && assist_up) zero_current += assist_scale * assist_ratio * icp;
+        if (en && assist_dn) zero_current -= assist_scale * assist_ratio * icp;
+        selected = int'(sel_lo) + int'(sel_mid) + int'(sel_hi);
+        if (selected > 1) violation("two taps force vctrl at once");
+        forcing = sel_lo ? 0 : sel_mid ? 1 : sel_hi ? 2 : -1;
+    endfunction
+
+    always @(en or pump_en or assist_up or assist_dn or trim or sel_lo or sel_mid or sel_hi) begin
+        advance();
+        drive();
+    end
+
+    // logic inputs must be known once time runs
+    always @(en or pump_en or assist_up or assist_dn or band or trim or nsel or sel_lo or sel_mid or sel_hi)
+        if ($realtime > 0 && (^{en, pump_en, assist_up, assist_dn, band, trim, nsel, sel_lo, sel_mid, sel_hi}) === 1'bx)
+            violation("a logic input is unknown");
+
+    always @(nsel)
+        if ($realtime > 0 && nsel == 2'd3) violation("nsel = 3 selects no modulus");
+
+    // reference buffer
+    initial refclk = 1'b0;
+    always @(posedge refin) refclk <= #(refbuf_rise_s * 1.0e9) 1'b1;
+    always @(negedge refin) refclk <= #(refbuf_fall_s * 1.0e9) 1'b0;
+
+    // Detector: UP is set at a reference edge only while fb is low and released once fb is
+    // high; DN is set at an fb edge only while the reference is low and released once the
+    // reference is high. Each rule acts on copies of ref and fb delayed by its own measured delay.
+    logic ref_for_up = 1'b0, fb_for_up = 1'b0, fb_for_dn = 1'b0, ref_for_dn = 1'b0;
+    logic up = 1'b0, dn = 1'b0;
+    real up_since = 0.0, dn_since = 0.0, pump_since = 0.0;
+
+    always @(posedge refclk) ref_for_up <= #(up_set_s * 1.0e9) 1'b1;
+    always @(negedge refclk) ref_for_up <= #(up_set_s * 1.0e9) 1'b0;
+    always @(posedge fb) fb_for_up <= #(up_clear_s * 1.0e9) 1'b1;
+    always @(negedge fb) fb_for_up <= #(up_clear_s * 1.0e9) 1'b0;
+    always @(posedge fb) fb_for_dn <= #(dn_set_s * 1.0e9) 1'b1;
+    always @(negedge fb) fb_for_dn <= #(dn_set_s * 1.0e9) 1'b0;
+    always @(posedge refclk) ref_for_dn <= #(dn_clear_s * 1.0e9) 1'b1;
+    always @(negedge refclk) ref_for_dn <= #(dn_clear_s * 1.0e9) 1'b0;
+
+    always @(posedge ref_for_up)
+        if (!fb_for_up && !up) begin
+            up = 1'b1;
+            up_since = now_s();
+        end
+
+    always @(posedge fb_for_up)
+        if (up) begin
+            up = 1'b0;
+            pump_pulse(1.0, up_slope, up_q0_c, now_s() - (up_since > pump_since ? up_since : pump_since));
+        end
+
+    always @(posedge fb_for_dn)
+        if (!ref_for_dn && !dn) begin
+            dn = 1'b1;
+            dn_since = now_s();
+        end
+
+    always @(posedge ref_for_dn)
+        if (dn) begin
+            dn = 1'b0;
+            pump_pulse(-1.0, dn_slope, dn_q0_c, now_s() - (dn_since > pump_since ? dn_since : pump_since));
+        end
+
+    always @(posedge pump_en) pump_since = now_s();
+
+    // Pump: a pulse of width w moves slope x Icp x w + Q0 onto vctrl as it ends. The switches
+    // conduct only while pump_en is high, and a pulse under the narrowest width moves nothing.
+    function automatic void pump_pulse(real sign, real slope, real q0, real width);
+        if (!(en && pump_en) || width < pulse_min_s) return;
+        advance();
+        vctrl += sign * (slope * icp_a[trim] * width + q0) / c2_f;
+        if (vctrl < 0.0 || vctrl > avdd_v) violation($sformatf("vctrl = %.4f V lies outside 0 to AVDD", vctrl));
+    endfunction
+
+    // Ring: each band's frequency is interpolated in its measured curve. tuning_scale scales the
+    // curve's departure from its value at AVDD/2, so 0 leaves each band at its mid-tap frequency.
+    function automatic real band_hz(int code, real volts);
+        int k;
+        if (volts <= ring_v[0]) return ring_hz[code][0];
+        if (volts >= ring_v[POINTS - 1]) return ring_hz[code][POINTS - 1];
+        k = 0;
+        while (volts > ring_v[k + 1]) k++;
+        return ring_hz[code][k] + (ring_hz[code][k + 1] - ring_hz[code][k]) * (volts - ring_v[k]) / (ring_v[k + 1] - ring_v[k]);
+    endfunction
+
+    function automatic real ring_frequency();
+        real middle;
+        middle = band_hz(int'(band), avdd_v / 2.0);
+        return frequency_scale * (middle + tuning_scale * (band_hz(int'(band), vctrl) - middle));
+    endfunction
+
+    logic ring = 1'b0;
+    bit running = 1'b0;
+
+    always begin
+        wait (en === 1'b1);
+        #(ring_start_s * 1.0e9);
+        running = 1'b1;
+        while (en === 1'b1) begin
+            advance();
+            frequency_hz = ring_frequency();
+            if (frequency_hz <= 0.0) $fatal(1, "tapro_analog: the ring frequency is not positive");
+            #(0.5e9 / frequency_hz);
+            if (en === 1'b1) ring = ~ring;
+        end
+        running = 1'b0;
+        frequency_hz = 0.0;
+        ring = 1'b0;
+    end
+
+    // output buffer
+    initial clkout = 1'b0;
+    always @(posedge ring) clkout <= #(clkout_delay_s * 1.0e9) 1'b1;
+    always @(negedge ring) clkout <= #(clkout_delay_s * 1.0e9) 1'b0;
+
+    // Dividers: fb rises at the terminal count, where a new modulus is taken, and falls after
+    // the measured share of the period, counted in ring half cycles.
+    int halves = 0;
+    int modulus = 12;
+    int high_halves = 12;
+    logic divided = 1'b0;
+
+    always @(ring or negedge en) begin
+        if (en !== 1'b1 || !running) begin
+            halves = 0;
+            divided = 1'b0;
+        end else begin
+            if (halves == 0) begin
+                modulus = nsel == 2'd0 ? 8 : nsel == 2'd1 ? 10 : 12;
+                high_halves = int'($rtoi(fb_duty[nsel == 2'd3 ? 2 : nsel] * 2.0 * modulus + 0.5));
+                divided = 1'b1;
+            end else if (halves == high_halves) begin
+                divided = 1'b0;
+            end
+            halves = (halves + 1) % (2 * modulus);
+        end
+    end
+
+    initial fb = 1'b0;
+    always @(posedge divided) fb <= #(fb_rise_s * 1.0e9) 1'b1;
+    always @(negedge divided) fb <= #(fb_fall_s * 1.0e9) 1'b0;
+
+endmodule
