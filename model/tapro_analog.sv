@@ -54,15 +54,16 @@ module tapro_analog (
     real tap_zero_tau_s = 0.15e-6;
     real ring_start_s = 20.0e-9;
     real ring_v [POINTS] = '{0.0, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2};
-    real ring_hz [8][POINTS] = '{
-        '{307e6, 346e6, 378e6, 410e6, 441e6, 470e6, 520e6},
-        '{359e6, 404e6, 441e6, 477e6, 513e6, 546e6, 604e6},
-        '{409e6, 459e6, 501e6, 542e6, 582e6, 619e6, 684e6},
-        '{458e6, 513e6, 559e6, 604e6, 648e6, 689e6, 760e6},
-        '{505e6, 565e6, 615e6, 664e6, 712e6, 756e6, 833e6},
-        '{551e6, 615e6, 668e6, 720e6, 771e6, 818e6, 900e6},
-        '{595e6, 663e6, 720e6, 777e6, 830e6, 880e6, 966e6},
-        '{638e6, 708e6, 770e6, 831e6, 885e6, 935e6, 1025e6}
+    // band curves, band by band, each over the vctrl grid ring_v
+    real ring_hz [8 * POINTS] = '{
+        307e6, 346e6, 378e6, 410e6, 441e6, 470e6, 520e6,
+        359e6, 404e6, 441e6, 477e6, 513e6, 546e6, 604e6,
+        409e6, 459e6, 501e6, 542e6, 582e6, 619e6, 684e6,
+        458e6, 513e6, 559e6, 604e6, 648e6, 689e6, 760e6,
+        505e6, 565e6, 615e6, 664e6, 712e6, 756e6, 833e6,
+        551e6, 615e6, 668e6, 720e6, 771e6, 818e6, 900e6,
+        595e6, 663e6, 720e6, 777e6, 830e6, 880e6, 966e6,
+        638e6, 708e6, 770e6, 831e6, 885e6, 935e6, 1025e6
     };
     real clkout_delay_s = 60.0e-12;
     real fb_rise_s = 400.0e-12;
@@ -95,47 +96,57 @@ module tapro_analog (
         end
     end
 
+    // Icarus 13 compares a string in a case statement by width, and stops with a segmentation
+    // fault on a return from inside a loop, so the names are matched with == and a flag.
     function automatic bit set_parameter(string name, real value);
-        case (name)
-            "avdd_v": avdd_v = value;
-            "refbuf_rise_s": refbuf_rise_s = value;
-            "refbuf_fall_s": refbuf_fall_s = value;
-            "up_set_s": up_set_s = value;
-            "up_clear_s": up_clear_s = value;
-            "dn_set_s": dn_set_s = value;
-            "dn_clear_s": dn_clear_s = value;
-            "pulse_min_s": pulse_min_s = value;
-            "up_slope": up_slope = value;
-            "dn_slope": dn_slope = value;
-            "up_q0_c": up_q0_c = value;
-            "dn_q0_c": dn_q0_c = value;
-            "bleed_ratio": bleed_ratio = value;
-            "assist_ratio": assist_ratio = value;
-            "r1_ohm": r1_ohm = value;
-            "c0_f": c0_f = value;
-            "c2_f": c2_f = value;
-            "tap_vctrl_tau_s": tap_vctrl_tau_s = value;
-            "tap_zero_tau_s": tap_zero_tau_s = value;
-            "ring_start_s": ring_start_s = value;
-            "clkout_delay_s": clkout_delay_s = value;
-            "fb_rise_s": fb_rise_s = value;
-            "fb_fall_s": fb_fall_s = value;
-            default: begin
-                for (int code = 0; code < 8; code++)
-                    if (name == $sformatf("icp_a_%0d", code)) begin icp_a[code] = value; return 1; end
-                for (int k = 0; k < 3; k++) begin
-                    if (name == $sformatf("tap_v_%0d", k)) begin tap_v[k] = value; return 1; end
-                    if (name == $sformatf("fb_duty_%0d", k)) begin fb_duty[k] = value; return 1; end
-                end
-                for (int k = 0; k < POINTS; k++) begin
-                    if (name == $sformatf("ring_v_%0d", k)) begin ring_v[k] = value; return 1; end
-                    for (int code = 0; code < 8; code++)
-                        if (name == $sformatf("ring_hz_%0d_%0d", code, k)) begin ring_hz[code][k] = value; return 1; end
-                end
-                return 0;
+        string wanted;
+        bit found;
+        found = 1'b1;
+        if (name == "avdd_v") avdd_v = value;
+        else if (name == "refbuf_rise_s") refbuf_rise_s = value;
+        else if (name == "refbuf_fall_s") refbuf_fall_s = value;
+        else if (name == "up_set_s") up_set_s = value;
+        else if (name == "up_clear_s") up_clear_s = value;
+        else if (name == "dn_set_s") dn_set_s = value;
+        else if (name == "dn_clear_s") dn_clear_s = value;
+        else if (name == "pulse_min_s") pulse_min_s = value;
+        else if (name == "up_slope") up_slope = value;
+        else if (name == "dn_slope") dn_slope = value;
+        else if (name == "up_q0_c") up_q0_c = value;
+        else if (name == "dn_q0_c") dn_q0_c = value;
+        else if (name == "bleed_ratio") bleed_ratio = value;
+        else if (name == "assist_ratio") assist_ratio = value;
+        else if (name == "r1_ohm") r1_ohm = value;
+        else if (name == "c0_f") c0_f = value;
+        else if (name == "c2_f") c2_f = value;
+        else if (name == "tap_vctrl_tau_s") tap_vctrl_tau_s = value;
+        else if (name == "tap_zero_tau_s") tap_zero_tau_s = value;
+        else if (name == "ring_start_s") ring_start_s = value;
+        else if (name == "clkout_delay_s") clkout_delay_s = value;
+        else if (name == "fb_rise_s") fb_rise_s = value;
+        else if (name == "fb_fall_s") fb_fall_s = value;
+        else begin
+            found = 1'b0;
+            for (int code = 0; code < 8; code++) begin
+                wanted = $sformatf("icp_a_%0d", code);
+                if (name == wanted) begin icp_a[code] = value; found = 1'b1; end
             end
-        endcase
-        return 1;
+            for (int k = 0; k < 3; k++) begin
+                wanted = $sformatf("tap_v_%0d", k);
+                if (name == wanted) begin tap_v[k] = value; found = 1'b1; end
+                wanted = $sformatf("fb_duty_%0d", k);
+                if (name == wanted) begin fb_duty[k] = value; found = 1'b1; end
+            end
+            for (int k = 0; k < POINTS; k++) begin
+                wanted = $sformatf("ring_v_%0d", k);
+                if (name == wanted) begin ring_v[k] = value; found = 1'b1; end
+            end
+            for (int k = 0; k < 8 * POINTS; k++) begin
+                wanted = $sformatf("ring_hz_%0d_%0d", k / POINTS, k % POINTS);
+                if (name == wanted) begin ring_hz[k] = value; found = 1'b1; end
+            end
+        end
+        return found;
     endfunction
 
     // Under Verilator 5.046, $realtime inside an arithmetic expression counts whole time units,
@@ -266,11 +277,13 @@ module tapro_analog (
     // curve's departure from its value at AVDD/2, so 0 leaves each band at its mid-tap frequency.
     function automatic real band_hz(int code, real volts);
         int k;
-        if (volts <= ring_v[0]) return ring_hz[code][0];
-        if (volts >= ring_v[POINTS - 1]) return ring_hz[code][POINTS - 1];
+        int first;
+        first = code * POINTS;
+        if (volts <= ring_v[0]) return ring_hz[first];
+        if (volts >= ring_v[POINTS - 1]) return ring_hz[first + POINTS - 1];
         k = 0;
         while (volts > ring_v[k + 1]) k++;
-        return ring_hz[code][k] + (ring_hz[code][k + 1] - ring_hz[code][k]) * (volts - ring_v[k]) / (ring_v[k + 1] - ring_v[k]);
+        return ring_hz[first + k] + (ring_hz[first + k + 1] - ring_hz[first + k]) * (volts - ring_v[k]) / (ring_v[k + 1] - ring_v[k]);
     endfunction
 
     function automatic real ring_frequency();

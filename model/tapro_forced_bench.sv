@@ -1,8 +1,8 @@
 `timescale 1ns / 1fs
 
-// Loop of tapro_analog with band, trim and N held and no sequencer, started from a preset
-// vctrl with the reference's first edge a chosen time ahead of an fb edge. It writes every
-// reference and fb rising edge, in ns, to the file named by +edges.
+// Loop of tapro_analog with band, trim and N held and no sequencer, from a preset vctrl. The
+// reference starts at +first_ns and pump_en rises at +pump_ns, each only when given. Every
+// reference and fb rising edge is written, in ns, to the file named by +edges.
 module tapro_forced_bench;
 
     logic refin, refclk, fb, clkout;
@@ -19,14 +19,13 @@ module tapro_forced_bench;
 
     int edges_file;
     string path;
-    int n = 12, code = 0, cycles = 250;
-    real lead_ps = 500.0, pump_lead_ps = 1000.0, settle_ns = 100.0;
+    int n = 12, code = 0, cycles = 0;
+    real first_ns = -1.0, pump_ns = -1.0, stop_ns = 0.0;
 
     always @(posedge refin) $fdisplay(edges_file, "ref %.6f", $realtime);
     always @(posedge fb) $fdisplay(edges_file, "fb %.6f", $realtime);
 
     initial begin
-        real first_fb, second_fb, first_reference, now_ns;
         if (!$value$plusargs("edges=%s", path)) $fatal(1, "tapro_forced_bench: +edges=PATH is missing");
         edges_file = $fopen(path, "w");
         if (edges_file == 0) $fatal(1, "tapro_forced_bench: cannot write %s", path);
@@ -35,22 +34,30 @@ module tapro_forced_bench;
         if ($value$plusargs("band=%d", code)) band = 3'(code);
         if ($value$plusargs("trim=%d", code)) trim = 3'(code);
         void'($value$plusargs("cycles=%d", cycles));
-        void'($value$plusargs("lead_ps=%f", lead_ps));
-        void'($value$plusargs("pump_lead_ps=%f", pump_lead_ps));
+        void'($value$plusargs("first_ns=%f", first_ns));
+        void'($value$plusargs("pump_ns=%f", pump_ns));
+        void'($value$plusargs("stop_ns=%f", stop_ns));
         if ($value$plusargs("modulation=%s", path)) source.open_modulation(path);
         en = 1'b1;
+    end
 
-        // fb phase with the pump off, where vctrl stays at its preset
-        #(settle_ns);
-        @(posedge fb) first_fb = $realtime;
-        @(posedge fb) second_fb = $realtime;
-        first_reference = 2.0 * second_fb - first_fb - lead_ps * 1.0e-3;
-        now_ns = $realtime;
-        if (first_reference - pump_lead_ps * 1.0e-3 <= now_ns)
-            $fatal(1, "tapro_forced_bench: the lead is longer than an fb period");
+    // reference
+    initial begin
+        #0;
+        if (first_ns >= 0.0) source.run(first_ns, cycles);
+    end
 
-        #(first_reference - pump_lead_ps * 1.0e-3 - now_ns) pump_en = 1'b1;
-        source.run(first_reference, cycles);
+    initial begin
+        #0;
+        if (pump_ns >= 0.0) #(pump_ns) pump_en = 1'b1;
+    end
+
+    // end of the run, after the last reference edge or at +stop_ns
+    initial begin
+        real last_ns;
+        #0;
+        last_ns = first_ns >= 0.0 ? first_ns + cycles * source.period_ns : 0.0;
+        #(last_ns > stop_ns ? last_ns : stop_ns);
         $fdisplay(edges_file, "end %.6f violations %0d", $realtime, dut.violations);
         $fclose(edges_file);
         $finish;
