@@ -184,6 +184,17 @@ module tapro_ctrl_tb;
             bench_fb <= #(reference_period * 1.5 + offset) 1'b0;
         end
 
+    // A train of edges that ends at a given time
+    event    lay_out_edges;
+    realtime planned_last = 0.0, planned_period = NOMINAL_PERIOD;
+    int      planned_edges = 0;
+
+    always @(lay_out_edges)
+        for (int k = 0; k < planned_edges; k++) begin
+            bench_fb <= #(planned_last - (planned_edges - 1 - k) * planned_period - $realtime) 1'b1;
+            bench_fb <= #(planned_last - (planned_edges - 1 - k) * planned_period + planned_period / 2.0 - $realtime) 1'b0;
+        end
+
     // Register port, synchronous to the reference
     task automatic write_register(input int address, input int value);
         @(negedge refclk);
@@ -446,7 +457,7 @@ module tapro_ctrl_tb;
     // The high tap's window ends with its 144th fb edge on the sampling edge of the reference
     task automatic count_on_carry();
         bit reached;
-        realtime window_start, capture, period, high_time;
+        realtime window_start, capture, high_time;
         int kvco, captured;
         begin_case("count_on_carry");
         write_register(0, ctrl_value(12, 0, 0));
@@ -470,11 +481,10 @@ module tapro_ctrl_tb;
         bench_fb = 1'b0;
         window_start = last_refclk_rise + 3.0 * NOMINAL_PERIOD;
         capture = window_start + 126.0 * NOMINAL_PERIOD + high_time;
-        period = NOMINAL_PERIOD * 128.0 / 143.5;
-        for (int k = 0; k < 144; k++) begin
-            bench_fb <= #(capture - (143 - k) * period - $realtime) 1'b1;
-            bench_fb <= #(capture - (143 - k) * period + period / 2.0 - $realtime) 1'b0;
-        end
+        planned_last = capture;
+        planned_period = NOMINAL_PERIOD * 128.0 / 143.5;
+        planned_edges = 144;
+        ->lay_out_edges;
 
         wait_state(ASSIST, 5000.0, reached);
         check(reached, "ASSIST is never reached");
