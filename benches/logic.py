@@ -21,7 +21,7 @@ CASES = (
      "cal_band7_slow", "cal_band0_fast", "cal_difference_not_positive", "cal_assist_runs_out",
      "reference_stop_locked", "reference_stop_band", "reference_stop_trim", "lock_drop_time",
      "fb_within_50ps", "count_on_carry",
-     "reference_frequency_change", "acquire_timeout", "band0_fast_n8"]
+     "reference_frequency_change", "acquire_timeout", "band0_fast_n8", "assist_correction"]
     + [f"trim_override_{code}" for code in range(8)]
     + ["band_override", "n_written_while_locked"]
     + [f"enable_toggle_state{code}" for code in range(8)]

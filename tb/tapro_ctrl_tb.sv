@@ -98,6 +98,9 @@ module tapro_ctrl_tb;
     always @(posedge clkout) clkout_edges++;
     always @(posedge lock) lock_rises++;
 
+    int assist_drives = 0;
+    always @(posedge assist_up or posedge assist_dn) assist_drives++;
+
     always @(negedge lock) begin
         lock_falls++;
         last_lock_fall = $realtime;
@@ -585,6 +588,20 @@ module tapro_ctrl_tb;
         end_case();
     endtask
 
+    // Assist legs at half their current, so the feed-forward falls short and a correction follows
+    task automatic assist_corrects();
+        bit locked;
+        int drives;
+        begin_case("assist_correction");
+        analog.assist_scale = 0.5;
+        write_register(0, ctrl_value(12, 0, 0));
+        drives = assist_drives;
+        enable_and_lock(12, 40000.0, locked);
+        check(assist_drives - drives >= 2, $sformatf("ASSIST drove %0d times, with no correction", assist_drives - drives));
+        if (locked) check_locked(12, 0, 0);
+        end_case();
+    endtask
+
     task automatic trim_forced(input int code);
         bit locked;
         begin_case($sformatf("trim_override_%0d", code));
@@ -703,6 +720,7 @@ module tapro_ctrl_tb;
             reference_retimed();
             acquire_times_out();
             band_zero_fast();
+            assist_corrects();
         end
         if (only == "" || only == "override") begin
             for (int code = 0; code < 8; code++) trim_forced(code);

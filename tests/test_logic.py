@@ -74,7 +74,7 @@ def test_a_garbled_case_line_fails():
 
 def test_the_bench_lists_every_case_once():
     bench = (ROOT / "tb/tapro_ctrl_tb.sv").read_text()
-    assert len(set(logic.CASES)) == len(logic.CASES) == 34
+    assert len(set(logic.CASES)) == len(logic.CASES) == 35
     for name in logic.CASES:
         stem = name.rstrip("0123456789")
         assert stem in bench, name
