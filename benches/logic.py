@@ -24,7 +24,7 @@ CASES = (
      "reference_frequency_change", "acquire_timeout", "band0_fast_n8", "assist_correction"]
     + [f"trim_override_{code}" for code in range(8)]
     + ["band_override", "n_written_while_locked"]
-    + [f"enable_toggle_state{code}" for code in range(8)]
+    + [f"enable_toggle_{state}" for state in ("off", "bias", "band", "trim", "assist", "acquire", "locked", "retry")]
 )
 
 CASE_BEGINS = re.compile(r"^CASE (\S+) begins at ")

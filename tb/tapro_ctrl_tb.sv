@@ -650,7 +650,8 @@ module tapro_ctrl_tb;
     task automatic enable_toggled(input int toggle_state);
         bit reached, locked;
         realtime took;
-        begin_case($sformatf("enable_toggle_state%0d", toggle_state));
+        string names[8] = '{"off", "bias", "band", "trim", "assist", "acquire", "locked", "retry"};
+        begin_case({"enable_toggle_", names[toggle_state]});
         if (toggle_state == RETRY) analog.frequency_scale = 0.5;
         write_register(0, ctrl_value(12, 0, 0));
         if (toggle_state == OFF) begin

@@ -91,6 +91,8 @@ Every flop has one clock, and the logic has five.
 | phase sample | delayed refclk | rising refclk | one flop, sampled 17.5 ns later |
 | enable | pin | rising refclk | two flops, cleared at once by enable low |
 
+Static timing must treat each of these paths as asynchronous, and the Gray buses need their bits kept within one fb period of skew of each other.
+
 ### fb count (DR11 and DR4)
 
 fb is asynchronous to the reference until lock, so a binary count must never be sampled while it runs. The counter counts every rising fb edge and keeps a registered Gray copy, in which one bit changes at a time. The reference domain samples the Gray copy on the falling refclk edge, holds it for half a cycle on the rising edge, and converts it to binary. A sample that lands on an fb edge reads the old or the new count, never a mixture, so a count caught on a carry (143 to 144) reads 143 or 144 and not 128. A window's count is the difference of two samples exactly its length apart, and the counter runs free, so windows can follow each other without a gap.
@@ -168,7 +170,7 @@ The bench closes the loop around the real-number model `tapro_analog` with its b
 | trim_override_0 to trim_override_7 | lock with each forced code, which TRIM reads back | DR18 |
 | band_override | lock with band 3 forced | |
 | n_written_while_locked | a write of N = 8 while locked at N = 12 restarts at BAND and relocks at N = 8 | |
-| enable_toggle_state0 to enable_toggle_state7 | enable low in each state clears the outputs at once and leads to OFF, and enable high starts BIAS again | |
+| enable_toggle_off, enable_toggle_bias and so on to enable_toggle_retry | enable low in each state clears the outputs at once and leads to OFF, and enable high starts BIAS again | |
 
 The figures below come from one run of the bench `logic` at tt (`signoff sim signoff/tapro.toml logic --corner tt`) on commit 6c33f08, with the logic's RTL around the real-number model at its built-in typical values. The run took 0.72 CPU minutes.
 
