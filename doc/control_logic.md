@@ -172,7 +172,7 @@ The bench closes the loop around the real-number model `tapro_analog` with its b
 | n_written_while_locked | a write of N = 8 while locked at N = 12 restarts at BAND and relocks at N = 8 | |
 | enable_toggle_off, enable_toggle_bias and so on to enable_toggle_retry | enable low in each state clears the outputs at once and leads to OFF, and enable high starts BIAS again | |
 
-The figures below come from one run of the bench `logic` at tt (`signoff sim signoff/tapro.toml logic --corner tt`) on commit 6c33f08, with the logic's RTL around the real-number model at its built-in typical values. The run took 0.72 CPU minutes.
+The figures below come from one run of the bench `logic` at tt (`signoff sim signoff/tapro.toml logic --corner tt`) on commit 3aeb824, with the logic's RTL around the real-number model at its built-in typical values. The run took 0.72 CPU minutes.
 
 | Figure | Icarus | Verilator |
 |---|---|---|
