@@ -121,3 +121,13 @@ def measured_figures(frequency_hz, transfer):
     phase = np.degrees(np.unwrap(np.angle(gain)))
     margin = _margin(phase[k - 1] + share * (phase[k] - phase[k - 1]))
     return {"crossover_hz": 10 ** found, "phase_margin_deg": float(margin), "bandwidth_hz": bandwidth}
+
+
+def delayed_margin(crossover_hz, r1_ohm, c0_f, c2_f, reference_hz):
+    """Phase margin at a given crossover of the loop with the filter and the delay e^(-sT/2).
+
+    Icp, Kvco and N only scale the gain, so at a known crossover the margin rests on the
+    filter's phase, the integrator's 90 degrees and the sampling delay.
+    """
+    gain = open_loop(crossover_hz, 1.0, r1_ohm, c0_f, c2_f, 1.0, 1, reference_hz)
+    return _margin(math.degrees(np.angle(gain)))

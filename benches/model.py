@@ -1,0 +1,248 @@
+"""Tapro's real-number model: every leaf measured at the corner, then the loop's figures at each N."""
+
+import os
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tapro import blocks, jitter_transfer, loop_fit, model_parameters, model_runs, presets, tuning  # noqa: E402
+from tapro.model_runs import ModelError  # noqa: E402
+from tapro.waves import WaveformError, read_wrdata  # noqa: E402
+
+NS = (8, 10, 12)
+TOP = ROOT / "spice/tapro_pll.spice"
+# Icarus and Verilator run the same events, so their figures may differ only by the order of
+# events that fall in one time step.
+AGREEMENT = {"bandwidth_hz": 0.01, "crossover_hz": 0.01, "phase_margin_deg": 0.5}
+# the loop is started 50 ps from its settled phase and left 150 cycles before the first tone
+STEP_LEAD = 50e-12
+LEAD_CYCLES = 150
+LOW, HIGH = 1.2e6, 3.0e6
+
+
+class Setting:
+    """What signoff hands the command for one corner."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.dvdd = float(os.environ.get("SIGNOFF_DVDD", self.vdd))
+        except KeyError as missing:
+            sys.exit(f"model: {missing} is not set; run this through signoff")
+        for path in (self.header, self.netlist, TOP):
+            if not path.is_file():
+                sys.exit(f"model: {path} does not exist")
+        self.models = [f".include {self.header}", f".include {self.netlist}"]
+        self.top = TOP.read_text()
+
+
+def spice(folder, text):
+    """Run one deck in its own folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise WaveformError(f"ngspice failed in {folder}, see run.log")
+    return folder
+
+
+def measure_blocks(setting):
+    """Every model parameter from four short ngspice runs at the corner, two at a time."""
+    vdd, dvdd = setting.vdd, setting.dvdd
+    halves = ((0, 1, 2, 3), (4, 5, 6, 7))
+    decks = {}
+    for index, bands in enumerate(halves):
+        decks[f"oscillator{index}"] = blocks.oscillator_deck(setting.models, setting.top, vdd, bands)
+    timing = blocks.Timing()
+    decks["timing"] = (blocks.timing_deck(setting.models, setting.top, timing), None)
+    decks["static"] = blocks.static_deck(setting.models, setting.top, vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = dict(zip(decks, pool.map(lambda name: spice(setting.folder / name, decks[name][0]), decks)))
+
+    values = {"avdd_v": vdd}
+    frequencies = {}
+    for index in range(len(halves)):
+        waves = read_wrdata(done[f"oscillator{index}"] / "oscillator.txt", ["v(ph4)", "v(clkout)", "v(en)"])
+        frequencies.update(blocks.band_frequencies(waves, decks[f"oscillator{index}"][1], vdd))
+        if index == 0:
+            values["ring_start_s"] = blocks.ring_start(waves, vdd, dvdd)
+            values["clkout_delay_s"] = blocks.output_delay(waves, vdd)
+    values.update(blocks.ring_curves(frequencies, vdd))
+
+    row = blocks.read_row(done["static"] / "pump.txt", [f"i(vup{code})" for code in range(8)] +
+                          ["i(vbleed)", "i(vzassistup)", "i(vzassistdn)"])
+    icp, bleed, assist_up, assist_dn = blocks.pump_currents(row)
+    unit = icp[blocks.TRIM_CODE]
+    values.update({f"icp_a_{code}": current for code, current in enumerate(icp)})
+    values["bleed_ratio"] = bleed / unit
+    values["assist_ratio"] = (assist_up + assist_dn) / 2 / unit
+
+    waves = read_wrdata(done["timing"] / "timing.txt")
+    values["refbuf_rise_s"], values["refbuf_fall_s"] = blocks.refbuf_delays(waves, dvdd, vdd)
+    duties, values["fb_rise_s"], values["fb_fall_s"] = blocks.divider_figures(waves, timing, vdd, dvdd)
+    values.update({f"fb_duty_{model_parameters.MODULUS[n]}": duty for n, duty in duties.items()})
+    detector, _, _ = blocks.detector_figures(waves, timing, vdd, dvdd, bleed)
+    for name in ("up_set_s", "up_clear_s", "dn_set_s", "dn_clear_s", "pulse_min_s", "up_q0_c", "dn_q0_c"):
+        values[name] = detector[name]
+    values["up_slope"] = detector["up_current"] / unit
+    values["dn_slope"] = detector["dn_current"] / unit
+
+    filter_row = blocks.read_row(done["static"] / "filter.txt", ["gv", "bv", "gz", "bz"])
+    values["r1_ohm"], values["c0_f"], values["c2_f"] = blocks.filter_values(filter_row)
+    taps = read_wrdata(done["static"] / "taps.txt", ["v(tv)", "v(tz)"])
+    vctrl_taus, zero_taus = [], []
+    for tap, (start, stop) in zip((1, 0, 2), decks["static"][1]):
+        values[f"tap_v_{tap}"], tau = blocks.tap_settling(taps["time"], taps["v(tv)"], start, stop)
+        vctrl_taus.append(tau)
+        zero_taus.append(blocks.tap_settling(taps["time"], taps["v(tz)"], start, stop)[1])
+    values["tap_vctrl_tau_s"], values["tap_zero_tau_s"] = max(vctrl_taus), max(zero_taus)
+    model_parameters.check(values)
+    return values
+
+
+def print_blocks(values):
+    for code in range(8):
+        print(f"icp_ua_t{code} = {values[f'icp_a_{code}'] * 1e6:.3f}")
+    print(f"bleed_ratio = {values['bleed_ratio']:.5f}")
+    print(f"assist_ratio = {values['assist_ratio']:.3f}")
+    print(f"pump_slope_up = {values['up_slope']:.4f}")
+    print(f"pump_slope_dn = {values['dn_slope']:.4f}")
+    print(f"pump_q0_up_fc = {values['up_q0_c'] * 1e15:.4f}")
+    print(f"pump_q0_dn_fc = {values['dn_q0_c'] * 1e15:.4f}")
+    for name in ("refbuf_rise_s", "refbuf_fall_s", "up_set_s", "up_clear_s", "dn_set_s", "dn_clear_s",
+                 "pulse_min_s", "clkout_delay_s", "fb_rise_s", "fb_fall_s"):
+        print(f"{name[:-2]}_ps = {values[name] * 1e12:.2f}")
+    print(f"ring_start_ns = {values['ring_start_s'] * 1e9:.2f}")
+    for n, k in model_parameters.MODULUS.items():
+        print(f"fb_duty_n{n}_pct = {values[f'fb_duty_{k}'] * 100:.2f}")
+    print(f"r1_kohm = {values['r1_ohm'] / 1e3:.3f}")
+    print(f"c0_pf = {values['c0_f'] * 1e12:.3f}")
+    print(f"c2_pf = {values['c2_f'] * 1e12:.4f}")
+    for k, name in enumerate(("lo", "mid", "hi")):
+        print(f"tap_{name}_v = {values[f'tap_v_{k}']:.4f}")
+    print(f"tap_vctrl_tau_ns = {values['tap_vctrl_tau_s'] * 1e9:.1f}")
+    print(f"tap_zero_tau_ns = {values['tap_zero_tau_s'] * 1e9:.1f}")
+    middle = model_parameters.RING_SHARES.index(0.5)
+    for band in range(8):
+        print(f"ring_mhz_b{band}_mid = {values[f'ring_hz_{band}_{middle}'] / 1e6:.2f}")
+
+
+def calibration(values, n):
+    """Band, trim and lock voltage by the calibration's rules, from the measured band curves."""
+    target = n * presets.REFERENCE_HZ
+    middle = values["avdd_v"] / 2
+    band = tuning.best_band({code: model_parameters.band_hz(values, code, middle) for code in range(8)}, target)
+    low, high = values["tap_v_0"], values["tap_v_2"]
+    difference = presets.count_difference(model_parameters.band_hz(values, band, low),
+                                          model_parameters.band_hz(values, band, high), n)
+    grid, hz = model_parameters.band_curve(values, band)
+    return band, presets.trim_code(difference), tuning.vctrl_for(grid, hz, target)
+
+
+def local_kvco(values, band, vctrl, span=5e-3):
+    """Slope of the band's curve at vctrl, as the model interpolates it, in Hz/V."""
+    return (model_parameters.band_hz(values, band, vctrl + span) -
+            model_parameters.band_hz(values, band, vctrl - span)) / (2 * span)
+
+
+def measured_transfer(command, folder, parameters, n, band, trim, vctrl):
+    """Model bandwidth, crossover and margin from tones on the reference, with the codes held."""
+    first, enable, step = model_runs.step_start(command, folder, parameters, n, band, trim, vctrl, STEP_LEAD)
+    lead = int(round((step - first) / model_runs.PERIOD)) + LEAD_CYCLES
+    segments = jitter_transfer.schedule(lead)
+    cycles = jitter_transfer.write_modulation(folder / "modulation.txt", lead, segments)
+    edges = model_runs.run(command, folder, model_runs.forced_plusargs(
+        parameters, n, band, trim, vctrl, first_ns=first * 1e9, pump_ns=enable * 1e9, cycles=cycles,
+        modulation=folder / "modulation.txt"))
+    frequencies, transfer = jitter_transfer.transfer(edges["ref"], edges["fb"], segments)
+    figures = loop_fit.measured_figures(frequencies, transfer)
+    figures["amplitude_s"] = jitter_transfer.reference_amplitude(edges["ref"], segments[0])
+    return figures
+
+
+def agree(first, second):
+    for name, tolerance in AGREEMENT.items():
+        gap = abs(first[name] - second[name])
+        if name.endswith("_hz"):
+            gap /= abs(first[name])
+        if gap > tolerance:
+            raise ModelError(f"Icarus and Verilator differ in {name}: {first[name]:.6g} and {second[name]:.6g}")
+
+
+def worst_bandwidth(bandwidths):
+    """The N whose bandwidth lies nearest a limit of 1.2 to 3 MHz, on a log scale."""
+    return min(bandwidths, key=lambda n: min(abs(np.log(bandwidths[n] / LOW)), abs(np.log(bandwidths[n] / HIGH))))
+
+
+def loop_figures(values, parameters, work):
+    """Each N's figures in the model under both simulators, and beside them the fit's."""
+    commands = {simulator: model_runs.build(simulator, "tapro_forced_bench", work / simulator)
+                for simulator in model_runs.SIMULATORS}
+    results = {}
+    for n in NS:
+        band, trim, vctrl = calibration(values, n)
+        runs = {}
+        for simulator, command in commands.items():
+            folder = work / simulator / f"n{n}"
+            folder.mkdir(parents=True, exist_ok=True)
+            runs[simulator] = measured_transfer(command, folder, parameters, n, band, trim, vctrl)
+        agree(runs["icarus"], runs["verilator"])
+        measured = runs["icarus"]
+        icp = values[f"icp_a_{trim}"] * values["up_slope"]
+        fit = loop_fit.fit_figures(icp, values["r1_ohm"], values["c0_f"], values["c2_f"],
+                                   local_kvco(values, band, vctrl), n, presets.REFERENCE_HZ)
+        # the margin with the sampling delay, at the crossover the model shows
+        delayed = loop_fit.delayed_margin(measured["crossover_hz"], values["r1_ohm"], values["c0_f"], values["c2_f"],
+                                          presets.REFERENCE_HZ)
+        gap = abs(fit["bandwidth_hz"] / measured["bandwidth_hz"] - 1) * 100
+        print(f"band_n{n} = {band}")
+        print(f"trim_n{n} = {trim}")
+        print(f"vctrl_lock_n{n}_v = {vctrl:.4f}")
+        print(f"modulation_n{n}_ps = {measured['amplitude_s'] * 1e12:.2f}")
+        print(f"bandwidth_n{n}_mhz = {measured['bandwidth_hz'] / 1e6:.4f}")
+        print(f"crossover_n{n}_mhz = {measured['crossover_hz'] / 1e6:.4f}")
+        print(f"phase_margin_n{n}_deg = {delayed:.2f}")
+        print(f"phase_margin_sampled_n{n}_deg = {measured['phase_margin_deg']:.2f}")
+        print(f"fit_bandwidth_n{n}_mhz = {fit['bandwidth_hz'] / 1e6:.4f}")
+        print(f"fit_crossover_n{n}_mhz = {fit['crossover_hz'] / 1e6:.4f}")
+        print(f"fit_phase_margin_n{n}_deg = {fit['phase_margin_deg']:.2f}")
+        print(f"fit_gap_n{n}_pct = {gap:.2f}")
+        results[n] = (measured["bandwidth_hz"], delayed)
+    return results
+
+
+def main():
+    setting = Setting()
+    started = time.monotonic()
+    values = measure_blocks(setting)
+    parameters = setting.folder / "model_parameters.txt"
+    model_parameters.write(parameters, values)
+    print_blocks(values)
+    results = loop_figures(values, parameters, setting.folder)
+
+    bandwidths = {n: result[0] for n, result in results.items()}
+    print(f"bandwidth_mhz = {bandwidths[worst_bandwidth(bandwidths)] / 1e6:.4f}")
+    print(f"phase_margin_deg = {min(result[1] for result in results.values()):.2f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"model_minutes = {(usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")
+    print(f"bench_wall_minutes = {(time.monotonic() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (WaveformError, ValueError, ModelError) as error:
+        sys.exit(f"model: {error}")

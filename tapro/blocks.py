@@ -1,0 +1,448 @@
+"""Block decks of the model bench and the model parameters measured from their results."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .counting import edge_delays
+from .model_parameters import BANDS, RING_SHARES
+from .presets import REFERENCE_HZ
+from .waves import WaveformError, crossings, frequency
+
+PERIOD = 1 / REFERENCE_HZ
+EDGE = 100e-12
+RING_SETTLE = 8e-9
+RING_MEASURE = 12e-9
+FIRST_PLATEAU = 100e-9
+EN_AT = 2e-9
+DIVIDER_CLOCK_HZ = 500e6
+MODULUS_SPAN = 150e-9
+# fb against the reference at the detector's inputs, one cycle each after two cycles at zero
+PHASES = (-400e-12, -300e-12, -200e-12, -150e-12, -100e-12, -70e-12, -50e-12, -30e-12, -20e-12, -10e-12,
+          0.0, 10e-12, 20e-12, 30e-12, 50e-12, 70e-12, 100e-12, 150e-12, 200e-12, 300e-12, 400e-12)
+WARM_CYCLES = 2
+FIT_FROM, FIT_TO = 20e-12, 400e-12
+TAP_HOLD = 1.5e-6
+TRIM_CODE = 3
+FILTER_HZ = 10e6
+
+
+def bits(code, width=3):
+    return [code >> k & 1 for k in range(width)]
+
+
+def wire_loads(top_text, nets, suffix="wire"):
+    """Estimated wire capacitors of tapro_pll on the nets, a dict from the top's net to the deck's."""
+    lines = []
+    for line in top_text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("c") and words[1] in nets and words[2] == "vss":
+            lines.append(f"{words[0]}{suffix} {nets[words[1]]} 0 {words[3]}")
+    found = {line.split()[1] for line in lines}
+    if found != set(nets.values()):
+        raise ValueError(f"tapro_pll has no wire load on {', '.join(sorted(set(nets.values()) - found))}")
+    return lines
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def _steps(name, changes, high):
+    """Source of a logic level that takes (time, 0 or 1) changes with 50 ps edges."""
+    level = changes[0][1]
+    points = [(0.0, high if level else 0)]
+    for time, new in changes[1:]:
+        if new != level:
+            points += [(time, high if level else 0), (time + 50e-12, high if new else 0)]
+            level = new
+    return f"v{name} {name} 0 {_pwl(points)}"
+
+
+def _control(analyses):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *analyses, ".endc", ".end"]
+
+
+class Plateau:
+    def __init__(self, band, share, start, stop):
+        self.band, self.share, self.start, self.stop = band, share, start, stop
+
+
+def oscillator_deck(models, top_text, vdd, bands):
+    """Bias, band legs, ring and buffer, stepping each band through the vctrl grid in one run."""
+    plateaus, time = [], EN_AT
+    for band in bands:
+        for share in RING_SHARES:
+            length = (FIRST_PLATEAU if not plateaus else RING_SETTLE) + RING_MEASURE
+            plateaus.append(Plateau(band, share, time, time + length))
+            time += length
+    stop = time
+    vctrl = [(0.0, RING_SHARES[0] * vdd)]
+    for plateau in plateaus:
+        vctrl += [(plateau.start, vctrl[-1][1]), (plateau.start + 200e-12, f"{plateau.share * vdd:.6f}")]
+    lines = [f"* oscillator curves of bands {', '.join(map(str, bands))}", *models,
+             "vavdd avdd 0 {vdd}", _steps("en", [(0.0, 0), (EN_AT, 1)], "{dvdd}")]
+    for k in range(3):
+        lines.append(_steps(f"b{k}", [(0.0, bits(plateaus[0].band)[k])] +
+                            [(p.start, bits(p.band)[k]) for p in plateaus[1:]], "{dvdd}"))
+    lines += [
+        f"vvctrl vctrl 0 {_pwl(vctrl)}",
+        "xbias avdd 0 en vbn vbp tapro_bias",
+        "xbands avdd 0 en vctrl vbn b0 b1 b2 tune tapro_bands",
+        "xring avdd 0 tune ph0 ph1 ph2 ph3 ph4 tapro_ring",
+        "xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer",
+        "xdiv2 avdd 0 clkdiv div2 tapro_div2",
+        "* about 3 fF for each of eight flop clock pins and 20 fF of wire",
+        "cclkout clkout 0 44f",
+        *wire_loads(top_text, {net: net for net in ("ph0", "ph1", "ph2", "ph3", "ph4", "tune", "vbn", "vbp", "clkdiv", "div2")}),
+    ]
+    step = 1 / (50 * 1.3e9)
+    lines += _control([f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata oscillator.txt v(ph4) v(clkout) v(en)"])
+    return "\n".join(lines) + "\n", plateaus
+
+
+def band_frequencies(waves, plateaus, vdd):
+    """Frequency of ph4 over the measured end of each plateau, by (band, share)."""
+    rises = crossings(waves["time"], waves["v(ph4)"], vdd / 2, "rise", vdd / 10)
+    result = {}
+    for plateau in plateaus:
+        inside = rises[(rises > plateau.stop - RING_MEASURE) & (rises < plateau.stop)]
+        result[(plateau.band, plateau.share)] = frequency(inside)
+    return result
+
+
+def ring_start(waves, vdd, dvdd):
+    """Time from en rising to the ring's first ph4 rising edge."""
+    enable = crossings(waves["time"], waves["v(en)"], dvdd / 2, "rise")
+    rises = crossings(waves["time"], waves["v(ph4)"], vdd / 2, "rise", vdd / 10)
+    if enable.size == 0 or not np.any(rises > enable[0]):
+        raise WaveformError("the ring does not start after en")
+    return float(rises[rises > enable[0]][0] - enable[0])
+
+
+def ring_edges(waves, vdd):
+    """ph4's edges of both directions, which the model's ring stands for."""
+    return np.sort(np.concatenate([crossings(waves["time"], waves["v(ph4)"], vdd / 2, edge, vdd / 10)
+                                   for edge in ("rise", "fall")]))
+
+
+def since_ring(ring, effects):
+    """Time from the last ph4 edge before each effect edge to that edge."""
+    effects = np.asarray(effects, float)
+    effects = effects[effects > ring[0]]
+    if effects.size == 0:
+        raise WaveformError("no edge follows the ring's first edge")
+    return effects - ring[np.searchsorted(ring, effects) - 1]
+
+
+def output_delay(waves, vdd):
+    """Median delay from a ph4 edge to the clkout rising edge after it."""
+    return float(np.median(since_ring(ring_edges(waves, vdd), crossings(waves["time"], waves["v(clkout)"], vdd / 2,
+                                                                        "rise", vdd / 10))))
+
+
+class Timing:
+    """Schedule of the timing deck: the reference edges, the fb phases and the modulus segments."""
+
+    def __init__(self):
+        self.references = 4e-9 + PERIOD * np.arange(WARM_CYCLES + len(PHASES))
+        self.phases = np.concatenate([np.zeros(WARM_CYCLES), PHASES])
+        self.moduli = ((8, 0.0), (10, MODULUS_SPAN), (12, 2 * MODULUS_SPAN))
+        self.stop = max(self.references[-1] + PERIOD, 3 * MODULUS_SPAN)
+
+
+def timing_deck(models, top_text, timing):
+    """Reference buffer, dividers from ph4, and the detector driving the pump at trim code 3."""
+    period = 1 / DIVIDER_CLOCK_HZ
+    # each fb edge crosses mid-swing at its reference edge plus the cycle's phase
+    fb = [(0.0, 0)]
+    for edge, phase in zip(timing.references, timing.phases):
+        rise = edge + phase - EDGE / 2
+        fb += [(rise, 0), (rise + EDGE, "{dvdd}"), (rise + PERIOD / 2, "{dvdd}"), (rise + PERIOD / 2 + EDGE, 0)]
+    codes = {8: (0, 0), 10: (1, 0), 12: (0, 1)}
+    select = [[(start, codes[n][k]) for n, start in timing.moduli] for k in range(2)]
+    trim = bits(TRIM_CODE)
+    lines = [
+        "* reference buffer, dividers and detector with pump", *models,
+        "vavdd avdd 0 {vdd}", "ven en 0 {dvdd}", "vpump_en pump_en 0 {dvdd}",
+        "vassist_up assist_up 0 0", "vassist_dn assist_dn 0 0",
+        *[f"vt{k} t{k} 0 {'{dvdd}' if trim[k] else 0}" for k in range(3)],
+        "* ring output through 50 ohm with 100 ps edges",
+        f"vph4source ph4source 0 pulse(0 {{vdd}} 1n {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})",
+        "rph4 ph4source ph4 50",
+        "xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer",
+        "cclkout clkout 0 44f",
+        "xdiv2 avdd 0 clkdiv div2 tapro_div2",
+        _steps("s0", select[0], "{dvdd}"), _steps("s1", select[1], "{dvdd}"),
+        "xdiv456 avdd 0 div2 s0 s1 fb tapro_div456",
+        "* fb loaded by a detector and about 5 fF of logic clock input",
+        "xfbload avdd 0 0 fb fbloadup fbloaddn tapro_pfd",
+        "cfblogic fb 0 5f",
+        "* reference through 50 ohm with 100 ps edges, and fb for the detector driven the same way",
+        f"vrefsource refsource 0 pulse(0 {{dvdd}} {timing.references[0] - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} "
+        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        "rrefsource refsource refin 50",
+        "xrefbuf avdd 0 refin ref tapro_refbuf",
+        "creflogic ref 0 5f",
+        f"vfbsource fbsource 0 {_pwl(fb)}",
+        "rfbsource fbsource fbin 50",
+        "xfbbuf avdd 0 fbin fbd tapro_refbuf",
+        "cfbd fbd 0 20f",
+        "xpfd avdd 0 ref fbd up dn tapro_pfd",
+        "xcp avdd 0 en pump_en up dn assist_up assist_dn t0 t1 t2 vctrl zero tapro_cp",
+        "vhold vctrl 0 {vdd/2}",
+        "vzero zero 0 {vdd/2}",
+        *wire_loads(top_text, {net: net for net in ("ph4", "clkdiv", "div2", "fb", "ref", "up", "dn")}),
+    ]
+    step = period / 200
+    lines += _control([f"tran {step:.4e} {timing.stop:.6e} 0 {step:.4e}",
+                       "wrdata timing.txt v(ph4) v(fb) v(s0) v(s1) v(refin) v(ref) v(fbd) v(up) v(dn) i(vhold)"])
+    return "\n".join(lines) + "\n"
+
+
+def divider_figures(waves, timing, vdd, dvdd):
+    """fb's rise and fall delays from the ph4 edge before each, and fb's duty at each N."""
+    time = waves["time"]
+    ring = ring_edges(waves, vdd)
+    rises = crossings(time, waves["v(fb)"], vdd / 2, "rise", vdd / 10)
+    falls = crossings(time, waves["v(fb)"], vdd / 2, "fall", vdd / 10)
+    figures, rise_delays, fall_delays = {}, [], []
+    for index, (n, start) in enumerate(timing.moduli):
+        stop = timing.moduli[index + 1][1] if index + 1 < len(timing.moduli) else timing.stop
+        # skip the period under way at the change and the one after it
+        inside = rises[(rises > start) & (rises < stop)][2:]
+        if inside.size < 3:
+            raise WaveformError(f"fb has too few whole periods at N = {n}")
+        duties = []
+        for first, second in zip(inside[:-1], inside[1:]):
+            fall = falls[(falls > first) & (falls < second)]
+            if fall.size != 1:
+                raise WaveformError(f"an fb period at N = {n} has {fall.size} falling edges")
+            duties.append((fall[0] - first) / (second - first))
+            fall_delays.append(since_ring(ring, fall)[0])
+            rise_delays.append(since_ring(ring, [first])[0])
+        figures[n] = float(np.mean(duties))
+    return figures, float(np.median(rise_delays)), float(np.median(fall_delays))
+
+
+def refbuf_delays(waves, dvdd, vdd):
+    time = waves["time"]
+    delays = {}
+    for edge in ("rise", "fall"):
+        source = crossings(time, waves["v(refin)"], dvdd / 2, edge, dvdd / 10)
+        out = crossings(time, waves["v(ref)"], vdd / 2, edge, vdd / 10)
+        delays[edge] = float(np.median(edge_delays(source, out)))
+    return delays["rise"], delays["fall"]
+
+
+def pulse_charges(time, current, references, bleed_current):
+    """Charge into vctrl over each reference cycle, with the bleed's steady discharge added back."""
+    charges = []
+    for edge in references:
+        start, stop = edge - PERIOD / 4, edge + 3 * PERIOD / 4
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        samples = np.interp(grid, time, current)
+        charges.append(float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2) + bleed_current * PERIOD)
+    return np.array(charges)
+
+
+def line_fit(widths, charges):
+    """Slope and intercept of charge against width over the widths from 20 to 400 ps."""
+    widths, charges = np.asarray(widths, float), np.asarray(charges, float)
+    chosen = (widths >= FIT_FROM) & (widths <= FIT_TO)
+    if np.count_nonzero(chosen) < 3:
+        raise WaveformError("fewer than three pulses lie between 20 and 400 ps")
+    slope, intercept = np.polyfit(widths[chosen], charges[chosen], 1)
+    if not slope > 0:
+        raise WaveformError("the pump's charge does not grow with the pulse width")
+    return float(slope), float(intercept)
+
+
+def narrowest_pulse(widths, charges, slope, intercept):
+    """Narrowest width from which every pulse moves at least half the fitted line's charge."""
+    widths, charges = np.asarray(widths, float), np.asarray(charges, float)
+    order = np.argsort(widths)
+    widths, charges = widths[order], charges[order]
+    positive = widths > 0
+    widths, charges = widths[positive], charges[positive]
+    if widths.size == 0:
+        raise WaveformError("no pulse of positive width")
+    short = np.nonzero(charges < 0.5 * (slope * widths + intercept))[0]
+    if short.size == 0:
+        return float(widths[0])
+    if short[-1] + 1 >= widths.size:
+        raise WaveformError("even the widest pulse moves less than half the fitted charge")
+    return float(widths[short[-1] + 1])
+
+
+def detector_figures(waves, timing, vdd, dvdd, bleed_current):
+    """The detector's set and clear delays and the pump's pulse transfer on each side."""
+    time = waves["time"]
+    half = vdd / 2
+    ref_rises = crossings(time, waves["v(ref)"], half, "rise", vdd / 10)
+    fb_rises = crossings(time, waves["v(fbd)"], half, "rise", vdd / 10)
+    up_falls = crossings(time, waves["v(up)"], half, "fall", vdd / 10)
+    up_rises = crossings(time, waves["v(up)"], half, "rise", vdd / 10)
+    dn_rises = crossings(time, waves["v(dn)"], half, "rise", vdd / 10)
+    dn_falls = crossings(time, waves["v(dn)"], half, "fall", vdd / 10)
+    count = timing.references.size
+    if ref_rises.size < count:
+        raise WaveformError(f"ref has {ref_rises.size} rising edges, the sweep {count}")
+    references = ref_rises[:count]
+    fbs = np.array([fb_rises[np.argmin(np.abs(fb_rises - edge))] for edge in references])
+    phases = fbs - references
+
+    def first_after(edges, moment, within):
+        later = edges[(edges > moment) & (edges < moment + within)]
+        return later[0] - moment if later.size else np.nan
+
+    sets, clears = {"up": [], "dn": []}, {"up": [], "dn": []}
+    for k in range(WARM_CYCLES, count):
+        if phases[k] >= 100e-12:
+            sets["up"].append(first_after(up_falls, references[k], phases[k]))
+            clears["up"].append(first_after(up_rises, fbs[k], PERIOD / 4))
+        elif phases[k] <= -100e-12:
+            sets["dn"].append(first_after(dn_rises, fbs[k], -phases[k]))
+            clears["dn"].append(first_after(dn_falls, references[k], PERIOD / 4))
+    delays = {}
+    for side in ("up", "dn"):
+        for kind, values in (("set", sets[side]), ("clear", clears[side])):
+            values = np.array(values)
+            if values.size == 0 or np.any(np.isnan(values)):
+                raise WaveformError(f"{side.upper()} has no clean pulse to time its {kind} delay")
+            delays[f"{side}_{kind}_s"] = float(np.median(values))
+
+    charges = pulse_charges(time, waves["i(vhold)"], references, bleed_current)[WARM_CYCLES:]
+    phases = phases[WARM_CYCLES:]
+    up_widths = phases + delays["up_clear_s"] - delays["up_set_s"]
+    dn_widths = -phases + delays["dn_clear_s"] - delays["dn_set_s"]
+    up = phases > 0
+    down = phases < 0
+    up_slope, up_q0 = line_fit(up_widths[up], charges[up])
+    dn_slope, dn_q0 = line_fit(dn_widths[down], -charges[down])
+    figures = dict(delays)
+    figures.update(up_current=up_slope, up_q0_c=up_q0, dn_current=dn_slope, dn_q0_c=dn_q0,
+                   pulse_min_s=narrowest_pulse(up_widths[up], charges[up], up_slope, up_q0))
+    return figures, phases, charges
+
+
+def static_deck(models, top_text, vdd):
+    """Pump currents at each code with the switches held, the filter's admittances, and the taps' steps."""
+    lines = ["* pump currents, filter admittances and tap settling", *models,
+             "vavdd avdd 0 {vdd}", "von on 0 {dvdd}", "voff off 0 0", "vsweep sweep 0 0", "rsweep sweep 0 1k"]
+    probes = []
+    for code in range(8):
+        t = ["on" if bit else "off" for bit in bits(code)]
+        lines += [f"xup{code} avdd 0 on on off off off off {' '.join(t)} vup{code} zup{code} tapro_cp",
+                  f"vup{code} vup{code} 0 {{vdd/2}}", f"vzup{code} zup{code} 0 {{vdd/2}}"]
+        probes.append(f"i(vup{code})")
+    t = " ".join("on" if bit else "off" for bit in bits(TRIM_CODE))
+    # up is active low, so "on" holds the UP switch open
+    for name, pins in (("bleed", "on off off off"), ("assistup", "on off on off"), ("assistdn", "on off off on")):
+        lines += [f"x{name} avdd 0 on on {pins} {t} v{name} z{name} tapro_cp",
+                  f"v{name} v{name} 0 {{vdd/2}}", f"vz{name} z{name} 0 {{vdd/2}}"]
+    probes += ["i(vbleed)", "i(vzassistup)", "i(vzassistdn)"]
+
+    lines += ["* filter, each node driven with the other held", "xlfv fv fz0 0 tapro_lf", "vfv fv 0 dc {vdd/2} ac 1",
+              "vfz0 fz0 0 {vdd/2}", "xlfz fv0 fz 0 tapro_lf", "vfz fz 0 dc {vdd/2} ac 1", "vfv0 fv0 0 {vdd/2}",
+              *wire_loads(top_text, {"vctrl": "fv", "zero": "fz"}, "filter")]
+
+    hold = TAP_HOLD
+    lines += ["* taps from 0 V to the mid tap, then low, then high",
+              _steps("sel_mid", [(0.0, 0), (50e-9, 1), (50e-9 + hold, 0)], "{dvdd}"),
+              _steps("sel_lo", [(0.0, 0), (50e-9 + hold, 1), (50e-9 + 2 * hold, 0)], "{dvdd}"),
+              _steps("sel_hi", [(0.0, 0), (50e-9 + 2 * hold, 1)], "{dvdd}"),
+              "xtaps avdd 0 sel_lo sel_mid sel_hi tv tz tapro_taps", "xlft tv tz 0 tapro_lf",
+              *wire_loads(top_text, {"vctrl": "tv", "zero": "tz"}, "taps"),
+              ".ic v(tv)=0 v(tz)=0"]
+    stop = 50e-9 + 3 * hold
+    lines += _control([
+        "dc vsweep 0 1 1", "wrdata pump.txt " + " ".join(probes),
+        f"ac lin 1 {FILTER_HZ:.0f} {FILTER_HZ:.0f}",
+        "let gv = real(-i(vfv))", "let bv = imag(-i(vfv))", "let gz = real(-i(vfz))", "let bz = imag(-i(vfz))",
+        "wrdata filter.txt gv bv gz bz",
+        f"tran 1n {stop:.6e} 0 1n", "wrdata taps.txt v(tv) v(tz)"])
+    return "\n".join(lines) + "\n", [(50e-9 + k * hold, 50e-9 + (k + 1) * hold) for k in range(3)]
+
+
+
+def read_row(path, names):
+    """The first data row of a table that ngspice wrote, by column name."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise WaveformError(f"{path} holds no data row")
+    header = [word.lower() for word in lines[0]]
+    try:
+        row = [float(word) for word in lines[1]]
+    except ValueError:
+        raise WaveformError(f"{path} has a row that is not numeric") from None
+    if len(row) != len(header):
+        raise WaveformError(f"{path} has {len(row)} values and {len(header)} names")
+    values = dict(zip(header, row))
+    for name in names:
+        if name.lower() not in values:
+            raise WaveformError(f"{path} has no column {name}")
+    return {name: values[name.lower()] for name in names}
+
+
+def pump_currents(row):
+    """Icp at each code, and the bleed and assist currents at code 3, from the held pump copies.
+
+    A held UP copy gives Icp less the bleed, so the bleed is added back. Currents into the
+    vctrl and zero sources are positive when the pump charges the node.
+    """
+    bleed = -row["i(vbleed)"]
+    if not bleed > 0:
+        raise WaveformError(f"the pump's bleed does not discharge vctrl ({bleed:.3g} A)")
+    icp = [row[f"i(vup{code})"] + bleed for code in range(8)]
+    if any(not value > 0 for value in icp) or np.any(np.diff(icp) <= 0):
+        raise WaveformError("Icp does not rise with the trim code")
+    return icp, bleed, row["i(vzassistup)"], -row["i(vzassistdn)"]
+
+
+def filter_values(row, frequency_hz=FILTER_HZ):
+    """R1, C0 and C2 from the admittance of vctrl with zero held, and of zero with vctrl held."""
+    omega = 2 * math.pi * frequency_hz
+    if not (row["gv"] > 0 and row["gz"] > 0 and row["bv"] > 0 and row["bz"] > 0):
+        raise WaveformError("the filter's admittances are not those of a resistor and capacitors")
+    r1 = 2 / (row["gv"] + row["gz"])
+    return r1, row["bz"] / omega, row["bv"] / omega
+
+
+def tap_settling(time, value, start, stop):
+    """Final value and the time constant of the tail, from the 10% to the 1% residual of a step."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside]
+    if t.size < 10:
+        raise WaveformError("too few samples in a tap step")
+    final = v[-1]
+    residual = np.abs(v - final)
+    step = residual[0]
+    if step < 20e-3:
+        raise WaveformError(f"a tap step of {step * 1e3:.1f} mV is too small to time")
+    if np.ptp(v[t > t[-1] - 0.1 * (t[-1] - t[0])]) > 0.01 * step:
+        raise WaveformError("a tap step is still moving at the end of its hold")
+    times = []
+    for share in (0.1, 0.01):
+        above = np.nonzero(residual > share * step)[0]
+        if above.size == 0 or above[-1] + 1 >= t.size:
+            raise WaveformError("a tap step does not settle to 1% within its hold")
+        times.append(t[above[-1] + 1])
+    return float(final), float((times[1] - times[0]) / math.log(10))
+
+
+def ring_curves(frequencies, vdd):
+    """Model entries of the band curves from {(band, share): Hz}."""
+    values = {f"ring_v_{k}": share * vdd for k, share in enumerate(RING_SHARES)}
+    for band in range(BANDS):
+        for k, share in enumerate(RING_SHARES):
+            if (band, share) not in frequencies:
+                raise WaveformError(f"band {band} has no frequency at {share * vdd:.3f} V")
+            values[f"ring_hz_{band}_{k}"] = frequencies[(band, share)]
+    return values

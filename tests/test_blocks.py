@@ -1,0 +1,95 @@
+import math
+
+import numpy as np
+import pytest
+
+from tapro import blocks
+from tapro.waves import WaveformError
+
+TOP = """cvctrl vctrl vss 30f  $ wire
+czero zero vss 20f    $ wire
+cfb fb vss 20f
+"""
+
+
+def test_wire_loads_take_the_tops_capacitors_onto_the_decks_nets():
+    lines = blocks.wire_loads(TOP, {"vctrl": "fv", "zero": "fz"}, "filter")
+    assert lines == ["cvctrlfilter fv 0 30f", "czerofilter fz 0 20f"]
+    with pytest.raises(ValueError):
+        blocks.wire_loads(TOP, {"tune": "tune"})
+
+
+def test_line_fit_and_narrowest_pulse():
+    widths = np.array([5, 10, 15, 20, 30, 50, 100, 200, 400]) * 1e-12
+    charges = 12e-6 * widths + 0.2e-15
+    charges[:2] = [0.0, 0.02e-15]
+    slope, intercept = blocks.line_fit(widths, charges)
+    assert slope == pytest.approx(12e-6, rel=1e-6)
+    assert intercept == pytest.approx(0.2e-15, rel=1e-6)
+    assert blocks.narrowest_pulse(widths[::-1], charges[::-1], slope, intercept) == pytest.approx(15e-12)
+
+
+def test_line_fit_refuses_a_falling_or_thin_transfer():
+    widths = np.array([20, 50, 100, 200]) * 1e-12
+    with pytest.raises(WaveformError):
+        blocks.line_fit(widths, -1e-6 * widths)
+    with pytest.raises(WaveformError):
+        blocks.line_fit(widths[:2], 1e-6 * widths[:2])
+
+
+def test_pump_currents_add_the_bleed_back():
+    row = {f"i(vup{code})": (6 + code) * 1.4e-6 - 0.05e-6 for code in range(8)}
+    row |= {"i(vbleed)": -0.05e-6, "i(vzassistup)": 50e-6, "i(vzassistdn)": -48e-6}
+    icp, bleed, up, down = blocks.pump_currents(row)
+    assert icp[3] == pytest.approx(9 * 1.4e-6)
+    assert bleed == pytest.approx(0.05e-6)
+    assert (up, down) == (50e-6, 48e-6)
+    row["i(vbleed)"] = 0.05e-6
+    with pytest.raises(WaveformError):
+        blocks.pump_currents(row)
+    row["i(vbleed)"] = -0.05e-6
+    row["i(vup5)"], row["i(vup6)"] = row["i(vup6)"], row["i(vup5)"]
+    with pytest.raises(WaveformError):
+        blocks.pump_currents(row)
+
+
+def test_filter_values_from_known_admittances():
+    omega = 2 * math.pi * blocks.FILTER_HZ
+    row = {"gv": 1 / 20e3, "bv": omega * 1.03e-12, "gz": 1 / 20e3, "bz": omega * 39.6e-12}
+    assert blocks.filter_values(row) == pytest.approx((20e3, 39.6e-12, 1.03e-12))
+    with pytest.raises(WaveformError):
+        blocks.filter_values(row | {"bz": -1.0})
+
+
+def test_tap_settling_of_an_exponential():
+    time = np.linspace(0, 1.5e-6, 3001)
+    value = 0.6 - 0.6 * np.exp(-time / 120e-9)
+    final, tau = blocks.tap_settling(time + 50e-9, value, 50e-9, 1.55e-6)
+    assert final == pytest.approx(0.6, abs=1e-5)
+    assert tau == pytest.approx(120e-9, rel=0.02)
+    with pytest.raises(WaveformError):
+        blocks.tap_settling(time, 0.6 - 0.6 * np.exp(-time / 2e-6), 0, 1.5e-6)
+
+
+def test_read_row(tmp_path):
+    path = tmp_path / "row.txt"
+    path.write_text(" frequency gv bv\n 1e7 5e-5 2e-3\n")
+    assert blocks.read_row(path, ["gv", "bv"]) == {"gv": 5e-5, "bv": 2e-3}
+    with pytest.raises(WaveformError):
+        blocks.read_row(path, ["gz"])
+    path.write_text(" frequency gv\n 1e7 x\n")
+    with pytest.raises(WaveformError):
+        blocks.read_row(path, ["gv"])
+    with pytest.raises(WaveformError):
+        blocks.read_row(tmp_path / "absent.txt", ["gv"])
+
+
+def test_band_frequencies_on_each_plateau():
+    plateaus = [blocks.Plateau(0, 0.0, 0.0, 40e-9), blocks.Plateau(0, 0.25, 40e-9, 60e-9)]
+    time = np.linspace(0, 60e-9, 60001)
+    rate = np.where(time < 40e-9, 400e6, 500e6)
+    phase = np.cumsum(rate) * (time[1] - time[0])
+    waves = {"time": time, "v(ph4)": 0.6 + 0.6 * np.sin(2 * np.pi * phase)}
+    found = blocks.band_frequencies(waves, plateaus, 1.2)
+    assert found[(0, 0.0)] == pytest.approx(400e6, rel=1e-3)
+    assert found[(0, 0.25)] == pytest.approx(500e6, rel=1e-3)
