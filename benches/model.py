@@ -21,10 +21,11 @@ NS = (8, 10, 12)
 TOP = ROOT / "spice/tapro_pll.spice"
 # Icarus and Verilator run the same events, so their figures may differ only by the order of
 # events that fall in one time step.
-AGREEMENT = {"bandwidth_hz": 0.01, "crossover_hz": 0.01, "phase_margin_deg": 0.5}
-# the loop is started 50 ps from its settled phase and left 150 cycles before the first tone
-STEP_LEAD = 50e-12
-LEAD_CYCLES = 150
+AGREEMENT = {"bandwidth_hz": 0.01, "crossover_hz": 0.01, "phase_margin_deg": 0.5, "lock_time_s": 0.01,
+             "band": 0, "trim": 0}
+# the tones begin 26 us after the reference, and lock must have risen 150 cycles before
+LEAD_CYCLES = 1300
+SETTLED_CYCLES = 150
 LOW, HIGH = 1.2e6, 3.0e6
 
 
@@ -139,16 +140,10 @@ def print_blocks(values):
         print(f"ring_mhz_b{band}_mid = {values[f'ring_hz_{band}_{middle}'] / 1e6:.2f}")
 
 
-def calibration(values, n):
-    """Band, trim and lock voltage by the calibration's rules, from the measured band curves."""
-    target = n * presets.REFERENCE_HZ
-    middle = values["avdd_v"] / 2
-    band = tuning.best_band({code: model_parameters.band_hz(values, code, middle) for code in range(8)}, target)
-    low, high = values["tap_v_0"], values["tap_v_2"]
-    difference = presets.count_difference(model_parameters.band_hz(values, band, low),
-                                          model_parameters.band_hz(values, band, high), n)
+def lock_voltage(values, band, n):
+    """vctrl at which the band reaches N times the reference, on the measured curve."""
     grid, hz = model_parameters.band_curve(values, band)
-    return band, presets.trim_code(difference), tuning.vctrl_for(grid, hz, target)
+    return tuning.vctrl_for(grid, hz, n * presets.REFERENCE_HZ)
 
 
 def local_kvco(values, band, vctrl, span=5e-3):
@@ -157,25 +152,39 @@ def local_kvco(values, band, vctrl, span=5e-3):
             model_parameters.band_hz(values, band, vctrl - span)) / (2 * span)
 
 
-def measured_transfer(command, folder, parameters, n, band, trim, vctrl):
-    """Model bandwidth, crossover and margin from tones on the reference, with the codes held."""
-    first, enable, step = model_runs.step_start(command, folder, parameters, n, band, trim, vctrl, STEP_LEAD)
-    lead = int(round((step - first) / model_runs.PERIOD)) + LEAD_CYCLES
-    segments = jitter_transfer.schedule(lead)
-    cycles = jitter_transfer.write_modulation(folder / "modulation.txt", lead, segments)
-    edges = model_runs.run(command, folder, model_runs.forced_plusargs(
-        parameters, n, band, trim, vctrl, first_ns=first * 1e9, pump_ns=enable * 1e9, cycles=cycles,
-        modulation=folder / "modulation.txt"))
+def model_run(command, folder, parameters, n):
+    """Lock time, codes and jitter transfer of tapro_model at one N, from enable.
+
+    The reference stays clean for LEAD_CYCLES, by which time the loop must have locked and
+    settled, and then carries one tone after another.
+    """
+    segments = jitter_transfer.schedule(LEAD_CYCLES)
+    cycles = jitter_transfer.write_modulation(folder / "modulation.txt", LEAD_CYCLES, segments)
+    edges = model_runs.run(command, folder, {"tapro_params": parameters, "n": n, "cycles": cycles,
+                                             "modulation": folder / "modulation.txt"})
+    for kind in ("ref", "fb", "enable"):
+        if kind not in edges:
+            raise ModelError(f"the run at N = {n} wrote no {kind} edge")
+    if "lock" not in edges:
+        raise ModelError(f"lock never rose at N = {n}")
+    locked = edges["lock"][0]
+    tones_from = edges["ref"][LEAD_CYCLES]
+    if locked > tones_from - SETTLED_CYCLES * model_runs.PERIOD:
+        raise ModelError(f"lock rose at {locked * 1e6:.2f} us at N = {n}, too late to settle before the tones")
+    if "unlock" in edges and np.any(edges["unlock"] > locked):
+        raise ModelError(f"lock fell at {edges['unlock'][edges['unlock'] > locked][0] * 1e6:.2f} us at N = {n}")
     frequencies, transfer = jitter_transfer.transfer(edges["ref"], edges["fb"], segments)
     figures = loop_fit.measured_figures(frequencies, transfer)
     figures["amplitude_s"] = jitter_transfer.reference_amplitude(edges["ref"], segments[0])
+    figures["lock_time_s"] = locked - edges["enable"][0]
+    figures["band"], figures["trim"] = int(edges["end"]["band"]), int(edges["end"]["trim"])
     return figures
 
 
 def agree(first, second):
     for name, tolerance in AGREEMENT.items():
         gap = abs(first[name] - second[name])
-        if name.endswith("_hz"):
+        if name.endswith("_hz") or name.endswith("_s"):
             gap /= abs(first[name])
         if gap > tolerance:
             raise ModelError(f"Icarus and Verilator differ in {name}: {first[name]:.6g} and {second[name]:.6g}")
@@ -187,29 +196,31 @@ def worst_bandwidth(bandwidths):
 
 
 def loop_figures(values, parameters, work):
-    """Each N's figures in the model under both simulators, and beside them the fit's."""
-    commands = {simulator: model_runs.build(simulator, "tapro_forced_bench", work / simulator)
+    """Each N's figures from tapro_model under both simulators, and beside them the fit's."""
+    commands = {simulator: model_runs.build(simulator, "tapro_model_bench", work / simulator)
                 for simulator in model_runs.SIMULATORS}
     results = {}
     for n in NS:
-        band, trim, vctrl = calibration(values, n)
         runs = {}
         for simulator, command in commands.items():
             folder = work / simulator / f"n{n}"
             folder.mkdir(parents=True, exist_ok=True)
-            runs[simulator] = measured_transfer(command, folder, parameters, n, band, trim, vctrl)
+            runs[simulator] = model_run(command, folder, parameters, n)
         agree(runs["icarus"], runs["verilator"])
         measured = runs["icarus"]
+        band, trim = measured["band"], measured["trim"]
+        vctrl = lock_voltage(values, band, n)
         icp = values[f"icp_a_{trim}"] * values["up_slope"]
         fit = loop_fit.fit_figures(icp, values["r1_ohm"], values["c0_f"], values["c2_f"],
                                    local_kvco(values, band, vctrl), n, presets.REFERENCE_HZ)
-        # the margin with the sampling delay, at the crossover the model shows
+        # the margin with the sampling delay, at the crossover that the model shows
         delayed = loop_fit.delayed_margin(measured["crossover_hz"], values["r1_ohm"], values["c0_f"], values["c2_f"],
                                           presets.REFERENCE_HZ)
         gap = abs(fit["bandwidth_hz"] / measured["bandwidth_hz"] - 1) * 100
         print(f"band_n{n} = {band}")
         print(f"trim_n{n} = {trim}")
         print(f"vctrl_lock_n{n}_v = {vctrl:.4f}")
+        print(f"lock_time_n{n}_us = {measured['lock_time_s'] * 1e6:.3f}")
         print(f"modulation_n{n}_ps = {measured['amplitude_s'] * 1e12:.2f}")
         print(f"bandwidth_n{n}_mhz = {measured['bandwidth_hz'] / 1e6:.4f}")
         print(f"crossover_n{n}_mhz = {measured['crossover_hz'] / 1e6:.4f}")
@@ -219,7 +230,7 @@ def loop_figures(values, parameters, work):
         print(f"fit_crossover_n{n}_mhz = {fit['crossover_hz'] / 1e6:.4f}")
         print(f"fit_phase_margin_n{n}_deg = {fit['phase_margin_deg']:.2f}")
         print(f"fit_gap_n{n}_pct = {gap:.2f}")
-        results[n] = (measured["bandwidth_hz"], delayed)
+        results[n] = (measured["bandwidth_hz"], delayed, measured["lock_time_s"])
     return results
 
 
@@ -235,6 +246,7 @@ def main():
     bandwidths = {n: result[0] for n, result in results.items()}
     print(f"bandwidth_mhz = {bandwidths[worst_bandwidth(bandwidths)] / 1e6:.4f}")
     print(f"phase_margin_deg = {min(result[1] for result in results.values()):.2f}")
+    print(f"lock_time_us = {max(result[2] for result in results.values()) * 1e6:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"model_minutes = {(usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")

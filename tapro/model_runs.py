@@ -23,7 +23,10 @@ class ModelError(RuntimeError):
 def sources(top):
     files = [MODEL / "tapro_analog.sv", MODEL / "tapro_reference.sv"]
     if top == "tapro_model_bench":
-        files += [ROOT / "rtl/tapro_ctrl.sv", MODEL / "tapro_model.sv"]
+        logic = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "rtl/sim").glob("*.sv"))
+        if not logic:
+            raise ModelError("rtl/ holds no control logic")
+        files += [*logic, MODEL / "tapro_model.sv"]
     files.append(MODEL / f"{top}.sv")
     for path in files:
         if not path.is_file():
