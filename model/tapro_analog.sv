@@ -30,16 +30,20 @@ module tapro_analog (
 
     int violations = 0;
 
-    // Typical values, from the model bench at tt on the schematic (see doc/model.md).
+    // Typical values at tt (1.2 V, 27 C) on the schematic. The ring, buffer, dividers, reference
+    // buffer, detector delays and filter come from the model bench's own decks, run on the leaves
+    // of commit d1d1334. The pump and the taps are the plan's design values until their
+    // redesigned cells are measured: Icp = 1.43 uA x (6 + trim), a slope of Icp, Q0 of 0.2 and
+    // 0.6 fC, a bleed of Icp/250, assist legs of 4 Icp and taps settling with 150 ns.
     real avdd_v = 1.2;
-    real refbuf_rise_s = 50.5e-12;
-    real refbuf_fall_s = 95.0e-12;
-    real up_set_s = 45.0e-12;
-    real up_clear_s = 60.0e-12;
-    real dn_set_s = 40.0e-12;
-    real dn_clear_s = 35.0e-12;
-    real pulse_min_s = 15.0e-12;
-    real icp_a [8] = '{8.57e-6, 9.99e-6, 11.41e-6, 12.83e-6, 14.24e-6, 15.66e-6, 17.07e-6, 18.48e-6};
+    real refbuf_rise_s = 48.1e-12;
+    real refbuf_fall_s = 128.8e-12;
+    real up_set_s = 39.7e-12;
+    real up_clear_s = 86.3e-12;
+    real dn_set_s = 59.2e-12;
+    real dn_clear_s = 53.6e-12;
+    real pulse_min_s = 20.0e-12;
+    real icp_a [8] = '{8.58e-6, 10.01e-6, 11.44e-6, 12.87e-6, 14.30e-6, 15.73e-6, 17.16e-6, 18.59e-6};
     real up_slope = 1.0;
     real dn_slope = 1.0;
     real up_q0_c = 0.2e-15;
@@ -47,28 +51,28 @@ module tapro_analog (
     real bleed_ratio = 0.004;
     real assist_ratio = 4.0;
     real r1_ohm = 20.0e3;
-    real c0_f = 39.6e-12;
-    real c2_f = 1.03e-12;
+    real c0_f = 39.70e-12;
+    real c2_f = 1.038e-12;
     real tap_v [3] = '{0.3, 0.6, 0.9};
-    real tap_vctrl_tau_s = 0.15e-6;
-    real tap_zero_tau_s = 0.15e-6;
-    real ring_start_s = 20.0e-9;
+    real tap_vctrl_tau_s = 150.0e-9;
+    real tap_zero_tau_s = 150.0e-9;
+    real ring_start_s = 45.1e-9;
     real ring_v [POINTS] = '{0.0, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2};
     // band curves, band by band, each over the vctrl grid ring_v
     real ring_hz [8 * POINTS] = '{
-        307e6, 346e6, 378e6, 410e6, 441e6, 470e6, 520e6,
-        359e6, 404e6, 441e6, 477e6, 513e6, 546e6, 604e6,
-        409e6, 459e6, 501e6, 542e6, 582e6, 619e6, 684e6,
-        458e6, 513e6, 559e6, 604e6, 648e6, 689e6, 760e6,
-        505e6, 565e6, 615e6, 664e6, 712e6, 756e6, 833e6,
-        551e6, 615e6, 668e6, 720e6, 771e6, 818e6, 900e6,
-        595e6, 663e6, 720e6, 777e6, 830e6, 880e6, 966e6,
-        638e6, 708e6, 770e6, 831e6, 885e6, 935e6, 1025e6
+        307.9e6, 333.7e6, 370.8e6, 409.9e6, 449.6e6, 487.1e6, 520.9e6,
+        366.2e6, 389.6e6, 432.5e6, 478.2e6, 523.5e6, 566.3e6, 605.1e6,
+        422.1e6, 444.2e6, 492.5e6, 543.7e6, 594.2e6, 642.2e6, 685.1e6,
+        470.0e6, 496.7e6, 550.2e6, 606.3e6, 662.3e6, 714.7e6, 761.7e6,
+        506.6e6, 547.6e6, 605.9e6, 666.9e6, 727.4e6, 784.1e6, 834.6e6,
+        568.8e6, 596.9e6, 659.5e6, 725.5e6, 789.7e6, 850.3e6, 904.2e6,
+        613.2e6, 644.8e6, 711.5e6, 781.7e6, 850.2e6, 914.1e6, 970.7e6,
+        658.6e6, 690.7e6, 761.5e6, 835.8e6, 908.0e6, 975.0e6, 1034.1e6
     };
-    real clkout_delay_s = 60.0e-12;
-    real fb_rise_s = 400.0e-12;
-    real fb_fall_s = 400.0e-12;
-    real fb_duty [3] = '{0.5, 0.5, 0.5};
+    real clkout_delay_s = 227.0e-12;
+    real fb_rise_s = 570.6e-12;
+    real fb_fall_s = 607.4e-12;
+    real fb_duty [3] = '{0.5023, 0.6019, 0.6662};
 
     // parameter file, and a preset of vctrl and C0 for benches that start near lock
     initial begin : read_parameters

@@ -1,6 +1,7 @@
 """The parameter file of the real-number model tapro_analog: one "name value" a line, SI units."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,9 @@ RING_POINTS = 7
 # vctrl grid of the band curves, as shares of AVDD; 1/4, 1/2 and 3/4 are the taps
 RING_SHARES = (0.0, 0.25, 0.375, 0.5, 0.625, 0.75, 1.0)
 MODULUS = {8: 0, 10: 1, 12: 2}
+
+MODEL = Path(__file__).resolve().parents[1] / "model/tapro_analog.sv"
+ARRAYS = {"icp_a": BANDS, "tap_v": TAPS, "fb_duty": TAPS, "ring_v": RING_POINTS, "ring_hz": BANDS * RING_POINTS}
 
 SCALARS = (
     "avdd_v", "refbuf_rise_s", "refbuf_fall_s",
@@ -100,3 +104,28 @@ def band_hz(values, band, vctrl):
 
 def icp(values, trim):
     return values[f"icp_a_{trim}"]
+
+
+def typical(path=MODEL):
+    """The typical values built into tapro_analog, read from its declarations."""
+    text = Path(path).read_text()
+    values = {}
+    for name in SCALARS:
+        match = re.search(rf"^\s*real {name} = ([-+0-9.e]+);", text, flags=re.MULTILINE)
+        if not match:
+            raise ValueError(f"tapro_analog declares no typical {name}")
+        values[name] = float(match.group(1))
+    for array, count in ARRAYS.items():
+        match = re.search(rf"^\s*real {array} \[[^\]]+\] = '\{{([^}}]*)\}};", text, flags=re.MULTILINE)
+        if not match:
+            raise ValueError(f"tapro_analog declares no typical {array}")
+        numbers = [float(word) for word in match.group(1).replace("\n", " ").split(",")]
+        if len(numbers) != count:
+            raise ValueError(f"tapro_analog gives {len(numbers)} typical {array}, not {count}")
+        if array == "ring_hz":
+            keys = [f"ring_hz_{k // RING_POINTS}_{k % RING_POINTS}" for k in range(count)]
+        else:
+            keys = [f"{array}_{k}" for k in range(count)]
+        values.update(zip(keys, numbers))
+    check(values)
+    return values
