@@ -1,0 +1,91 @@
+# Real-number model
+
+`model/tapro_analog.sv` stands for `tapro_pll` with its output load, in real numbers and events. `model/tapro_model.sv` joins it to the control logic `tapro_ctrl` as the chip team's stand-in for the whole IP. Both run under Icarus (`iverilog -g2012`) and Verilator (`--binary --timing`), and every file starts with `` `timescale 1ns / 1fs ``, because the model moves edges by femtoseconds.
+
+## How the model works
+
+Each block follows the transfer that the model bench measures on its transistors at the corner.
+
+| Block | Model |
+|---|---|
+| tapro_refbuf | refclk follows refin by its own rising and falling delays |
+| tapro_pfd | UP is set at a reference edge only while fb is low and released once fb is high. DN is set at an fb edge only while the reference is low and released once the reference is high. Each rule acts on copies of ref and fb delayed by its measured set or clear delay |
+| tapro_cp | a pulse of width w moves slope x Icp(trim) x w + Q0 of its side onto vctrl as it ends, and nothing below the narrowest pulse. The DN bleed, bleed ratio x Icp, flows while pump_en is high. The assist legs, assist ratio x Icp, drive the zero node for as long as assist_up or assist_dn is high |
+| tapro_lf | R1 in series with C0, C2 across, solved exactly between events: the total charge grows with the summed current, and vctrl minus zero relaxes with R1 C0 C2 / (C0 + C2) |
+| tapro_taps | while a tap is selected, vctrl and zero relax towards its measured voltage with their own measured time constants |
+| bias, bands, ring | each band's frequency is interpolated in its curve, measured at 0, 1/4, 3/8, 1/2, 5/8, 3/4 and 1 of AVDD. The ring starts its measured delay after en and stops low when en falls |
+| buffer, div2, div456 | clkout follows the ring by the buffer's delay. fb rises at the terminal count, where a new N is taken, and falls after its measured share of the period |
+
+A bench may read `vctrl`, `zero` and `frequency_hz`, and may write `frequency_scale`, `tuning_scale` and `assist_scale` at any time, all 1.0 by default. `tuning_scale` scales each band's departure from its frequency at AVDD/2, so 0 leaves the ring untuned.
+
+The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. Without the plusarg the model uses the typical values in its declarations. The ring, buffer, dividers, reference buffer, detector delays and filter among them come from the model bench's own decks at tt on the leaves of commit d1d1334. The pump and taps there are the plan's design values, since their redesigned cells had not been measured by this bench when the values were written. `+tapro_vctrl=V` presets vctrl and C0.
+
+## Checks
+
+The model counts each of these as a violation and reports it with `$error`.
+
+| Check | Where |
+|---|---|
+| vctrl outside 0 to AVDD | tapro_analog, after every update |
+| an unknown on a logic input after time zero | tapro_analog |
+| nsel = 3 | tapro_analog |
+| two taps selected at once | tapro_analog |
+| lock high while fb stands more than a quarter reference period from refclk | tapro_model |
+
+## Benches
+
+| Bench | Use |
+|---|---|
+| `model/tapro_forced_bench.sv` | tapro_analog with band, trim and N held and no sequencer, the reference from `+first_ns`, the pump from `+pump_ns` |
+| `model/tapro_model_bench.sv` | tapro_model from reset: N is written, enable rises, and the reference may carry tones after a clean lead |
+| `model/tapro_reference.sv` | the reference source of both, with sinusoidal phase modulation read as segments from a file |
+
+`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in four ngspice runs, two at a time, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
+
+| Run | What it measures |
+|---|---|
+| oscillator, two runs | tapro_bias, tapro_bands, tapro_ring and tapro_buffer with div2 as load, every band stepped through the seven vctrl points, the ring's start after en and the buffer's delay |
+| timing | tapro_refbuf's delays, fb's delays and duty from ph4 through the buffer, div2 and div456 at N = 8, 10 and 12, and the detector driving the pump at trim 3 with fb swept from 400 ps early to 400 ps late |
+| static | Icp at each code, the bleed and the assist legs from held pump copies, R1, C0 and C2 from two admittances at 10 MHz, and the taps' steps from 0 V to the mid tap, then low, then high |
+
+Each wire load comes from `spice/tapro_pll.spice`, so C2 and C0 include the 30 fF and 20 fF of wire on vctrl and zero.
+
+## Loop figures
+
+After a clean lead of 1300 reference cycles, in which lock must rise and settle, the reference carries tones of 15 ps peak from 0.5 to 6.7 MHz, a quarter octave apart. Each tone settles for 100 cycles and is measured over whole periods, at least 150 cycles. The jitter transfer H is fb's tone over the reference's. The bandwidth is where |H| falls through -3 dB after its peak, and the crossover is where |G| = |H / (1 - H)| falls through 1.
+
+The margin row takes the loop's phase at the model's measured crossover with the reference sampling delay e^(-sT/2), as the plan defines it. The model's own sampling costs less phase than that delay, about 2 degrees at 1.6 MHz against 6, so the bench also prints the margin of G itself as `phase_margin_sampled_nN_deg`. Beside the model stands the fit Icp/2pi x Z(s) x Kvco/(N s) x e^(-sT/2) from the block figures, with Icp at the trim that the logic chose times the UP side's slope, and Kvco the local slope at the lock point of the band it chose. Its extra 4 degrees of lag give it more peaking, so its bandwidth lies about 10% above the model's at each N. The own rows `model_fit_nN` hold that gap to 15%.
+
+| Figure | Meaning |
+|---|---|
+| bandwidth_nN_mhz, crossover_nN_mhz | measured in the model |
+| phase_margin_nN_deg | with e^(-sT/2) at the measured crossover |
+| lock_time_nN_us | from enable to the first rise of lock |
+| fit_bandwidth_nN_mhz, fit_crossover_nN_mhz, fit_phase_margin_nN_deg, fit_gap_nN_pct | the fit, and its bandwidth against the model's |
+| bandwidth_mhz | the N whose bandwidth lies nearest 1.2 or 3 MHz, on a log scale |
+| phase_margin_deg, lock_time_us | the lowest margin and the longest lock time |
+| model_minutes | CPU minutes of the whole bench |
+
+## Phase step for the loop bench
+
+`tapro.model_runs.step_response` gives the model's response to the loop bench's phase step:
+
+```
+from tapro import model_runs
+references, phases = model_runs.step_response("model_parameters.txt", n=12, band=3, trim=4, vctrl=0.584,
+                                              lead=0.5e-9, folder="build/step", settle=4.5e-6)
+```
+
+It runs `tapro_forced_bench` under Icarus (or `simulator="verilator"`) with the codes held and vctrl and C0 preset. A first run with the pump off finds the first fb edge after 105 ns. The step edge of the reference lies `lead` ahead of it, the reference runs from the first of its edges after 10 ns, and the pump is enabled a quarter period before the step, as `benches/loop.py` does on transistors. It returns the reference edges after the pump enable and fb minus the reference at each, in seconds, with NaN for a cycle without an fb edge within half a period.
+
+## Results so far
+
+The figures below come from the model, on block parameters measured on the schematic by one run of the model bench at tt (`signoff sim signoff/tapro.toml model --corner tt`) on a scratch copy of commit bed8540. That copy is not the design under sign-off. Its pump is `spice/tapro_cp.spice` of commit 434151b, still under redesign, and its taps were the present `tapro_taps` with the transmission gates repeated onto zero and the divider's resistors at a quarter of their length, standing in for the redesigned cell. The bench took 5.4 CPU minutes.
+
+| N | Band | Trim | Bandwidth | Crossover | Margin with e^(-sT/2) | Margin of the sampled loop | Lock time | Fit's bandwidth gap |
+|---|---|---|---|---|---|---|---|---|
+| 8 | 0 | 3 | 2.08 MHz | 1.47 MHz | 66.4 deg | 70.4 deg | 17.9 us | 9.8% |
+| 10 | 1 | 4 | 2.14 MHz | 1.51 MHz | 66.1 deg | 70.4 deg | 14.7 us | 9.6% |
+| 12 | 3 | 4 | 2.22 MHz | 1.56 MHz | 65.8 deg | 70.3 deg | 14.8 us | 9.6% |
+
+With the fault `tests/faults/filter_resistor_length.patch` applied to the same copy, R1 measured 39.9 kohm and the bandwidth rose to 4.17, 4.25 and 4.36 MHz, with margins of 46.2, 45.5 and 44.7 degrees, so the rows bandwidth and phase_margin both fail.
