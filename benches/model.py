@@ -94,7 +94,7 @@ def measure_blocks(setting):
     values["refbuf_rise_s"], values["refbuf_fall_s"] = blocks.refbuf_delays(waves, dvdd, vdd)
     duties, values["fb_rise_s"], values["fb_fall_s"] = blocks.divider_figures(waves, timing, vdd, dvdd)
     values.update({f"fb_duty_{model_parameters.MODULUS[n]}": duty for n, duty in duties.items()})
-    detector, _, _ = blocks.detector_figures(waves, timing, vdd, dvdd, bleed)
+    detector = blocks.detector_figures(waves, timing, vdd, dvdd, bleed)
     for name in ("up_set_s", "up_clear_s", "dn_set_s", "dn_clear_s", "pulse_min_s", "up_q0_c", "dn_q0_c"):
         values[name] = detector[name]
     values["up_slope"] = detector["up_current"] / unit

@@ -1,8 +1,6 @@
 `timescale 1ns / 1fs
 
-// Loop of tapro_analog with band, trim and N held and no sequencer, from a preset vctrl. The
-// reference starts at +first_ns and pump_en rises at +pump_ns, each only when given. Every
-// reference and fb rising edge is written, in ns, to the file named by +edges.
+// tapro_analog in a loop with band, trim and N held and no sequencer
 module tapro_forced_bench;
 
     logic refin, refclk, fb, clkout;

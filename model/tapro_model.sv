@@ -1,8 +1,6 @@
 `timescale 1ns / 1fs
 
-// Tapro in real numbers for the chip team: the control logic tapro_ctrl around the analog
-// loop tapro_analog, with the ports of the IP. It checks that lock is never high while fb
-// stands more than a quarter of a reference period away from the buffered reference.
+// Tapro in real numbers: the control logic around the analog model, with the ports of the IP
 module tapro_model (
     input  logic       refin,
     input  logic       enable,
@@ -31,7 +29,7 @@ module tapro_model (
 
     int violations = 0;
 
-    // Lock against the phase error, each side checked at the edge that closes it
+    // lock against a quarter period of phase error, each side at the edge that closes it
     real reference_ns = -1.0, fb_ns = -1.0, period_ns = 0.0;
 
     always @(posedge refclk) begin

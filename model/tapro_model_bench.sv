@@ -1,8 +1,6 @@
 `timescale 1ns / 1fs
 
-// tapro_model from reset: N is written, enable rises, and the reference runs on for +cycles,
-// carrying the tones of +modulation once its clean lead is over. Reference, fb, enable and lock
-// edges go to the file named by +edges, with the band and trim in use at the end.
+// tapro_model from reset through lock, with tones on the reference once it has locked
 module tapro_model_bench;
 
     logic refin, enable = 1'b0, rst_n, reg_write = 1'b0, lock, clkout;

@@ -1,7 +1,6 @@
 `timescale 1ns / 1fs
 
-// Reference for the model benches: a clean 50% clock whose rising edges may carry a sinusoidal
-// phase modulation, read as segments of "frequency_hz amplitude_s cycles" from a file.
+// Reference of the model benches, a 50 MHz clock that may carry tones of phase modulation
 module tapro_reference (
     output logic refin
 );
@@ -20,6 +19,7 @@ module tapro_reference (
         if (file == 0) $fatal(1, "tapro_reference: cannot open %s", path);
     endtask
 
+    // next segment, a line of "frequency_hz amplitude_s cycles"
     function automatic void next_segment();
         real hz, amplitude_s;
         int cycles, fields;

@@ -325,7 +325,7 @@ def detector_figures(waves, timing, vdd, dvdd, bleed_current):
     figures = dict(delays)
     figures.update(up_current=up_slope, up_q0_c=up_q0, dn_current=dn_slope, dn_q0_c=dn_q0,
                    pulse_min_s=narrowest_pulse(up_widths[up], charges[up], up_slope, up_q0))
-    return figures, phases, charges
+    return figures
 
 
 def static_deck(models, top_text, vdd):

@@ -102,10 +102,6 @@ def band_hz(values, band, vctrl):
     return float(np.interp(vctrl, grid, hz))
 
 
-def icp(values, trim):
-    return values[f"icp_a_{trim}"]
-
-
 def typical(path=MODEL):
     """The typical values built into tapro_analog, read from its declarations."""
     text = Path(path).read_text()

@@ -93,3 +93,28 @@ def test_band_frequencies_on_each_plateau():
     found = blocks.band_frequencies(waves, plateaus, 1.2)
     assert found[(0, 0.0)] == pytest.approx(400e6, rel=1e-3)
     assert found[(0, 0.25)] == pytest.approx(500e6, rel=1e-3)
+
+
+def square(time, period, delay, vdd=1.2):
+    """A clock of the given period whose edges cross mid-swing at delay + k period / 2."""
+    phase = ((time - delay) / (period / 2)) % 2
+    return np.where((time >= delay) & (phase < 1), vdd, 0.0)
+
+
+def test_delays_from_the_ring_edge_before_each_output_edge():
+    time = np.arange(0, 40e-9, 1e-12)
+    waves = {"time": time, "v(ph4)": square(time, 2e-9, 1e-9), "v(clkout)": square(time, 2e-9, 1.23e-9)}
+    assert blocks.output_delay(waves, 1.2) == pytest.approx(230e-12, abs=2e-12)
+    waves["v(clkout)"] = square(time, 2e-9, 0.93e-9)
+    # an output 70 ps ahead of ph4 is 930 ps after the edge before it
+    assert blocks.output_delay(waves, 1.2) == pytest.approx(930e-12, abs=2e-12)
+
+
+def test_reference_buffer_delays_of_each_edge():
+    time = np.arange(0, 100e-9, 1e-12)
+    waves = {"time": time, "v(refin)": square(time, 20e-9, 4e-9)}
+    late_fall = square(time, 20e-9, 4.13e-9)
+    waves["v(ref)"] = np.where(square(time, 20e-9, 4.05e-9) > 0, 1.2, late_fall)
+    rise, fall = blocks.refbuf_delays(waves, 1.2, 1.2)
+    assert rise == pytest.approx(50e-12, abs=2e-12)
+    assert fall == pytest.approx(130e-12, abs=2e-12)
