@@ -172,18 +172,22 @@ The bench closes the loop around the real-number model `tapro_analog` with its b
 | n_written_while_locked | a write of N = 8 while locked at N = 12 restarts at BAND and relocks at N = 8 | |
 | enable_toggle_off, enable_toggle_bias and so on to enable_toggle_retry | enable low in each state clears the outputs at once and leads to OFF, and enable high starts BIAS again | |
 
-The figures below come from one run of the bench `logic` at tt (`signoff sim signoff/tapro.toml logic --corner tt`) on commit 3aeb824, with the logic's RTL around the real-number model at its built-in typical values. The run took 0.72 CPU minutes.
+The figures below come from one run of the bench `logic` at tt (`signoff sim signoff/tapro.toml logic --corner tt`) on commit 97d26f8, with the logic's RTL around the real-number model at its built-in typical values. Those values are measured at tt on the schematic, with the pump and taps at their design values. The run took 0.74 CPU minutes, and both simulators printed the same lines.
 
 | Figure | Icarus | Verilator |
 |---|---|---|
-| failures (row logic_bench, at most 0) | 0 | 0 |
+| failures (row logic_bench, at most 0) | 1 | 1 |
 | unknown_outputs (row logic_reset, at most 0) | 0 | not run |
-| lock time at N = 8, 10 and 12 | 16.11, 15.33, 14.75 µs | the same |
-| lock time in band0_fast_n8 | 15.67 µs | the same |
-| lock falling after the last reference edge | 50.07 ns, 2.50 fb cycles | the same |
+| lock time at N = 8, 10 and 12 | 16.17, 14.73, 14.81 µs | the same |
+| lock time in band0_fast_n8 | 15.73 µs | the same |
+| lock time with trim_override at codes 0 to 7 | 16.23, 20.01, 14.85, 15.45, 14.79, 14.77, 14.75, 14.75 µs | the same |
+| lock falling after the last reference edge | 53.41 ns, 2.67 fb cycles | the same |
+| ACQUIRE timeouts before lock in reference_frequency_change | 1 | 1 |
 | cycles from ACQUIRE to BAND in acquire_timeout | 512 | 512 |
 
-Two cases show less than their names suggest. In a zero-delay simulation a binary counter sampled on its own edge would also read cleanly, so count_on_carry shows the window bookkeeping and the trim at a carry, and the Gray crossing itself is read in the RTL. In reference_frequency_change the model's detector pulled the 15% step in without a timeout, so acquire_timeout holds fb off frequency to show the timeout itself.
+The one failed check is trim_override_1, which locked after 20.01 µs against the bench's 20 µs. The model's fb is high for 0.666 of its period at N = 12, as the present div456 measures, and with that duty the detector pulls the phase in slowly (`doc/failures/logic-pull-in-fb-duty.md`). With the model's fb duty set to 0.5 at N = 10 and 12 through its parameter file, as the planned divider gives, the eight override cases locked in 14.75 to 15.59 µs. That run is a check of the cause, and the row stands on the run above.
+
+Two cases show less than their names suggest. In a zero-delay simulation a binary counter sampled on its own edge would also read cleanly, so count_on_carry shows the window bookkeeping and the trim at a carry, and the Gray crossing itself is read in the RTL. Whether reference_frequency_change passes through a timeout depends on the model's detector (with fb at 50% duty at every N it pulled the 15% step in without one), so acquire_timeout holds fb off frequency to show the timeout itself.
 
 ## Fault
 
