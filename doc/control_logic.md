@@ -185,7 +185,7 @@ The figures below come from one run of the bench `logic` at tt (`signoff sim sig
 | ACQUIRE timeouts before lock in reference_frequency_change | 1 | 1 |
 | cycles from ACQUIRE to BAND in acquire_timeout | 512 | 512 |
 
-The one failed check is trim_override_1, which locked after 20.01 µs against the bench's 20 µs. The model's fb is high for 0.666 of its period at N = 12, as the present div456 measures, and with that duty the detector pulls the phase in slowly (`doc/failures/logic-pull-in-fb-duty.md`). With the model's fb duty set to 0.5 at N = 10 and 12 through its parameter file, as the planned divider gives, the eight override cases locked in 14.75 to 15.59 µs. That run is a check of the cause, and the row stands on the run above.
+The one failed check is trim_override_1, which locked after 20.01 µs against the bench's 20 µs. The model's fb is high for 0.666 of its period at N = 12, as the present div456 measures, and with that duty the detector pulls the phase in slowly, as the failure note "Slow pull-in after ASSIST with fb at two thirds duty" describes. With the model's fb duty set to 0.5 at N = 10 and 12 through its parameter file, as the planned divider gives, the eight override cases locked in 14.75 to 15.59 µs. That run is a check of the cause, and the row stands on the run above.
 
 Two cases show less than their names suggest. In a zero-delay simulation a binary counter sampled on its own edge would also read cleanly, so count_on_carry shows the window bookkeeping and the trim at a carry, and the Gray crossing itself is read in the RTL. Whether reference_frequency_change passes through a timeout depends on the model's detector (with fb at 50% duty at every N it pulled the 15% step in without one), so acquire_timeout holds fb off frequency to show the timeout itself.
 
