@@ -1,0 +1,56 @@
+import pytest
+
+from tapro import model_parameters
+
+
+@pytest.fixture
+def case(tmp_path):
+    path = tmp_path / "typical.txt"
+    model_parameters.write(path, model_parameters.typical())
+    return path
+
+
+def test_round_trip_of_the_typical_set(case, tmp_path):
+    values = model_parameters.read(case)
+    assert values == pytest.approx(model_parameters.typical(), rel=1e-8)
+    assert len(values) == len(model_parameters.names())
+
+
+def test_band_interpolation_between_grid_points():
+    values = model_parameters.typical()
+    grid, hz = model_parameters.band_curve(values, 3)
+    middle = (grid[3] + grid[4]) / 2
+    assert model_parameters.band_hz(values, 3, middle) == pytest.approx((hz[3] + hz[4]) / 2)
+    assert model_parameters.band_hz(values, 7, grid[3]) > model_parameters.band_hz(values, 0, grid[3])
+
+
+def edited(case, change):
+    lines = case.read_text().splitlines()
+    case.write_text("\n".join(change(lines)) + "\n")
+    return case
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[1:],
+    lambda lines: lines + [lines[0]],
+    lambda lines: lines + ["nokit_gain 1.0"],
+    lambda lines: lines + ["r1_ohm"],
+    lambda lines: [line.replace("c0_f ", "c0_f x") for line in lines],
+    lambda lines: [line.replace("r1_ohm ", "r1_ohm -") for line in lines],
+    lambda lines: ["ring_v_6 0.5" if line.startswith("ring_v_6 ") else line for line in lines],
+])
+def test_missing_repeated_unknown_or_garbled_entries_fail(case, change):
+    with pytest.raises(ValueError):
+        model_parameters.read(edited(case, change))
+
+
+def test_an_absent_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model_parameters.read(tmp_path / "absent.txt")
+
+
+def test_a_model_without_a_typical_value_fails(tmp_path):
+    text = model_parameters.MODEL.read_text().replace("real c2_f =", "real c2_farad =")
+    (tmp_path / "model.sv").write_text(text)
+    with pytest.raises(ValueError):
+        model_parameters.typical(tmp_path / "model.sv")
