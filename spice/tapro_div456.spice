@@ -1,11 +1,11 @@
-* Static divide-by-4, 5 or 6 that takes a new modulus only at its terminal count
+* Static divide-by-4, 5 or 6 with fb high for half its period, new modulus only at its terminal count
 .subckt tapro_div456 avdd vss clk s0 s1 fb
 
 * local clock phases
-Xpckb ckb clk avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u               $ twelve clock gates on each phase, edges near 40 ps
-Xnckb ckb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u               $ twelve clock gates on each phase, edges near 40 ps
-Xpck ck ckb avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                 $ twelve clock gates on each phase, edges near 40 ps
-Xnck ck ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                 $ twelve clock gates on each phase, edges near 40 ps
+Xpckb ckb clk avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u               $ fourteen clock gates on each phase, edges near 40 ps
+Xnckb ckb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u               $ fourteen clock gates on each phase, edges near 40 ps
+Xpck ck ckb avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                 $ fourteen clock gates on each phase, edges near 40 ps
+Xnck ck ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                 $ fourteen clock gates on each phase, edges near 40 ps
 
 * flop 0 (stores q0), master open while ck is low
 Xnm0 d0 ckb m0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                $ master gate, light load on the logic gate
@@ -57,30 +57,87 @@ Xnmk2 nk2 mb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 * flop 2, slave open while ck is high
 Xns2 q2 ck mb2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                $ slave gate, also charges the gates on qn
 Xps2 q2 ckb mb2 avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              $ slave gate, also charges the gates on qn
-Xpsi2 q2n q2 avdd avdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u            $ slave inverter, drives up to three gates
-Xnsi2 q2n q2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u              $ slave inverter, drives up to three gates
+Xpsi2 q2n q2 avdd avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u            $ slave inverter, q2n drives four gates and the fb stack
+Xnsi2 q2n q2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u              $ slave inverter, q2n drives four gates and the fb stack
 Xpsk2 qk2 q2n avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u           $ slave keeper, clocked so it never fights the gate
 Xpsc2 q2 ck qk2 avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              $ slave keeper, on while ck is low
 Xnsc2 q2 ckb rk2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              $ slave keeper, on while ck is low
 Xnsk2 rk2 q2n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u             $ slave keeper, clocked so it never fights the gate
 
+* modulus register, clocked as q1 falls on entering the terminal state 001
+Xpclk1 modeckb q1n avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u       $ eight clock gates, edges fast enough that no flop races through
+Xnclk1 modeckb q1n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u         $ eight clock gates, edges fast enough that no flop races through
+Xpclk2 modeck modeckb avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u    $ eight clock gates, edges fast enough that no flop races through
+Xnclk2 modeck modeckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ eight clock gates, edges fast enough that no flop races through
+
+* s0 and s1 enter through inverters, so the register's transmission gates never kick the logic's wires
+Xpin0 s0n s0 avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u            $ static control input, speed unimportant
+Xnin0 s0n s0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              $ static control input, speed unimportant
+Xpin1 s1n s1 avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u            $ static control input, speed unimportant
+Xnin1 s1n s1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              $ static control input, speed unimportant
+
+* register bit 0 (mode0 follows s0), master open while modeck is low
+Xnrm0 s0n modeckb rm0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u         $ master gate, minimum size
+Xprm0 s0n modeck rm0 avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u         $ master gate, minimum size
+Xprmi0 rmb0 rm0 avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u         $ master inverter, drives the slave gate only
+Xnrmi0 rmb0 rm0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u           $ master inverter, drives the slave gate only
+Xprmk0 rpk0 rmb0 avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u        $ master keeper, clocked so it never fights the gate
+Xprmc0 rm0 modeckb rpk0 avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ master keeper, on while modeck is high
+Xnrmc0 rm0 modeck rnk0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u        $ master keeper, on while modeck is high
+Xnrmk0 rnk0 rmb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u          $ master keeper, clocked so it never fights the gate
+* register bit 0, slave open while modeck is high
+Xnrs0 mode0 modeck rmb0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ slave gate, also charges the gates on mode0
+Xprs0 mode0 modeckb rmb0 avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ slave gate, also charges the gates on mode0
+Xprsi0 mode0n mode0 avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u     $ slave inverter, drives one gate pair and the keeper
+Xnrsi0 mode0n mode0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ slave inverter, drives one gate pair and the keeper
+Xprsk0 rqk0 mode0n avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ slave keeper, clocked so it never fights the gate
+Xprsc0 mode0 modeck rqk0 avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ slave keeper, on while modeck is low
+Xnrsc0 mode0 modeckb rrk0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ slave keeper, on while modeck is low
+Xnrsk0 rrk0 mode0n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u        $ slave keeper, clocked so it never fights the gate
+
+* register bit 1 (mode1 follows s1), master open while modeck is low
+Xnrm1 s1n modeckb rm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u         $ master gate, minimum size
+Xprm1 s1n modeck rm1 avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u         $ master gate, minimum size
+Xprmi1 rmb1 rm1 avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u         $ master inverter, drives the slave gate only
+Xnrmi1 rmb1 rm1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u           $ master inverter, drives the slave gate only
+Xprmk1 rpk1 rmb1 avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u        $ master keeper, clocked so it never fights the gate
+Xprmc1 rm1 modeckb rpk1 avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ master keeper, on while modeck is high
+Xnrmc1 rm1 modeck rnk1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u        $ master keeper, on while modeck is high
+Xnrmk1 rnk1 rmb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u          $ master keeper, clocked so it never fights the gate
+* register bit 1, slave open while modeck is high
+Xnrs1 mode1 modeck rmb1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ slave gate, also charges the gates on mode1
+Xprs1 mode1 modeckb rmb1 avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ slave gate, also charges the gates on mode1
+Xprsi1 mode1n mode1 avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u     $ slave inverter, drives one gate pair and the keeper
+Xnrsi1 mode1n mode1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ slave inverter, drives one gate pair and the keeper
+Xprsk1 rqk1 mode1n avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ slave keeper, clocked so it never fights the gate
+Xprsc1 mode1 modeck rqk1 avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ slave keeper, on while modeck is low
+Xnrsc1 mode1 modeckb rrk1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ slave keeper, on while modeck is low
+Xnrsk1 rrk1 mode1n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u        $ slave keeper, clocked so it never fights the gate
+
 * The count is a Johnson ring through q0 q1 q2 = 000 100 110 111 011 001. The terminal state 001
-* loads 110, 100 or 000 for s1 s0 = 00, 01 or 10, and code 11 divides by 6 as 10 does. s0 and s1
-* reach the next state only in state 001, so a change elsewhere in the count has no effect.
+* loads 110, 100 or 000 for s1 s0 = 00, 01 or 10, and code 11 divides by 6 as 10 does. The register
+* takes s0 and s1 on entering 001 and holds them for the whole next count, so a change of code
+* anywhere else has no effect and the load and the fb decode always agree on the modulus.
 
-* sel4 = not (s0 or s1)
-Xpsa sx s0 avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              $ static control input, speed unimportant
-Xpsb sel4 s1 sx avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              $ static control input, speed unimportant
-Xnsa sel4 s0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              $ static control input, speed unimportant
-Xnsb sel4 s1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              $ static control input, speed unimportant
+* sel4 = not (mode0 or mode1)
+Xpsa sx mode0 avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u           $ static within a count, speed unimportant
+Xpsb sel4 mode1 sx avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u           $ static within a count, speed unimportant
+Xnsa sel4 mode0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u           $ static within a count, speed unimportant
+Xnsb sel4 mode1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u           $ static within a count, speed unimportant
 
-* d0 = not (q2 and (q1 or s1))
+* sel5 = not (mode0n or mode1)
+Xpsc sy mode0n avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u          $ static within a count, speed unimportant
+Xpsd sel5 mode1 sy avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u           $ static within a count, speed unimportant
+Xnsc sel5 mode0n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u          $ static within a count, speed unimportant
+Xnsd sel5 mode1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u           $ static within a count, speed unimportant
+
+* d0 = not (q2 and (q1 or mode1))
 Xpg0a d0 q2 avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u             $ a few fF of load and 3 ns to settle
 Xpg0b d0 q1 pg0x avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u             $ a few fF of load and 3 ns to settle
-Xpg0c pg0x s1 avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u           $ a few fF of load and 3 ns to settle
+Xpg0c pg0x mode1 avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u           $ a few fF of load and 3 ns to settle
 Xng0a d0 q2 ng0x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u              $ a few fF of load and 3 ns to settle
 Xng0b ng0x q1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u             $ a few fF of load and 3 ns to settle
-Xng0c ng0x s1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u             $ a few fF of load and 3 ns to settle
+Xng0c ng0x mode1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u             $ a few fF of load and 3 ns to settle
 
 * d1n = not (q0 or (q2 and q1n and sel4))
 Xpg1a pg1x q0 avdd avdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u           $ in series with the three below, widened
@@ -100,11 +157,37 @@ Xng2a d2n q1 ng2x vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.
 Xng2b ng2x q0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u             $ a few fF of load and 3 ns to settle
 Xng2c ng2x q2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u             $ a few fF of load and 3 ns to settle
 
-* fb = q0 or not q2, which rises on entering any loaded state so that every period is whole
-Xpf1 fx q0 avdd avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u              $ series pair, widened so fbn rises about as fast as it falls
-Xpf2 fbn q2n fx avdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u              $ series pair, widened so fbn rises about as fast as it falls
-Xnf1 fbn q0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u               $ sets the fb rising edge with the inverter below
-Xnf2 fbn q2n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u              $ sets the fb rising edge with the inverter below
-Xpf3 fb fbn avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                 $ PFD and logic clock inputs and 20 fF of wire, about 30 fF
-Xnf3 fb fbn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                   $ PFD and logic clock inputs and 20 fF of wire, about 30 fF
+* The divide-by-5 stretches fb by half an input cycle. A latch open while ck is low copies the
+* high phase of not q2 half a cycle late, and fb is the OR of the two. In the other moduli sel5
+* holds the latch low.
+
+* stretchdn = not (q2n and sel5)
+Xpla stretchdn q2n avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ light load on q2n, half a cycle to settle
+Xplb stretchdn sel5 avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ light load on q2n, half a cycle to settle
+Xnla stretchdn q2n nlx vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u        $ series pair, widened
+Xnlb nlx sel5 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u             $ series pair, widened
+
+* stretch latch, open while ck is low
+Xnl stretchdn ckb stretchn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ latch gate, closes on the rising ck edge before q2n moves
+Xpl stretchdn ck stretchn avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ latch gate, closes on the rising ck edge before q2n moves
+Xpli stretch stretchn avdd avdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u   $ latch inverter, drives the fb gate and the keeper
+Xnli stretch stretchn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u     $ latch inverter, drives the fb gate and the keeper
+Xplk lpk stretch avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u        $ latch keeper, clocked so it never fights the gate
+Xplc stretchn ckb lpk avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u        $ latch keeper, on while ck is high
+Xnlc stretchn ck lnk vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u          $ latch keeper, on while ck is high
+Xnlk lnk stretch vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u          $ latch keeper, clocked so it never fights the gate
+
+* fb = not q2 or (sel4 and q0) or stretch. fb rises on entering any loaded state whatever the
+* modulus, so every period is whole. Each input moves one way at each edge, so the decode has no
+* glitch. High states are 110 111 for N = 8, 100 110 and half of 111 for N = 10, 000 100 110 for N = 12.
+Xpf1 pfx q0 avdd avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u             $ three in series, widened so fbn rises about as fast as it falls
+Xpf2 pfx sel4 avdd avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u           $ three in series, widened so fbn rises about as fast as it falls
+Xpf3 pfy stretch pfx avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u         $ three in series, widened so fbn rises about as fast as it falls
+Xpf4 fbn q2n pfy avdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u             $ three in series, q2n nearest fbn because it switches at N = 12
+Xnf1 fbn q2n vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u              $ sets the fb rising edge with the inverter below
+Xnf2 fbn q0 nfx vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u               $ series pair, holds fb high through 111 at N = 8
+Xnf3 nfx sel4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u             $ series pair, holds fb high through 111 at N = 8
+Xnf4 fbn stretch vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u          $ holds fbn low through the stretched half cycle
+Xpfo fb fbn avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                 $ PFD and logic clock inputs and 20 fF of wire, about 30 fF
+Xnfo fb fbn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                   $ PFD and logic clock inputs and 20 fF of wire, about 30 fF
 .ends
