@@ -1,44 +1,67 @@
-Tapro divider bench: div2, div456 and refbuf at one corner
-.include spice/tapro_refbuf.spice
+Tapro divider bench: buffer, div2, div456 and refbuf at one corner
+.include spice/tapro_buffer.spice
 .include spice/tapro_div2.spice
 .include spice/tapro_div456.spice
+.include spice/tapro_refbuf.spice
+.include spice/tapro_pfd.spice
+.include sg13g2_stdcell.spice
 
 * per is the ring period, c = 2 per is the div456 clock period
-.param per=1.5385n
+.param per=769.23p
 .param c={2*per}
 
+* The ring's ph4 has 10 to 90% edges of about a fifth of its period, so the source ramps over
+* 0.28 of the period instead of a fixed 100 ps. At 150 MHz that is a 1.9 ns edge into the buffer.
+.param ramp={0.28*per}
+
 * supplies, dividers alone on vdiv so that their current can be read
-Vdiv avdd 0 pwl(0 0 1n {vdd})
-Vdrv vdrv 0 pwl(0 0 1n {vdd})
-Vrb vrb 0 {vdd}
+vdiv avdd 0 pwl(0 0 1n {vdd})
+vbuf avbuf 0 {vdd}
+vrb avref 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
-* ring clock, 50 ohm and 100 ps edges, squared by a refbuf copy as clkdiv
-Vclk csrc 0 pulse(0 {vdd} 2n 100p 100p {per/2-100p} {per})
-Rclk csrc cin 50
-Xdrive vdrv 0 cin clkdiv tapro_refbuf
-Cclkdiv clkdiv 0 5f
+* ring phase into the buffer through 50 ohm
+vph4 psrc 0 pulse(0 {vdd} 2n {ramp} {ramp} {per/2-ramp} {per})
+rph4 psrc ph4 50
+cph4 ph4 0 4f
+xbuffer avbuf 0 ph4 clkout clkdiv tapro_buffer
 
-* dividers with their wire loads, fb loaded by the PFD and logic clock inputs
-Xdiv2 avdd 0 clkdiv q tapro_div2
-Cq q 0 5f
-Xdiv456 avdd 0 q s0 s1 fb tapro_div456
-Cfbwire fb 0 20f
-Cfbpfd fb 0 5f
-Cfblogic fb 0 5f
+* serializer load on clkout, eight flop clock pins and 20 fF
+cclkout clkout 0 20f
+xf1 o1 on1 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
+xf2 o2 on2 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+xf3 o3 on3 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
+xf4 o4 on4 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+xf5 o5 on5 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
+xf6 o6 on6 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+xf7 o7 on7 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
+xf8 o8 on8 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+
+* dividers with their wire loads
+cclkdiv clkdiv 0 5f
+xdiv2 avdd 0 clkdiv q tapro_div2
+cq q 0 5f
+xdiv456 avdd 0 q s0 s1 fb tapro_div456
+
+* fb loads, the PFD and one logic clock pin that toggles as a counter bit
+cfb fb 0 20f
+xpfd avref 0 ref fb up dn tapro_pfd
+cup up 0 3f
+cdn dn 0 3f
+xcount count countn fb countn dvdd dvdd 0 sg13g2_dfrbp_1
 
 * modulus code, N = 12 from power-up, then every change between N = 8, 10 and 12 mid-count
-Vs0 s0 0 pwl(0 0 {42.0*c} 0 {42.0*c+100p} {vdd} {63.5*c} {vdd} {63.5*c+100p} 0
+vs0 s0 0 pwl(0 0 {42.0*c} 0 {42.0*c+100p} {vdd} {63.5*c} {vdd} {63.5*c+100p} 0
 + {88.7*c} 0 {88.7*c+100p} {vdd} {110.2*c} {vdd} {110.2*c+100p} 0)
-Vs1 s1 0 pwl(0 {vdd} {24.4*c} {vdd} {24.4*c+100p} 0 {63.5*c} 0 {63.5*c+100p} {vdd}
+vs1 s1 0 pwl(0 {vdd} {24.4*c} {vdd} {24.4*c+100p} 0 {63.5*c} 0 {63.5*c+100p} {vdd}
 + {88.7*c} {vdd} {88.7*c+100p} 0 {127.8*c} 0 {127.8*c+100p} {vdd})
 
 * reference, 50 MHz through 50 ohm with 100 ps edges
-Vref rsrc 0 pulse(0 {vdd} 3n 100p 100p 9.9n 20n)
-Rref rsrc refin 50
-Xrefbuf vrb 0 refin ref tapro_refbuf
-Crefwire ref 0 10f
-Crefpfd ref 0 5f
-Creflogic ref 0 5f
+vref rsrc 0 pulse(0 {vdd} 3n 100p 100p 9.9n 20n)
+rref rsrc refin 50
+xrefbuf avref 0 refin ref tapro_refbuf
+cref ref 0 10f
+creflogic ref 0 5f
 
 .control
 set num_threads=1
@@ -46,28 +69,28 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-* div2 at 1.3 GHz from power-up
+* div2 at 1.3 GHz from power-up, 6% above the ring's top at ff
 alterparam per=769.23p
 reset
-tran 15p 17.4n 0 15p
+tran 4p 17.4n 0 4p
 wrdata div2_1300.txt v(clkdiv) v(q)
 
 * div2 at the lowest ring frequency, 150 MHz
 alterparam per=6.6667n
 reset
-tran 130p 148.7n 0 130p
+tran 35p 148.7n 0 35p
 wrdata div2_low.txt v(clkdiv) v(q)
 
-* div456 at 325 MHz through every modulus change
-alterparam per=1.5385n
+* div456 with the ring at 1.3 GHz through every modulus change
+alterparam per=769.23p
 reset
-tran 30p 476n 0 30p
-wrdata div456.txt v(q) v(fb) v(s0) v(s1)
+tran 10p 240n 0 10p
+wrdata div456.txt v(ph4) v(q) v(fb) v(s0) v(s1)
 
-* supply current at a 600 MHz ring and N = 12, and the reference delay
+* supply current with the ring at 600 MHz and N = 12, and the reference delay
 alterparam per=1.6667n
 reset
-tran 30p 80n 0 30p
+tran 10p 80n 0 10p
 wrdata power.txt v(q) v(fb) i(vdiv) v(refin) v(ref)
 .endc
 .end

@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tapro.counting import (  # noqa: E402
-    code_segments, cycles_per_period, duty_cycles, edge_delays, switch_is_clean, worst_levels)
+    code_segments, cycles_per_period, duty_cycles, edge_delays, farthest_from, preceding_delays,
+    switch_is_clean, worst_levels)
 from tapro.waves import WaveformError, crossings, mean_over, read_wrdata  # noqa: E402
 
 MODULUS = {0: 4, 1: 5, 2: 6, 3: 6}
@@ -36,7 +37,7 @@ def div2_ok(table, vdd):
 
 
 def div456_figures(table, vdd):
-    """Counts, duty and switching of div456 through the bench's sequence of moduli."""
+    """Counts, duty, delays and switching of div456 through the bench's sequence of moduli."""
     clock, fb = edges(table, "v(q)", vdd), edges(table, "v(fb)", vdd)
     falls = edges(table, "v(fb)", vdd, "fall")
     fb = fb[fb > clock[0]]
@@ -45,6 +46,10 @@ def div456_figures(table, vdd):
     duties = duty_cycles(fb, falls)
     segments = code_segments(table["time"], [table["v(s0)"], table["v(s1)"]], vdd / 2, 1e-9)
     ends = [segment[0] for segment in segments[1:]] + [table["time"][-1]]
+
+    # fb rises on a rising div456 clock, which div2 makes from a rising clkdiv, a falling ph4
+    from_clock = preceding_delays(clock, starts)
+    from_ph4 = preceding_delays(edges(table, "v(ph4)", vdd, "fall"), starts - from_clock)
 
     steady = {4: [], 5: [], 6: []}
     switches = {}
@@ -67,7 +72,9 @@ def div456_figures(table, vdd):
         if chosen.size < LEAST_STEADY_PERIODS:
             raise WaveformError(f"{chosen.size} steady periods at N = {n}, {LEAST_STEADY_PERIODS} are needed")
         figures[f"div456_ok_n{n}"] = int(np.all(counts[chosen] == modulus))
-        figures[f"fb_duty_pct_n{n}"] = 100 * float(np.mean(duties[chosen]))
+        figures[f"fb_duty_pct_n{n}"] = farthest_from(100 * duties[chosen], 50)
+        figures[f"fb_delay_ps_n{n}"] = 1e12 * float(np.mean(from_clock[chosen]))
+        figures[f"fb_delay_from_ph4_ps_n{n}"] = 1e12 * float(np.mean(from_clock[chosen] + from_ph4[chosen]))
     return figures
 
 
@@ -96,7 +103,8 @@ def main():
             "div2_ok_1300": div2_ok(read_wrdata(folder / "div2_1300.txt", ["v(clkdiv)", "v(q)"]), vdd),
             "div2_ok_low": div2_ok(read_wrdata(folder / "div2_low.txt", ["v(clkdiv)", "v(q)"]), vdd),
         }
-        figures.update(div456_figures(read_wrdata(folder / "div456.txt", ["v(q)", "v(fb)", "v(s0)", "v(s1)"]), vdd))
+        div456 = read_wrdata(folder / "div456.txt", ["v(ph4)", "v(q)", "v(fb)", "v(s0)", "v(s1)"])
+        figures.update(div456_figures(div456, vdd))
         figures.update(power_figures(read_wrdata(folder / "power.txt", ["v(fb)", "v(refin)", "v(ref)"]), vdd))
     except WaveformError as problem:
         print(f"divider_post: {problem}", file=sys.stderr)

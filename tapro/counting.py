@@ -108,6 +108,29 @@ def edge_delays(causes, effects):
     return np.array(delays)
 
 
+def preceding_delays(causes, effects):
+    """Delay to each effect edge from the last cause edge before it.
+
+    This is the delay of a chain whose stages are each faster than one period of their
+    input, as a divider's are: the cause of an output edge is the latest input edge.
+    """
+    causes, effects = np.sort(np.asarray(causes, float)), np.asarray(effects, float)
+    if effects.size == 0:
+        raise WaveformError("no effect edges")
+    before = np.searchsorted(causes, effects) - 1
+    if np.any(before < 0):
+        raise WaveformError("an effect edge comes before every cause edge")
+    return effects - causes[before]
+
+
+def farthest_from(values, centre):
+    """The value farthest from centre, so that one figure bounds a spread on either side."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise WaveformError("no finite values to judge")
+    return float(values[np.argmax(np.abs(values - centre))])
+
+
 def worst_levels(time, value, rises, falls, guard):
     """Lowest high level and highest low level, each taken away from the edges by guard.
 

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from tapro.counting import (
-    code_segments, cycles_per_period, divides_by, duty_cycles, edge_delays, switch_is_clean,
-    worst_levels)
+    code_segments, cycles_per_period, divides_by, duty_cycles, edge_delays, farthest_from,
+    preceding_delays, switch_is_clean, worst_levels)
 from tapro.waves import WaveformError
 
 
@@ -138,3 +138,29 @@ def test_worst_levels_finds_a_drooping_high():
     assert low == pytest.approx(0.2)
     with pytest.raises(WaveformError):
         worst_levels(time, value, [35e-9], [], 0.5e-9)
+
+
+def test_preceding_delays_take_the_latest_cause():
+    clock = np.arange(20) * 1e-9
+    fb = clock[2::6] + 230e-12
+    assert np.allclose(preceding_delays(clock, fb), 230e-12)
+    # causes and effects swapped give the rest of the clock period
+    assert np.allclose(preceding_delays(fb, clock[3::6]), 770e-12)
+
+
+def test_preceding_delays_need_a_cause_first():
+    with pytest.raises(WaveformError):
+        preceding_delays([1e-9, 2e-9], [0.5e-9, 1.5e-9])
+    with pytest.raises(WaveformError):
+        preceding_delays([1e-9], [])
+
+
+def test_farthest_from_keeps_the_worse_side_in_either_order():
+    assert farthest_from([50.2, 49.1, 51.0], 50) == pytest.approx(51.0)
+    assert farthest_from([51.0, 49.1, 50.2], 50) == pytest.approx(51.0)
+    assert farthest_from([49.1, 50.5], 50) == pytest.approx(49.1)
+    assert farthest_from([50.5, 49.1], 50) == pytest.approx(49.1)
+    with pytest.raises(WaveformError):
+        farthest_from([], 50)
+    with pytest.raises(WaveformError):
+        farthest_from([50.0, float("nan")], 50)
