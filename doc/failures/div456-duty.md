@@ -10,4 +10,4 @@ fb was decoded as q0 or not q2 from the Johnson count alone. That decode rises o
 
 ## Fix
 
-A two-bit register now takes s0 and s1 as q1 falls on entering the terminal state 001, and both the load and the fb decode read the register instead of the inputs. fb is not q2, plus q0 at N = 8, which makes 2, 2 and 3 high cycles at N = 8, 10 and 12. At N = 10 a latch open while the clock is low copies not q2 half a cycle late, and fb is the OR of the two, which adds the half cycle. Because the register changes only in state 001, where q0 and not q2 are both low, a change of code can't move an fb edge inside a count. In the divider bench on the schematic, with the ring clock at 1.3 GHz through the buffer and div2, fb is high for 50.3 to 50.8% of its period at tt, ss and ff.
+A two-bit register now takes s0 and s1 as q1 falls on entering the terminal state 001, and both the load and the fb decode read the register instead of the inputs. fb is not q2, plus q0 at N = 8, which makes 2, 2 and 3 high cycles at N = 8, 10 and 12. At N = 10 a latch open while the clock is low copies not q2 half a cycle late, and fb is the OR of the two, which adds the half cycle. Because the register changes only in state 001, where q0 and not q2 are both low, a change of code can't move an fb edge inside a count. In the divider bench on commit bcb8515 (schematic), with the ring clock at 1.3 GHz through the buffer and div2, fb is high for 50.3 to 50.8% of its period at tt, ss and ff.
