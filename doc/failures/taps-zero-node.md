@@ -12,7 +12,7 @@ The taps drove vctrl alone, so C0 (39.6 pF) charged through R1 (20 kohm) in seri
 
 Each tap now has a second, larger switch onto the filter's zero node, so C0 charges through the tap alone, and the string is made of 2 kohm units. The source resistance is then 1.5 kohm at the outer taps and 2 kohm at the mid tap, plus a few hundred ohm of switch. The switches onto vctrl carry only the current of C2 and stay small, so they leave little charge on C2 when released. The string draws its current only while a tap is selected, so it counts towards power during calibration alone.
 
-The taps bench ran on commit c8440bc (schematic) with the pump of commit f676b6a, which has the fixed port list, in place of the older pump on this branch.
+The taps bench ran on commit c8440bc (schematic), with tapro_cp taken from commit f676b6a, whose pump has the zero node and assist ports that the bench connects.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
