@@ -47,4 +47,14 @@ The Icp range at ss and ff follows the kit's rppd corners, since I0 is AVDD/4 ac
 
 ## Status
 
-The dumps are gone, and the gain near lock fell from 6 to 8 times Icp to 1.6 to 2.4 times. It is not yet Icp, for two reasons that the pump bench shows. The detector's UP pulse is about 45 ps wider than the phase error at tt, and wider still at ss, and between 10 and 20 ps of phase it widens by about 1.3 ps per ps. The pump's charge also rises faster than Icp for pulses under about 100 ps, because a short pulse from the detector barely reaches the low rail and the source node is still charging when it ends. With the bleed at Icp/250 the loop settles where the UP charge is about 1 fC a cycle, which is a pulse of 80 to 100 ps at the pump, at the end of that steep part. A larger bleed, or faster edges on up from tapro_pfd, should move the operating point onto the linear part. Neither has been run yet. The model takes the measured transfer, so the bandwidth rows will show what this costs.
+The dumps are gone, and the gain near lock fell from 6 to 8 times Icp to 1.6 to 2.4 times. It is not yet Icp, for two reasons that the pump bench shows. The detector's UP pulse is about 45 ps wider than the phase error at tt, and wider still at ss, and between 10 and 20 ps of phase it widens by about 1.3 ps per ps. The pump's charge also rises faster than Icp for pulses under about 100 ps, because a short pulse from the detector barely reaches the low rail and the source node is still charging when it ends.
+
+The loop settles where each cycle's UP charge returns the bleed's charge, Icp/250 over 20 ns. The pump bench drives the pump from the detector at known phases, so its UP charges in the runs above give the slope there directly.
+
+| Corner | Bleed charge a cycle | Phase where UP returns it | Charge per ps there, over Icp | Over 100 to 400 ps, over Icp |
+|---|---|---|---|---|
+| tt | 1.06 fC | about 31 ps | 1.93 (20 to 40 ps) | 0.98 |
+| ss | 0.83 fC | about 20 ps | 2.59 (10 to 20 ps) | 0.98 |
+| ff | 1.34 fC | about 49 ps | 1.42 (40 to 70 ps) | 0.93 |
+
+These agree with the pfd bench's own slope at its zero crossing (1.73, 2.40 and 1.57). A larger bleed would move the operating point onto the linear part. In a trial on a scratch copy with the bleed doubled (pfd bench at tt, nominal run only), the zero crossing moved to 79 ps and pd_gain_near_ua read 9.4 µA, with gain_ratio 0.595. The pfd bench's charge against phase scatters by about 0.1 fC from one cycle to the next, so a slope over ±10 ps is uncertain by several µA, and this trial is only a pointer. Faster edges on up from tapro_pfd would also help, and have not been tried. The bleed stays at the plan's Icp/250 until the model's bandwidth rows show what the steeper part costs.
