@@ -1,4 +1,4 @@
-* Detector bench: mean pump current with fb from div456 running 20% fast and 20% slow at each N
+* Detector bench: mean pump current with fb 20% fast and 20% slow at each N
 .include spice/tapro_refbuf.spice
 .include spice/tapro_div2.spice
 .include spice/tapro_div456.spice

@@ -1,4 +1,4 @@
-* Phase detector and pump bench: net charge against phase near lock, for the gain, polarity and offset rows
+* Phase detector bench: net pump charge against phase near lock
 .include spice/tapro_refbuf.spice
 .include spice/tapro_pfd.spice
 .include spice/tapro_cp.spice

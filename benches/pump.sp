@@ -1,4 +1,4 @@
-* Pump bench: pulse transfer from the detector's own outputs, start after pump_en, trim currents, match, bleed and assist
+* Pump bench, with the pulses from the phase detector
 .include spice/tapro_refbuf.spice
 .include spice/tapro_pfd.spice
 .include spice/tapro_cp.spice
