@@ -55,11 +55,9 @@ def find_presets(setting):
     """Band at the mid tap nearest 600 MHz, trim from the 0.3 V and 0.9 V counts, and the lock voltage."""
     low, middle, high = setting.vdd / 4, setting.vdd / 2, 3 * setting.vdd / 4
     at_middle = {}
-    for band in range(8):
+    while (band := tuning.next_band(at_middle, TARGET_HZ)) is not None:
         at_middle[band] = ring_frequency(setting, band, middle)
         print(f"sweep_f_mid_mhz_b{band} = {at_middle[band] / 1e6:.2f}")
-        if at_middle[band] > TARGET_HZ:
-            break
     band = tuning.best_band(at_middle, TARGET_HZ)
     points = {middle: at_middle[band], low: ring_frequency(setting, band, low), high: ring_frequency(setting, band, high)}
     difference = presets.count_difference(points[low], points[high], N)

@@ -36,22 +36,24 @@ covers the finding. Where that test belongs to a part not built yet, the finding
      - I0 = (AVDD/4)/Rref, forced across an rppd resistor by a small OTA in tapro_cp, and
        Icp = I0 x (6 + code). Icp x R1 is then a resistor ratio times AVDD, and AVDD cancels against
        the taps.
-     - The pump current at each code is printed by the pfd bench (icp_ua_t0 to icp_ua_t7). The
-       bandwidth and phase_margin rows need the model and stay pending.
+     - The pump current at each code is printed by the pump bench (icp_ua_t0 to icp_ua_t7). Rows
+       bandwidth and phase_margin, and bandwidth_n8 to phase_margin_n12, from the model bench at tt,
+       ss and ff, which measures the pump at every code at that corner.
    * - DR3
      - serious
      - On loss of reference the watchdog sent the sequencer to OFF, which dropped en and stopped the
        ring. fb stopped with it, so the watchdog never saw the reference return.
      - The watchdog clears lock and the pump enable only. en stays high, vctrl holds on C0 and the
        return of the reference releases the sequencer into BAND.
-     - Logic bench case with the reference stopping in LOCKED, BAND and TRIM. Pending with the logic.
+     - Logic bench cases reference_stop_locked, reference_stop_band and reference_stop_trim.
    * - DR4
      - serious
      - At lock the fb edge that advances the window count coincides with the reference edge that
        samples it, so counts read 31, 32 or 33 at random and lock chatters.
      - The count is captured on the falling edge of ref, and the watchdog samples the reference
        toggle on the falling edge of fb.
-     - Logic bench case with fb within 50 ps of ref for 10,000 cycles. Pending with the logic.
+     - Logic bench case fb_within_50ps (10,000 cycles), and the crossing in
+       ``rtl/tapro_fb_counter.sv``.
    * - DR5
      - serious
      - A 3.5 us run is too short to show 50 settled cycles after a 1 ns step, and the eight load
@@ -65,7 +67,7 @@ covers the finding. Where that test belongs to a part not built yet, the finding
        about 1.6 times the crossover at this margin, the typical part sits at 3.0 MHz.
      - The row is the closed-loop -3 dB bandwidth of the jitter transfer, centred at 1.9 MHz with
        the crossover at 1.27 MHz.
-     - Row bandwidth, with the crossover printed beside it. Pending with the model.
+     - Row bandwidth, with the crossover printed beside it by the model bench.
    * - DR7
      - serious
      - The reset-free PFD has no overlap pulse, so near lock the pump sees a single pulse as wide as
@@ -80,8 +82,8 @@ covers the finding. Where that test belongs to a part not built yet, the finding
        while lock stays high for 16 fb cycles and two synchroniser cycles.
      - The watchdog acts after two fb cycles while locked, eight elsewhere, and clears lock and the
        pump enable asynchronously.
-     - Logic bench case: lock falls within three fb cycles of the last reference edge. Pending with
-       the logic.
+     - Logic bench case lock_drop_time: lock falls within three fb cycles of the last reference
+       edge.
    * - DR9
      - serious
      - A band chosen at one temperature end may lock near 0.85 V. If the die then moves to the other
@@ -101,8 +103,8 @@ covers the finding. Where that test belongs to a part not built yet, the finding
      - The pfd bench drives fb 20% above and below the reference with each N's fb duty cycle and
        requires the mean pump current to have the right sign. The model's PFD is to be built from
        these results.
-     - Rows pfd_frequency_n8, pfd_frequency_n10 and pfd_frequency_n12 (pfd bench). All three are
-       missed and listed: the pump's switch dumps decide the sign, see ``doc/attempts/pfd_frequency.md``.
+     - Rows pfd_frequency_n8, pfd_frequency_n10 and pfd_frequency_n12 (detector bench), met at tt,
+       ss and ff once fb was made 50% at every N (DR14, ``doc/attempts/pfd_frequency.md``).
    * - DR11
      - serious
      - In BAND and TRIM fb is asynchronous to ref, so the falling-edge capture of a binary count can
@@ -111,7 +113,9 @@ covers the finding. Where that test belongs to a part not built yet, the finding
        bits at once and never shows it.
      - The fb counter is gated off through a synchroniser and read only after it has stopped, or
        the count crosses in Gray code. The rule is in the description of the control logic.
-     - Logic bench case and the crossing structure. Pending with the logic.
+     - Logic bench case count_on_carry (143 to 144). The count crosses in Gray code, which a
+       zero-delay simulation cannot show, so the structure in ``rtl/tapro_fb_counter.sv`` is read
+       for it.
    * - DR12
      - moderate
      - If the reference returns at 40 MHz and then settles at 50 MHz, the chosen band needs about
@@ -119,5 +123,102 @@ covers the finding. Where that test belongs to a part not built yet, the finding
        the sequencer waits in ACQUIRE with lock low and no error.
      - ACQUIRE returns to BAND when lock has not risen within a fixed number of reference cycles.
        The rule is in the description of the control logic.
-     - Logic bench case with a reference that changes frequency after the band search. Pending with
-       the logic.
+     - Logic bench cases reference_frequency_change and acquire_timeout.
+
+Review of the first loop
+------------------------
+
+The first transistor loop locked at tt, ss and ff, and its benches showed faults that the plan had
+not seen. The plan was changed for each finding below and the change was read once more against the
+specification. The pump's replica amplifier (see DR13) was added while the pump was designed and has
+not had that reading yet, so it stays listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - DR13
+     - serious
+     - The pump's switches sat between its current legs and vctrl, and each leg node rested at a
+       rail while open. A 10 ps pulse moved 0.88 fC and a 100 ps pulse 15.6 fC at 12.9 uA, so the
+       gain near lock was five to nine times Icp, with a crossover of 5 to 9 MHz and 10 to 38
+       degrees of margin.
+     - A switched-source pump. Each side has one output device with its drain on vctrl and a switch
+       in its source, clamped to its own bias line while open, and the trim sits on the static
+       reference branch. A replica of both outputs and a small amplifier hold the up current to the
+       dn current over the whole vctrl range.
+     - Rows pump_slope_up, pump_slope_dn, pump_q0_up and pump_match at tt, ss and ff (pump bench),
+       and bandwidth and phase_margin from the model built on the measured transfer
+       (``doc/failures/cp-charge-sharing.md``).
+   * - DR14
+     - serious
+     - The detector sets UP only while fb is low and DN only while the reference is low. With fb
+       high for 3 of 5 or 4 of 6 cycles, neither fires over part of the beat, so the mean pump
+       current was a discharge whether fb was fast or slow at N = 12.
+     - fb is high for half its period at every N, the divide-by-5 adding half an input cycle from a
+       latch on the falling clock edge. The frequency runs average over whole beats with fb from the
+       divider chain.
+     - Rows div456_duty_n8, div456_duty_n10 and div456_duty_n12 (divider bench), and
+       pfd_frequency_n8, pfd_frequency_n10 and pfd_frequency_n12 at tt, ss and ff (detector bench).
+       The event simulation ``tapro/detector_events.py`` and ``doc/attempts/pfd_frequency.md`` hold
+       the evidence.
+   * - DR15
+     - serious
+     - Near lock only one switch fires a cycle, so a fixed charge Q0 of the pulse's sign acts as a
+       bang-bang term, 6.6 times Icp at 5 ps of error with Q0 = 0.3 fC.
+     - A DN bleed of Icp/250 while pump_en is high, so every cycle near lock carries an UP pulse and
+       Q0 keeps one sign.
+     - Rows pump_q0_up (pump bench), static_phase_error and reference_spur (loop bench), and the
+       bandwidth row measured in the model with 15 ps of reference phase modulation.
+   * - DR16
+     - serious
+     - The pump's bias lines were parked at the rails by pump_en and took 1.5 to 3 us to come up,
+       while the loop bench made its phase step 1 ns after pump_en with DN already set.
+     - The pump's reference branch runs with en, and pump_en gates only the switches and the bleed.
+       The loop bench runs the reference from the start and enables the pump a quarter period
+       before the step.
+     - Row pump_start (pump bench), and the loop bench's step response compared with the model in
+       row model_agreement.
+   * - DR17
+     - serious
+     - ASSIST as first planned moved the frequency 0.4% a cycle and needed over 340 cycles in the
+       worst case, and its 512-cycle timeout counted from ASSIST then fired before lock for ever.
+     - Assist legs of about 4 x Icp into C0, a bounded feed-forward from the trim counts,
+       corrections scaled by the measured response, the timeout counted from ACQUIRE, and cal_error
+       after eight counts that miss.
+     - Logic bench cases band0_fast_n8, assist_correction, acquire_timeout and
+       cal_assist_runs_out, and the rows lock_time and lock_time_n8 to lock_time_n12 (model bench).
+   * - DR18
+     - serious
+     - With trim_override set TRIM was skipped, KVCO read 0 and the sequencer retried for ever.
+     - TRIM still makes its two counts under the override and skips only the choice of code, and
+       ASSIST scales its feed-forward by the forced code.
+     - Logic bench cases trim_override_0 to trim_override_7.
+   * - DR19
+     - serious
+     - The ring's supply coefficient is +218 MHz/V at ss in band 3 at 0.6 V, 11.6 ps of edge
+       deviation against the 12 ps row and more at 600 MHz.
+     - The supply term of the tuning current is to be re-centred so the corners split the spread,
+       with a local regulator as the fallback.
+     - Row supply_edge_deviation, whose bench comes with the oscillator work and is listed in
+       ``signoff/pending``.
+   * - DR20
+     - moderate
+     - The whole transistor loop took 26 to 28.5 minutes a corner for 4.5 us, near the 30 minutes
+       above which two runs may serve, and CI's 160 CPU minutes left little room on 2 cores.
+     - The whole loop is kept at every corner, shortened to what the repaired loop needs to settle
+       within 10 ps for 50 cycles. Each run prints its minutes and ``.ci/run`` prints the CPU
+       minutes of its sign-off runs and fails above 200. The choice of the whole run for every
+       corner is fixed in ``signoff/tapro.toml``.
+     - Rows lock_typical and lock, with loop_run_minutes and devices printed by the loop bench,
+       and the CPU total printed by ``.ci/run``.
+   * - DR21
+     - moderate
+     - The taps charged C0 through R1 and took about 4 us to settle within 6 mV, twice in TRIM.
+     - The taps also switch onto the filter's zero node, so C0 charges through the tap alone.
+     - Row taps_settle at tt, ss and ff (taps bench), and lock_time in the model.
