@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from datasheet import figures  # noqa: E402
+from datasheet import corner_figures, figure_table, figures  # noqa: E402
 
 
 def test_figures_are_read_from_every_log(tmp_path):
@@ -16,3 +16,18 @@ def test_figures_are_read_from_every_log(tmp_path):
 def test_a_run_with_no_log_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         figures(tmp_path)
+
+
+def test_a_bench_with_no_corner_folder_fails(tmp_path):
+    (tmp_path / "pump" / "xx").mkdir(parents=True)
+    with pytest.raises(FileNotFoundError):
+        corner_figures(tmp_path, "pump")
+
+
+def test_figures_keep_their_corners(tmp_path):
+    for corner, value in (("tt", 1.5), ("ff", 2.5)):
+        (tmp_path / "pump" / corner).mkdir(parents=True)
+        (tmp_path / "pump" / corner / "post.log").write_text(f"slope_up = {value}\n")
+    runs = corner_figures(tmp_path, "pump")
+    assert runs == {"tt": {"slope_up": 1.5}, "ff": {"slope_up": 2.5}}
+    assert figure_table(runs).splitlines()[2] == "| slope_up | 1.5 | 2.5 |"
