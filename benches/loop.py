@@ -10,8 +10,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from tapro import lock, loopdeck, presets, tuning  # noqa: E402
+import model as model_bench  # noqa: E402
+from tapro import lock, loopdeck, model_parameters, model_runs, presets, tuning  # noqa: E402
+from tapro.model_runs import ModelError  # noqa: E402
 from tapro.loopdeck import ENABLE_AT, INITIAL_LEAD, EDGE, PERIOD, SETTLE, TARGET_HZ  # noqa: E402
 from tapro.waves import WaveformError, frequency  # noqa: E402
 
@@ -51,29 +54,27 @@ def ring_frequency(setting, band, vctrl):
     return frequency(rises[rises > SWEEP_FROM])
 
 
-def find_presets(setting):
-    """Band at the mid tap nearest 600 MHz, trim from the 0.3 V and 0.9 V counts, and the lock voltage."""
+def find_presets(setting, values):
+    """Band at the mid tap nearest 600 MHz and trim from the 0.3 V and 0.9 V counts, as the
+    calibration finds them on the measured band curves, then the lock voltage refined on the
+    whole loop's own oscillator with its real load."""
     low, middle, high = setting.vdd / 4, setting.vdd / 2, 3 * setting.vdd / 4
-    at_middle = {}
-    while (band := tuning.next_band(at_middle, TARGET_HZ)) is not None:
-        at_middle[band] = ring_frequency(setting, band, middle)
-        print(f"sweep_f_mid_mhz_b{band} = {at_middle[band] / 1e6:.2f}")
+    at_middle = {band: model_parameters.band_hz(values, band, middle) for band in range(model_parameters.BANDS)}
     band = tuning.best_band(at_middle, TARGET_HZ)
-    points = {middle: at_middle[band], low: ring_frequency(setting, band, low), high: ring_frequency(setting, band, high)}
-    difference = presets.count_difference(points[low], points[high], N)
+    difference = presets.count_difference(model_parameters.band_hz(values, band, low),
+                                          model_parameters.band_hz(values, band, high), N)
     trim = presets.trim_code(difference)
 
-    # one more point at the first estimate refines the lock voltage
-    volts = sorted(points)
-    estimate = tuning.vctrl_for(volts, [points[v] for v in volts], TARGET_HZ)
-    points[estimate] = ring_frequency(setting, band, estimate)
-    volts = sorted(points)
-    vctrl = tuning.vctrl_for(volts, [points[v] for v in volts], TARGET_HZ)
+    # One run of the whole loop at the curve's estimate, corrected by the curve's local slope
+    estimate = model_bench.lock_voltage(values, band, N)
+    measured = ring_frequency(setting, band, estimate)
+    vctrl = estimate + (TARGET_HZ - measured) / model_bench.local_kvco(values, band, estimate)
     print(f"preset_band = {band}")
     print(f"preset_trim = {trim}")
     print(f"preset_count_difference = {difference}")
+    print(f"preset_estimate_mhz = {measured / 1e6:.3f}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
-    return band, trim, vctrl
+    return band, trim, vctrl, estimate
 
 
 def whole_run_corners(arguments):
@@ -89,7 +90,10 @@ def main():
     if corner not in whole_run_corners(sys.argv[1:]):
         sys.exit(f"loop: the configuration gives corner {corner!r} the two-run pair, which this bench does not build")
     started = time.monotonic()
-    band, trim, vctrl = find_presets(setting)
+    values, _ = model_bench.measure_blocks(model_bench.Setting())
+    parameters = setting.folder / "model_parameters.txt"
+    model_parameters.write(parameters, values)
+    band, trim, vctrl, model_vctrl = find_presets(setting, values)
 
     # fb with the pump off, which the closed-loop run repeats until the step
     stop = ENABLE_AT + 2 * PERIOD
@@ -126,6 +130,14 @@ def main():
     print(f"power_dvdd_mw = {dvdd * 1e3:.3f}")
     print(f"power_mw = {(avdd + dvdd) * 1e3:.3f}")
 
+    # The model starts from its own lock voltage on the measured curve, as the transistors
+    # start from theirs, so both see the same phase step and no frequency step.
+    _, model_phases = model_runs.step_response(parameters, N, band, trim, model_vctrl, INITIAL_LEAD,
+                                               setting.folder / "model_step", settle=SETTLE)
+    np.savetxt(setting.folder / "model_phases.txt", model_phases, header="model fb_minus_reference_s")
+    print(f"model_phase_error_ps = {lock.final_phase(model_phases) * 1e12:.2f}")
+    print(f"agreement_pct = {lock.response_gap(phases, model_phases, INITIAL_LEAD):.2f}")
+
     loads = presets.device_count(STDCELL.read_text(), "sg13g2_dfrbp_1") * 8
     pll = presets.device_count(setting.netlist.read_text() + TOP.read_text(), "tapro_pll")
     print(f"devices = {pll + loads}")
@@ -135,5 +147,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (WaveformError, ValueError) as error:
+    except (WaveformError, ValueError, ModelError) as error:
         sys.exit(f"loop: {error}")

@@ -91,3 +91,16 @@ def settling_time(references, phases, tolerance=10e-12, last=20):
     if phases.size - first < last:
         return float("nan")
     return float(references[first] - references[0])
+
+
+def response_gap(first, second, step):
+    """Largest difference between two phase-step responses, cycle by cycle from the step, in % of the step."""
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    if step == 0:
+        raise ValueError("the step must not be zero")
+    cycles = min(first.size, second.size)
+    if cycles < 2:
+        raise WaveformError("a phase-step response needs two or more cycles")
+    if np.any(np.isnan(first[:cycles])) or np.any(np.isnan(second[:cycles])):
+        raise WaveformError("a phase-step response has a cycle without an fb edge")
+    return float(100 * np.max(np.abs(first[:cycles] - second[:cycles])) / abs(step))

@@ -66,25 +66,3 @@ def pulse_ratio(time, value, level, steady_period):
         raise WaveformError("rising and falling edges do not alternate")
     return float(np.min(np.diff(edges)) / (0.5 * steady_period))
 
-
-def next_band(frequency_at_mid, target, bands=8, base=5):
-    """The band to measure next in a search for the bands either side of target, or None once
-    two neighbours straddle it or an end band misses it.
-
-    Every band runs at (base + code) units, so the next guess is the code that the measured band
-    nearest the target predicts, kept between the codes already found slow and fast.
-    """
-    if not frequency_at_mid:
-        return 3
-    for code, frequency in frequency_at_mid.items():
-        if not (0 <= code < bands) or not np.isfinite(frequency) or frequency <= 0:
-            raise ValueError(f"band {code} has no valid frequency ({frequency})")
-    slow = [code for code, frequency in frequency_at_mid.items() if frequency < target]
-    fast = [code for code, frequency in frequency_at_mid.items() if frequency >= target]
-    low = max(slow) if slow else -1
-    high = min(fast) if fast else bands
-    if high - low == 1 or (low == bands - 1) or (high == 0):
-        return None
-    nearest = min(frequency_at_mid, key=lambda code: abs(frequency_at_mid[code] - target))
-    guess = round((base + nearest) * target / frequency_at_mid[nearest] - base)
-    return int(min(max(guess, low + 1), high - 1))

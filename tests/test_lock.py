@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tapro.lock import cycle_phases, final_phase, locked_cycles, settling_time, spur_dbc
+from tapro.lock import cycle_phases, final_phase, locked_cycles, response_gap, settling_time, spur_dbc
 from tapro.waves import WaveformError
 
 PERIOD = 20e-9
@@ -101,3 +101,25 @@ def test_settling_time_is_nan_when_the_run_ends_too_soon():
 def test_settling_time_needs_a_phase_for_every_reference_edge():
     with pytest.raises(WaveformError):
         settling_time(np.arange(10) * PERIOD, settling(9))
+
+
+def test_response_gap_is_the_largest_difference_in_percent_of_the_step():
+    transistor = settling(60, error=500e-12, final=50e-12, decay=0.8)
+    model = settling(60, error=500e-12, final=40e-12, decay=0.7)
+    gap = response_gap(transistor, model, 500e-12)
+    expected = 100 * np.max(np.abs(transistor - model)) / 500e-12
+    assert gap == pytest.approx(expected)
+    assert response_gap(model, transistor, 500e-12) == pytest.approx(gap)
+    assert 15 < gap < 25
+
+
+def test_response_gap_compares_the_common_cycles_only():
+    long, short = settling(80), settling(50) + 25e-12
+    assert response_gap(long, short, 500e-12) == pytest.approx(5.0)
+
+
+def test_response_gap_fails_on_a_missing_edge_or_too_few_cycles():
+    with pytest.raises(WaveformError):
+        response_gap(np.append(settling(10), np.nan), settling(11), 500e-12)
+    with pytest.raises(WaveformError):
+        response_gap(settling(1), settling(1), 500e-12)

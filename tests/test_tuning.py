@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tapro.tuning import best_band, kvco_per_f, next_band, pulse_ratio, vctrl_for
+from tapro.tuning import best_band, kvco_per_f, pulse_ratio, vctrl_for
 from tapro.waves import WaveformError
 
 VCTRL = [0.3, 0.45, 0.55, 0.6, 0.65, 0.75, 0.9]
@@ -115,37 +115,3 @@ def test_pulse_ratio_follows_a_clean_frequency_step():
     assert pulse_ratio(time, value, 0.6, 2e-9) == pytest.approx(0.8, abs=0.02)
     assert pulse_ratio(time, value, 0.6, 1.6e-9) == pytest.approx(1.0, abs=0.02)
 
-
-def band_law(unit):
-    return lambda code: (5 + code) * unit
-
-
-def search(law, target):
-    measured = {}
-    while (code := next_band(measured, target)) is not None:
-        assert code not in measured
-        measured[code] = law(code)
-    return measured
-
-
-def test_band_search_brackets_the_target_in_few_runs():
-    # 600 MHz lies between band 2 (546) and band 3 (624) at 78 MHz a unit
-    measured = search(band_law(78e6), 600e6)
-    assert set(measured) == {2, 3}
-    assert best_band(measured, 600e6) == 3
-
-
-def test_band_search_follows_a_slow_and_a_fast_ring():
-    slow = search(band_law(50e6), 600e6)
-    assert set(slow) >= {6, 7} and best_band(slow, 600e6) == 7
-    fast = search(band_law(140e6), 400e6)
-    assert 0 in fast and best_band(fast, 400e6) == 0
-    assert next_band({0: 700e6}, 400e6) is None
-    assert next_band({7: 500e6}, 600e6) is None
-
-
-def test_band_search_rejects_a_band_without_frequency():
-    with pytest.raises(ValueError):
-        next_band({3: float("nan")}, 600e6)
-    with pytest.raises(ValueError):
-        next_band({9: 600e6}, 600e6)
