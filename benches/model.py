@@ -59,28 +59,44 @@ def spice(folder, text):
     return folder
 
 
+def run_decks(setting, decks):
+    """Run the decks, two at a time; each deck's folder by name."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(decks, pool.map(lambda name: spice(setting.folder / name, decks[name]), decks)))
+
+
 def measure_blocks(setting):
-    """Every model parameter from four short ngspice runs at the corner, two at a time."""
+    """Every model parameter from five short ngspice runs at the corner, two at a time.
+
+    The oscillator runs go first, because the detector's sweep holds vctrl at the lock voltage
+    that their band curves give.
+    """
     vdd, dvdd = setting.vdd, setting.dvdd
     halves = ((0, 1, 2, 3), (4, 5, 6, 7))
-    decks = {}
+    plateaus, decks = {}, {}
     for index, bands in enumerate(halves):
-        decks[f"oscillator{index}"] = blocks.oscillator_deck(setting.models, setting.top, vdd, bands)
-    timing = blocks.Timing()
-    decks["timing"] = (blocks.timing_deck(setting.models, setting.top, timing), None)
-    decks["static"] = blocks.static_deck(setting.models, setting.top, vdd)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        done = dict(zip(decks, pool.map(lambda name: spice(setting.folder / name, decks[name][0]), decks)))
+        decks[f"oscillator{index}"], plateaus[index] = blocks.oscillator_deck(setting.models, setting.top, vdd, bands)
+    done = run_decks(setting, decks)
 
     values = {"avdd_v": vdd}
     frequencies = {}
     for index in range(len(halves)):
         waves = read_wrdata(done[f"oscillator{index}"] / "oscillator.txt", ["v(ph4)", "v(clkout)", "v(en)"])
-        frequencies.update(blocks.band_frequencies(waves, decks[f"oscillator{index}"][1], vdd))
+        frequencies.update(blocks.band_frequencies(waves, plateaus[index], vdd))
         if index == 0:
             values["ring_start_s"] = blocks.ring_start(waves, vdd, dvdd)
             values["clkout_delay_s"] = blocks.output_delay(waves, vdd)
     values.update(blocks.ring_curves(frequencies, vdd))
+
+    # the lock voltage at N = 12 in the band that the calibration picks, as in the loop bench
+    middle = {band: model_parameters.band_hz(values, band, vdd / 2) for band in range(model_parameters.BANDS)}
+    band = tuning.best_band(middle, 12 * presets.REFERENCE_HZ)
+    held = lock_voltage(values, band, 12)
+    timing, sweep = blocks.Timing(), blocks.Sweep()
+    static, taps_steps = blocks.static_deck(setting.models, setting.top, vdd)
+    done.update(run_decks(setting, {"detector": blocks.detector_deck(setting.models, setting.top, sweep, held),
+                                    "timing": blocks.timing_deck(setting.models, setting.top, timing),
+                                    "static": static}))
 
     row = blocks.read_row(done["static"] / "pump.txt", [f"i(vup{code})" for code in range(8)] +
                           ["i(vbleed)", "i(vzassistup)", "i(vzassistdn)"])
@@ -94,26 +110,36 @@ def measure_blocks(setting):
     values["refbuf_rise_s"], values["refbuf_fall_s"] = blocks.refbuf_delays(waves, dvdd, vdd)
     duties, values["fb_rise_s"], values["fb_fall_s"] = blocks.divider_figures(waves, timing, vdd, dvdd)
     values.update({f"fb_duty_{model_parameters.MODULUS[n]}": duty for n, duty in duties.items()})
-    detector = blocks.detector_figures(waves, timing, vdd, dvdd, bleed)
+    waves = read_wrdata(done["detector"] / "detector.txt", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"])
+    detector = blocks.detector_figures(waves, sweep, vdd, bleed)
     for name in ("up_set_s", "up_clear_s", "dn_set_s", "dn_clear_s", "pulse_min_s", "up_q0_c", "dn_q0_c"):
         values[name] = detector[name]
     values["up_slope"] = detector["up_current"] / unit
     values["dn_slope"] = detector["dn_current"] / unit
+    for k, (phase, charge) in enumerate(zip(detector["phases"], detector["charges"])):
+        values[f"detector_phase_s_{k}"], values[f"detector_charge_c_{k}"] = phase, charge
 
     filter_row = blocks.read_row(done["static"] / "filter.txt", ["gv", "bv", "gz", "bz"])
     values["r1_ohm"], values["c0_f"], values["c2_f"] = blocks.filter_values(filter_row)
     taps = read_wrdata(done["static"] / "taps.txt", ["v(tv)", "v(tz)"])
     vctrl_taus, zero_taus = [], []
-    for tap, (start, stop) in zip((1, 0, 2), decks["static"][1]):
+    for tap, (start, stop) in zip((1, 0, 2), taps_steps):
         values[f"tap_v_{tap}"], tau = blocks.tap_settling(taps["time"], taps["v(tv)"], start, stop)
         vctrl_taus.append(tau)
         zero_taus.append(blocks.tap_settling(taps["time"], taps["v(tz)"], start, stop)[1])
     values["tap_vctrl_tau_s"], values["tap_zero_tau_s"] = max(vctrl_taus), max(zero_taus)
     model_parameters.check(values)
-    return values
+    return values, held
 
 
-def print_blocks(values):
+def near_lock_gain(values):
+    """Where the loop parks on the measured detector transfer, and the charge per unit phase there."""
+    unit = values[f"icp_a_{model_parameters.DETECTOR_TRIM}"]
+    phases, charges = model_parameters.detector_table(values)
+    return blocks.near_lock(phases, charges, values["bleed_ratio"] * unit * model_runs.PERIOD)
+
+
+def print_blocks(values, held):
     for code in range(8):
         print(f"icp_ua_t{code} = {values[f'icp_a_{code}'] * 1e6:.3f}")
     print(f"bleed_ratio = {values['bleed_ratio']:.5f}")
@@ -122,6 +148,18 @@ def print_blocks(values):
     print(f"pump_slope_dn = {values['dn_slope']:.4f}")
     print(f"pump_q0_up_fc = {values['up_q0_c'] * 1e15:.4f}")
     print(f"pump_q0_dn_fc = {values['dn_q0_c'] * 1e15:.4f}")
+    # net charge per cycle, bleed included, as the pfd bench prints it
+    unit = values[f"icp_a_{model_parameters.DETECTOR_TRIM}"]
+    bleed_charge = values["bleed_ratio"] * unit * model_runs.PERIOD
+    print(f"detector_vctrl_v = {held:.4f}")
+    phases, charges = model_parameters.detector_table(values)
+    for k, (phase, charge) in enumerate(zip(phases, charges)):
+        print(f"detector_phase_ps_{k} = {phase * 1e12:.2f}")
+        print(f"detector_net_fc_{k} = {(charge - bleed_charge) * 1e15:.4f}")
+    centre, gain = near_lock_gain(values)
+    print(f"near_lock_phase_ps = {centre * 1e12:.2f}")
+    print(f"near_lock_gain_ua = {gain * 1e6:.3f}")
+    print(f"near_lock_gain_ratio = {gain / unit:.4f}")
     for name in ("refbuf_rise_s", "refbuf_fall_s", "up_set_s", "up_clear_s", "dn_set_s", "dn_clear_s",
                  "pulse_min_s", "clkout_delay_s", "fb_rise_s", "fb_fall_s"):
         print(f"{name[:-2]}_ps = {values[name] * 1e12:.2f}")
@@ -210,8 +248,9 @@ def loop_figures(values, parameters, work):
         measured = runs["icarus"]
         band, trim = measured["band"], measured["trim"]
         vctrl = lock_voltage(values, band, n)
-        icp = values[f"icp_a_{trim}"] * values["up_slope"]
-        fit = loop_fit.fit_figures(icp, values["r1_ohm"], values["c0_f"], values["c2_f"],
+        # the detector's gain where the loop parks, scaled from trim code 3 as the model scales it
+        gain = near_lock_gain(values)[1] * values[f"icp_a_{trim}"] / values[f"icp_a_{model_parameters.DETECTOR_TRIM}"]
+        fit = loop_fit.fit_figures(gain, values["r1_ohm"], values["c0_f"], values["c2_f"],
                                    local_kvco(values, band, vctrl), n, presets.REFERENCE_HZ)
         # the margin with the sampling delay, at the crossover that the model shows
         delayed = loop_fit.delayed_margin(measured["crossover_hz"], values["r1_ohm"], values["c0_f"], values["c2_f"],
@@ -237,10 +276,10 @@ def loop_figures(values, parameters, work):
 def main():
     setting = Setting()
     started = time.monotonic()
-    values = measure_blocks(setting)
+    values, held = measure_blocks(setting)
     parameters = setting.folder / "model_parameters.txt"
     model_parameters.write(parameters, values)
-    print_blocks(values)
+    print_blocks(values, held)
     results = loop_figures(values, parameters, setting.folder)
 
     bandwidths = {n: result[0] for n, result in results.items()}

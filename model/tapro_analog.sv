@@ -1,9 +1,8 @@
 `timescale 1ns / 1fs
 
 // Real-number stand-in for tapro_pll with its output load. Every block follows its measured
-// transfer: the reference buffer's delays, the detector's set and clear rules, the pump's charge
-// per pulse with its bleed and assist legs, the filter solved exactly between events, the taps,
-// the ring's band curves and the dividers. The values come from the file named by
+// transfer, and near lock the detector and pump move the charge per cycle that the transistors
+// move at that phase, read from a measured table. The values come from the file named by
 // +tapro_params=PATH, one "name value" a line in SI units, or else from the typical set below.
 module tapro_analog (
     input  logic       refin,
@@ -17,6 +16,8 @@ module tapro_analog (
 );
 
     localparam int POINTS = 7;
+    localparam int DETECTOR_POINTS = 32;
+    localparam int DETECTOR_TRIM = 3;
 
     // state a bench may read
     real vctrl = 0.0;
@@ -48,6 +49,18 @@ module tapro_analog (
     real dn_slope = 1.0;
     real up_q0_c = 0.2e-15;
     real dn_q0_c = 0.6e-15;
+    real detector_phase_s [DETECTOR_POINTS] = '{
+        -400.000e-12, -300.000e-12, -200.000e-12, -150.000e-12, -100.000e-12, -70.000e-12, -50.000e-12, -40.000e-12,
+        -30.000e-12, -20.000e-12, -15.000e-12, -10.000e-12, -5.000e-12, 0.000e-12, 5.000e-12, 10.000e-12,
+        15.000e-12, 20.000e-12, 25.000e-12, 30.000e-12, 35.000e-12, 40.000e-12, 45.000e-12, 50.000e-12,
+        60.000e-12, 70.000e-12, 85.000e-12, 100.000e-12, 150.000e-12, 200.000e-12, 300.000e-12, 500.000e-12
+    };
+    real detector_charge_c [DETECTOR_POINTS] = '{
+        -4.567e-15, -3.277e-15, -1.987e-15, -1.342e-15, -0.697e-15, -0.310e-15, -0.052e-15, 0.077e-15,
+        0.206e-15, 0.335e-15, 0.400e-15, 0.464e-15, 0.529e-15, 0.593e-15, 0.658e-15, 0.722e-15,
+        0.787e-15, 0.851e-15, 0.916e-15, 0.980e-15, 1.045e-15, 1.109e-15, 1.174e-15, 1.238e-15,
+        1.367e-15, 1.496e-15, 1.690e-15, 1.883e-15, 2.528e-15, 3.173e-15, 4.463e-15, 7.043e-15
+    };
     real bleed_ratio = 0.004;
     real assist_ratio = 4.0;
     real r1_ohm = 20.0e3;
@@ -145,6 +158,12 @@ module tapro_analog (
                 wanted = $sformatf("ring_v_%0d", k);
                 if (name == wanted) begin ring_v[k] = value; found = 1'b1; end
             end
+            for (int k = 0; k < DETECTOR_POINTS; k++) begin
+                wanted = $sformatf("detector_phase_s_%0d", k);
+                if (name == wanted) begin detector_phase_s[k] = value; found = 1'b1; end
+                wanted = $sformatf("detector_charge_c_%0d", k);
+                if (name == wanted) begin detector_charge_c[k] = value; found = 1'b1; end
+            end
             for (int k = 0; k < 8 * POINTS; k++) begin
                 wanted = $sformatf("ring_hz_%0d_%0d", k / POINTS, k % POINTS);
                 if (name == wanted) begin ring_hz[k] = value; found = 1'b1; end
@@ -232,6 +251,10 @@ module tapro_analog (
     logic ref_for_up = 1'b0, fb_for_up = 1'b0, fb_for_dn = 1'b0, ref_for_dn = 1'b0;
     logic up = 1'b0, dn = 1'b0;
     real up_since = 0.0, dn_since = 0.0, pump_since = 0.0;
+    real reference_edge_s = -1.0, fb_edge_s = -1.0, charged_reference_s = -1.0;
+
+    always @(posedge refclk) reference_edge_s = now_s();
+    always @(posedge fb) fb_edge_s = now_s();
 
     always @(posedge refclk) ref_for_up <= #(up_set_s * 1.0e9) 1'b1;
     always @(negedge refclk) ref_for_up <= #(up_set_s * 1.0e9) 1'b0;
@@ -251,7 +274,7 @@ module tapro_analog (
     always @(posedge fb_for_up)
         if (up) begin
             up = 1'b0;
-            pump_pulse(1.0, up_slope, up_q0_c, now_s() - (up_since > pump_since ? up_since : pump_since));
+            pump_pulse(1.0, up_slope, up_q0_c, up_since);
         end
 
     always @(posedge fb_for_dn)
@@ -263,17 +286,40 @@ module tapro_analog (
     always @(posedge ref_for_dn)
         if (dn) begin
             dn = 1'b0;
-            pump_pulse(-1.0, dn_slope, dn_q0_c, now_s() - (dn_since > pump_since ? dn_since : pump_since));
+            pump_pulse(-1.0, dn_slope, dn_q0_c, dn_since);
         end
 
     always @(posedge pump_en) pump_since = now_s();
 
-    // Pump: a pulse of width w moves slope x Icp x w + Q0 onto vctrl as it ends. The switches
-    // conduct only while pump_en is high, and a pulse under the narrowest width moves nothing.
-    function automatic void pump_pulse(real sign, real slope, real q0, real width);
-        if (!(en && pump_en) || width < pulse_min_s) return;
+    function automatic real detector_charge(real phase);
+        int k;
+        k = 0;
+        while (phase > detector_phase_s[k + 1]) k++;
+        return detector_charge_c[k] + (detector_charge_c[k + 1] - detector_charge_c[k]) *
+               (phase - detector_phase_s[k]) / (detector_phase_s[k + 1] - detector_phase_s[k]);
+    endfunction
+
+    // Pump: a pulse that belongs to a cycle within the table, fb minus the reference, moves the
+    // cycle's charge from the table, scaled from trim code 3 by Icp. The cycle's first pulse to
+    // end moves it, since both sides fire in one cycle when fb leads by a few tens of ps. Any
+    // other pulse of width w moves slope x Icp x w + Q0 of its side, and nothing below the
+    // narrowest width. The switches conduct only while pump_en is high.
+    function automatic void pump_pulse(real sign, real slope, real q0, real since);
+        real phase, width, charge;
+        if (!(en && pump_en)) return;
+        phase = fb_edge_s - reference_edge_s;
+        if (since >= pump_since && since >= (fb_edge_s < reference_edge_s ? fb_edge_s : reference_edge_s) &&
+            phase >= detector_phase_s[0] && phase <= detector_phase_s[DETECTOR_POINTS - 1]) begin
+            if (charged_reference_s == reference_edge_s) return;
+            charged_reference_s = reference_edge_s;
+            charge = detector_charge(phase) * icp_a[trim] / icp_a[DETECTOR_TRIM];
+        end else begin
+            width = now_s() - (since > pump_since ? since : pump_since);
+            if (width < pulse_min_s) return;
+            charge = sign * (slope * icp_a[trim] * width + q0);
+        end
         advance();
-        vctrl += sign * (slope * icp_a[trim] * width + q0) / c2_f;
+        vctrl += charge / c2_f;
         if (vctrl < 0.0 || vctrl > avdd_v) violation($sformatf("vctrl = %.4f V lies outside 0 to AVDD", vctrl));
     endfunction
 

@@ -18,11 +18,16 @@ FIRST_PLATEAU = 100e-9
 EN_AT = 2e-9
 DIVIDER_CLOCK_HZ = 500e6
 MODULUS_SPAN = 150e-9
-# fb against the reference at the detector's inputs, one cycle each after two cycles at zero
-PHASES = (-400e-12, -300e-12, -200e-12, -150e-12, -100e-12, -70e-12, -50e-12, -30e-12, -20e-12, -10e-12,
-          0.0, 10e-12, 20e-12, 30e-12, 50e-12, 70e-12, 100e-12, 150e-12, 200e-12, 300e-12, 400e-12)
+# fb against the reference at the detector's inputs, each held for two cycles after two at zero.
+# The steps are 5 ps from -20 to +50 ps, where the bleed parks the loop at every corner.
+PHASES = tuple(step * 1e-12 for step in (
+    -400, -300, -200, -150, -100, -70, -50, -40, -30, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 30,
+    35, 40, 45, 50, 60, 70, 85, 100, 150, 200, 300, 500))
 WARM_CYCLES = 2
+REPEATS = 2
 FIT_FROM, FIT_TO = 20e-12, 400e-12
+# the jitter transfer's tones are 15 ps peak, so the gain that the loop sees is fitted over that span
+NEAR_SPAN = 15e-12
 TAP_HOLD = 1.5e-6
 TRIM_CODE = 3
 FILTER_HZ = 10e6
@@ -143,31 +148,39 @@ def output_delay(waves, vdd):
 
 
 class Timing:
-    """Schedule of the timing deck: the reference edges, the fb phases and the modulus segments."""
+    """Schedule of the timing deck: the reference edges and the modulus segments."""
 
     def __init__(self):
-        self.references = 4e-9 + PERIOD * np.arange(WARM_CYCLES + len(PHASES))
-        self.phases = np.concatenate([np.zeros(WARM_CYCLES), PHASES])
         self.moduli = ((8, 0.0), (10, MODULUS_SPAN), (12, 2 * MODULUS_SPAN))
-        self.stop = max(self.references[-1] + PERIOD, 3 * MODULUS_SPAN)
+        self.stop = 3 * MODULUS_SPAN
+        self.references = 4e-9 + PERIOD * np.arange(int((self.stop - 4e-9) / PERIOD))
+
+
+class Sweep:
+    """Schedule of the detector deck: each phase of PHASES held for REPEATS cycles after the warm cycles."""
+
+    def __init__(self, phases=PHASES):
+        self.phases = np.concatenate([np.zeros(WARM_CYCLES), np.repeat(phases, REPEATS)])
+        self.references = 4e-9 + PERIOD * np.arange(self.phases.size)
+        self.stop = self.references[-1] + PERIOD
+
+
+def _reference_source(first):
+    """The reference through 50 ohm with 100 ps edges, its first rise crossing mid-swing at first."""
+    return [f"vrefsource refsource 0 pulse(0 {{dvdd}} {first - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} "
+            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+            "rrefsource refsource refin 50",
+            "xrefbuf avdd 0 refin ref tapro_refbuf"]
 
 
 def timing_deck(models, top_text, timing):
-    """Reference buffer, dividers from ph4, and the detector driving the pump at trim code 3."""
+    """Reference buffer, and the dividers from ph4 at each modulus."""
     period = 1 / DIVIDER_CLOCK_HZ
-    # each fb edge crosses mid-swing at its reference edge plus the cycle's phase
-    fb = [(0.0, 0)]
-    for edge, phase in zip(timing.references, timing.phases):
-        rise = edge + phase - EDGE / 2
-        fb += [(rise, 0), (rise + EDGE, "{dvdd}"), (rise + PERIOD / 2, "{dvdd}"), (rise + PERIOD / 2 + EDGE, 0)]
     codes = {8: (0, 0), 10: (1, 0), 12: (0, 1)}
     select = [[(start, codes[n][k]) for n, start in timing.moduli] for k in range(2)]
-    trim = bits(TRIM_CODE)
     lines = [
-        "* reference buffer, dividers and detector with pump", *models,
-        "vavdd avdd 0 {vdd}", "ven en 0 {dvdd}", "vpump_en pump_en 0 {dvdd}",
-        "vassist_up assist_up 0 0", "vassist_dn assist_dn 0 0",
-        *[f"vt{k} t{k} 0 {'{dvdd}' if trim[k] else 0}" for k in range(3)],
+        "* reference buffer and dividers", *models,
+        "vavdd avdd 0 {vdd}",
         "* ring output through 50 ohm with 100 ps edges",
         f"vph4source ph4source 0 pulse(0 {{vdd}} 1n {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})",
         "rph4 ph4source ph4 50",
@@ -179,25 +192,52 @@ def timing_deck(models, top_text, timing):
         "* fb loaded by a detector and about 5 fF of logic clock input",
         "xfbload avdd 0 0 fb fbloadup fbloaddn tapro_pfd",
         "cfblogic fb 0 5f",
-        "* reference through 50 ohm with 100 ps edges, and fb for the detector driven the same way",
-        f"vrefsource refsource 0 pulse(0 {{dvdd}} {timing.references[0] - EDGE / 2:.6e} {EDGE:.1e} {EDGE:.1e} "
-        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-        "rrefsource refsource refin 50",
-        "xrefbuf avdd 0 refin ref tapro_refbuf",
+        *_reference_source(timing.references[0]),
+        "xrefload avdd 0 ref 0 refloadup refloaddn tapro_pfd",
         "creflogic ref 0 5f",
-        f"vfbsource fbsource 0 {_pwl(fb)}",
-        "rfbsource fbsource fbin 50",
-        "xfbbuf avdd 0 fbin fbd tapro_refbuf",
-        "cfbd fbd 0 20f",
-        "xpfd avdd 0 ref fbd up dn tapro_pfd",
-        "xcp avdd 0 en pump_en up dn assist_up assist_dn t0 t1 t2 vctrl zero tapro_cp",
-        "vhold vctrl 0 {vdd/2}",
-        "vzero zero 0 {vdd/2}",
-        *wire_loads(top_text, {net: net for net in ("ph4", "clkdiv", "div2", "fb", "ref", "up", "dn")}),
+        *wire_loads(top_text, {net: net for net in ("ph4", "clkdiv", "div2", "fb", "ref")}),
     ]
     step = period / 200
     lines += _control([f"tran {step:.4e} {timing.stop:.6e} 0 {step:.4e}",
-                       "wrdata timing.txt v(ph4) v(fb) v(s0) v(s1) v(refin) v(ref) v(fbd) v(up) v(dn) i(vhold)"])
+                       "wrdata timing.txt v(ph4) v(fb) v(s0) v(s1) v(refin) v(ref)"])
+    return "\n".join(lines) + "\n"
+
+
+def detector_deck(models, top_text, sweep, vctrl):
+    """The detector driving the pump at trim code 3 through the phase sweep, vctrl held at vctrl.
+
+    pump_en is high, so the bleed runs as it does near lock.
+    """
+    # each fb edge crosses mid-swing at its reference edge plus the cycle's phase
+    fb = [(0.0, 0)]
+    for edge, phase in zip(sweep.references, sweep.phases):
+        rise = edge + phase - EDGE / 2
+        fb += [(rise, 0), (rise + EDGE, "{dvdd}"), (rise + PERIOD / 2, "{dvdd}"), (rise + PERIOD / 2 + EDGE, 0)]
+    trim = bits(TRIM_CODE)
+    lines = [
+        "* detector and pump through a phase sweep", *models,
+        "vavdd avdd 0 {vdd}", "ven en 0 {dvdd}", "vpump_en pump_en 0 {dvdd}",
+        "vassist_up assist_up 0 0", "vassist_dn assist_dn 0 0",
+        *[f"vt{k} t{k} 0 {'{dvdd}' if trim[k] else 0}" for k in range(3)],
+        *_reference_source(sweep.references[0]),
+        "creflogic ref 0 5f",
+        "* fb through 50 ohm with 100 ps edges, squared by a copy of the reference buffer",
+        f"vfbsource fbsource 0 {_pwl(fb)}",
+        "rfbsource fbsource fbin 50",
+        "xfbbuf avdd 0 fbin fb tapro_refbuf",
+        "cfblogic fb 0 5f",
+        "xpfd avdd 0 ref fb up dn tapro_pfd",
+        "xcp avdd 0 en pump_en up dn assist_up assist_dn t0 t1 t2 vctrl zero tapro_cp",
+        # Each node is held through 100 ohm, because the pump's output on an ideal source stopped
+        # ngspice with a time step too small. With the wire load it settles in a few ps.
+        f"vhold vctrlsource 0 {vctrl:.6f}",
+        "rhold vctrlsource vctrl 100",
+        f"vzero zerosource 0 {vctrl:.6f}",
+        "rzero zerosource zero 100",
+        *wire_loads(top_text, {net: net for net in ("fb", "ref", "up", "dn", "vctrl", "zero")}),
+    ]
+    lines += _control(["option numdgt=8", f"tran 1p {sweep.stop:.6e} 0 20p",
+                       "wrdata detector.txt v(ref) v(fb) v(up) v(dn) i(vhold)"])
     return "\n".join(lines) + "\n"
 
 
@@ -277,29 +317,37 @@ def narrowest_pulse(widths, charges, slope, intercept):
     return float(widths[short[-1] + 1])
 
 
-def detector_figures(waves, timing, vdd, dvdd, bleed_current):
-    """The detector's set and clear delays and the pump's pulse transfer on each side."""
+def detector_figures(waves, sweep, vdd, bleed_current):
+    """The detector's set and clear delays, the pump's pulse transfer on each side, and the net
+    charge of each cycle against its phase.
+
+    Only the last cycle of each phase is used, so that every cycle follows one of the same phase,
+    as it does near lock.
+    """
     time = waves["time"]
     half = vdd / 2
     ref_rises = crossings(time, waves["v(ref)"], half, "rise", vdd / 10)
-    fb_rises = crossings(time, waves["v(fbd)"], half, "rise", vdd / 10)
+    fb_rises = crossings(time, waves["v(fb)"], half, "rise", vdd / 10)
     up_falls = crossings(time, waves["v(up)"], half, "fall", vdd / 10)
     up_rises = crossings(time, waves["v(up)"], half, "rise", vdd / 10)
     dn_rises = crossings(time, waves["v(dn)"], half, "rise", vdd / 10)
     dn_falls = crossings(time, waves["v(dn)"], half, "fall", vdd / 10)
-    count = timing.references.size
-    if ref_rises.size < count:
+    count = sweep.references.size
+    if ref_rises.size < count or fb_rises.size == 0:
         raise WaveformError(f"ref has {ref_rises.size} rising edges, the sweep {count}")
     references = ref_rises[:count]
     fbs = np.array([fb_rises[np.argmin(np.abs(fb_rises - edge))] for edge in references])
     phases = fbs - references
+    if np.any(np.abs(phases - sweep.phases) > 50e-12):
+        raise WaveformError("an fb edge lies more than 50 ps from where the sweep puts it")
 
     def first_after(edges, moment, within):
         later = edges[(edges > moment) & (edges < moment + within)]
         return later[0] - moment if later.size else np.nan
 
+    last = np.arange(WARM_CYCLES + REPEATS - 1, count, REPEATS)
     sets, clears = {"up": [], "dn": []}, {"up": [], "dn": []}
-    for k in range(WARM_CYCLES, count):
+    for k in last:
         if phases[k] >= 100e-12:
             sets["up"].append(first_after(up_falls, references[k], phases[k]))
             clears["up"].append(first_after(up_rises, fbs[k], PERIOD / 4))
@@ -314,18 +362,59 @@ def detector_figures(waves, timing, vdd, dvdd, bleed_current):
                 raise WaveformError(f"{side.upper()} has no clean pulse to time its {kind} delay")
             delays[f"{side}_{kind}_s"] = float(np.median(values))
 
-    charges = pulse_charges(time, waves["i(vhold)"], references, bleed_current)[WARM_CYCLES:]
-    phases = phases[WARM_CYCLES:]
+    charges = pulse_charges(time, waves["i(vhold)"], references[last], bleed_current)
+    phases = phases[last]
     up_widths = phases + delays["up_clear_s"] - delays["up_set_s"]
     dn_widths = -phases + delays["dn_clear_s"] - delays["dn_set_s"]
-    up = phases > 0
-    down = phases < 0
+    # each side's line only from cycles in which the other switch stays open
+    up = phases > max(0.0, delays["dn_clear_s"] - delays["dn_set_s"])
+    down = phases < min(0.0, delays["up_set_s"] - delays["up_clear_s"])
     up_slope, up_q0 = line_fit(up_widths[up], charges[up])
     dn_slope, dn_q0 = line_fit(dn_widths[down], -charges[down])
     figures = dict(delays)
     figures.update(up_current=up_slope, up_q0_c=up_q0, dn_current=dn_slope, dn_q0_c=dn_q0,
-                   pulse_min_s=narrowest_pulse(up_widths[up], charges[up], up_slope, up_q0))
+                   pulse_min_s=narrowest_pulse(up_widths[up], charges[up], up_slope, up_q0),
+                   phases=phases, charges=charges)
     return figures
+
+
+def _transfer(phases, charges):
+    phases, charges = np.asarray(phases, float), np.asarray(charges, float)
+    if phases.ndim != 1 or phases.shape != charges.shape or phases.size < 3:
+        raise WaveformError("a detector transfer needs three or more points, as equal arrays")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
+        raise WaveformError("a phase or charge of the detector transfer is not finite")
+    order = np.argsort(phases)
+    phases, charges = phases[order], charges[order]
+    if np.any(np.diff(phases) <= 0):
+        raise WaveformError("two points of the detector transfer have the same phase")
+    return phases, charges
+
+
+def near_lock(phases, charges, bleed_charge, span=NEAR_SPAN):
+    """Phase at which the pump's charge per cycle returns the bleed's, and the slope there.
+
+    The charges are those of the pump's pulses alone. The loop parks where they rise through
+    bleed_charge, taken nearest zero phase where there is more than one such crossing. The slope
+    is a least-squares line over the points within span of that phase, in coulombs per second.
+    """
+    phases, charges = _transfer(phases, charges)
+    if not (math.isfinite(bleed_charge) and bleed_charge >= 0):
+        raise WaveformError(f"the bleed's charge must be finite and not negative, not {bleed_charge}")
+    excess = charges - bleed_charge
+    rising = np.nonzero((excess[:-1] < 0) & (excess[1:] >= 0))[0]
+    if rising.size == 0:
+        raise WaveformError("the pump's charge never rises through the bleed's")
+    crossings_at = phases[rising] - excess[rising] * (phases[rising + 1] - phases[rising]) / (
+        excess[rising + 1] - excess[rising])
+    centre = float(crossings_at[np.argmin(np.abs(crossings_at))])
+    inside = np.abs(phases - centre) <= span
+    if np.count_nonzero(inside) < 3:
+        raise WaveformError(f"fewer than three points lie within {span * 1e12:.0f} ps of {centre * 1e12:.1f} ps")
+    slope = float(np.polyfit(phases[inside], charges[inside], 1)[0])
+    if not slope > 0:
+        raise WaveformError("the pump's charge falls with phase near lock")
+    return centre, slope
 
 
 def static_deck(models, top_text, vdd):

@@ -12,9 +12,13 @@ RING_POINTS = 7
 # vctrl grid of the band curves, as shares of AVDD; 1/4, 1/2 and 3/4 are the taps
 RING_SHARES = (0.0, 0.25, 0.375, 0.5, 0.625, 0.75, 1.0)
 MODULUS = {8: 0, 10: 1, 12: 2}
+# points of the detector and pump's charge per cycle against phase, measured at trim code 3
+DETECTOR_POINTS = 32
+DETECTOR_TRIM = 3
 
 MODEL = Path(__file__).resolve().parents[1] / "model/tapro_analog.sv"
-ARRAYS = {"icp_a": BANDS, "tap_v": TAPS, "fb_duty": TAPS, "ring_v": RING_POINTS, "ring_hz": BANDS * RING_POINTS}
+ARRAYS = {"icp_a": BANDS, "tap_v": TAPS, "fb_duty": TAPS, "ring_v": RING_POINTS, "ring_hz": BANDS * RING_POINTS,
+          "detector_phase_s": DETECTOR_POINTS, "detector_charge_c": DETECTOR_POINTS}
 
 SCALARS = (
     "avdd_v", "refbuf_rise_s", "refbuf_fall_s",
@@ -23,8 +27,8 @@ SCALARS = (
     "r1_ohm", "c0_f", "c2_f", "tap_vctrl_tau_s", "tap_zero_tau_s",
     "ring_start_s", "clkout_delay_s", "fb_rise_s", "fb_fall_s",
 )
-# Q0 may take either sign; every other scalar is a size or a time and must be positive
-SIGNED = ("up_q0_c", "dn_q0_c")
+# Q0 and the detector's table may take either sign, and every other value is a size or a time
+SIGNED = ("up_q0_c", "dn_q0_c", "ring_v_", "detector_phase_s_", "detector_charge_c_")
 
 
 def names():
@@ -35,6 +39,8 @@ def names():
     listed += [f"fb_duty_{k}" for k in range(TAPS)]
     listed += [f"ring_v_{k}" for k in range(RING_POINTS)]
     listed += [f"ring_hz_{band}_{k}" for band in range(BANDS) for k in range(RING_POINTS)]
+    listed += [f"detector_phase_s_{k}" for k in range(DETECTOR_POINTS)]
+    listed += [f"detector_charge_c_{k}" for k in range(DETECTOR_POINTS)]
     return listed
 
 
@@ -50,11 +56,16 @@ def check(values):
     for name, value in values.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"model parameter {name} is not a finite number: {value!r}")
-        if name not in SIGNED and not value > 0 and not name.startswith("ring_v_"):
+        if not name.startswith(SIGNED) and not value > 0:
             raise ValueError(f"model parameter {name} must be positive, not {value}")
     grid = ring_grid(values)
     if grid[0] != 0 or np.any(np.diff(grid) <= 0) or not math.isclose(grid[-1], values["avdd_v"], rel_tol=1e-6):
         raise ValueError("the ring's vctrl grid must rise from 0 V to AVDD")
+    phases, charges = detector_table(values)
+    if np.any(np.diff(phases) <= 0) or phases[0] > -200e-12 or phases[-1] < 400e-12:
+        raise ValueError("the detector's phases must rise and span -200 to +400 ps at least")
+    if not charges[-1] > charges[0]:
+        raise ValueError("the detector's charge must grow from its first phase to its last")
     for k in range(TAPS):
         if not 0.4 <= values[f"fb_duty_{k}"] <= 0.7:
             raise ValueError(f"fb duty {values[f'fb_duty_{k}']} is not a divider's")
@@ -89,6 +100,12 @@ def read(path):
 
 def ring_grid(values):
     return np.array([values[f"ring_v_{k}"] for k in range(RING_POINTS)])
+
+
+def detector_table(values):
+    """Phases and the pump's charge per cycle at trim code 3, as the model interpolates them."""
+    return (np.array([values[f"detector_phase_s_{k}"] for k in range(DETECTOR_POINTS)]),
+            np.array([values[f"detector_charge_c_{k}"] for k in range(DETECTOR_POINTS)]))
 
 
 def band_curve(values, band):

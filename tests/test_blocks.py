@@ -118,3 +118,107 @@ def test_reference_buffer_delays_of_each_edge():
     rise, fall = blocks.refbuf_delays(waves, 1.2, 1.2)
     assert rise == pytest.approx(50e-12, abs=2e-12)
     assert fall == pytest.approx(130e-12, abs=2e-12)
+
+
+def steep_transfer(phases):
+    """Pulse charge per cycle, 25 uA of phase over 0 to 60 ps and 12 uA beyond, 1 fC at 30 ps."""
+    phases = np.asarray(phases, float)
+    steep = 1e-15 + 25e-6 * (phases - 30e-12)
+    return np.where(phases > 60e-12, 1.75e-15 + 12e-6 * (phases - 60e-12),
+                    np.where(phases < 0, 0.25e-15 + 12e-6 * phases, steep))
+
+
+GRID = np.array([-400, -200, -100, -50, -20, -10, 0, 10, 15, 20, 25, 30, 35, 40, 45, 50, 60, 100, 200, 400]) * 1e-12
+
+
+def test_near_lock_finds_where_the_pulses_return_the_bleed_and_the_slope_there():
+    centre, slope = blocks.near_lock(GRID, steep_transfer(GRID), 1e-15)
+    assert centre == pytest.approx(30e-12, abs=1e-15)
+    assert slope == pytest.approx(25e-6, rel=1e-6)
+    # the order of the points does not matter
+    assert blocks.near_lock(GRID[::-1], steep_transfer(GRID)[::-1], 1e-15) == pytest.approx((centre, slope))
+
+
+def test_near_lock_follows_the_charge_and_the_bleed():
+    centre, slope = blocks.near_lock(GRID, 2 * steep_transfer(GRID), 2e-15)
+    assert centre == pytest.approx(30e-12, abs=1e-15)
+    assert slope == pytest.approx(50e-6, rel=1e-6)
+    # a bleed of half the charge parks the loop 20 ps earlier, on the same steep part
+    assert blocks.near_lock(GRID, steep_transfer(GRID), 0.5e-15)[0] == pytest.approx(10e-12, abs=1e-15)
+
+
+def test_near_lock_refuses_a_falling_thin_or_garbled_transfer():
+    charges = steep_transfer(GRID)
+    with pytest.raises(WaveformError):
+        blocks.near_lock(GRID, -charges, 1e-15)
+    with pytest.raises(WaveformError):
+        blocks.near_lock(GRID, charges, 5e-15)
+    with pytest.raises(WaveformError):
+        blocks.near_lock(GRID[::4], charges[::4], 1e-15)
+    with pytest.raises(WaveformError):
+        blocks.near_lock(GRID, np.where(GRID == 0, np.nan, charges), 1e-15)
+    with pytest.raises(WaveformError):
+        blocks.near_lock(GRID[:-1], charges, 1e-15)
+    with pytest.raises(WaveformError):
+        blocks.near_lock(np.where(GRID == 10e-12, 0.0, GRID), charges, 1e-15)
+    with pytest.raises(WaveformError):
+        blocks.near_lock(GRID, charges, -1e-15)
+
+
+DELAYS = {"up_set_s": 40e-12, "up_clear_s": 85e-12, "dn_set_s": 60e-12, "dn_clear_s": 55e-12}
+
+
+def detector_waves(sweep, current, bleed, step=2e-12, vdd=1.2):
+    """Waveforms of an ideal detector and pump through the sweep, with the delays of DELAYS.
+
+    UP (active low) and DN follow the detector's rules, and the pump moves `current` while a
+    switch is closed, less the bleed all the time.
+    """
+    time = np.arange(0, sweep.stop, step)
+    low = np.zeros_like(time, dtype=bool)
+    ref, fb, up, dn = low.copy(), low.copy(), low.copy(), low.copy()
+    for edge, phase in zip(sweep.references, sweep.phases):
+        ref |= (time >= edge) & (time < edge + blocks.PERIOD / 2)
+        fb |= (time >= edge + phase) & (time < edge + phase + blocks.PERIOD / 2)
+        if phase > DELAYS["up_set_s"] - DELAYS["up_clear_s"]:
+            up |= (time >= edge + DELAYS["up_set_s"]) & (time < edge + phase + DELAYS["up_clear_s"])
+        if phase < DELAYS["dn_clear_s"] - DELAYS["dn_set_s"]:
+            dn |= (time >= edge + phase + DELAYS["dn_set_s"]) & (time < edge + DELAYS["dn_clear_s"])
+    return {"time": time, "v(ref)": vdd * ref, "v(fb)": vdd * fb, "v(up)": vdd * ~up, "v(dn)": vdd * dn,
+            "i(vhold)": current * (up.astype(float) - dn) - bleed}
+
+
+SWEEP = blocks.Sweep(np.array([-400, -200, -100, -30, -10, 0, 10, 30, 50, 100, 200, 400]) * 1e-12)
+
+
+def test_detector_figures_of_an_ideal_detector_and_pump():
+    waves = detector_waves(SWEEP, 12e-6, 0.05e-6)
+    figures = blocks.detector_figures(waves, SWEEP, 1.2, 0.05e-6)
+    for name, delay in DELAYS.items():
+        assert figures[name] == pytest.approx(delay, abs=3e-12)
+    assert figures["up_current"] == pytest.approx(12e-6, rel=0.01)
+    assert figures["dn_current"] == pytest.approx(12e-6, rel=0.01)
+    assert figures["up_q0_c"] == pytest.approx(0, abs=0.03e-15)
+    phases = SWEEP.phases[blocks.WARM_CYCLES::blocks.REPEATS]
+    assert figures["phases"] == pytest.approx(phases, abs=3e-12)
+    # between -5 and -45 ps both switches close in one cycle, and the net is their difference
+    up = np.clip(phases + 45e-12, 0, None)
+    dn = np.clip(-phases - 5e-12, 0, None)
+    assert figures["charges"] == pytest.approx(12e-6 * (up - dn), abs=0.05e-15)
+
+
+def test_detector_figures_follow_the_current_and_its_sign():
+    doubled = blocks.detector_figures(detector_waves(SWEEP, 24e-6, 0.05e-6), SWEEP, 1.2, 0.05e-6)
+    assert doubled["up_current"] == pytest.approx(24e-6, rel=0.01)
+    with pytest.raises(WaveformError):
+        blocks.detector_figures(detector_waves(SWEEP, -12e-6, 0.05e-6), SWEEP, 1.2, 0.05e-6)
+
+
+def test_detector_figures_refuse_a_run_that_does_not_follow_the_sweep():
+    waves = detector_waves(SWEEP, 12e-6, 0.05e-6)
+    shifted = blocks.Sweep(SWEEP.phases[blocks.WARM_CYCLES::blocks.REPEATS] + 100e-12)
+    with pytest.raises(WaveformError):
+        blocks.detector_figures(waves, shifted, 1.2, 0.05e-6)
+    cut = {name: waves[name][: waves["time"].size // 2] for name in waves}
+    with pytest.raises(WaveformError):
+        blocks.detector_figures(cut, SWEEP, 1.2, 0.05e-6)

@@ -38,10 +38,19 @@ def edited(case, change):
     lambda lines: [line.replace("c0_f ", "c0_f x") for line in lines],
     lambda lines: [line.replace("r1_ohm ", "r1_ohm -") for line in lines],
     lambda lines: ["ring_v_6 0.5" if line.startswith("ring_v_6 ") else line for line in lines],
+    lambda lines: ["detector_phase_s_31 3e-10" if line.startswith("detector_phase_s_31 ") else line for line in lines],
+    lambda lines: ["detector_phase_s_1 -5e-10" if line.startswith("detector_phase_s_1 ") else line for line in lines],
+    lambda lines: ["detector_charge_c_31 -1e-14" if line.startswith("detector_charge_c_31 ") else line for line in lines],
 ])
 def test_missing_repeated_unknown_or_garbled_entries_fail(case, change):
     with pytest.raises(ValueError):
         model_parameters.read(edited(case, change))
+
+
+def test_the_detector_table_takes_either_sign():
+    phases, charges = model_parameters.detector_table(model_parameters.typical())
+    assert phases[0] <= -200e-12 and phases[-1] >= 400e-12
+    assert charges[0] < 0 < charges[-1]
 
 
 def test_an_absent_file_fails(tmp_path):

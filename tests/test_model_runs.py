@@ -22,15 +22,18 @@ def typical(tmp_path):
 def expected_first_change(values, vctrl, lead):
     """How far the first UP pulse pulls the next fb edge in, from the charge it moves.
 
-    The detector sees the reference after the buffer, so the pulse is the lead less the
-    buffer's delay, plus the detector's clear less its set delay. Its charge lands on C2 as
-    the pulse ends, a little after the fb edge, and relaxes into C0. The ring takes the new
+    The detector sees the reference after the buffer, so its phase is the lead less the
+    buffer's delay, and the charge is the detector table's there, scaled from trim code 3.
+    It lands on C2 as the pulse ends, the detector's clear delay after the fb edge, and
+    relaxes into C0. The ring takes the new
     frequency from its next edge, and the next fb edge follows the ring edge that makes it
     by the divider's delay, so the extra cycles are counted between those two ring edges.
     The bleed, on from a quarter period before the step, pulls the other way.
     """
-    width = lead - values["refbuf_rise_s"] + values["up_clear_s"] - values["up_set_s"]
-    charge = values["up_slope"] * values[f"icp_a_{TRIM}"] * width + values["up_q0_c"]
+    phases, charges = model_parameters.detector_table(values)
+    assert phases[0] < lead - values["refbuf_rise_s"] < phases[-1]
+    charge = np.interp(lead - values["refbuf_rise_s"], phases, charges) * values[f"icp_a_{TRIM}"] / values[
+        f"icp_a_{model_parameters.DETECTOR_TRIM}"]
     c0, c2, r1 = values["c0_f"], values["c2_f"], values["r1_ohm"]
     settled, jump = charge / (c0 + c2), charge / c2
     tau = r1 * c0 * c2 / (c0 + c2)
