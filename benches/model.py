@@ -23,8 +23,9 @@ TOP = ROOT / "spice/tapro_pll.spice"
 # events that fall in one time step.
 AGREEMENT = {"bandwidth_hz": 0.01, "crossover_hz": 0.01, "phase_margin_deg": 0.5, "lock_time_s": 0.01,
              "band": 0, "trim": 0}
-# the tones begin 26 us after the reference, and lock must have risen 150 cycles before
-LEAD_CYCLES = 1300
+# The tones begin 32 us after the reference, and lock must have risen 150 cycles before, so a
+# lock time of up to about 29 us is still measured rather than stopping the bench.
+LEAD_CYCLES = 1600
 SETTLED_CYCLES = 150
 LOW, HIGH = 1.2e6, 3.0e6
 

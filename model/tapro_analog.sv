@@ -31,45 +31,44 @@ module tapro_analog (
 
     int violations = 0;
 
-    // Typical values at tt (1.2 V, 27 C) on the schematic. The ring, buffer, dividers, reference
-    // buffer, detector delays and filter come from the model bench's own decks, run on the leaves
-    // of commit d1d1334. The pump and the taps are the plan's design values until their
-    // redesigned cells are measured: Icp = 1.43 uA x (6 + trim), a slope of Icp, Q0 of 0.2 and
-    // 0.6 fC, a bleed of Icp/250, assist legs of 4 Icp and taps settling with 150 ns.
+    // Typical values at tt (1.2 V, 27 C) on the schematic, from the model bench at tt
+    // (signoff sim signoff/tapro.toml model --corner tt) with the bench of commit f3d1f1d on the
+    // leaves of commit 18c6347. The detector table holds the pump's charge per reference cycle at
+    // trim code 3, with the bleed's share added back, against fb minus the reference.
     real avdd_v = 1.2;
-    real refbuf_rise_s = 48.1e-12;
-    real refbuf_fall_s = 128.8e-12;
-    real up_set_s = 39.7e-12;
-    real up_clear_s = 86.3e-12;
-    real dn_set_s = 59.2e-12;
-    real dn_clear_s = 53.6e-12;
-    real pulse_min_s = 20.0e-12;
-    real icp_a [8] = '{8.58e-6, 10.01e-6, 11.44e-6, 12.87e-6, 14.30e-6, 15.73e-6, 17.16e-6, 18.59e-6};
-    real up_slope = 1.0;
-    real dn_slope = 1.0;
-    real up_q0_c = 0.2e-15;
-    real dn_q0_c = 0.6e-15;
+    real refbuf_rise_s = 48.03e-12;
+    real refbuf_fall_s = 128.97e-12;
+    real up_set_s = 38.78e-12;
+    real up_clear_s = 88.39e-12;
+    real dn_set_s = 62.23e-12;
+    real dn_clear_s = 53.71e-12;
+    real pulse_min_s = 60.67e-12;
+    real icp_a [8] = '{8.865e-6, 10.300e-6, 11.730e-6, 13.156e-6, 14.579e-6, 15.998e-6, 17.415e-6, 18.828e-6};
+    real up_slope = 1.17766;
+    real dn_slope = 0.978933;
+    real up_q0_c = -0.3737e-15;
+    real dn_q0_c = 0.1761e-15;
     real detector_phase_s [DETECTOR_POINTS] = '{
-        -400.000e-12, -300.000e-12, -200.000e-12, -150.000e-12, -100.000e-12, -70.000e-12, -50.000e-12, -40.000e-12,
-        -30.000e-12, -20.000e-12, -15.000e-12, -10.000e-12, -5.000e-12, 0.000e-12, 5.000e-12, 10.000e-12,
-        15.000e-12, 20.000e-12, 25.000e-12, 30.000e-12, 35.000e-12, 40.000e-12, 45.000e-12, 50.000e-12,
-        60.000e-12, 70.000e-12, 85.000e-12, 100.000e-12, 150.000e-12, 200.000e-12, 300.000e-12, 500.000e-12
+        -395.51e-12, -295.51e-12, -195.50e-12, -145.14e-12, -94.69e-12, -65.43e-12, -45.95e-12, -35.47e-12,
+        -24.44e-12, -14.32e-12, -8.20e-12, -2.02e-12, 1.12e-12, 4.49e-12, 7.73e-12, 11.05e-12,
+        17.13e-12, 23.20e-12, 28.81e-12, 32.22e-12, 39.73e-12, 44.07e-12, 48.74e-12, 54.61e-12,
+        64.65e-12, 74.25e-12, 91.59e-12, 104.47e-12, 154.38e-12, 204.48e-12, 304.48e-12, 504.48e-12
     };
     real detector_charge_c [DETECTOR_POINTS] = '{
-        -4.567e-15, -3.277e-15, -1.987e-15, -1.342e-15, -0.697e-15, -0.310e-15, -0.052e-15, 0.077e-15,
-        0.206e-15, 0.335e-15, 0.400e-15, 0.464e-15, 0.529e-15, 0.593e-15, 0.658e-15, 0.722e-15,
-        0.787e-15, 0.851e-15, 0.916e-15, 0.980e-15, 1.045e-15, 1.109e-15, 1.174e-15, 1.238e-15,
-        1.367e-15, 1.496e-15, 1.690e-15, 1.883e-15, 2.528e-15, 3.173e-15, 4.463e-15, 7.043e-15
+        -5.0991e-15, -3.8458e-15, -2.6746e-15, -2.0688e-15, -1.4190e-15, -0.6400e-15, -0.0655e-15, -0.0286e-15,
+        -0.0220e-15, -0.0223e-15, -0.0209e-15, -0.0143e-15, 0.0123e-15, 0.0728e-15, 0.1922e-15, 0.3047e-15,
+        0.5326e-15, 0.7372e-15, 0.9270e-15, 1.0280e-15, 1.2019e-15, 1.2894e-15, 1.3824e-15, 1.4922e-15,
+        1.6143e-15, 1.7255e-15, 1.9842e-15, 2.1756e-15, 2.8517e-15, 3.4924e-15, 4.8037e-15, 7.4058e-15
     };
-    real bleed_ratio = 0.004;
-    real assist_ratio = 4.0;
-    real r1_ohm = 20.0e3;
-    real c0_f = 39.70e-12;
-    real c2_f = 1.038e-12;
-    real tap_v [3] = '{0.3, 0.6, 0.9};
-    real tap_vctrl_tau_s = 150.0e-9;
-    real tap_zero_tau_s = 150.0e-9;
-    real ring_start_s = 45.1e-9;
+    real bleed_ratio = 0.00403216;
+    real assist_ratio = 3.41875;
+    real r1_ohm = 19.998e3;
+    real c0_f = 39.6991e-12;
+    real c2_f = 1.0381e-12;
+    real tap_v [3] = '{0.3019, 0.5992, 0.8964};
+    real tap_vctrl_tau_s = 118.13e-9;
+    real tap_zero_tau_s = 120.73e-9;
+    real ring_start_s = 45.11e-9;
     real ring_v [POINTS] = '{0.0, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2};
     // band curves, band by band, each over the vctrl grid ring_v
     real ring_hz [8 * POINTS] = '{
@@ -82,10 +81,10 @@ module tapro_analog (
         613.2e6, 644.8e6, 711.5e6, 781.7e6, 850.2e6, 914.1e6, 970.7e6,
         658.6e6, 690.7e6, 761.5e6, 835.8e6, 908.0e6, 975.0e6, 1034.1e6
     };
-    real clkout_delay_s = 227.0e-12;
-    real fb_rise_s = 570.6e-12;
-    real fb_fall_s = 607.4e-12;
-    real fb_duty [3] = '{0.5023, 0.6019, 0.6662};
+    real clkout_delay_s = 227.00e-12;
+    real fb_rise_s = 658.52e-12;
+    real fb_fall_s = 706.88e-12;
+    real fb_duty [3] = '{0.5023, 0.5024, 0.5024};
 
     // parameter file, and a preset of vctrl and C0 for benches that start near lock
     initial begin : read_parameters
