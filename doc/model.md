@@ -10,7 +10,8 @@ Each block follows the transfer that the model bench measures on its transistors
 |---|---|
 | tapro_refbuf | refclk follows refin by its own rising and falling delays |
 | tapro_pfd | UP is set at a reference edge only while fb is low and released once fb is high. DN is set at an fb edge only while the reference is low and released once the reference is high. Each rule acts on copies of ref and fb delayed by its measured set or clear delay |
-| tapro_cp | a pulse of width w moves slope x Icp(trim) x w + Q0 of its side onto vctrl as it ends, and nothing below the narrowest pulse. The DN bleed, bleed ratio x Icp, flows while pump_en is high. The assist legs, assist ratio x Icp, drive the zero node for as long as assist_up or assist_dn is high |
+| tapro_pfd with tapro_cp near lock | a cycle whose fb edge lies within the detector table's phases of its reference edge moves the table's charge, interpolated at that phase and scaled from trim code 3 by Icp(trim), as the first of its pulses ends |
+| tapro_cp | any other pulse of width w moves slope x Icp(trim) x w + Q0 of its side onto vctrl as it ends, and nothing below the narrowest pulse. The DN bleed, bleed ratio x Icp, flows while pump_en is high. The assist legs, assist ratio x Icp, drive the zero node for as long as assist_up or assist_dn is high |
 | tapro_lf | R1 in series with C0, C2 across, solved exactly between events: the total charge grows with the summed current, and vctrl minus zero relaxes with R1 C0 C2 / (C0 + C2) |
 | tapro_taps | while a tap is selected, vctrl and zero relax towards its measured voltage with their own measured time constants |
 | bias, bands, ring | each band's frequency is interpolated in its curve, measured at 0, 1/4, 3/8, 1/2, 5/8, 3/4 and 1 of AVDD. The ring starts its measured delay after en and stops low when en falls |
@@ -18,7 +19,9 @@ Each block follows the transfer that the model bench measures on its transistors
 
 A bench may read `vctrl`, `zero` and `frequency_hz`, and may write `frequency_scale`, `tuning_scale` and `assist_scale` at any time, all 1.0 by default. `tuning_scale` scales each band's departure from its frequency at AVDD/2, so 0 leaves the ring untuned.
 
-The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. Without the plusarg the model uses the typical values in its declarations. The ring, buffer, dividers, reference buffer, detector delays and filter among them come from the model bench's own decks at tt on the leaves of commit d1d1334. The pump and taps there are the plan's design values, since their redesigned cells had not been measured by this bench when the values were written. `+tapro_vctrl=V` presets vctrl and C0.
+The detector and pump are modelled by their measured net charge near lock, not by Icp times the pulse width. Near lock the reset-free detector's UP pulse is about 45 ps wider than the phase error, and a pulse under about 100 ps delivers charge faster than Icp, so the charge per picosecond where the bleed parks the loop is 1.2 to 2.6 times Icp. Between about -45 and 0 ps both switches close in one cycle and nearly cancel, which leaves a dead band there. The table holds the pump's charge per reference cycle with the bleed's share added back, since the model runs the bleed as a steady current of its own, and the loop settles where the table's charge equals the bleed's charge over one period.
+
+The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. Without the plusarg the model uses the typical values in its declarations, every one of them from the model bench at tt on the schematic (the run named in the results below). `+tapro_vctrl=V` presets vctrl and C0.
 
 ## Checks
 
@@ -40,24 +43,29 @@ The model counts each of these as a violation and reports it with `$error`.
 | `model/tapro_model_bench.sv` | tapro_model from reset: N is written, enable rises, and the reference may carry tones after a clean lead |
 | `model/tapro_reference.sv` | the reference source of both, with sinusoidal phase modulation read as segments from a file |
 
-`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in four ngspice runs, two at a time, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
+`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in five ngspice runs, two at a time, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
 
 | Run | What it measures |
 |---|---|
 | oscillator, two runs | tapro_bias, tapro_bands, tapro_ring and tapro_buffer with div2 as load, every band stepped through the seven vctrl points, the ring's start after en and the buffer's delay |
-| timing | tapro_refbuf's delays, fb's delays and duty from ph4 through the buffer, div2 and div456 at N = 8, 10 and 12, and the detector driving the pump at trim 3 with fb swept from 400 ps early to 400 ps late |
+| detector | tapro_refbuf on the reference and a copy on fb driving tapro_pfd and tapro_cp at trim 3, pump_en high so the bleed runs, vctrl and zero held at the lock voltage. fb steps from 400 ps early to 500 ps late, 5 ps apart from -20 to +50 ps, and each phase is held for two cycles |
+| timing | tapro_refbuf's delays, and fb's delays and duty from ph4 through the buffer, div2 and div456 at N = 8, 10 and 12 |
 | static | Icp at each code, the bleed and the assist legs from held pump copies, R1, C0 and C2 from two admittances at 10 MHz, and the taps' steps from 0 V to the mid tap, then low, then high |
+
+The oscillator runs go first, because the detector run holds vctrl at the lock voltage of N = 12 in the band that the calibration picks, read from their curves. Only the second cycle of each phase enters the detector's figures, so that each measured cycle follows one of the same phase, as it does in lock. From that run the bench takes the detector's set and clear delays from pulses of 100 ps or more, the pump's line of charge against pulse width over 20 to 400 ps on each side, from cycles in which the other switch stays open, and the table of 32 phases and charges. The loop parks where the table's charge rises through the bleed's charge over one period, and the near-lock gain is the slope of a line through the table's points within 15 ps of there, the tones' amplitude.
 
 Each wire load comes from `spice/tapro_pll.spice`, so C2 and C0 include the 30 fF and 20 fF of wire on vctrl and zero.
 
 ## Loop figures
 
-After a clean lead of 1300 reference cycles, in which lock must rise and settle, the reference carries tones of 15 ps peak from 0.5 to 6.7 MHz, a quarter octave apart. Each tone settles for 100 cycles and is measured over whole periods, at least 150 cycles. The jitter transfer H is fb's tone over the reference's. The bandwidth is where |H| falls through -3 dB after its peak, and the crossover is where |G| = |H / (1 - H)| falls through 1.
+After a clean lead of 1600 reference cycles, in which lock must rise and settle, the reference carries tones of 15 ps peak from 0.5 to 6.7 MHz, a quarter octave apart. Each tone settles for 100 cycles and is measured over whole periods, at least 150 cycles. The jitter transfer H is fb's tone over the reference's. The bandwidth is where |H| falls through -3 dB after its peak, and the crossover is where |G| = |H / (1 - H)| falls through 1.
 
-The margin row takes the loop's phase at the model's measured crossover with the reference sampling delay e^(-sT/2), as the plan defines it. The model's own sampling costs less phase than that delay, about 2 degrees at 1.6 MHz against 6, so the bench also prints the margin of G itself as `phase_margin_sampled_nN_deg`. Beside the model stands the fit Icp/2pi x Z(s) x Kvco/(N s) x e^(-sT/2) from the block figures, with Icp at the trim that the logic chose times the UP side's slope, and Kvco the local slope at the lock point of the band it chose. Its extra 4 degrees of lag give it more peaking, so its bandwidth lies about 10% above the model's at each N. The own rows `model_fit_nN` hold that gap to 15%.
+The margin row takes the loop's phase at the model's measured crossover with the reference sampling delay e^(-sT/2), as the plan defines it. The model's own sampling costs less phase than that delay, about 2 degrees at 1.6 MHz against 6, so the bench also prints the margin of G itself as `phase_margin_sampled_nN_deg`. Beside the model stands the fit Kd/2pi x Z(s) x Kvco/(N s) x e^(-sT/2) from the block figures, with Kd the near-lock gain scaled to the trim that the logic chose, and Kvco the local slope at the lock point of the band it chose. The fit's crossover lies within 6% of the model's at every corner. Its extra lag gives it more peaking, so its bandwidth lies 8 to 19% above the model's, more at a higher crossover. The own rows `model_fit_nN` hold that gap to 15%.
 
 | Figure | Meaning |
 |---|---|
+| near_lock_phase_ps, near_lock_gain_ua, near_lock_gain_ratio | where the table's charge returns the bleed's, the slope there, and that slope over Icp at trim code 3 |
+| detector_phase_ps_K, detector_net_fc_K | the detector table, as net charge per cycle with the bleed |
 | bandwidth_nN_mhz, crossover_nN_mhz | measured in the model |
 | phase_margin_nN_deg | with e^(-sT/2) at the measured crossover |
 | lock_time_nN_us | from enable to the first rise of lock |
