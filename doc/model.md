@@ -58,9 +58,9 @@ Each wire load comes from `spice/tapro_pll.spice`, so C2 and C0 include the 30 f
 
 ## Loop figures
 
-After a clean lead of 1600 reference cycles, in which lock must rise and settle, the reference carries tones of 15 ps peak from 0.5 to 6.7 MHz, a quarter octave apart. Each tone settles for 100 cycles and is measured over whole periods, at least 150 cycles. The jitter transfer H is fb's tone over the reference's. The bandwidth is where |H| falls through -3 dB after its peak, and the crossover is where |G| = |H / (1 - H)| falls through 1.
+After a clean lead of 1600 reference cycles, in which lock must rise and settle, the reference carries tones of 15 ps peak from 0.5 to 6.7 MHz, a quarter octave apart. Each tone settles for 100 cycles and is measured over whole periods, at least 150 cycles. Lock must rise 150 cycles before the first tone, so a lock time of up to about 29 us is still measured, and a later one stops the bench. The jitter transfer H is fb's tone over the reference's. The bandwidth is where |H| falls through -3 dB after its peak, and the crossover is where |G| = |H / (1 - H)| falls through 1.
 
-The margin row takes the loop's phase at the model's measured crossover with the reference sampling delay e^(-sT/2), as the plan defines it. The model's own sampling costs less phase than that delay, about 2 degrees at 1.6 MHz against 6, so the bench also prints the margin of G itself as `phase_margin_sampled_nN_deg`. Beside the model stands the fit Kd/2pi x Z(s) x Kvco/(N s) x e^(-sT/2) from the block figures, with Kd the near-lock gain scaled to the trim that the logic chose, and Kvco the local slope at the lock point of the band it chose. The fit's crossover lies within 6% of the model's at every corner. Its extra lag gives it more peaking, so its bandwidth lies 8 to 19% above the model's, more at a higher crossover. The own rows `model_fit_nN` hold that gap to 15%.
+The margin row takes the loop's phase at the model's measured crossover with the reference sampling delay e^(-sT/2), as the plan defines it. The model's own sampling costs less phase than that delay, so the bench also prints the margin of G itself as `phase_margin_sampled_nN_deg`. The two margins differ by 4 to 9 degrees, most where the crossover is highest. Beside the model stands the fit Kd/2pi x Z(s) x Kvco/(N s) x e^(-sT/2) from the block figures, with Kd the near-lock gain scaled to the trim that the logic chose, and Kvco the local slope at the lock point of the band it chose. The fit's crossover lies within 6% of the model's at every corner. Its extra lag gives it more peaking, so its bandwidth lies 8 to 19% above the model's, more at a higher crossover. The own rows `model_fit_nN` hold that gap to 15%.
 
 | Figure | Meaning |
 |---|---|
@@ -88,12 +88,42 @@ It runs `tapro_forced_bench` under Icarus (or `simulator="verilator"`) with the 
 
 ## Results so far
 
-The figures below come from the model, on block parameters measured on the schematic by one run of the model bench at tt (`signoff sim signoff/tapro.toml model --corner tt`) on a scratch copy of commit bed8540. That copy is not the design under sign-off. Its pump is `spice/tapro_cp.spice` of commit 434151b, still under redesign, and its taps were the present `tapro_taps` with the transmission gates repeated onto zero and the divider's resistors at a quarter of their length, standing in for the redesigned cell. The bench took 5.4 CPU minutes.
+The figures below come from the model, on block figures measured on the schematic by the model bench at each corner (`signoff sim signoff/tapro.toml model --corner C`), at tt on commit c6efc1b and at ss and ff on commit c680cf2, whose bench and circuits are the same. The tt figures were also printed unchanged by the run on commit f3d1f1d.
 
-| N | Band | Trim | Bandwidth | Crossover | Margin with e^(-sT/2) | Margin of the sampled loop | Lock time | Fit's bandwidth gap |
-|---|---|---|---|---|---|---|---|---|
-| 8 | 0 | 3 | 2.08 MHz | 1.47 MHz | 66.4 deg | 70.4 deg | 17.9 us | 9.8% |
-| 10 | 1 | 4 | 2.14 MHz | 1.51 MHz | 66.1 deg | 70.4 deg | 14.7 us | 9.6% |
-| 12 | 3 | 4 | 2.22 MHz | 1.56 MHz | 65.8 deg | 70.3 deg | 14.8 us | 9.6% |
+### Detector and pump near lock
 
-With the fault `tests/faults/filter_resistor_length.patch` applied to the same copy, R1 measured 39.9 kohm and the bandwidth rose to 4.17, 4.25 and 4.36 MHz, with margins of 46.2, 45.5 and 44.7 degrees, so the rows bandwidth and phase_margin both fail.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vctrl held in the detector run | 0.583 V | 0.613 V | 0.592 V |
+| Icp at trim code 3 | 13.16 uA | 11.08 uA | 15.70 uA |
+| Icp over the bleed | 248 | 269 | 234 |
+| phase where the loop parks (near_lock_phase_ps) | 33.6 ps | 25.4 ps | 45.0 ps |
+| charge per unit phase there (near_lock_gain_ua) | 26.1 uA | 28.3 uA | 19.6 uA |
+| the same over Icp (near_lock_gain_ratio) | 1.98 | 2.56 | 1.25 |
+| UP and DN slope over 20 to 400 ps, over Icp | 1.18 and 0.98 | 1.21 and 1.01 | 1.10 and 0.99 |
+| UP and DN Q0 | -0.37 and 0.18 fC | -0.46 and 0.21 fC | -0.14 and 0.11 fC |
+| narrowest pulse | 60.7 ps | 86.7 ps | 44.3 ps |
+
+The operating points agree with the pfd bench's zero crossings of 33, 22 and 43 ps. The gains differ from its 1.73, 2.40 and 1.57, which are secants over ±10 ps at 0.6 V, while ours are lines over ±15 ps at the lock voltage. The slopes over 20 to 400 ps lie above the pump bench's 1.04, 1.10 and 1.00 for UP, because ours count widths from the phase and the detector's delays rather than from the pulses themselves.
+
+### Loop
+
+| Corner | N | Band | Trim | Bandwidth | Crossover | Margin with e^(-sT/2) | Margin of the sampled loop | Lock time | Fit's bandwidth gap |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 0 | 3 | 3.95 MHz | 2.51 MHz | 58.7 deg | 66.2 deg | 15.5 us | 16.4% |
+| tt | 10 | 1 | 4 | 4.08 MHz | 2.58 MHz | 58.1 deg | 65.9 deg | 15.4 us | 15.8% |
+| tt | 12 | 3 | 4 | 4.23 MHz | 2.67 MHz | 57.4 deg | 65.6 deg | 15.4 us | 15.6% |
+| ss | 8 | 1 | 4 | 5.06 MHz | 3.08 MHz | 50.2 deg | 59.2 deg | 17.4 us | 15.4% |
+| ss | 10 | 2 | 5 | 4.78 MHz | 2.90 MHz | 51.9 deg | 59.8 deg | 16.5 us | 18.6% |
+| ss | 12 | 4 | 5 | 4.67 MHz | 2.86 MHz | 52.4 deg | 60.5 deg | 17.2 us | 18.3% |
+| ff | 8 | 0 | 1 | 2.15 MHz | 1.52 MHz | 66.4 deg | 70.4 deg | 17.5 us | 8.8% |
+| ff | 10 | 0 | 3 | 2.35 MHz | 1.64 MHz | 65.9 deg | 70.5 deg | 15.4 us | 8.7% |
+| ff | 12 | 2 | 2 | 2.32 MHz | 1.63 MHz | 66.0 deg | 70.6 deg | 16.6 us | 8.3% |
+
+The bandwidth misses its 1.2 to 3 MHz at tt and ss, and the margin misses its 55 degrees at ss. Both follow from the near-lock gain, as `doc/failures/model-near-lock-gain.md` explains, and `doc/attempts/bandwidth.md` gives the model's figures for a doubled bleed, which meets both rows at every corner. The lock time meets its 20 us at every corner. The fit's bandwidth gap misses our own 15% at tt and ss, where the higher crossover makes the fit's e^(-sT/2) peak more than the model. With the pump taken as slope x Icp x width, the same bench at tt on commit 18c6347 had given 2.21 to 2.38 MHz and 65.3 degrees at the worst.
+
+The bench printed model_minutes of 6.8, 6.6 and 7.6 at tt (commit f3d1f1d), ss and ff. Timed alone at tt, the two oscillator runs and the timing run take about 3.6 of them and the detector run 1.4, and the rest goes to the static run and the six runs of the model. Before the detector had a run of its own, the timing run alone took 3.1 minutes and the whole bench 7.5.
+
+### Fault
+
+With `tests/faults/assist_leg_length.patch` applied to a scratch copy of commit c6efc1b, the model bench at tt measured assist legs of 0.71 x Icp instead of 3.42 x Icp, and the lock time rose to 20.2, 22.9 and 17.6 us at N = 8, 10 and 12, so the row lock_time fails at 22.9 us. Without the fault it is 15.5 us. The fault moved from the bandwidth row to the lock time, because the bandwidth no longer passes at every corner, and the filter resistor fault was withdrawn with it.
