@@ -1,9 +1,8 @@
 `timescale 1ns / 1fs
 
 // Real-number stand-in for tapro_pll with its output load. Every block follows its measured
-// transfer: the reference buffer's delays, the detector's set and clear rules, the pump's charge
-// per pulse with its bleed and assist legs, the filter solved exactly between events, the taps,
-// the ring's band curves and the dividers. The values come from the file named by
+// transfer, and near lock the detector and pump move the charge per cycle that the transistors
+// move at that phase, read from a measured table. The values come from the file named by
 // +tapro_params=PATH, one "name value" a line in SI units, or else from the typical set below.
 module tapro_analog (
     input  logic       refin,
@@ -17,6 +16,8 @@ module tapro_analog (
 );
 
     localparam int POINTS = 7;
+    localparam int DETECTOR_POINTS = 32;
+    localparam int DETECTOR_TRIM = 3;
 
     // state a bench may read
     real vctrl = 0.0;
@@ -30,33 +31,44 @@ module tapro_analog (
 
     int violations = 0;
 
-    // Typical values at tt (1.2 V, 27 C) on the schematic. The ring, buffer, dividers, reference
-    // buffer, detector delays and filter come from the model bench's own decks, run on the leaves
-    // of commit d1d1334. The pump and the taps are the plan's design values until their
-    // redesigned cells are measured: Icp = 1.43 uA x (6 + trim), a slope of Icp, Q0 of 0.2 and
-    // 0.6 fC, a bleed of Icp/250, assist legs of 4 Icp and taps settling with 150 ns.
+    // Typical values at tt (1.2 V, 27 C) on the schematic, from the model bench at tt
+    // (signoff sim signoff/tapro.toml model --corner tt) with the bench of commit f3d1f1d on the
+    // leaves of commit 18c6347. The detector table holds the pump's charge per reference cycle at
+    // trim code 3, with the bleed's share added back, against fb minus the reference.
     real avdd_v = 1.2;
-    real refbuf_rise_s = 48.1e-12;
-    real refbuf_fall_s = 128.8e-12;
-    real up_set_s = 39.7e-12;
-    real up_clear_s = 86.3e-12;
-    real dn_set_s = 59.2e-12;
-    real dn_clear_s = 53.6e-12;
-    real pulse_min_s = 20.0e-12;
-    real icp_a [8] = '{8.58e-6, 10.01e-6, 11.44e-6, 12.87e-6, 14.30e-6, 15.73e-6, 17.16e-6, 18.59e-6};
-    real up_slope = 1.0;
-    real dn_slope = 1.0;
-    real up_q0_c = 0.2e-15;
-    real dn_q0_c = 0.6e-15;
-    real bleed_ratio = 0.004;
-    real assist_ratio = 4.0;
-    real r1_ohm = 20.0e3;
-    real c0_f = 39.70e-12;
-    real c2_f = 1.038e-12;
-    real tap_v [3] = '{0.3, 0.6, 0.9};
-    real tap_vctrl_tau_s = 150.0e-9;
-    real tap_zero_tau_s = 150.0e-9;
-    real ring_start_s = 45.1e-9;
+    real refbuf_rise_s = 48.03e-12;
+    real refbuf_fall_s = 128.97e-12;
+    real up_set_s = 38.78e-12;
+    real up_clear_s = 88.39e-12;
+    real dn_set_s = 62.23e-12;
+    real dn_clear_s = 53.71e-12;
+    real pulse_min_s = 60.67e-12;
+    real icp_a [8] = '{8.865e-6, 10.300e-6, 11.730e-6, 13.156e-6, 14.579e-6, 15.998e-6, 17.415e-6, 18.828e-6};
+    real up_slope = 1.17766;
+    real dn_slope = 0.978933;
+    real up_q0_c = -0.3737e-15;
+    real dn_q0_c = 0.1761e-15;
+    real detector_phase_s [DETECTOR_POINTS] = '{
+        -395.51e-12, -295.51e-12, -195.50e-12, -145.14e-12, -94.69e-12, -65.43e-12, -45.95e-12, -35.47e-12,
+        -24.44e-12, -14.32e-12, -8.20e-12, -2.02e-12, 1.12e-12, 4.49e-12, 7.73e-12, 11.05e-12,
+        17.13e-12, 23.20e-12, 28.81e-12, 32.22e-12, 39.73e-12, 44.07e-12, 48.74e-12, 54.61e-12,
+        64.65e-12, 74.25e-12, 91.59e-12, 104.47e-12, 154.38e-12, 204.48e-12, 304.48e-12, 504.48e-12
+    };
+    real detector_charge_c [DETECTOR_POINTS] = '{
+        -5.0991e-15, -3.8458e-15, -2.6746e-15, -2.0688e-15, -1.4190e-15, -0.6400e-15, -0.0655e-15, -0.0286e-15,
+        -0.0220e-15, -0.0223e-15, -0.0209e-15, -0.0143e-15, 0.0123e-15, 0.0728e-15, 0.1922e-15, 0.3047e-15,
+        0.5326e-15, 0.7372e-15, 0.9270e-15, 1.0280e-15, 1.2019e-15, 1.2894e-15, 1.3824e-15, 1.4922e-15,
+        1.6143e-15, 1.7255e-15, 1.9842e-15, 2.1756e-15, 2.8517e-15, 3.4924e-15, 4.8037e-15, 7.4058e-15
+    };
+    real bleed_ratio = 0.00403216;
+    real assist_ratio = 3.41875;
+    real r1_ohm = 19.998e3;
+    real c0_f = 39.6991e-12;
+    real c2_f = 1.0381e-12;
+    real tap_v [3] = '{0.3019, 0.5992, 0.8964};
+    real tap_vctrl_tau_s = 118.13e-9;
+    real tap_zero_tau_s = 120.73e-9;
+    real ring_start_s = 45.11e-9;
     real ring_v [POINTS] = '{0.0, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2};
     // band curves, band by band, each over the vctrl grid ring_v
     real ring_hz [8 * POINTS] = '{
@@ -69,10 +81,10 @@ module tapro_analog (
         613.2e6, 644.8e6, 711.5e6, 781.7e6, 850.2e6, 914.1e6, 970.7e6,
         658.6e6, 690.7e6, 761.5e6, 835.8e6, 908.0e6, 975.0e6, 1034.1e6
     };
-    real clkout_delay_s = 227.0e-12;
-    real fb_rise_s = 570.6e-12;
-    real fb_fall_s = 607.4e-12;
-    real fb_duty [3] = '{0.5023, 0.6019, 0.6662};
+    real clkout_delay_s = 227.00e-12;
+    real fb_rise_s = 658.52e-12;
+    real fb_fall_s = 706.88e-12;
+    real fb_duty [3] = '{0.5023, 0.5024, 0.5024};
 
     // parameter file, and a preset of vctrl and C0 for benches that start near lock
     initial begin : read_parameters
@@ -144,6 +156,12 @@ module tapro_analog (
             for (int k = 0; k < POINTS; k++) begin
                 wanted = $sformatf("ring_v_%0d", k);
                 if (name == wanted) begin ring_v[k] = value; found = 1'b1; end
+            end
+            for (int k = 0; k < DETECTOR_POINTS; k++) begin
+                wanted = $sformatf("detector_phase_s_%0d", k);
+                if (name == wanted) begin detector_phase_s[k] = value; found = 1'b1; end
+                wanted = $sformatf("detector_charge_c_%0d", k);
+                if (name == wanted) begin detector_charge_c[k] = value; found = 1'b1; end
             end
             for (int k = 0; k < 8 * POINTS; k++) begin
                 wanted = $sformatf("ring_hz_%0d_%0d", k / POINTS, k % POINTS);
@@ -232,6 +250,10 @@ module tapro_analog (
     logic ref_for_up = 1'b0, fb_for_up = 1'b0, fb_for_dn = 1'b0, ref_for_dn = 1'b0;
     logic up = 1'b0, dn = 1'b0;
     real up_since = 0.0, dn_since = 0.0, pump_since = 0.0;
+    real reference_edge_s = -1.0, fb_edge_s = -1.0, charged_reference_s = -1.0;
+
+    always @(posedge refclk) reference_edge_s = now_s();
+    always @(posedge fb) fb_edge_s = now_s();
 
     always @(posedge refclk) ref_for_up <= #(up_set_s * 1.0e9) 1'b1;
     always @(negedge refclk) ref_for_up <= #(up_set_s * 1.0e9) 1'b0;
@@ -251,7 +273,7 @@ module tapro_analog (
     always @(posedge fb_for_up)
         if (up) begin
             up = 1'b0;
-            pump_pulse(1.0, up_slope, up_q0_c, now_s() - (up_since > pump_since ? up_since : pump_since));
+            pump_pulse(1.0, up_slope, up_q0_c, up_since);
         end
 
     always @(posedge fb_for_dn)
@@ -263,17 +285,40 @@ module tapro_analog (
     always @(posedge ref_for_dn)
         if (dn) begin
             dn = 1'b0;
-            pump_pulse(-1.0, dn_slope, dn_q0_c, now_s() - (dn_since > pump_since ? dn_since : pump_since));
+            pump_pulse(-1.0, dn_slope, dn_q0_c, dn_since);
         end
 
     always @(posedge pump_en) pump_since = now_s();
 
-    // Pump: a pulse of width w moves slope x Icp x w + Q0 onto vctrl as it ends. The switches
-    // conduct only while pump_en is high, and a pulse under the narrowest width moves nothing.
-    function automatic void pump_pulse(real sign, real slope, real q0, real width);
-        if (!(en && pump_en) || width < pulse_min_s) return;
+    function automatic real detector_charge(real phase);
+        int k;
+        k = 0;
+        while (phase > detector_phase_s[k + 1]) k++;
+        return detector_charge_c[k] + (detector_charge_c[k + 1] - detector_charge_c[k]) *
+               (phase - detector_phase_s[k]) / (detector_phase_s[k + 1] - detector_phase_s[k]);
+    endfunction
+
+    // Pump: a pulse that belongs to a cycle within the table, fb minus the reference, moves the
+    // cycle's charge from the table, scaled from trim code 3 by Icp. The cycle's first pulse to
+    // end moves it, since both sides fire in one cycle when fb leads by a few tens of ps. Any
+    // other pulse of width w moves slope x Icp x w + Q0 of its side, and nothing below the
+    // narrowest width. The switches conduct only while pump_en is high.
+    function automatic void pump_pulse(real sign, real slope, real q0, real since);
+        real phase, width, charge;
+        if (!(en && pump_en)) return;
+        phase = fb_edge_s - reference_edge_s;
+        if (since >= pump_since && since >= (fb_edge_s < reference_edge_s ? fb_edge_s : reference_edge_s) &&
+            phase >= detector_phase_s[0] && phase <= detector_phase_s[DETECTOR_POINTS - 1]) begin
+            if (charged_reference_s == reference_edge_s) return;
+            charged_reference_s = reference_edge_s;
+            charge = detector_charge(phase) * icp_a[trim] / icp_a[DETECTOR_TRIM];
+        end else begin
+            width = now_s() - (since > pump_since ? since : pump_since);
+            if (width < pulse_min_s) return;
+            charge = sign * (slope * icp_a[trim] * width + q0);
+        end
         advance();
-        vctrl += sign * (slope * icp_a[trim] * width + q0) / c2_f;
+        vctrl += charge / c2_f;
         if (vctrl < 0.0 || vctrl > avdd_v) violation($sformatf("vctrl = %.4f V lies outside 0 to AVDD", vctrl));
     endfunction
 

@@ -10,7 +10,8 @@ Each block follows the transfer that the model bench measures on its transistors
 |---|---|
 | tapro_refbuf | refclk follows refin by its own rising and falling delays |
 | tapro_pfd | UP is set at a reference edge only while fb is low and released once fb is high. DN is set at an fb edge only while the reference is low and released once the reference is high. Each rule acts on copies of ref and fb delayed by its measured set or clear delay |
-| tapro_cp | a pulse of width w moves slope x Icp(trim) x w + Q0 of its side onto vctrl as it ends, and nothing below the narrowest pulse. The DN bleed, bleed ratio x Icp, flows while pump_en is high. The assist legs, assist ratio x Icp, drive the zero node for as long as assist_up or assist_dn is high |
+| tapro_pfd with tapro_cp near lock | a cycle whose fb edge lies within the detector table's phases of its reference edge moves the table's charge, interpolated at that phase and scaled from trim code 3 by Icp(trim), as the first of its pulses ends |
+| tapro_cp | any other pulse of width w moves slope x Icp(trim) x w + Q0 of its side onto vctrl as it ends, and nothing below the narrowest pulse. The DN bleed, bleed ratio x Icp, flows while pump_en is high. The assist legs, assist ratio x Icp, drive the zero node for as long as assist_up or assist_dn is high |
 | tapro_lf | R1 in series with C0, C2 across, solved exactly between events: the total charge grows with the summed current, and vctrl minus zero relaxes with R1 C0 C2 / (C0 + C2) |
 | tapro_taps | while a tap is selected, vctrl and zero relax towards its measured voltage with their own measured time constants |
 | bias, bands, ring | each band's frequency is interpolated in its curve, measured at 0, 1/4, 3/8, 1/2, 5/8, 3/4 and 1 of AVDD. The ring starts its measured delay after en and stops low when en falls |
@@ -18,7 +19,9 @@ Each block follows the transfer that the model bench measures on its transistors
 
 A bench may read `vctrl`, `zero` and `frequency_hz`, and may write `frequency_scale`, `tuning_scale` and `assist_scale` at any time, all 1.0 by default. `tuning_scale` scales each band's departure from its frequency at AVDD/2, so 0 leaves the ring untuned.
 
-The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. Without the plusarg the model uses the typical values in its declarations. The ring, buffer, dividers, reference buffer, detector delays and filter among them come from the model bench's own decks at tt on the leaves of commit d1d1334. The pump and taps there are the plan's design values, since their redesigned cells had not been measured by this bench when the values were written. `+tapro_vctrl=V` presets vctrl and C0.
+The detector and pump are modelled by their measured net charge near lock, not by Icp times the pulse width. Near lock the reset-free detector's UP pulse is about 45 ps wider than the phase error, and a pulse under about 100 ps delivers charge faster than Icp, so the charge per picosecond where the bleed parks the loop is 1.2 to 2.6 times Icp. Between about -45 and 0 ps both switches close in one cycle and nearly cancel, which leaves a dead band there. The table holds the pump's charge per reference cycle with the bleed's share added back, since the model runs the bleed as a steady current of its own, and the loop settles where the table's charge equals the bleed's charge over one period.
+
+The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. Without the plusarg the model uses the typical values in its declarations, every one of them from the model bench at tt on the schematic (the run named in the results below). `+tapro_vctrl=V` presets vctrl and C0.
 
 ## Checks
 
@@ -40,24 +43,29 @@ The model counts each of these as a violation and reports it with `$error`.
 | `model/tapro_model_bench.sv` | tapro_model from reset: N is written, enable rises, and the reference may carry tones after a clean lead |
 | `model/tapro_reference.sv` | the reference source of both, with sinusoidal phase modulation read as segments from a file |
 
-`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in four ngspice runs, two at a time, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
+`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in five ngspice runs, two at a time, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
 
 | Run | What it measures |
 |---|---|
 | oscillator, two runs | tapro_bias, tapro_bands, tapro_ring and tapro_buffer with div2 as load, every band stepped through the seven vctrl points, the ring's start after en and the buffer's delay |
-| timing | tapro_refbuf's delays, fb's delays and duty from ph4 through the buffer, div2 and div456 at N = 8, 10 and 12, and the detector driving the pump at trim 3 with fb swept from 400 ps early to 400 ps late |
+| detector | tapro_refbuf on the reference and a copy on fb driving tapro_pfd and tapro_cp at trim 3, pump_en high so the bleed runs, vctrl and zero held at the lock voltage. fb steps from 400 ps early to 500 ps late, 5 ps apart from -20 to +50 ps, and each phase is held for two cycles |
+| timing | tapro_refbuf's delays, and fb's delays and duty from ph4 through the buffer, div2 and div456 at N = 8, 10 and 12 |
 | static | Icp at each code, the bleed and the assist legs from held pump copies, R1, C0 and C2 from two admittances at 10 MHz, and the taps' steps from 0 V to the mid tap, then low, then high |
+
+The oscillator runs go first, because the detector run holds vctrl at the lock voltage of N = 12 in the band that the calibration picks, read from their curves. Only the second cycle of each phase enters the detector's figures, so that each measured cycle follows one of the same phase, as it does in lock. From that run the bench takes the detector's set and clear delays from pulses of 100 ps or more, the pump's line of charge against pulse width over 20 to 400 ps on each side, from cycles in which the other switch stays open, and the table of 32 phases and charges. The loop parks where the table's charge rises through the bleed's charge over one period, and the near-lock gain is the slope of a line through the table's points within 15 ps of there, the tones' amplitude.
 
 Each wire load comes from `spice/tapro_pll.spice`, so C2 and C0 include the 30 fF and 20 fF of wire on vctrl and zero.
 
 ## Loop figures
 
-After a clean lead of 1300 reference cycles, in which lock must rise and settle, the reference carries tones of 15 ps peak from 0.5 to 6.7 MHz, a quarter octave apart. Each tone settles for 100 cycles and is measured over whole periods, at least 150 cycles. The jitter transfer H is fb's tone over the reference's. The bandwidth is where |H| falls through -3 dB after its peak, and the crossover is where |G| = |H / (1 - H)| falls through 1.
+After a clean lead of 1600 reference cycles, in which lock must rise and settle, the reference carries tones of 15 ps peak from 0.5 to 6.7 MHz, a quarter octave apart. Each tone settles for 100 cycles and is measured over whole periods, at least 150 cycles. Lock must rise 150 cycles before the first tone, so a lock time of up to about 29 us is still measured, and a later one stops the bench. The jitter transfer H is fb's tone over the reference's. The bandwidth is where |H| falls through -3 dB after its peak, and the crossover is where |G| = |H / (1 - H)| falls through 1.
 
-The margin row takes the loop's phase at the model's measured crossover with the reference sampling delay e^(-sT/2), as the plan defines it. The model's own sampling costs less phase than that delay, about 2 degrees at 1.6 MHz against 6, so the bench also prints the margin of G itself as `phase_margin_sampled_nN_deg`. Beside the model stands the fit Icp/2pi x Z(s) x Kvco/(N s) x e^(-sT/2) from the block figures, with Icp at the trim that the logic chose times the UP side's slope, and Kvco the local slope at the lock point of the band it chose. Its extra 4 degrees of lag give it more peaking, so its bandwidth lies about 10% above the model's at each N. The own rows `model_fit_nN` hold that gap to 15%.
+The margin row takes the loop's phase at the model's measured crossover with the reference sampling delay e^(-sT/2), as the plan defines it. The model's own sampling costs less phase than that delay, so the bench also prints the margin of G itself as `phase_margin_sampled_nN_deg`. The two margins differ by 4 to 9 degrees, most where the crossover is highest. Beside the model stands the fit Kd/2pi x Z(s) x Kvco/(N s) x e^(-sT/2) from the block figures, with Kd the near-lock gain scaled to the trim that the logic chose, and Kvco the local slope at the lock point of the band it chose. The fit's crossover lies within 6% of the model's at every corner. Its extra lag gives it more peaking, so its bandwidth lies 8 to 19% above the model's, more at a higher crossover. The own rows `model_fit_nN` hold that gap to 15%.
 
 | Figure | Meaning |
 |---|---|
+| near_lock_phase_ps, near_lock_gain_ua, near_lock_gain_ratio | where the table's charge returns the bleed's, the slope there, and that slope over Icp at trim code 3 |
+| detector_phase_ps_K, detector_net_fc_K | the detector table, as net charge per cycle with the bleed |
 | bandwidth_nN_mhz, crossover_nN_mhz | measured in the model |
 | phase_margin_nN_deg | with e^(-sT/2) at the measured crossover |
 | lock_time_nN_us | from enable to the first rise of lock |
@@ -80,12 +88,42 @@ It runs `tapro_forced_bench` under Icarus (or `simulator="verilator"`) with the 
 
 ## Results so far
 
-The figures below come from the model, on block parameters measured on the schematic by one run of the model bench at tt (`signoff sim signoff/tapro.toml model --corner tt`) on a scratch copy of commit bed8540. That copy is not the design under sign-off. Its pump is `spice/tapro_cp.spice` of commit 434151b, still under redesign, and its taps were the present `tapro_taps` with the transmission gates repeated onto zero and the divider's resistors at a quarter of their length, standing in for the redesigned cell. The bench took 5.4 CPU minutes.
+The figures below come from the model, on block figures measured on the schematic by the model bench at each corner (`signoff sim signoff/tapro.toml model --corner C`), at tt on commit c6efc1b and at ss and ff on commit c680cf2, whose bench and circuits are the same. The tt figures were also printed unchanged by the run on commit f3d1f1d.
 
-| N | Band | Trim | Bandwidth | Crossover | Margin with e^(-sT/2) | Margin of the sampled loop | Lock time | Fit's bandwidth gap |
-|---|---|---|---|---|---|---|---|---|
-| 8 | 0 | 3 | 2.08 MHz | 1.47 MHz | 66.4 deg | 70.4 deg | 17.9 us | 9.8% |
-| 10 | 1 | 4 | 2.14 MHz | 1.51 MHz | 66.1 deg | 70.4 deg | 14.7 us | 9.6% |
-| 12 | 3 | 4 | 2.22 MHz | 1.56 MHz | 65.8 deg | 70.3 deg | 14.8 us | 9.6% |
+### Detector and pump near lock
 
-With the fault `tests/faults/filter_resistor_length.patch` applied to the same copy, R1 measured 39.9 kohm and the bandwidth rose to 4.17, 4.25 and 4.36 MHz, with margins of 46.2, 45.5 and 44.7 degrees, so the rows bandwidth and phase_margin both fail.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vctrl held in the detector run | 0.583 V | 0.613 V | 0.592 V |
+| Icp at trim code 3 | 13.16 uA | 11.08 uA | 15.70 uA |
+| Icp over the bleed | 248 | 269 | 234 |
+| phase where the loop parks (near_lock_phase_ps) | 33.6 ps | 25.4 ps | 45.0 ps |
+| charge per unit phase there (near_lock_gain_ua) | 26.1 uA | 28.3 uA | 19.6 uA |
+| the same over Icp (near_lock_gain_ratio) | 1.98 | 2.56 | 1.25 |
+| UP and DN slope over 20 to 400 ps, over Icp | 1.18 and 0.98 | 1.21 and 1.01 | 1.10 and 0.99 |
+| UP and DN Q0 | -0.37 and 0.18 fC | -0.46 and 0.21 fC | -0.14 and 0.11 fC |
+| narrowest pulse | 60.7 ps | 86.7 ps | 44.3 ps |
+
+The operating points agree with the pfd bench's zero crossings of 33, 22 and 43 ps. The gains differ from its 1.73, 2.40 and 1.57, which are secants over ±10 ps at 0.6 V, while ours are lines over ±15 ps at the lock voltage. The slopes over 20 to 400 ps lie above the pump bench's 1.04, 1.10 and 1.00 for UP, because ours count widths from the phase and the detector's delays rather than from the pulses themselves.
+
+### Loop
+
+| Corner | N | Band | Trim | Bandwidth | Crossover | Margin with e^(-sT/2) | Margin of the sampled loop | Lock time | Fit's bandwidth gap |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 0 | 3 | 3.95 MHz | 2.51 MHz | 58.7 deg | 66.2 deg | 15.5 us | 16.4% |
+| tt | 10 | 1 | 4 | 4.08 MHz | 2.58 MHz | 58.1 deg | 65.9 deg | 15.4 us | 15.8% |
+| tt | 12 | 3 | 4 | 4.23 MHz | 2.67 MHz | 57.4 deg | 65.6 deg | 15.4 us | 15.6% |
+| ss | 8 | 1 | 4 | 5.06 MHz | 3.08 MHz | 50.2 deg | 59.2 deg | 17.4 us | 15.4% |
+| ss | 10 | 2 | 5 | 4.78 MHz | 2.90 MHz | 51.9 deg | 59.8 deg | 16.5 us | 18.6% |
+| ss | 12 | 4 | 5 | 4.67 MHz | 2.86 MHz | 52.4 deg | 60.5 deg | 17.2 us | 18.3% |
+| ff | 8 | 0 | 1 | 2.15 MHz | 1.52 MHz | 66.4 deg | 70.4 deg | 17.5 us | 8.8% |
+| ff | 10 | 0 | 3 | 2.35 MHz | 1.64 MHz | 65.9 deg | 70.5 deg | 15.4 us | 8.7% |
+| ff | 12 | 2 | 2 | 2.32 MHz | 1.63 MHz | 66.0 deg | 70.6 deg | 16.6 us | 8.3% |
+
+The bandwidth misses its 1.2 to 3 MHz at tt and ss, and the margin misses its 55 degrees at ss. Both follow from the near-lock gain, as `doc/failures/model-near-lock-gain.md` explains, and `doc/attempts/bandwidth.md` gives the model's figures for a doubled bleed, which meets both rows at every corner. The lock time meets its 20 us at every corner. The fit's bandwidth gap misses our own 15% at tt and ss, where the higher crossover makes the fit's e^(-sT/2) peak more than the model. With the pump taken as slope x Icp x width, the same bench at tt on commit 18c6347 had given 2.21 to 2.38 MHz and 65.3 degrees at the worst.
+
+The bench printed model_minutes of 6.8, 6.6 and 7.6 at tt (commit f3d1f1d), ss and ff. Timed alone at tt, the two oscillator runs and the timing run take about 3.6 of them and the detector run 1.4, and the rest goes to the static run and the six runs of the model. Before the detector had a run of its own, the timing run alone took 3.1 minutes and the whole bench 7.5.
+
+### Fault
+
+With `tests/faults/assist_leg_length.patch` applied to a scratch copy of commit c6efc1b, the model bench at tt measured assist legs of 0.71 x Icp instead of 3.42 x Icp, and the lock time rose to 20.2, 22.9 and 17.6 us at N = 8, 10 and 12, so the row lock_time fails at 22.9 us. Without the fault it is 15.5 us. The fault moved from the bandwidth row to the lock time, because the bandwidth no longer passes at every corner, and the filter resistor fault was withdrawn with it.
