@@ -119,9 +119,9 @@ Xdnclamp dns dnb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 Xdnoutb dnm vbn dns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                $ self-cascode lower device
 Xdnoutt vctrl vbn dnm vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ self-cascode upper device, raises the output resistance
 
-* dn bleed of Icp/250 while pump_en is high
+* dn bleed of Icp/125 while pump_en is high
 Xbleeden bleeds pump_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                 $ gates the bleed with the pump
-Xbleed vctrl vbn bleeds vss sg13_lv_nmos w=0.3u l=95u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                       $ long and narrow, near Icp/250
+Xbleed vctrl vbn bleeds vss sg13_lv_nmos w=0.3u l=47.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                     $ long and narrow, near Icp/125
 
 * assist legs of 4 x Icp into the filter's zero node, whole reference cycles
 Xaupsw aups assistupb avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ assist up switch

@@ -14,7 +14,7 @@ Each file here is a behavioural copy of one leaf of `tapro_pll`, with the same s
 | tapro_div456 | three-stage Johnson counter, divide by 4, 5 or 6 for s1 s0 = 00, 01, 10, self-correcting from any state |
 | tapro_refbuf | squares refin, without delay |
 | tapro_pfd | tri-state PFD of two resettable flip-flops and a 30 ps reset, up active low and dn active high as in the transistor PFD |
-| tapro_cp | 1.43 µA × (6 + trim) into vctrl from up (active low) and out from dn, a DN bleed of Icp/250 and assist legs of 4·Icp into `zero`, the pump gated by en and pump_en and the assist legs by en, each source fading within 0.15 V of its rail |
+| tapro_cp | 1.43 µA × (6 + trim) into vctrl from up (active low) and out from dn, a DN bleed of Icp/125 and assist legs of 4·Icp into `zero`, the pump gated by en and pump_en and the assist legs by en, each source fading within 0.15 V of its rail |
 | tapro_lf | ideal R1 = 20 kΩ, C0 = 39.6 pF and C2 = 1 pF, with the inner node `zero` |
 | tapro_taps | forces 1/4, 1/2 or 3/4 of AVDD onto vctrl and onto `zero`, each through 10 kΩ |
 
