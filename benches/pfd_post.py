@@ -24,6 +24,8 @@ def phase_sweep(run, vdd):
     table = read_wrdata(run / "sweep.txt", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"])
     ref, fb = edges(table, "v(ref)", vdd), edges(table, "v(fb)", vdd)
     phase, charge = pump.cycle_charges(table["time"], table["i(vhold)"], ref, fb, PERIOD, WARM_CYCLES)
+    # each phase is held for two cycles, and only the second enters the figures
+    phase, charge = phase[1::2], charge[1::2]
     offset = pump.zero_crossing(phase, charge)
     ratio = pump.gain_ratio(phase, charge, offset, SMALL, LARGE)
     slopes = [(pump.charge_at(phase, charge, offset + span) - pump.charge_at(phase, charge, offset - span)) / (2 * span)
@@ -33,7 +35,7 @@ def phase_sweep(run, vdd):
     index = int(np.argmin(np.abs(phase - LEADING)))
     if abs(phase[index] - LEADING) > 5e-12:
         raise WaveformError("the sweep has no cycle with the reference leading by 100 ps")
-    edge = ref[WARM_CYCLES + index]
+    edge = ref[WARM_CYCLES + 2 * index + 1]
     window = (edge - PERIOD / 4, edge + 3 * PERIOD / 4)
     up_width = pump.pulse_width(table["time"], table["v(up)"], vdd / 2, True, *window)
     dn_width = pump.pulse_width(table["time"], table["v(dn)"], vdd / 2, False, *window)
