@@ -20,9 +20,10 @@ DIVIDER_CLOCK_HZ = 500e6
 MODULUS_SPAN = 150e-9
 # fb against the reference at the detector's inputs, each held for two cycles after two at zero.
 # The steps are 5 ps from -20 to +50 ps, where the bleed parks the loop at every corner.
+# 10 ps apart wherever the bleed can park the loop, so three points or more lie within NEAR_SPAN
 PHASES = tuple(step * 1e-12 for step in (
-    -400, -300, -200, -150, -100, -70, -50, -40, -30, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 30,
-    35, 40, 45, 50, 60, 70, 85, 100, 150, 200, 300, 500))
+    -400, -300, -200, -100, -60, -40, -20, 0, 10, 20, 30, 40, 50, 60, 70, 80,
+    90, 100, 110, 120, 130, 140, 150, 160, 170, 180, 200, 230, 260, 300, 400, 500))
 WARM_CYCLES = 2
 REPEATS = 2
 FIT_FROM, FIT_TO = 20e-12, 400e-12
