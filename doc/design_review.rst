@@ -130,8 +130,9 @@ Review of the first loop
 
 The first transistor loop locked at tt, ss and ff, and its benches showed faults that the plan had
 not seen. The plan was changed for each finding below and the change was read once more against the
-specification. The pump's replica amplifier (see DR13) was added while the pump was designed and has
-not had that reading yet, so it stays listed in ``signoff/pending``.
+specification. The pump's replica amplifier (see DR13) and the larger bleed (see DR15) were added
+while the pump and the model were built and have not had that reading yet, so they stay listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -171,8 +172,11 @@ not had that reading yet, so it stays listed in ``signoff/pending``.
      - serious
      - Near lock only one switch fires a cycle, so a fixed charge Q0 of the pulse's sign acts as a
        bang-bang term, 6.6 times Icp at 5 ps of error with Q0 = 0.3 fC.
-     - A DN bleed of Icp/250 while pump_en is high, so every cycle near lock carries an UP pulse and
-       Q0 keeps one sign.
+     - A DN bleed while pump_en is high, so every cycle near lock carries an UP pulse and Q0 keeps
+       one sign. The plan's Icp/250 parked the loop at 25 to 45 ps, where the detector's UP pulse is
+       about 45 ps wider than the phase and the pump gives 1.25 to 2.56 times Icp per unit phase,
+       which put the bandwidth at up to 5 MHz in the model. The bleed is therefore Icp/125, which
+       parks the loop near 90 ps with about Icp per unit phase (``doc/attempts/bandwidth.md``).
      - Rows pump_q0_up (pump bench), static_phase_error and reference_spur (loop bench), and the
        bandwidth row measured in the model with 15 ps of reference phase modulation.
    * - DR16

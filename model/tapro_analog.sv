@@ -32,44 +32,44 @@ module tapro_analog (
     int violations = 0;
 
     // Typical values at tt (1.2 V, 27 C) on the schematic, from the model bench at tt
-    // (signoff sim signoff/tapro.toml model --corner tt) with the bench of commit f3d1f1d on the
-    // leaves of commit 18c6347. The detector table holds the pump's charge per reference cycle at
+    // (signoff sim signoff/tapro.toml model --corner tt) on commit 3276e6c, with the pump's bleed at
+    // Icp/125. The detector table holds the pump's charge per reference cycle at
     // trim code 3, with the bleed's share added back, against fb minus the reference.
     real avdd_v = 1.2;
-    real refbuf_rise_s = 48.03e-12;
-    real refbuf_fall_s = 128.97e-12;
-    real up_set_s = 38.78e-12;
-    real up_clear_s = 88.39e-12;
-    real dn_set_s = 62.23e-12;
-    real dn_clear_s = 53.71e-12;
-    real pulse_min_s = 60.67e-12;
-    real icp_a [8] = '{8.865e-6, 10.300e-6, 11.730e-6, 13.156e-6, 14.579e-6, 15.998e-6, 17.415e-6, 18.828e-6};
-    real up_slope = 1.17766;
-    real dn_slope = 0.978933;
-    real up_q0_c = -0.3737e-15;
-    real dn_q0_c = 0.1761e-15;
+    real refbuf_rise_s = 4.80302e-11;
+    real refbuf_fall_s = 1.28966e-10;
+    real up_set_s = 3.87762e-11;
+    real up_clear_s = 8.84039e-11;
+    real dn_set_s = 6.22337e-11;
+    real dn_clear_s = 5.07352e-11;
+    real pulse_min_s = 7.28255e-11;
+    real icp_a [8] = '{8.877e-6, 10.308e-6, 11.734e-6, 13.156e-6, 14.575e-6, 15.990e-6, 17.403e-6, 18.813e-6};
+    real up_slope = 1.12579;
+    real dn_slope = 1.0451;
+    real up_q0_c = -2.35497e-16;
+    real dn_q0_c = -8.0202e-17;
     real detector_phase_s [DETECTOR_POINTS] = '{
-        -395.51e-12, -295.51e-12, -195.50e-12, -145.14e-12, -94.69e-12, -65.43e-12, -45.95e-12, -35.47e-12,
-        -24.44e-12, -14.32e-12, -8.20e-12, -2.02e-12, 1.12e-12, 4.49e-12, 7.73e-12, 11.05e-12,
-        17.13e-12, 23.20e-12, 28.81e-12, 32.22e-12, 39.73e-12, 44.07e-12, 48.74e-12, 54.61e-12,
-        64.65e-12, 74.25e-12, 91.59e-12, 104.47e-12, 154.38e-12, 204.48e-12, 304.48e-12, 504.48e-12
+        -395.51e-12, -295.51e-12, -195.50e-12, -94.69e-12, -57.53e-12, -35.47e-12, -14.32e-12, 4.49e-12,
+        11.05e-12, 23.20e-12, 32.50e-12, 44.07e-12, 54.77e-12, 64.65e-12, 74.26e-12, 85.16e-12,
+        96.18e-12, 104.47e-12, 113.65e-12, 123.76e-12, 133.76e-12, 144.48e-12, 154.48e-12, 164.48e-12,
+        174.38e-12, 184.48e-12, 204.48e-12, 234.38e-12, 264.48e-12, 304.48e-12, 404.48e-12, 504.48e-12
     };
     real detector_charge_c [DETECTOR_POINTS] = '{
-        -5.0991e-15, -3.8458e-15, -2.6746e-15, -2.0688e-15, -1.4190e-15, -0.6400e-15, -0.0655e-15, -0.0286e-15,
-        -0.0220e-15, -0.0223e-15, -0.0209e-15, -0.0143e-15, 0.0123e-15, 0.0728e-15, 0.1922e-15, 0.3047e-15,
-        0.5326e-15, 0.7372e-15, 0.9270e-15, 1.0280e-15, 1.2019e-15, 1.2894e-15, 1.3824e-15, 1.4922e-15,
-        1.6143e-15, 1.7255e-15, 1.9842e-15, 2.1756e-15, 2.8517e-15, 3.4924e-15, 4.8037e-15, 7.4058e-15
+        -5.0731e-15, -3.8276e-15, -2.6612e-15, -1.4129e-15, -0.1159e-15, -0.0419e-15, -0.0318e-15, 0.0522e-15,
+        0.2905e-15, 0.7290e-15, 1.0085e-15, 1.2834e-15, 1.4892e-15, 1.6103e-15, 1.7229e-15, 1.8878e-15,
+        2.0569e-15, 2.1743e-15, 2.2857e-15, 2.4331e-15, 2.5595e-15, 2.7282e-15, 2.8506e-15, 2.9745e-15,
+        3.0817e-15, 3.2100e-15, 3.4932e-15, 3.8936e-15, 4.2841e-15, 4.8048e-15, 6.1060e-15, 7.4070e-15
     };
-    real bleed_ratio = 0.00403216;
+    real bleed_ratio = 0.00760937;
     real assist_ratio = 3.41875;
-    real r1_ohm = 19.998e3;
-    real c0_f = 39.6991e-12;
-    real c2_f = 1.0381e-12;
+    real r1_ohm = 19998.2;
+    real c0_f = 3.96991e-11;
+    real c2_f = 1.03809e-12;
     real tap_v [3] = '{0.3019, 0.5992, 0.8964};
-    real tap_vctrl_tau_s = 118.13e-9;
-    real tap_zero_tau_s = 120.73e-9;
-    real ring_start_s = 45.11e-9;
-    real ring_v [POINTS] = '{0.0, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2};
+    real tap_vctrl_tau_s = 1.18128e-07;
+    real tap_zero_tau_s = 1.20734e-07;
+    real ring_start_s = 4.51133e-08;
+    real ring_v [POINTS] = '{0, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2};
     // band curves, band by band, each over the vctrl grid ring_v
     real ring_hz [8 * POINTS] = '{
         307.9e6, 333.7e6, 370.8e6, 409.9e6, 449.6e6, 487.1e6, 520.9e6,
@@ -81,9 +81,9 @@ module tapro_analog (
         613.2e6, 644.8e6, 711.5e6, 781.7e6, 850.2e6, 914.1e6, 970.7e6,
         658.6e6, 690.7e6, 761.5e6, 835.8e6, 908.0e6, 975.0e6, 1034.1e6
     };
-    real clkout_delay_s = 227.00e-12;
-    real fb_rise_s = 658.52e-12;
-    real fb_fall_s = 706.88e-12;
+    real clkout_delay_s = 2.27004e-10;
+    real fb_rise_s = 6.58524e-10;
+    real fb_fall_s = 7.06882e-10;
     real fb_duty [3] = '{0.5023, 0.5024, 0.5024};
 
     // parameter file, and a preset of vctrl and C0 for benches that start near lock
