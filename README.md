@@ -1,17 +1,18 @@
 # Tapro
 
-Tapro is a 400 to 600 MHz integer-N clock PLL for the transmit side of a 0.8 to 1.2 Gb/s double-data-rate serial link, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8, 10 or 12 and drives the serializer clock, eight sg13g2_dfrbp_1 clock pins plus 20 fF of wire. The analog core is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. A five-stage current-starved ring with binary band legs is tuned by a degenerated V-to-I, and a reset-free phase detector drives a switched-source pump whose current is a fraction of AVDD across an rppd resistor, trimmed from a counted Kvco.
+Tapro is a 400 to 600 MHz integer-N clock PLL for the transmit side of a 0.8 to 1.2 Gb/s double-data-rate serial link, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8, 10 or 12 and drives the serializer clock, eight sg13g2_dfrbp_1 clock pins plus 20 fF of wire. The analog core is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. A five-stage current-starved ring with binary band legs is tuned by a degenerated V-to-I, and a reset-free phase detector drives a switched-source pump whose current is a fraction of AVDD across an rppd resistor, trimmed from a counted Kvco. The control logic `tapro_ctrl` is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog loop closes the loop around it.
 
-This first cut has every analog block on transistors and closes the loop at N = 12. The control logic, the real-number model, the drawn oscillator and the remaining benches come later. `signoff/pending` lists each of them.
+Every analog block is on transistors, and the whole loop locks on transistors at tt, ss and ff. The logic calibrates the band and the pump from counts and locks the model at every N. The drawn oscillator, the supply and buffer benches, the jitter budget and the logic's flow come later, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
 ```
-refin -> refbuf -ref-> pfd -up/dn-> cp (3-bit trim, I0 = (AVDD/4)/Rref) -> vctrl -+- lf: R1 + C0, C2 across
-                        ^                                                         +- taps: force 0.3 / 0.6 / 0.9 V
-                        |                                                         v
+refin -> refbuf -ref-> pfd -up/dn-> cp (3-bit trim, I0 = (AVDD/4)/Rref, DN bleed Icp/125) -> vctrl -+- lf: R1 + C0 (zero), C2 across
+                        ^                 assist_up/dn -> cp assist legs (4 Icp) -> zero ----------+- taps: force 0.3 / 0.6 / 0.9 V onto vctrl and zero
+                        |                                                                           v
                     fb <+- div456 <- div2 <- buffer <- ring (5 starved stages) <- bands (5 + 1, 2, 4 legs) <- bias
-                                               +-> clkout (8 flop clock pins + 20 fF)
+                        |                      +-> clkout (8 flop clock pins + 20 fF)
+                        +-> tapro_ctrl (DVDD, clocked by ref): sequencer, band search, trim, assist, lock, watchdog, registers
 ```
 
 | Cell | File | Function |
@@ -21,51 +22,33 @@ refin -> refbuf -ref-> pfd -up/dn-> cp (3-bit trim, I0 = (AVDD/4)/Rref) -> vctrl
 | tapro_ring | spice/tapro_ring.spice | five current-starved inverters |
 | tapro_buffer | spice/tapro_buffer.spice | full-swing output and a separate copy for the divider |
 | tapro_div2 | spice/tapro_div2.spice | TSPC divide-by-2 |
-| tapro_div456 | spice/tapro_div456.spice | static divide-by-4/5/6, new modulus only at its terminal count |
+| tapro_div456 | spice/tapro_div456.spice | static divide-by-4/5/6, new modulus only at its terminal count, fb high for half its period at every N |
 | tapro_refbuf | spice/tapro_refbuf.spice | two inverters that square the reference |
 | tapro_pfd | spice/tapro_pfd.spice | reset-free PFD of four inverters, two pass transistors, two NMOS and two PMOS |
-| tapro_cp | spice/tapro_cp.spice | switched-source pump, Icp = I0 x (6 + code) |
-| tapro_lf | spice/tapro_lf.spice | R1 = 20 kohm in series with C0 = 39.6 pF, C2 = 1 pF across |
-| tapro_taps | spice/tapro_taps.spice | rppd divider at 1/4, 1/2 and 3/4 of AVDD switched onto vctrl |
+| tapro_cp | spice/tapro_cp.spice | switched-source pump, Icp = I0 x (6 + code), DN bleed, assist legs into C0 |
+| tapro_lf | spice/tapro_lf.spice | R1 = 20 kohm in series with C0 = 39.6 pF, C2 = 1 pF across, the node `zero` between R1 and C0 |
+| tapro_taps | spice/tapro_taps.spice | rppd divider at 1/4, 1/2 and 3/4 of AVDD switched onto vctrl and onto `zero` |
 | tapro_pll | spice/tapro_pll.spice | the analog top: leaves and estimated wire loads |
+| tapro_ctrl | rtl/tapro_ctrl.sv and the modules beside it | sequencer, calibration, lock detector, watchdog and registers, see `doc/control_logic.md` |
+| tapro_analog, tapro_model | model/ | the analog loop in real numbers, and the loop joined to tapro_ctrl, see `doc/model.md` |
 
 ## How it works
 
-The ring's frequency follows its tuning current. tapro_bands turns vctrl into a current with a degenerated NMOS, adds an offset current from tapro_bias so that the ring still runs at vctrl = 0, and mirrors the sum into a base leg of 5 units and binary legs of 1, 2 and 4. The legs add up in the NMOS diode that sets `tune`, so every band is (5 + code) times one unit and Kvco scales with frequency. In the vco bench of the whole sign-off run below, Kvco/f at 0.6 V lies between 0.52 and 0.67 /V over all bands and corners. The offset comes from a Vgs/R cell whose current falls with temperature, which cancels most of the ring's own rise. In the same run, band 3 at 0.6 V and tt runs at 588, 604 and 601 MHz at -40, 27 and 125 C.
+The ring's frequency follows its tuning current. tapro_bands turns vctrl into a current with a degenerated NMOS, adds an offset current from tapro_bias so that the ring still runs at vctrl = 0, and mirrors the sum into a base leg of 5 units and binary legs of 1, 2 and 4. Every band is therefore (5 + code) times one unit, and Kvco scales with frequency. The offset comes from a Vgs/R cell whose current falls with temperature, which cancels most of the ring's own rise.
 
-The buffer squares ph4 and drives the serializer load and, through a separate chain, the divide-by-2. div2 is a TSPC stage, and div456 is a Johnson counter of static transmission-gate flops that loads its modulus only in its terminal state, so a change of N never gives a short fb period. fb is high for 2 of 4, 3 of 5 and 4 of 6 input cycles.
+The buffer squares ph4 and drives the serializer load and, through a separate chain, the divide-by-2. div2 is a TSPC stage, and div456 is a Johnson counter of static transmission-gate flops that loads its modulus only in its terminal state, so a change of N never gives a short fb period. A latch on the falling input edge stretches the divide-by-5's high phase by half an input cycle, so fb is high for half its period at every N.
 
-The phase detector has no reset path. UP (active low) is set in a short window after the reference edge and released once fb is high, and DN (active high) is set in a window after the fb edge and released once the reference is high. Near lock the pump therefore sees one pulse as wide as the phase error, with no overlap pulse. The pump's unit current is AVDD/4 forced across a 210 kohm rppd resistor by a small OTA, so Icp x R1 is a resistor ratio times AVDD, and the trim sets Icp = I0 x (6 + code), 8.6 to 18.5 uA at tt in the pfd bench.
+The phase detector has no reset path. UP (active low) is set in a short window after the reference edge while fb is low and released once fb is high, and DN (active high) is set after the fb edge while the reference is low and released once the reference is high. Near lock the pump sees one pulse a cycle. With fb at 50% duty the detector's mean current has the right sign with fb 20% fast or slow at every N, which `tapro/detector_events.py` shows on the ideal rules and the detector bench on transistors (`doc/attempts/pfd_frequency.md`).
 
-The loop bench finds its own presets, as the calibration will. It measures the band frequencies at the mid tap voltage, picks the band nearest 600 MHz, takes the trim code from the count difference between the 0.3 V and 0.9 V points, and finds the lock voltage. It then holds the reference low, finds the fb phase with the pump off, and starts the reference 0.5 ns ahead of that fb edge with the pump enabled.
+The pump has one output device a side with its drain on vctrl and the switch in its source. While a switch is open its source is clamped to the output's own bias line, so nothing is dumped into vctrl when it closes. The unit current is AVDD/4 forced across a 210 kohm rppd resistor by a small OTA, so Icp x R1 is a resistor ratio times AVDD, and the trim scales the static reference branch to Icp = I0 x (6 + code). A replica of both outputs and a small amplifier hold the up current to the dn current over the whole vctrl range. A DN bleed of Icp/125, on with pump_en, makes every cycle near lock carry an UP pulse of about 100 ps, so the pump's fixed charge keeps one sign and the detector works where it gives about Icp per unit phase (`doc/failures/model-near-lock-gain.md`). Assist legs of about 4 x Icp drive C0 directly while the logic pulls the frequency in.
+
+The logic runs OFF, BIAS, BAND, TRIM, ASSIST, ACQUIRE and LOCKED. In BAND the mid tap holds vctrl and C0 while a binary search picks the band whose 32-cycle fb count is nearest 32. In TRIM the low and high taps hold vctrl in turn, and the count difference over 128 cycles sets the trim code, so Icp x Kvco / N stays near its centre. ASSIST drives the assist legs for whole reference cycles, first by a feed-forward from the trim counts and then by corrections from 64-cycle counts, until the count is within one of 64. ACQUIRE enables the pump, and lock rises after four good 32-cycle windows. A watchdog in the fb domain drops lock and the pump within two fb cycles of a lost reference and restarts at BAND when it returns. `doc/control_logic.md` has the sequence, the crossings and the registers.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, from one whole sign-off run (`signoff run signoff/tapro.toml` on commit ac6cdd9). `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`. The loop rows come from the loop bench, the oscillator rows from the vco bench and the detector rows from the pfd bench.
+Every figure below comes from the schematic, with junction areas and estimated wire loads, from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit COMMIT). The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| control voltage for 400 MHz in the best band | 0.3 to 0.9 V | 0.562 V | 0.711 V | 0.439 V | met |
-| control voltage for 500 MHz in the best band | 0.3 to 0.9 V | 0.675 V | 0.634 V | 0.526 V | met |
-| control voltage for 600 MHz in the best band | 0.3 to 0.9 V | 0.588 V | 0.618 V | 0.598 V | met |
-| shortest pulse while band code and taps switch | at least 0.8 | 0.840 | 0.869 | 0.814 | met |
-| detector gain at 10 ps over that at 200 ps | at least 0.5 | 0.559 | 0.554 | 0.601 | met |
-| UP wider with the reference leading | 1 | 1 | 1 | 1 | met |
-| detector and pump offset, 10 mismatch samples | at most 200 ps | 34.6 to 40.2 ps | | | met |
-| settled reference cycles at the end of a 4.5 us run from 0.5 ns of error | at least 50 | 190 | 187 | 193 | met |
-| static phase error | at most 200 ps | 10.2 ps | 20.8 ps | 0.8 ps | met |
-| reference spur at 600 MHz | at most -32 dBc | -72.1 dBc | -67.1 dBc | -65.7 dBc | met |
-| power, AVDD and DVDD, at 600 MHz | at most 14 mW at tt | 1.24 mW | 1.08 mW | 1.45 mW | met |
-| edge deviation for 10 mV at 100 MHz on AVDD | at most 12 ps | | | | supply bench not built |
-| bandwidth, margin, jitter, lock time, model agreement | | | | | model not built |
-| control voltage with the band chosen at the other temperature end | 0.3 to 0.9 V | 0.492 to 0.725 V | 0.347 to 1.104 V | 0.429 to 0.741 V | missed at ss, listed |
-| pump pushes the right way with fb 20% fast and slow, each N | 1 | -1 | -1 | -1 | missed, listed |
-| divide-by-2 at 1.3 GHz (ff), and at 150 MHz | 1 | 1 | 1 | 1 | met |
-| divide-by-4/5/6 at each modulus and across a change | 1 | 1 | 1 | 1 | met |
-
-In that run the loop command at tt stopped with an error after it had printed its lock, phase error and spur figures, because its power window ended a rounding error past the last sample, so signoff voided the tt run. The cause was fixed in `tapro/loopdeck.py` (the window now ends at the run's last sample, with a test), and the tt power was taken by running the fixed measurement code on that run's saved waveforms. The whole sign-off has not been run again since the fix. Each loop run takes 62 to 69 minutes of ngspice for 560 devices, most of it in the eight load flops.
-
-Two findings shape the next steps. The reset-free detector fires one pump switch per cycle, and each closing dumps the charge of the pump's leg node into vctrl, so the gain near lock is 5 to 8 times Icp and the frequency detector's sign is set by the dumps rather than the pulse widths (`doc/failures/cp-charge-sharing.md`). At ss the ring still runs about 15% faster hot than cold at one tuning current, so a band chosen hot cannot reach 400 MHz cold within 0.9 V (`doc/attempts/band_drift.md`). The detector's gain ratio also has a thin margin: in the ten mismatch samples at tt, which judge only the offset row, it ranged from 0.39 to 0.64.
+RESULTS
 
 ## Tools
 
@@ -73,8 +56,9 @@ The project needs these on the machine:
 
 | Tool | Use |
 |---|---|
-| ngspice 45 with the kit's OSDI models | every simulation |
+| ngspice 45 with the kit's OSDI models | every simulation of the circuits |
 | IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`) | devices, corners and the load flops |
+| Icarus Verilog 13 (`iverilog`, `vvp`) and Verilator 5 | the logic bench, the reset test and the model |
 | `signoff` | the project's sign-off, which runs the benches at tt, ss and ff and holds every figure to the specification |
 | Python 3 with numpy, pytest and matplotlib | measurement code, tests and plots; `make` installs them from `requirements.txt` |
 | GNU make | the targets below |
@@ -86,7 +70,7 @@ The project needs these on the machine:
 On a fresh machine two commands do the whole set-up and the main job:
 
 ```
-make loop    # closed loop at tt on transistors, about 70 minutes, then doc/lock_transient.png
+make loop    # closed loop at tt on transistors, about 30 minutes, then doc/lock_transient.png
 make test    # tests of the measurement code
 ```
 
@@ -94,20 +78,27 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make sim BENCH=vco CORNER=ss` | one bench at one corner, exactly as sign-off runs it (benches: vco, pfd, divider, loop) |
-| `make signoff` | the whole sign-off, every bench at every corner (about 75 minutes on 8 cores) |
+| `make sim BENCH=pump CORNER=ss` | one bench at one corner, exactly as sign-off runs it |
+| `make signoff` | the whole sign-off, every bench at every corner |
 | `make behavioural` | the loop on behavioural stand-ins, see `bench/behavioural/README.md` |
 | `make datasheet` | `doc/datasheet.md`, the tuning curves and the lock transient from the last whole sign-off run |
 
-CI runs `.ci/run`, which installs what it uses, runs `make test` and then `signoff run signoff/tapro.toml` whole, and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending`, and prints the CPU minutes of the sign-off runs, which must stay under 200 so that a 2-core machine finishes within CI's 120 minutes.
 
 ## Benches
 
 | Bench | Files | Figures |
 |---|---|---|
 | vco | benches/vco.sp, benches/vco_post.py | control voltage for 400, 500 and 600 MHz in the best band, pulse ratio while band code and taps switch, drift at a fixed band code, Kvco/f and frequencies of every band |
-| pfd | benches/pfd.sp, benches/pfd_post.py | gain near zero phase error, UP when the reference leads, offset, pump current at each code, frequency detection at each N |
-| divider | benches/divider.sp, benches/divider_post.py | divide-by-2 at 1.3 GHz and 150 MHz, every modulus, modulus change, fb duty cycle, reference buffer delay |
-| loop | benches/loop.py | closed loop at N = 12 on transistors: its own tuning sweep for the presets, then 4.5 us from 0.5 ns of phase error; locked cycles, static phase error, spur, power, run time and device count |
+| pfd | benches/pfd.sp, benches/pfd_post.py | net pump charge against phase through the real detector, each phase held for two cycles: gain near zero over gain far out, UP when the reference leads, offset under mismatch |
+| pump | benches/pump.sp, benches/pump_post.py | pulse transfer slope and Q0 of each side, Icp at every code, bleed and assist currents, UP/DN match at AVDD 1.14 V, time from pump_en to the first right pulse |
+| detector | benches/detector.sp, benches/detector_post.py | mean pump current with fb 20% fast and slow from the divider chain at each N, over whole beats |
+| divider | benches/divider.sp, benches/divider_post.py | div2 at 1.3 GHz and 150 MHz through the buffer, every modulus and a change at 650 MHz, fb duty at each N, delays |
+| taps | benches/taps.sp, benches/taps_post.py | worst vctrl error 1 us after any tap change, settling time of each change |
+| model | benches/model.py | every leaf measured at the corner, then the model with the logic at N = 8, 10 and 12: bandwidth of the jitter transfer, crossover, phase margin with the sampling delay, lock time, and the gap to the loop fit |
+| loop | benches/loop.py | the same block measurement, presets from it refined on the whole loop, then the whole loop at N = 12 on transistors from a 0.5 ns phase step: locked cycles, settling, static phase error, spur, power, the model's response to the same step, run minutes and device count |
+| logic | benches/logic.py | the self-checking bench of tapro_ctrl around the model (35 cases) under Icarus and Verilator, and the reset test in Icarus |
 
-The measurement code lives in `tapro/` and its tests in `tests/`. The design review is in `doc/design_review.rst`, each design failure met so far has a note in `doc/failures/`, and the rules for the control logic still to be written are in `doc/control_logic.md`.
+The loop runs 2.5 us past its step at every corner. Each corner's whole run was recorded under 30 minutes, so no corner takes the two-run pair that the specification allows, and that choice is fixed in `signoff/tapro.toml`.
+
+The measurement code lives in `tapro/` and its tests in `tests/`. The design review is in `doc/design_review.rst`, each design failure met so far has a note in `doc/failures/`, and the recorded attempts at rows still missed are in `doc/attempts/`.

@@ -19,7 +19,7 @@ Each block follows the transfer that the model bench measures on its transistors
 
 A bench may read `vctrl`, `zero` and `frequency_hz`, and may write `frequency_scale`, `tuning_scale` and `assist_scale` at any time, all 1.0 by default. `tuning_scale` scales each band's departure from its frequency at AVDD/2, so 0 leaves the ring untuned.
 
-The detector and pump are modelled by their measured net charge near lock, not by Icp times the pulse width. Near lock the reset-free detector's UP pulse is about 45 ps wider than the phase error, and a pulse under about 100 ps delivers charge faster than Icp, so the charge per picosecond where the bleed parks the loop is 1.2 to 2.6 times Icp. Between about -45 and 0 ps both switches close in one cycle and nearly cancel, which leaves a dead band there. The table holds the pump's charge per reference cycle with the bleed's share added back, since the model runs the bleed as a steady current of its own, and the loop settles where the table's charge equals the bleed's charge over one period.
+The detector and pump are modelled by their measured net charge near lock, not by Icp times the pulse width. Near lock the reset-free detector's UP pulse is about 45 ps wider than the phase error, and a pulse under about 100 ps delivers charge faster than Icp, so with the plan's bleed of Icp/250 the charge per picosecond where the loop parked was 1.2 to 2.6 times Icp. With the bleed at Icp/125 the loop parks near 93 ps at tt, where it is 1.13 times Icp. Between about -45 and 0 ps both switches close in one cycle and nearly cancel, which leaves a dead band there. The table holds the pump's charge per reference cycle with the bleed's share added back, since the model runs the bleed as a steady current of its own, and the loop settles where the table's charge equals the bleed's charge over one period.
 
 The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. Without the plusarg the model uses the typical values in its declarations, every one of them from the model bench at tt on the schematic (the run named in the results below). `+tapro_vctrl=V` presets vctrl and C0.
 

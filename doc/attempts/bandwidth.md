@@ -19,6 +19,14 @@ A pump current of 0.6 times the present one would need Rref about 1.7 times long
 
 Doubling the bleed to Icp/125 moves the operating point from 34 to about 100 ps at tt, where the charge per unit phase is close to Icp. Every corner then lies within 1.2 to 3 MHz with at least 62.6 degrees, and the lock time does not change, because the sequence before ACQUIRE sets it. The costs are a static phase error near 100 ps at tt and about 127 ps at ff in the model, against 200 ps allowed, and a reference spur about 6 dB higher than the loop bench's -65.7 to -72.1 dBc. This is the change we propose for tapro_cp. Moving the trim table's centre down instead would need about half the present Icp x Kvco, which puts nearly every case at code 0, six units of I0, so the trim would no longer follow Kvco.
 
-## Next step
+## The change made
 
-Halve the length of the bleed device in tapro_cp, then run the pump, pfd and model benches at every corner. The model bench then measures the new bleed and the table together.
+The bleed device in tapro_cp was halved in length (commit 817fd14), and the model bench then measured the new bleed and the detector table together on commit 3276e6c (schematic, Icarus and Verilator agreeing).
+
+| Corner | Bandwidth, N = 8, 10, 12 | Margin with e^(-sT/2) | Lock time |
+|---|---|---|---|
+| tt | 2.11, 2.18, 2.27 MHz | 66.2, 65.9, 65.6 deg | 15.5, 15.4, 15.4 us |
+| ss | 2.93, 2.73, 2.65 MHz | 61.6, 62.7, 63.0 deg | 17.4, 16.5, 17.2 us |
+| ff | 1.64, 1.77, 1.76 MHz | 66.9, 66.9, 66.9 deg | 17.5, 15.4, 16.6 us |
+
+The row is met at every corner, with the least margin at ss and N = 8, 2.4% under the 3 MHz limit.

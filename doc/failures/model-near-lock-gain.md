@@ -10,4 +10,4 @@ The bleed parks the loop where each cycle's UP charge returns Icp/250 over 20 ns
 
 ## Fix
 
-No circuit has been changed yet. Doubling the bleed to Icp/125, for example by halving the length of the bleed device in tapro_cp, moves the operating point to about 100 ps at tt, onto the part of the curve that is nearly Icp. In the model with the bench's block figures at each corner and only the bleed doubled, the bandwidth fell to 2.06 to 2.73 MHz and the margin rose to 62.6 degrees or more at every corner, with the lock time unchanged (`doc/attempts/bandwidth.md`).
+The bleed device in tapro_cp is now half its former length, so the bleed is Icp/125 (Icp over the bleed is 131 at tt in the pump bench). The loop then parks near 93 ps at tt, where the detector and pump give 1.13 times Icp per unit phase. The model bench on commit 3276e6c (schematic) gives 2.11 to 2.27 MHz and 65.6 degrees or more at tt, 2.65 to 2.93 MHz and 61.6 degrees or more at ss, and 1.64 to 1.78 MHz and 66.9 degrees or more at ff, with lock times of 15.4 to 17.5 us. The pfd bench's sweep reached only +300 ps, which no longer covered the zero crossing plus 200 ps at ff, so it now runs to +500 ps and holds each phase for two cycles, as the model bench's detector run does.
