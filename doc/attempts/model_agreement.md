@@ -1,0 +1,17 @@
+# Model agreement
+
+The row model_agreement compares the loop bench's transistor loop with the real-number model on the same 0.5 ns phase step at N = 12. The loop bench measures every leaf at the corner as the model bench does, writes the model's parameters, and runs `tapro_analog` with the same band and trim from its own lock voltage. The figure is the largest gap between the two responses, cycle by cycle from the step, in percent of the step.
+
+## Attempts
+
+| Attempt | Model | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | detector and pump from the measured net charge per cycle near lock, bleed Icp/125 | 18.3% | 28.4% | 25.9% |
+
+Attempt 1 ran with `signoff sim signoff/tapro.toml loop` at each corner on commit 817fd14 (schematic, 2.2 us after the step).
+
+## What differs
+
+At ss the transistor loop takes 109 ps off the 489 ps step in its first cycle and 89 ps in its second, where the model takes 35 and 48 ps. The largest gap, 142 ps, falls in the third and fourth cycles, and the two responses then close to a steady difference of about 43 ps, which is the gap between the static phase errors (76 ps on transistors, 119 ps in the model). At tt the static phase errors are 104 and 136 ps, and at ff 142 and 154 ps.
+
+The model's charge for a wide pulse comes from the detector table, measured with vctrl held through 100 ohm at the lock voltage, so the charge itself is unlikely to be a factor of two short. The early cycles point instead at how fast that charge moves the ring: a 0.5 ns pulse puts about 7 fC on C2, and the transistor ring answers the few millivolts on vctrl through the band legs' V-to-I and the tune node, which the model takes as its static band curve. The lower static phase error on transistors, largest at ss and 125 C, points at a leakage into the filter that the model does not carry. A leak from the pump's assist legs with pump_en low was seen while the taps bench was built, about 1.3 uA at ss. Neither cause has been isolated yet, so the row stays listed.
