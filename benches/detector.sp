@@ -7,12 +7,11 @@
 
 * The ring clock runs at N x 50 MHz x ratio. fb then slips one whole period against the
 * reference every 100 ns, and its edges meet the reference at six (fast) or four (slow) phases
-* a beat. Each case runs over one whole beat from a start that keeps every fb edge at least
-* 1.3 ns from a reference edge, since a near coincidence gives neither pulse and is no sample of
-* the mean. An earlier run at four start phases is recorded in doc/attempts/pfd_frequency.md.
-.param divide=12 ratio=1.2
+* a beat. Each case is run at four start phases spread across one of those steps.
+.param divide=12 ratio=1.2 phase=0
 .param ring={divide*50e6*ratio}
-.param shift=2n
+.param step={ratio > 1 ? 20n/6 : 20n/4}
+.param shift={2n + phase*step/4}
 
 * supplies, trim code 3, pump enabled
 vavdd avdd 0 {vdd}
@@ -53,33 +52,147 @@ option numdgt=8
 
 alterparam divide=8
 alterparam ratio=1.2
+alterparam phase=0
 reset
 tran 1p 150n 0 25p
-wrdata fd_n8_fast.txt v(ref) v(fb) i(vhold)
+wrdata fd_n8_fast_0.txt v(ref) v(fb) i(vhold)
+alterparam divide=8
+alterparam ratio=1.2
+alterparam phase=1
+reset
+tran 1p 150n 0 25p
+wrdata fd_n8_fast_1.txt v(ref) v(fb) i(vhold)
+alterparam divide=8
+alterparam ratio=1.2
+alterparam phase=2
+reset
+tran 1p 150n 0 25p
+wrdata fd_n8_fast_2.txt v(ref) v(fb) i(vhold)
+alterparam divide=8
+alterparam ratio=1.2
+alterparam phase=3
+reset
+tran 1p 150n 0 25p
+wrdata fd_n8_fast_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=0.8
+alterparam phase=0
 reset
 tran 1p 150n 0 25p
-wrdata fd_n8_slow.txt v(ref) v(fb) i(vhold)
+wrdata fd_n8_slow_0.txt v(ref) v(fb) i(vhold)
+alterparam divide=8
+alterparam ratio=0.8
+alterparam phase=1
+reset
+tran 1p 150n 0 25p
+wrdata fd_n8_slow_1.txt v(ref) v(fb) i(vhold)
+alterparam divide=8
+alterparam ratio=0.8
+alterparam phase=2
+reset
+tran 1p 150n 0 25p
+wrdata fd_n8_slow_2.txt v(ref) v(fb) i(vhold)
+alterparam divide=8
+alterparam ratio=0.8
+alterparam phase=3
+reset
+tran 1p 150n 0 25p
+wrdata fd_n8_slow_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=1.2
+alterparam phase=0
 reset
 tran 1p 150n 0 25p
-wrdata fd_n10_fast.txt v(ref) v(fb) i(vhold)
+wrdata fd_n10_fast_0.txt v(ref) v(fb) i(vhold)
+alterparam divide=10
+alterparam ratio=1.2
+alterparam phase=1
+reset
+tran 1p 150n 0 25p
+wrdata fd_n10_fast_1.txt v(ref) v(fb) i(vhold)
+alterparam divide=10
+alterparam ratio=1.2
+alterparam phase=2
+reset
+tran 1p 150n 0 25p
+wrdata fd_n10_fast_2.txt v(ref) v(fb) i(vhold)
+alterparam divide=10
+alterparam ratio=1.2
+alterparam phase=3
+reset
+tran 1p 150n 0 25p
+wrdata fd_n10_fast_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=0.8
+alterparam phase=0
 reset
 tran 1p 150n 0 25p
-wrdata fd_n10_slow.txt v(ref) v(fb) i(vhold)
+wrdata fd_n10_slow_0.txt v(ref) v(fb) i(vhold)
+alterparam divide=10
+alterparam ratio=0.8
+alterparam phase=1
+reset
+tran 1p 150n 0 25p
+wrdata fd_n10_slow_1.txt v(ref) v(fb) i(vhold)
+alterparam divide=10
+alterparam ratio=0.8
+alterparam phase=2
+reset
+tran 1p 150n 0 25p
+wrdata fd_n10_slow_2.txt v(ref) v(fb) i(vhold)
+alterparam divide=10
+alterparam ratio=0.8
+alterparam phase=3
+reset
+tran 1p 150n 0 25p
+wrdata fd_n10_slow_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=1.2
+alterparam phase=0
 reset
 tran 1p 150n 0 25p
-wrdata fd_n12_fast.txt v(ref) v(fb) i(vhold)
+wrdata fd_n12_fast_0.txt v(ref) v(fb) i(vhold)
+alterparam divide=12
+alterparam ratio=1.2
+alterparam phase=1
+reset
+tran 1p 150n 0 25p
+wrdata fd_n12_fast_1.txt v(ref) v(fb) i(vhold)
+alterparam divide=12
+alterparam ratio=1.2
+alterparam phase=2
+reset
+tran 1p 150n 0 25p
+wrdata fd_n12_fast_2.txt v(ref) v(fb) i(vhold)
+alterparam divide=12
+alterparam ratio=1.2
+alterparam phase=3
+reset
+tran 1p 150n 0 25p
+wrdata fd_n12_fast_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=0.8
+alterparam phase=0
 reset
 tran 1p 150n 0 25p
-wrdata fd_n12_slow.txt v(ref) v(fb) i(vhold)
+wrdata fd_n12_slow_0.txt v(ref) v(fb) i(vhold)
+alterparam divide=12
+alterparam ratio=0.8
+alterparam phase=1
+reset
+tran 1p 150n 0 25p
+wrdata fd_n12_slow_1.txt v(ref) v(fb) i(vhold)
+alterparam divide=12
+alterparam ratio=0.8
+alterparam phase=2
+reset
+tran 1p 150n 0 25p
+wrdata fd_n12_slow_2.txt v(ref) v(fb) i(vhold)
+alterparam divide=12
+alterparam ratio=0.8
+alterparam phase=3
+reset
+tran 1p 150n 0 25p
+wrdata fd_n12_slow_3.txt v(ref) v(fb) i(vhold)
 .endc
 .end

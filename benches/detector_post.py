@@ -14,6 +14,7 @@ from tapro.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 PERIOD = 20e-9
 BEAT = 100e-9
 FIRST_EDGE = 2
+PHASES = 4
 FB_EDGES = {"fast": 6, "slow": 4}
 
 
@@ -38,9 +39,9 @@ def main():
     for divide in (8, 10, 12):
         means, duties = {}, []
         for case in ("fast", "slow"):
-            mean, duty = mean_current(run / f"fd_n{divide}_{case}.txt", case, vdd)
-            means[case] = mean
-            duties.append(duty)
+            values = [mean_current(run / f"fd_n{divide}_{case}_{phase}.txt", case, vdd) for phase in range(PHASES)]
+            means[case] = float(np.mean([value[0] for value in values]))
+            duties += [value[1] for value in values]
         print(f"fd_sign_n{divide} = {pump.frequency_detector_sign(means['fast'], means['slow'])}")
         # mean pump current in nA, to set beside the pump bench's Icp at code 3
         print(f"fd_fast_n{divide}_na = {means['fast'] * 1e9:.4g}")

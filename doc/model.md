@@ -81,14 +81,14 @@ The margin row takes the loop's phase at the model's measured crossover with the
 ```
 from tapro import model_runs
 references, phases = model_runs.step_response("model_parameters.txt", n=12, band=3, trim=4, vctrl=0.584,
-                                              lead=0.5e-9, folder="build/step", settle=4.5e-6)
+                                              lead=0.5e-9, folder="build/step", settle=2.8e-6)
 ```
 
 It runs `tapro_forced_bench` under Icarus (or `simulator="verilator"`) with the codes held and vctrl and C0 preset. A first run with the pump off finds the first fb edge after 105 ns. The step edge of the reference lies `lead` ahead of it, the reference runs from the first of its edges after 10 ns, and the pump is enabled a quarter period before the step, as `benches/loop.py` does on transistors. It returns the reference edges after the pump enable and fb minus the reference at each, in seconds, with NaN for a cycle without an fb edge within half a period.
 
-## Results so far
+## Results
 
-The figures below come from the model, on block figures measured on the schematic by the model bench at each corner (`signoff sim signoff/tapro.toml model --corner C`), at tt on commit c6efc1b and at ss and ff on commit c680cf2, whose bench and circuits are the same. The tt figures were also printed unchanged by the run on commit f3d1f1d.
+The figures below come from the model, on block figures measured on the schematic by the model bench at each corner (`signoff sim signoff/tapro.toml model --corner C` on commit 3276e6c, with the pump's bleed at Icp/125). The whole sign-off run behind `doc/datasheet.md` prints the same bench again.
 
 ### Detector and pump near lock
 
@@ -96,34 +96,32 @@ The figures below come from the model, on block figures measured on the schemati
 |---|---|---|---|
 | vctrl held in the detector run | 0.583 V | 0.613 V | 0.592 V |
 | Icp at trim code 3 | 13.16 uA | 11.08 uA | 15.70 uA |
-| Icp over the bleed | 248 | 269 | 234 |
-| phase where the loop parks (near_lock_phase_ps) | 33.6 ps | 25.4 ps | 45.0 ps |
-| charge per unit phase there (near_lock_gain_ua) | 26.1 uA | 28.3 uA | 19.6 uA |
-| the same over Icp (near_lock_gain_ratio) | 1.98 | 2.56 | 1.25 |
-| UP and DN slope over 20 to 400 ps, over Icp | 1.18 and 0.98 | 1.21 and 1.01 | 1.10 and 0.99 |
-| UP and DN Q0 | -0.37 and 0.18 fC | -0.46 and 0.21 fC | -0.14 and 0.11 fC |
-| narrowest pulse | 60.7 ps | 86.7 ps | 44.3 ps |
+| Icp over the bleed | 131 | 143 | 122 |
+| phase where the loop parks (near_lock_phase_ps) | 92.6 ps | 62.8 ps | 119.2 ps |
+| charge per unit phase there (near_lock_gain_ua) | 14.9 uA | 15.3 uA | 15.5 uA |
+| the same over Icp (near_lock_gain_ratio) | 1.13 | 1.38 | 0.98 |
+| UP and DN slope over 20 to 400 ps, over Icp | 1.13 and 1.05 | 1.18 and 1.03 | 1.07 and 0.99 |
+| UP and DN Q0 | -0.24 and -0.08 fC | -0.37 and 0.12 fC | -0.05 and 0.12 fC |
+| narrowest pulse | 72.8 ps | 90.3 ps | 44.2 ps |
 
-The operating points agree with the pfd bench's zero crossings of 33, 22 and 43 ps. The gains differ from its 1.73, 2.40 and 1.57, which are secants over ±10 ps at 0.6 V, while ours are lines over ±15 ps at the lock voltage. The slopes over 20 to 400 ps lie above the pump bench's 1.04, 1.10 and 1.00 for UP, because ours count widths from the phase and the detector's delays rather than from the pulses themselves.
+With the plan's bleed of Icp/250 the loop parked at 33.6, 25.4 and 45.0 ps, where the charge per unit phase was 1.98, 2.56 and 1.25 times Icp, and the bandwidth reached 5.06 MHz (`doc/attempts/bandwidth.md`).
 
 ### Loop
 
 | Corner | N | Band | Trim | Bandwidth | Crossover | Margin with e^(-sT/2) | Margin of the sampled loop | Lock time | Fit's bandwidth gap |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 0 | 3 | 3.95 MHz | 2.51 MHz | 58.7 deg | 66.2 deg | 15.5 us | 16.4% |
-| tt | 10 | 1 | 4 | 4.08 MHz | 2.58 MHz | 58.1 deg | 65.9 deg | 15.4 us | 15.8% |
-| tt | 12 | 3 | 4 | 4.23 MHz | 2.67 MHz | 57.4 deg | 65.6 deg | 15.4 us | 15.6% |
-| ss | 8 | 1 | 4 | 5.06 MHz | 3.08 MHz | 50.2 deg | 59.2 deg | 17.4 us | 15.4% |
-| ss | 10 | 2 | 5 | 4.78 MHz | 2.90 MHz | 51.9 deg | 59.8 deg | 16.5 us | 18.6% |
-| ss | 12 | 4 | 5 | 4.67 MHz | 2.86 MHz | 52.4 deg | 60.5 deg | 17.2 us | 18.3% |
-| ff | 8 | 0 | 1 | 2.15 MHz | 1.52 MHz | 66.4 deg | 70.4 deg | 17.5 us | 8.8% |
-| ff | 10 | 0 | 3 | 2.35 MHz | 1.64 MHz | 65.9 deg | 70.5 deg | 15.4 us | 8.7% |
-| ff | 12 | 2 | 2 | 2.32 MHz | 1.63 MHz | 66.0 deg | 70.6 deg | 16.6 us | 8.3% |
+| tt | 8 | 0 | 3 | 2.11 MHz | 1.51 MHz | 66.2 deg | 70.3 deg | 15.5 us | 10.6% |
+| tt | 10 | 1 | 4 | 2.18 MHz | 1.55 MHz | 65.9 deg | 70.3 deg | 15.4 us | 10.5% |
+| tt | 12 | 3 | 4 | 2.27 MHz | 1.61 MHz | 65.6 deg | 70.2 deg | 15.4 us | 10.5% |
+| ss | 8 | 1 | 4 | 2.93 MHz | 1.91 MHz | 61.6 deg | 67.1 deg | 17.4 us | 7.1% |
+| ss | 10 | 2 | 5 | 2.73 MHz | 1.79 MHz | 62.7 deg | 67.3 deg | 16.5 us | 10.3% |
+| ss | 12 | 4 | 5 | 2.65 MHz | 1.76 MHz | 63.0 deg | 67.8 deg | 17.2 us | 9.5% |
+| ff | 8 | 0 | 1 | 1.64 MHz | 1.19 MHz | 66.9 deg | 70.1 deg | 17.5 us | 8.9% |
+| ff | 10 | 0 | 3 | 1.77 MHz | 1.29 MHz | 66.9 deg | 70.4 deg | 15.4 us | 9.2% |
+| ff | 12 | 2 | 2 | 1.76 MHz | 1.28 MHz | 66.9 deg | 70.5 deg | 16.6 us | 8.7% |
 
-The bandwidth misses its 1.2 to 3 MHz at tt and ss, and the margin misses its 55 degrees at ss. Both follow from the near-lock gain, as `doc/failures/model-near-lock-gain.md` explains, and `doc/attempts/bandwidth.md` gives the model's figures for a doubled bleed, which meets both rows at every corner. The lock time meets its 20 us at every corner. The fit's bandwidth gap misses our own 15% at tt and ss, where the higher crossover makes the fit's e^(-sT/2) peak more than the model. With the pump taken as slope x Icp x width, the same bench at tt on commit 18c6347 had given 2.21 to 2.38 MHz and 65.3 degrees at the worst.
-
-The bench printed model_minutes of 6.8, 6.6 and 7.6 at tt (commit f3d1f1d), ss and ff. Timed alone at tt, the two oscillator runs and the timing run take about 3.6 of them and the detector run 1.4, and the rest goes to the static run and the six runs of the model. Before the detector had a run of its own, the timing run alone took 3.1 minutes and the whole bench 7.5.
+Every row of the model is met at every corner. The least margin is the bandwidth at ss and N = 8, 2.4% under its 3 MHz. The bench printed model_minutes of 6.7, 7.0 and 7.3 at tt, ss and ff.
 
 ### Fault
 
-With `tests/faults/assist_leg_length.patch` applied to a scratch copy of commit c6efc1b, the model bench at tt measured assist legs of 0.71 x Icp instead of 3.42 x Icp, and the lock time rose to 20.2, 22.9 and 17.6 us at N = 8, 10 and 12, so the row lock_time fails at 22.9 us. Without the fault it is 15.5 us. The fault moved from the bandwidth row to the lock time, because the bandwidth no longer passes at every corner, and the filter resistor fault was withdrawn with it.
+With `tests/faults/assist_leg_length.patch` applied to a scratch copy of commit c6efc1b, the model bench at tt measured assist legs of 0.71 x Icp instead of 3.42 x Icp, and the lock time rose to 20.2, 22.9 and 17.6 us at N = 8, 10 and 12, so the lock time fails at 22.9 us. Without the fault it is 15.5 us. Sign-off judges this fault on the row lock_time_typical, the lock time at tt, so that it reruns the model bench at one corner only.

@@ -42,4 +42,4 @@ Attempt 3 ran on commit 58c3fc2 (schematic). The means, in percent of Icp at tri
 
 All three rows are met at every corner. The pull is weak, about 3 to 7% of Icp, so the logic still brings the frequency within one count before it hands over to the detector. The smallest margin is fb 20% slow at N = 10 and 12 at ss, about 3% of Icp.
 
-The detector bench now runs each case once, over one whole beat from a start that keeps every fb edge at least 1.3 ns from a reference edge, which the plan allows in place of the sweep of start phases. A start at which an fb edge nearly meets a reference edge gives neither pulse for that edge, as the rules require, and is no sample of the mean. In attempt 3 that start was the first of the four, whose means at tt were -992 and +492 nA at N = 8, -961 and +507 nA at N = 10 and -597 and +945 nA at N = 12, fast and slow, all of the right sign. The single run takes a quarter of the CPU time.
+A single start per case, clear of the reference edges, was tried to save CPU time and dropped. With the bleed at Icp/125 the four starts at ss gave -68, +623, +1277 and +472 nA at N = 8 with fb 20% slow (signoff sim on commit 817fd14's detector bench, schematic), so a single start can read the wrong sign where the average over the starts is right. The bench keeps its four starts.
