@@ -1,6 +1,5 @@
 * Detector bench: mean pump current with fb 20% fast and 20% slow at each N
 .include spice/tapro_refbuf.spice
-.include spice/tapro_div2.spice
 .include spice/tapro_div456.spice
 .include spice/tapro_pfd.spice
 .include spice/tapro_cp.spice
@@ -26,12 +25,12 @@ rrefsrc refsrc refin 50
 xrefbuf avdd 0 refin ref tapro_refbuf
 cref ref 0 10f
 
-* ring clock, 50 ohm and 100 ps edges, squared by a refbuf copy, then the divider chain with its wire loads
-vclk csrc 0 pulse(0 {vdd} {shift} 100p 100p {0.5/ring - 100p} {1/ring})
+* div2's output, 50 ohm and 100 ps edges at half the ring clock, squared by a refbuf copy into
+* div456 with its wire load. div2 itself is left out, because its clock at up to 1.44 GHz would
+* set the time step of every run, and fb still comes from div456's own output stage.
+vclk csrc 0 pulse(0 {vdd} {shift} 100p 100p {1/ring - 100p} {2/ring})
 rclk csrc cin 50
-xdrive avdd 0 cin clkdiv tapro_refbuf
-cclkdiv clkdiv 0 5f
-xdiv2 avdd 0 clkdiv half tapro_div2
+xdrive avdd 0 cin half tapro_refbuf
 chalf half 0 5f
 xdiv456 avdd 0 half s0 s1 fb tapro_div456
 cfb fb 0 20f
@@ -54,145 +53,145 @@ alterparam divide=8
 alterparam ratio=1.2
 alterparam phase=0
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n8_fast_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=1.2
 alterparam phase=1
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n8_fast_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=1.2
 alterparam phase=2
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n8_fast_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=1.2
 alterparam phase=3
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n8_fast_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=0.8
 alterparam phase=0
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n8_slow_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=0.8
 alterparam phase=1
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n8_slow_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=0.8
 alterparam phase=2
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n8_slow_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=0.8
 alterparam phase=3
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n8_slow_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=1.2
 alterparam phase=0
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n10_fast_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=1.2
 alterparam phase=1
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n10_fast_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=1.2
 alterparam phase=2
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n10_fast_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=1.2
 alterparam phase=3
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n10_fast_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=0.8
 alterparam phase=0
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n10_slow_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=0.8
 alterparam phase=1
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n10_slow_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=0.8
 alterparam phase=2
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n10_slow_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=0.8
 alterparam phase=3
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n10_slow_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=1.2
 alterparam phase=0
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n12_fast_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=1.2
 alterparam phase=1
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n12_fast_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=1.2
 alterparam phase=2
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n12_fast_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=1.2
 alterparam phase=3
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n12_fast_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=0.8
 alterparam phase=0
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n12_slow_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=0.8
 alterparam phase=1
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n12_slow_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=0.8
 alterparam phase=2
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n12_slow_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=0.8
 alterparam phase=3
 reset
-tran 1p 150n 0 25p
+tran 1p 130n 0 25p
 wrdata fd_n12_slow_3.txt v(ref) v(fb) i(vhold)
 .endc
 .end

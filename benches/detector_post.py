@@ -13,7 +13,7 @@ from tapro.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 
 PERIOD = 20e-9
 BEAT = 100e-9
-FIRST_EDGE = 2
+FIRST_EDGE = 1
 PHASES = 4
 FB_EDGES = {"fast": 6, "slow": 4}
 

@@ -84,13 +84,13 @@ wrdata div2_low.txt v(clkdiv) v(q)
 * div456 with the ring at 1.3 GHz through every modulus change
 alterparam per=769.23p
 reset
-tran 10p 240n 0 10p
+tran 15p 240n 0 15p
 wrdata div456.txt v(ph4) v(q) v(fb) v(s0) v(s1)
 
 * supply current with the ring at 600 MHz and N = 12, and the reference delay
 alterparam per=1.6667n
 reset
-tran 10p 80n 0 10p
+tran 20p 80n 0 20p
 wrdata power.txt v(q) v(fb) i(vdiv) v(refin) v(ref)
 .endc
 .end

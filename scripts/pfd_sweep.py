@@ -4,7 +4,9 @@ EDGE = 0.1
 FIRST = 4.0
 PERIOD = 20.0
 WARM = 2
-PHASES_PS = [-400, -300, -200, -150] + list(range(-130, 251, 10)) + [300, 350, 400, 450, 500]
+# 10 ps apart where the zero crossing lies at any corner, 20 ps apart over the 200 ps either side
+PHASES_PS = ([-400, -300, -200] + list(range(-160, 0, 20)) + list(range(0, 181, 10)) + list(range(200, 341, 20))
+             + [400, 500])
 
 
 def points():

@@ -198,7 +198,7 @@ def timing_deck(models, top_text, timing):
         "creflogic ref 0 5f",
         *wire_loads(top_text, {net: net for net in ("ph4", "clkdiv", "div2", "fb", "ref")}),
     ]
-    step = period / 200
+    step = period / 100
     lines += _control([f"tran {step:.4e} {timing.stop:.6e} 0 {step:.4e}",
                        "wrdata timing.txt v(ph4) v(fb) v(s0) v(s1) v(refin) v(ref)"])
     return "\n".join(lines) + "\n"

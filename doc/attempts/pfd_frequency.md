@@ -42,4 +42,4 @@ Attempt 3 ran on commit 58c3fc2 (schematic). The means, in percent of Icp at tri
 
 All three rows are met at every corner. The pull is weak, about 3 to 7% of Icp, so the logic still brings the frequency within one count before it hands over to the detector. The smallest margin is fb 20% slow at N = 10 and 12 at ss, about 3% of Icp.
 
-A single start per case, clear of the reference edges, was tried to save CPU time and dropped. With the bleed at Icp/125 the four starts at ss gave -68, +623, +1277 and +472 nA at N = 8 with fb 20% slow (signoff sim on commit 817fd14's detector bench, schematic), so a single start can read the wrong sign where the average over the starts is right. The bench keeps its four starts.
+A single start per case, clear of the reference edges, was tried to save CPU time and dropped. With the bleed at Icp/125 the four starts at ss gave -68, +623, +1277 and +472 nA at N = 8 with fb 20% slow (the detector bench and blocks of commit 817fd14, signoff sim at ss, schematic), so a single start can read the wrong sign where the average over the starts is right. The bench keeps its four starts.

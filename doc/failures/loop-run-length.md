@@ -1,0 +1,13 @@
+# Loop bench: 2.2 us after the step was too short at ff
+
+## Symptom
+
+With the loop run ending 2.2 us after its 0.5 ns phase step, the loop bench at ff counted 45 settled cycles against the 50 of the rows lock and lock_typical, while tt and ss counted 73 and 86 (signoff sim on commit 817fd14, schematic).
+
+## Cause
+
+With the bleed at Icp/125 the loop parks at 142 ps at ff, and after the fast first correction the phase creeps towards it with the time constant of R1 and C0, about 0.8 us. The phase came within 10 ps of its final value 1.72 us after the step at ff, against 1.42 us at tt and 1.00 us at ss.
+
+## Fix
+
+The run now ends 2.8 us after the step, which leaves about 50 cycles within 10 ps of the final phase at ff and more at tt and ss. The run at ff takes about 24 minutes of ngspice, still under the 30 minutes above which the two-run pair would serve.
