@@ -10,4 +10,4 @@ With the bleed at Icp/125 the loop parks at 142 ps at ff, and after the fast fir
 
 ## Fix
 
-The run now ends 2.8 us after the step, which leaves about 50 cycles within 10 ps of the final phase at ff and more at tt and ss. The run at ff takes about 24 minutes of ngspice, still under the 30 minutes above which the two-run pair would serve.
+The run now ends 2.8 us after the step. In CI on commit d365d32 the loop counted 102, 93 and 59 settled cycles at tt, ss and ff, and its phase came within 10 ps of its final value 1.42, 1.60 and 1.96 us after the step. The phase at ff still creeps towards its final value over the last microsecond, so a shorter run also moves the final mean that the count is taken against. Each corner's run took 23 to 26 minutes of ngspice, under the 30 minutes above which the two-run pair would serve.
