@@ -92,7 +92,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff 
 | vco | benches/vco.sp, benches/vco_post.py | control voltage for 400, 500 and 600 MHz in the best band, pulse ratio while band code and taps switch, drift at a fixed band code, Kvco/f and frequencies of every band |
 | pfd | benches/pfd.sp, benches/pfd_post.py | net pump charge against phase through the real detector, each phase held for two cycles: gain near zero over gain far out, UP when the reference leads, offset under mismatch |
 | pump | benches/pump.sp, benches/pump_post.py | pulse transfer slope and Q0 of each side, Icp at every code, bleed and assist currents, UP/DN match at AVDD 1.14 V, time from pump_en to the first right pulse |
-| detector | benches/detector.sp, benches/detector_post.py | mean pump current with fb 20% fast and slow from the divider chain at each N, over whole beats |
+| detector | benches/detector.sp, benches/detector_post.py | mean pump current with fb from div456 20% fast and slow at each N, over whole beats at four starts |
 | divider | benches/divider.sp, benches/divider_post.py | div2 at 1.3 GHz and 150 MHz through the buffer, every modulus and a change at 650 MHz, fb duty at each N, delays |
 | taps | benches/taps.sp, benches/taps_post.py | worst vctrl error 1 us after any tap change, settling time of each change |
 | model | benches/model.py | every leaf measured at the corner, then the model with the logic at N = 8, 10 and 12: bandwidth of the jitter transfer, crossover, phase margin with the sampling delay, lock time, and the gap to the loop fit |

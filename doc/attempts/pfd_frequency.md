@@ -1,6 +1,6 @@
 # Attempts at the frequency-detector rows
 
-The rows pfd_frequency_n8, pfd_frequency_n10 and pfd_frequency_n12 require the mean pump current to push vctrl the right way with fb 20% fast and 20% slow at each N. They are measured in the detector bench, where fb comes from tapro_div456 through tapro_div2, clocked at N x 50 MHz x 1.2 or x 0.8. The mean is taken over one whole beat (100 ns) at four start phases spread across one step of the beat's edge pattern.
+The rows pfd_frequency_n8, pfd_frequency_n10 and pfd_frequency_n12 require the mean pump current to push vctrl the right way with fb 20% fast and 20% slow at each N. They are measured in the detector bench, where fb comes from tapro_div456's own output stage. Up to attempt 3 its clock came through tapro_div2 from N x 50 MHz x 1.2 or x 0.8. It now comes at half that rate through a copy of the reference buffer, because div2's clock at up to 1.44 GHz set the time step of every run. The mean is taken over one whole beat (100 ns) at four start phases spread across one step of the beat's edge pattern.
 
 ## What sets the sign
 
@@ -43,3 +43,5 @@ Attempt 3 ran on commit 58c3fc2 (schematic). The means, in percent of Icp at tri
 All three rows are met at every corner. The pull is weak, about 3 to 7% of Icp, so the logic still brings the frequency within one count before it hands over to the detector. The smallest margin is fb 20% slow at N = 10 and 12 at ss, about 3% of Icp.
 
 A single start per case, clear of the reference edges, was tried to save CPU time and dropped. With the bleed at Icp/125 the four starts at ss gave -68, +623, +1277 and +472 nA at N = 8 with fb 20% slow (the detector bench and blocks of commit 817fd14, signoff sim at ss, schematic), so a single start can read the wrong sign where the average over the starts is right. The bench keeps its four starts.
+
+With div456 clocked straight and each run 130 ns long (commit 3a57abe, schematic, four starts a case), the bench gave fast and slow means of -927 and +510, -885 and +524, -703 and +352 nA at tt, -904 and +511, -876 and +540, -719 and +404 nA at ss, and -959 and +938, -1156 and +890, -1176 and +968 nA at ff, for N = 8, 10 and 12. Every sign is right.
