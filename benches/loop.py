@@ -77,22 +77,30 @@ def find_presets(setting, values):
     return band, trim, vctrl, estimate
 
 
-def whole_run_corners(arguments):
-    """Corners that the configuration gives the whole transistor run, from --whole tt,ss,ff."""
-    if len(arguments) != 2 or arguments[0] != "--whole":
-        sys.exit("loop: usage: loop.py --whole CORNER[,CORNER...]")
-    return arguments[1].split(",")
+def configured_corners(arguments):
+    """Corners given the whole transistor run (--whole) and those where it is compared with the model (--compare)."""
+    options = dict(zip(arguments[::2], arguments[1::2]))
+    if len(arguments) != 4 or set(options) != {"--whole", "--compare"}:
+        sys.exit("loop: usage: loop.py --whole CORNER[,CORNER...] --compare CORNER[,CORNER...]")
+    return options["--whole"].split(","), options["--compare"].split(",")
 
 
 def main():
     setting = Setting()
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in whole_run_corners(sys.argv[1:]):
+    whole, compare = configured_corners(sys.argv[1:])
+    if corner not in whole:
         sys.exit(f"loop: the configuration gives corner {corner!r} the two-run pair, which this bench does not build")
     started = time.monotonic()
-    values, _ = model_bench.measure_blocks(model_bench.Setting())
-    parameters = setting.folder / "model_parameters.txt"
-    model_parameters.write(parameters, values)
+
+    # Every block is measured for the model only where the run is compared with it; elsewhere
+    # the band curves alone give the presets.
+    if corner in compare:
+        values, _ = model_bench.measure_blocks(model_bench.Setting())
+        parameters = setting.folder / "model_parameters.txt"
+        model_parameters.write(parameters, values)
+    else:
+        values = model_bench.measure_oscillator(model_bench.Setting())
     band, trim, vctrl, model_vctrl = find_presets(setting, values)
 
     # fb with the pump off, which the closed-loop run repeats until the step
@@ -132,11 +140,12 @@ def main():
 
     # The model starts from its own lock voltage on the measured curve, as the transistors
     # start from theirs, so both see the same phase step and no frequency step.
-    _, model_phases = model_runs.step_response(parameters, N, band, trim, model_vctrl, INITIAL_LEAD,
-                                               setting.folder / "model_step", settle=SETTLE)
-    np.savetxt(setting.folder / "model_phases.txt", model_phases, header="model fb_minus_reference_s")
-    print(f"model_phase_error_ps = {lock.final_phase(model_phases) * 1e12:.2f}")
-    print(f"agreement_pct = {lock.response_gap(phases, model_phases, INITIAL_LEAD):.2f}")
+    if corner in compare:
+        _, model_phases = model_runs.step_response(parameters, N, band, trim, model_vctrl, INITIAL_LEAD,
+                                                   setting.folder / "model_step", settle=SETTLE)
+        np.savetxt(setting.folder / "model_phases.txt", model_phases, header="model fb_minus_reference_s")
+        print(f"model_phase_error_ps = {lock.final_phase(model_phases) * 1e12:.2f}")
+        print(f"agreement_pct = {lock.response_gap(phases, model_phases, INITIAL_LEAD):.2f}")
 
     loads = presets.device_count(STDCELL.read_text(), "sg13g2_dfrbp_1") * 8
     pll = presets.device_count(setting.netlist.read_text() + TOP.read_text(), "tapro_pll")

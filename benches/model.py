@@ -66,12 +66,8 @@ def run_decks(setting, decks):
         return dict(zip(decks, pool.map(lambda name: spice(setting.folder / name, decks[name]), decks)))
 
 
-def measure_blocks(setting):
-    """Every model parameter from five short ngspice runs at the corner, two at a time.
-
-    The oscillator runs go first, because the detector's sweep holds vctrl at the lock voltage
-    that their band curves give.
-    """
+def measure_oscillator(setting):
+    """The ring's band curves, start and output delay from two ngspice runs, one for each half of the bands."""
     vdd, dvdd = setting.vdd, setting.dvdd
     halves = ((0, 1, 2, 3), (4, 5, 6, 7))
     plateaus, decks = {}, {}
@@ -88,6 +84,17 @@ def measure_blocks(setting):
             values["ring_start_s"] = blocks.ring_start(waves, vdd, dvdd)
             values["clkout_delay_s"] = blocks.output_delay(waves, vdd)
     values.update(blocks.ring_curves(frequencies, vdd))
+    return values
+
+
+def measure_blocks(setting):
+    """Every model parameter from five short ngspice runs at the corner, two at a time.
+
+    The oscillator runs go first, because the detector's sweep holds vctrl at the lock voltage
+    that their band curves give.
+    """
+    vdd, dvdd = setting.vdd, setting.dvdd
+    values = measure_oscillator(setting)
 
     # the lock voltage at N = 12 in the band that the calibration picks, as in the loop bench
     middle = {band: model_parameters.band_hz(values, band, vdd / 2) for band in range(model_parameters.BANDS)}
@@ -95,7 +102,7 @@ def measure_blocks(setting):
     held = lock_voltage(values, band, 12)
     timing, sweep = blocks.Timing(), blocks.Sweep()
     static, taps_steps = blocks.static_deck(setting.models, setting.top, vdd)
-    done.update(run_decks(setting, {"detector": blocks.detector_deck(setting.models, setting.top, sweep, held),
+    done = (run_decks(setting, {"detector": blocks.detector_deck(setting.models, setting.top, sweep, held),
                                     "timing": blocks.timing_deck(setting.models, setting.top, timing),
                                     "static": static}))
 

@@ -93,7 +93,7 @@ set wr_vecnames
 option numdgt=8
 
 * phase sweep
-tran 1p 1644n 0 50p
+tran 1p 1644n 0 100p
 wrdata sweep.txt v(ref) v(fb) v(up) v(dn) i(vhold)
 
 .endc

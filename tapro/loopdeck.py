@@ -52,8 +52,10 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
 
     lines.append("xpll avdd 0 refin en pump_en assist_up assist_dn b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref tapro_pll")
     if flops:
+        # The flops hold their data, as in the vco and divider benches, so their clock pins are
+        # the load. Toggling their data added about a tenth to the run time.
         lines.append("* serializer load, eight flop clock pins and 20 fF of wire")
-        lines += [f"xload{k} q{k} qb{k} clkout qb{k} dvdd dvdd 0 sg13g2_dfrbp_1" for k in range(8)]
+        lines += [f"xload{k} q{k} qb{k} clkout {'dvdd' if k % 2 else 0} dvdd dvdd 0 sg13g2_dfrbp_1" for k in range(8)]
         lines.append("cclkout clkout 0 20f")
     else:
         lines.append("* screening load, about 3 fF for each of eight flop clock pins and 20 fF of wire")
