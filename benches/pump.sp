@@ -86,7 +86,7 @@ set wr_vecnames
 option numdgt=8
 
 * pulse runs
-tran 1p 924n 0 50p
+tran 1p 924n 0 20p
 wrdata pulses.txt v(ref) v(fb) v(up) v(dn) v(pumpen) i(vmeter)
 
 * Icp at the corner's supply and vctrl = 0.6 V, and up and dn over vctrl 0.25 to 0.95 V at AVDD = 1.14 V

@@ -6,9 +6,9 @@ The row model_agreement compares the loop bench's transistor loop with the real-
 
 | Attempt | Model | tt | ss | ff |
 |---|---|---|---|---|
-| 1 | detector and pump from the measured net charge per cycle near lock, bleed Icp/125 | 18.3% | 28.4% | 25.9% |
+| 1 | detector and pump from the measured net charge per cycle near lock, bleed Icp/125 | 18.3% | 28.5% | 25.9% |
 
-Attempt 1 ran with `signoff sim signoff/tapro.toml loop` at each corner on commit 817fd14 (schematic, 2.2 us after the step).
+Attempt 1 ran in CI on commit 890a320 (schematic, 2.8 us after the step), and the same gaps within 0.1% came from `signoff sim` at each corner on commit 817fd14 with 2.2 us after the step. Since then CI compares at tt alone, because the loop bench's second measurement of every block for the model takes about 8 CPU minutes a corner and CI reached 216 CPU minutes with it at all three corners.
 
 ## What differs
 
