@@ -113,7 +113,7 @@ def main():
     # while the reference and fb are both low and neither pump switch is on.
     first_edge = step_edge - math.floor((step_edge - PRE_ROLL) / PERIOD) * PERIOD
     enable = step_edge - PERIOD / 4
-    stop = step_edge + SETTLE
+    stop = step_edge + SETTLE[corner]
     waves, seconds = setting.run("loop", "closed loop at N = 12", band, trim, vctrl, stop, pump_enable_at=enable,
                                  reference_delay=first_edge - EDGE / 2, save=("i(vavdd)", "i(vdvdd)"))
     print(f"loop_run_minutes = {seconds / 60:.1f}")
@@ -142,7 +142,7 @@ def main():
     # start from theirs, so both see the same phase step and no frequency step.
     if corner in compare:
         _, model_phases = model_runs.step_response(parameters, N, band, trim, model_vctrl, INITIAL_LEAD,
-                                                   setting.folder / "model_step", settle=SETTLE)
+                                                   setting.folder / "model_step", settle=SETTLE[corner])
         np.savetxt(setting.folder / "model_phases.txt", model_phases, header="model fb_minus_reference_s")
         print(f"model_phase_error_ps = {lock.final_phase(model_phases) * 1e12:.2f}")
         print(f"agreement_pct = {lock.response_gap(phases, model_phases, INITIAL_LEAD):.2f}")

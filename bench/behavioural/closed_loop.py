@@ -76,7 +76,7 @@ def main():
     parser.add_argument("--band", type=int, help="band code, needed with a transistor oscillator")
     parser.add_argument("--vctrl", type=float, help="lock voltage to preset, needed with a transistor oscillator")
     parser.add_argument("--trim", type=int, default=3, choices=range(8))
-    parser.add_argument("--stop", type=float, default=SETTLE, help="settling time after the pump enable, s")
+    parser.add_argument("--stop", type=float, default=SETTLE["tt"], help="settling time after the pump enable, s")
     parser.add_argument("--name", help="run folder under build/behavioural/")
     parser.add_argument("--quick", action="store_true",
                         help="screen with a capacitor in place of the eight flops, which take most of the run time")

@@ -99,6 +99,6 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff 
 | loop | benches/loop.py | the same block measurement, presets from it refined on the whole loop, then the whole loop at N = 12 on transistors from a 0.5 ns phase step: locked cycles, settling, static phase error, spur, power, the model's response to the same step, run minutes and device count |
 | logic | benches/logic.py | the self-checking bench of tapro_ctrl around the model (35 cases) under Icarus and Verilator, and the reset test in Icarus |
 
-The loop runs 2.8 us past its step at every corner. At ff, the slowest to settle, its phase comes within 10 ps of the final value about 2 us after the step, and the lock rows count 59 settled cycles there. Each corner's whole run was recorded under 30 minutes, so no corner takes the two-run pair that the specification allows, and that choice is fixed in `signoff/tapro.toml`.
+The loop runs 2.4 us past its step at tt and ss and 3.4 us at ff, which is what each corner needs to come within 10 ps of its final phase and then hold it for 50 reference cycles. At ff, the slowest to settle, the phase comes within 10 ps about 2.1 us after the step. Each corner's whole run was recorded under 30 minutes, so no corner takes the two-run pair that the specification allows, and that choice is fixed in `signoff/tapro.toml`.
 
 The measurement code lives in `tapro/` and its tests in `tests/`. The design review is in `doc/design_review.rst`, each design failure met so far has a note in `doc/failures/`, and the recorded attempts at rows still missed are in `doc/attempts/`.

@@ -81,7 +81,7 @@ The margin row takes the loop's phase at the model's measured crossover with the
 ```
 from tapro import model_runs
 references, phases = model_runs.step_response("model_parameters.txt", n=12, band=3, trim=4, vctrl=0.584,
-                                              lead=0.5e-9, folder="build/step", settle=2.8e-6)
+                                              lead=0.5e-9, folder="build/step", settle=2.4e-6)
 ```
 
 It runs `tapro_forced_bench` under Icarus (or `simulator="verilator"`) with the codes held and vctrl and C0 preset. A first run with the pump off finds the first fb edge after 105 ns. The step edge of the reference lies `lead` ahead of it, the reference runs from the first of its edges after 10 ns, and the pump is enabled a quarter period before the step, as `benches/loop.py` does on transistors. It returns the reference edges after the pump enable and fb minus the reference at each, in seconds, with NaN for a cycle without an fb edge within half a period.

@@ -35,7 +35,7 @@ python3 bench/behavioural/closed_loop.py --transistor tapro_lf,tapro_taps --corn
 
 The run folder is `build/behavioural/<corner>_<swapped leaves>/` unless `--name` is given. A transistor oscillator needs `--band` and `--vctrl` from its own tuning sweep. Otherwise the band and lock voltage come from the stand-in law above. The trim is 3 unless `--trim` is given.
 
-The deck loads the corner's MOS, resistor and capacitor models, holds band, trim and N from sources, loads clkout with eight sg13g2_dfrbp_1 clock pins on their own DVDD plus 20 fF, and feeds the reference through 50 Ω with 100 ps edges. vctrl and the filter's node `zero` are preset to the lock voltage with `.ic`, and a transistor ring also gets ph0 preset low, without which its operating point does not converge. A first run of 140 ns with the pump held off finds the phase of fb. The second run places the reference 0.5 ns ahead of the first fb edge after 100 ns, and starts the pump 3 ns before that reference edge. It then runs 2.8 µs at a maximum step of 1/(50 × 600 MHz).
+The deck loads the corner's MOS, resistor and capacitor models, holds band, trim and N from sources, loads clkout with eight sg13g2_dfrbp_1 clock pins on their own DVDD plus 20 fF, and feeds the reference through 50 Ω with 100 ps edges. vctrl and the filter's node `zero` are preset to the lock voltage with `.ic`, and a transistor ring also gets ph0 preset low, without which its operating point does not converge. A first run of 140 ns with the pump held off finds the phase of fb. The second run places the reference 0.5 ns ahead of the first fb edge after 100 ns, and starts the pump 3 ns before that reference edge. It then runs 2.4 µs, the loop bench's run length at tt, at a maximum step of 1/(50 × 600 MHz).
 
 A tri-state PFD holds either UP or DN for a steady phase offset, depending on how it started, so 0.5 ns of lead can also read as 19.5 ns of lag. One extra reference pulse two cycles before the pump starts sets the PFD so that UP leads.
 
