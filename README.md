@@ -46,9 +46,70 @@ The logic runs OFF, BIAS, BAND, TRIM, ASSIST, ACQUIRE and LOCKED. In BAND the mi
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit COMMIT). The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
+Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 8c3d28b, a clean clone run by `.ci/run` with an empty HOME, which took 161.8 CPU minutes of simulation). The schematic is simulated with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
 
-RESULTS
+Each cell is the figure at that corner. The From column says whether it comes from the schematic, from the real-number model on the block figures measured at that corner, or from the RTL. A row marked listed stands in `signoff/pending` with its reason. model_agreement was taken from the loop bench's log at tt, since CI compares the loop with the model at tt alone.
+
+| Row | Limit | tt | ss | ff | From | Status |
+|---|---|---|---|---|---|---|
+| reach_400 | 0.3 to 0.9 V | 0.5622 | 0.7105 | 0.4386 | schematic | met |
+| reach_500 | 0.3 to 0.9 V | 0.6752 | 0.634 | 0.5259 | schematic | met |
+| reach_600 | 0.3 to 0.9 V | 0.5878 | 0.618 | 0.5979 | schematic | met |
+| no_glitch | at least 0.8 | 0.8783 | 0.9108 | 0.8785 | schematic | met |
+| supply_edge_deviation | at most 12 ps |  |  |  | schematic | not measured yet, listed |
+| pfd_gain_near_zero | at least 0.5 | 0.8501 | 1.14 | 0.8044 | schematic | met |
+| pfd_up_when_reference_leads | at least 1 | 1 | 1 | 1 | schematic | met |
+| static_phase_error_mismatch | at most 200 ps | 77.08 to 98.51 (10 samples) |  |  | schematic | met |
+| lock_typical | at least 50 | 78 |  |  | schematic | met |
+| lock | at least 50 | 78 | 92 | 77 | schematic | met |
+| static_phase_error | at most 200 ps | 105.63 | 80.16 | 147.9 | schematic | met |
+| reference_spur | at most -32 dBc | -58.7708 | -61.5699 | -52.9499 | schematic | met |
+| power | at most 14 mW | 1.155 |  |  | schematic | met |
+| model_agreement | at most 20 % | 18.74 |  |  | schematic and model | met at tt, not measured at ss and ff, listed |
+| bandwidth | 1.2 to 3 MHz | 2.267 | 2.9271 | 1.6421 | model | met |
+| phase_margin | at least 55 deg | 65.56 | 61.63 | 66.88 | model | met |
+| jitter | at most 12 ps |  |  |  | model | not measured yet, listed |
+| jitter_stretch | at most 9 ps |  |  |  | model | stretch, not measured yet |
+| lock_time | at most 20 us | 15.53 | 17.39 | 17.53 | model | met |
+| duty_cycle | 47 to 53 % |  |  |  | schematic | stretch, not measured yet |
+| logic_bench | at most 0 | 0 |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  | RTL | met |
+| setup_slack | at least 0 ns |  |  |  | flow | not measured yet, listed |
+| hold_slack | at least 0 ns |  |  |  | flow | not measured yet, listed |
+| route_violations | at most 0 |  |  |  | flow | not measured yet, listed |
+| band_drift_low | at least 0.3 V | 0.492 | 0.3469 | 0.4289 | schematic | met |
+| band_drift_high | at most 0.9 V | 0.7248 | 1.1045 | 0.7406 | schematic | missed, listed |
+| pfd_frequency_n8 | at least 1 | 1 | 1 | 1 | schematic | met |
+| pfd_frequency_n10 | at least 1 | 1 | 1 | 1 | schematic | met |
+| pfd_frequency_n12 | at least 1 | 1 | 1 | 1 | schematic | met |
+| pump_slope_up | 0.9 to 1.1 | 1.042 | 1.094 | 0.9949 | schematic | met |
+| pump_slope_dn | 0.9 to 1.1 | 0.9528 | 0.9416 | 0.9202 | schematic | met |
+| pump_q0_up | -0.3 to 0.3 fC | -0.1191 | -0.2485 | -0.0117 | schematic | met |
+| pump_match | at most 5 % | 2.669 | 3.748 | 2.961 | schematic | met |
+| pump_start | at most 21 ns | 19.55 | 19.56 | 19.54 | schematic | met |
+| div2_top_speed | at least 1 |  |  | 1 | schematic | met |
+| div2_low_speed | at least 1 | 1 | 1 | 1 | schematic | met |
+| div456_n8 | at least 1 | 1 | 1 | 1 | schematic | met |
+| div456_n10 | at least 1 | 1 | 1 | 1 | schematic | met |
+| div456_n12 | at least 1 | 1 | 1 | 1 | schematic | met |
+| div456_modulus_change | at least 1 | 1 | 1 | 1 | schematic | met |
+| div456_duty_n8 | 48 to 52 % | 50.54 | 50.79 | 50.33 | schematic | met |
+| div456_duty_n10 | 48 to 52 % | 50.61 | 50.78 | 50.39 | schematic | met |
+| div456_duty_n12 | 48 to 52 % | 50.62 | 50.76 | 50.37 | schematic | met |
+| taps_settle | at most 3 mV | 0.1025 | 0.6883 | 0.01517 | schematic | met |
+| bandwidth_n8 | 1.2 to 3 MHz | 2.1114 | 2.9271 | 1.6421 | model | met |
+| bandwidth_n10 | 1.2 to 3 MHz | 2.1812 | 2.7275 | 1.775 | model | met |
+| bandwidth_n12 | 1.2 to 3 MHz | 2.267 | 2.6516 | 1.7605 | model | met |
+| phase_margin_n8 | at least 55 deg | 66.16 | 61.63 | 66.92 | model | met |
+| phase_margin_n10 | at least 55 deg | 65.89 | 62.73 | 66.88 | model | met |
+| phase_margin_n12 | at least 55 deg | 65.56 | 63.03 | 66.89 | model | met |
+| lock_time_n8 | at most 20 us | 15.53 | 17.39 | 17.53 | model | met |
+| lock_time_n10 | at most 20 us | 15.37 | 16.53 | 15.37 | model | met |
+| lock_time_n12 | at most 20 us | 15.43 | 17.19 | 16.63 | model | met |
+| model_fit_n8 | at most 15 % | 10.62 | 7.09 | 8.9 | model | met |
+| model_fit_n10 | at most 15 % | 10.46 | 10.29 | 9.18 | model | met |
+| model_fit_n12 | at most 15 % | 10.45 | 9.44 | 8.63 | model | met |
+| lock_time_typical | at most 20 us | 15.53 |  |  | model | met |
 
 ## Tools
 
