@@ -48,7 +48,7 @@ The logic runs OFF, BIAS, BAND, TRIM, ASSIST, ACQUIRE and LOCKED. In BAND the mi
 
 Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 8c3d28b, a clean clone run by `.ci/run` with an empty HOME, which took 161.8 CPU minutes of simulation). The schematic is simulated with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
 
-Each cell is the figure at that corner. The From column says whether it comes from the schematic, from the real-number model on the block figures measured at that corner, or from the RTL. A row marked listed stands in `signoff/pending` with its reason. model_agreement was taken from the loop bench's log at tt, since CI compares the loop with the model at tt alone.
+Each cell is the figure at that corner. The From column says whether it comes from the schematic, from the real-number model on the block figures measured at that corner, or from the RTL. A row marked listed stands in `signoff/pending` with its reason. The table was transcribed from that run's `spec/values.csv`, except model_agreement, which was taken from the loop bench's log at tt because CI compares the loop with the model at tt alone. Its Status column matches the run's verdict, which left the seven rows marked listed open and passed the rest.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
