@@ -96,7 +96,7 @@ def oscillator_deck(models, top_text, vdd, bands):
         f"vvctrl vctrl 0 {_pwl(vctrl)}",
         "xbias avdd 0 en vbn vbp tapro_bias",
         "xbands avdd 0 en vctrl vbn b0 b1 b2 tune tapro_bands",
-        "xring avdd 0 tune ph0 ph1 ph2 ph3 ph4 tapro_ring",
+        "xring avdd 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring",
         "xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer",
         "xdiv2 avdd 0 clkdiv div2 tapro_div2",
         "* about 3 fF for each of eight flop clock pins and 20 fF of wire",

@@ -1,5 +1,5 @@
 * Behavioural ring: five phases of a phase integrator driven by tune
-.subckt tapro_ring avdd vss tune ph0 ph1 ph2 ph3 ph4 params: centre=600e6 sharpness=5
+.subckt tapro_ring avdd vss en tune ph0 ph1 ph2 ph3 ph4 params: centre=600e6 sharpness=5
 
 * The phase is centre x time plus the integral of the offset from centre on a 1 nF
 * capacitor, in cycles, so the integrator holds only a few cycles and keeps its
