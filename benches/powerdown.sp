@@ -1,0 +1,88 @@
+Tapro power-down bench: off current, phase levels and start-up of the oscillator core
+.include spice/tapro_bias.spice
+.include spice/tapro_bands.spice
+.include spice/tapro_ring.spice
+.include spice/tapro_buffer.spice
+.include spice/tapro_div2.spice
+.include spice/tapro_taps.spice
+.include spice/tapro_lf.spice
+.include sg13g2_stdcell.spice
+
+.func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
+
+* The band each corner uses for about 600 MHz at vctrl = 0.6 V in the vco bench (3 at tt,
+* 4 at ss, 2 at ff). The corners are told apart by their supply, the only corner value a deck sees.
+.param band={vdd < 1.17 ? 4 : vdd > 1.23 ? 2 : 3}
+
+* en low from the start, high at 10 ns for 110 ns, then low again to the end of the run at 145 ns.
+* At tt the ring is within 1% of its period about 50 ns after en, and every nanosecond of the run
+* costs about 0.4 CPU seconds, so the run is kept this short.
+.param ton=10n toff=120n
+
+* supplies, the core and buffer through a probe
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vcore avdd avcore 0
+
+* en from the logic, a DVDD buffer behind a 50 ohm source with 100 ps edges
+vensrc ensrc 0 pwl(0 0 {ton} 0 {ton + 100p} {dvdd} {toff} {dvdd} {toff + 100p} 0)
+rensrc ensrc enin 50
+xendrive en enin dvdd 0 sg13g2_buf_1
+
+* band code and taps, static
+vb0 b0 0 {dvdd*bit(band, 0)}
+vb1 b1 0 {dvdd*bit(band, 1)}
+vb2 b2 0 {dvdd*bit(band, 2)}
+vlo sel_lo 0 0
+vmid sel_mid 0 0
+vhi sel_hi 0 0
+
+* oscillator core and buffer
+xbias avcore 0 en vbn vbp tapro_bias
+xbands avcore 0 en vctrl vbn b0 b1 b2 tune tapro_bands
+xring avcore 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
+xbuffer avcore 0 ph4 clkout clkdiv tapro_buffer
+
+* vctrl held at 0.6 V by the charge on the loop filter, taps released
+xtaps avdd 0 sel_lo sel_mid sel_hi vctrl zero tapro_taps
+xlf vctrl zero 0 tapro_lf
+.ic v(vctrl)=0.6 v(zero)=0.6
+
+* wire loads as in tapro_pll
+cph0 ph0 0 4f
+cph1 ph1 0 4f
+cph2 ph2 0 4f
+cph3 ph3 0 4f
+cph4 ph4 0 4f
+ctune tune 0 10f
+cvbn vbn 0 10f
+cvbp vbp 0 10f
+cvctrl vctrl 0 30f
+czero zero 0 20f
+cclkdiv clkdiv 0 5f
+cdiv2 div2q 0 5f
+cclkout clkout 0 20f
+
+* divider input and serializer load
+xdiv2 avdd 0 clkdiv div2q tapro_div2
+xf1 q1 qn1 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
+xf2 q2 qn2 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+xf3 q3 qn3 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
+xf4 q4 qn4 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+xf5 q5 qn5 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
+xf6 q6 qn6 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+xf7 q7 qn7 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
+xf8 q8 qn8 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+
+* The run starts from the operating point with en low, so the ring must leave the power-down
+* state by itself. There is no kick on the phases.
+tran 30p 145n
+wrdata powerdown.txt v(en) v(clkout) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(xbuffer.a) i(vcore)
+.endc
+.end
