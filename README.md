@@ -19,7 +19,7 @@ refin -> refbuf -ref-> pfd -up/dn-> cp (3-bit trim, I0 = (AVDD/4)/Rref, DN bleed
 |---|---|---|
 | tapro_bias | spice/tapro_bias.spice | beta multiplier with start-up, and a Vgs/R current for the band offset |
 | tapro_bands | spice/tapro_bands.spice | V-to-I and band legs of 5 + 1, 2, 4 units summed into the tune diode |
-| tapro_ring | spice/tapro_ring.spice | five current-starved inverters |
+| tapro_ring | spice/tapro_ring.spice | five current-starved inverters, held static at the rails with en low |
 | tapro_buffer | spice/tapro_buffer.spice | full-swing output and a separate copy for the divider |
 | tapro_div2 | spice/tapro_div2.spice | TSPC divide-by-2 |
 | tapro_div456 | spice/tapro_div456.spice | static divide-by-4/5/6, new modulus only at its terminal count, fb high for half its period at every N |
@@ -35,6 +35,8 @@ refin -> refbuf -ref-> pfd -up/dn-> cp (3-bit trim, I0 = (AVDD/4)/Rref, DN bleed
 ## How it works
 
 The ring's frequency follows its tuning current. tapro_bands turns vctrl into a current with a degenerated NMOS, adds an offset current from tapro_bias so that the ring still runs at vctrl = 0, and mirrors the sum into a base leg of 5 units and binary legs of 1, 2 and 4. Every band is therefore (5 + code) times one unit, and Kvco scales with frequency. The offset comes from a Vgs/R cell whose current falls with temperature, which cancels most of the ring's own rise.
+
+With en low the bias and bands turn their currents off, tune is pulled to vss and vp to avdd, so every starve device is off, and minimum pulls hold each phase at a rail. The core then draws only leakage, and on the schematic the ring starts from that held state within 57 ns of en rising at ss, the slowest corner (`doc/power_down.md` names the runs).
 
 The buffer squares ph4 and drives the serializer load and, through a separate chain, the divide-by-2. div2 is a TSPC stage, and div456 is a Johnson counter of static transmission-gate flops that loads its modulus only in its terminal state, so a change of N never gives a short fb period. A latch on the falling input edge stretches the divide-by-5's high phase by half an input cycle, so fb is high for half its period at every N.
 
@@ -151,6 +153,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff 
 | Bench | Files | Figures |
 |---|---|---|
 | vco | benches/vco.sp, benches/vco_post.py | control voltage for 400, 500 and 600 MHz in the best band, pulse ratio while band code and taps switch, drift at a fixed band code, Kvco/f and frequencies of every band |
+| powerdown | benches/powerdown.sp, benches/powerdown_post.py | AVDD current of the core and buffer with en low, distance of each phase from its rail, time from en rising to a ring within 1% of its settled period |
 | pfd | benches/pfd.sp, benches/pfd_post.py | net pump charge against phase through the real detector, each phase held for two cycles: gain near zero over gain far out, UP when the reference leads, offset under mismatch |
 | pump | benches/pump.sp, benches/pump_post.py | pulse transfer slope and Q0 of each side, Icp at every code, bleed and assist currents, UP/DN match at AVDD 1.14 V, time from pump_en to the first right pulse |
 | detector | benches/detector.sp, benches/detector_post.py | mean pump current with fb from div456 20% fast and slow at each N, over whole beats at four starts |
