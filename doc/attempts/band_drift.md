@@ -1,10 +1,73 @@
 # Attempts at the band drift rows
 
-The rows band_drift_low (at least 0.3 V) and band_drift_high (at most 0.9 V) hold the control voltage for 400, 500 and 600 MHz when the band is chosen at one end of the temperature range and kept at the other. All figures are from the vco bench on the schematic.
+The rows band_drift_low (at least 0.3 V) and band_drift_high (at most 0.9 V) hold the control voltage for 400, 500 and 600 MHz when the band is chosen at one end of the temperature range and kept at the other. The figures in the table below are from the vco bench on the schematic.
 
 | Attempt | Change | drift_vctrl_min_v and drift_vctrl_max_v at tt, ss and ff |
 |---|---|---|
 | 1 | first cut: the band offset current copied from the beta multiplier, which rises by 80% from -40 to 125 C | not measured by the bench then; band 3 at 0.6 V and tt ran at 467, 578 and 744 MHz at -40, 27 and 125 C, far outside the window |
 | 2 | the offset from a Vgs/R cell whose current falls with temperature, V-to-I resistor at 160 squares | 0.492 and 0.725 V at tt, 0.347 and 1.104 V at ss, 0.429 and 0.741 V at ff |
+| 3 | an NMOS at 0.4 of AVDD takes a current out of the offset, with the offset's mean restored, not kept | 0.557 and 0.706 V at tt, 0.324 and 0.830 V at ss, 0.476 and 0.715 V at ff |
 
-At ss the ring itself still runs about 15% faster hot than cold at one tuning current, while the Vgs/R current falls least there, so band 0 chosen at 125 C for 400 MHz needs 1.10 V at -40 C. At ff the drift runs the other way by about 10% and stays inside the window. A fix needs an offset current whose temperature slope follows the process the other way, which has not been tried yet.
+At ss the ring itself still runs about 15% faster hot than cold at one tuning current, while the Vgs/R current falls least there, so band 0 chosen at 125 C for 400 MHz needs 1.10 V at -40 C. At ff the drift runs the other way by about 10% and stays inside the window. A fix needs an offset current whose temperature slope follows the process the other way, and attempt 3 below tries one.
+
+## Attempt 3
+
+### What the ring needs
+
+We first split the problem with short runs of our own on commit 5a4934e, outside the sign-off. A DC temperature sweep of tapro_bias and tapro_bands alone, with zero-volt sources in series with Xnv and Xnb, gives the two parts of one unit of tuning current at vctrl = 0.6 V. The kit's ss, tt and ff corners were used with the resistors at wcs, typical and bcs and AVDD at 1.14, 1.2 and 1.26 V.
+
+| Corner | Offset (Xnb), -40 and 125 C | V-to-I (Xnv), -40 and 125 C | Unit current, -40 and 125 C | Hot over cold |
+|---|---|---|---|---|
+| ss | 8.15 and 6.88 uA | 2.36 and 3.29 uA | 10.51 and 10.17 uA | 0.968 |
+| tt | 8.80 and 7.05 uA | 3.08 and 4.07 uA | 11.87 and 11.12 uA | 0.936 |
+| ff | 9.50 and 7.20 uA | 3.92 and 4.99 uA | 13.42 and 12.19 uA | 0.908 |
+
+A transient deck of the bias, the bands, the ring and the buffer with its eight load flops then ran band 7 at vctrl = 0.3, 0.6 and 0.9 V at -40, 27 and 125 C, at ss and ff. At one unit current the ring runs 13.5% faster at 125 C than at -40 C at ss, and only 0.3% faster at ff. With the ring's frequency going as the tuning current to the power of about 0.8, the unit current would have to fall to about 0.85 of its cold value at ss and stay near 1.0 at ff. Both parts of the present current move the wrong way across the process. The Vgs/R offset falls least where Vgs is largest (ss), and the V-to-I rises most where its Vgs leaves the least headroom below vctrl (ss again).
+
+A current that does follow the process the other way comes from a MOS device whose gate voltage does not track its threshold. The gate of a 1 um by 1 um NMOS held at 0.4 of AVDD lies below the device's zero temperature coefficient point at ss and above it at ff.
+
+| Corner | NMOS at 0.4 AVDD, -40 C | 125 C | Hot over cold |
+|---|---|---|---|
+| ss | 3.27 uA | 5.36 uA | 1.64 |
+| tt | 8.21 uA | 9.13 uA | 1.11 |
+| ff | 16.05 uA | 14.07 uA | 0.88 |
+
+Taken away from the offset, this current makes the tuning current fall hot at ss and rise hot at ff. The simpler remedies do not separate the corners. From -40 to 125 C a copy of the beta multiplier's current grows by 1.82, 1.76 and 1.72 times at ss, tt and ff, and a copy of the Vgs/R current shrinks to 0.76, 0.73 and 0.70, so any mix of the two moves every corner alike. The kit gives rhigh -2300 ppm/K and rppd +170 ppm/K at every corner, so a change of resistor type is a common shift as well, and rsil, the one resistor whose conductance falls with temperature, would need thousands of squares. A gate taken from the beta multiplier's current across an rhigh resistor rises by about 0.1 V over the range, and the NMOS on it then grows hot at every corner.
+
+### The change tried
+
+Five devices were added at the output diode of tapro_bias. An rhigh divider, Xrt over Xrb, holds the gate of Xm at 0.4 of AVDD, and Xm draws its current out of the diode Xod. Xob adds a small copy of the beta multiplier's current, and Xoc was widened from 13.2 um to 17.16 um, so that the offset keeps its mean at tt. Xoc kept the junction areas of its old width in this trial. Xrs cuts the divider with en low. It was in the run at tt but not in the runs at ss and ff, and it moves the gate of Xm by less than 1 mV.
+
+```
+Xrt avdd vg vss rhigh w=0.5u l=264u
+Xrb vg vgs vss rhigh w=0.5u l=176u
+Xrs vgs en vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xm vbn vg vss vss sg13_lv_nmos w=0.5u l=1u
+Xob vbn vbp avdd avdd sg13_lv_pmos w=0.6u l=1u
+```
+
+In the same DC sweep the unit current's hot over cold ratio became 0.909, 0.895 and 0.942 at ss, tt and ff. Its relative supply coefficient moved from +0.39, +0.33 and +0.28 /V to +0.01, -0.31 and -0.68 /V.
+
+### Figures
+
+Each attempt figure is from `signoff sim signoff/tapro.toml vco --corner C` on the schematic, run in a copy of commit 5a4934e with the lines above. The present circuit's figures are from the whole sign-off run in CI on commit 8c3d28b, whose oscillator differs from 5a4934e only by the ring's enable, in tapro_ring and in the ring's instance in the vco bench.
+
+| Figure | tt, present | tt, attempt 3 | ss, present | ss, attempt 3 | ff, present | ff, attempt 3 |
+|---|---|---|---|---|---|---|
+| drift_vctrl_min_v | 0.492 | 0.557 | 0.347 | 0.324 | 0.429 | 0.476 |
+| drift_vctrl_max_v | 0.725 | 0.706 | 1.105 | 0.830 | 0.741 | 0.715 |
+| vctrl_400_v | 0.562 | 0.540 | 0.711 | 0.585 | 0.439 | 0.611 |
+| vctrl_500_v | 0.675 | 0.654 | 0.634 | 0.510 | 0.526 | 0.521 |
+| vctrl_600_v | 0.588 | 0.565 | 0.618 | 0.667 | 0.598 | 0.606 |
+| pulse_ratio | 0.878 | 0.890 | 0.911 | 0.919 | 0.879 | 0.864 |
+| f at 0.6 V in band 7 | 830 MHz | 842 MHz | 732 MHz | 778 MHz | 942 MHz | 839 MHz |
+| Kvco/f over the bands | 0.54 to 0.64 /V | 0.52 to 0.63 /V | 0.52 to 0.59 /V | 0.45 to 0.53 /V | 0.60 to 0.67 /V | 0.71 to 0.78 /V |
+| df_davdd_mhz_per_v | +124 | -181 | +218 | +49 | -39 | -638 |
+
+Every drift, reach and pulse figure is met at every corner, and band 7 at ss keeps 30% above 600 MHz. Band 0 at 0.6 V runs at 368 MHz cold and 403 MHz hot at ss, 9.5% apart instead of 15.7%. The ss run took 17 minutes, tt 17 and ff 18, with the machine shared.
+
+### Why it was not kept
+
+The subtracted current is set by a fixed fraction of AVDD on the gate of a device whose threshold moves with the process, so it follows the supply, and it is about three and a half times larger at ff than at ss. The supply coefficient at ff went from -39 to -638 MHz/V. Finding DR19 of the Design review of the Tapro plan puts +218 MHz/V at 11.6 ps of edge deviation against the 12 ps row, and the same ratio gives about 34 ps at ff. The spread from -638 to +49 MHz/V is also too wide for one supply term in the tuning current to bring every corner back near the centre. Kvco/f moved outside the 0.6 /V ±15% that the block table of Tapro architecture, section Blocks, asks of tapro_bands, at ss and at ff. The trim would have to absorb that, and the model bench was not run on the change. The circuit was therefore left as it was, and band_drift_high stays missed at ss with 1.105 V.
+
+The same physics drives the ring. At ss its inverter switches limit the edges, so both its temperature drift at one current and its supply coefficient are largest there. A term in the tuning current can cancel one of them only by adding to the other. A ring that the starving devices control at every corner, or a gate reference that follows neither the threshold nor AVDD, such as a bandgap from the kit's HBT, would remove the trade. Neither has been tried.
