@@ -96,7 +96,7 @@ def main():
     # Every block is measured for the model only where the run is compared with it; elsewhere
     # the band curves alone give the presets.
     if corner in compare:
-        values, _ = model_bench.measure_blocks(model_bench.Setting())
+        values, _, _ = model_bench.measure_blocks(model_bench.Setting())
         parameters = setting.folder / "model_parameters.txt"
         model_parameters.write(parameters, values)
     else:

@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tapro import blocks, jitter_transfer, loop_fit, model_parameters, model_runs, presets, tuning  # noqa: E402
+from tapro import (blocks, jitter_budget, jitter_transfer, loop_fit, model_parameters, model_runs,  # noqa: E402
+                   noise_decks, phase_noise, presets, tuning)
 from tapro.model_runs import ModelError  # noqa: E402
 from tapro.waves import WaveformError, read_wrdata  # noqa: E402
 
@@ -40,6 +41,7 @@ class Setting:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.dvdd = float(os.environ.get("SIGNOFF_DVDD", self.vdd))
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as missing:
             sys.exit(f"model: {missing} is not set; run this through signoff")
         for path in (self.header, self.netlist, TOP):
@@ -137,7 +139,7 @@ def measure_blocks(setting):
         zero_taus.append(blocks.tap_settling(taps["time"], taps["v(tz)"], start, stop)[1])
     values["tap_vctrl_tau_s"], values["tap_zero_tau_s"] = max(vctrl_taus), max(zero_taus)
     model_parameters.check(values)
-    return values, held
+    return values, band, held
 
 
 def near_lock_gain(values):
@@ -277,23 +279,113 @@ def loop_figures(values, parameters, work):
         print(f"fit_crossover_n{n}_mhz = {fit['crossover_hz'] / 1e6:.4f}")
         print(f"fit_phase_margin_n{n}_deg = {fit['phase_margin_deg']:.2f}")
         print(f"fit_gap_n{n}_pct = {gap:.2f}")
-        results[n] = (measured["bandwidth_hz"], delayed, measured["lock_time_s"])
+        results[n] = {"bandwidth_hz": measured["bandwidth_hz"], "margin_deg": delayed,
+                      "lock_time_s": measured["lock_time_s"], "trim": trim, "gain_a": gain,
+                      "kvco_hz_per_v": local_kvco(values, band, vctrl)}
     return results
+
+
+class Noise:
+    """The ring's kick run and its .noise runs, read back, and the CPU minutes they took."""
+
+    def __init__(self, run, frequency, ring_spectra, minutes):
+        self.run, self.frequency, self.ring_spectra, self.minutes = run, frequency, ring_spectra, minutes
+
+
+def child_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def measure_noise(setting, band, held):
+    """The ring kicked at the 600 MHz operating point, then .noise of each of its devices at
+    points of its cycle, in three ngspice runs.
+    """
+    before = child_minutes()
+    schedule = noise_decks.KickSchedule(1 / (12 * presets.REFERENCE_HZ))
+    kick = spice(setting.folder / "kick", noise_decks.kick_deck(setting.models, setting.top, band, held, schedule))
+    run = noise_decks.ring_run(kick / "kick.txt", schedule, setting.vdd, setting.dvdd)
+    listing = spice(setting.folder / "ring_listing", noise_decks.listing_deck(setting.models, setting.top, run))
+    devices = noise_decks.device_names(listing / "listing.txt")
+    folder = spice(setting.folder / "ring_noise",
+                   noise_decks.ring_noise_deck(setting.models, setting.top, run, devices))
+    frequency, spectra = noise_decks.ring_spectra(folder, devices)
+    return Noise(run, frequency, spectra, child_minutes() - before)
+
+
+def measure_sources(setting, band, held, trims, noise):
+    """.noise of the bias and band legs, the pump at the trim codes that the logic chose, and the
+    reference buffer, in one ngspice run whose CPU minutes are added to the noise's.
+    """
+    before = child_minutes()
+    folder = spice(setting.folder / "sources", noise_decks.sources_deck(setting.models, setting.top, band, held,
+                                                                        setting.vdd, setting.dvdd, trims))
+    sources = noise_decks.Sources(folder / "sources.txt", trims)
+    noise.minutes += child_minutes() - before
+    return sources
+
+
+def jitter_figures(setting, values, noise, sources, results):
+    """rms jitter of each source and in all at each N, and the bleed's periodic dither beside it."""
+    print("The jitter figures are estimates from simulated sensitivities and device noise, because "
+          "ngspice has no periodic noise analysis and its devices are silent in transient.")
+    run, offsets = noise.run, phase_noise.offsets()
+    ring_hz = 1 / run.period
+    ring = phase_noise.ring_timing(offsets, jitter_budget.ring_devices(run, noise.frequency, noise.ring_spectra,
+                                                                       offsets, ring_hz))
+    edge = jitter_budget.reference_edge(sources, run.refin_slew, run.refin_edge)
+    print(f"kicks = {run.sensitivity.size}")
+    print(f"ring_noise_devices = {len(noise.ring_spectra)}")
+    print(f"kick_fit_residual_fs = {run.residual * 1e15:.2f}")
+    print(f"kick_ring_mhz = {ring_hz / 1e6:.3f}")
+    print(f"isf_peak_ps_per_fc = {np.max(np.abs(run.sensitivity)) * 1e-3:.4f}")
+    print(f"isf_mean_ps_per_fc = {np.mean(run.sensitivity) * 1e-3:.4f}")
+    print(f"ring_free_l1mhz_dbc = {phase_noise.phase_noise_dbc(np.interp(1e6, offsets, ring), ring_hz):.2f}")
+    print(f"reference_edge_fs = {edge * 1e15:.2f}")
+
+    jitters = {}
+    for n, result in results.items():
+        carrier = n * presets.REFERENCE_HZ
+        free = jitter_budget.free_spectra(offsets, ring, sources, values, result["trim"], result["gain_a"],
+                                          result["kvco_hz_per_v"], carrier, presets.REFERENCE_HZ,
+                                          setting.temperature, edge)
+        shaped = jitter_budget.output_spectra(offsets, free, values, result["gain_a"], result["kvco_hz_per_v"], n,
+                                              presets.REFERENCE_HZ)
+        jitter_budget.write_table(setting.folder / f"phase_noise_n{n}.txt", offsets, shaped, carrier)
+        for name in jitter_budget.SOURCES:
+            print(f"jitter_{name}_n{n}_ps = {phase_noise.rms_jitter(offsets, shaped[name]) * 1e12:.4f}")
+        jitters[n] = phase_noise.rms_jitter(offsets, shaped["total"])
+        print(f"jitter_n{n}_ps = {jitters[n] * 1e12:.3f}")
+
+        icp = values[f"icp_a_{result['trim']}"]
+        peak, rms = phase_noise.dither(values["bleed_ratio"] * icp, values["up_slope"] * icp, values["up_q0_c"],
+                                       values["r1_ohm"], values["c0_f"], values["c2_f"], result["kvco_hz_per_v"],
+                                       carrier, presets.REFERENCE_HZ)
+        print(f"dither_pp_n{n}_ps = {peak * 1e12:.3f}")
+        print(f"dither_rms_n{n}_ps = {rms * 1e12:.3f}")
+    worst = phase_noise.worst(jitters)
+    print(f"jitter_worst_n = {worst}")
+    print(f"jitter_ps = {jitters[worst] * 1e12:.3f}")
+    print(f"jitter_minutes = {noise.minutes:.2f}")
 
 
 def main():
     setting = Setting()
     started = time.monotonic()
-    values, held = measure_blocks(setting)
+    values, band, held = measure_blocks(setting)
     parameters = setting.folder / "model_parameters.txt"
     model_parameters.write(parameters, values)
     print_blocks(values, held)
+    noise = measure_noise(setting, band, held)
     results = loop_figures(values, parameters, setting.folder)
 
-    bandwidths = {n: result[0] for n, result in results.items()}
+    bandwidths = {n: result["bandwidth_hz"] for n, result in results.items()}
     print(f"bandwidth_mhz = {bandwidths[worst_bandwidth(bandwidths)] / 1e6:.4f}")
-    print(f"phase_margin_deg = {min(result[1] for result in results.values()):.2f}")
-    print(f"lock_time_us = {max(result[2] for result in results.values()) * 1e6:.3f}")
+    print(f"phase_margin_deg = {min(result['margin_deg'] for result in results.values()):.2f}")
+    print(f"lock_time_us = {max(result['lock_time_s'] for result in results.values()) * 1e6:.3f}")
+    trims = sorted({result["trim"] for result in results.values()})
+    sources = measure_sources(setting, band, held, trims, noise)
+    jitter_figures(setting, values, noise, sources, results)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"model_minutes = {(usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")

@@ -70,6 +70,21 @@ def _control(analyses):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *analyses, ".endc", ".end"]
 
 
+def oscillator_lines(top_text):
+    """Bias, band legs, ring, and the buffer with its loads and div2, on vctrl, en and b0 to b2."""
+    return [
+        "xbias avdd 0 en vbn vbp tapro_bias",
+        "xbands avdd 0 en vctrl vbn b0 b1 b2 tune tapro_bands",
+        "xring avdd 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring",
+        "xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer",
+        "xdiv2 avdd 0 clkdiv div2 tapro_div2",
+        "* about 3 fF for each of eight flop clock pins and 20 fF of wire",
+        "cclkout clkout 0 44f",
+        *wire_loads(top_text, {net: net for net in ("ph0", "ph1", "ph2", "ph3", "ph4", "tune", "vbn", "vbp",
+                                                    "clkdiv", "div2")}),
+    ]
+
+
 class Plateau:
     def __init__(self, band, share, start, stop):
         self.band, self.share, self.start, self.stop = band, share, start, stop
@@ -92,17 +107,7 @@ def oscillator_deck(models, top_text, vdd, bands):
     for k in range(3):
         lines.append(_steps(f"b{k}", [(0.0, bits(plateaus[0].band)[k])] +
                             [(p.start, bits(p.band)[k]) for p in plateaus[1:]], "{dvdd}"))
-    lines += [
-        f"vvctrl vctrl 0 {_pwl(vctrl)}",
-        "xbias avdd 0 en vbn vbp tapro_bias",
-        "xbands avdd 0 en vctrl vbn b0 b1 b2 tune tapro_bands",
-        "xring avdd 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring",
-        "xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer",
-        "xdiv2 avdd 0 clkdiv div2 tapro_div2",
-        "* about 3 fF for each of eight flop clock pins and 20 fF of wire",
-        "cclkout clkout 0 44f",
-        *wire_loads(top_text, {net: net for net in ("ph0", "ph1", "ph2", "ph3", "ph4", "tune", "vbn", "vbp", "clkdiv", "div2")}),
-    ]
+    lines += [f"vvctrl vctrl 0 {_pwl(vctrl)}", *oscillator_lines(top_text)]
     step = 1 / (50 * 1.3e9)
     lines += _control([f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata oscillator.txt v(ph4) v(clkout) v(en)"])
     return "\n".join(lines) + "\n", plateaus
