@@ -1,4 +1,4 @@
-"""Plot of the jitter budget's phase noise by source at the N with the most jitter in one model bench run."""
+"""Plot of the jitter budget's phase noise by source at the corner and N with the most jitter in a model bench run."""
 
 import sys
 from pathlib import Path
@@ -20,16 +20,21 @@ def timing(carrier, dbc):
     return 2 * 10 ** (np.asarray(dbc) / 10) / (2 * np.pi * carrier) ** 2
 
 
+def tables_in(folder):
+    """Every phase noise table in a corner's folder, or in each corner's folder below it, by (corner, N)."""
+    folder = Path(folder)
+    paths = sorted(folder.glob("phase_noise_n*.txt")) or sorted(folder.glob("*/phase_noise_n*.txt"))
+    return {(path.parent.name, int(path.stem.split("_n")[-1])): jitter_budget.read_table(path) for path in paths}
+
+
 def main(folder, output):
-    tables = {}
-    for path in sorted(Path(folder).glob("phase_noise_n*.txt")):
-        tables[int(path.stem.split("_n")[-1])] = jitter_budget.read_table(path)
+    tables = tables_in(folder)
     if not tables:
         sys.exit(f"plot_phase_noise: {folder} holds no phase_noise_nN.txt; run the model bench first")
-    jitters = {n: phase_noise.rms_jitter(columns["frequency"], timing(carrier, columns["total"]))
-               for n, (carrier, columns) in tables.items()}
-    worst = phase_noise.worst(jitters)
-    carrier, columns = tables[worst]
+    jitters = {key: phase_noise.rms_jitter(columns["frequency"], timing(carrier, columns["total"]))
+               for key, (carrier, columns) in tables.items()}
+    corner, worst = phase_noise.worst(jitters)
+    carrier, columns = tables[(corner, worst)]
 
     figure, axis = plt.subplots(figsize=(6.4, 4))
     for k, name in enumerate(LABELS):
@@ -41,7 +46,7 @@ def main(folder, output):
     axis.set_ylim(bottom=max(axis.get_ylim()[0], -180))
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.set_title(f"{Path(folder).name}, N = {worst}, {carrier / 1e6:.0f} MHz: estimate from simulated "
+    axis.set_title(f"{corner}, N = {worst}, {carrier / 1e6:.0f} MHz: estimate from simulated "
                    "sensitivities and device noise", fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(True, which="both", linewidth=0.3)
@@ -51,5 +56,5 @@ def main(folder, output):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: plot_phase_noise.py MODEL_RUN_FOLDER OUTPUT.png  (the folder of one corner)")
+        sys.exit("usage: plot_phase_noise.py MODEL_RUN_FOLDER OUTPUT.png  (one corner's folder, or the one holding them)")
     main(sys.argv[1], sys.argv[2])

@@ -10,10 +10,12 @@ from .waves import crossings, read_wrdata
 
 RING_NODES = ("ph0", "ph1", "ph2", "ph3", "ph4")
 KICKS = 24
+# 2 fC moves an edge by up to about 6 ps, far above the fits' residual of about 10 fs, and is
+# still a small part of the charge that swings a phase node.
 KICK_CHARGE = 2e-15
-# The supplies and bias start settled from the operating point, and one large kick moves the
-# ring off its balanced point, because a ring started from en takes over 100 ns to settle to
-# the few femtoseconds that a kick is read to.
+# The run starts from its operating point with the bias settled, and one large kick moves the
+# ring off its balanced point. A ring started from en takes over 100 ns to settle to the few
+# femtoseconds that a kick is read to.
 START_CHARGE = 20e-15
 START_AT = 0.5e-9
 KICK_BASE = 20e-12

@@ -2,7 +2,7 @@
 
 Tapro is a 400 to 600 MHz integer-N clock PLL for the transmit side of a 0.8 to 1.2 Gb/s double-data-rate serial link, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8, 10 or 12 and drives the serializer clock, eight sg13g2_dfrbp_1 clock pins plus 20 fF of wire. The analog core is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. A five-stage current-starved ring with binary band legs is tuned by a degenerated V-to-I, and a reset-free phase detector drives a switched-source pump whose current is a fraction of AVDD across an rppd resistor, trimmed from a counted Kvco. The control logic `tapro_ctrl` is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog loop closes the loop around it.
 
-Every analog block is on transistors, and the whole loop locks on transistors at tt, ss and ff. The logic calibrates the band and the pump from counts and locks the model at every N. The drawn oscillator, the supply and buffer benches, the jitter budget and the logic's flow come later, and `signoff/pending` lists each of them.
+Every analog block is on transistors, and the whole loop locks on transistors at tt, ss and ff. The logic calibrates the band and the pump from counts and locks the model at every N. The drawn oscillator, the supply and buffer benches and the logic's flow come later, and `signoff/pending` lists each of them. The jitter budget is built and misses its row by about five times (`doc/jitter.md`).
 
 ## Block diagram
 
@@ -156,7 +156,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff 
 | detector | benches/detector.sp, benches/detector_post.py | mean pump current with fb from div456 20% fast and slow at each N, over whole beats at four starts |
 | divider | benches/divider.sp, benches/divider_post.py | div2 at 1.3 GHz and 150 MHz through the buffer, every modulus and a change at 650 MHz, fb duty at each N, delays |
 | taps | benches/taps.sp, benches/taps_post.py | worst vctrl error 1 us after any tap change, settling time of each change |
-| model | benches/model.py | every leaf measured at the corner, then the model with the logic at N = 8, 10 and 12: bandwidth of the jitter transfer, crossover, phase margin with the sampling delay, lock time, and the gap to the loop fit |
+| model | benches/model.py | every leaf measured at the corner, then the model with the logic at N = 8, 10 and 12: bandwidth of the jitter transfer, crossover, phase margin with the sampling delay, lock time, and the gap to the loop fit; then the jitter estimate at each N from the ring's impulse sensitivity and the devices' .noise, with each source's share and the bleed's periodic dither |
 | loop | benches/loop.py | the same block measurement, presets from it refined on the whole loop, then the whole loop at N = 12 on transistors from a 0.5 ns phase step: locked cycles, settling, static phase error, spur, power, the model's response to the same step, run minutes and device count |
 | logic | benches/logic.py | the self-checking bench of tapro_ctrl around the model (35 cases) under Icarus and Verilator, and the reset test in Icarus |
 

@@ -43,7 +43,7 @@ The model counts each of these as a violation and reports it with `$error`.
 | `model/tapro_model_bench.sv` | tapro_model from reset: N is written, enable rises, and the reference may carry tones after a clean lead |
 | `model/tapro_reference.sv` | the reference source of both, with sinusoidal phase modulation read as segments from a file |
 
-`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in five ngspice runs, two at a time, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
+`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in five ngspice runs, two at a time, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. Four more ngspice runs then feed the jitter estimate (see Jitter below). The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
 
 | Run | What it measures |
 |---|---|
@@ -73,6 +73,12 @@ The margin row takes the loop's phase at the model's measured crossover with the
 | bandwidth_mhz | the N whose bandwidth lies nearest 1.2 or 3 MHz, on a log scale |
 | phase_margin_deg, lock_time_us | the lowest margin and the longest lock time |
 | model_minutes | CPU minutes of the whole bench |
+| jitter_nN_ps, jitter_ps | rms jitter from 10 kHz to 25 MHz at each N and at the worst N, an estimate (see `doc/jitter.md` for the rest of the jitter figures) |
+| dither_pp_nN_ps | the bleed's periodic edge deviation, deterministic and not part of the jitter |
+
+## Jitter
+
+The bench goes on from the block figures to a jitter budget. A kick run of the ring at the 600 MHz operating point gives its impulse sensitivity, per-device .noise at 24 points of its cycle gives its own noise, and one more run gives the noise of the bias and band legs, the pump and the reference buffer. Each source is shaped by the loop fit above at each N and integrated from 10 kHz to 25 MHz. Because ngspice has no periodic noise analysis and its devices are silent in transient, the jitter is an estimate from simulated sensitivities and device noise, and the bench prints it as one. On commit 6a019f0 (schematic) the bench gives 59.07, 54.16 and 64.31 ps at the worst N of tt, ss and ff, against the specification's 12 ps, so the row stands in `signoff/pending`. The four runs added 2.17, 1.90 and 1.75 CPU minutes to the bench there (jitter_minutes), on a machine shared with other runs. `doc/jitter.md` describes the budget and its results. `doc/phase_noise.png` was drawn by `scripts/plot_phase_noise.py` from the folder of `signoff sim signoff/tapro.toml model --corner tt` on commit 6a019f0 (schematic), at N = 8, the worst N there.
 
 ## Phase step for the loop bench
 

@@ -1,0 +1,17 @@
+# Attempts at the jitter row
+
+The row jitter holds the integrated jitter from 10 kHz to 25 MHz to 12 ps rms at the worst corner, and jitter_stretch to 9 ps. The model bench prints it as an estimate from simulated sensitivities and device noise, as `doc/jitter.md` describes. All figures here come from `signoff sim signoff/tapro.toml model --corner C` on commit 6a019f0, on the schematic.
+
+| Attempt | Change | jitter_ps (worst N) at tt, ss and ff |
+|---|---|---|
+| 1 | the design as it stands, first measured | 59.07 ps (N = 8), 54.16 ps (N = 10), 64.31 ps (N = 8) |
+
+| Corner | Ring devices | Bias and band legs | Pump | R1 | Reference | Total | Dither, peak to peak |
+|---|---|---|---|---|---|---|---|
+| tt, N = 8 | 14.43 ps | 57.22 ps | 1.78 ps | 2.02 ps | 0.011 ps | 59.07 ps | 3.07 ps |
+| ss, N = 10 | 11.70 ps | 52.83 ps | 1.53 ps | 1.95 ps | 0.018 ps | 54.16 ps | 2.29 ps |
+| ff, N = 8 | 17.01 ps | 61.96 ps | 1.92 ps | 2.04 ps | 0.007 ps | 64.31 ps | 3.72 ps |
+
+The plan's budget gave the ring L(1 MHz) ≤ -100 dBc/Hz at 600 MHz. The ring alone, without the bias and band legs, reaches -89.5, -90.4 and -89.2 dBc/Hz at tt, ss and ff, and the bias and band legs, which act as frequency modulation through vctrl, give about four times the ring's share of the jitter. Both come from flicker noise in the devices that set the tuning current and the PMOS starves' bias. The ring term is led by the PMOS reference pair inside tapro_ring, whose noise reaches all five stages at once, and the bias term by six mirror devices of tapro_bands and tapro_bias with similar shares (`doc/jitter.md`). This noise rises steeply towards low offsets, and the loop, whose bandwidth the bandwidth row keeps under 3 MHz, leaves the most of it between about 100 kHz and 2 MHz.
+
+To meet 12 ps the bias term must fall about seven times in amplitude and the ring term about two times. Flicker noise falls with gate area, so the candidates are much larger and longer diodes and mirrors in that chain, or an RC filter on the mirror gate lines (the band legs' gate line in tapro_bands and the PMOS starves' bias in tapro_ring) with its corner well below 10 kHz. A filter on the starves' bias must not slow the band switching or the ring's start after en beyond what the lock time allows. Neither has been tried. tapro_ring, tapro_bands and tapro_bias are being changed by the oscillator work, so the next attempt belongs there, and the model bench prints each source's share to judge it.
