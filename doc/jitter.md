@@ -66,11 +66,17 @@ The row is missed by about five times. Flicker noise in the chain that sets the 
 | tapro_bias Xod | diode that the band legs copy | 11.0 nV/sqrt(Hz) |
  In the ring term the PMOS reference pair inside tapro_ring, which turns tune into the PMOS starves' bias, leads, because its noise reaches all five stages at once. Both enter as frequency modulation, whose flicker part rises steeply towards low offsets, and the loop leaves the most of it between about 100 kHz and 2 MHz. `doc/attempts/jitter.md` has the figures at each corner and what a fix needs.
 
+## Checks
+
+Two runs outside the bench, both at tt on the decks of this commit's tt run, check the ring's entry. The first held the phases at the 24 points with tune 5 mV apart and weighted the change of each phase's current by the measured sensitivity. It predicts 6145 MHz/V for the ring's frequency against tune, and a transient of the ring with tune stepped by 5 mV gave 6167 MHz/V, so the sensitivity's mean, which carries all flicker, holds within 0.4%.
+
+The second put the bias and band legs back on tune in the ring noise deck. Through the ring's entry their noise then gave -89.4 dBc/Hz at 1 MHz, 11 dB below the -78.0 dBc/Hz of the bias entry through Kvco. Tune reaches the NMOS starves directly and the PMOS starves through the ring's own reference, so its noise pushes a phase node's current one way while the node falls and the other way while it rises. The per-device amplitudes carry no sign, and those two halves cancel in them. This is why the bias and band legs enter through vctrl and Kvco, which the band curves measure directly, and why tune is held in the ring noise deck.
+
 ## Approximations
 
 - Every phase takes ph0's sensitivity, moved by its delay. ph4 carries the buffer's input and so lies a little below ph0.
 - The noise of each point of the cycle is that of the devices at a held operating point, so the starve devices' inner nodes sit at their DC values rather than where the transient leaves them.
-- Each device's noise keeps its sign over the cycle and is independent of every other device's.
+- Each device's noise keeps its sign over the cycle and is independent of every other device's. Each of the ring's own devices reaches the phases through one polarity of starve, so it keeps its sign, and the second check shows what happens to a source that does not.
 - The ring and the bias are measured at the 600 MHz point of N = 12, and the same timing spectra serve N = 8 and 10, each with its own Kvco and loop.
 - The pump's noise is weighted by the UP pulse's share of the cycle, which counts its flicker in full rather than by the square of that share.
 - The dividers, the detector, the buffer's output chain and the supply are not in the budget.
