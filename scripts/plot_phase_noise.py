@@ -56,5 +56,5 @@ def main(folder, output):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: plot_phase_noise.py MODEL_RUN_FOLDER OUTPUT.png  (one corner's folder, or the one holding them)")
+        sys.exit("usage: plot_phase_noise.py MODEL_RUN_FOLDER OUTPUT.png  (a corner's folder, or the one above)")
     main(sys.argv[1], sys.argv[2])

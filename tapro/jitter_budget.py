@@ -14,8 +14,8 @@ SIDES = {"ring": "ring", "bias": "ring", "r1": "ring", "pump": "reference", "ref
 
 def on_grid(frequency_hz, spectrum, at):
     """A spectrum interpolated in log f and log density onto other frequencies inside its sweep."""
-    frequency_hz = phase_noise._finite("the sweep", frequency_hz, positive=True)
-    spectrum = phase_noise._finite("a spectrum", spectrum)
+    frequency_hz = phase_noise.finite("the sweep", frequency_hz, positive=True)
+    spectrum = phase_noise.finite("a spectrum", spectrum)
     at = np.asarray(at, float)
     if spectrum.shape != frequency_hz.shape or np.any(spectrum <= 0):
         raise JitterError("a spectrum must be positive at every frequency of its sweep")
@@ -29,7 +29,7 @@ def amplitude_on_grid(frequency_hz, spectrum, at):
 
     A device that is off gives zero, which a log of the density could not carry.
     """
-    frequency_hz = phase_noise._finite("the sweep", frequency_hz, positive=True)
+    frequency_hz = phase_noise.finite("the sweep", frequency_hz, positive=True)
     spectrum = np.asarray(spectrum, float)
     at = np.atleast_1d(np.asarray(at, float))
     if np.any(spectrum < 0) or not np.all(np.isfinite(spectrum)):

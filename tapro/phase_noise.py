@@ -28,7 +28,7 @@ def offsets(points=400, low=LOW_HZ, high=HIGH_HZ):
     return np.geomspace(low, high, points)
 
 
-def _finite(name, values, positive=False):
+def finite(name, values, positive=False):
     values = np.asarray(values, float)
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise JitterError(f"{name} is empty or not finite")
@@ -41,14 +41,14 @@ def kick_sensitivity(edges, kicks, charge):
     """Each kick's phase in the cycle and the edge shift per coulomb that it caused.
 
     edges are the rising edges of the observed phase, kicks the centre times of equal charge
-    kicks. Around each kick, up to WINDOW_CYCLES settled edges on each side are fitted by one line with a step at the kick, so the shift is read against the
-    settled phase before it and a slow drift of the period cancels. Edges within SETTLE_CYCLES
-    after a kick are left out. A positive shift makes every later edge late. Returns the
-    phases (0 to 1 after the edge before the kick), the shifts per coulomb, and the worst rms
-    residual of the fits in seconds.
+    kicks. Around each kick, up to WINDOW_CYCLES settled edges on each side are fitted by one
+    line with a step at the kick, so the shift is read against the settled phase before it and
+    a slow drift of the period cancels. Edges within SETTLE_CYCLES after a kick are left out.
+    A positive shift makes every later edge late. Returns the phases (0 to 1 after the edge
+    before the kick), the shifts per coulomb, and the worst rms residual of the fits in seconds.
     """
-    edges = _finite("the edge times", edges)
-    kicks = np.sort(_finite("the kick times", kicks))
+    edges = finite("the edge times", edges)
+    kicks = np.sort(finite("the kick times", kicks))
     if not (math.isfinite(charge) and charge != 0):
         raise JitterError(f"the kick charge must be finite and not zero, not {charge}")
     if edges.size < 10 or np.any(np.diff(edges) <= 0):
@@ -82,7 +82,7 @@ def kick_sensitivity(edges, kicks, charge):
 
 def periodic(phases, values, at):
     """Values of a function of the cycle's phase (0 to 1) at other phases, interpolated around the cycle."""
-    phases, values = _finite("the phases", phases), _finite("the values", values)
+    phases, values = finite("the phases", phases), finite("the values", values)
     if phases.shape != values.shape or phases.size < 4:
         raise JitterError("a periodic function needs four or more points, as equal arrays")
     return np.interp(np.asarray(at, float) % 1.0, phases % 1.0, values, period=1.0)
@@ -99,11 +99,11 @@ def ring_timing(frequency_hz, devices):
     harmonic enters through the rest of the product's power. Devices are independent of each
     other, and each one's noise keeps its sign over the cycle.
     """
-    frequency_hz = _finite("the offsets", frequency_hz, positive=True)
+    frequency_hz = finite("the offsets", frequency_hz, positive=True)
     rate = np.zeros_like(frequency_hz)
     for weighted, white in devices:
-        weighted = _finite("a weighted noise amplitude", weighted)
-        white = _finite("a white amplitude", white)
+        weighted = finite("a weighted noise amplitude", weighted)
+        white = finite("a white amplitude", white)
         if weighted.ndim != 2 or weighted.shape[1] != frequency_hz.size or white.shape != (weighted.shape[0],):
             raise JitterError("each phase of the cycle needs one amplitude for each offset and one white amplitude")
         mean = np.mean(weighted, axis=0)
@@ -114,21 +114,21 @@ def ring_timing(frequency_hz, devices):
 
 def tuning_timing(frequency_hz, vctrl_spectrum, kvco_hz_per_v, carrier_hz):
     """Free-running timing spectrum from a noise voltage referred to vctrl, s^2/Hz."""
-    frequency_hz = _finite("the offsets", frequency_hz, positive=True)
-    vctrl_spectrum = _finite("the vctrl spectrum", vctrl_spectrum)
+    frequency_hz = finite("the offsets", frequency_hz, positive=True)
+    vctrl_spectrum = finite("the vctrl spectrum", vctrl_spectrum)
     if vctrl_spectrum.shape != frequency_hz.shape or np.any(vctrl_spectrum < 0):
         raise JitterError("the vctrl spectrum must be one non-negative value for each offset")
-    _finite("Kvco and the carrier", [kvco_hz_per_v, carrier_hz], positive=True)
+    finite("Kvco and the carrier", [kvco_hz_per_v, carrier_hz], positive=True)
     return vctrl_spectrum * (kvco_hz_per_v / carrier_hz) ** 2 / (2 * np.pi * frequency_hz) ** 2
 
 
 def resistor_at_vctrl(frequency_hz, r1_ohm, c0_f, c2_f, temperature_c):
     """Spectrum at vctrl, V^2/Hz, of R1's thermal noise with the pump's output open."""
-    _finite("R1, C0 and C2", [r1_ohm, c0_f, c2_f], positive=True)
+    finite("R1, C0 and C2", [r1_ohm, c0_f, c2_f], positive=True)
     kelvin = temperature_c + 273.15
     if not kelvin > 0:
         raise JitterError(f"{temperature_c} C is below absolute zero")
-    s = 2j * np.pi * _finite("the offsets", frequency_hz, positive=True)
+    s = 2j * np.pi * finite("the offsets", frequency_hz, positive=True)
     divider = (1 / (s * c2_f)) / (r1_ohm + 1 / (s * c0_f) + 1 / (s * c2_f))
     return 4 * BOLTZMANN * kelvin * r1_ohm * np.abs(divider) ** 2
 
@@ -139,17 +139,17 @@ def pump_timing(current_spectrum, gain_a, reference_hz):
     gain_a is the detector's charge per cycle per second of phase error, so a mean current i
     stands for a phase error of i / (gain x reference).
     """
-    current_spectrum = _finite("the pump's spectrum", current_spectrum)
+    current_spectrum = finite("the pump's spectrum", current_spectrum)
     if np.any(current_spectrum < 0):
         raise JitterError("the pump's spectrum is negative")
-    _finite("the detector gain and the reference", [gain_a, reference_hz], positive=True)
+    finite("the detector gain and the reference", [gain_a, reference_hz], positive=True)
     return current_spectrum / (gain_a * reference_hz) ** 2
 
 
 def sampled_edges(frequency_hz, edge_rms_s, reference_hz):
     """Flat timing spectrum, s^2/Hz, of independent edge errors of a given rms once a cycle."""
-    frequency_hz = _finite("the offsets", frequency_hz, positive=True)
-    _finite("the edge rms", [edge_rms_s])
+    frequency_hz = finite("the offsets", frequency_hz, positive=True)
+    finite("the edge rms", [edge_rms_s])
     if edge_rms_s < 0 or np.any(frequency_hz > reference_hz / 2):
         raise JitterError("edge errors are defined up to half the reference, with a non-negative rms")
     return np.full_like(frequency_hz, edge_rms_s ** 2 / (reference_hz / 2))
@@ -157,18 +157,18 @@ def sampled_edges(frequency_hz, edge_rms_s, reference_hz):
 
 def edge_rms(frequency_hz, voltage_spectrum, slew_v_per_s):
     """rms edge error of a threshold crossed at slew_v_per_s, from a voltage spectrum integrated over frequency_hz."""
-    frequency_hz = _finite("the frequencies", frequency_hz, positive=True)
-    voltage_spectrum = _finite("the voltage spectrum", voltage_spectrum)
+    frequency_hz = finite("the frequencies", frequency_hz, positive=True)
+    voltage_spectrum = finite("the voltage spectrum", voltage_spectrum)
     if voltage_spectrum.shape != frequency_hz.shape or np.any(voltage_spectrum < 0):
         raise JitterError("the voltage spectrum must be one non-negative value for each frequency")
-    _finite("the slew rate", [slew_v_per_s], positive=True)
+    finite("the slew rate", [slew_v_per_s], positive=True)
     return math.sqrt(integrate(frequency_hz, voltage_spectrum)) / slew_v_per_s
 
 
 def shaped(frequency_hz, timing, loop_gain, side):
     """A source's timing spectrum at the output: H = G / (1 + G) at the reference, 1 - H at the ring."""
-    frequency_hz = _finite("the offsets", frequency_hz, positive=True)
-    timing = _finite("the timing spectrum", timing)
+    frequency_hz = finite("the offsets", frequency_hz, positive=True)
+    timing = finite("the timing spectrum", timing)
     gain = np.asarray(loop_gain(frequency_hz), complex)
     if not np.all(np.isfinite(gain)):
         raise JitterError("the loop gain is not finite")
@@ -181,8 +181,8 @@ def shaped(frequency_hz, timing, loop_gain, side):
 
 def integrate(frequency_hz, spectrum):
     """Integral of a spectrum over its frequencies, trapezoids in log f."""
-    frequency_hz = _finite("the frequencies", frequency_hz, positive=True)
-    spectrum = _finite("the spectrum", spectrum)
+    frequency_hz = finite("the frequencies", frequency_hz, positive=True)
+    spectrum = finite("the spectrum", spectrum)
     if frequency_hz.shape != spectrum.shape or frequency_hz.size < 2 or np.any(np.diff(frequency_hz) <= 0):
         raise JitterError("a spectrum needs two or more rising frequencies, one value each")
     weighted = spectrum * frequency_hz
@@ -196,7 +196,7 @@ def rms_jitter(frequency_hz, timing):
 
 def phase_noise_dbc(timing, carrier_hz):
     """Single-sideband phase noise in dBc/Hz at the carrier from a timing spectrum."""
-    timing = _finite("the timing spectrum", timing)
+    timing = finite("the timing spectrum", timing)
     return 10 * np.log10((2 * np.pi * carrier_hz) ** 2 * timing / 2)
 
 
@@ -205,7 +205,7 @@ def worst(jitters):
     if not jitters:
         raise JitterError("no jitter to pick from")
     for key, value in jitters.items():
-        _finite(f"the jitter at {key}", [value])
+        finite(f"the jitter at {key}", [value])
     return max(jitters, key=lambda key: jitters[key])
 
 
@@ -217,9 +217,9 @@ def dither(bleed_a, icp_a, q0_c, r1_ohm, c0_f, c2_f, kvco_hz_per_v, carrier_hz, 
     moves the ring's frequency, and its integral is the edge deviation, deterministic and
     periodic at the reference. The ripple lies far above the bandwidth, so the loop is left open.
     """
-    _finite("the bleed, Icp, R1, C0, C2, Kvco, carrier and reference",
+    finite("the bleed, Icp, R1, C0, C2, Kvco, carrier and reference",
             [bleed_a, icp_a, r1_ohm, c0_f, c2_f, kvco_hz_per_v, carrier_hz, reference_hz], positive=True)
-    _finite("Q0", [q0_c])
+    finite("Q0", [q0_c])
     period = 1 / reference_hz
     charge = bleed_a * period
     width = max(charge - q0_c, 0.0) / icp_a
