@@ -10,4 +10,4 @@ After en the bias lines take well over 100 ns to settle. At 80 ns the ring's per
 
 ## Fix
 
-The kick run now starts from the operating point with en high, and one larger kick of 20 fC at 0.5 ns moves the ring off its balanced point. The period then settles within a few femtoseconds in about 20 cycles, so the kicks start at 40 ns. Each kick is read from its own fit, a line with a step through up to four settled edges on each side, and edges within 5% of a cycle of any kick are left out. The worst residual of these fits was 6 fs at tt, against shifts of up to 5.7 ps.
+The kick run now starts from the operating point with en high, and one larger kick of 20 fC at 0.5 ns moves the ring off its balanced point. The period then settles within a few femtoseconds in about 20 cycles, so the kicks start at 40 ns. Each kick is read from its own fit, a line with a step through up to four settled edges on each side, and edges within 5% of a cycle of any kick are left out. The worst residual of these fits was 11 fs in the model bench at tt on commit 6a019f0, against shifts of up to 5.7 ps.
