@@ -12,8 +12,8 @@ Tapro supply bench: clkout edge deviation for 10 mV peak at 100 MHz on AVDD, vct
 * run selection, set from the control section
 .param band=3 vset=0.6 ripple=0
 
-* AVDD pin, its ripple starting at 30 ns, a whole number of its periods
-vavdd avdd_pin 0 sin({vdd} {ripple} 100meg 30n 0 0)
+* AVDD pin, its ripple starting at 20 ns, a whole number of its periods
+vavdd avdd_pin 0 sin({vdd} {ripple} 100meg 20n 0 0)
 vdvdd dvdd 0 {dvdd}
 
 * Supply network of the oscillator as planned. The AVDD strap from the pad to the oscillator is
@@ -95,7 +95,7 @@ let v2 = 0
 alterparam band=3
 alterparam vset=0.6
 reset
-tran 33p 24n 0 33p
+tran 33p 20n 0 33p
 meas tran tp trig v(clkout) val=0.55 rise=1 td=8n targ v(clkout) val=0.55 rise=6 td=8n
 let const.best = floor(const.target*tp/5*8 - 4.5)
 let const.f0 = 5/tp
@@ -108,7 +108,7 @@ end
 alterparam band=$&const.best
 if const.best ne 3
   reset
-  tran 33p 24n 0 33p
+  tran 33p 20n 0 33p
   meas tran tp trig v(clkout) val=0.55 rise=1 td=8n targ v(clkout) val=0.55 rise=6 td=8n
   let const.f0 = 5/tp
 end
@@ -117,22 +117,22 @@ end
 let const.v1 = const.v0 + (const.target - const.f0)/(0.6*const.f0)
 alterparam vset=$&const.v1
 reset
-tran 33p 24n 0 33p
-meas tran tp trig v(clkout) val=0.55 rise=1 td=8n targ v(clkout) val=0.55 rise=9 td=8n
-let const.f1 = 8/tp
+tran 33p 20n 0 33p
+meas tran tp trig v(clkout) val=0.55 rise=1 td=8n targ v(clkout) val=0.55 rise=6 td=8n
+let const.f1 = 5/tp
 let const.v2 = const.v1
 if abs(const.f1 - const.f0) > 1e5
   let const.v2 = const.v1 + (const.target - const.f1)*(const.v1 - const.v0)/(const.f1 - const.f0)
 end
 
-* One run at 200 steps a 600 MHz cycle. Up to 30 ns it runs without ripple, and its edges
-* from 10 to 30 ns give the measurement's own floor, which must be near zero. A large value
+* One run at 200 steps a 600 MHz cycle. Up to 20 ns it runs without ripple, and its edges
+* from 10 to 20 ns give the measurement's own floor, which must be near zero. A large value
 * there means the operating point drifts or the step is too coarse. The ripple then gets one
 * period to settle and eight to be measured.
 alterparam vset=$&const.v2
 alterparam ripple=10m
 reset
-tran 8.33p 120n 0 8.33p
+tran 8.33p 110n 0 8.33p
 wrdata ripple.txt v(clkout) v(vctrl) v(b0) v(b1) v(b2)
 .endc
 .end

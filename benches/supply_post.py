@@ -17,7 +17,7 @@ RIPPLE_HZ = 100e6
 RIPPLE_V = 0.01
 PERIODS = 8
 # the quiet stretch before the ripple starts, and the settling after it
-QUIET = (10e-9, 30e-9)
+QUIET = (10e-9, 20e-9)
 SETTLE = 10e-9
 COLUMNS = ["v(clkout)", "v(vctrl)", "v(b0)", "v(b1)", "v(b2)"]
 

@@ -99,9 +99,9 @@ def write_table(path, time, clkout, band=3, vctrl=0.6):
 
 
 def test_post_prints_the_ripple_figures(tmp_path):
-    time, clean = modulated_clock(600e6, 0.0, 100e6, 120.004e-9, step=4e-12)
-    _, moved = modulated_clock(600e6, 3e-12, 100e6, 120.004e-9, step=4e-12)
-    clkout = np.where(time < 30e-9, clean, moved)
+    time, clean = modulated_clock(600e6, 0.0, 100e6, 110.004e-9, step=4e-12)
+    _, moved = modulated_clock(600e6, 3e-12, 100e6, 110.004e-9, step=4e-12)
+    clkout = np.where(time < 20e-9, clean, moved)
     write_table(tmp_path / "ripple.txt", time, clkout, band=5, vctrl=0.61)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -127,7 +127,7 @@ def test_post_fails_on_a_garbled_table(tmp_path):
 
 
 def test_post_fails_on_a_run_too_short_to_settle(tmp_path):
-    time, clkout = modulated_clock(600e6, 3e-12, 100e6, 100e-9, step=4e-12)
+    time, clkout = modulated_clock(600e6, 3e-12, 100e6, 90e-9, step=4e-12)
     write_table(tmp_path / "ripple.txt", time, clkout)
     result = run_post(tmp_path)
     assert result.returncode != 0
