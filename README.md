@@ -2,7 +2,7 @@
 
 Tapro is a 400 to 600 MHz integer-N clock PLL for the transmit side of a 0.8 to 1.2 Gb/s double-data-rate serial link, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8, 10 or 12 and drives the serializer clock, eight sg13g2_dfrbp_1 clock pins plus 20 fF of wire. The analog core is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. A five-stage current-starved ring with binary band legs is tuned by a degenerated V-to-I, and a reset-free phase detector drives a switched-source pump whose current is a fraction of AVDD across an rppd resistor, trimmed from a counted Kvco. The control logic `tapro_ctrl` is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog loop closes the loop around it.
 
-Every analog block is on transistors, and the whole loop locks on transistors at tt, ss and ff. The logic calibrates the band and the pump from counts and locks the model at every N. The drawn oscillator, the supply and buffer benches, the jitter budget and the logic's flow come later, and `signoff/pending` lists each of them.
+Every analog block is on transistors, and the whole loop locks on transistors at tt, ss and ff. The logic calibrates the band and the pump from counts and locks the model at every N. The drawn oscillator, the buffer bench, the jitter budget and the logic's flow come later, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -151,6 +151,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff 
 | Bench | Files | Figures |
 |---|---|---|
 | vco | benches/vco.sp, benches/vco_post.py | control voltage for 400, 500 and 600 MHz in the best band, pulse ratio while band code and taps switch, drift at a fixed band code, Kvco/f and frequencies of every band |
+| supply | benches/supply.sp, benches/supply_post.py | clkout edge deviation, peak to peak, for 10 mV at 100 MHz on AVDD at 600 MHz, with the floor of the same run before the ripple starts, the band, vctrl and frequency used, and the supply term at 100 MHz in phase and in quadrature |
 | pfd | benches/pfd.sp, benches/pfd_post.py | net pump charge against phase through the real detector, each phase held for two cycles: gain near zero over gain far out, UP when the reference leads, offset under mismatch |
 | pump | benches/pump.sp, benches/pump_post.py | pulse transfer slope and Q0 of each side, Icp at every code, bleed and assist currents, UP/DN match at AVDD 1.14 V, time from pump_en to the first right pulse |
 | detector | benches/detector.sp, benches/detector_post.py | mean pump current with fb from div456 20% fast and slow at each N, over whole beats at four starts |
@@ -161,5 +162,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff 
 | logic | benches/logic.py | the self-checking bench of tapro_ctrl around the model (35 cases) under Icarus and Verilator, and the reset test in Icarus |
 
 The loop runs 2.4 us past its step at tt and ss and 3.4 us at ff, which is what each corner needs to come within 10 ps of its final phase and then hold it for 50 reference cycles. At ff, the slowest to settle, the phase comes within 10 ps about 2.1 us after the step. Each corner's whole run was recorded under 30 minutes, so no corner takes the two-run pair that the specification allows, and that choice is fixed in `signoff/tapro.toml`.
+
+The supply bench holds the oscillator core, the buffer with its real load and the wire loads of `spice/tapro_pll.spice`, with vctrl on the loop filter. AVDD reaches the block through the planned 1 ohm strap and the block's own 5 pF of cap_cmim, whose corner lies near 30 GHz, so the 10 mV of ripple arrives whole. The deck finds its own operating point at each corner. It picks the band nearest 600 MHz at 0.6 V from band 3's frequency there and the plan's (5 + code) law, and finds vctrl in that band by a short secant search, and the operating point then holds vctrl there through 100 Mohm, which leaves only the filter to hold it at 100 MHz. One run at 200 steps a 600 MHz cycle gives 10 ns without ripple, whose edge deviation is the measurement's floor, and then eight ripple periods after one to settle. The edge deviation is measured by `tapro/edges.py` against the least-squares line through the rising edges.
 
 The measurement code lives in `tapro/` and its tests in `tests/`. The design review is in `doc/design_review.rst`, each design failure met so far has a note in `doc/failures/`, and the recorded attempts at rows still missed are in `doc/attempts/`.

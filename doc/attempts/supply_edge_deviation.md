@@ -1,0 +1,20 @@
+# Attempts at the supply edge deviation row
+
+The row supply_edge_deviation holds the peak-to-peak deviation of the clkout rising edges from an ideal clock at most 12 ps, for 10 mV peak at 100 MHz on AVDD, with the oscillator at 600 MHz in the band each corner uses and vctrl held on the loop filter. All figures are from the schematic.
+
+Two kinds of run are listed. A bench run is `signoff sim signoff/tapro.toml supply --corner C` on the commit named. A probe run is the same deck with the corner's model lines from that bench's own run, started at the band and vctrl that the bench had found, run for 45 ns with the ripple from the start, and measured over the three ripple periods from 15 to 45 ns with `tapro.edges`. The probe runs were only used to choose the change and are not sign-off figures. In the table, in phase and quadrature are the parts of the supply term at 100 MHz, in MHz/V, that `tapro.edges.supply_gain` returns from the clkout edges.
+
+| Attempt | Change | Run | Edge deviation, in phase, quadrature |
+|---|---|---|---|
+| 1 | none, the core as on commit 5a4934e | bench, tt, the first form of the deck, with the ripple from the start of the run and ten periods measured | 25.6 ps, +479, -76 |
+| 2 | about 1.2 pF of cap_cmim from vbn to vss | probe, tt | 21.1 ps, +410, -181 |
+| 3 | about 0.5 pF of cap_cmim from pt and from vp to avdd | probe, tt | 10.1 ps, +173, -109 |
+| 4 | attempt 3, with about 0.5 pF also on the bias's cell diode line and on vbp, to avdd | probe, tt | 11.8 ps, +176, -140 |
+| 5 | about 1 pF from vp to avdd alone | probe, tt | 21.3 ps, +398, -113 |
+| 6 | about 1 pF from pt and from vp to avdd | probe, tt | 10.0 ps, +83, -151 |
+| 7 | attempt 6 with attempt 2 | bench, ss and ff, on the tree of commit 1bf7654 with the change | 14.9 ps, +174, -205 at ss; 10.8 ps, -72, -173 at ff |
+| 8 | about 1 pF and then 2 pF from pt to avdd alone | probe, ss | 14.6 ps, +213, -168; 15.4 ps, +184, -196 |
+| 9 | attempt 6 with about 2 pF from tune to vss | probe, ss and ff | 8.3 ps, +73, -117 at ss; 10.2 ps, -165, -40 at ff |
+| 10 | attempt 9 with pt's capacitor at about 0.5 pF | probe, ss and ff | 7.0 ps, +79, -91 at ss; 7.0 ps, -122, +11 at ff |
+
+Attempt 10 was kept (commit 6caa395), and its bench figures at every corner are in DR19 of the design review. The buffer alone adds a lagging term of about -55 to -75 MHz/V, seen in the probe runs as the difference between the edges on ph4 and on clkout, so capacitors that make the core lag as well were kept small.
