@@ -17,7 +17,6 @@ Xrv sr vss vss rppd w=0.5u l=160u  ; slope of the V-to-I, sets Kvco/f near 0.6 /
 Xnb pt vbn vss vss sg13_lv_nmos w=2.5u l=1u ad=0.85p as=0.85p pd=5.68u ps=5.68u  ; 0.625 of the bias diode, about 8 uA of offset at tt
 * tuning current diode and its legs, one unit is 8 um of PMOS at L = 0.5 um
 Xpd pt pt sd avdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; one unit, wide for a low Vsg and headroom above the V-to-I
-Xcpt pt avdd cap_cmim w=18u l=18.3u  ; about 0.5 pF, so the leg gates follow 100 MHz supply ripple, which they followed only to 88% at tt without it
 Xsd sd enb avdd avdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; matches the leg switches
 Xpo pt en avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the mirror off with en low
 Xpl5 tune pt sl5 avdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u  ; base leg, five units

@@ -3,8 +3,6 @@
 * PMOS starving bias made here from tune
 Xnr vp tune vss vss sg13_lv_nmos w=4u l=0.26u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half the tune diode, so the reference costs half its current
 Xpr vp vp avdd avdd sg13_lv_pmos w=12u l=0.26u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u  ; PMOS reference, three times the NMOS for mobility
-Xcvp vp avdd cap_cmim w=26u l=26u  ; about 1 pF, holds the PMOS starve gates to avdd against 100 MHz supply ripple
-Xctune tune vss cap_cmim w=37u l=37u  ; about 2 pF, filters the 100 MHz supply ripple that the band legs pass into tune
 * stage 1, ph4 to ph0
 Xn1s ns1 tune vss vss sg13_lv_nmos w=32u l=0.26u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u  ; starve, 8x the ring reference and 4x the tune diode
 Xn1 ph0 ph4 ns1 vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; switch at Lmin, strong enough to leave the starve device in control
