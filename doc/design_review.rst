@@ -207,18 +207,17 @@ while the pump and the model were built and have not had that reading yet, so th
      - serious
      - The ring's supply coefficient is +218 MHz/V at ss in band 3 at 0.6 V, 11.6 ps of edge
        deviation against the 12 ps row and more at 600 MHz.
-     - The supply bench found the term at 100 MHz much larger than the static one, about +480 MHz/V
-       at tt, because the PMOS gate lines pt and vp lagged AVDD and tune picked up the ripple. pt
-       and vp now have about 0.5 pF and 1 pF of cap_cmim to avdd and tune about 2 pF to vss, which
-       re-centres the term so that ss and ff split the spread at 100 MHz. The failure note on supply
-       ripple and the attempts at the supply edge deviation row give the runs. The local regulator
-       stays the fallback. The capacitors put a pole between vctrl and tune near 23 MHz at tt and
-       17 MHz at ss, which adds about 2.5 and 3.5 degrees of lag at the 1.27 MHz crossover (an AC
-       run of bias, bands and ring about the bench's operating point). The model's margin rows do
-       not carry that lag.
-     - Row supply_edge_deviation (supply bench). With ``signoff sim signoff/tapro.toml supply
-       --corner C`` on commit 6caa395 (schematic) it reads 3.78, 7.35 and 8.86 ps at tt, ss and ff,
-       with in-phase terms of -14, +78 and -126 MHz/V and lagging ones of -39, -93 and +4 MHz/V.
+     - The supply bench found the term at 100 MHz much larger than the static one, about +465 MHz/V
+       in phase at ss, because the PMOS gate lines pt and vp lag AVDD and tune picks up the ripple.
+       Capacitors of cap_cmim from pt and vp to avdd and from tune to vss met the row at every
+       corner (3.78, 7.35 and 8.86 ps at tt, ss and ff on commit 6caa395), but they slowed the path
+       from vctrl to tune so much that the vco bench's plateaus no longer settled at ss, and they
+       were taken out again. The failure note on supply ripple and the attempts at the supply edge
+       deviation row give the runs. Open: either those capacitors with longer vco plateaus and the
+       loop's lower margin accepted, or the local regulator that the plan keeps as the fallback.
+     - Row supply_edge_deviation (supply bench), missed and listed in ``signoff/pending``. With
+       ``signoff sim signoff/tapro.toml supply --corner C`` on commit b6a47e8 (schematic) it reads
+       26.02, 25.61 and 22.56 ps at tt, ss and ff.
    * - DR20
      - moderate
      - The whole transistor loop took 26 to 28.5 minutes a corner for 4.5 us, near the 30 minutes

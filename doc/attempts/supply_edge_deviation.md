@@ -16,5 +16,8 @@ Two kinds of run are listed. A bench run is `signoff sim signoff/tapro.toml supp
 | 8 | about 1 pF and then 2 pF from pt to avdd alone | probe, ss | 14.6 ps, +213, -168; 15.4 ps, +184, -196 |
 | 9 | attempt 6 with about 2 pF from tune to vss | probe, ss and ff | 8.3 ps, +73, -117 at ss; 10.2 ps, -165, -40 at ff |
 | 10 | attempt 9 with pt's capacitor at about 0.5 pF | probe, ss and ff | 7.0 ps, +79, -91 at ss; 7.0 ps, -122, +11 at ff |
+| 11 | attempt 9 without pt's capacitor, so about 1 pF from vp to avdd and 2 pF from tune to vss | probe, ss and ff | 7.9 ps, +142, -12 at ss; 5.8 ps, +51, +72 at ff |
 
-Attempt 10 was kept (commit 6caa395), and its bench figures at every corner are in DR19 of the design review. The buffer alone adds a lagging term of about -55 to -75 MHz/V, seen in the probe runs as the difference between the edges on ph4 and on clkout, so capacitors that make the core lag as well were kept small.
+Attempt 10 went into commit 6caa395, where the bench read 3.78, 7.35 and 8.86 ps at tt, ss and ff (in phase -14, +78 and -126, quadrature -39, -93 and +4). The vco bench at ss on the same tree then stopped in its post, because the plateaus after large vctrl steps had not settled behind the slower path from vctrl to tune, so the capacitors were taken out again in commit b6a47e8. There the bench reads 26.02, 25.61 and 22.56 ps at tt, ss and ff (in phase +476, +465 and +410, quadrature -77, -70 and -114). The buffer alone adds a lagging term of about -55 to -75 MHz/V, seen in the probe runs as the difference between the edges on ph4 and on clkout, so capacitors that make the core lag as well were kept small.
+
+Attempt 11 leaves pt as it was. An AC run of bias, bands and ring at ss puts the pole between vctrl and tune near 32 MHz with it, against 50 MHz without capacitors and 17 MHz with attempt 10, so it costs the loop about 1 degree at crossover.
