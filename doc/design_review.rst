@@ -212,9 +212,12 @@ while the pump and the model were built and have not had that reading yet, so th
        Capacitors of cap_cmim from pt and vp to avdd and from tune to vss met the row at every
        corner (3.78, 7.35 and 8.86 ps at tt, ss and ff on commit 6caa395), but they slowed the path
        from vctrl to tune so much that the vco bench's plateaus no longer settled at ss, and they
-       were taken out again. The failure note on supply ripple and the attempts at the supply edge
-       deviation row give the runs. Open: either those capacitors with longer vco plateaus and the
-       loop's lower margin accepted, or the local regulator that the plan keeps as the fallback.
+       were taken out again. With the capacitors on vp and tune alone the row was met (7.23, 8.77
+       and 5.37 ps), but the vco bench at ss still saw unsettled plateaus and read band_drift_low
+       0.2834 V, so those were taken out as well. The failure note on supply ripple and the
+       attempts at the supply edge deviation row give the runs. What remains is a choice between
+       such capacitors, with longer vco plateaus and the loop's lower margin accepted, and the
+       local regulator that the plan keeps as the fallback.
      - Row supply_edge_deviation (supply bench), missed and listed in ``signoff/pending``. With
        ``signoff sim signoff/tapro.toml supply --corner C`` on commit b6a47e8 (schematic) it reads
        26.02, 25.61 and 22.56 ps at tt, ss and ff.

@@ -21,3 +21,5 @@ Two kinds of run are listed. A bench run is `signoff sim signoff/tapro.toml supp
 Attempt 10 went into commit 6caa395, where the bench read 3.78, 7.35 and 8.86 ps at tt, ss and ff (in phase -14, +78 and -126, quadrature -39, -93 and +4). The vco bench at ss on the same tree then stopped in its post, because the plateaus after large vctrl steps had not settled behind the slower path from vctrl to tune, so the capacitors were taken out again in commit b6a47e8. There the bench reads 26.02, 25.61 and 22.56 ps at tt, ss and ff (in phase +476, +465 and +410, quadrature -77, -70 and -114). The buffer alone adds a lagging term of about -55 to -75 MHz/V, seen in the probe runs as the difference between the edges on ph4 and on clkout, so capacitors that make the core lag as well were kept small.
 
 Attempt 11 leaves pt as it was. An AC run of bias, bands and ring at ss puts the pole between vctrl and tune near 32 MHz with it, against 50 MHz without capacitors and 17 MHz with attempt 10, so it costs the loop about 1 degree at crossover.
+
+Attempt 11 was also run on the benches, on the tree of commit 42b3d0d with the two capacitors added to tapro_ring. The supply bench read 7.23, 8.77 and 5.37 ps at tt, ss and ff (in phase +113, +141 and +52, quadrature +55, -9 and +75). The vco bench at ss then gave band_drift_low 0.2834 V, under its 0.3 V row where it had been 0.3469 V, and band_drift_high 1.1382 V against 1.1045 V before, with df_davdd_mhz_per_v at +203.7 and f(7, 0.6 V) at 726 MHz. Its plateaus after large vctrl steps were again still settling, so attempt 11 was not kept either. The vco bench at tt and ff was not run on it.
