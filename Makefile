@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP := build/.setup
 
-.PHONY: setup test sim loop behavioural signoff datasheet clean
+.PHONY: setup test sim loop behavioural signoff datasheet layout clean
 
 $(SETUP): requirements.txt
 	mkdir -p build
@@ -25,6 +25,18 @@ sim: $(SETUP)
 loop: $(SETUP)
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/plot_lock.py build/signoff/tapro.sim.loop/spec/loop/tt doc/lock_transient.png
+
+# drawn oscillator core (tapro_ring, tapro_bands and tapro_bias), one Magic script a cell
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	test -s $@
 
 behavioural: $(SETUP)
 	$(PYTHON) bench/behavioural/closed_loop.py
