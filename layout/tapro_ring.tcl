@@ -18,9 +18,9 @@ array set size {
 set stages 5
 set column 16.6
 set first 8.0
-set gap 5.0
-set track_pitch 0.8
-set track_width 0.4
+set gap 7.6
+set track_pitch 1.2
+set track_width 0.3
 
 set root [file normalize [file dirname [info script]]/..]
 file mkdir $root/build/layout
@@ -114,9 +114,15 @@ set x_small [expr {$x_ref + 4.0}]
 set right [expr {$x_small + 10.6}]
 set x_plate [expr {$x_ref + 1.6}]
 
-proc track {k} {
+# Tracks in the order ph0 ph2 ph4 ph1 ph3 from the bottom, so each lies beside the phases two stages
+# away, which switch the same way as it, and no inverter's input runs beside its own output.
+proc level {slot} {
     global y_track0 track_pitch
-    return [expr {$y_track0 + $k * $track_pitch}]
+    return [expr {$y_track0 + $slot * $track_pitch}]
+}
+
+proc track {k} {
+    return [level [lindex {0 3 1 4 2} $k]]
 }
 
 # Substrate and well ties along the bottom and top edges
@@ -148,11 +154,11 @@ for {set k 0} {$k < $stages} {incr k} {
 
 # A shield on avdd above and below the tracks gives the outer phases the same neighbours as the inner ones
 set x_shield [expr {$left + 1.0}]
-foreach k [list -1 $stages] {
-    set y [track $k]
+foreach slot [list -1 $stages] {
+    set y [level $slot]
     rect metal3 $x_shield [expr {$y - $track_width / 2}] $right [expr {$y + $track_width / 2}]
 }
-rect metal3 $x_shield [expr {[track -1] - $track_width / 2}] [expr {$x_shield + 0.4}] [expr {$y_avdd + 0.15}]
+rect metal3 $x_shield [expr {[level -1] - $track_width / 2}] [expr {$x_shield + 0.4}] [expr {$y_avdd + 0.15}]
 via via2 [expr {$x_shield + 0.2}] $y_avdd
 
 # Five identical stages, stage k driving phase k from phase k - 1
