@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP := build/.setup
 
-.PHONY: setup test sim loop behavioural signoff datasheet layout clean
+.PHONY: setup test sim loop behavioural signoff datasheet layout layout_plot clean
 
 $(SETUP): requirements.txt
 	mkdir -p build
@@ -37,6 +37,10 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	test -s $@
+
+# picture of the drawn cells, with the kit's layer colours through KLayout's own Python
+layout_plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/layout.png
 
 behavioural: $(SETUP)
 	$(PYTHON) bench/behavioural/closed_loop.py
