@@ -2,21 +2,20 @@
 
 # Device sizes, as in spice/tapro_ring.spice: total width, length and fingers in um
 array set size {
-    nstarve  {32   0.26  8}
-    nswitch  {16   0.13  4}
-    pswitch  {32   0.13  8}
-    pstarve  {96   0.26 24}
-    nref     {4    0.26  1}
-    pref     {12   0.26  4}
-    pinvert  {1    0.13  1}
-    ninvert  {0.5  0.13  1}
-    pgate    {1    0.13  1}
-    hold     {0.3  0.13  1}
+    nmos_starve     {32   0.26  8}
+    nmos_switch     {16   0.13  4}
+    pmos_switch     {32   0.13  8}
+    pmos_starve     {96   0.26 24}
+    nmos_reference  {4    0.26  1}
+    pmos_reference  {12   0.26  4}
+    pmos_inverter   {1    0.13  1}
+    nmos_inverter   {0.5  0.13  1}
+    vp_pullup       {1    0.13  1}
+    hold            {0.3  0.13  1}
 }
 
 # Floor plan in um
 set stages 5
-set column 16.6
 set first 8.0
 set gap 7.6
 set track_pitch 1.2
@@ -93,26 +92,28 @@ proc strap {name x first y x1 x2} {
 }
 
 # Rows: starve and switch devices of every stage, centred on these heights
-set hn [finger nstarve]
-set hs [finger nswitch]
-set hp [finger pswitch]
-set hq [finger pstarve]
-set y_nstarve 20.0
-set y_nswitch [expr {$y_nstarve + ($hn + $hs) / 2 + 1.2}]
-set y_pswitch [expr {$y_nswitch + ($hs + $hp) / 2 + $gap}]
-set y_pstarve [expr {$y_pswitch + ($hp + $hq) / 2 + 1.2}]
-set y_vss [expr {$y_nstarve - $hn / 2 - 0.95}]
-set y_avdd [expr {$y_pstarve + $hq / 2 + 0.95}]
-set y_tune [expr {$y_nstarve - $hn / 2 - 0.22}]
-set y_vp [expr {$y_pstarve + $hq / 2 + 0.22}]
-set y_in_low [expr {$y_nswitch + $hs / 2 + 0.22}]
-set y_in_high [expr {$y_pswitch - $hp / 2 - 0.22}]
-set y_track0 [expr {$y_nswitch + $hs / 2 + 0.8}]
+set nmos_starve_finger [finger nmos_starve]
+set nmos_switch_finger [finger nmos_switch]
+set pmos_switch_finger [finger pmos_switch]
+set pmos_starve_finger [finger pmos_starve]
+set y_nmos_starve 20.0
+set y_nmos_switch [expr {$y_nmos_starve + ($nmos_starve_finger + $nmos_switch_finger) / 2 + 1.2}]
+set y_pmos_switch [expr {$y_nmos_switch + ($nmos_switch_finger + $pmos_switch_finger) / 2 + $gap}]
+set y_pmos_starve [expr {$y_pmos_switch + ($pmos_switch_finger + $pmos_starve_finger) / 2 + 1.2}]
+set y_vss [expr {$y_nmos_starve - $nmos_starve_finger / 2 - 0.95}]
+set y_avdd [expr {$y_pmos_starve + $pmos_starve_finger / 2 + 0.95}]
+set y_tune [expr {$y_nmos_starve - $nmos_starve_finger / 2 - 0.22}]
+set y_vp [expr {$y_pmos_starve + $pmos_starve_finger / 2 + 0.22}]
+set y_in_low [expr {$y_nmos_switch + $nmos_switch_finger / 2 + 0.22}]
+set y_in_high [expr {$y_pmos_switch - $pmos_switch_finger / 2 - 0.22}]
+set y_track0 [expr {$y_nmos_switch + $nmos_switch_finger / 2 + 0.8}]
 set left 0.0
-set x_ref [expr {$first + ($stages - 1) * $column + [pitch pstarve] * [fingers pstarve] / 2 + 2.2}]
-set x_small [expr {$x_ref + 4.0}]
+set column [expr {[pitch pmos_starve] * [fingers pmos_starve] + 1.24}]
+set reach [expr {max([pitch nmos_switch] * [fingers nmos_switch], [pitch pmos_switch] * [fingers pmos_switch]) / 2 + 0.96}]
+set x_reference [expr {$first + ($stages - 1) * $column + [pitch pmos_starve] * [fingers pmos_starve] / 2 + 2.2}]
+set x_small [expr {$x_reference + 4.0}]
 set right [expr {$x_small + 10.6}]
-set x_plate [expr {$x_ref + 1.6}]
+set x_plate [expr {$x_reference + 1.6}]
 
 # Tracks in the order ph0 ph2 ph4 ph1 ph3 from the bottom, so each lies beside the phases two stages
 # away, which switch the same way as it, and no inverter's input runs beside its own output.
@@ -135,16 +136,16 @@ rect nsc [expr {$left + 0.2}] [expr {$y_avdd - 0.15}] [expr {$right - 0.2}] [exp
 rect metal1 $left [expr {$y_avdd - 0.25}] $right [expr {$y_avdd + 0.25}]
 
 # Supply plates in metal2 over the starve devices, with vias down to the ties
-rect metal2 $left [expr {$y_vss - 0.25}] $x_plate [expr {$y_nstarve - $hn / 2 + 1.1}]
-rect metal2 $left [expr {$y_pstarve + $hq / 2 - 1.1}] $x_plate [expr {$y_avdd + 0.25}]
+rect metal2 $left [expr {$y_vss - 0.25}] $x_plate [expr {$y_nmos_starve - $nmos_starve_finger / 2 + 1.1}]
+rect metal2 $left [expr {$y_pmos_starve + $pmos_starve_finger / 2 - 1.1}] $x_plate [expr {$y_avdd + 0.25}]
 for {set x [expr {$left + 0.6}]} {$x < $x_plate - 0.3} {set x [expr {$x + 2.0}]} {
     via via1 $x $y_vss
     via via1 $x $y_avdd
 }
 
 # Tuning and PMOS bias gate lines across every stage
-rect metal1 [expr {$first - 3.0}] [expr {$y_tune - 0.08}] [expr {$x_ref + 0.3}] [expr {$y_tune + 0.08}]
-rect metal1 [expr {$first - 8.0}] [expr {$y_vp - 0.08}] [expr {$x_ref + 2.3}] [expr {$y_vp + 0.08}]
+rect metal1 [expr {$first - 3.0}] [expr {$y_tune - 0.08}] [expr {$x_reference + 0.3}] [expr {$y_tune + 0.08}]
+rect metal1 [expr {$first - 8.0}] [expr {$y_vp - 0.08}] [expr {$x_reference + 2.3}] [expr {$y_vp + 0.08}]
 
 # Phase tracks in metal3, one for each phase and all of one length, so every phase sees the same wire
 for {set k 0} {$k < $stages} {incr k} {
@@ -164,41 +165,42 @@ via via2 [expr {$x_shield + 0.2}] $y_avdd
 # Five identical stages, stage k driving phase k from phase k - 1
 for {set k 0} {$k < $stages} {incr k} {
     set x [expr {$first + $k * $column}]
-    set x_in [expr {$x - 3.0}]
-    set x_out [expr {$x + 3.0}]
+    set x_in [expr {$x - $reach}]
+    set x_out [expr {$x + $reach}]
 
-    place sg13_lv_nmos nstarve $x $y_nstarve bottom
-    place sg13_lv_nmos nswitch $x $y_nswitch top
-    place sg13_lv_pmos pswitch $x $y_pswitch bottom
-    place sg13_lv_pmos pstarve $x $y_pstarve top
+    place sg13_lv_nmos nmos_starve $x $y_nmos_starve bottom
+    place sg13_lv_nmos nmos_switch $x $y_nmos_switch top
+    place sg13_lv_pmos pmos_switch $x $y_pmos_switch bottom
+    place sg13_lv_pmos pmos_starve $x $y_pmos_starve top
 
     # starve drains to switch sources
-    set low [expr {$y_nstarve + $hn / 2 - 0.8}]
-    set high [expr {$y_nswitch - $hs / 2 + 0.8}]
-    strap nstarve $x 0 [expr {$y_nstarve - $hn / 2 + 0.8}] [stripe nstarve $x 0] [stripe nstarve $x [fingers nstarve]]
-    strap nstarve $x 1 $low [stripe nstarve $x 0] [stripe nstarve $x [fingers nstarve]]
-    strap nswitch $x 0 $high [stripe nstarve $x 0] [stripe nstarve $x [fingers nstarve]]
-    rect metal2 [stripe nstarve $x 0] $low [stripe nstarve $x [fingers nstarve]] $high
+    set low [expr {$y_nmos_starve + $nmos_starve_finger / 2 - 0.8}]
+    set high [expr {$y_nmos_switch - $nmos_switch_finger / 2 + 0.8}]
+    strap nmos_starve $x 0 [expr {$y_nmos_starve - $nmos_starve_finger / 2 + 0.8}] [stripe nmos_starve $x 0] [stripe nmos_starve $x [fingers nmos_starve]]
+    strap nmos_starve $x 1 $low [stripe nmos_starve $x 0] [stripe nmos_starve $x [fingers nmos_starve]]
+    strap nmos_switch $x 0 $high [stripe nmos_starve $x 0] [stripe nmos_starve $x [fingers nmos_starve]]
+    rect metal2 [stripe nmos_starve $x 0] $low [stripe nmos_starve $x [fingers nmos_starve]] $high
 
-    set low [expr {$y_pswitch + $hp / 2 - 0.8}]
-    set high [expr {$y_pstarve - $hq / 2 + 0.8}]
-    strap pswitch $x 0 $low [stripe pstarve $x 0] [stripe pstarve $x [fingers pstarve]]
-    strap pstarve $x 1 $high [stripe pstarve $x 0] [stripe pstarve $x [fingers pstarve]]
-    strap pstarve $x 0 [expr {$y_pstarve + $hq / 2 - 0.8}] [stripe pstarve $x 0] [stripe pstarve $x [fingers pstarve]]
-    rect metal2 [stripe pstarve $x 0] $low [stripe pstarve $x [fingers pstarve]] $high
+    set low [expr {$y_pmos_switch + $pmos_switch_finger / 2 - 0.8}]
+    set high [expr {$y_pmos_starve - $pmos_starve_finger / 2 + 0.8}]
+    strap pmos_switch $x 0 $low [stripe pmos_starve $x 0] [stripe pmos_starve $x [fingers pmos_starve]]
+    strap pmos_starve $x 1 $high [stripe pmos_starve $x 0] [stripe pmos_starve $x [fingers pmos_starve]]
+    strap pmos_starve $x 0 [expr {$y_pmos_starve + $pmos_starve_finger / 2 - 0.8}] [stripe pmos_starve $x 0] [stripe pmos_starve $x [fingers pmos_starve]]
+    rect metal2 [stripe pmos_starve $x 0] $low [stripe pmos_starve $x [fingers pmos_starve]] $high
 
     # output, switch drains joined at the right
-    set low [expr {$y_nswitch + $hs / 2 - 0.8}]
-    set high [expr {$y_pswitch - $hp / 2 + 0.8}]
-    strap nswitch $x 1 $low [stripe nswitch $x 1] [expr {$x_out + 0.15}]
-    strap pswitch $x 1 $high [stripe pswitch $x 1] [expr {$x_out + 0.15}]
+    set low [expr {$y_nmos_switch + $nmos_switch_finger / 2 - 0.8}]
+    set high [expr {$y_pmos_switch - $pmos_switch_finger / 2 + 0.8}]
+    strap nmos_switch $x 1 $low [stripe nmos_switch $x 1] [expr {$x_out + 0.15}]
+    strap pmos_switch $x 1 $high [stripe pmos_switch $x 1] [expr {$x_out + 0.15}]
     rect metal2 [expr {$x_out - 0.15}] [expr {$low - 0.3}] [expr {$x_out + 0.15}] [expr {$high + 0.3}]
     via via2 $x_out [track $k]
 
     # input, switch gates joined at the left
-    set last [expr {[fingers pswitch] - 1}]
-    rect metal1 [expr {$x_in - 0.15}] [expr {$y_in_low - 0.08}] [expr {[gate nswitch $x [expr {[fingers nswitch] - 1}]] + 0.13}] [expr {$y_in_low + 0.08}]
-    rect metal1 [expr {$x_in - 0.15}] [expr {$y_in_high - 0.08}] [expr {[gate pswitch $x $last] + 0.13}] [expr {$y_in_high + 0.08}]
+    set last [gate nmos_switch $x [expr {[fingers nmos_switch] - 1}]]
+    rect metal1 [expr {$x_in - 0.15}] [expr {$y_in_low - 0.08}] [expr {$last + 0.13}] [expr {$y_in_low + 0.08}]
+    set last [gate pmos_switch $x [expr {[fingers pmos_switch] - 1}]]
+    rect metal1 [expr {$x_in - 0.15}] [expr {$y_in_high - 0.08}] [expr {$last + 0.13}] [expr {$y_in_high + 0.08}]
     rect metal1 [expr {$x_in - 0.15}] [expr {$y_in_low - 0.08}] [expr {$x_in + 0.15}] [expr {$y_in_high + 0.08}]
     rect metal2 [expr {$x_in - 0.15}] [expr {$y_in_low}] [expr {$x_in + 0.15}] [expr {$y_in_high}]
     via via1 $x_in [expr {$y_in_low + 0.3}]
@@ -206,79 +208,79 @@ for {set k 0} {$k < $stages} {incr k} {
 }
 
 # Reference pair, PMOS diode over the NMOS that copies tune
-place sg13_lv_nmos nref $x_ref $y_nstarve bottom
-set y_pref [expr {$y_pstarve + ($hq - [finger pref]) / 2}]
-place sg13_lv_pmos pref $x_ref $y_pref top
-via via1 [stripe nref $x_ref 0] [expr {$y_nstarve - $hn / 2 + 0.8}]
-via via1 [stripe nref $x_ref 1] [expr {$y_nstarve + $hn / 2 - 0.8}]
-strap pref $x_ref 0 [expr {$y_pstarve + $hq / 2 - 0.8}] [stripe pref $x_ref 0] [stripe pref $x_ref 4]
-set y_vpbar [expr {$y_pref - [finger pref] / 2 + 0.5}]
-strap pref $x_ref 1 $y_vpbar [expr {$x_ref - 0.8}] [expr {$x_ref + 2.2}]
-rect metal2 [expr {$x_ref + 0.1}] [expr {$y_nstarve + $hn / 2 - 1.1}] [expr {$x_ref + 0.8}] $y_vpbar
-rect metal1 [expr {$x_ref + 1.9}] [expr {$y_vp - 0.18}] [expr {$x_ref + 2.3}] [expr {$y_vp + 0.18}]
-via via1 [expr {$x_ref + 2.05}] $y_vp
-rect metal2 [expr {$x_ref + 1.9}] [expr {$y_vpbar - 0.3}] [expr {$x_ref + 2.2}] [expr {$y_vp + 0.15}]
+place sg13_lv_nmos nmos_reference $x_reference $y_nmos_starve bottom
+set y_pmos_reference [expr {$y_pmos_starve + ($pmos_starve_finger - [finger pmos_reference]) / 2}]
+place sg13_lv_pmos pmos_reference $x_reference $y_pmos_reference top
+via via1 [stripe nmos_reference $x_reference 0] [expr {$y_nmos_starve - $nmos_starve_finger / 2 + 0.8}]
+via via1 [stripe nmos_reference $x_reference 1] [expr {$y_nmos_starve + $nmos_starve_finger / 2 - 0.8}]
+strap pmos_reference $x_reference 0 [expr {$y_pmos_starve + $pmos_starve_finger / 2 - 0.8}] [stripe pmos_reference $x_reference 0] [stripe pmos_reference $x_reference [fingers pmos_reference]]
+set y_vp_bar [expr {$y_pmos_reference - [finger pmos_reference] / 2 + 0.5}]
+strap pmos_reference $x_reference 1 $y_vp_bar [expr {$x_reference - 0.8}] [expr {$x_reference + 2.2}]
+rect metal2 [expr {$x_reference + 0.1}] [expr {$y_nmos_starve + $nmos_starve_finger / 2 - 1.1}] [expr {$x_reference + 0.8}] $y_vp_bar
+rect metal1 [expr {$x_reference + 1.9}] [expr {$y_vp - 0.18}] [expr {$x_reference + 2.3}] [expr {$y_vp + 0.18}]
+via via1 [expr {$x_reference + 2.05}] $y_vp
+rect metal2 [expr {$x_reference + 1.9}] [expr {$y_vp_bar - 0.3}] [expr {$x_reference + 2.2}] [expr {$y_vp + 0.15}]
 
 # Power-down devices: PMOS on en below the well ties, NMOS above the substrate ties
-set y_pbottom [expr {$y_pstarve - 0.5}]
-set y_ntop [expr {$y_nstarve - 0.5}]
-set y_pvia [expr {$y_avdd - 0.25 - 0.55}]
-set y_nvia [expr {$y_vss + 0.25 + 0.55}]
-set y_enbar [expr {$y_ntop + 0.95}]
+set y_pmos_bottom [expr {$y_pmos_starve - 0.5}]
+set y_nmos_top [expr {$y_nmos_starve - 0.5}]
+set y_pmos_via [expr {$y_avdd - 0.25 - 0.55}]
+set y_nmos_via [expr {$y_vss + 0.25 + 0.55}]
+set y_enb_bar [expr {$y_nmos_top + 0.95}]
 
-foreach {name dx target} {pgate 0.0 vp pinvert 1.6 enb hold 3.2 0 hold 4.8 2} {
+foreach {name dx target} {vp_pullup 0.0 vp pmos_inverter 1.6 enb hold 3.2 0 hold 4.8 2} {
     set x [expr {$x_small + $dx}]
-    place sg13_lv_pmos $name $x [expr {$y_pbottom + [finger $name] / 2}] bottom
+    place sg13_lv_pmos $name $x [expr {$y_pmos_bottom + [finger $name] / 2}] bottom
     set source [stripe $name $x 0]
     set drain [stripe $name $x 1]
-    set middle [expr {$y_pbottom + [finger $name] / 2}]
+    set middle [expr {$y_pmos_bottom + [finger $name] / 2}]
     rect metal1 [expr {$source - 0.13}] $middle [expr {$source + 0.13}] $y_avdd
-    rect metal1 [expr {$drain - 0.13}] $middle [expr {$drain + 0.13}] [expr {$y_pvia + 0.2}]
-    via via1 $drain $y_pvia
+    rect metal1 [expr {$drain - 0.13}] $middle [expr {$drain + 0.13}] [expr {$y_pmos_via + 0.2}]
+    via via1 $drain $y_pmos_via
     switch $target {
-        vp  {rect metal2 [expr {$x_ref + 1.9}] [expr {$y_pvia - 0.15}] [expr {$drain + 0.15}] [expr {$y_pvia + 0.15}]}
-        enb {rect metal2 [expr {$drain - 0.15}] [expr {$y_nvia - 0.15}] [expr {$drain + 0.15}] [expr {$y_pvia + 0.15}]}
+        vp  {rect metal2 [expr {$x_reference + 1.9}] [expr {$y_pmos_via - 0.15}] [expr {$drain + 0.15}] [expr {$y_pmos_via + 0.15}]}
+        enb {rect metal2 [expr {$drain - 0.15}] [expr {$y_nmos_via - 0.15}] [expr {$drain + 0.15}] [expr {$y_pmos_via + 0.15}]}
         default {
-            rect metal2 [expr {$drain - 0.15}] [expr {[track $target] - 0.15}] [expr {$drain + 0.15}] [expr {$y_pvia + 0.15}]
+            rect metal2 [expr {$drain - 0.15}] [expr {[track $target] - 0.15}] [expr {$drain + 0.15}] [expr {$y_pmos_via + 0.15}]
             via via2 $drain [track $target]
         }
     }
 }
-rect metal1 [expr {$x_small - 1.15}] [expr {$y_pbottom - 0.5}] [expr {$x_small + 4.95}] [expr {$y_pbottom - 0.14}]
+rect metal1 [expr {$x_small - 1.15}] [expr {$y_pmos_bottom - 0.5}] [expr {$x_small + 4.95}] [expr {$y_pmos_bottom - 0.14}]
 
-foreach {name dx target} {ninvert 1.6 enb hold 6.4 1 hold 8.0 3 hold 9.6 4} {
+foreach {name dx target} {nmos_inverter 1.6 enb hold 6.4 1 hold 8.0 3 hold 9.6 4} {
     set x [expr {$x_small + $dx}]
-    place sg13_lv_nmos $name $x [expr {$y_ntop - [finger $name] / 2}] top
+    place sg13_lv_nmos $name $x [expr {$y_nmos_top - [finger $name] / 2}] top
     set source [stripe $name $x 0]
     set drain [stripe $name $x 1]
-    set middle [expr {$y_ntop - [finger $name] / 2}]
+    set middle [expr {$y_nmos_top - [finger $name] / 2}]
     rect metal1 [expr {$source - 0.13}] $y_vss [expr {$source + 0.13}] $middle
-    rect metal1 [expr {$drain - 0.13}] [expr {$y_nvia - 0.2}] [expr {$drain + 0.13}] $middle
-    via via1 $drain $y_nvia
+    rect metal1 [expr {$drain - 0.13}] [expr {$y_nmos_via - 0.2}] [expr {$drain + 0.13}] $middle
+    via via1 $drain $y_nmos_via
     if {$target ne "enb"} {
-        rect metal2 [expr {$drain - 0.15}] [expr {$y_nvia - 0.15}] [expr {$drain + 0.15}] [expr {[track $target] + 0.15}]
+        rect metal2 [expr {$drain - 0.15}] [expr {$y_nmos_via - 0.15}] [expr {$drain + 0.15}] [expr {[track $target] + 0.15}]
         via via2 $drain [track $target]
         set pad [gate $name $x 0]
-        rect metal1 [expr {$pad - 0.13}] [expr {$y_ntop + 0.14}] [expr {$pad + 0.13}] [expr {$y_enbar + 0.15}]
+        rect metal1 [expr {$pad - 0.13}] [expr {$y_nmos_top + 0.14}] [expr {$pad + 0.13}] [expr {$y_enb_bar + 0.15}]
     }
 }
 
 # en to the inverter, and the inverter's output enb to the NMOS holds
-set pad [gate ninvert [expr {$x_small + 1.6}] 0]
-rect metal1 [expr {$x_small - 1.15}] [expr {$y_ntop + 0.14}] [expr {$pad + 0.13}] [expr {$y_ntop + 0.5}]
-via via1 [expr {$x_small - 1.0}] [expr {$y_ntop + 0.32}]
-via via1 [expr {$x_small - 1.0}] [expr {$y_pbottom - 0.32}]
-rect metal2 [expr {$x_small - 1.15}] [expr {$y_ntop + 0.32}] [expr {$x_small - 0.85}] [expr {$y_pbottom - 0.32}]
-set enb [stripe ninvert [expr {$x_small + 1.6}] 1]
-rect metal1 [expr {$enb - 0.15}] [expr {$y_enbar - 0.15}] [expr {$x_small + 9.85}] [expr {$y_enbar + 0.15}]
-via via1 $enb $y_enbar
+set pad [gate nmos_inverter [expr {$x_small + 1.6}] 0]
+rect metal1 [expr {$x_small - 1.15}] [expr {$y_nmos_top + 0.14}] [expr {$pad + 0.13}] [expr {$y_nmos_top + 0.5}]
+via via1 [expr {$x_small - 1.0}] [expr {$y_nmos_top + 0.32}]
+via via1 [expr {$x_small - 1.0}] [expr {$y_pmos_bottom - 0.32}]
+rect metal2 [expr {$x_small - 1.15}] [expr {$y_nmos_top + 0.32}] [expr {$x_small - 0.85}] [expr {$y_pmos_bottom - 0.32}]
+set enb [stripe nmos_inverter [expr {$x_small + 1.6}] 1]
+rect metal1 [expr {$enb - 0.15}] [expr {$y_enb_bar - 0.15}] [expr {$x_small + 9.85}] [expr {$y_enb_bar + 0.15}]
+via via1 $enb $y_enb_bar
 
 # Ports, on metal in this cell, in the subcircuit's order
 set index 0
 foreach {name layer x y} [list \
         avdd metal1 [expr {$left + 0.1}] $y_avdd \
         vss metal1 [expr {$left + 0.1}] $y_vss \
-        en metal1 [expr {$x_small + 4.5}] [expr {$y_pbottom - 0.32}] \
+        en metal1 [expr {$x_small + 4.5}] [expr {$y_pmos_bottom - 0.32}] \
         tune metal1 [expr {$first - 2.8}] $y_tune \
         ph0 metal3 [expr {$first - 3.2}] [track 0] \
         ph1 metal3 [expr {$first - 3.2}] [track 1] \
