@@ -27,7 +27,7 @@ vb0 b0 0 {dvdd*bit(code, 0)}
 vb1 b1 0 {dvdd*bit(code, 1)}
 vb2 b2 0 {dvdd*bit(code, 2)}
 
-* vctrl staircase through 1 kohm, about the pump's settled output seen through R1
+* vctrl through 1 kohm, which charges the V-to-I gate and its wire in well under the 3 ns that a plateau settles
 vvctrl vsrc 0 pwl(0 {v1} {t1} {v1} {t1 + 0.2n} {v2} {t2} {v2})
 rsrc vsrc vctrl 1k
 
