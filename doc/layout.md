@@ -62,22 +62,22 @@ The schematic column has no estimated phase loads, since the osc deck puts only 
 
 ## The ring's layout in the vco bench
 
-To see how the drawn ring moves the rows of `signoff/tapro.toml`, the vco bench was run with the ring's layout at tt and ss. The command was `signoff sim signoff/tapro.toml vco` in a copy of the tree on commit 8222a29, whose `signoff/tapro.toml` had one more `[[cell]]` giving `tapro_ring` its layout. The band legs, bias and the rest stayed schematics. The vco deck still puts its 4 fF estimate on every phase, on top of the extracted wiring, so these figures are a little slow. The CI figures on the schematic are from the README.
+To see how the drawn ring moves the rows of `signoff/tapro.toml`, the vco bench was run with the ring's layout at every corner. The command was `signoff sim signoff/tapro.toml vco` in a copy of the tree on commit 8222a29, whose `signoff/tapro.toml` had one more `[[cell]]` giving `tapro_ring` its layout. The band legs, bias and the rest stayed schematics. The vco deck still puts its 4 fF estimate on every phase, on top of the extracted wiring, so these figures are a little slow. The CI figures on the schematic are from the README.
 
-| Row | Limit | tt, ring extracted | tt, CI | ss, ring extracted | ss, CI |
-|---|---|---|---|---|---|
-| reach_400 | 0.3 to 0.9 V | 0.6712 | 0.5622 | 0.6211 | 0.7105 |
-| reach_500 | 0.3 to 0.9 V | 0.5817 | 0.6752 | 0.6264 | 0.634 |
-| reach_600 | 0.3 to 0.9 V | 0.5504 | 0.5878 | 0.6627 | 0.618 |
-| no_glitch | at least 0.8 | 0.8747 | 0.8783 | 0.9056 | 0.9108 |
-| band_drift_low | at least 0.3 V | 0.5481 | 0.492 | 0.3292 | 0.3469 |
-| band_drift_high | at most 0.9 V | 0.7204 | 0.7248 | 0.8904 | 1.1045 |
+| Row | Limit | tt, ring extracted | tt, CI | ss, ring extracted | ss, CI | ff, ring extracted | ff, CI |
+|---|---|---|---|---|---|---|---|
+| reach_400 | 0.3 to 0.9 V | 0.6712 | 0.5622 | 0.6211 | 0.7105 | 0.4961 | 0.4386 |
+| reach_500 | 0.3 to 0.9 V | 0.5817 | 0.6752 | 0.6264 | 0.634 | 0.5862 | 0.5259 |
+| reach_600 | 0.3 to 0.9 V | 0.5504 | 0.5878 | 0.6627 | 0.618 | 0.6623 | 0.5979 |
+| no_glitch | at least 0.8 | 0.8747 | 0.8783 | 0.9056 | 0.9108 | 0.8673 | 0.8785 |
+| band_drift_low | at least 0.3 V | 0.5481 | 0.492 | 0.3292 | 0.3469 | 0.3939 | 0.4289 |
+| band_drift_high | at most 0.9 V | 0.7204 | 0.7248 | 0.8904 | 1.1045 | 0.7955 | 0.7406 |
 
-Each corner took 25 to 26.5 CPU minutes. The ss run met band_drift_high, which the schematic misses, and band_drift_low came within 29 mV of its limit. Neither was run at ff, and the model and loop benches were not run on the drawn ring.
+Each corner took 22 to 26.5 CPU minutes. Every row was met. The ss run met band_drift_high, which the schematic misses, and band_drift_low came within 29 mV of its limit there. The highest frequency at ff, band 7 with vctrl at AVDD, fell from 1221 MHz on the schematic to 1157.8 MHz. The model and loop benches were not run on the drawn ring.
 
 ## What was not checked
 
 - The band legs and the bias have no layout in this tree, so their drc, lvs and pex items and the row extracted_reach_600 fail and stand in `signoff/pending`.
 - Wire resistance is not extracted (parasitics "c"), antennas and metal density are not checked, and the cell has no LEF.
 - The row was not run with mismatch.
-- `signoff/tapro.toml` still simulates the ring's schematic with its estimated wire loads in the vco, model and loop benches. Only the vco bench has been run on the extracted ring, at tt and ss.
+- `signoff/tapro.toml` still simulates the ring's schematic with its estimated wire loads in the vco, model and loop benches. Only the vco bench has been run on the extracted ring.
