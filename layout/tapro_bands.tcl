@@ -276,7 +276,7 @@ load ${cell}_rv -force
 box values 0 0 0 0
 sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $rw l $rl guard 0 bar 0 vias 0 doports 0]]
 load ${cell}_work
-set head [expr {$rl / 2.0 + 0.24}]
+set head [expr {$rl / 2.0 + 0.28}]
 for {set i 0} {$i < $rn} {incr i} {
     set x [expr {$rx0 + $i * 1.0}]
     box values $x $ry $x $ry
@@ -284,7 +284,7 @@ for {set i 0} {$i < $rn} {incr i} {
     if {$i > 0} {
         set side [expr {$i % 2 ? 1 : -1}]
         set y [expr {$ry + $side * $head}]
-        rect metal1 [expr {$x - 1.23}] [expr {$y - 0.14}] [expr {$x + 0.23}] [expr {$y + 0.14}]
+        rect metal1 [expr {$x - 1.23}] [expr {$y - 0.12}] [expr {$x + 0.23}] [expr {$y + 0.12}]
     }
 }
 set y [expr {$ry - $head}]
