@@ -24,10 +24,10 @@ set sizes {
     no   nmos  1     0.13  1
     ni   nmos  0.5   0.13  1
 }
-# resistors: w, segment length and segment count (30 um and 173 um)
+# resistors: w, segment length, segment count and the net at the chain's start (30 um and 173 um)
 set resistors {
-    r   1  15    2
-    rc  1  17.3  10
+    r   1  15    2   rs
+    rc  1  17.3  10  ca
 }
 
 foreach {name kind w l nf} $sizes {set size($name) [list $kind $w $l $nf]}
@@ -141,6 +141,16 @@ proc track {net channel x} {
     via2 $x $tracky($net,$channel)
 }
 
+# strips of one kind carried on metal2 down to a track
+proc strips_to {name parity net channel} {
+    global dev tracky
+    for {set k $parity} {$k <= $dev($name,nf)} {incr k 2} {
+        set x [strip $name $k]
+        vwire metal2 $x $dev($name,y) $tracky($net,$channel) 0.1
+        track $net $channel $x
+    }
+}
+
 load ${cell}_work -force
 
 # rows and tracks of centre y
@@ -172,8 +182,7 @@ foreach {name drain gate} {
     lassign $size($name) kind w l nf
     set pitch [expr {$l + 0.38}]
     mos $name [expr {$x + $nf * $pitch / 2.0}] $pmos_row -1
-    strips $name 0 $tracky($drain,1) via2
-    for {set k 0} {$k <= $nf} {incr k 2} {lappend trackx($drain,1) [strip $name $k]}
+    strips_to $name 0 $drain 1
     strips $name 1 $ntap_y via1
     set drop [expr {[strip $name $nf] + 0.6}]
     set yc [gatebar $name -1 [expr {[gatex $name 0] - 0.125}] [expr {$drop + 0.15}]]
@@ -195,13 +204,11 @@ foreach {name drain gate source} {
     lassign $size($name) kind w l nf
     set pitch [expr {$l + 0.38}]
     mos $name [expr {$x + $nf * $pitch / 2.0}] $nmos_row -1
-    strips $name 0 $tracky($drain,2) via2
-    for {set k 0} {$k <= $nf} {incr k 2} {lappend trackx($drain,2) [strip $name $k]}
+    strips_to $name 0 $drain 2
     if {$source eq "vss"} {
         strips $name 1 $ptap_y via1
     } else {
-        strips $name 1 $tracky($source,2) via2
-        for {set k 1} {$k <= $nf} {incr k 2} {lappend trackx($source,2) [strip $name $k]}
+        strips_to $name 1 $source 2
     }
     set drop [expr {[strip $name $nf] + 0.6}]
     set yc [gatebar $name -1 [expr {[gatex $name 0] - 0.125}] [expr {$drop + 0.15}]]
@@ -214,12 +221,11 @@ foreach {name drain gate source} {
 # resistors as series segments, joined at alternate ends, both ends at the bottom
 set x [expr {max($pmos_right, $x) + 1.0}]
 set right $x
-foreach {name w l count} $resistors {
+foreach {name w l count net} $resistors {
     load ${cell}_$name -force
     box values 0 0 0 0
     sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l guard 0 bar 0 vias 0 doports 0]]
     load ${cell}_work
-    set net [expr {$name eq "r" ? "rs" : "ca"}]
     set head [expr {$l / 2.0 + 0.28}]
     set y [expr {$tracky($net,2) + $head}]
     for {set i 0} {$i < $count} {incr i} {
