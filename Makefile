@@ -30,12 +30,15 @@ loop: $(SETUP)
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+# Magic leaves EXTBlock out of an rppd, so the cells with resistors get it from a KLayout step
+RESISTIVE := tapro_bands tapro_bias
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	$(if $(filter $*,$(RESISTIVE)),$(PYTHON_EXE) layout/resistor_block.py $@)
 	test -s $@
 
 # picture of the drawn cells, with the kit's layer colours through KLayout's own Python
