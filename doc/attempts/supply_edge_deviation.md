@@ -1,0 +1,25 @@
+# Attempts at the supply edge deviation row
+
+The row supply_edge_deviation holds the peak-to-peak deviation of the clkout rising edges from an ideal clock at most 12 ps, for 10 mV peak at 100 MHz on AVDD, with the oscillator at 600 MHz in the band each corner uses and vctrl held on the loop filter. All figures are from the schematic.
+
+Two kinds of run are listed. A bench run is `signoff sim signoff/tapro.toml supply --corner C` on the commit named. A probe run is the same deck with the corner's model lines from that bench's own run, started at the band and vctrl that the bench had found, run for 45 ns with the ripple from the start, and measured over the three ripple periods from 15 to 45 ns with `tapro.edges`. The probe runs were only used to choose the change and are not sign-off figures. In the table, in phase and quadrature are the parts of the supply term at 100 MHz, in MHz/V, that `tapro.edges.supply_gain` returns from the clkout edges.
+
+| Attempt | Change | Run | Edge deviation, in phase, quadrature |
+|---|---|---|---|
+| 1 | none, the core as on commit 5a4934e | bench, tt, the first form of the deck, with the ripple from the start of the run and ten periods measured | 25.6 ps, +479, -76 |
+| 2 | about 1.2 pF of cap_cmim from vbn to vss | probe, tt | 21.1 ps, +410, -181 |
+| 3 | about 0.5 pF of cap_cmim from pt and from vp to avdd | probe, tt | 10.1 ps, +173, -109 |
+| 4 | attempt 3, with about 0.5 pF also on the bias's cell diode line and on vbp, to avdd | probe, tt | 11.8 ps, +176, -140 |
+| 5 | about 1 pF from vp to avdd alone | probe, tt | 21.3 ps, +398, -113 |
+| 6 | about 1 pF from pt and from vp to avdd | probe, tt | 10.0 ps, +83, -151 |
+| 7 | attempt 6 with attempt 2 | bench, ss and ff, on the tree of commit 1bf7654 with the change | 14.9 ps, +174, -205 at ss; 10.8 ps, -72, -173 at ff |
+| 8 | about 1 pF and then 2 pF from pt to avdd alone | probe, ss | 14.6 ps, +213, -168; 15.4 ps, +184, -196 |
+| 9 | attempt 6 with about 2 pF from tune to vss | probe, ss and ff | 8.3 ps, +73, -117 at ss; 10.2 ps, -165, -40 at ff |
+| 10 | attempt 9 with pt's capacitor at about 0.5 pF | probe, ss and ff | 7.0 ps, +79, -91 at ss; 7.0 ps, -122, +11 at ff |
+| 11 | attempt 9 without pt's capacitor, so about 1 pF from vp to avdd and 2 pF from tune to vss | probe, ss and ff | 7.9 ps, +142, -12 at ss; 5.8 ps, +51, +72 at ff |
+
+Attempt 10 went into commit 6caa395, where the bench read 3.78, 7.35 and 8.86 ps at tt, ss and ff (in phase -14, +78 and -126, quadrature -39, -93 and +4). The vco bench at ss on the same tree then stopped in its post, because the plateaus after large vctrl steps had not settled behind the slower path from vctrl to tune, so the capacitors were taken out again in commit b6a47e8. There the bench reads 26.02, 25.61 and 22.56 ps at tt, ss and ff (in phase +476, +465 and +410, quadrature -77, -70 and -114). The buffer alone adds a lagging term of about -55 to -75 MHz/V, seen in the probe runs as the difference between the edges on ph4 and on clkout, so capacitors that make the core lag as well were kept small.
+
+Attempt 11 leaves pt as it was. An AC run of bias, bands and ring at ss puts the pole between vctrl and tune near 32 MHz with it, against 50 MHz without capacitors and 17 MHz with attempt 10, so it costs the loop about 1 degree at crossover.
+
+Attempt 11 was also run on the benches, on the tree of commit 42b3d0d with the two capacitors added to tapro_ring. The supply bench read 7.23, 8.77 and 5.37 ps at tt, ss and ff (in phase +113, +141 and +52, quadrature +55, -9 and +75). The vco bench at ss then gave band_drift_low 0.2834 V, under its 0.3 V row where it had been 0.3469 V, and band_drift_high 1.1382 V against 1.1045 V before, with df_davdd_mhz_per_v at +203.7 and f(7, 0.6 V) at 726 MHz. Its plateaus after large vctrl steps were again still settling, so attempt 11 was not kept either. The vco bench at tt and ff was not run on it.
