@@ -34,7 +34,7 @@ and writes `build/layout/tapro_ring.mag` and `build/layout/tapro_ring.gds`. CI r
 | tapro_bands | not drawn yet | | | |
 | tapro_bias | not drawn yet | | | |
 
-The area comes from `signoff run signoff/tapro_osc.toml` on commit 353042d (figure tapro_ring.area_um2), and the width and height from the bounding box of the same GDS.
+The area comes from `signoff run signoff/tapro_osc.toml` on commit be1ad22 (figure tapro_ring.area_um2), and the width and height from the bounding box of the same GDS.
 
 ## Checks
 
@@ -48,9 +48,9 @@ The area comes from `signoff run signoff/tapro_osc.toml` on commit 353042d (figu
 | fault ring_input_track | caught by lvs | |
 | extracted_reach_600 | see below | no value until both are drawn, listed |
 
-These come from `signoff run signoff/tapro_osc.toml` on commit 353042d. The run took 17 s, because the osc bench stops at once without the two missing layouts.
+These come from `signoff run signoff/tapro_osc.toml` on commit be1ad22, which ended SIGNOFF OPEN with every failure listed in `signoff/pending`. The run took 29 s, because the osc bench stops at once without the two missing layouts.
 
-The phases carry 26.2 to 27.0 fF of wiring each in the extracted netlist, `tune` 26.6 fF and `vp` 58.2 fF. The table below compares the extracted ring with its schematic. Both columns come from `signoff sim` with the osc bench on commit 353042d, in a copy of `signoff/tapro_osc.toml` that gives the band legs and the bias `layout = ""`, so they are simulated as schematics. The extracted column has the ring's layout and the schematic column adds `--schematic`. The figures are for the ring extracted and the rest as schematics, not for the drawn block as a whole.
+The phases carry 26.2 to 27.0 fF of wiring each in the extracted netlist, `tune` 26.6 fF and `vp` 58.2 fF. The table below compares the extracted ring with its schematic. Both columns come from the osc bench on commit be1ad22, in a copy of `signoff/tapro_osc.toml` that gives the band legs and the bias `layout = ""`, so they are simulated as schematics. The extracted column has the ring's layout and comes from `signoff run --only spec` on that copy, and the schematic column from `signoff sim` with `--schematic` at each corner. The figures are for the ring extracted and the rest as schematics, not for the drawn block as a whole.
 
 | Corner | Band 3 at 0.6 V, schematic | Band 3 at 0.6 V, ring extracted | Ratio | vctrl for 600 MHz, ring extracted | Band |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The phases carry 26.2 to 27.0 fF of wiring each in the extracted netlist, `tune`
 | ss | 562.4 MHz | 508.9 MHz | 0.90 | 0.599 V | 5 |
 | ff | 694.7 MHz | 666.5 MHz | 0.96 | 0.614 V | 2 |
 
-The schematic column has no estimated phase loads, since the osc deck puts only 4 fF on `ph4` for its wire to the buffer. With the ring extracted and the others as schematics, the three corners took 4.1 CPU minutes in one `signoff run --only spec` of that copy, so a corner stays under 2 CPU minutes.
+The schematic column has no estimated phase loads, since the osc deck puts only 4 fF on `ph4` for its wire to the buffer. With the ring extracted and the others as schematics, the three corners took 4.3 CPU minutes in that `signoff run --only spec`, so a corner stays under 2 CPU minutes.
 
 ## The ring's layout in the vco bench
 
