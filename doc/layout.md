@@ -14,7 +14,7 @@ The phases run between the NMOS and PMOS switches on five metal3 tracks. All fiv
 
 The PMOS reference diode and the NMOS that copies `tune` into it sit at the right end, in the rows of the starve devices, so they share the `tune` and `vp` bars. Beyond them are the power-down devices. The PMOS ones sit under the well contacts and the NMOS ones over the substrate contacts, and each phase's hold device reaches its track with one via stack.
 
-The sizes are in one table at the top of `layout/tapro_ring.tcl` and match `spice/tapro_ring.spice`. A change of width, length or finger count is a one-line edit there. The row heights follow the finger widths, while the column pitch and the track spacing are set in the floor plan lines below the table.
+The sizes are in one table at the top of `layout/tapro_ring.tcl` and match `spice/tapro_ring.spice`. A change of width, length or finger count is a one-line edit there. The row heights, the column pitch and the reach of the stage straps follow from the table, while the track spacing and the gap that holds the tracks are set in the floor plan lines below it.
 
 ## Building
 
