@@ -14,7 +14,7 @@ The phases run between the NMOS and PMOS switches on five metal3 tracks. All fiv
 
 The PMOS reference diode and the NMOS that copies `tune` into it sit at the right end, in the rows of the starve devices, so they share the `tune` and `vp` bars. Beyond them are the power-down devices. The PMOS ones sit under the well contacts and the NMOS ones over the substrate contacts, and each phase's hold device reaches its track with one via stack.
 
-The sizes are in one table at the top of `layout/tapro_ring.tcl` and match `spice/tapro_ring.spice`. A change of width, length or finger count is a one-line edit there. The row heights follow the finger widths, while the column pitch and the track spacing are set in the floor plan lines below the table.
+The sizes are in one table at the top of `layout/tapro_ring.tcl` and match `spice/tapro_ring.spice`. A change of width, length or finger count is a one-line edit there. The row heights, the column pitch and the reach of the stage straps follow from the table, while the track spacing and the gap that holds the tracks are set in the floor plan lines below it.
 
 ## Building
 
@@ -34,7 +34,7 @@ and writes `build/layout/tapro_ring.mag` and `build/layout/tapro_ring.gds`. CI r
 | tapro_bands | not drawn yet | | | |
 | tapro_bias | not drawn yet | | | |
 
-The area comes from `signoff run signoff/tapro_osc.toml` on commit 353042d (figure tapro_ring.area_um2), and the width and height from the bounding box of the same GDS.
+The area comes from `signoff run signoff/tapro_osc.toml` on commit be1ad22 (figure tapro_ring.area_um2), and the width and height from the bounding box of the same GDS.
 
 ## Checks
 
@@ -48,9 +48,9 @@ The area comes from `signoff run signoff/tapro_osc.toml` on commit 353042d (figu
 | fault ring_input_track | caught by lvs | |
 | extracted_reach_600 | see below | no value until both are drawn, listed |
 
-These come from `signoff run signoff/tapro_osc.toml` on commit 353042d. The run took 17 s, because the osc bench stops at once without the two missing layouts.
+These come from `signoff run signoff/tapro_osc.toml` on commit be1ad22, which ended SIGNOFF OPEN with every failure listed in `signoff/pending`. The run took 29 s, because the osc bench stops at once without the two missing layouts.
 
-The phases carry 26.2 to 27.0 fF of wiring each in the extracted netlist, `tune` 26.6 fF and `vp` 58.2 fF. The table below compares the extracted ring with its schematic. Both columns come from `signoff sim` with the osc bench on commit 353042d, in a copy of `signoff/tapro_osc.toml` that gives the band legs and the bias `layout = ""`, so they are simulated as schematics. The extracted column has the ring's layout and the schematic column adds `--schematic`. The figures are for the ring extracted and the rest as schematics, not for the drawn block as a whole.
+The phases carry 26.2 to 27.0 fF of wiring each in the extracted netlist, `tune` 26.6 fF and `vp` 58.2 fF. The table below compares the extracted ring with its schematic. Both columns come from the osc bench on commit be1ad22, in a copy of `signoff/tapro_osc.toml` that gives the band legs and the bias `layout = ""`, so they are simulated as schematics. The extracted column has the ring's layout and comes from `signoff run --only spec` on that copy, and the schematic column from `signoff sim` with `--schematic` at each corner. The figures are for the ring extracted and the rest as schematics, not for the drawn block as a whole.
 
 | Corner | Band 3 at 0.6 V, schematic | Band 3 at 0.6 V, ring extracted | Ratio | vctrl for 600 MHz, ring extracted | Band |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The phases carry 26.2 to 27.0 fF of wiring each in the extracted netlist, `tune`
 | ss | 562.4 MHz | 508.9 MHz | 0.90 | 0.599 V | 5 |
 | ff | 694.7 MHz | 666.5 MHz | 0.96 | 0.614 V | 2 |
 
-The schematic column has no estimated phase loads, since the osc deck puts only 4 fF on `ph4` for its wire to the buffer. With the ring extracted and the others as schematics, the three corners took 4.1 CPU minutes in one `signoff run --only spec` of that copy, so a corner stays under 2 CPU minutes.
+The schematic column has no estimated phase loads, since the osc deck puts only 4 fF on `ph4` for its wire to the buffer. With the ring extracted and the others as schematics, the three corners took 4.3 CPU minutes in that `signoff run --only spec`, so a corner stays under 2 CPU minutes.
 
 ## The ring's layout in the vco bench
 
