@@ -77,7 +77,10 @@ def merge(text):
 def device_line(index, key, group):
     model, gate, bulk, _, others = key
     sizes = " ".join(f"{name}={group[name]:.6g}" for name in SUMMED)
-    rest = " ".join(f"{k}={v}" for k, v in others)
+    # The kit's pre-layout allowance for the parasitics inside a device is put back, because the
+    # merged form with pre_layout=0 ran the ring 12% faster than its own schematic, which no
+    # drawn ring can; it is the conservative side of the two per-finger and merged forms.
+    rest = " ".join(f"{k}={'1' if k == 'pre_layout' else v}" for k, v in others)
     return (f"Xm{index} {group['drain']} {gate} {group['source']} {bulk} {model} {sizes} ng={group['count']} "
             f"{rest}").rstrip()
 

@@ -43,6 +43,7 @@ def test_parallel_fingers_become_one_device_with_summed_sizes():
     assert found["as"] == pytest.approx(2e-12 + 3e-12)
     assert found["pd"] == pytest.approx(3e-6 + 9e-6)
     assert found["ps"] == pytest.approx(5e-6 + 7e-6)
+    assert "pre_layout=1" in gate_a
 
 
 def test_other_gates_resistors_and_capacitors_stay_apart():
