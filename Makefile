@@ -59,7 +59,7 @@ signoff: $(SETUP)
 
 # datasheet and plots from the last whole sign-off run
 datasheet: $(SETUP)
-	$(PYTHON) scripts/datasheet.py build/signoff/tapro doc/datasheet.md
+	$(PYTHON) scripts/datasheet.py build/signoff/tapro doc/datasheet.md build/signoff/tapro_osc
 	$(PYTHON) scripts/plot_tuning.py build/signoff/tapro/spec/vco doc/tuning_curves.png
 	$(PYTHON) scripts/plot_lock.py build/signoff/tapro/spec/loop/tt doc/lock_transient.png
 	$(PYTHON) scripts/plot_phase_noise.py build/signoff/tapro/spec/model doc/phase_noise.png

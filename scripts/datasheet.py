@@ -36,6 +36,8 @@ def number(value, digits=3):
 
 BENCHES = (
     ("vco", "Oscillator (vco bench)"),
+    ("supply", "Supply rejection, 10 mV at 100 MHz on AVDD (supply bench)"),
+    ("powerdown", "Power-down and start-up of the oscillator core (powerdown bench)"),
     ("pfd", "Phase detector and pump, phase sweep (pfd bench)"),
     ("pump", "Charge pump (pump bench)"),
     ("detector", "Frequency detection (detector bench)"),
@@ -73,7 +75,7 @@ def band_table(vco):
     return table(header, rows)
 
 
-def main(run, output):
+def main(run, output, drawn=None):
     run = Path(run)
     spec = run / "spec"
     runs = {bench: corner_figures(spec, bench) for bench, _ in BENCHES}
@@ -85,8 +87,9 @@ def main(run, output):
         "# Tapro datasheet",
         "",
         f"Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit {commit or 'unknown'}. "
-        "The circuits are schematics, and the model bench's loop figures come from the real-number model built on the "
-        "schematic blocks measured at each corner. "
+        "The ring, band legs and bias are simulated from their drawn layout, extracted by Magic with capacitance only "
+        "and each device's fingers merged, and the other blocks are schematics. The model bench's loop figures come "
+        "from the real-number model built on the blocks measured at each corner. "
         "This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. "
         "Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).",
         "",
@@ -107,10 +110,25 @@ def main(run, output):
         text += [figure_table(runs[bench]), ""]
         if bench == "pfd" and samples and None not in samples:
             text += [f"Under mismatch at tt, {len(samples)} samples with fixed seeds gave offset_ps from {min(samples):.4g} to {max(samples):.4g}.", ""]
+    if drawn is not None:
+        text += drawn_section(Path(drawn))
     Path(output).write_text("\n".join(text))
 
 
+def drawn_section(run):
+    """Rows and areas of the drawn oscillator core's own run, on Magic's extraction as it stands."""
+    rows = list(csv.DictReader(open(run / "spec" / "values.csv")))
+    if not rows:
+        raise ValueError(f"{run} holds no row")
+    commit = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    return ["## Drawn oscillator core (signoff/tapro_osc.toml)", "",
+            f"From one whole run of `signoff run signoff/tapro_osc.toml` on commit {commit or 'unknown'}, on Magic's "
+            "extraction with one device a finger, as the drawn block's own sign-off simulates it.", "",
+            table(["Row", "Where", "Value", "Unit"], [(row["row"], row["where"], row["value"], row["unit"]) for row in rows]),
+            ""]
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: datasheet.py SIGNOFF_RUN_FOLDER OUTPUT.md")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: datasheet.py SIGNOFF_RUN_FOLDER OUTPUT.md [DRAWN_BLOCK_RUN_FOLDER]")
+    main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else None)

@@ -31,3 +31,19 @@ def test_figures_keep_their_corners(tmp_path):
     runs = corner_figures(tmp_path, "pump")
     assert runs == {"tt": {"slope_up": 1.5}, "ff": {"slope_up": 2.5}}
     assert figure_table(runs).splitlines()[2] == "| slope_up | 1.5 | 2.5 |"
+
+
+def test_the_drawn_block_rows_are_read_and_an_empty_run_fails(tmp_path):
+    from datasheet import drawn_section
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                  "extracted_reach_600,tt,0.6742,V,layout\n"
+                                                  "extracted_reach_600,ss,0.6156,V,layout\n")
+    text = "\n".join(drawn_section(tmp_path))
+    assert "| extracted_reach_600 | tt | 0.6742 | V |" in text
+    assert "| extracted_reach_600 | ss | 0.6156 | V |" in text
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(ValueError):
+        drawn_section(tmp_path)
+    with pytest.raises(FileNotFoundError):
+        drawn_section(tmp_path / "missing")
