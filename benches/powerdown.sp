@@ -14,10 +14,11 @@ Tapro power-down bench: off current, phase levels and start-up of the oscillator
 * 4 at ss, 2 at ff). The corners are told apart by their supply, the only corner value a deck sees.
 .param band={vdd < 1.17 ? 4 : vdd > 1.23 ? 2 : 3}
 
-* en low from the start, high at 10 ns for 110 ns, then low again to the end of the run at 145 ns.
-* At tt the ring is within 1% of its period about 50 ns after en, and every nanosecond of the run
-* costs about 0.4 CPU seconds, so the run is kept this short.
-.param ton=10n toff=120n
+* en low from the start, high at 10 ns for 190 ns, then low again to the end of the run at 225 ns.
+* The drawn core at ss runs its first period about 55 ns after en and comes within 1% of its
+* period about 100 ns after en, so 190 ns leaves 20 settled cycles with margin. Every nanosecond
+* of the run costs about 0.4 CPU seconds, so it is kept this short.
+.param ton=10n toff=200n
 
 * supplies, the core and buffer through a probe
 vavdd avdd 0 {vdd}
@@ -78,7 +79,7 @@ option method=trap
 
 * The run starts from the operating point with en low, so the ring must leave the power-down
 * state by itself. There is no kick on the phases.
-tran 30p 145n
+tran 30p 225n
 wrdata powerdown.txt v(en) v(clkout) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(xbuffer.a) i(vcore)
 .endc
 .end

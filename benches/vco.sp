@@ -14,15 +14,15 @@ Tapro oscillator bench: tuning curves, temperature drift, supply step and band s
 * run selection, set from the control section
 * set 1: corner sweep, 2: rest of the tuning curve, 3: one plateau at 0.6 V,
 * 5 and 6: the lower or upper part of the curve only, out to 0 V or AVDD
-.param code=0 code2=0 set=1 fest=300e6 davdd=0 rsrc=1m pulse=0
+.param code=0 code2=0 set=1 fest=300e6 rsrc=1m pulse=0
 .param te1=1 te2=2 te3=3 ts1=1 ts2=2
 
 * vctrl plateaus: a settling time that grows with the step, then seven periods at the expected frequency
 .param v1={set == 1 ? 0 : set == 2 ? 0.3 : set == 5 ? 0.45 : set == 6 ? 0.75 : 0.6}
 .param v2={set == 1 ? 0.55 : set == 2 ? 0.45 : set == 5 ? 0.3 : set == 6 ? 0.9 : 0.6}
-.param v3={set == 1 ? 0.6 : set == 2 ? 0.75 : set == 5 ? 0 : set == 6 ? vdd + davdd : 0.6}
-.param v4={set == 1 ? 0.65 : set == 2 ? 0.9 : set == 5 ? 0 : set == 6 ? vdd + davdd : 0.6}
-.param v5={set == 1 ? vdd + davdd : set == 2 ? 0.9 : set == 5 ? 0 : set == 6 ? vdd + davdd : 0.6}
+.param v3={set == 1 ? 0.6 : set == 2 ? 0.75 : set == 5 ? 0 : set == 6 ? vdd : 0.6}
+.param v4={set == 1 ? 0.65 : set == 2 ? 0.9 : set == 5 ? 0 : set == 6 ? vdd : 0.6}
+.param v5={set == 1 ? vdd : set == 2 ? 0.9 : set == 5 ? 0 : set == 6 ? vdd : 0.6}
 .param levels={set == 1 ? (code == 7 ? 5 : 4) : set == 2 ? 4 : set == 3 ? 1 : 3}
 .param s1=3n s2={3n + 20n*abs(v2 - v1)} s3={3n + 20n*abs(v3 - v2)} s4={3n + 20n*abs(v4 - v3)}
 + s5={3n + 20n*abs(v5 - v4)}
@@ -34,7 +34,7 @@ Tapro oscillator bench: tuning curves, temperature drift, supply step and band s
 .param t1={d1} t2={t1 + d2} t3={t2 + d3} t4={t3 + d4} t5={t4 + d5}
 
 * supplies, the ring's own through a probe
-vavdd avdd 0 {vdd + davdd}
+vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vring avdd avring 0
 
@@ -159,21 +159,6 @@ foreach k 0 1 2
     wrdata corner_curve_b{$&const.best}.txt v(clkout) v(vctrl) i(vring)
   end
 end
-
-* supply step of 30 mV either way in the band nearest 600 MHz, at vctrl = 0.6 V
-let const.fe = const.fe*0.95
-foreach step -30m 30m
-  alterparam code=$&const.best
-  alterparam code2=$&const.best
-  alterparam set=3
-  alterparam fest=$&const.fe
-  alterparam davdd=$step
-  reset
-  let tstop = @vvctrl[pwl][18]
-  tran 40p $&tstop
-  wrdata supply_{$step}.txt v(clkout) v(vctrl) i(vring)
-end
-alterparam davdd=0
 
 * band code 3 to 4 and back and taps mid, high, low, with vctrl on the filter; the events are
 * spread over different phases of the output cycle

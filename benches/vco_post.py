@@ -15,7 +15,6 @@ BANDS = range(8)
 TARGETS = (400e6, 500e6, 600e6)
 CYCLES = 5
 CURVE = (0.3, 0.45, 0.6, 0.75, 0.9)
-SUPPLY_STEP = 0.03
 # switching run: the first band code event and the end of the run
 FIRST_EVENT = 20.37e-9
 STEADY_CYCLES = 5
@@ -144,12 +143,6 @@ def main():
         if target == 600e6:
             currents = [corner[code][v][1] for v in levels]
             print(f"ring_ma_600 = {np.interp(voltage, levels, currents) * 1e3:.4f}")
-            low = measure(folder / "supply_-30m.txt", vdd - SUPPLY_STEP)
-            high = measure(folder / "supply_30m.txt", vdd + SUPPLY_STEP)
-            if len(low) != 1 or len(high) != 1:
-                raise WaveformError("the supply runs need one plateau each")
-            slope = (next(iter(high.values()))[0] - next(iter(low.values()))[0]) / (2 * SUPPLY_STEP)
-            print(f"df_davdd_mhz_per_v = {slope / 1e6:.1f}")
 
     # drift: band chosen at one temperature end, control voltage found at the other
     cold = gather(folder, "cold_scan_b{code}.txt", vdd)

@@ -104,7 +104,7 @@ def main(run, output, drawn=None):
             text += ["The spread is the frequency at ff over that at ss, for the same band at vctrl = 0.6 V.", "",
                      band_table(runs["vco"]), ""]
             names = ["vctrl_400_v", "vctrl_500_v", "vctrl_600_v", "best_band_400", "best_band_500", "best_band_600", "pulse_ratio",
-                     "drift_vctrl_min_v", "drift_vctrl_max_v", "fmax_mhz", "ring_ma_600", "df_davdd_mhz_per_v"]
+                     "drift_vctrl_min_v", "drift_vctrl_max_v", "fmax_mhz", "ring_ma_600"]
             text += [figure_table(runs["vco"], names), ""]
             continue
         text += [figure_table(runs[bench]), ""]

@@ -28,7 +28,7 @@ When en rises the pulls release the phases, vp and tune, and the bias kick start
 
 The powerdown bench (`benches/powerdown.sp` and `benches/powerdown_post.py`) holds tapro_bias, tapro_bands, tapro_ring and tapro_buffer with the buffer's real load and the wire loads of tapro_pll. The band is the one each corner uses for about 600 MHz at vctrl = 0.6 V (3 at tt, 4 at ss, 2 at ff), and vctrl is held at 0.6 V by the charge on the loop filter. en comes from an sg13g2_buf_1 on DVDD behind a 50 ohm source with 100 ps edges.
 
-The run starts from the operating point with en low, which is the settled power-down state. en rises at 10 ns, stays high for 110 ns and falls again, and the run ends 25 ns later. The post takes the following figures.
+The run starts from the operating point with en low, which is the settled power-down state. en rises at 10 ns, stays high for 190 ns and falls again, and the run ends 25 ns later. The post takes the following figures.
 
 | Figure | How it is taken |
 |---|---|
@@ -37,7 +37,7 @@ The run starts from the operating point with en low, which is the settled power-
 | startup_ns | from en crossing DVDD/2 to the end of the first clkout period after which every period is within 1% of the settled one |
 | settled_mhz | the settled frequency, the mean of the last 20 periods ending 3 ns or more before en falls |
 
-The last 20 periods must agree within 0.2% between their two halves, or the post fails. A ring that has not settled 110 ns after en therefore fails the bench instead of giving a start-up time. The window after en falls is used for the phases alone. There the phases are at their rails within 20 ns, but charge still drains from the ring's inner nodes for tens of nanoseconds and keeps the current near 1 uA.
+The last 20 periods must agree within 0.2% between their two halves, or the post fails. A ring that has not settled 190 ns after en therefore fails the bench instead of giving a start-up time. The window after en falls is used for the phases alone. There the phases are at their rails within 20 ns, but charge still drains from the ring's inner nodes for tens of nanoseconds and keeps the current near 1 uA.
 
 ## Results
 
