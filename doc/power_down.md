@@ -52,17 +52,7 @@ Every figure below is from the schematic, with junction areas and estimated wire
 
 The off current is largest at ss, where the corner is at 125 C. The bound of 5 uA lies between the leakage of the core's 1,210 um of device width, near 1 uA at about 1 nA per um in the kit's models at ss and 125 C, and the smallest crowbar path, the buffer's 1 um input NMOS at mid-rail, which draws about 12 uA there.
 
-The fault `ring_hold_on_tune` puts the ring's vp hold on tune instead. The benches simulate the merged extraction of the drawn ring, so the patch makes the same slip in the schematic and in the layout script, as a layout drawn from a wrong schematic would be, and the fault's copy rebuilds the extraction with `make extracted`. The patched ring still passes DRC and LVS against its patched schematic (`signoff run signoff/tapro_osc.toml --only drc,lvs` on a copy of commit 3a35a2a with the patch applied). The table gives `signoff sim signoff/tapro.toml powerdown --corner tt` on copies of that commit with and without the patch, both on the merged extraction. Each run took 1.1 to 1.2 CPU minutes.
-
-| Figure at tt | Without the fault | With the fault |
-|---|---|---|
-| off_current_ua | 0.019 | 204.9 |
-| rail_pct | 0.025 | 4.5 |
-| startup_ns | 66.5 | 66.1 |
-
-An operating point of the faulted deck at tt with en low, run in ngspice alone, puts tune at 0.18 V and vp at 0.94 V, so the starves are no longer fully off. The rail row is still met there, and only the current row catches the fault.
-
-The fault check of signoff was run on a configuration that held only this bench, its rows and the fault, on a copy of commit 3a35a2a after `make extracted`. It applied the patch, rebuilt the extraction and read powerdown_current as 204.9 uA at tt and 314.3 uA at ff with the fault, against 0.019 and 0.012 uA without it. It still failed the fault, because at ss the bench gives no figures on the extraction, with or without the patch. The ring there has not settled when the post takes its last 20 periods, as the failure note "Power-down bench: the ring has not settled at ss on the drawn oscillator core" describes. The whole run took 7.6 CPU minutes.
+The fault `ring_hold_on_tune` puts the ring's vp hold on tune instead. The patch makes the same slip in the schematic and in the layout script, as a layout drawn from a wrong schematic would be, so the patched ring still passes DRC and LVS against its patched schematic (`signoff run signoff/tapro_osc.toml --only drc,lvs` on a copy of commit 3a35a2a with the patch applied). The powerdown bench of `signoff/tapro.toml` simulates the schematic, where at tt the fault gave an off current of 204.9 uA and left ph4 73 mV above vss after en fell, 6.1% of AVDD, while the start-up stayed at 45.8 ns (`signoff sim signoff/tapro.toml powerdown --corner tt` on a patched copy of commit ef9730f). An operating point of the faulted deck with en low puts tune at about 0.18 V and vp at about 0.94 V, so the starves are no longer fully off. The fault is judged on the row powerdown_current_typical, which holds the same bound at tt alone, so that it reruns the bench at one corner.
 
 ## Effect on the running ring
 

@@ -1,24 +1,10 @@
-# Power-down bench: the ring has not settled at ss on the drawn oscillator core
+# Power-down bench: the drawn core had not settled within the run at ss
 
 ## Symptom
-With the ring, band legs and bias simulated from their merged extractions, the powerdown bench at ss
-gives no figures. Its post stops with "the period still drifts by -0.994% over the last 20 cycles,
-so the ring has not settled", and all three rows of the bench then report an error at ss. At tt and
-ff the same bench meets its rows, and the settled frequency is 706.2 MHz at tt and 715.3 MHz at ff,
-against 604.8 and 601.1 MHz on the schematic in the bench's own results.
-
-The run was signoff's spec and fault checks on a configuration that held only the powerdown bench,
-its rows and the fault ring_hold_on_tune, on a copy of commit 3a35a2a after `make extracted`. At ss
-clkout was near 610 MHz at 82 ns, 677 MHz at 97 ns and 680 MHz at 112 ns, with en rising at 10 ns
-and falling at 120 ns, so the ring was still speeding up when the post took its last 20 periods.
-The faulted copy failed at ss in the same way, with a drift of -0.833%.
+With the ring, band legs and bias simulated from their extraction, the powerdown bench at ss gave no figures. Its post stopped with "the period still drifts over the last 20 cycles, so the ring has not settled", and all three rows of the bench then reported an error at ss. At tt the drift was small (0.69%) but still over the post's bound.
 
 ## Cause
-Not established. The band each corner uses was chosen on the schematic for about 600 MHz at
-vctrl = 0.6 V, and on the extraction it runs about 100 MHz faster at tt and ff. No run was made to
-tell whether the slow approach at ss comes from the bias, the band legs or the ring.
+The drawn core starts more slowly than its schematic. On the extraction with merged fingers and the kit's pre-layout allowance, the first clkout period at ss came about 55 ns after en rose, at 6.1 ns, and the period came within 1% of its settled 2.03 ns only about 100 ns after en (`signoff sim signoff/tapro.toml powerdown --corner ss` on a copy of commit c26b4a4). The bench held en high for 110 ns, which left fewer than 20 settled cycles.
 
 ## Fix
-None yet. The bench, its rows and the cells are as they were. Until it is fixed, the powerdown rows
-and the fault ring_hold_on_tune, whose check needs powerdown_current to pass on the clean tree at
-every corner, fail in a sign-off of the drawn core.
+en now stays high for 190 ns. On the same extraction the bench then met its rows at tt and ss, with start-up times of 74.3 and 91.9 ns against the row's 1000 ns, at 1.7 CPU minutes a corner. The benches of `signoff/tapro.toml` still simulate the schematics of the three cells (see the note on the extraction in the benches), so in CI the longer run only costs time for now.
