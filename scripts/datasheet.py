@@ -87,9 +87,8 @@ def main(run, output, drawn=None):
         "# Tapro datasheet",
         "",
         f"Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit {commit or 'unknown'}. "
-        "The ring, band legs and bias are simulated from their drawn layout, extracted by Magic with capacitance only "
-        "and each device's fingers merged, and the other blocks are schematics. The model bench's loop figures come "
-        "from the real-number model built on the blocks measured at each corner. "
+        "The circuits are schematics with junction areas and estimated wire loads, and the model bench's loop figures "
+        "come from the real-number model built on the schematic blocks measured at each corner. "
         "This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. "
         "Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).",
         "",
