@@ -26,8 +26,10 @@ covers the finding. Where that test belongs to a part not built yet, the finding
        beta-multiplier bias that holds the ring's corner spread near 1.45:1, with 15% kept for
        extraction.
      - Rows reach_400, reach_500 and reach_600 at tt, ss and ff (vco bench, which also prints Kvco/f
-       and the frequency at 0.6 V in every band, with the corner spread in ``doc/datasheet.md``). The
-       extracted ring is a later part.
+       and the frequency at 0.6 V in every band, with the corner spread in ``doc/datasheet.md``). On
+       the drawn block, row extracted_reach_600 at tt, ss and ff in ``signoff/tapro_osc.toml`` on
+       Magic's extraction of the ring, band legs and bias. The reach rows of the vco bench still run
+       on the schematics, as ``doc/failures/extraction-in-benches.md`` explains.
    * - DR2
      - serious
      - A pump current taken from the beta multiplier makes Icp x R1 vary as 1/(mobility x R), by

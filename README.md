@@ -2,7 +2,7 @@
 
 Tapro is a 400 to 600 MHz integer-N clock PLL for the transmit side of a 0.8 to 1.2 Gb/s double-data-rate serial link, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8, 10 or 12 and drives the serializer clock, eight sg13g2_dfrbp_1 clock pins plus 20 fF of wire. The analog core is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. A five-stage current-starved ring with binary band legs is tuned by a degenerated V-to-I, and a reset-free phase detector drives a switched-source pump whose current is a fraction of AVDD across an rppd resistor, trimmed from a counted Kvco. The control logic `tapro_ctrl` is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog loop closes the loop around it.
 
-Every analog block is on transistors, and the whole loop locks on transistors at tt, ss and ff. The logic calibrates the band and the pump from counts and locks the model at every N. The drawn oscillator, the supply and buffer benches and the logic's flow come later, and `signoff/pending` lists each of them. The jitter budget is built and misses its row by about five times (`doc/jitter.md`).
+Every analog block is on transistors, and the whole loop locks on transistors at tt, ss and ff. The logic calibrates the band and the pump from counts and locks the model at every N. The ring, band legs and bias are drawn in Magic and pass DRC, LVS and their row on Magic's extraction in `signoff/tapro_osc.toml`, but the benches of `signoff/tapro.toml` still simulate their schematics, because the whole loop on the extraction takes longer than CI allows (`doc/failures/extraction-in-benches.md`). The supply rejection and the jitter estimate miss their rows, the buffer bench and the logic's flow come later, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -17,9 +17,9 @@ refin -> refbuf -ref-> pfd -up/dn-> cp (3-bit trim, I0 = (AVDD/4)/Rref, DN bleed
 
 | Cell | File | Function |
 |---|---|---|
-| tapro_bias | spice/tapro_bias.spice | beta multiplier with start-up, and a Vgs/R current for the band offset |
-| tapro_bands | spice/tapro_bands.spice | V-to-I and band legs of 5 + 1, 2, 4 units summed into the tune diode |
-| tapro_ring | spice/tapro_ring.spice | five current-starved inverters, held static at the rails with en low |
+| tapro_bias | spice/tapro_bias.spice, layout/tapro_bias.tcl | beta multiplier with start-up, and a Vgs/R current for the band offset, drawn |
+| tapro_bands | spice/tapro_bands.spice, layout/tapro_bands.tcl | V-to-I and band legs of 5 + 1, 2, 4 units summed into the tune diode, drawn |
+| tapro_ring | spice/tapro_ring.spice, layout/tapro_ring.tcl | five current-starved inverters, held static at the rails with en low, drawn |
 | tapro_buffer | spice/tapro_buffer.spice | full-swing output and a separate copy for the divider |
 | tapro_div2 | spice/tapro_div2.spice | TSPC divide-by-2 |
 | tapro_div456 | spice/tapro_div456.spice | static divide-by-4/5/6, new modulus only at its terminal count, fb high for half its period at every N |
@@ -49,6 +49,8 @@ The logic runs OFF, BIAS, BAND, TRIM, ASSIST, ACQUIRE and LOCKED. In BAND the mi
 ## Results
 
 Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 8c3d28b, a clean clone run by `.ci/run` with an empty HOME, which took 161.8 CPU minutes of simulation). The schematic is simulated with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
+
+A later whole run on commit 1a250b7, with the power-down, supply and osc benches and the jitter budget added, is in `doc/datasheet.md`. It left every failing row listed, but its sign-off runs took 391.4 CPU minutes on that machine, over CI's limit of 200, because every bench ran about twice as long as on 8c3d28b, the loop 35.9 to 50 minutes a corner.
 
 Each cell is the figure at that corner. The From column says whether it comes from the schematic, from the real-number model on the block figures measured at that corner, or from the RTL. A row marked listed stands in `signoff/pending` with its reason. The table was transcribed from that run's `spec/values.csv`, except model_agreement, which was taken from the loop bench's log at tt because CI compares the loop with the model at tt alone. Its Status column matches the run's verdict, which left the seven rows marked listed open and passed the rest.
 
@@ -124,6 +126,8 @@ The project needs these on the machine:
 | Icarus Verilog 13 (`iverilog`, `vvp`) and Verilator 5 | the logic bench, the reset test and the model |
 | `signoff` | the project's sign-off, which runs the benches at tt, ss and ff and holds every figure to the specification |
 | Python 3 with numpy, pytest and matplotlib | measurement code, tests and plots; `make` installs them from `requirements.txt` |
+| Magic 8.3 with the kit's `ihp-sg13g2.magicrc` | draws the ring, band legs and bias from their scripts |
+| KLayout's Python module (`$PYTHON_EXE` and `klayout` in `requirements.txt`) | adds the resistor marker layer to the drawn GDS, its tests, and the layout plot |
 | GNU make | the targets below |
 
 `signoff` judges what the project builds, and its last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is listed in `signoff/pending`, which is where Tapro stands now.
@@ -144,9 +148,11 @@ Other targets:
 | `make sim BENCH=pump CORNER=ss` | one bench at one corner, exactly as sign-off runs it |
 | `make signoff` | the whole sign-off, every bench at every corner |
 | `make behavioural` | the loop on behavioural stand-ins, see `bench/behavioural/README.md` |
+| `make layout` | the drawn cells' GDS under `build/layout/` from `layout/*.tcl` |
+| `make layout_plot` | `doc/layout.png` from the drawn cells |
 | `make datasheet` | `doc/datasheet.md`, the tuning curves and the lock transient from the last whole sign-off run |
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending`, and prints the CPU minutes of the sign-off runs, which must stay under 200 so that a 2-core machine finishes within CI's 120 minutes.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the drawn cells with `make layout`, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending`, and prints the CPU minutes of the sign-off runs, which must stay under 200 so that a 2-core machine finishes within CI's 120 minutes.
 
 ## Benches
 
@@ -162,10 +168,17 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff 
 | taps | benches/taps.sp, benches/taps_post.py | worst vctrl error 1 us after any tap change, settling time of each change |
 | model | benches/model.py | every leaf measured at the corner, then the model with the logic at N = 8, 10 and 12: bandwidth of the jitter transfer, crossover, phase margin with the sampling delay, lock time, and the gap to the loop fit; then the jitter estimate at each N from the ring's impulse sensitivity and the devices' .noise, with each source's share and the bleed's periodic dither |
 | loop | benches/loop.py | the same block measurement, presets from it refined on the whole loop, then the whole loop at N = 12 on transistors from a 0.5 ns phase step: locked cycles, settling, static phase error, spur, power, the model's response to the same step, run minutes and device count |
+| osc (in `signoff/tapro_osc.toml`) | benches/osc.sp, benches/osc_post.py | on Magic's extraction of the drawn ring, band legs and bias, loaded by the buffer: the band nearest 600 MHz at 0.6 V and the control voltage that gives 600 MHz in it |
 | logic | benches/logic.py | the self-checking bench of tapro_ctrl around the model (35 cases) under Icarus and Verilator, and the reset test in Icarus |
 
 The loop runs 2.4 us past its step at tt and ss and 3.4 us at ff, which is what each corner needs to come within 10 ps of its final phase and then hold it for 50 reference cycles. At ff, the slowest to settle, the phase comes within 10 ps about 2.1 us after the step. Each corner's whole run was recorded under 30 minutes, so no corner takes the two-run pair that the specification allows, and that choice is fixed in `signoff/tapro.toml`.
 
 The supply bench holds the oscillator core, the buffer with its real load and the wire loads of `spice/tapro_pll.spice`, with vctrl on the loop filter. AVDD reaches the block through the planned 1 ohm strap and the block's own 5 pF of cap_cmim, whose corner lies near 30 GHz, so the 10 mV of ripple arrives whole. The deck finds its own operating point at each corner. It picks the band nearest 600 MHz at 0.6 V from band 3's frequency there and the plan's (5 + code) law, and finds vctrl in that band by a short secant search, and the operating point then holds vctrl there through 100 Mohm, which leaves only the filter to hold it at 100 MHz. One run at 200 steps a 600 MHz cycle gives 10 ns without ripple, whose edge deviation is the measurement's floor, and then eight ripple periods after one to settle. The edge deviation is measured by `tapro/edges.py` against the least-squares line through the rising edges.
+
+## Drawn oscillator core
+
+The ring, band legs and bias are drawn by one short Magic script each under `layout/`, from the kit's device generators, with every wire and via painted by coordinates. `signoff/tapro_osc.toml` (kind analog) holds the three cells to the kit's DRC deck, to an LVS match against their schematics and to the row extracted_reach_600 on the capacitance-only extraction, and plants a layout fault that LVS must catch. `doc/layout.md` describes the cells and their checks.
+
+![The drawn ring, band legs and bias](doc/layout.png)
 
 The measurement code lives in `tapro/` and its tests in `tests/`. The design review is in `doc/design_review.rst`, each design failure met so far has a note in `doc/failures/`, and the recorded attempts at rows still missed are in `doc/attempts/`.

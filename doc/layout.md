@@ -1,6 +1,6 @@
 # Drawn oscillator core
 
-The ring, the band legs and the bias are the one drawn block of Tapro. Each cell is drawn by its own short Magic Tcl script under `layout/`, which places the kit's device generators (`sg13g2::sg13_lv_nmos_draw` and `sg13g2::sg13_lv_pmos_draw`) and paints every wire and via by hand-written coordinates. There is no router and no schematic writer, so the script is the whole source of the layout. This note covers the ring, `tapro_ring`. The band legs and the bias get scripts of the same form.
+The ring, the band legs and the bias are the one drawn block of Tapro. Each cell is drawn by its own short Magic Tcl script under `layout/`, which places the kit's device generators (`sg13g2::sg13_lv_nmos_draw` and `sg13g2::sg13_lv_pmos_draw`) and paints every wire and via by hand-written coordinates. There is no router and no schematic writer, so the script is the whole source of the layout. The band legs and the bias carry rppd resistors, and their scripts are followed by a KLayout step that adds the EXTBlock layer that Magic leaves out of an rppd (`doc/failures/layout-resistor-extblock.md`).
 
 ![The drawn cells side by side](layout.png)
 
@@ -16,6 +16,20 @@ The PMOS reference diode and the NMOS that copies `tune` into it sit at the righ
 
 The sizes are in one table at the top of `layout/tapro_ring.tcl` and match `spice/tapro_ring.spice`. A change of width, length or finger count is a one-line edit there. The row heights, the column pitch and the reach of the stage straps follow from the table, while the track spacing and the gap that holds the tracks are set in the floor plan lines below it.
 
+## How the band legs are drawn
+
+The mirror sits in one row at the top with every finger in the same orientation. The diode `pd` comes first and the legs of 1, 2, 4 and 5 units follow it side by side, all with 4 um fingers at L = 0.5 um. Each leg's switch is placed directly under it, and a Metal3 plate between the two rows joins the leg's sources to its switch's drains. The switches' sources drop to the well tap, which runs across the cell on Metal1 as avdd and ties the N-well. The mirror's drains rise to a Metal3 track above the row, which is `pt` over the diode and `tune` over the legs.
+
+Below the switches lie the tracks of the switch gates, the well tap, the four inverters and `po`, and then the NMOS row with the V-to-I device `nv`, its switch `nse`, the offset device `nb`, the tuning diode `nt` and `nto`. Each inverter's PMOS and NMOS share one column, so a single Metal2 strip carries the output from the NMOS drain up to its switch's gate track. The substrate tap at the bottom is vss. `pt` and `tune` come down the two sides on Metal4 to the tracks over the NMOS row.
+
+The 160 um V-to-I resistor is drawn as eight segments of 20 um at w = 0.5 um, joined at alternate ends on Metal1, to the right of the NMOS row. The match merges them into one rppd of 160 um.
+
+## How the bias is drawn
+
+The PMOS devices form the upper row and the NMOS devices the lower row, with the mirrors of each kind side by side (`p3` and `p4`, then `c3`, `c4` and `oc`, and `n1`, `n2` and `nd`). Every PMOS drain and gate drops to a channel of eight Metal3 tracks under its row, one track a net, and every NMOS drain and gate drops to a second channel under the NMOS row, which also holds `rs` and `ca`. Metal4 risers at the left join the two tracks of each net. The PMOS sources rise to the well tap at the top (avdd), and the NMOS sources rise to a substrate tap between the two rows (vss), which a Metal1 strap at the left joins to the substrate tap at the bottom.
+
+The two resistors stand to the right as series segments at w = 1 um, `r` as two of 15 um and `rc` as ten of 17.3 um. Both ends of each chain lie at the bottom, one on its track and one on the substrate tap.
+
 ## Building
 
 `make layout` runs each script under `layout/` in Magic as
@@ -24,60 +38,53 @@ The sizes are in one table at the top of `layout/tapro_ring.tcl` and match `spic
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tapro_ring.tcl
 ```
 
-and writes `build/layout/tapro_ring.mag` and `build/layout/tapro_ring.gds`. CI runs it before the sign-off runs. Nothing under `build/` is committed. The script deletes its old output first, because Magic would otherwise load the old cell and draw over it. `make layout_plot` redraws `doc/layout.png` from whatever GDS files exist, with the kit's layer colours.
+and writes `build/layout/tapro_ring.mag` and `build/layout/tapro_ring.gds`. For `tapro_bands` and `tapro_bias` it then runs `$PYTHON_EXE layout/resistor_block.py build/layout/CELL.gds`, which puts EXTBlock over each rppd body. Without it the match finds no resistor. CI runs it before the sign-off runs. Nothing under `build/` is committed. The script deletes its old output first, because Magic would otherwise load the old cell and draw over it. `make layout_plot` redraws `doc/layout.png` from whatever GDS files exist, with the kit's layer colours.
 
-## Cell sizes
+## Cell sizes and checks
 
-| Cell | Width | Height | Area | Devices |
+`signoff/tapro_osc.toml` (kind analog) lists the three cells with their schematics and layouts, extracts capacitance only, and holds the extracted block to the row extracted_reach_600 through `benches/osc.sp`. That deck runs the bias, band legs and ring as listed cells, loaded by the schematic buffer with `tapro_div2` on `clkdiv` and eight `sg13g2_dfrbp_1` clock pins and 20 fF on `clkout`, with `vctrl` from a source through 1 kohm. It walks from band 3 toward 600 MHz at vctrl = 0.6 V until a band lies farther from it than the last, and then runs the nearest band at two more levels. `benches/osc_post.py` measures every table again and prints `vctrl_600_v`. The fault `ring_input_track` puts each stage's input via on its own output track, and LVS must catch it.
+
+The figures below come from `signoff run signoff/tapro_osc.toml` in CI on commit 1a250b7 (a clean clone run by `.ci/run` with an empty HOME), which ended SIGNOFF PASS. The simulated netlist is Magic's extraction with one device a finger.
+
+| Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
-| tapro_ring | 99.7 um | 28.9 um | 2884 um² | 30 |
-| tapro_bands | not drawn yet | | | |
-| tapro_bias | not drawn yet | | | |
+| tapro_ring | 2884 um2 | 284.4 fF | no violation | 30 devices, 9 ports match |
+| tapro_bands | 1307 um2 | 109.6 fF | no violation | match |
+| tapro_bias | 1502 um2 | 171.2 fF | no violation | match |
 
-The area comes from `signoff run signoff/tapro_osc.toml` on commit be1ad22 (figure tapro_ring.area_um2), and the width and height from the bounding box of the same GDS.
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| extracted_reach_600 | 0.3 to 0.9 V | 0.6742 | 0.6156 | 0.6354 |
 
-## Checks
+The fault ring_input_track was caught. Each phase of the ring carries 26.2 to 27.0 fF of wiring, `tune` 26.6 fF and `vp` 58.2 fF. With only the ring extracted, band 3 at 0.6 V ran at 0.93, 0.90 and 0.96 of its schematic at tt, ss and ff (osc bench on commit be1ad22, with the band legs and bias as schematics).
 
-`signoff/tapro_osc.toml` (kind analog) lists the three cells with their schematics and layouts, extracts capacitance only, and holds the extracted block to the row extracted_reach_600 through `benches/osc.sp`. That deck runs the bias, band legs and ring as listed cells, loaded by the schematic buffer with `tapro_div2` on `clkdiv` and eight `sg13g2_dfrbp_1` clock pins and 20 fF on `clkout`. `vctrl` comes from a source through 1 kohm. The deck walks from band 3 toward 600 MHz at vctrl = 0.6 V until a band lies farther from it than the last, and then runs the nearest band at the two levels on the side of 0.6 V where 600 MHz lies. `benches/osc_post.py` measures every table again, checks that the walk holds the band on the far side of 600 MHz from the chosen one, and prints `vctrl_600_v`.
+## DC figures of the band legs and bias
 
-| Check | tapro_ring | tapro_bands, tapro_bias |
-|---|---|---|
-| drc | no violation | no layout yet, listed |
-| lvs | 30 devices and 9 ports match | no layout yet, listed |
-| pex | 284.4 fF of wiring | no layout yet, listed |
-| fault ring_input_track | caught by lvs | |
-| extracted_reach_600 | see below | no value until both are drawn, listed |
+The deck `benches/bias_bands_dc.sp`, which no configuration runs, holds the bias with three band cells at codes 0, 3 and 7 and vctrl at
+0.6 V, and copies each output into 0.6 V through a device sized like the one that it mirrors.
 
-These come from `signoff run signoff/tapro_osc.toml` on commit be1ad22, which ended SIGNOFF OPEN with every failure listed in `signoff/pending`. The run took 29 s, because the osc bench stops at once without the two missing layouts.
+| Figure at tt | Schematic | Extracted layout | Change |
+|---|---|---|---|
+| vbn | 0.3688 V | 0.3674 V | -1.4 mV |
+| vbp | 0.6764 V | 0.6776 V | +1.1 mV |
+| Output current (copy of `od`) | 13.82 uA | 13.61 uA | -1.6% |
+| Core current (copy of `p3`) | 10.99 uA | 10.86 uA | -1.1% |
+| Tuning current, code 0 | 67.48 uA | 66.64 uA | -1.2% |
+| Tuning current, code 3 | 103.47 uA | 102.16 uA | -1.3% |
+| Tuning current, code 7 | 150.35 uA | 148.42 uA | -1.3% |
 
-The phases carry 26.2 to 27.0 fF of wiring each in the extracted netlist, `tune` 26.6 fF and `vp` 58.2 fF. The table below compares the extracted ring with its schematic. Both columns come from the osc bench on commit be1ad22, in a copy of `signoff/tapro_osc.toml` that gives the band legs and the bias `layout = ""`, so they are simulated as schematics. The extracted column has the ring's layout and comes from `signoff run --only spec` on that copy, and the schematic column from `signoff sim` with `--schematic` at each corner. The figures are for the ring extracted and the rest as schematics, not for the drawn block as a whole.
+They come from `signoff sim CONFIG dc --corner tt` on commit e06289b, once on the extracted netlists and
+once with `--schematic`, with the deck as bench `dc` of the same configuration.
 
-| Corner | Band 3 at 0.6 V, schematic | Band 3 at 0.6 V, ring extracted | Ratio | vctrl for 600 MHz, ring extracted | Band |
-|---|---|---|---|---|---|
-| tt | 623.8 MHz | 581.2 MHz | 0.93 | 0.655 V | 3 |
-| ss | 562.4 MHz | 508.9 MHz | 0.90 | 0.599 V | 5 |
-| ff | 694.7 MHz | 666.5 MHz | 0.96 | 0.614 V | 2 |
+The extracted currents are lower mostly because every rppd segment adds the resistance of its two
+heads in the kit's model, which the schematic's single resistors leave out. The schematic can carry the
+same segments, which the match merges just as it does here.
 
-The schematic column has no estimated phase loads, since the osc deck puts only 4 fF on `ph4` for its wire to the buffer. With the ring extracted and the others as schematics, the three corners took 4.3 CPU minutes in that `signoff run --only spec`, so a corner stays under 2 CPU minutes.
+## The extraction in the other benches
 
-## The ring's layout in the vco bench
-
-To see how the drawn ring moves the rows of `signoff/tapro.toml`, the vco bench was run with the ring's layout at every corner. The command was `signoff sim signoff/tapro.toml vco` in a copy of the tree on commit 8222a29, whose `signoff/tapro.toml` had one more `[[cell]]` giving `tapro_ring` its layout. The band legs, bias and the rest stayed schematics. The vco deck still puts its 4 fF estimate on every phase, on top of the extracted wiring, so these figures are a little slow. The CI figures on the schematic are from the README.
-
-| Row | Limit | tt, ring extracted | tt, CI | ss, ring extracted | ss, CI | ff, ring extracted | ff, CI |
-|---|---|---|---|---|---|---|---|
-| reach_400 | 0.3 to 0.9 V | 0.6712 | 0.5622 | 0.6211 | 0.7105 | 0.4961 | 0.4386 |
-| reach_500 | 0.3 to 0.9 V | 0.5817 | 0.6752 | 0.6264 | 0.634 | 0.5862 | 0.5259 |
-| reach_600 | 0.3 to 0.9 V | 0.5504 | 0.5878 | 0.6627 | 0.618 | 0.6623 | 0.5979 |
-| no_glitch | at least 0.8 | 0.8747 | 0.8783 | 0.9056 | 0.9108 | 0.8673 | 0.8785 |
-| band_drift_low | at least 0.3 V | 0.5481 | 0.492 | 0.3292 | 0.3469 | 0.3939 | 0.4289 |
-| band_drift_high | at most 0.9 V | 0.7204 | 0.7248 | 0.8904 | 1.1045 | 0.7955 | 0.7406 |
-
-Each corner took 22 to 26.5 CPU minutes. Every row was met. The ss run met band_drift_high, which the schematic misses, and band_drift_low came within 29 mV of its limit there. The highest frequency at ff, band 7 with vctrl at AVDD, fell from 1221 MHz on the schematic to 1157.8 MHz. The model and loop benches were not run on the drawn ring.
+The benches of `signoff/tapro.toml` still simulate the schematics of the three cells with their estimated wire loads. Magic's extraction has one device a finger, which doubles the run time of every bench that holds the oscillator, and the forms that merge the fingers differ in speed by more than 20% from it and from each other. `doc/failures/extraction-in-benches.md` gives the runs, and `signoff/pending` lists the part.
 
 ## What was not checked
 
-- The band legs and the bias have no layout in this tree, so their drc, lvs and pex items and the row extracted_reach_600 fail and stand in `signoff/pending`.
-- Wire resistance is not extracted (parasitics "c"), antennas and metal density are not checked, and the cell has no LEF.
-- The row was not run with mismatch.
-- `signoff/tapro.toml` still simulates the ring's schematic with its estimated wire loads in the vco, model and loop benches. Only the vco bench has been run on the extracted ring.
+- Wire resistance is not extracted (parasitics "c"), antennas and metal density are not checked, and the cells have no LEF.
+- The row extracted_reach_600 was not run with mismatch.

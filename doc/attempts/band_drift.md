@@ -71,3 +71,7 @@ Every drift, reach and pulse figure is met at every corner, and band 7 at ss kee
 The subtracted current is set by a fixed fraction of AVDD on the gate of a device whose threshold moves with the process, so it follows the supply, and it is about three and a half times larger at ff than at ss. The supply coefficient at ff went from -39 to -638 MHz/V. Finding DR19 of the Design review of the Tapro plan puts +218 MHz/V at 11.6 ps of edge deviation against the 12 ps row, and the same ratio gives about 34 ps at ff. The spread from -638 to +49 MHz/V is also too wide for one supply term in the tuning current to bring every corner back near the centre. Kvco/f moved outside the 0.6 /V ±15% that the block table of Tapro architecture, section Blocks, asks of tapro_bands, at ss and at ff. The trim would have to absorb that, and the model bench was not run on the change. The circuit was therefore left as it was, and band_drift_high stays missed at ss with 1.105 V.
 
 The same physics drives the ring. At ss its inverter switches limit the edges, so both its temperature drift at one current and its supply coefficient are largest there. A term in the tuning current can cancel one of them only by adding to the other. A ring that the starving devices control at every corner, or a gate reference that follows neither the threshold nor AVDD, such as a bandgap from the kit's HBT, would remove the trade. Neither has been tried.
+
+## On the drawn core
+
+The vco bench was also run on the extraction of the drawn ring, band legs and bias, with each device's fingers merged and the kit's pre-layout allowance kept (`signoff sim signoff/tapro.toml vco` at each corner, on copies of commit c26b4a4 whose `signoff/tapro.toml` gave the three cells their layout and merged netlist). It read drift_vctrl_max_v of 0.6501, 0.864 and 0.8375 V and drift_vctrl_min_v of 0.5857, 0.3606 and 0.4107 V at tt, ss and ff, so both drift rows were met there. The drawn ring runs slower than its schematic, and the band chosen hot at ss then lies lower on its curve when cold. The benches of `signoff/tapro.toml` still simulate the schematics (`doc/failures/extraction-in-benches.md`), so the row stays listed with its schematic figure.
