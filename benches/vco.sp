@@ -1,4 +1,4 @@
-Tapro oscillator bench: tuning curves, temperature drift, supply step and band switching
+Tapro oscillator bench: tuning curves, temperature drift and band switching
 .include spice/tapro_bias.spice
 .include spice/tapro_bands.spice
 .include spice/tapro_ring.spice
