@@ -49,149 +49,151 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
+* Each run steps at most 50 ps, 55 steps a period of div456's fastest clock (360 MHz). Against
+* 25 ps it moved the mean currents at tt by 2.3% at most (signoff sim on a copy of commit 0e21d01).
 alterparam divide=8
 alterparam ratio=1.2
 alterparam phase=0
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n8_fast_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=1.2
 alterparam phase=1
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n8_fast_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=1.2
 alterparam phase=2
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n8_fast_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=1.2
 alterparam phase=3
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n8_fast_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=0.8
 alterparam phase=0
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n8_slow_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=0.8
 alterparam phase=1
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n8_slow_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=0.8
 alterparam phase=2
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n8_slow_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=8
 alterparam ratio=0.8
 alterparam phase=3
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n8_slow_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=1.2
 alterparam phase=0
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n10_fast_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=1.2
 alterparam phase=1
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n10_fast_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=1.2
 alterparam phase=2
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n10_fast_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=1.2
 alterparam phase=3
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n10_fast_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=0.8
 alterparam phase=0
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n10_slow_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=0.8
 alterparam phase=1
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n10_slow_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=0.8
 alterparam phase=2
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n10_slow_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=10
 alterparam ratio=0.8
 alterparam phase=3
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n10_slow_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=1.2
 alterparam phase=0
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n12_fast_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=1.2
 alterparam phase=1
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n12_fast_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=1.2
 alterparam phase=2
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n12_fast_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=1.2
 alterparam phase=3
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n12_fast_3.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=0.8
 alterparam phase=0
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n12_slow_0.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=0.8
 alterparam phase=1
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n12_slow_1.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=0.8
 alterparam phase=2
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n12_slow_2.txt v(ref) v(fb) i(vhold)
 alterparam divide=12
 alterparam ratio=0.8
 alterparam phase=3
 reset
-tran 1p 130n 0 25p
+tran 1p 130n 0 50p
 wrdata fd_n12_slow_3.txt v(ref) v(fb) i(vhold)
 .endc
 .end

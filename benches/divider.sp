@@ -5,6 +5,7 @@ Tapro divider bench: buffer, div2, div456 and refbuf at one corner
 .include spice/tapro_refbuf.spice
 .include spice/tapro_pfd.spice
 .include sg13g2_stdcell.spice
+.include benches/flop_clock_pin.spice
 
 * per is the ring period, c = 2 per is the div456 clock period
 .param per=769.23p
@@ -26,16 +27,16 @@ rph4 psrc ph4 50
 cph4 ph4 0 4f
 xbuffer avbuf 0 ph4 clkout clkdiv tapro_buffer
 
-* serializer load on clkout, eight flop clock pins and 20 fF
+* serializer load on clkout, the clock pins of eight flops and 20 fF
 cclkout clkout 0 20f
-xf1 o1 on1 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf2 o2 on2 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
-xf3 o3 on3 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf4 o4 on4 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
-xf5 o5 on5 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf6 o6 on6 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
-xf7 o7 on7 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf8 o8 on8 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+xf1 clkout dvdd 0 flop_clock_pin
+xf2 clkout dvdd 0 flop_clock_pin
+xf3 clkout dvdd 0 flop_clock_pin
+xf4 clkout dvdd 0 flop_clock_pin
+xf5 clkout dvdd 0 flop_clock_pin
+xf6 clkout dvdd 0 flop_clock_pin
+xf7 clkout dvdd 0 flop_clock_pin
+xf8 clkout dvdd 0 flop_clock_pin
 
 * dividers with their wire loads
 cclkdiv clkdiv 0 5f

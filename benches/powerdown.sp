@@ -7,6 +7,7 @@ Tapro power-down bench: off current, phase levels and start-up of the oscillator
 .include spice/tapro_taps.spice
 .include spice/tapro_lf.spice
 .include sg13g2_stdcell.spice
+.include benches/flop_clock_pin.spice
 
 .func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 
@@ -64,16 +65,16 @@ cclkdiv clkdiv 0 5f
 cdiv2 div2q 0 5f
 cclkout clkout 0 20f
 
-* divider input and serializer load
+* divider input, and the clock pins of the serializer's eight flops
 xdiv2 avdd 0 clkdiv div2q tapro_div2
-xf1 q1 qn1 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf2 q2 qn2 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
-xf3 q3 qn3 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf4 q4 qn4 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
-xf5 q5 qn5 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf6 q6 qn6 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
-xf7 q7 qn7 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf8 q8 qn8 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+xf1 clkout dvdd 0 flop_clock_pin
+xf2 clkout dvdd 0 flop_clock_pin
+xf3 clkout dvdd 0 flop_clock_pin
+xf4 clkout dvdd 0 flop_clock_pin
+xf5 clkout dvdd 0 flop_clock_pin
+xf6 clkout dvdd 0 flop_clock_pin
+xf7 clkout dvdd 0 flop_clock_pin
+xf8 clkout dvdd 0 flop_clock_pin
 
 .control
 set num_threads=1

@@ -62,7 +62,9 @@ covers the finding. Where that test belongs to a part not built yet, the finding
        flops bring the loop to about 520 devices, which takes near 26 minutes a corner.
      - 0.5 ns of initial phase error, vctrl preset from the loop bench's own tuning sweep, and a
        4.5 us run. The run time is measured at tt first.
-     - Rows lock_typical and lock (loop bench, which prints its run time and device count).
+     - Rows lock_typical and lock (loop bench, which prints its run times and device count). Since
+       the whole run outgrew 30 minutes, they are counted in the settling run of the two-run pair,
+       and rows loop_count and loop_correction hold the ten cycles on transistors.
    * - DR6
      - moderate
      - The plan put the unity-gain crossover at 1.9 MHz. Read as the closed-loop -3 dB bandwidth,
@@ -227,12 +229,17 @@ while the pump and the model were built and have not had that reading yet, so th
      - moderate
      - The whole transistor loop took 26 to 28.5 minutes a corner for 4.5 us, near the 30 minutes
        above which two runs may serve, and CI's 160 CPU minutes left little room on 2 cores.
-     - The whole loop is kept at every corner, shortened to what the repaired loop needs to settle
-       within 10 ps for 50 cycles. Each run prints its minutes and ``.ci/run`` prints the CPU
-       minutes of its sign-off runs and fails above 200. The choice of the whole run for every
-       corner is fixed in ``signoff/tapro.toml``.
-     - Rows lock_typical and lock, with loop_run_minutes and devices printed by the loop bench,
-       and the CPU total printed by ``.ci/run``.
+     - The whole loop was first kept at every corner, shortened to what the repaired loop needs to
+       settle within 10 ps for 50 cycles. On a slower machine it then took 36 to 52 minutes a
+       corner in CI, so every corner now takes the two-run pair, fixed in ``signoff/tapro.toml``:
+       the settling run with the oscillator and dividers behavioural, fitted at the corner to the
+       whole loop's own transistor ring, and ten reference cycles of the whole loop on
+       transistors from its lock. The load flops of the benches are their clock inverters alone.
+       Each run prints its minutes and ``.ci/run`` prints the CPU minutes of its sign-off runs and
+       fails above 200.
+     - Rows lock_typical and lock on the settling run, loop_count and loop_correction on the
+       transistor run, with settling_run_minutes, check_run_minutes and devices printed by the
+       loop bench, and the CPU total printed by ``.ci/run``.
    * - DR21
      - moderate
      - The taps charged C0 through R1 and took about 4 us to settle within 6 mV, twice in TRIM.

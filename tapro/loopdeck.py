@@ -24,12 +24,14 @@ PROBES = ("v(clkout)", "v(fb)", "v(refin)", "v(xpll.vctrl)")
 
 
 def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_delay=None,
-         extra_pulse_at=None, flops=True, ring_kick=True, save=()):
+         extra_pulse_at=None, flops=True, ring_kick=True, save=(), zero=None, oscillator=None):
     """A deck of tapro_pll with its output load, the codes held by sources and vctrl preset.
 
     models are the lines that bring in the corner's models, the leaves and the top. The
     reference stays low until reference_delay when that is given, so a run matches a run
-    without reference until then.
+    without reference until then. zero is the filter's inner node at the start, vctrl unless
+    given. With oscillator, a dict of tapro_pll_settling's parameters, the deck holds that
+    top in place of tapro_pll, with no clkout and so no output load.
     """
     codes = {f"b{k}": band >> k & 1 for k in range(3)} | {f"t{k}": trim >> k & 1 for k in range(3)}
     codes |= NSEL | {"sel_lo": 0, "sel_mid": 0, "sel_hi": 0, "assist_up": 0, "assist_dn": 0, "en": 1}
@@ -52,22 +54,31 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
         lines.append(f"vrefextra refextra refsource pulse(0 {{dvdd}} {extra_pulse_at:.6e} {EDGE:.1e} {EDGE:.1e} {2e-9 - EDGE:.1e} 1)")
         lines.append("rrefsource refextra refin 50")
 
-    lines.append("xpll avdd 0 refin en pump_en assist_up assist_dn b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref tapro_pll")
-    if flops:
+    if oscillator is not None:
+        settings = " ".join(f"{name}={value:.9g}" for name, value in oscillator.items())
+        lines.append(f"xpll avdd 0 refin en pump_en assist_up assist_dn t0 t1 t2 sel_lo sel_mid sel_hi fb ref tapro_pll_settling {settings}")
+    elif flops:
+        lines.append("xpll avdd 0 refin en pump_en assist_up assist_dn b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref tapro_pll")
         # The flops hold their data, as in the vco and divider benches, so their clock pins are
-        # the load. Toggling their data added about a tenth to the run time.
-        lines.append("* serializer load, eight flop clock pins and 20 fF of wire")
-        lines += [f"xload{k} q{k} qb{k} clkout {'dvdd' if k % 2 else 0} dvdd dvdd 0 sg13g2_dfrbp_1" for k in range(8)]
+        # the load, and flop_clock_pin holds all that a clock pin drives.
+        lines.append("* serializer load, the clock pins of eight flops and 20 fF of wire")
+        lines += [f"xload{k} clkout dvdd 0 flop_clock_pin" for k in range(8)]
         lines.append("cclkout clkout 0 20f")
     else:
+        lines.append("xpll avdd 0 refin en pump_en assist_up assist_dn b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref tapro_pll")
         lines.append("* screening load, about 3 fF for each of eight flop clock pins and 20 fF of wire")
         lines.append("cclkout clkout 0 44f")
 
-    # A transistor ring needs one phase preset, without which its operating point does not converge.
-    kick = " v(xpll.ph0)=0" if ring_kick else ""
-    probes = [*PROBES, *save]
+    # A transistor ring needs one phase preset, without which its operating point does not
+    # converge. The settling run's fb starts on the ideal clock.
+    if oscillator is not None:
+        kick = " v(xpll.slip)=0"
+    else:
+        kick = " v(xpll.ph0)=0" if ring_kick else ""
+    probes = [*probe_names(oscillator is not None), *save]
+    zero = vctrl if zero is None else zero
     lines += [
-        f".ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlf.zero)={vctrl:.4f}{kick}",
+        f".ic v(xpll.vctrl)={vctrl:.4f} v(xpll.zero)={zero:.4f}{kick}",
         ".save " + " ".join(probes),
         ".control",
         "set num_threads=1",
@@ -81,7 +92,12 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text, stop, environment=None):
+def probe_names(settling=False):
+    """Waveforms that every closed-loop run writes; a settling run has fb's phase slip in place of clkout."""
+    return ("v(xpll.slip)", *PROBES[1:]) if settling else PROBES
+
+
+def simulate(folder, text, stop, environment=None, probes=PROBES):
     """Run one deck in its own folder; the waveforms and the wall-clock seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -92,7 +108,7 @@ def simulate(folder, text, stop, environment=None):
     seconds = time.monotonic() - started
     if result.returncode != 0:
         raise WaveformError(f"ngspice failed in {folder}, see run.log")
-    waves = read_wrdata(folder / "wave.txt", PROBES)
+    waves = read_wrdata(folder / "wave.txt", probes)
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise WaveformError(f"ngspice stopped at {waves['time'][-1]:.4g} s in {folder}, before {stop:.4g} s")
     return waves, seconds
@@ -118,9 +134,32 @@ def phases(waves, vdd, dvdd, enable, stop):
     return references, lock.cycle_phases(references, edges(waves, "v(fb)", vdd), PERIOD)
 
 
-def settled_figures(waves, vdd, stop, window=20 * PERIOD):
-    """Output frequency, spur and vctrl over the last `window` of a settled run."""
-    outputs = edges(waves, "v(clkout)", vdd)
+def slip_edges(waves, n, reference_hz=REFERENCE_HZ):
+    """Rising clkout edges of a settling run, where the ring's phase n (f_ref t + slip) passes
+    a whole cycle, slip being fb's phase against the ideal clock in cycles."""
+    time = np.asarray(waves["time"], float)
+    cycles = n * (reference_hz * time + np.asarray(waves["v(xpll.slip)"], float))
+    if time.size < 2 or np.any(np.diff(cycles) < 0) or not cycles[-1] > cycles[0]:
+        raise WaveformError("the settling run's phase does not advance")
+    whole = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]) + 1)
+    return np.interp(whole, cycles, time)
+
+
+def fb_counts(clock_edges, fb_edges):
+    """Rising clkout edges from each rising fb edge up to the next."""
+    clock_edges, fb_edges = np.asarray(clock_edges, float), np.asarray(fb_edges, float)
+    if fb_edges.size < 2:
+        raise WaveformError("fb needs two rising edges for a count")
+    if clock_edges.size == 0 or clock_edges[0] > fb_edges[0] or clock_edges[-1] < fb_edges[-1]:
+        raise WaveformError("clkout does not run across the fb edges it is counted between")
+    return np.diff(np.searchsorted(clock_edges, fb_edges))
+
+
+def settled_figures(waves, vdd, stop, window=20 * PERIOD, outputs=None):
+    """Output frequency, spur and vctrl over the last `window` of a settled run, from clkout's
+    rising edges, or from `outputs` where a settling run gives them."""
+    if outputs is None:
+        outputs = edges(waves, "v(clkout)", vdd)
     tail = outputs[outputs > stop - window - PERIOD]
     cycles = int(round(TARGET_HZ * window))
     if tail.size < cycles + 1:

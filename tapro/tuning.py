@@ -30,6 +30,34 @@ def vctrl_for(vctrl_points, frequencies, target):
     return float(np.interp(target, frequency, vctrl))
 
 
+def local_fit(vctrl_points, frequencies, centre):
+    """Frequency, slope and curvature of the parabola through three tuning points, about centre.
+
+    The parabola is f(v) = frequency + slope (v - centre) + curvature (v - centre)^2.
+    """
+    vctrl, frequency = _curve(vctrl_points, frequencies)
+    if vctrl.size != 3:
+        raise ValueError("a local fit takes three tuning points")
+    if np.any(frequency <= 0):
+        raise ValueError("a tuning point has no frequency")
+    curvature, slope, value = np.polyfit(vctrl - centre, frequency, 2)
+    if not slope > 0:
+        raise ValueError(f"the tuning slope about {centre} V is {slope:.4g} Hz/V, not positive")
+    return float(value), float(slope), float(curvature)
+
+
+def fit_vctrl(fit, centre, target):
+    """Control voltage at which a local fit reaches target, on the root nearest centre."""
+    value, slope, curvature = fit
+    offset = (target - value) / slope
+    if curvature != 0:
+        discriminant = slope ** 2 + 4 * curvature * (target - value)
+        if discriminant < 0:
+            raise ValueError(f"the local fit does not reach {target:.4g} Hz")
+        offset = 2 * (target - value) / (slope + np.sqrt(discriminant))
+    return float(centre + offset)
+
+
 def best_band(frequency_at_mid, target):
     """The band code whose frequency at vctrl = 0.6 V is nearest target (the lower code on a tie)."""
     if not frequency_at_mid:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tapro.tuning import best_band, kvco_per_f, pulse_ratio, vctrl_for
+from tapro.tuning import best_band, fit_vctrl, kvco_per_f, local_fit, pulse_ratio, vctrl_for
 from tapro.waves import WaveformError
 
 VCTRL = [0.3, 0.45, 0.55, 0.6, 0.65, 0.75, 0.9]
@@ -115,3 +115,28 @@ def test_pulse_ratio_follows_a_clean_frequency_step():
     assert pulse_ratio(time, value, 0.6, 2e-9) == pytest.approx(0.8, abs=0.02)
     assert pulse_ratio(time, value, 0.6, 1.6e-9) == pytest.approx(1.0, abs=0.02)
 
+
+
+def test_local_fit_of_a_parabola():
+    def curve(v):
+        return 600e6 + 1.2e9 * (v - 0.6) - 3e8 * (v - 0.6) ** 2
+    points = [0.66, 0.54, 0.6]
+    value, slope, curvature = local_fit(points, [curve(v) for v in points], 0.58)
+    assert value == pytest.approx(curve(0.58), rel=1e-9)
+    assert slope == pytest.approx(1.2e9 + 2 * 3e8 * 0.02, rel=1e-9)
+    assert curvature == pytest.approx(-3e8, rel=1e-6)
+    target = curve(0.62)
+    assert fit_vctrl((value, slope, curvature), 0.58, target) == pytest.approx(0.62, abs=1e-9)
+    # a straight line and a target below the centre
+    assert fit_vctrl((600e6, 1e9, 0.0), 0.6, 590e6) == pytest.approx(0.59, abs=1e-12)
+
+
+def test_local_fit_rejects_bad_points():
+    with pytest.raises(ValueError):
+        local_fit([0.5, 0.6], [5e8, 6e8], 0.55)
+    with pytest.raises(ValueError):
+        local_fit([0.5, 0.6, 0.7], [6e8, 5.5e8, 5e8], 0.6)
+    with pytest.raises(ValueError):
+        local_fit([0.5, 0.6, 0.7], [5e8, float("nan"), 7e8], 0.6)
+    with pytest.raises(ValueError):
+        fit_vctrl((600e6, 1e9, -1e10), 0.6, 700e6)

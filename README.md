@@ -2,7 +2,7 @@
 
 Tapro is a 400 to 600 MHz integer-N clock PLL for the transmit side of a 0.8 to 1.2 Gb/s double-data-rate serial link, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8, 10 or 12 and drives the serializer clock, eight sg13g2_dfrbp_1 clock pins plus 20 fF of wire. The analog core is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. A five-stage current-starved ring with binary band legs is tuned by a degenerated V-to-I, and a reset-free phase detector drives a switched-source pump whose current is a fraction of AVDD across an rppd resistor, trimmed from a counted Kvco. The control logic `tapro_ctrl` is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog loop closes the loop around it.
 
-Every analog block is on transistors, and the whole loop locks on transistors at tt, ss and ff. The logic calibrates the band and the pump from counts and locks the model at every N. The ring, band legs and bias are drawn in Magic and pass DRC, LVS and their row on Magic's extraction in `signoff/tapro_osc.toml`, but the benches of `signoff/tapro.toml` still simulate their schematics, because the whole loop on the extraction takes longer than CI allows (`doc/failures/extraction-in-benches.md`). The supply rejection and the jitter estimate miss their rows, the buffer bench and the logic's flow come later, and `signoff/pending` lists each of them.
+Every analog block is on transistors. At tt, ss and ff the loop settles from a phase step with its oscillator and dividers behavioural, fitted at that corner to the transistor oscillator, and then ten reference cycles of the whole loop on transistors from that lock show the right count and a correction of the right sign. The logic calibrates the band and the pump from counts and locks the model at every N. The ring, band legs and bias are drawn in Magic and pass DRC, LVS and their row on Magic's extraction in `signoff/tapro_osc.toml`, but the benches of `signoff/tapro.toml` still simulate their schematics, because the whole loop on the extraction takes longer than CI allows (`doc/failures/extraction-in-benches.md`). The supply rejection and the jitter estimate miss their rows, the buffer bench and the logic's flow come later, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -137,7 +137,7 @@ The project needs these on the machine:
 On a fresh machine two commands do the whole set-up and the main job:
 
 ```
-make loop    # closed loop at tt on transistors, about 30 minutes, then doc/lock_transient.png
+make loop    # closed loop at tt, the settling run and the transistor check, about 20 minutes, then doc/lock_transient.png
 make test    # tests of the measurement code
 ```
 
@@ -167,11 +167,13 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the dra
 | divider | benches/divider.sp, benches/divider_post.py | div2 at 1.3 GHz and 150 MHz through the buffer, every modulus and a change at 650 MHz, fb duty at each N, delays |
 | taps | benches/taps.sp, benches/taps_post.py | worst vctrl error 1 us after any tap change, settling time of each change |
 | model | benches/model.py | every leaf measured at the corner, then the model with the logic at N = 8, 10 and 12: bandwidth of the jitter transfer, crossover, phase margin with the sampling delay, lock time, and the gap to the loop fit; then the jitter estimate at each N from the ring's impulse sensitivity and the devices' .noise, with each source's share and the bleed's periodic dither |
-| loop | benches/loop.py | the same block measurement, presets from it refined on the whole loop, then the whole loop at N = 12 on transistors from a 0.5 ns phase step: locked cycles, settling, static phase error, spur, power, the model's response to the same step, run minutes and device count |
+| loop | benches/loop.py, benches/loop_settling.spice | band and trim from the band curves, the oscillator fitted to three runs of the whole loop's own transistor ring, the settling run at N = 12 from a 0.5 ns phase step with that oscillator and behavioural dividers (locked cycles, settling, static phase error, spur, vctrl ripple), ten reference cycles of the whole loop on transistors from its lock (ring cycles per fb cycle, correction of a 100 ps extra lag, power), at tt the block measurement for the model and the model's response to the same step, run minutes and device count |
 | osc (in `signoff/tapro_osc.toml`) | benches/osc.sp, benches/osc_post.py | on Magic's extraction of the drawn ring, band legs and bias, loaded by the buffer: the band nearest 600 MHz at 0.6 V and the control voltage that gives 600 MHz in it |
 | logic | benches/logic.py | the self-checking bench of tapro_ctrl around the model (35 cases) under Icarus and Verilator, and the reset test in Icarus |
 
-The loop runs 2.4 us past its step at tt and ss and 3.4 us at ff, which is what each corner needs to come within 10 ps of its final phase and then hold it for 50 reference cycles. At ff, the slowest to settle, the phase comes within 10 ps about 2.1 us after the step. Each corner's whole run was recorded under 30 minutes, so no corner takes the two-run pair that the specification allows, and that choice is fixed in `signoff/tapro.toml`.
+The whole transistor loop outgrew the 30 minutes a corner above which the specification lets two runs serve (`doc/failures/loop-whole-run-time.md`), so every corner takes the two-run pair, and that choice is fixed in `signoff/tapro.toml`. The settling run keeps the reference buffer, detector, pump, filter and taps on transistors. Its oscillator follows the parabola through three transistor runs of the whole loop's own ring, 60 mV apart about the lock voltage of the band curves, and fb's phase is the integral of f/N against the ideal reference clock, so the run needs no time step of the ring's. It runs 2.4 us past its step at tt and ss and 3.4 us at ff and gives the lock, static phase error, spur and ripple figures, the spur from the edges that the fitted ring's phase gives. The bench stops with an error if vctrl leaves the span of the fitted points. The check run then starts the whole transistor loop from the settled vctrl and zero with fb 100 ps later than the phase it settled at, and runs ten reference cycles. It prints the ring cycles between fb edges (row loop_count), how much of the extra lag the loop takes back (row loop_correction) and the power over its last five cycles.
+
+The serializer load in the vco, supply, powerdown, divider and loop benches is `benches/flop_clock_pin.spice`, the two clock inverters of sg13g2_dfrbp_1 with the latch gates they drive as capacitors, since a flop that holds its data loads its clock pin through nothing else. It draws the same charge each edge as the kit's cell to 1 part in 10^5. With it, the vco, divider, supply and powerdown benches at tt (`signoff sim` on a copy of commit 0e21d01 with the stand-in) gave the rows of CI's run on commit 1a250b7 with the whole cells to within 0.1% (reach_600 0.5925 V against 0.5921 V, supply_edge_deviation 26.01 ps against 26.02 ps), and the vco bench took 280 s against 988 s there.
 
 The supply bench holds the oscillator core, the buffer with its real load and the wire loads of `spice/tapro_pll.spice`, with vctrl on the loop filter. AVDD reaches the block through the planned 1 ohm strap and the block's own 5 pF of cap_cmim, whose corner lies near 30 GHz, so the 10 mV of ripple arrives whole. The deck finds its own operating point at each corner. It picks the band nearest 600 MHz at 0.6 V from band 3's frequency there and the plan's (5 + code) law, and finds vctrl in that band by a short secant search, and the operating point then holds vctrl there through 100 Mohm, which leaves only the filter to hold it at 100 MHz. One run at 200 steps a 600 MHz cycle gives 10 ns without ripple, whose edge deviation is the measurement's floor, and then eight ripple periods after one to settle. The edge deviation is measured by `tapro/edges.py` against the least-squares line through the rising edges.
 

@@ -15,3 +15,7 @@ Attempt 1 ran in CI on commit 890a320 (schematic, 2.8 us after the step), and th
 At ss the transistor loop takes 109 ps off the 489 ps step in its first cycle and 89 ps in its second, where the model takes 35 and 48 ps. The largest gap, 142 ps, falls in the third and fourth cycles, and the two responses then close to a steady difference of about 43 ps, which is the gap between the static phase errors (76 ps on transistors, 119 ps in the model). At tt the static phase errors are 104 and 136 ps, and at ff 142 and 154 ps.
 
 The model's charge for a wide pulse comes from the detector table, measured with vctrl held through 100 ohm at the lock voltage, so the charge itself is unlikely to be a factor of two short. The early cycles point instead at how fast that charge moves the ring: a 0.5 ns pulse puts about 7 fC on C2, and the transistor ring answers the few millivolts on vctrl through the band legs' V-to-I and the tune node, which the model takes as its static band curve. The lower static phase error on transistors, largest at ss and 125 C, points at a leakage into the filter that the model does not carry. A leak from the pump's assist legs with pump_en low was seen while the taps bench was built, about 1.3 uA at ss. Neither cause has been isolated yet, so the row stays listed.
+
+## Against the settling run
+
+Since the whole transistor loop outgrew 30 minutes a corner, the loop bench compares the model with the settling run of the two-run pair, whose reference buffer, detector, pump, filter and taps are transistors and whose oscillator follows the parabola fitted to the transistor ring at the corner. At tt (`signoff sim signoff/tapro.toml loop --corner tt` on a copy of commit 0e21d01 with the pair) the gap is 21.65%, against 19.36% for the whole transistor run in CI on commit 1a250b7. The settling run stays within 33 ps of that whole run at every cycle, and the largest part of the difference lies in the first cycle. The behavioural oscillator answers the jump of vctrl through R1 at once, so the first reference edge after the pump starts finds fb 472 ps late, where the whole transistor run and the model find 505 and 501 ps. Its static phase error is 117 ps, against 105 ps on transistors and 138 ps in the model. This is not an attempt at the row, which stays listed.
