@@ -44,7 +44,7 @@ BENCHES = (
     ("divider", "Dividers and reference buffer (divider bench)"),
     ("taps", "Taps (taps bench)"),
     ("model", "Real-number model, every leaf measured at the corner (model bench)"),
-    ("loop", "Closed loop at N = 12 (loop bench, every block on transistors)"),
+    ("loop", "Closed loop at N = 12 (loop bench, the settling run with a behavioural oscillator and dividers, and ten reference cycles on transistors)"),
     ("logic", "Control logic (logic bench, digital, run once)"),
 )
 
