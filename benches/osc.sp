@@ -4,7 +4,7 @@ Tapro drawn oscillator core: control voltage for 600 MHz in the band nearest it 
 .include spice/tapro_ring.spice
 .include spice/tapro_buffer.spice
 .include spice/tapro_div2.spice
-.include sg13g2_stdcell.spice
+.include benches/flop_clock_pin.spice
 
 .func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
 .func gain(v) {min(0.65 + 0.583*v, 1.0 + 0.25*v)}
@@ -43,20 +43,20 @@ cvbp vbp 0 10f
 cvctrl vctrl 0 30f
 cph4 ph4 0 4f
 
-* buffer with its divider and serializer load
+* buffer with its divider, and the clock pins of the serializer's eight flops
 xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer
 cclkdiv clkdiv 0 5f
 cdiv2 div2q 0 5f
 cclkout clkout 0 20f
 xdiv2 avdd 0 clkdiv div2q tapro_div2
-xf1 q1 qn1 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf2 q2 qn2 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
-xf3 q3 qn3 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf4 q4 qn4 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
-xf5 q5 qn5 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf6 q6 qn6 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
-xf7 q7 qn7 clkout dvdd dvdd dvdd 0 sg13g2_dfrbp_1
-xf8 q8 qn8 clkout 0 dvdd dvdd 0 sg13g2_dfrbp_1
+xf1 clkout dvdd 0 flop_clock_pin
+xf2 clkout dvdd 0 flop_clock_pin
+xf3 clkout dvdd 0 flop_clock_pin
+xf4 clkout dvdd 0 flop_clock_pin
+xf5 clkout dvdd 0 flop_clock_pin
+xf6 clkout dvdd 0 flop_clock_pin
+xf7 clkout dvdd 0 flop_clock_pin
+xf8 clkout dvdd 0 flop_clock_pin
 
 * a kick on the phases starts the ring at once
 .ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd}

@@ -108,7 +108,9 @@ def oscillator_deck(models, top_text, vdd, bands):
         lines.append(_steps(f"b{k}", [(0.0, bits(plateaus[0].band)[k])] +
                             [(p.start, bits(p.band)[k]) for p in plateaus[1:]], "{dvdd}"))
     lines += [f"vvctrl vctrl 0 {_pwl(vctrl)}", *oscillator_lines(top_text)]
-    step = 1 / (50 * 1.3e9)
+    # 50 steps a period at the deck's fastest point. The ring stays under 1.3 GHz in band 7 at
+    # AVDD, and the bands scale as 5 + code, so the lower bands take a longer step.
+    step = 1 / (50 * 1.3e9 * (5 + max(bands)) / (5 + BANDS - 1))
     lines += _control([f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata oscillator.txt v(ph4) v(clkout) v(en)"])
     return "\n".join(lines) + "\n", plateaus
 

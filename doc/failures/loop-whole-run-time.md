@@ -15,3 +15,5 @@ Of the loop deck's 684 devices, 272 were the eight load flops, although a flop t
 Every corner now takes the specification's two-run pair, fixed in `signoff/tapro.toml`. The settling run keeps the reference buffer, detector, pump, filter and taps on transistors and puts a behavioural oscillator and divider in place of the rest (`benches/loop_settling.spice`). Its frequency is the parabola through three runs of the whole loop's own transistor oscillator, 60 mV apart about the lock voltage that the band curves give, and fb's phase is the integral of f/N against the ideal reference clock. The second run is ten reference cycles of the whole loop on transistors, started from the settling run's vctrl and zero with fb 100 ps later than the phase it settled at. It prints the ring cycles between fb edges and how much of the extra lag the loop takes back, and the power.
 
 The load flops of the vco, supply, powerdown and divider benches and of the loop's transistor run are now `benches/flop_clock_pin.spice`, the flop's two clock inverters with the latch gates they drive as capacitors. A 600 MHz clock through 300 ohm drew the same charge each edge into one sg13g2_dfrbp_1 holding a 1, one holding a 0 and the stand-in, to 1 part in 10^5, with the same delay to within 1 fs.
+
+The oscillator decks that measure the band curves for the model and the loop now take 50 steps a period of the fastest band that each deck holds, so the deck of bands 0 to 3 steps at 23 ps against 15 ps. At ss the model bench's rows moved by 0.3% at most (bandwidth_n10 2.7042 MHz against 2.7121 MHz in CI on commit db0bc9d). The detector bench's 24 runs now step at most 50 ps, 55 steps a period of div456's fastest clock, which moved its mean currents at tt by 2.3% at most. `.ci/run` gives the sign-off four of the machine's cores, where the runs slow each other less.
