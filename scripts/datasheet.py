@@ -89,6 +89,9 @@ def main(run, output, drawn=None):
         f"Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit {commit or 'unknown'}. "
         "The circuits are schematics with junction areas and estimated wire loads, and the model bench's loop figures "
         "come from the real-number model built on the schematic blocks measured at each corner. "
+        "The loop bench's lock, static phase error, spur and ripple figures come from its settling run, whose oscillator "
+        "and dividers are behavioural and fitted at each corner to the transistor ring, and its fb counts, correction and "
+        "power from ten reference cycles of the whole loop on transistors. "
         "This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. "
         "Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).",
         "",

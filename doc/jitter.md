@@ -50,9 +50,9 @@ At ss and ff the same bench on the same commit gives 54.16 ps (N = 10) and 64.31
 
 The dither is the one figure that can be set beside a transistor run. Its fundamental is about 1.2 ps at tt and N = 12, which corresponds to a reference spur near -53 dBc, while the loop bench measured -58.8 dBc at tt in CI on commit 8c3d28b. The open-loop estimate thus lies on the high side, by about a factor of two.
 
-The kick run ran the ring at 601.6 MHz, and the worst residual of the kick fits was 11 fs against shifts of up to 5.7 ps. The free-running ring alone, without the bias and band legs, reaches -89.5 dBc/Hz at 1 MHz. `doc/phase_noise.png` shows the phase noise of each source and the total at N = 8, the worst N at tt, from this run's folder (`python3 scripts/plot_phase_noise.py build/signoff/tapro.sim.model/spec/model/tt doc/phase_noise.png`). Given the folder that holds all three corners, as `make datasheet` does after a whole sign-off run, the script draws the worst corner and N instead.
+The kick run ran the ring at 601.6 MHz, and the worst residual of the kick fits was 11 fs against shifts of up to 5.7 ps. The free-running ring alone, without the bias and band legs, reaches -89.5 dBc/Hz at 1 MHz. `scripts/plot_phase_noise.py` draws the phase noise of each source and the total at one corner's worst N from that corner's folder, or at the worst corner and N from the folder that holds all three, as `make datasheet` does after a whole sign-off run. `doc/phase_noise.png` was drawn that way from the whole run in CI on commit 56b8c3b (schematic), at ff and N = 8, where the estimate is 59.48 ps.
 
-![Phase noise by source at tt](phase_noise.png)
+![Phase noise by source at ff and N = 8](phase_noise.png)
 
 The row is missed by about five times. Flicker noise in the chain that sets the tuning current leads by far. We ran the sources deck's bias circuit once more outside the bench at tt, with ngspice's per-device summary at 300 kHz, where the shaped bias term peaks. No single device dominates there, as the table shows, so every one of them must fall about seven times in noise amplitude for the bias term to reach 8 ps.
 

@@ -18,4 +18,4 @@ The model's charge for a wide pulse comes from the detector table, measured with
 
 ## Against the settling run
 
-Since the whole transistor loop outgrew 30 minutes a corner, the loop bench compares the model with the settling run of the two-run pair, whose reference buffer, detector, pump, filter and taps are transistors and whose oscillator follows the parabola fitted to the transistor ring at the corner. At tt (`signoff sim signoff/tapro.toml loop --corner tt` on a copy of commit 0e21d01 with the pair) the gap is 21.65%, against 19.36% for the whole transistor run in CI on commit 1a250b7. The settling run stays within 33 ps of that whole run at every cycle, and the largest part of the difference lies in the first cycle. The behavioural oscillator answers the jump of vctrl through R1 at once, so the first reference edge after the pump starts finds fb 472 ps late, where the whole transistor run and the model find 505 and 501 ps. Its static phase error is 117 ps, against 105 ps on transistors and 138 ps in the model. This is not an attempt at the row, which stays listed.
+Since the whole transistor loop outgrew 30 minutes a corner, the loop bench compares the model with the settling run of the two-run pair, whose reference buffer, detector, pump, filter and taps are transistors and whose oscillator follows the parabola fitted to the transistor ring at the corner. At tt (`signoff sim signoff/tapro.toml loop --corner tt` on a copy of commit 0e21d01 with the pair) the gap is 21.65%, against 19.36% for the whole transistor run in CI on commit 1a250b7. The settling run stays within 33 ps of that whole run at every cycle, and the largest part of the difference lies in the first cycle. The behavioural oscillator answers the jump of vctrl through R1 at once, so the first reference edge after the pump starts finds fb 472 ps late, where the whole transistor run and the model find 505 and 501 ps. Its static phase error is 117 ps, against 105 ps on transistors and 138 ps in the model. In CI on commit 56b8c3b the gap read 23.07%, where the band curves, measured with a longer time step in the lower bands, gave trim code 4 in place of 3. This is not an attempt at the row, which stays listed.

@@ -16,4 +16,4 @@ Every corner now takes the specification's two-run pair, fixed in `signoff/tapro
 
 The load flops of the vco, supply, powerdown and divider benches and of the loop's transistor run are now `benches/flop_clock_pin.spice`, the flop's two clock inverters with the latch gates they drive as capacitors. A 600 MHz clock through 300 ohm drew the same charge each edge into one sg13g2_dfrbp_1 holding a 1, one holding a 0 and the stand-in, to 1 part in 10^5, with the same delay to within 1 fs.
 
-The oscillator decks that measure the band curves for the model and the loop now take 50 steps a period of the fastest band that each deck holds, so the deck of bands 0 to 3 steps at 23 ps against 15 ps. At ss the model bench's rows moved by 0.3% at most (bandwidth_n10 2.7042 MHz against 2.7121 MHz in CI on commit db0bc9d). The detector bench's 24 runs now step at most 50 ps, 55 steps a period of div456's fastest clock, which moved its mean currents at tt by 2.3% at most. `.ci/run` gives the sign-off four of the machine's cores, where the runs slow each other less.
+The oscillator decks that measure the band curves for the model and the loop now take 50 steps a period of the fastest band that each deck holds, so the deck of bands 0 to 3 steps at 23 ps against 15 ps. At ss in `signoff sim` the model bench's rows moved by 0.3% at most (bandwidth_n10 2.7042 MHz against 2.7121 MHz in CI on commit db0bc9d). In CI on commit 56b8c3b, however, the counts from which the logic picks the pump trim crossed a code boundary at tt (N = 12, code 3 to 4) and ff (N = 8, 1 to 2, and N = 12, 3 to 2), so the model's rows there moved with the trim, within their limits (bandwidth_n8 at ff 1.861 MHz against 1.638 MHz in CI on commit 1a250b7, lock_time at tt 17.27 us against 17.91 us in CI on commit 1a250b7), and the loop at tt started from trim 4. The detector bench's 24 runs now step at most 50 ps, 55 steps a period of div456's fastest clock, which moved its mean currents at tt by 2.3% at most. `.ci/run` gives the sign-off four of the machine's cores, where the runs slow each other less.
