@@ -177,7 +177,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the dra
 
 The whole transistor loop outgrew the 30 minutes a corner above which the specification lets two runs serve (`doc/failures/loop-whole-run-time.md`), so every corner takes the two-run pair, and that choice is fixed in `signoff/tapro.toml`. The settling run keeps the reference buffer, detector, pump, filter and taps on transistors. Its oscillator follows the parabola through three transistor runs of the whole loop's own ring, 60 mV apart about the lock voltage of the band curves, and fb's phase is the integral of f/N against the ideal reference clock, so the run needs no time step of the ring's. It runs 2.4 us past its step at tt and ss and 3.4 us at ff and gives the lock, static phase error, spur and ripple figures, the spur from the edges that the fitted ring's phase gives. The bench stops with an error if vctrl leaves the span of the fitted points. The check run then starts the whole transistor loop from the settled vctrl and zero with fb 100 ps later than the phase it settled at, and runs ten reference cycles. It prints the ring cycles between fb edges (row loop_count), how much of the extra lag the loop takes back (row loop_correction) and the power over its last five cycles.
 
-The serializer load in the vco, supply, powerdown, divider, loop and osc benches is `benches/flop_clock_pin.spice`, the two clock inverters of sg13g2_dfrbp_1 with the latch gates they drive as capacitors, since a flop that holds its data loads its clock pin through nothing else. It draws the same charge each edge as the kit's cell to 1 part in 10^5. With it, the vco, divider, supply and powerdown benches at tt (`signoff sim` on a copy of commit 0e21d01 with the stand-in) gave the rows of CI's run on commit 1a250b7 with the whole cells to within 0.1% (reach_600 0.5925 V against 0.5921 V, supply_edge_deviation 26.01 ps against 26.02 ps), and the vco bench took 280 s against 988 s there.
+The serializer load in the vco, supply, powerdown, divider, loop and osc benches is `benches/flop_clock_pin.spice`, the two clock inverters of sg13g2_dfrbp_1 with the latch gates they drive as capacitors, since a flop that holds its data loads its clock pin through nothing else. It draws the same charge each edge as the kit's cell to 1 part in 10^5. With it, the vco, divider and supply benches at tt (`signoff sim` on a copy of commit 0e21d01 with the stand-in) gave the rows of CI's run on commit 1a250b7 with the whole cells to within 0.1% (reach_600 0.5925 V against 0.5921 V, supply_edge_deviation 26.01 ps against 26.02 ps), and the vco bench took 280 s with four other runs beside it, against 988 s in that CI run.
 
 The supply bench holds the oscillator core, the buffer with its real load and the wire loads of `spice/tapro_pll.spice`, with vctrl on the loop filter. AVDD reaches the block through the planned 1 ohm strap and the block's own 5 pF of cap_cmim, whose corner lies near 30 GHz, so the 10 mV of ripple arrives whole. The deck finds its own operating point at each corner. It picks the band nearest 600 MHz at 0.6 V from band 3's frequency there and the plan's (5 + code) law, and finds vctrl in that band by a short secant search, and the operating point then holds vctrl there through 100 Mohm, which leaves only the filter to hold it at 100 MHz. One run at 200 steps a 600 MHz cycle gives 10 ns without ripple, whose edge deviation is the measurement's floor, and then eight ripple periods after one to settle. The edge deviation is measured by `tapro/edges.py` against the least-squares line through the rising edges.
 
