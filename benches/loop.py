@@ -54,7 +54,7 @@ class Setting:
 
     def run(self, name, title, band, trim, vctrl, stop, **options):
         text = loopdeck.deck(title, self.models, band, trim, vctrl, stop, **options)
-        probes = loopdeck.probe_names(options.get("oscillator") is not None) + tuple(options.get("save", ()))
+        probes = loopdeck.probe_names(options.get("oscillator") is not None, options.get("save", ()))
         return loopdeck.simulate(self.folder / name, text, stop, probes=probes)
 
 

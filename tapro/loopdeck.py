@@ -57,17 +57,17 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
     if oscillator is not None:
         settings = " ".join(f"{name}={value:.9g}" for name, value in oscillator.items())
         lines.append(f"xpll avdd 0 refin en pump_en assist_up assist_dn t0 t1 t2 sel_lo sel_mid sel_hi fb ref tapro_pll_settling {settings}")
-    elif flops:
-        lines.append("xpll avdd 0 refin en pump_en assist_up assist_dn b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref tapro_pll")
-        # The flops hold their data, as in the vco and divider benches, so their clock pins are
-        # the load, and flop_clock_pin holds all that a clock pin drives.
-        lines.append("* serializer load, the clock pins of eight flops and 20 fF of wire")
-        lines += [f"xload{k} clkout dvdd 0 flop_clock_pin" for k in range(8)]
-        lines.append("cclkout clkout 0 20f")
     else:
         lines.append("xpll avdd 0 refin en pump_en assist_up assist_dn b0 b1 b2 t0 t1 t2 s0 s1 sel_lo sel_mid sel_hi clkout fb ref tapro_pll")
-        lines.append("* screening load, about 3 fF for each of eight flop clock pins and 20 fF of wire")
-        lines.append("cclkout clkout 0 44f")
+        if flops:
+            # The flops hold their data, as in the vco and divider benches, so their clock pins
+            # are the load, and flop_clock_pin holds all that a clock pin drives.
+            lines.append("* serializer load, the clock pins of eight flops and 20 fF of wire")
+            lines += [f"xload{k} clkout dvdd 0 flop_clock_pin" for k in range(8)]
+            lines.append("cclkout clkout 0 20f")
+        else:
+            lines.append("* screening load, about 3 fF for each of eight flop clock pins and 20 fF of wire")
+            lines.append("cclkout clkout 0 44f")
 
     # A transistor ring needs one phase preset, without which its operating point does not
     # converge. The settling run's fb starts on the ideal clock.
@@ -75,7 +75,7 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
         kick = " v(xpll.slip)=0"
     else:
         kick = " v(xpll.ph0)=0" if ring_kick else ""
-    probes = [*probe_names(oscillator is not None), *save]
+    probes = probe_names(oscillator is not None, save)
     zero = vctrl if zero is None else zero
     lines += [
         f".ic v(xpll.vctrl)={vctrl:.4f} v(xpll.zero)={zero:.4f}{kick}",
@@ -92,9 +92,10 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
     return "\n".join(lines) + "\n"
 
 
-def probe_names(settling=False):
-    """Waveforms that every closed-loop run writes; a settling run has fb's phase slip in place of clkout."""
-    return ("v(xpll.slip)", *PROBES[1:]) if settling else PROBES
+def probe_names(settling=False, save=()):
+    """Waveforms that a closed-loop run writes, PROBES and those saved besides; a settling run has
+    fb's phase slip in place of clkout."""
+    return (*(("v(xpll.slip)", *PROBES[1:]) if settling else PROBES), *save)
 
 
 def simulate(folder, text, stop, environment=None, probes=PROBES):
