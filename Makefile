@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 SETUP := build/.setup
 
-.PHONY: setup test sim loop behavioural signoff datasheet layout layout_plot clean
+.PHONY: setup test sim loop behavioural signoff datasheet layout extracted layout_plot clean
 
 $(SETUP): requirements.txt
 	mkdir -p build
@@ -40,6 +40,12 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	$(if $(filter $*,$(RESISTIVE)),$(PYTHON_EXE) layout/resistor_block.py $@)
 	test -s $@
+
+# Magic's extraction of the drawn cells with each device's identical fingers folded into one,
+# which the benches of signoff/tapro.toml simulate at about the cost of the schematics
+extracted: layout
+	signoff extract signoff/tapro_osc.toml $(DRAWN)
+	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # picture of the drawn cells, with the kit's layer colours through KLayout's own Python
 layout_plot: layout

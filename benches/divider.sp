@@ -24,7 +24,7 @@ vdvdd dvdd 0 {dvdd}
 * ring phase into the buffer through 50 ohm
 vph4 psrc 0 pulse(0 {vdd} 2n {ramp} {ramp} {per/2-ramp} {per})
 rph4 psrc ph4 50
-cph4 ph4 0 4f
+cph4 ph4 0 2f
 xbuffer avbuf 0 ph4 clkout clkdiv tapro_buffer
 
 * serializer load on clkout, the clock pins of eight flops and 20 fF

@@ -41,7 +41,7 @@ ctune tune 0 10f
 cvbn vbn 0 10f
 cvbp vbp 0 10f
 cvctrl vctrl 0 30f
-cph4 ph4 0 4f
+cph4 ph4 0 2f
 
 * buffer with its divider, and the clock pins of the serializer's eight flops
 xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer

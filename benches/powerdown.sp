@@ -51,11 +51,7 @@ xlf vctrl zero 0 tapro_lf
 .ic v(vctrl)=0.6 v(zero)=0.6
 
 * wire loads as in tapro_pll
-cph0 ph0 0 4f
-cph1 ph1 0 4f
-cph2 ph2 0 4f
-cph3 ph3 0 4f
-cph4 ph4 0 4f
+cph4 ph4 0 2f
 ctune tune 0 10f
 cvbn vbn 0 10f
 cvbp vbp 0 10f

@@ -44,11 +44,7 @@ xring avdd 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
 xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer
 
 * wire loads of tapro_pll.spice
-cph0 ph0 0 4f
-cph1 ph1 0 4f
-cph2 ph2 0 4f
-cph3 ph3 0 4f
-cph4 ph4 0 4f
+cph4 ph4 0 2f
 ctune tune 0 10f
 cvbn vbn 0 10f
 cvbp vbp 0 10f

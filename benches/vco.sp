@@ -64,11 +64,7 @@ xtaps avdd 0 sel_lo sel_mid sel_hi vctrl zero tapro_taps
 xlf vctrl zero 0 tapro_lf
 
 * estimated wire loads
-cph0 ph0 0 4f
-cph1 ph1 0 4f
-cph2 ph2 0 4f
-cph3 ph3 0 4f
-cph4 ph4 0 4f
+cph4 ph4 0 2f
 ctune tune 0 10f
 cvbn vbn 0 10f
 cvbp vbp 0 10f

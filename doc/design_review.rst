@@ -28,8 +28,8 @@ covers the finding. Where that test belongs to a part not built yet, the finding
      - Rows reach_400, reach_500 and reach_600 at tt, ss and ff (vco bench, which also prints Kvco/f
        and the frequency at 0.6 V in every band, with the corner spread in ``doc/datasheet.md``). On
        the drawn block, row extracted_reach_600 at tt, ss and ff in ``signoff/tapro_osc.toml`` on
-       Magic's extraction of the ring, band legs and bias. The reach rows of the vco bench still run
-       on the schematics, as ``doc/failures/extraction-in-benches.md`` explains.
+       Magic's extraction of the ring, band legs and bias. The vco bench's reach rows run on the same
+       extraction, its fingers folded as ``doc/failures/extraction-in-benches.md`` explains.
    * - DR2
      - serious
      - A pump current taken from the beta multiplier makes Icp x R1 vary as 1/(mobility x R), by
@@ -96,8 +96,9 @@ covers the finding. Where that test belongs to a part not built yet, the finding
        passes, because the vco bench picks the best band afresh at each corner.
      - The vco bench picks the band at -40 and at 125 C for each target and sweeps it at the other
        end with the code held. Its control voltage must stay within 0.3 to 0.9 V.
-     - Rows band_drift_low and band_drift_high (vco bench). The high row is still missed at ss and
-       listed, with its attempts in ``doc/attempts/band_drift.md``.
+     - Rows band_drift_low and band_drift_high (vco bench), met at tt, ss and ff on the drawn core's
+       extraction. On the schematics the high row was missed at ss, and its attempts are in
+       ``doc/attempts/band_drift.md``.
    * - DR10
      - serious
      - At N = 8 the target can fall midway between bands, and RELEASE leaves fb 4 to 8 MHz off the

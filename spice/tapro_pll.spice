@@ -19,13 +19,10 @@ xlf vctrl zero vss tapro_lf
 xtaps avdd vss sel_lo sel_mid sel_hi vctrl zero tapro_taps
 
 * Wire loads, taken as 0.1 fF/um for a minimum-width Metal2 or Metal3 track over the
-* substrate, fringe included. Gate loads stay inside the leaves.
-cph0 ph0 vss 4f       $ about 40 um of Metal2 from one stage to the next around the ring
-cph1 ph1 vss 4f       $ about 40 um of Metal2 from one stage to the next around the ring
-cph2 ph2 vss 4f       $ about 40 um of Metal2 from one stage to the next around the ring
-cph3 ph3 vss 4f       $ about 40 um of Metal2 from one stage to the next around the ring
-cph4 ph4 vss 4f       $ about 40 um of Metal2, closing the ring and reaching the buffer
-ctune tune vss 10f    $ about 100 um of Metal2 along the five starved stages
+* substrate, fringe included. Gate loads stay inside the leaves. The phases' tracks around the
+* ring are drawn in tapro_ring and come with its extraction.
+cph4 ph4 vss 2f       $ about 20 um of Metal2 from the ring's edge to the buffer
+ctune tune vss 10f    $ about 100 um of Metal2 from the band legs to the ring
 cvbn vbn vss 10f      $ about 100 um of Metal3 from the bias to the band legs
 cvbp vbp vss 10f      $ about 100 um of Metal3 routed beside vbn
 cvctrl vctrl vss 30f  $ about 300 um of Metal2 joining the pump, filter, taps and band V-to-I

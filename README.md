@@ -2,7 +2,7 @@
 
 Tapro is a 400 to 600 MHz integer-N clock PLL for the transmit side of a 0.8 to 1.2 Gb/s double-data-rate serial link, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8, 10 or 12 and drives the serializer clock, eight sg13g2_dfrbp_1 clock pins plus 20 fF of wire. The analog core is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. A five-stage current-starved ring with binary band legs is tuned by a degenerated V-to-I, and a reset-free phase detector drives a switched-source pump whose current is a fraction of AVDD across an rppd resistor, trimmed from a counted Kvco. The control logic `tapro_ctrl` is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog loop closes the loop around it.
 
-Every analog block is on transistors. At tt, ss and ff the loop settles from a phase step with its oscillator and dividers behavioural, fitted at that corner to the transistor oscillator, and then ten reference cycles of the whole loop on transistors from that lock show the right count and a correction of the right sign. The logic calibrates the band and the pump from counts and locks the model at every N. The ring, band legs and bias are drawn in Magic and pass DRC, LVS and their row on Magic's extraction in `signoff/tapro_osc.toml`, but the benches of `signoff/tapro.toml` still simulate their schematics, because on Magic's extraction, with one device a finger, the benches that hold the ring take about twice as long, more than CI's CPU limit holds (`doc/failures/extraction-in-benches.md`). The supply rejection and the jitter estimate miss their rows, the buffer bench and the logic's flow come later, and `signoff/pending` lists each of them.
+Every analog block is on transistors. At tt, ss and ff the loop settles from a phase step with its oscillator and dividers behavioural, fitted at that corner to the transistor oscillator, and then ten reference cycles of the whole loop on transistors from that lock show the right count and a correction of the right sign. The logic calibrates the band and the pump from counts and locks the model at every N. The ring, band legs and bias are drawn in Magic and pass DRC, LVS and their row on Magic's extraction in `signoff/tapro_osc.toml`, and every bench of `signoff/tapro.toml` that holds them simulates that extraction, with each device's identical fingers folded into one kit device (`doc/failures/extraction-in-benches.md`). The supply rejection and the jitter estimate miss their rows, the buffer bench and the logic's flow come later, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -28,7 +28,7 @@ refin -> refbuf -ref-> pfd -up/dn-> cp (3-bit trim, I0 = (AVDD/4)/Rref, DN bleed
 | tapro_cp | spice/tapro_cp.spice | switched-source pump, Icp = I0 x (6 + code), DN bleed, assist legs into C0 |
 | tapro_lf | spice/tapro_lf.spice | R1 = 20 kohm in series with C0 = 39.6 pF, C2 = 1 pF across, the node `zero` between R1 and C0 |
 | tapro_taps | spice/tapro_taps.spice | rppd divider at 1/4, 1/2 and 3/4 of AVDD switched onto vctrl and onto `zero` |
-| tapro_pll | spice/tapro_pll.spice | the analog top: leaves and estimated wire loads |
+| tapro_pll | spice/tapro_pll.spice | the analog top: leaves and estimated wire loads between them |
 | tapro_ctrl | rtl/tapro_ctrl.sv and the modules beside it | sequencer, calibration, lock detector, watchdog and registers, see `doc/control_logic.md` |
 | tapro_analog, tapro_model | model/ | the analog loop in real numbers, and the loop joined to tapro_ctrl, see `doc/model.md` |
 
@@ -153,10 +153,11 @@ Other targets:
 | `make signoff` | the whole sign-off, every bench at every corner |
 | `make behavioural` | the loop on behavioural stand-ins, see `bench/behavioural/README.md` |
 | `make layout` | the drawn cells' GDS under `build/layout/` from `layout/*.tcl` |
+| `make extracted` | Magic's extraction of the drawn cells under `build/extracted/`, and the same with each device's identical fingers folded into one under `build/merged/`, which the benches of `signoff/tapro.toml` simulate |
 | `make layout_plot` | `doc/layout.png` from the drawn cells |
 | `make datasheet` | `doc/datasheet.md`, the tuning curves and the lock transient from the last whole sign-off run |
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the drawn cells with `make layout`, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending`, and prints the CPU minutes of the sign-off runs, which must stay under 200 so that a 2-core machine finishes within CI's 120 minutes. signoff runs one simulation on each core that it may use, and on the 8-core machine that CI runs on, eight runs at once each took about 1.5 times the CPU time of the same run alone, and four at once about 1.2 times, so `.ci/run` gives the sign-off four cores with `taskset`.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the drawn cells and their folded extraction with `make extracted`, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending`, and prints the CPU minutes of the sign-off runs, which must stay under 200 so that a 2-core machine finishes within CI's 120 minutes. signoff runs one simulation on each core that it may use, and on the 8-core machine that CI runs on, eight runs at once each took about 1.5 times the CPU time of the same run alone, and four at once about 1.2 times, so `.ci/run` gives the sign-off four cores with `taskset`.
 
 ## Benches
 

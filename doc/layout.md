@@ -82,7 +82,7 @@ same segments, which the match merges just as it does here.
 
 ## The extraction in the other benches
 
-The benches of `signoff/tapro.toml` still simulate the schematics of the three cells with their estimated wire loads. Magic's extraction has one device a finger, which doubles the run time of every bench that holds the oscillator, and the forms that merge the fingers differ in speed by more than 20% from it and from each other. `doc/failures/extraction-in-benches.md` gives the runs, and `signoff/pending` lists the part.
+Every bench of `signoff/tapro.toml` that holds the three cells simulates Magic's extraction of them, built by `make extracted`. That target folds the identical fingers of each device into one kit device with `m` set to their count and the mean junction area and perimeter, which is the same circuit at about a quarter of the cost. Band 3 at 0.6 V ran at 578.8008 MHz at tt in both forms. `doc/failures/extraction-in-benches.md` gives the runs. The estimated wire loads of the ring's phases left `spice/tapro_pll.spice` with this, and what stays there is the wiring between the drawn cells and on to the buffer.
 
 ## What was not checked
 

@@ -74,4 +74,4 @@ The same physics drives the ring. At ss its inverter switches limit the edges, s
 
 ## On the drawn core
 
-The vco bench was also run on the extraction of the drawn ring, band legs and bias, with each device's fingers merged and the kit's pre-layout allowance kept (`signoff sim signoff/tapro.toml vco` at each corner, on copies of commit c26b4a4 whose `signoff/tapro.toml` gave the three cells their layout and merged netlist). It read drift_vctrl_max_v of 0.6501, 0.864 and 0.8375 V and drift_vctrl_min_v of 0.5857, 0.3606 and 0.4107 V at tt, ss and ff, so both drift rows were met there. The drawn ring runs slower than its schematic, and the band chosen hot at ss then lies lower on its curve when cold. The benches of `signoff/tapro.toml` still simulate the schematics (`doc/failures/extraction-in-benches.md`), so the row stays listed with its schematic figure.
+The vco bench was also run on the extraction of the drawn ring, band legs and bias, with each device's fingers merged and the kit's pre-layout allowance kept (`signoff sim signoff/tapro.toml vco` at each corner, on copies of commit c26b4a4 whose `signoff/tapro.toml` gave the three cells their layout and merged netlist). It read drift_vctrl_max_v of 0.6501, 0.864 and 0.8375 V and drift_vctrl_min_v of 0.5857, 0.3606 and 0.4107 V at tt, ss and ff, so both drift rows were met there. The drawn ring runs slower than its schematic, and the band chosen hot at ss then lies lower on its curve when cold. That merged form was not Magic's circuit (`doc/failures/extraction-in-benches.md`). The benches of `signoff/tapro.toml` now simulate Magic's extraction with each device's identical fingers folded into one kit device with `m`, the same circuit as Magic's netlist. On it the vco bench read drift_vctrl_max_v of 0.7204, 0.8406 and 0.7615 V and drift_vctrl_min_v of 0.512, 0.3672 and 0.4608 V at tt, ss and ff (`signoff sim signoff/tapro.toml vco --corner C` on copies of commit b526a1f with the folded extraction), so both drift rows are met at every corner. The row is no longer listed, and CI holds it.

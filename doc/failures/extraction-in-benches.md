@@ -1,19 +1,20 @@
 # The drawn core's extraction in the benches of signoff/tapro.toml
 
 ## Symptom
-With the drawn ring, band legs and bias given their layout in `signoff/tapro.toml`, every bench that holds them simulated Magic's extraction with one device for every finger. The ring grew from 30 devices to 233, the band legs from 28 to 62 and the bias from 25 to 45. The supply bench took 6.2 CPU minutes at tt against 2.5 to 3.4 on the schematic, and the vco bench 22 to 26.5 a corner against about 13. Scaled over every bench that holds the oscillator, CI would have needed about 270 CPU minutes against its limit of 200.
+With the drawn ring, band legs and bias given their layout in `signoff/tapro.toml`, every bench that holds them simulated Magic's extraction with one device for every finger. The ring grew from 30 devices to 233, the band legs from 28 to 62 and the bias from 25 to 45. At tt the vco bench took 13.5 CPU minutes against 4.7 on the schematics, the supply bench 3.2 against about 1, and the model bench ran past its 15-minute time-out (`signoff sim signoff/tapro.toml BENCH --corner tt` on copies of commit b526a1f, five runs at once on 8 cores). Over every bench that holds the oscillator, CI's sign-off runs would have needed about 280 CPU minutes against their limit of 200.
 
-## What was tried
-A script merged the fingers of each extracted device into one instance of the kit's multi-finger form (total w, ng fingers, summed junction areas and perimeters), as the schematics write them. With the extraction's `pre_layout=0` kept, the merged ring ran faster than its own schematic. Band 3 at vctrl = 0.6 V at tt gave these frequencies, from plain ngspice decks outside the repository (bias, band legs and ring, the buffer loaded by 44 fF, no estimated wire loads):
+## What did not serve
+An earlier script merged each device's fingers into the kit's multi-finger form (total w, ng fingers, summed junction areas and perimeters), as the schematics write them. That form did not simulate the same circuit. Band 3 at vctrl = 0.6 V at tt ran at 587 MHz on Magic's per-finger netlist, at 718 MHz merged with the extraction's `pre_layout=0`, and at 515 MHz merged with `pre_layout=1`. The kit's model treats ng fingers of one device differently from ng separate devices, so neither merged form was the extraction.
 
-| Netlist of the ring | Band 3 at 0.6 V, tt |
-|---|---|
-| schematic, pre_layout=1 | 632 MHz |
-| Magic's extraction, one device a finger, pre_layout=0 | 587 MHz |
-| the same merged, pre_layout=0 | 718 MHz |
-| the same merged, pre_layout=1 | 515 MHz |
+## Fix
+`layout/merge_fingers.py` folds the fingers that share model, nets, width and length into one kit device with `m` set to their count, each junction area and perimeter being the fingers' mean. The kit's device hands `m` to the model as its multiplier, and a junction's charge is linear in its area and perimeter, so the folded device is the same circuit as its fingers. `make extracted` builds the folded netlists from `signoff extract`, and the `extracted` keys of `signoff/tapro.toml` point the benches at them.
 
-A single inverter of 16 um devices showed the same order, the per-finger form about 8% slower than the merged one. The kit's models treat a lone finger and one finger of a multi-finger device differently, and `pre_layout=0` drops the model's allowance for the parasitics inside a device. The form with `pre_layout=1`, the slowest and the conservative one, met every row of the vco bench at tt, ss and ff (band_drift_high included, 0.864 V at ss) and the model bench's rows at ff, in 17.5 to 19.8 CPU minutes a vco corner. The whole loop on it, however, took 38.1 minutes of ngspice at ss, with 104 settled cycles (`signoff sim signoff/tapro.toml loop --corner ss` on a copy of commit c26b4a4, 8 cores shared with six other runs). That is over the 30 minutes above which the specification wants the two-run pair, and three such corners do not fit CI's 200 CPU minutes.
+The folded netlist reproduced Magic's own, at a quarter of the cost:
 
-## Where it stands
-The benches of `signoff/tapro.toml` still simulate the three schematics with their estimated wire loads. The drawn block's own sign-off, `signoff/tapro_osc.toml`, simulates Magic's extraction as it comes and holds it to extracted_reach_600. Bringing the extraction into every bench needs the loop's two-run pair (a behavioural settling run and ten cycles on transistors) and a ring netlist whose speed the per-finger and merged forms agree on, and it is listed in `signoff/pending`.
+| Run on Magic's extraction at tt | One device a finger | Folded |
+|---|---|---|
+| Band 3 at 0.6 V, 300 ns (plain ngspice deck outside the repository) | 578.8008 MHz in 130.5 s | 578.8008 MHz in 34.1 s |
+| supply bench, `signoff sim` | 34.593 ps in 3.2 CPU minutes | 34.592 ps in 1.1 CPU minutes |
+| powerdown bench at ss, `signoff sim` | start-up 87.17 ns in 1.75 CPU minutes | 87.17 ns in 0.7 CPU minutes |
+
+`tests/test_merge_fingers.py` checks the folding and runs the kit's model on two fingers drawn in opposite directions against their folded device. The drawn block's own sign-off, `signoff/tapro_osc.toml`, keeps Magic's per-finger netlist.
