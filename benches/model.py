@@ -90,7 +90,7 @@ def measure_oscillator(setting):
 
 
 def measure_blocks(setting):
-    """Every model parameter from five short ngspice runs at the corner, two at a time.
+    """Every model parameter from six short ngspice runs at the corner, two at a time.
 
     The oscillator runs go first, because the detector's sweep holds vctrl at the lock voltage
     that their band curves give.
@@ -103,10 +103,11 @@ def measure_blocks(setting):
     band = tuning.best_band(middle, 12 * presets.REFERENCE_HZ)
     held = lock_voltage(values, band, 12)
     timing, sweep = blocks.Timing(), blocks.Sweep()
-    static, taps_steps = blocks.static_deck(setting.models, setting.top, vdd)
+    filter_text, taps_steps = blocks.filter_deck(setting.models, setting.top)
     done = (run_decks(setting, {"detector": blocks.detector_deck(setting.models, setting.top, sweep, held),
                                     "timing": blocks.timing_deck(setting.models, setting.top, timing),
-                                    "static": static}))
+                                    "static": blocks.static_deck(setting.models),
+                                    "filter": filter_text}))
 
     row = blocks.read_row(done["static"] / "pump.txt", [f"i(vup{code})" for code in range(8)] +
                           ["i(vbleed)", "i(vzassistup)", "i(vzassistdn)"])
@@ -129,9 +130,9 @@ def measure_blocks(setting):
     for k, (phase, charge) in enumerate(zip(detector["phases"], detector["charges"])):
         values[f"detector_phase_s_{k}"], values[f"detector_charge_c_{k}"] = phase, charge
 
-    filter_row = blocks.read_row(done["static"] / "filter.txt", ["gv", "bv", "gz", "bz"])
+    filter_row = blocks.read_row(done["filter"] / "filter.txt", ["gv", "bv", "gz", "bz"])
     values["r1_ohm"], values["c0_f"], values["c2_f"] = blocks.filter_values(filter_row)
-    taps = read_wrdata(done["static"] / "taps.txt", ["v(tv)", "v(tz)"])
+    taps = read_wrdata(done["filter"] / "taps.txt", ["v(tv)", "v(tz)"])
     vctrl_taus, zero_taus = [], []
     for tap, (start, stop) in zip((1, 0, 2), taps_steps):
         values[f"tap_v_{tap}"], tau = blocks.tap_settling(taps["time"], taps["v(tv)"], start, stop)

@@ -87,8 +87,10 @@ def main(run, output, drawn=None):
         "# Tapro datasheet",
         "",
         f"Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit {commit or 'unknown'}. "
-        "The circuits are schematics with junction areas and estimated wire loads, and the model bench's loop figures "
-        "come from the real-number model built on the schematic blocks measured at each corner. "
+        "The ring, band legs and bias are Magic's extraction of their drawn layout, capacitance only, with each "
+        "device's identical fingers folded into one. The other circuits are schematics with junction areas and "
+        "estimated wire loads. The model bench's loop figures come from the real-number model built on those blocks "
+        "as measured at each corner. "
         "The loop bench's lock, static phase error, spur and ripple figures come from its settling run, whose oscillator "
         "and dividers are behavioural and fitted at each corner to the transistor ring, and its fb counts, correction and "
         "power from ten reference cycles of the whole loop on transistors. "

@@ -425,9 +425,9 @@ def near_lock(phases, charges, bleed_charge, span=NEAR_SPAN):
     return centre, slope
 
 
-def static_deck(models, top_text, vdd):
-    """Pump currents at each code with the switches held, the filter's admittances, and the taps' steps."""
-    lines = ["* pump currents, filter admittances and tap settling", *models,
+def static_deck(models):
+    """Pump currents at each code with the switches held."""
+    lines = ["* pump currents", *models,
              "vavdd avdd 0 {vdd}", "von on 0 {dvdd}", "voff off 0 0", "vsweep sweep 0 0", "rsweep sweep 0 1k"]
     probes = []
     for code in range(8):
@@ -441,28 +441,35 @@ def static_deck(models, top_text, vdd):
         lines += [f"x{name} avdd 0 on on {pins} {t} v{name} z{name} tapro_cp",
                   f"v{name} v{name} 0 {{vdd/2}}", f"vz{name} z{name} 0 {{vdd/2}}"]
     probes += ["i(vbleed)", "i(vzassistup)", "i(vzassistdn)"]
+    lines += _control(["dc vsweep 0 1 1", "wrdata pump.txt " + " ".join(probes)])
+    return "\n".join(lines) + "\n"
 
-    lines += ["* filter, each node driven with the other held", "xlfv fv fz0 0 tapro_lf", "vfv fv 0 dc {vdd/2} ac 1",
-              "vfz0 fz0 0 {vdd/2}", "xlfz fv0 fz 0 tapro_lf", "vfz fz 0 dc {vdd/2} ac 1", "vfv0 fv0 0 {vdd/2}",
-              *wire_loads(top_text, {"vctrl": "fv", "zero": "fz"}, "filter")]
 
+def filter_deck(models, top_text):
+    """The filter's admittances, and the taps' steps into it from 0 V to the mid tap, then low, then high.
+
+    The eleven held pumps of the static deck stay out of this deck. Its AC run would solve their
+    operating point again, and its transient would carry them for every step.
+    """
     hold = TAP_HOLD
-    lines += ["* taps from 0 V to the mid tap, then low, then high",
-              _steps("sel_mid", [(0.0, 0), (50e-9, 1), (50e-9 + hold, 0)], "{dvdd}"),
-              _steps("sel_lo", [(0.0, 0), (50e-9 + hold, 1), (50e-9 + 2 * hold, 0)], "{dvdd}"),
-              _steps("sel_hi", [(0.0, 0), (50e-9 + 2 * hold, 1)], "{dvdd}"),
-              "xtaps avdd 0 sel_lo sel_mid sel_hi tv tz tapro_taps", "xlft tv tz 0 tapro_lf",
-              *wire_loads(top_text, {"vctrl": "tv", "zero": "tz"}, "taps"),
-              ".ic v(tv)=0 v(tz)=0"]
+    lines = ["* filter admittances and tap settling", *models, "vavdd avdd 0 {vdd}",
+             "* filter, each node driven with the other held", "xlfv fv fz0 0 tapro_lf", "vfv fv 0 dc {vdd/2} ac 1",
+             "vfz0 fz0 0 {vdd/2}", "xlfz fv0 fz 0 tapro_lf", "vfz fz 0 dc {vdd/2} ac 1", "vfv0 fv0 0 {vdd/2}",
+             *wire_loads(top_text, {"vctrl": "fv", "zero": "fz"}, "filter"),
+             "* taps",
+             _steps("sel_mid", [(0.0, 0), (50e-9, 1), (50e-9 + hold, 0)], "{dvdd}"),
+             _steps("sel_lo", [(0.0, 0), (50e-9 + hold, 1), (50e-9 + 2 * hold, 0)], "{dvdd}"),
+             _steps("sel_hi", [(0.0, 0), (50e-9 + 2 * hold, 1)], "{dvdd}"),
+             "xtaps avdd 0 sel_lo sel_mid sel_hi tv tz tapro_taps", "xlft tv tz 0 tapro_lf",
+             *wire_loads(top_text, {"vctrl": "tv", "zero": "tz"}, "taps"),
+             ".ic v(tv)=0 v(tz)=0"]
     stop = 50e-9 + 3 * hold
     lines += _control([
-        "dc vsweep 0 1 1", "wrdata pump.txt " + " ".join(probes),
         f"ac lin 1 {FILTER_HZ:.0f} {FILTER_HZ:.0f}",
         "let gv = real(-i(vfv))", "let bv = imag(-i(vfv))", "let gz = real(-i(vfz))", "let bz = imag(-i(vfz))",
         "wrdata filter.txt gv bv gz bz",
         f"tran 1n {stop:.6e} 0 1n", "wrdata taps.txt v(tv) v(tz)"])
     return "\n".join(lines) + "\n", [(50e-9 + k * hold, 50e-9 + (k + 1) * hold) for k in range(3)]
-
 
 
 def read_row(path, names):

@@ -41,7 +41,7 @@ The last 20 periods must agree within 0.2% between their two halves, or the post
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, by `signoff sim signoff/tapro.toml powerdown --corner C` on the tree of commit ef9730f. Each run took 1.0 to 1.4 CPU minutes.
+Every figure in this table is from the schematic, with junction areas and estimated wire loads, by `signoff sim signoff/tapro.toml powerdown --corner C` on the tree of commit ef9730f. Each run took 1.0 to 1.4 CPU minutes. The bench now simulates the drawn core's extraction, and the datasheet gives its figures from the last whole sign-off run.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below is from the schematic, with junction areas and estimated wire
 
 The off current is largest at ss, where the corner is at 125 C. The bound of 5 uA lies between the leakage of the core's 1,210 um of device width, near 1 uA at about 1 nA per um in the kit's models at ss and 125 C, and the smallest crowbar path, the buffer's 1 um input NMOS at mid-rail, which draws about 12 uA there.
 
-The fault `ring_hold_on_tune` puts the ring's vp hold on tune instead. The patch makes the same slip in the schematic and in the layout script, as a layout drawn from a wrong schematic would be, so the patched ring still passes DRC and LVS against its patched schematic (`signoff run signoff/tapro_osc.toml --only drc,lvs` on a copy of commit 3a35a2a with the patch applied). The powerdown bench of `signoff/tapro.toml` simulates the schematic, where at tt the fault gave an off current of 204.9 uA and left ph4 73 mV above vss after en fell, 6.1% of AVDD, while the start-up stayed at 45.8 ns (`signoff sim signoff/tapro.toml powerdown --corner tt` on a patched copy of commit ef9730f). An operating point of the faulted deck with en low puts tune at about 0.18 V and vp at about 0.94 V, so the starves are no longer fully off. The fault is judged on the row powerdown_current_typical, which holds the same bound at tt alone, so that it reruns the bench at one corner.
+The fault `ring_hold_on_tune` puts the ring's vp hold on tune instead. The patch makes the same slip in the schematic and in the layout script, as a layout drawn from a wrong schematic would be, so the patched ring still passes DRC and LVS against its patched schematic (`signoff run signoff/tapro_osc.toml --only drc,lvs` on a copy of commit 3a35a2a with the patch applied). On the schematic at tt the fault gave an off current of 204.9 uA and left ph4 73 mV above vss after en fell, 6.1% of AVDD, while the start-up stayed at 45.8 ns (`signoff sim signoff/tapro.toml powerdown --corner tt` on a patched copy of commit ef9730f). The bench now simulates the drawn core's extraction, which the fault's copy rebuilds with `make extracted` from the patched layout script. There the fault gave 204.9 uA, ph4 64.7 mV above vss (5.4% of AVDD) and a start-up of 69.95 ns (the same command on a patched copy of commit b526a1f with the folded extraction). An operating point of the faulted deck with en low puts tune at about 0.18 V and vp at about 0.94 V, so the starves are no longer fully off. The fault is judged on the row powerdown_current_typical, which holds the same bound at tt alone, so that it reruns the bench at one corner.
 
 ## Effect on the running ring
 

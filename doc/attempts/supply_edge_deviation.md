@@ -23,3 +23,7 @@ Attempt 10 went into commit 6caa395, where the bench read 3.78, 7.35 and 8.86 ps
 Attempt 11 leaves pt as it was. An AC run of bias, bands and ring at ss puts the pole between vctrl and tune near 32 MHz with it, against 50 MHz without capacitors and 17 MHz with attempt 10, so it costs the loop about 1 degree at crossover.
 
 Attempt 11 was also run on the benches, on the tree of commit 42b3d0d with the two capacitors added to tapro_ring. The supply bench read 7.23, 8.77 and 5.37 ps at tt, ss and ff (in phase +113, +141 and +52, quadrature +55, -9 and +75). The vco bench at ss then gave band_drift_low 0.2834 V, under its 0.3 V row where it had been 0.3469 V, and band_drift_high 1.1382 V against 1.1045 V before, with df_davdd_mhz_per_v at +203.7 and f(7, 0.6 V) at 726 MHz. Its plateaus after large vctrl steps were again still settling, so attempt 11 was not kept either. The vco bench at tt and ff was not run on it.
+
+## On the drawn core
+
+Since commit cde7071 the supply bench simulates Magic's extraction of the drawn ring, band legs and bias, with no capacitors added. In CI on that commit it read 34.59, 33.16 and 33.47 ps at tt, ss and ff, with supply terms of +635, +591 and +620 MHz/V in phase. The drawn core is therefore further from the row than its schematic, and every corner is well past the 150 MHz/V at which the plan falls back to a local regulator for the ring. That regulator is a change of architecture with its own review, and it has not been designed yet, so the row stays listed.
