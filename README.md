@@ -48,43 +48,43 @@ The logic runs OFF, BIAS, BAND, TRIM, ASSIST, ACQUIRE and LOCKED. In BAND the mi
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 56b8c3b, a clean clone run by `.ci/run` with an empty HOME, whose sign-off runs took 180.3 CPU minutes on four cores). The schematic is simulated with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner. The loop's lock, static phase error and spur come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the transistor ring, and its power, fb counts and correction from ten reference cycles of the whole loop on transistors. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
+Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 0149a13, a clean clone run by `.ci/run` with an empty HOME, whose sign-off runs took 194.4 CPU minutes on four cores). The ring, band legs and bias are simulated from Magic's extraction of their layout, capacitance only, with each device's identical fingers folded into one kit device, and the rows of the vco, supply and powerdown benches are marked extraction. The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner, the oscillator's from its extraction. The loop's lock, static phase error and spur come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the extracted ring, and its power, fb counts and correction from ten reference cycles of the whole loop on transistors. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
 
 Each cell is the figure at that corner. The From column says which run gave it. A row marked listed stands in `signoff/pending` with its reason. The table was transcribed from that run's `spec/values.csv`, except model_agreement, which was taken from the loop bench's log at tt, because CI compares the loop with the model at tt alone and the row's missing values at ss and ff leave it out of that file. Its Status column matches the run's verdict, which left the rows marked listed open and passed the rest.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| reach_400 | 0.3 to 0.9 V | 0.5663 | 0.7158 | 0.4423 | schematic | met |
-| reach_500 | 0.3 to 0.9 V | 0.6798 | 0.639 | 0.5297 | schematic | met |
-| reach_600 | 0.3 to 0.9 V | 0.5925 | 0.6235 | 0.6013 | schematic | met |
-| no_glitch | at least 0.8 | 0.8824 | 0.9133 | 0.8779 | schematic | met |
-| supply_edge_deviation | at most 12 ps | 26.01 | 25.602 | 22.574 | schematic | missed, listed |
+| reach_400 | 0.3 to 0.9 V | 0.6331 | 0.5763 | 0.4698 | extraction | met |
+| reach_500 | 0.3 to 0.9 V | 0.5448 | 0.5796 | 0.5568 | extraction | met |
+| reach_600 | 0.3 to 0.9 V | 0.6687 | 0.6122 | 0.6293 | extraction | met |
+| no_glitch | at least 0.8 | 0.874 | 0.8985 | 0.8672 | extraction | met |
+| supply_edge_deviation | at most 12 ps | 34.592 | 33.158 | 33.473 | extraction | missed, listed |
 | pfd_gain_near_zero | at least 0.5 | 0.8501 | 1.14 | 0.8044 | schematic | met |
 | pfd_up_when_reference_leads | at least 1 | 1 | 1 | 1 | schematic | met |
 | static_phase_error_mismatch | at most 200 ps | 77.08 to 98.51 (10 samples) |  |  | schematic | met |
-| lock_typical | at least 50 | 79 |  |  | settling run | met |
-| lock | at least 50 | 79 | 100 | 107 | settling run | met |
-| static_phase_error | at most 200 ps | 117.08 | 100.34 | 151.14 | settling run | met |
-| reference_spur | at most -32 dBc | -52.8862 | -56.7232 | -50.5586 | settling run | met |
-| power | at most 14 mW | 1.157 |  |  | transistor check run | met |
-| model_agreement | at most 20 % | 23.07 |  |  | settling run and model | missed at tt, not measured at ss and ff, listed |
-| bandwidth | 1.2 to 3 MHz | 2.2643 | 2.7042 | 1.7629 | model | met |
-| phase_margin | at least 55 deg | 65.57 | 62.83 | 66.8 | model | met |
-| jitter | at most 12 ps | 58.891 | 54.103 | 59.484 | model | missed, listed |
-| jitter_stretch | at most 9 ps | 58.891 | 54.103 | 59.484 | model | stretch, missed |
-| lock_time | at most 20 us | 17.27 | 18.31 | 18.09 | model | met |
+| lock_typical | at least 50 | 76 |  |  | settling run | met |
+| lock | at least 50 | 76 | 100 | 119 | settling run | met |
+| static_phase_error | at most 200 ps | 116.97 | 100.11 | 142.96 | settling run | met |
+| reference_spur | at most -32 dBc | -53.4617 | -56.9278 | -50.0365 | settling run | met |
+| power | at most 14 mW | 1.2 |  |  | transistor check run | met |
+| model_agreement | at most 20 % | 21.3 |  |  | settling run and model | missed at tt, not measured at ss and ff, listed |
+| bandwidth | 1.2 to 3 MHz | 2.1218 | 2.7162 | 1.6381 | model | met |
+| phase_margin | at least 55 deg | 66.11 | 62.78 | 66.69 | model | met |
+| jitter | at most 12 ps | 59.197 | 57.661 | 64.356 | model | missed, listed |
+| jitter_stretch | at most 9 ps | 59.197 | 57.661 | 64.356 | model | stretch, missed |
+| lock_time | at most 20 us | 17.25 | 17.21 | 18.11 | model | met |
 | duty_cycle | 47 to 53 % |  |  |  | schematic | stretch, not measured yet |
 | logic_bench | at most 0 | 0 |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | RTL | met |
 | setup_slack | at least 0 ns |  |  |  | flow | listed |
 | hold_slack | at least 0 ns |  |  |  | flow | listed |
 | route_violations | at most 0 |  |  |  | flow | listed |
-| band_drift_low | at least 0.3 V | 0.4961 | 0.3044 | 0.4333 | schematic | met |
-| band_drift_high | at most 0.9 V | 0.7282 | 1.1201 | 0.7446 | schematic | missed, listed |
-| powerdown_current | at most 5 uA | 0.019 | 0.2466 | 0.01238 | schematic | met |
-| powerdown_rails | at most 5 % | 0.02739 | 0.0548 | 0.01588 | schematic | met |
-| startup | at most 1000 ns | 48.07 | 57.13 | 40.7 | schematic | met |
-| powerdown_current_typical | at most 5 uA | 0.019 |  |  | schematic | met |
+| band_drift_low | at least 0.3 V | 0.512 | 0.3672 | 0.4608 | extraction | met |
+| band_drift_high | at most 0.9 V | 0.7204 | 0.8406 | 0.7615 | extraction | met |
+| powerdown_current | at most 5 uA | 0.01861 | 0.2464 | 0.01151 | extraction | met |
+| powerdown_rails | at most 5 % | 0.02995 | 0.06546 | 0.01906 | extraction | met |
+| startup | at most 1000 ns | 68.69 | 87.17 | 56.25 | extraction | met |
+| powerdown_current_typical | at most 5 uA | 0.01861 |  |  | extraction | met |
 | pfd_frequency_n8 | at least 1 | 1 | 1 | 1 | schematic | met |
 | pfd_frequency_n10 | at least 1 | 1 | 1 | 1 | schematic | met |
 | pfd_frequency_n12 | at least 1 | 1 | 1 | 1 | schematic | met |
@@ -100,24 +100,24 @@ Each cell is the figure at that corner. The From column says which run gave it. 
 | div456_n12 | at least 1 | 1 | 1 | 1 | schematic | met |
 | div456_modulus_change | at least 1 | 1 | 1 | 1 | schematic | met |
 | div456_duty_n8 | 48 to 52 % | 50.54 | 50.79 | 50.33 | schematic | met |
-| div456_duty_n10 | 48 to 52 % | 50.61 | 50.78 | 50.39 | schematic | met |
+| div456_duty_n10 | 48 to 52 % | 50.61 | 50.78 | 50.4 | schematic | met |
 | div456_duty_n12 | 48 to 52 % | 50.62 | 50.76 | 50.37 | schematic | met |
 | taps_settle | at most 3 mV | 0.1025 | 0.6883 | 0.01517 | schematic | met |
-| bandwidth_n8 | 1.2 to 3 MHz | 2.1048 | 2.6103 | 1.8606 | model | met |
-| bandwidth_n10 | 1.2 to 3 MHz | 2.1584 | 2.7042 | 1.7664 | model | met |
-| bandwidth_n12 | 1.2 to 3 MHz | 2.2643 | 2.6081 | 1.7629 | model | met |
-| phase_margin_n8 | at least 55 deg | 66.18 | 63.16 | 66.8 | model | met |
-| phase_margin_n10 | at least 55 deg | 65.97 | 62.83 | 66.88 | model | met |
-| phase_margin_n12 | at least 55 deg | 65.57 | 63.23 | 66.88 | model | met |
-| lock_time_n8 | at most 20 us | 17.27 | 15.99 | 18.09 | model | met |
-| lock_time_n10 | at most 20 us | 15.37 | 17.17 | 15.37 | model | met |
-| lock_time_n12 | at most 20 us | 16.55 | 18.31 | 17.27 | model | met |
-| model_fit_n8 | at most 15 % | 10.58 | 7.38 | 10.43 | model | met |
-| model_fit_n10 | at most 15 % | 10.36 | 10.35 | 9.14 | model | met |
-| model_fit_n12 | at most 15 % | 10.42 | 9.42 | 8.67 | model | met |
-| lock_time_typical | at most 20 us | 17.27 |  |  | model | met |
+| bandwidth_n8 | 1.2 to 3 MHz | 2.0293 | 2.6399 | 1.6381 | model | met |
+| bandwidth_n10 | 1.2 to 3 MHz | 2.1218 | 2.7162 | 1.8263 | model | met |
+| bandwidth_n12 | 1.2 to 3 MHz | 2.1172 | 2.5863 | 1.9411 | model | met |
+| phase_margin_n8 | at least 55 deg | 66.45 | 63.02 | 66.91 | model | met |
+| phase_margin_n10 | at least 55 deg | 66.11 | 62.78 | 66.83 | model | met |
+| phase_margin_n12 | at least 55 deg | 66.11 | 63.34 | 66.69 | model | met |
+| lock_time_n8 | at most 20 us | 15.47 | 17.21 | 18.11 | model | met |
+| lock_time_n10 | at most 20 us | 17.25 | 17.19 | 16.21 | model | met |
+| lock_time_n12 | at most 20 us | 14.73 | 16.51 | 17.21 | model | met |
+| model_fit_n8 | at most 15 % | 9.88 | 6.8 | 9.11 | model | met |
+| model_fit_n10 | at most 15 % | 10.05 | 10.3 | 9.75 | model | met |
+| model_fit_n12 | at most 15 % | 9.69 | 9.32 | 9.61 | model | met |
+| lock_time_typical | at most 20 us | 17.25 |  |  | model | met |
 | loop_count | 12 to 12 | 12 | 12 | 12 | transistor check run | met |
-| loop_correction | at least 30 ps | 124.7 | 116.5 | 129.2 | transistor check run | met |
+| loop_correction | at least 30 ps | 121.3 | 120.2 | 122.8 | transistor check run | met |
 
 ## Tools
 

@@ -46,7 +46,7 @@ The figures below come from `signoff sim signoff/tapro.toml model --corner tt` o
 | total, rms | 59.07 ps | 54.26 ps | 58.13 ps |
 | dither, peak to peak (not random) | 3.07 ps | 3.16 ps | 2.95 ps |
 
-At ss and ff the same bench on the same commit gives 54.16 ps (N = 10) and 64.31 ps (N = 8), so ff is the worst corner. `doc/attempts/jitter.md` has every source at each corner.
+At ss and ff the same bench on the same commit gives 54.16 ps (N = 10) and 64.31 ps (N = 8), so ff is the worst corner. The benches now simulate the drawn core's extraction, and in CI on commit 0149a13 the estimate reads 59.20, 57.66 and 64.36 ps at tt, ss and ff, ff again the worst. `doc/attempts/jitter.md` has every source at each corner.
 
 The dither is the one figure that can be set beside a transistor run. Its fundamental is about 1.2 ps at tt and N = 12, which corresponds to a reference spur near -53 dBc, while the loop bench measured -58.8 dBc at tt in CI on commit 8c3d28b. The open-loop estimate thus lies on the high side, by about a factor of two.
 

@@ -44,7 +44,7 @@ and writes `build/layout/tapro_ring.mag` and `build/layout/tapro_ring.gds`. For 
 
 `signoff/tapro_osc.toml` (kind analog) lists the three cells with their schematics and layouts, extracts capacitance only, and holds the extracted block to the row extracted_reach_600 through `benches/osc.sp`. That deck runs the bias, band legs and ring as listed cells, loaded by the schematic buffer with `tapro_div2` on `clkdiv` and eight `sg13g2_dfrbp_1` clock pins and 20 fF on `clkout`, with `vctrl` from a source through 1 kohm. It walks from band 3 toward 600 MHz at vctrl = 0.6 V until a band lies farther from it than the last, and then runs the nearest band at two more levels. `benches/osc_post.py` measures every table again and prints `vctrl_600_v`. The fault `ring_input_track` puts each stage's input via on its own output track, and LVS must catch it.
 
-The figures below come from `signoff run signoff/tapro_osc.toml` in CI on commit 56b8c3b (a clean clone run by `.ci/run` with an empty HOME), which ended SIGNOFF PASS. The simulated netlist is Magic's extraction with one device a finger, and the buffer drives the clock pins of eight flops as `benches/flop_clock_pin.spice` draws them.
+The figures below come from `signoff run signoff/tapro_osc.toml` in CI on commit 0149a13 (a clean clone run by `.ci/run` with an empty HOME), which ended SIGNOFF PASS. The simulated netlist is Magic's extraction with one device a finger, and the buffer drives the clock pins of eight flops as `benches/flop_clock_pin.spice` draws them.
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
@@ -54,7 +54,9 @@ The figures below come from `signoff run signoff/tapro_osc.toml` in CI on commit
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| extracted_reach_600 | 0.3 to 0.9 V | 0.6742 | 0.6153 | 0.6352 |
+| extracted_reach_600 | 0.3 to 0.9 V | 0.6669 | 0.6088 | 0.6293 |
+
+These lie 0.6 to 1.1% below the figures of CI on commit 56b8c3b, whose osc bench put 4 fF on ph4. The ring's own tracks come with the extraction, so 2 fF now stand for the run from the ring's edge to the buffer alone.
 
 The fault ring_input_track was caught. Each phase of the ring carries 26.2 to 27.0 fF of wiring, `tune` 26.6 fF and `vp` 58.2 fF. With only the ring extracted, band 3 at 0.6 V ran at 0.93, 0.90 and 0.96 of its schematic at tt, ss and ff (osc bench on commit be1ad22, with the band legs and bias as schematics).
 

@@ -43,14 +43,15 @@ The model counts each of these as a violation and reports it with `$error`.
 | `model/tapro_model_bench.sv` | tapro_model from reset: N is written, enable rises, and the reference may carry tones after a clean lead |
 | `model/tapro_reference.sv` | the reference source of both, with sinusoidal phase modulation read as segments from a file |
 
-`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in five ngspice runs, two at a time, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. Four more ngspice runs then feed the jitter estimate (see Jitter below). The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
+`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in six ngspice runs, two at a time, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. Four more ngspice runs then feed the jitter estimate (see Jitter below). The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
 
 | Run | What it measures |
 |---|---|
-| oscillator, two runs | tapro_bias, tapro_bands, tapro_ring and tapro_buffer with div2 as load, every band stepped through the seven vctrl points, the ring's start after en and the buffer's delay |
+| oscillator, two runs | tapro_bias, tapro_bands and tapro_ring from their extraction, and tapro_buffer with div2 as load, every band stepped through the seven vctrl points, the ring's start after en and the buffer's delay |
 | detector | tapro_refbuf on the reference and a copy on fb driving tapro_pfd and tapro_cp at trim 3, pump_en high so the bleed runs, vctrl and zero held at the lock voltage. fb steps from 400 ps early to 500 ps late, 5 ps apart from -20 to +50 ps, and each phase is held for two cycles |
 | timing | tapro_refbuf's delays, and fb's delays and duty from ph4 through the buffer, div2 and div456 at N = 8, 10 and 12 |
-| static | Icp at each code, the bleed and the assist legs from held pump copies, R1, C0 and C2 from two admittances at 10 MHz, and the taps' steps from 0 V to the mid tap, then low, then high |
+| static | Icp at each code, the bleed and the assist legs from held pump copies |
+| filter | R1, C0 and C2 from two admittances at 10 MHz, and the taps' steps from 0 V to the mid tap, then low, then high |
 
 The oscillator runs go first, because the detector run holds vctrl at the lock voltage of N = 12 in the band that the calibration picks, read from their curves. Only the second cycle of each phase enters the detector's figures, so that each measured cycle follows one of the same phase, as it does in lock. From that run the bench takes the detector's set and clear delays from pulses of 100 ps or more, the pump's line of charge against pulse width over 20 to 400 ps on each side, from cycles in which the other switch stays open, and the table of 32 phases and charges. The loop parks where the table's charge rises through the bleed's charge over one period, and the near-lock gain is the slope of a line through the table's points within 15 ps of there, the tones' amplitude.
 
