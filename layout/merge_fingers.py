@@ -102,7 +102,7 @@ def main(arguments):
         sys.exit(f"merge_fingers: {source}: {error}")
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(merged)
-    print(f"{target}: {text_devices(text)} fingers folded into {text_devices(merged)} devices")
+    print(f"{target}: {text_devices(text)} devices, {text_devices(merged)} with the fingers folded")
 
 
 if __name__ == "__main__":

@@ -80,8 +80,7 @@ def oscillator_lines(top_text):
         "xdiv2 avdd 0 clkdiv div2 tapro_div2",
         "* about 3 fF for each of eight flop clock pins and 20 fF of wire",
         "cclkout clkout 0 44f",
-        *wire_loads(top_text, {net: net for net in ("ph4", "tune", "vbn", "vbp",
-                                                    "clkdiv", "div2")}),
+        *wire_loads(top_text, {net: net for net in ("ph4", "tune", "vbn", "vbp", "clkdiv", "div2")}),
     ]
 
 
