@@ -20,3 +20,5 @@ Outside CI, one plain ngspice deck of the ring took 32.2 s alone and 37 to 44 s 
 The model's block measurement, which the model bench runs at every corner, the loop bench at tt and the assist fault once more, carried eleven held pumps through the tap transient of 4.55 us and through an AC run that solved their operating point a second time. The pump currents now come from a deck of their own with the DC run alone, and the filter's admittances and the taps' steps from a deck without the pumps. At tt the two took 14.7 s of CPU against 120.5 s for the one deck, with the same pump currents to seven digits and the same filter and tap figures (plain ngspice runs of the decks outside the repository).
 
 CI on a clean clone of commit 0149a13 then took 194.4 CPU minutes. That leaves 3% against the limit, less than the machine's own spread, so a busy hour can take a run of the same tree over it again.
+
+CI on a clean clone of commit 3947cfe, whose benches and circuits are those of 0149a13, took 210.7 CPU minutes and failed on the limit, with every figure the same as before. The limit is therefore not met reliably yet. It needs a cut of about 30 to 40 CPU minutes that keeps every measurement as it is.
