@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tapro import (blocks, jitter_budget, jitter_transfer, loop_fit, model_parameters, model_runs,  # noqa: E402
-                   noise_decks, phase_noise, presets, tuning)
+                   noise_decks, phase_noise, presets, static_phase, tuning)
 from tapro.model_runs import ModelError  # noqa: E402
 from tapro.waves import WaveformError, read_wrdata  # noqa: E402
 
@@ -109,12 +109,12 @@ def measure_blocks(setting):
                                     "static": blocks.static_deck(setting.models),
                                     "filter": filter_text}))
 
+    values.update(blocks.static_currents(done["static"] / "static.txt"))
     row = blocks.read_row(done["static"] / "pump.txt", [f"i(vup{code})" for code in range(8)] +
-                          ["i(vbleed)", "i(vzassistup)", "i(vzassistdn)"])
-    icp, bleed, assist_up, assist_dn = blocks.pump_currents(row)
+                          ["i(vzassistup)", "i(vzassistdn)"])
+    icp, assist_up, assist_dn = blocks.pump_currents(row, values, vdd)
     unit = icp[blocks.TRIM_CODE]
     values.update({f"icp_a_{code}": current for code, current in enumerate(icp)})
-    values["bleed_ratio"] = bleed / unit
     values["assist_ratio"] = (assist_up + assist_dn) / 2 / unit
 
     waves = read_wrdata(done["timing"] / "timing.txt")
@@ -122,7 +122,9 @@ def measure_blocks(setting):
     duties, values["fb_rise_s"], values["fb_fall_s"] = blocks.divider_figures(waves, timing, vdd, dvdd)
     values.update({f"fb_duty_{model_parameters.MODULUS[n]}": duty for n, duty in duties.items()})
     waves = read_wrdata(done["detector"] / "detector.txt", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"])
-    detector = blocks.detector_figures(waves, sweep, vdd, bleed)
+    # the detector run holds vctrl at the lock voltage, so the static current there is taken out
+    steady = model_parameters.static_current(values, blocks.TRIM_CODE, held)[0]
+    detector = blocks.detector_figures(waves, sweep, vdd, steady)
     for name in ("up_set_s", "up_clear_s", "dn_set_s", "dn_clear_s", "pulse_min_s", "up_q0_c", "dn_q0_c"):
         values[name] = detector[name]
     values["up_slope"] = detector["up_current"] / unit
@@ -143,31 +145,40 @@ def measure_blocks(setting):
     return values, band, held
 
 
-def near_lock_gain(values):
-    """Where the loop parks on the measured detector transfer, and the charge per unit phase there."""
-    unit = values[f"icp_a_{model_parameters.DETECTOR_TRIM}"]
+def near_lock_gain(values, trim, vctrl):
+    """Where the loop parks at vctrl on the measured detector transfer, and the charge per unit
+    phase there, scaled to the trim code as the model scales it."""
     phases, charges = model_parameters.detector_table(values)
-    return blocks.near_lock(phases, charges, values["bleed_ratio"] * unit * model_runs.PERIOD)
+    scale = values[f"icp_a_{trim}"] / values[f"icp_a_{model_parameters.DETECTOR_TRIM}"]
+    centre, slope = blocks.near_lock(phases, charges, model_parameters.static_charge(values, trim, vctrl,
+                                                                                     presets.REFERENCE_HZ))
+    return centre, slope * scale
 
 
 def print_blocks(values, held):
     for code in range(8):
         print(f"icp_ua_t{code} = {values[f'icp_a_{code}'] * 1e6:.3f}")
-    print(f"bleed_ratio = {values['bleed_ratio']:.5f}")
     print(f"assist_ratio = {values['assist_ratio']:.3f}")
     print(f"pump_slope_up = {values['up_slope']:.4f}")
     print(f"pump_slope_dn = {values['dn_slope']:.4f}")
     print(f"pump_q0_up_fc = {values['up_q0_c'] * 1e15:.4f}")
     print(f"pump_q0_dn_fc = {values['dn_q0_c'] * 1e15:.4f}")
-    # net charge per cycle, bleed included, as the pfd bench prints it
-    unit = values[f"icp_a_{model_parameters.DETECTOR_TRIM}"]
-    bleed_charge = values["bleed_ratio"] * unit * model_runs.PERIOD
+    # the static currents into the filter at trim code 3, vctrl and zero together
+    trim = model_parameters.DETECTOR_TRIM
+    for k, volts in enumerate(model_parameters.static_grid(values)):
+        for state in model_parameters.STATIC_STATES:
+            total = sum(model_parameters.static_current(values, trim, volts, state))
+            print(f"static_{state}_{volts * 1e3:.0f}mv_na = {total * 1e9:.2f}")
+    # net charge per cycle, static currents included, as the pfd bench prints it
+    unit = values[f"icp_a_{trim}"]
+    drawn = model_parameters.static_charge(values, trim, held, presets.REFERENCE_HZ)
     print(f"detector_vctrl_v = {held:.4f}")
+    print(f"static_held_na = {-drawn * presets.REFERENCE_HZ * 1e9:.2f}")
     phases, charges = model_parameters.detector_table(values)
     for k, (phase, charge) in enumerate(zip(phases, charges)):
         print(f"detector_phase_ps_{k} = {phase * 1e12:.2f}")
-        print(f"detector_net_fc_{k} = {(charge - bleed_charge) * 1e15:.4f}")
-    centre, gain = near_lock_gain(values)
+        print(f"detector_net_fc_{k} = {(charge - drawn) * 1e15:.4f}")
+    centre, gain = near_lock_gain(values, trim, held)
     print(f"near_lock_phase_ps = {centre * 1e12:.2f}")
     print(f"near_lock_gain_ua = {gain * 1e6:.3f}")
     print(f"near_lock_gain_ratio = {gain / unit:.4f}")
@@ -259,8 +270,8 @@ def loop_figures(values, parameters, work):
         measured = runs["icarus"]
         band, trim = measured["band"], measured["trim"]
         vctrl = lock_voltage(values, band, n)
-        # the detector's gain where the loop parks, scaled from trim code 3 as the model scales it
-        gain = near_lock_gain(values)[1] * values[f"icp_a_{trim}"] / values[f"icp_a_{model_parameters.DETECTOR_TRIM}"]
+        # the detector's gain where the loop parks at its lock voltage
+        gain = near_lock_gain(values, trim, vctrl)[1]
         fit = loop_fit.fit_figures(gain, values["r1_ohm"], values["c0_f"], values["c2_f"],
                                    local_kvco(values, band, vctrl), n, presets.REFERENCE_HZ)
         # the margin with the sampling delay, at the crossover that the model shows
@@ -281,9 +292,28 @@ def loop_figures(values, parameters, work):
         print(f"fit_phase_margin_n{n}_deg = {fit['phase_margin_deg']:.2f}")
         print(f"fit_gap_n{n}_pct = {gap:.2f}")
         results[n] = {"bandwidth_hz": measured["bandwidth_hz"], "margin_deg": delayed,
-                      "lock_time_s": measured["lock_time_s"], "trim": trim, "gain_a": gain,
+                      "lock_time_s": measured["lock_time_s"], "band": band, "trim": trim, "vctrl": vctrl, "gain_a": gain,
                       "kvco_hz_per_v": local_kvco(values, band, vctrl)}
     return results
+
+
+def static_phase_figures(values, results, work):
+    """The model's static phase error with each N's lock point moved to each lock voltage, in
+    forced-code runs under Icarus, beside the tables' own prediction. The row's figure is the
+    worst N at each voltage."""
+    before = child_minutes()
+    command = model_runs.build("icarus", "tapro_forced_bench", work / "static_phase")
+    errors = {vctrl: {} for vctrl in static_phase.VOLTAGES}
+    for n, result in results.items():
+        sweep = static_phase.sweep(values, result["band"], result["trim"], n, work / "static_phase", command)
+        for vctrl, (model, table) in sweep.items():
+            errors[vctrl][n] = model
+            print(f"static_phase_n{n}_{vctrl * 1e3:.0f}mv_ps = {model * 1e12:.2f}")
+            print(f"static_phase_table_n{n}_{vctrl * 1e3:.0f}mv_ps = {table * 1e12:.2f}")
+    for vctrl, by_n in errors.items():
+        print(f"static_phase_error_{vctrl * 1e3:.0f}mv_ps = {max(abs(error) for error in by_n.values()) * 1e12:.2f}")
+        print(f"static_phase_error_ps = {max(abs(error) for error in by_n.values()) * 1e12:.2f}")
+    print(f"static_phase_minutes = {child_minutes() - before:.2f}")
 
 
 class Noise:
@@ -327,7 +357,7 @@ def measure_sources(setting, band, held, trims, noise):
 
 
 def jitter_figures(setting, values, noise, sources, results):
-    """rms jitter of each source and in all at each N, and the bleed's periodic dither beside it."""
+    """rms jitter of each source and in all at each N, and the static current's periodic dither beside it."""
     print("The jitter figures are estimates from simulated sensitivities and device noise, because "
           "ngspice has no periodic noise analysis and its devices are silent in transient.")
     run, offsets = noise.run, phase_noise.offsets()
@@ -347,8 +377,8 @@ def jitter_figures(setting, values, noise, sources, results):
     jitters = {}
     for n, result in results.items():
         carrier = n * presets.REFERENCE_HZ
-        free = jitter_budget.free_spectra(offsets, ring, sources, values, result["trim"], result["gain_a"],
-                                          result["kvco_hz_per_v"], carrier, presets.REFERENCE_HZ,
+        free = jitter_budget.free_spectra(offsets, ring, sources, values, result["trim"], result["vctrl"],
+                                          result["gain_a"], result["kvco_hz_per_v"], carrier, presets.REFERENCE_HZ,
                                           setting.temperature, edge)
         shaped = jitter_budget.output_spectra(offsets, free, values, result["gain_a"], result["kvco_hz_per_v"], n,
                                               presets.REFERENCE_HZ)
@@ -358,8 +388,11 @@ def jitter_figures(setting, values, noise, sources, results):
         jitters[n] = phase_noise.rms_jitter(offsets, shaped["total"])
         print(f"jitter_n{n}_ps = {jitters[n] * 1e12:.3f}")
 
+        # the static current drawn at the lock voltage, which one pulse a cycle returns
         icp = values[f"icp_a_{result['trim']}"]
-        peak, rms = phase_noise.dither(values["bleed_ratio"] * icp, values["up_slope"] * icp, values["up_q0_c"],
+        drawn = -sum(model_parameters.static_current(values, result["trim"], result["vctrl"]))
+        side = "up" if drawn >= 0 else "dn"
+        peak, rms = phase_noise.dither(drawn, values[f"{side}_slope"] * icp, values[f"{side}_q0_c"],
                                        values["r1_ohm"], values["c0_f"], values["c2_f"], result["kvco_hz_per_v"],
                                        carrier, presets.REFERENCE_HZ)
         print(f"dither_pp_n{n}_ps = {peak * 1e12:.3f}")
@@ -384,6 +417,7 @@ def main():
     print(f"bandwidth_mhz = {bandwidths[worst_bandwidth(bandwidths)] / 1e6:.4f}")
     print(f"phase_margin_deg = {min(result['margin_deg'] for result in results.values()):.2f}")
     print(f"lock_time_us = {max(result['lock_time_s'] for result in results.values()) * 1e6:.3f}")
+    static_phase_figures(values, results, setting.folder)
     trims = sorted({result["trim"] for result in results.values()})
     sources = measure_sources(setting, band, held, trims, noise)
     jitter_figures(setting, values, noise, sources, results)

@@ -18,6 +18,7 @@ module tapro_analog (
     localparam int POINTS = 7;
     localparam int DETECTOR_POINTS = 32;
     localparam int DETECTOR_TRIM = 3;
+    localparam int STATIC_POINTS = 15;
 
     // state a bench may read
     real vctrl = 0.0;
@@ -60,7 +61,52 @@ module tapro_analog (
         2.0569e-15, 2.1743e-15, 2.2857e-15, 2.4331e-15, 2.5595e-15, 2.7282e-15, 2.8506e-15, 2.9745e-15,
         3.0817e-15, 3.2100e-15, 3.4932e-15, 3.8936e-15, 4.2841e-15, 4.8048e-15, 6.1060e-15, 7.4070e-15
     };
-    real bleed_ratio = 0.00760937;
+    // The open pump's static currents into vctrl and into zero, both switches open and the
+    // assists off, with pump_en high (on) and low (off), code by code over the vctrl grid static_v.
+    real static_v [STATIC_POINTS] = '{
+        0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6,
+        0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95
+    };
+    real static_vctrl_on_a [8 * STATIC_POINTS] = '{
+        -4.659e-08, -6.848e-08, -7.24e-08, -7.328e-08, -7.366e-08, -7.394e-08, -7.419e-08, -7.442e-08, -7.464e-08, -7.484e-08, -7.504e-08, -7.524e-08, -7.548e-08, -7.609e-08, -7.909e-08,
+        -3.902e-08, -7.425e-08, -8.059e-08, -8.188e-08, -8.234e-08, -8.266e-08, -8.293e-08, -8.318e-08, -8.341e-08, -8.364e-08, -8.385e-08, -8.407e-08, -8.435e-08, -8.514e-08, -8.923e-08,
+        -2.462e-08, -7.839e-08, -8.834e-08, -9.024e-08, -9.082e-08, -9.117e-08, -9.146e-08, -9.173e-08, -9.198e-08, -9.222e-08, -9.245e-08, -9.268e-08, -9.301e-08, -9.402e-08, -9.947e-08,
+        -2.151e-09, -8.043e-08, -9.56e-08, -9.838e-08, -9.912e-08, -9.951e-08, -9.982e-08, -1.001e-07, -1.004e-07, -1.006e-07, -1.009e-07, -1.011e-07, -1.015e-07, -1.028e-07, -1.099e-07,
+        2.94e-08, -7.977e-08, -1.023e-07, -1.063e-07, -1.073e-07, -1.077e-07, -1.081e-07, -1.084e-07, -1.086e-07, -1.089e-07, -1.092e-07, -1.094e-07, -1.099e-07, -1.115e-07, -1.207e-07,
+        7.069e-08, -7.571e-08, -1.082e-07, -1.14e-07, -1.153e-07, -1.158e-07, -1.162e-07, -1.165e-07, -1.168e-07, -1.171e-07, -1.173e-07, -1.176e-07, -1.182e-07, -1.201e-07, -1.319e-07,
+        1.22e-07, -6.746e-08, -1.132e-07, -1.215e-07, -1.232e-07, -1.238e-07, -1.242e-07, -1.245e-07, -1.248e-07, -1.251e-07, -1.254e-07, -1.257e-07, -1.263e-07, -1.288e-07, -1.436e-07,
+        1.832e-07, -5.419e-08, -1.171e-07, -1.288e-07, -1.31e-07, -1.317e-07, -1.321e-07, -1.325e-07, -1.328e-07, -1.331e-07, -1.334e-07, -1.338e-07, -1.344e-07, -1.375e-07, -1.56e-07
+    };
+    real static_zero_on_a [8 * STATIC_POINTS] = '{
+        9.839e-08, 1.626e-08, 2.518e-09, 3.188e-10, -3.44e-11, -9.512e-11, -1.075e-10, -1.119e-10, -1.154e-10, -1.196e-10, -1.296e-10, -1.756e-10, -4.506e-10, -2.204e-09, -1.357e-08,
+        1.6e-07, 2.72e-08, 4.285e-09, 6.051e-10, 1.782e-11, -8.016e-11, -9.873e-11, -1.04e-10, -1.075e-10, -1.121e-10, -1.245e-10, -1.863e-10, -5.624e-10, -2.977e-09, -1.866e-08,
+        2.469e-07, 4.358e-08, 6.948e-09, 1.034e-09, 9.131e-11, -6.26e-11, -9.042e-11, -9.711e-11, -1.008e-10, -1.059e-10, -1.213e-10, -2.026e-10, -7.049e-10, -3.945e-09, -2.503e-08,
+        3.64e-07, 6.735e-08, 1.087e-08, 1.662e-09, 1.955e-10, -4.082e-11, -8.208e-11, -9.096e-11, -9.499e-11, -1.007e-10, -1.198e-10, -2.251e-10, -8.835e-10, -5.145e-09, -3.294e-08,
+        5.151e-07, 1.009e-07, 1.653e-08, 2.568e-09, 3.429e-10, -1.281e-11, -7.322e-11, -8.53e-11, -8.986e-11, -9.63e-11, -1.199e-10, -2.545e-10, -1.104e-09, -6.619e-09, -4.266e-08,
+        7.028e-07, 1.47e-07, 2.454e-08, 3.853e-09, 5.5e-10, 2.406e-11, -6.332e-11, -7.993e-11, -8.529e-11, -9.265e-11, -1.218e-10, -2.919e-10, -1.374e-09, -8.415e-09, -5.452e-08,
+        9.278e-07, 2.088e-07, 3.571e-08, 5.651e-09, 8.383e-10, 7.319e-11, -5.18e-11, -7.465e-11, -8.117e-11, -8.966e-11, -1.255e-10, -3.384e-10, -1.702e-09, -1.059e-08, -6.89e-08,
+        1.19e-06, 2.894e-07, 5.102e-08, 8.136e-09, 1.236e-09, 1.391e-10, -3.791e-11, -6.929e-11, -7.739e-11, -8.73e-11, -1.311e-10, -3.955e-10, -2.097e-09, -1.321e-08, -8.625e-08
+    };
+    real static_vctrl_off_a [8 * STATIC_POINTS] = '{
+        2.462e-08, 4.072e-09, 6.335e-10, 8.214e-11, -6.909e-12, -2.257e-11, -2.606e-11, -2.753e-11, -2.881e-11, -3.045e-11, -3.369e-11, -4.599e-11, -1.155e-10, -5.544e-10, -3.396e-09,
+        4.004e-08, 6.808e-09, 1.075e-09, 1.536e-10, 6.035e-12, -1.895e-11, -2.4e-11, -2.569e-11, -2.699e-11, -2.873e-11, -3.258e-11, -4.883e-11, -1.436e-10, -7.477e-10, -4.669e-09,
+        6.182e-08, 1.09e-08, 1.74e-09, 2.606e-10, 2.431e-11, -1.467e-11, -2.204e-11, -2.41e-11, -2.545e-11, -2.731e-11, -3.191e-11, -5.306e-11, -1.794e-10, -9.9e-10, -6.263e-09,
+        9.12e-08, 1.685e-08, 2.721e-09, 4.177e-10, 5.028e-11, -9.332e-12, -2.007e-11, -2.268e-11, -2.412e-11, -2.613e-11, -3.167e-11, -5.883e-11, -2.242e-10, -1.29e-09, -8.24e-09,
+        1.292e-07, 2.525e-08, 4.136e-09, 6.442e-10, 8.707e-11, -2.42e-12, -1.796e-11, -2.138e-11, -2.296e-11, -2.517e-11, -3.185e-11, -6.633e-11, -2.795e-10, -1.659e-09, -1.067e-08,
+        1.765e-07, 3.681e-08, 6.14e-09, 9.655e-10, 1.388e-10, 6.712e-12, -1.559e-11, -2.015e-11, -2.193e-11, -2.438e-11, -3.245e-11, -7.582e-11, -3.472e-10, -2.108e-09, -1.364e-08,
+        2.334e-07, 5.23e-08, 8.934e-09, 1.415e-09, 2.108e-10, 1.892e-11, -1.281e-11, -1.894e-11, -2.102e-11, -2.375e-11, -3.35e-11, -8.759e-11, -4.293e-10, -2.652e-09, -1.723e-08,
+        2.999e-07, 7.255e-08, 1.276e-08, 2.036e-09, 3.101e-10, 3.532e-11, -9.426e-12, -1.77e-11, -2.019e-11, -2.328e-11, -3.503e-11, -1.02e-10, -5.282e-10, -3.307e-09, -2.157e-08
+    };
+    real static_zero_off_a [8 * STATIC_POINTS] = '{
+        9.84e-08, 1.626e-08, 2.519e-09, 3.189e-10, -3.44e-11, -9.512e-11, -1.075e-10, -1.119e-10, -1.154e-10, -1.196e-10, -1.296e-10, -1.756e-10, -4.506e-10, -2.204e-09, -1.357e-08,
+        1.6e-07, 2.72e-08, 4.285e-09, 6.051e-10, 1.783e-11, -8.016e-11, -9.873e-11, -1.04e-10, -1.075e-10, -1.121e-10, -1.245e-10, -1.863e-10, -5.624e-10, -2.977e-09, -1.866e-08,
+        2.469e-07, 4.358e-08, 6.948e-09, 1.034e-09, 9.131e-11, -6.259e-11, -9.042e-11, -9.711e-11, -1.008e-10, -1.059e-10, -1.213e-10, -2.026e-10, -7.049e-10, -3.945e-09, -2.503e-08,
+        3.64e-07, 6.735e-08, 1.087e-08, 1.662e-09, 1.955e-10, -4.082e-11, -8.207e-11, -9.096e-11, -9.499e-11, -1.007e-10, -1.198e-10, -2.251e-10, -8.835e-10, -5.145e-09, -3.294e-08,
+        5.151e-07, 1.009e-07, 1.653e-08, 2.568e-09, 3.429e-10, -1.281e-11, -7.322e-11, -8.53e-11, -8.986e-11, -9.63e-11, -1.199e-10, -2.545e-10, -1.104e-09, -6.619e-09, -4.266e-08,
+        7.028e-07, 1.47e-07, 2.454e-08, 3.853e-09, 5.5e-10, 2.406e-11, -6.332e-11, -7.993e-11, -8.529e-11, -9.265e-11, -1.218e-10, -2.919e-10, -1.374e-09, -8.416e-09, -5.452e-08,
+        9.278e-07, 2.088e-07, 3.571e-08, 5.651e-09, 8.383e-10, 7.32e-11, -5.18e-11, -7.465e-11, -8.116e-11, -8.966e-11, -1.255e-10, -3.384e-10, -1.702e-09, -1.059e-08, -6.891e-08,
+        1.19e-06, 2.894e-07, 5.102e-08, 8.136e-09, 1.236e-09, 1.391e-10, -3.791e-11, -6.929e-11, -7.739e-11, -8.73e-11, -1.311e-10, -3.955e-10, -2.097e-09, -1.321e-08, -8.625e-08
+    };
     real assist_ratio = 3.41875;
     real r1_ohm = 19998.2;
     real c0_f = 3.96991e-11;
@@ -130,7 +176,6 @@ module tapro_analog (
         else if (name == "dn_slope") dn_slope = value;
         else if (name == "up_q0_c") up_q0_c = value;
         else if (name == "dn_q0_c") dn_q0_c = value;
-        else if (name == "bleed_ratio") bleed_ratio = value;
         else if (name == "assist_ratio") assist_ratio = value;
         else if (name == "r1_ohm") r1_ohm = value;
         else if (name == "c0_f") c0_f = value;
@@ -167,6 +212,54 @@ module tapro_analog (
                 wanted = $sformatf("ring_hz_%0d_%0d", k / POINTS, k % POINTS);
                 if (name == wanted) begin ring_hz[k] = value; found = 1'b1; end
             end
+            for (int k = 0; k < STATIC_POINTS; k++) begin
+                wanted = $sformatf("static_v_%0d", k);
+                if (name == wanted) begin static_v[k] = value; found = 1'b1; end
+            end
+            if (!found) found = set_static(name, value);
+        end
+        return found;
+    endfunction
+
+    // The static tables hold 480 values, too many to match against every name, so the code
+    // and point are read from the name and checked by writing the name again.
+    function automatic int static_index(string name, string stem);
+        string rest;
+        int code, k, index;
+        index = -1;
+        if (name.len() > stem.len() + 3) begin
+            rest = name.substr(0, stem.len() - 1);
+            if (rest == stem) begin
+                rest = name.substr(stem.len() + 1, stem.len() + 1);
+                code = rest.atoi();
+                rest = name.substr(stem.len() + 3, name.len() - 1);
+                k = rest.atoi();
+                if (code >= 0 && code < 8 && k >= 0 && k < STATIC_POINTS &&
+                    name == $sformatf("%s_%0d_%0d", stem, code, k))
+                    index = code * STATIC_POINTS + k;
+            end
+        end
+        return index;
+    endfunction
+
+    function automatic bit set_static(string name, real value);
+        int index;
+        bit found;
+        found = 1'b1;
+        index = static_index(name, "static_vctrl_on_a");
+        if (index >= 0) static_vctrl_on_a[index] = value;
+        else begin
+            index = static_index(name, "static_zero_on_a");
+            if (index >= 0) static_zero_on_a[index] = value;
+            else begin
+                index = static_index(name, "static_vctrl_off_a");
+                if (index >= 0) static_vctrl_off_a[index] = value;
+                else begin
+                    index = static_index(name, "static_zero_off_a");
+                    if (index >= 0) static_zero_off_a[index] = value;
+                    else found = 1'b0;
+                end
+            end
         end
         return found;
     endfunction
@@ -187,6 +280,8 @@ module tapro_analog (
     // Filter: R1 in series with C0, C2 across. Between events the currents into vctrl and zero
     // are constant, so the total charge grows linearly and the difference v - z relaxes with
     // tau = R1 C0 C2 / (C0 + C2). While a tap forces, both nodes relax towards the tap instead.
+    // The pump's static currents follow vctrl, so they are looked up again after every update,
+    // at least once a ring half period while the ring runs.
     real vctrl_current = 0.0;
     real zero_current = 0.0;
     int forcing = -1;
@@ -210,20 +305,47 @@ module tapro_analog (
             zero = (charge - c2_f * difference) / sum;
         end
         if (vctrl < 0.0 || vctrl > avdd_v) violation($sformatf("vctrl = %.4f V lies outside 0 to AVDD", vctrl));
+        currents();
     endfunction
 
-    // Currents that hold until the next change of an input
-    function automatic void drive();
-        real icp;
-        int selected;
-        icp = icp_a[trim];
-        vctrl_current = (en && pump_en) ? -bleed_ratio * icp : 0.0;
+    // Static currents of the open pump at vctrl, held at the table's end values beyond its grid
+    function automatic void currents();
+        real icp, share;
+        int k, first;
+        vctrl_current = 0.0;
         zero_current = 0.0;
-        if (en && assist_up) zero_current += assist_scale * assist_ratio * icp;
-        if (en && assist_dn) zero_current -= assist_scale * assist_ratio * icp;
+        if (en !== 1'b1) return;
+        if (vctrl <= static_v[0]) begin
+            k = 0;
+            share = 0.0;
+        end else if (vctrl >= static_v[STATIC_POINTS - 1]) begin
+            k = STATIC_POINTS - 2;
+            share = 1.0;
+        end else begin
+            k = 0;
+            while (vctrl > static_v[k + 1]) k++;
+            share = (vctrl - static_v[k]) / (static_v[k + 1] - static_v[k]);
+        end
+        first = int'(trim) * STATIC_POINTS + k;
+        if (pump_en) begin
+            vctrl_current = static_vctrl_on_a[first] + share * (static_vctrl_on_a[first + 1] - static_vctrl_on_a[first]);
+            zero_current = static_zero_on_a[first] + share * (static_zero_on_a[first + 1] - static_zero_on_a[first]);
+        end else begin
+            vctrl_current = static_vctrl_off_a[first] + share * (static_vctrl_off_a[first + 1] - static_vctrl_off_a[first]);
+            zero_current = static_zero_off_a[first] + share * (static_zero_off_a[first + 1] - static_zero_off_a[first]);
+        end
+        icp = icp_a[trim];
+        if (assist_up) zero_current += assist_scale * assist_ratio * icp;
+        if (assist_dn) zero_current -= assist_scale * assist_ratio * icp;
+    endfunction
+
+    // taps, and the currents that hold until the next change of an input
+    function automatic void drive();
+        int selected;
         selected = int'(sel_lo) + int'(sel_mid) + int'(sel_hi);
         if (selected > 1) violation("two taps force vctrl at once");
         forcing = sel_lo ? 0 : sel_mid ? 1 : sel_hi ? 2 : -1;
+        currents();
     endfunction
 
     always @(en or pump_en or assist_up or assist_dn or trim or sel_lo or sel_mid or sel_hi) begin
@@ -320,6 +442,7 @@ module tapro_analog (
         advance();
         vctrl += charge / c2_f;
         if (vctrl < 0.0 || vctrl > avdd_v) violation($sformatf("vctrl = %.4f V lies outside 0 to AVDD", vctrl));
+        currents();
     endfunction
 
     // Ring: each band's frequency is interpolated in its measured curve. tuning_scale scales the

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from .counting import edge_delays
-from .model_parameters import BANDS, RING_SHARES
+from .model_parameters import BANDS, RING_SHARES, STATIC_POINTS, STATIC_STATES, STATIC_V, static_current
 from .presets import REFERENCE_HZ
-from .waves import WaveformError, crossings, frequency
+from .waves import WaveformError, crossings, frequency, read_wrdata
 
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 100e-12
@@ -283,15 +283,15 @@ def refbuf_delays(waves, dvdd, vdd):
     return delays["rise"], delays["fall"]
 
 
-def pulse_charges(time, current, references, bleed_current):
-    """Charge into vctrl over each reference cycle, with the bleed's steady discharge added back."""
+def pulse_charges(time, current, references, steady_current):
+    """Charge into vctrl over each reference cycle, less the pump's steady current into vctrl."""
     charges = []
     for edge in references:
         start, stop = edge - PERIOD / 4, edge + 3 * PERIOD / 4
         inside = (time > start) & (time < stop)
         grid = np.concatenate([[start], time[inside], [stop]])
         samples = np.interp(grid, time, current)
-        charges.append(float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2) + bleed_current * PERIOD)
+        charges.append(float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2) - steady_current * PERIOD)
     return np.array(charges)
 
 
@@ -324,9 +324,12 @@ def narrowest_pulse(widths, charges, slope, intercept):
     return float(widths[short[-1] + 1])
 
 
-def detector_figures(waves, sweep, vdd, bleed_current):
-    """The detector's set and clear delays, the pump's pulse transfer on each side, and the net
-    charge of each cycle against its phase.
+def detector_figures(waves, sweep, vdd, steady_current):
+    """The detector's set and clear delays, the pump's pulse transfer on each side, and the
+    charge of each cycle's pulses against its phase.
+
+    steady_current is the open pump's static current into vctrl at the held voltage, which the
+    model carries apart from the pulses, so it is taken out of each cycle's charge.
 
     Only the last cycle of each phase is used, so that every cycle follows one of the same phase,
     as it does near lock.
@@ -369,7 +372,7 @@ def detector_figures(waves, sweep, vdd, bleed_current):
                 raise WaveformError(f"{side.upper()} has no clean pulse to time its {kind} delay")
             delays[f"{side}_{kind}_s"] = float(np.median(values))
 
-    charges = pulse_charges(time, waves["i(vhold)"], references[last], bleed_current)
+    charges = pulse_charges(time, waves["i(vhold)"], references[last], steady_current)
     phases = phases[last]
     up_widths = phases + delays["up_clear_s"] - delays["up_set_s"]
     dn_widths = -phases + delays["dn_clear_s"] - delays["dn_set_s"]
@@ -398,23 +401,34 @@ def _transfer(phases, charges):
     return phases, charges
 
 
-def near_lock(phases, charges, bleed_charge, span=NEAR_SPAN):
-    """Phase at which the pump's charge per cycle returns the bleed's, and the slope there.
+def parked_phase(phases, charges, static_charge):
+    """Phase at which the pump's charge per cycle returns the charge that the static currents draw.
 
-    The charges are those of the pump's pulses alone. The loop parks where they rise through
-    bleed_charge, taken nearest zero phase where there is more than one such crossing. The slope
-    is a least-squares line over the points within span of that phase, in coulombs per second.
+    The charges are those of the pump's pulses alone, and static_charge is drawn from the
+    filter over one cycle, negative where the static currents charge it. The loop parks where
+    the pulses' charge rises through it, taken nearest zero phase where there is more than one
+    such crossing.
     """
     phases, charges = _transfer(phases, charges)
-    if not (math.isfinite(bleed_charge) and bleed_charge >= 0):
-        raise WaveformError(f"the bleed's charge must be finite and not negative, not {bleed_charge}")
-    excess = charges - bleed_charge
+    if not math.isfinite(static_charge):
+        raise WaveformError(f"the static currents' charge must be finite, not {static_charge}")
+    excess = charges - static_charge
     rising = np.nonzero((excess[:-1] < 0) & (excess[1:] >= 0))[0]
     if rising.size == 0:
-        raise WaveformError("the pump's charge never rises through the bleed's")
+        raise WaveformError("the pump's charge never rises through the static currents' charge")
     crossings_at = phases[rising] - excess[rising] * (phases[rising + 1] - phases[rising]) / (
         excess[rising + 1] - excess[rising])
-    centre = float(crossings_at[np.argmin(np.abs(crossings_at))])
+    return float(crossings_at[np.argmin(np.abs(crossings_at))])
+
+
+def near_lock(phases, charges, static_charge, span=NEAR_SPAN):
+    """Where the loop parks (see parked_phase), and the slope of the pump's charge there.
+
+    The slope is a least-squares line over the points within span of that phase, in coulombs
+    per second.
+    """
+    centre = parked_phase(phases, charges, static_charge)
+    phases, charges = _transfer(phases, charges)
     inside = np.abs(phases - centre) <= span
     if np.count_nonzero(inside) < 3:
         raise WaveformError(f"fewer than three points lie within {span * 1e12:.0f} ps of {centre * 1e12:.1f} ps")
@@ -425,7 +439,12 @@ def near_lock(phases, charges, bleed_charge, span=NEAR_SPAN):
 
 
 def static_deck(models):
-    """Pump currents at each code with the switches held."""
+    """Pump currents at each code with the switches held, and the open pump's static currents.
+
+    The held copies sit at AVDD/2. The open copies, both switches open and the assists off,
+    sit with vctrl and zero together on a level that a second DC run sweeps over STATIC_V, at
+    every code with pump_en high and low.
+    """
     lines = ["* pump currents", *models,
              "vavdd avdd 0 {vdd}", "von on 0 {dvdd}", "voff off 0 0", "vsweep sweep 0 0", "rsweep sweep 0 1k"]
     probes = []
@@ -436,11 +455,24 @@ def static_deck(models):
         probes.append(f"i(vup{code})")
     t = " ".join("on" if bit else "off" for bit in bits(TRIM_CODE))
     # up is active low, so "on" holds the UP switch open
-    for name, pins in (("bleed", "on off off off"), ("assistup", "on off on off"), ("assistdn", "on off off on")):
+    for name, pins in (("assistup", "on off on off"), ("assistdn", "on off off on")):
         lines += [f"x{name} avdd 0 on on {pins} {t} v{name} z{name} tapro_cp",
                   f"v{name} v{name} 0 {{vdd/2}}", f"vz{name} z{name} 0 {{vdd/2}}"]
-    probes += ["i(vbleed)", "i(vzassistup)", "i(vzassistdn)"]
-    lines += _control(["dc vsweep 0 1 1", "wrdata pump.txt " + " ".join(probes)])
+    probes += ["i(vzassistup)", "i(vzassistdn)"]
+    lines += ["* open pumps, vctrl and zero each through its own ammeter from one swept level",
+              f"vlevel level 0 {STATIC_V[0]}"]
+    sweep = []
+    # the states are named after the node that drives pump_en
+    for state in STATIC_STATES:
+        for code in range(8):
+            t = " ".join("on" if bit else "off" for bit in bits(code))
+            name = f"{state}{code}"
+            lines += [f"x{name} avdd 0 on {state} on off off off {t} v{name} z{name} tapro_cp",
+                      f"vv{name} v{name} level 0", f"vz{name} z{name} level 0"]
+            sweep += [f"i(vv{name})", f"i(vz{name})"]
+    step = (STATIC_V[-1] - STATIC_V[0]) / (len(STATIC_V) - 1)
+    lines += _control(["dc vsweep 0 1 1", "wrdata pump.txt " + " ".join(probes),
+                       f"dc vlevel {STATIC_V[0]} {STATIC_V[-1]} {step:.4f}", "wrdata static.txt " + " ".join(sweep)])
     return "\n".join(lines) + "\n"
 
 
@@ -493,19 +525,35 @@ def read_row(path, names):
     return {name: values[name.lower()] for name in names}
 
 
-def pump_currents(row):
-    """Icp at each code, and the bleed and assist currents at code 3, from the held pump copies.
+def static_currents(path):
+    """Model entries of the open pump's static currents from the static deck's DC sweep."""
+    waves = read_wrdata(path)
+    if waves["time"].size != STATIC_POINTS or not np.allclose(waves["time"], STATIC_V, atol=1e-6):
+        raise WaveformError(f"{path} does not sweep vctrl over the {STATIC_POINTS} points of the static grid")
+    values = {f"static_v_{k}": float(volts) for k, volts in enumerate(waves["time"])}
+    for state in STATIC_STATES:
+        for code in range(8):
+            for node, probe in (("vctrl", "vv"), ("zero", "vz")):
+                column = f"i({probe}{state}{code})"
+                if column not in waves:
+                    raise WaveformError(f"{path} has no column {column}")
+                values.update({f"static_{node}_{state}_a_{code}_{k}": float(current)
+                               for k, current in enumerate(waves[column])})
+    return values
 
-    A held UP copy gives Icp less the bleed, so the bleed is added back. Currents into the
+
+def pump_currents(row, static, vdd):
+    """Icp at each code, and the assist currents at code 3, from the held pump copies.
+
+    Each held copy at AVDD/2 carries the open pump's static current beside its switched one, so
+    the static current at AVDD/2 is taken out, as the model adds it back. Currents into the
     vctrl and zero sources are positive when the pump charges the node.
     """
-    bleed = -row["i(vbleed)"]
-    if not bleed > 0:
-        raise WaveformError(f"the pump's bleed does not discharge vctrl ({bleed:.3g} A)")
-    icp = [row[f"i(vup{code})"] + bleed for code in range(8)]
+    icp = [row[f"i(vup{code})"] - static_current(static, code, vdd / 2)[0] for code in range(8)]
     if any(not value > 0 for value in icp) or np.any(np.diff(icp) <= 0):
         raise WaveformError("Icp does not rise with the trim code")
-    return icp, bleed, row["i(vzassistup)"], -row["i(vzassistdn)"]
+    zero = static_current(static, TRIM_CODE, vdd / 2)[1]
+    return icp, row["i(vzassistup)"] - zero, zero - row["i(vzassistdn)"]
 
 
 def filter_values(row, frequency_hz=FILTER_HZ):

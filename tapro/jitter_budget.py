@@ -3,9 +3,9 @@
 import numpy as np
 
 from . import phase_noise
-from .blocks import near_lock
+from .blocks import parked_phase
 from .loop_fit import open_loop
-from .model_parameters import DETECTOR_TRIM, detector_table
+from .model_parameters import detector_table, static_charge
 from .phase_noise import JitterError
 
 SOURCES = ("ring", "bias", "pump", "r1", "reference")
@@ -60,14 +60,17 @@ def ring_devices(run, frequency_hz, spectra, offsets, carrier_hz):
             for d in range(devices)]
 
 
-def pump_duty(values, reference_hz):
-    """Share of a reference cycle for which the UP switch is on near lock."""
-    unit = values[f"icp_a_{DETECTOR_TRIM}"]
+def pump_duty(values, trim, vctrl, reference_hz):
+    """Share of a reference cycle for which a pump switch is on near lock, where the loop parks
+    at vctrl on the static currents there."""
     phases, charges = detector_table(values)
-    centre, _ = near_lock(phases, charges, values["bleed_ratio"] * unit / reference_hz)
-    width = centre + values["up_clear_s"] - values["up_set_s"]
+    centre = parked_phase(phases, charges, static_charge(values, trim, vctrl, reference_hz))
+    if centre >= 0:
+        width = centre + values["up_clear_s"] - values["up_set_s"]
+    else:
+        width = -centre + values["dn_clear_s"] - values["dn_set_s"]
     if not 0 < width < 0.5 / reference_hz:
-        raise JitterError(f"the UP pulse near lock is {width * 1e12:.1f} ps wide")
+        raise JitterError(f"the pump's pulse near lock is {width * 1e12:.1f} ps wide")
     return width * reference_hz
 
 
@@ -85,13 +88,14 @@ def reference_edge(sources, slew_v_per_s, edge_s, low_hz=phase_noise.LOW_HZ):
     return phase_noise.edge_rms(grid, on_grid(sources.frequency, sources.reference, grid), slew_v_per_s)
 
 
-def free_spectra(offsets, ring, sources, values, trim, gain_a, kvco_hz_per_v, carrier_hz, reference_hz,
+def free_spectra(offsets, ring, sources, values, trim, vctrl, gain_a, kvco_hz_per_v, carrier_hz, reference_hz,
                  temperature_c, reference_edge_s):
     """Each source's timing spectrum before the loop shapes it, s^2/Hz on the offsets.
 
-    ring is the ring's own free-running spectrum, sources the Sources of the .noise deck.
+    ring is the ring's own free-running spectrum, sources the Sources of the .noise deck, and
+    vctrl the lock voltage.
     """
-    duty = pump_duty(values, reference_hz)
+    duty = pump_duty(values, trim, vctrl, reference_hz)
     pump = (duty * on_grid(sources.frequency, sources.pump_on[trim], offsets) +
             (1 - duty) * on_grid(sources.frequency, sources.pump_off[trim], offsets))
     r1 = phase_noise.resistor_at_vctrl(offsets, values["r1_ohm"], values["c0_f"], values["c2_f"], temperature_c)

@@ -209,19 +209,22 @@ def worst(jitters):
     return max(jitters, key=lambda key: jitters[key])
 
 
-def dither(bleed_a, icp_a, q0_c, r1_ohm, c0_f, c2_f, kvco_hz_per_v, carrier_hz, reference_hz, harmonics=400):
-    """Peak-to-peak and rms of the periodic edge deviation that the bleed and its returning UP pulse leave.
+def dither(static_a, icp_a, q0_c, r1_ohm, c0_f, c2_f, kvco_hz_per_v, carrier_hz, reference_hz, harmonics=400):
+    """Peak-to-peak and rms of the periodic edge deviation that the pump's static current and the
+    pulse that returns it leave.
 
-    Near lock the bleed draws bleed_a without pause and one UP pulse a cycle returns the same
-    charge, as wide as that charge less Q0 at Icp. The ripple that this drives into the filter
+    Near lock the static current static_a flows without pause, drawn from the filter or, where
+    it is negative, into it, and one pulse a cycle returns the same charge, as wide as that
+    charge less Q0 at the returning side's Icp. The ripple that this drives into the filter
     moves the ring's frequency, and its integral is the edge deviation, deterministic and
     periodic at the reference. The ripple lies far above the bandwidth, so the loop is left open.
+    The deviation only changes sign with the static current, so its size is that of |static_a|.
     """
-    finite("the bleed, Icp, R1, C0, C2, Kvco, carrier and reference",
-            [bleed_a, icp_a, r1_ohm, c0_f, c2_f, kvco_hz_per_v, carrier_hz, reference_hz], positive=True)
-    finite("Q0", [q0_c])
+    finite("Icp, R1, C0, C2, Kvco, carrier and reference",
+           [icp_a, r1_ohm, c0_f, c2_f, kvco_hz_per_v, carrier_hz, reference_hz], positive=True)
+    finite("the static current and Q0", [static_a, q0_c])
     period = 1 / reference_hz
-    charge = bleed_a * period
+    charge = abs(static_a) * period
     width = max(charge - q0_c, 0.0) / icp_a
     if width >= period / 2:
         raise JitterError("the returning UP pulse is longer than half a reference cycle")

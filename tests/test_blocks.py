@@ -1,9 +1,12 @@
 import math
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from tapro import blocks
+from tapro.model_parameters import STATIC_STATES, STATIC_V
 from tapro.waves import WaveformError
 
 TOP = """cvctrl vctrl vss 30f  $ wire
@@ -37,20 +40,66 @@ def test_line_fit_refuses_a_falling_or_thin_transfer():
         blocks.line_fit(widths[:2], 1e-6 * widths[:2])
 
 
-def test_pump_currents_add_the_bleed_back():
+def flat_static(into_vctrl, into_zero):
+    """Static tables that hold one current into each node at every code and point."""
+    values = {f"static_v_{k}": volts for k, volts in enumerate(STATIC_V)}
+    for state in STATIC_STATES:
+        for code in range(8):
+            for k in range(len(STATIC_V)):
+                values[f"static_vctrl_{state}_a_{code}_{k}"] = into_vctrl
+                values[f"static_zero_{state}_a_{code}_{k}"] = into_zero
+    return values
+
+
+def test_pump_currents_take_the_static_current_out():
     row = {f"i(vup{code})": (6 + code) * 1.4e-6 - 0.05e-6 for code in range(8)}
-    row |= {"i(vbleed)": -0.05e-6, "i(vzassistup)": 50e-6, "i(vzassistdn)": -48e-6}
-    icp, bleed, up, down = blocks.pump_currents(row)
-    assert icp[3] == pytest.approx(9 * 1.4e-6)
-    assert bleed == pytest.approx(0.05e-6)
-    assert (up, down) == (50e-6, 48e-6)
-    row["i(vbleed)"] = 0.05e-6
-    with pytest.raises(WaveformError):
-        blocks.pump_currents(row)
-    row["i(vbleed)"] = -0.05e-6
+    row |= {"i(vzassistup)": 50e-6 + 0.01e-6, "i(vzassistdn)": -48e-6 + 0.01e-6}
+    icp, up, down = blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2)
+    assert icp[3] == pytest.approx(9 * 1.4e-6, rel=1e-6)
+    assert (up, down) == pytest.approx((50e-6, 48e-6), rel=1e-6)
+    # a static current of the wrong sign moves Icp by twice its size
+    icp, _, _ = blocks.pump_currents(row, flat_static(0.05e-6, 0.01e-6), 1.2)
+    assert icp[3] == pytest.approx(9 * 1.4e-6 - 0.1e-6, rel=1e-6)
     row["i(vup5)"], row["i(vup6)"] = row["i(vup6)"], row["i(vup5)"]
     with pytest.raises(WaveformError):
-        blocks.pump_currents(row)
+        blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_static_currents_of_a_sweep():
+    values = blocks.static_currents(CASES / "static_sweep.txt")
+    assert [values[f"static_v_{k}"] for k in range(len(STATIC_V))] == pytest.approx(STATIC_V)
+    # the case holds -(code + 1) nA into vctrl with pump_en high and +(code + 1) nA with it low,
+    # and k pA into zero, so each table and each point can be told apart
+    assert values["static_vctrl_on_a_5_0"] == pytest.approx(-6e-9)
+    assert values["static_vctrl_off_a_5_0"] == pytest.approx(6e-9)
+    assert values["static_zero_on_a_2_14"] == pytest.approx(14e-12 + 3e-15)
+    assert values["static_zero_off_a_2_14"] == pytest.approx(14e-12 - 3e-15)
+    assert len(values) == len(STATIC_V) * (1 + 4 * 8)
+
+
+def test_static_currents_refuse_a_missing_column_a_short_sweep_or_a_missing_file(tmp_path):
+    lines = (CASES / "static_sweep.txt").read_text().splitlines()
+    (tmp_path / "column.txt").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(WaveformError):
+        blocks.static_currents(tmp_path / "column.txt")
+    (tmp_path / "short.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(WaveformError):
+        blocks.static_currents(tmp_path / "short.txt")
+    with pytest.raises(WaveformError):
+        blocks.static_currents(tmp_path / "absent.txt")
+
+
+def test_the_static_deck_sweeps_every_code_in_both_states():
+    deck = blocks.static_deck([".include models.spice"])
+    for state in STATIC_STATES:
+        for code in range(8):
+            pins = " ".join("on" if code >> k & 1 else "off" for k in range(3))
+            # en high, pump_en in its state, UP (active low) and DN open, assists off
+            assert f"x{state}{code} avdd 0 on {state} on off off off {pins} v{state}{code} z{state}{code} tapro_cp" in deck
+    assert "dc vlevel 0.25 0.95 0.0500" in deck
 
 
 def test_filter_values_from_known_admittances():
@@ -131,7 +180,7 @@ def steep_transfer(phases):
 GRID = np.array([-400, -200, -100, -50, -20, -10, 0, 10, 15, 20, 25, 30, 35, 40, 45, 50, 60, 100, 200, 400]) * 1e-12
 
 
-def test_near_lock_finds_where_the_pulses_return_the_bleed_and_the_slope_there():
+def test_near_lock_finds_where_the_pulses_return_the_static_charge_and_the_slope_there():
     centre, slope = blocks.near_lock(GRID, steep_transfer(GRID), 1e-15)
     assert centre == pytest.approx(30e-12, abs=1e-15)
     assert slope == pytest.approx(25e-6, rel=1e-6)
@@ -139,7 +188,7 @@ def test_near_lock_finds_where_the_pulses_return_the_bleed_and_the_slope_there()
     assert blocks.near_lock(GRID[::-1], steep_transfer(GRID)[::-1], 1e-15) == pytest.approx((centre, slope))
 
 
-def test_near_lock_follows_the_charge_and_the_bleed():
+def test_near_lock_follows_the_charge_and_the_static_charge():
     centre, slope = blocks.near_lock(GRID, 2 * steep_transfer(GRID), 2e-15)
     assert centre == pytest.approx(30e-12, abs=1e-15)
     assert slope == pytest.approx(50e-6, rel=1e-6)
@@ -162,17 +211,25 @@ def test_near_lock_refuses_a_falling_thin_or_garbled_transfer():
     with pytest.raises(WaveformError):
         blocks.near_lock(np.where(GRID == 10e-12, 0.0, GRID), charges, 1e-15)
     with pytest.raises(WaveformError):
-        blocks.near_lock(GRID, charges, -1e-15)
+        blocks.near_lock(GRID, charges, float("nan"))
+
+
+def test_a_static_current_that_charges_the_filter_parks_the_loop_on_the_dn_side():
+    # -1 fC a cycle is returned at 12 uA of phase below zero, at -104.2 ps
+    assert blocks.parked_phase(GRID, steep_transfer(GRID), -1e-15) == pytest.approx(-1.25e-15 / 12e-6, abs=1e-15)
+    # only -100 ps lies within 15 ps of there, too few points for a slope
+    with pytest.raises(WaveformError):
+        blocks.near_lock(GRID, steep_transfer(GRID), -1e-15)
 
 
 DELAYS = {"up_set_s": 40e-12, "up_clear_s": 85e-12, "dn_set_s": 60e-12, "dn_clear_s": 55e-12}
 
 
-def detector_waves(sweep, current, bleed, step=2e-12, vdd=1.2):
+def detector_waves(sweep, current, steady, step=2e-12, vdd=1.2):
     """Waveforms of an ideal detector and pump through the sweep, with the delays of DELAYS.
 
     UP (active low) and DN follow the detector's rules, and the pump moves `current` while a
-    switch is closed, less the bleed all the time.
+    switch is closed, and the steady current all the time.
     """
     time = np.arange(0, sweep.stop, step)
     low = np.zeros_like(time, dtype=bool)
@@ -185,15 +242,15 @@ def detector_waves(sweep, current, bleed, step=2e-12, vdd=1.2):
         if phase < DELAYS["dn_clear_s"] - DELAYS["dn_set_s"]:
             dn |= (time >= edge + phase + DELAYS["dn_set_s"]) & (time < edge + DELAYS["dn_clear_s"])
     return {"time": time, "v(ref)": vdd * ref, "v(fb)": vdd * fb, "v(up)": vdd * ~up, "v(dn)": vdd * dn,
-            "i(vhold)": current * (up.astype(float) - dn) - bleed}
+            "i(vhold)": current * (up.astype(float) - dn) + steady}
 
 
 SWEEP = blocks.Sweep(np.array([-400, -200, -100, -30, -10, 0, 10, 30, 50, 100, 200, 400]) * 1e-12)
 
 
 def test_detector_figures_of_an_ideal_detector_and_pump():
-    waves = detector_waves(SWEEP, 12e-6, 0.05e-6)
-    figures = blocks.detector_figures(waves, SWEEP, 1.2, 0.05e-6)
+    waves = detector_waves(SWEEP, 12e-6, -0.05e-6)
+    figures = blocks.detector_figures(waves, SWEEP, 1.2, -0.05e-6)
     for name, delay in DELAYS.items():
         assert figures[name] == pytest.approx(delay, abs=3e-12)
     assert figures["up_current"] == pytest.approx(12e-6, rel=0.01)
@@ -205,20 +262,23 @@ def test_detector_figures_of_an_ideal_detector_and_pump():
     up = np.clip(phases + 45e-12, 0, None)
     dn = np.clip(-phases - 5e-12, 0, None)
     assert figures["charges"] == pytest.approx(12e-6 * (up - dn), abs=0.05e-15)
+    # the steady current of the other sign leaves its charge over a period twice in each cycle
+    swapped = blocks.detector_figures(waves, SWEEP, 1.2, 0.05e-6)
+    assert swapped["charges"] - figures["charges"] == pytest.approx(np.full(phases.size, -2e-15), abs=0.01e-15)
 
 
 def test_detector_figures_follow_the_current_and_its_sign():
-    doubled = blocks.detector_figures(detector_waves(SWEEP, 24e-6, 0.05e-6), SWEEP, 1.2, 0.05e-6)
+    doubled = blocks.detector_figures(detector_waves(SWEEP, 24e-6, -0.05e-6), SWEEP, 1.2, -0.05e-6)
     assert doubled["up_current"] == pytest.approx(24e-6, rel=0.01)
     with pytest.raises(WaveformError):
-        blocks.detector_figures(detector_waves(SWEEP, -12e-6, 0.05e-6), SWEEP, 1.2, 0.05e-6)
+        blocks.detector_figures(detector_waves(SWEEP, -12e-6, -0.05e-6), SWEEP, 1.2, -0.05e-6)
 
 
 def test_detector_figures_refuse_a_run_that_does_not_follow_the_sweep():
-    waves = detector_waves(SWEEP, 12e-6, 0.05e-6)
+    waves = detector_waves(SWEEP, 12e-6, -0.05e-6)
     shifted = blocks.Sweep(SWEEP.phases[blocks.WARM_CYCLES::blocks.REPEATS] + 100e-12)
     with pytest.raises(WaveformError):
-        blocks.detector_figures(waves, shifted, 1.2, 0.05e-6)
+        blocks.detector_figures(waves, shifted, 1.2, -0.05e-6)
     cut = {name: waves[name][: waves["time"].size // 2] for name in waves}
     with pytest.raises(WaveformError):
-        blocks.detector_figures(cut, SWEEP, 1.2, 0.05e-6)
+        blocks.detector_figures(cut, SWEEP, 1.2, -0.05e-6)

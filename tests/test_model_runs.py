@@ -28,7 +28,8 @@ def expected_first_change(values, vctrl, lead):
     relaxes into C0. The ring takes the new
     frequency from its next edge, and the next fb edge follows the ring edge that makes it
     by the divider's delay, so the extra cycles are counted between those two ring edges.
-    The bleed, on from a quarter period before the step, pulls the other way.
+    The pump's static current, the bleed near lock, flows from a quarter period before the
+    step and pulls the other way.
     """
     phases, charges = model_parameters.detector_table(values)
     assert phases[0] < lead - values["refbuf_rise_s"] < phases[-1]
@@ -46,7 +47,7 @@ def expected_first_change(values, vctrl, lead):
     area = settled * (last - first) + (jump - settled) * tau * (math.exp(-first / tau) - math.exp(-last / tau))
 
     # times from the pump enable, over the same fb period
-    bleed = values["bleed_ratio"] * values[f"icp_a_{TRIM}"]
+    bleed = -sum(model_parameters.static_current(values, TRIM, vctrl))
     start = PERIOD / 4 + lead - values["fb_rise_s"]
     stop = start + PERIOD
     drop = r1 * bleed * c0 / (c0 + c2) * c0 / (c0 + c2)
@@ -81,10 +82,12 @@ def test_icarus_and_verilator_give_the_same_response(typical, tmp_path):
     assert np.allclose(runs[0][1], runs[1][1], rtol=0, atol=1e-15)
 
 
-def test_the_model_flags_vctrl_beyond_avdd(typical, tmp_path):
+def test_the_model_flags_vctrl_below_zero(typical, tmp_path):
     path, values, vctrl = typical
+    # 200 uA out of C0 at every code and point, far beyond what the pump's pulses can return
     for code in range(8):
-        values[f"icp_a_{code}"] = 5e-3
+        for k in range(model_parameters.STATIC_POINTS):
+            values[f"static_zero_on_a_{code}_{k}"] = -200e-6
     model_parameters.write(path, values)
     with pytest.raises(ModelError, match="error"):
         model_runs.step_response(path, N, BAND, TRIM, vctrl, 0.5e-9, tmp_path / "run", settle=0.2e-6)
