@@ -32,34 +32,36 @@ module tapro_analog (
 
     int violations = 0;
 
-    // Typical values at tt (1.2 V, 27 C) on the schematic, from the model bench at tt
-    // (signoff sim signoff/tapro.toml model --corner tt) on commit 3276e6c, with the pump's bleed at
-    // Icp/125. The detector table holds the pump's charge per reference cycle at
-    // trim code 3, with the bleed's share added back, against fb minus the reference.
+    // Typical values at tt (1.2 V, 27 C), from the model bench at tt (signoff sim
+    // signoff/tapro.toml model --corner tt) on commit 4654d0d, with the oscillator from its
+    // extraction and every other block on the schematic. The detector table holds the pump's
+    // charge per reference cycle at trim code 3, against fb minus the reference, with the open
+    // pump's static current at the detector run's held vctrl taken out, since the model carries
+    // that current apart from the pulses.
     real avdd_v = 1.2;
-    real refbuf_rise_s = 4.80302e-11;
-    real refbuf_fall_s = 1.28966e-10;
-    real up_set_s = 3.87762e-11;
-    real up_clear_s = 8.84039e-11;
-    real dn_set_s = 6.22337e-11;
-    real dn_clear_s = 5.07352e-11;
-    real pulse_min_s = 7.28255e-11;
-    real icp_a [8] = '{8.877e-6, 10.308e-6, 11.734e-6, 13.156e-6, 14.575e-6, 15.990e-6, 17.403e-6, 18.813e-6};
-    real up_slope = 1.12579;
-    real dn_slope = 1.0451;
-    real up_q0_c = -2.35497e-16;
-    real dn_q0_c = -8.0202e-17;
+    real refbuf_rise_s = 4.8376e-11;
+    real refbuf_fall_s = 1.28914e-10;
+    real up_set_s = 3.87754e-11;
+    real up_clear_s = 8.84007e-11;
+    real dn_set_s = 6.22338e-11;
+    real dn_clear_s = 5.07353e-11;
+    real pulse_min_s = 7.28231e-11;
+    real icp_a [8] = '{8.85126e-06, 1.0291e-05, 1.17258e-05, 1.31564e-05, 1.45833e-05, 1.60068e-05, 1.74272e-05, 1.88449e-05};
+    real up_slope = 1.13317;
+    real dn_slope = 1.05797;
+    real up_q0_c = -2.42885e-16;
+    real dn_q0_c = -7.34822e-17;
     real detector_phase_s [DETECTOR_POINTS] = '{
-        -395.51e-12, -295.51e-12, -195.50e-12, -94.69e-12, -57.53e-12, -35.47e-12, -14.32e-12, 4.49e-12,
-        11.05e-12, 23.20e-12, 32.50e-12, 44.07e-12, 54.77e-12, 64.65e-12, 74.26e-12, 85.16e-12,
-        96.18e-12, 104.47e-12, 113.65e-12, 123.76e-12, 133.76e-12, 144.48e-12, 154.48e-12, 164.48e-12,
-        174.38e-12, 184.48e-12, 204.48e-12, 234.38e-12, 264.48e-12, 304.48e-12, 404.48e-12, 504.48e-12
+        -3.95505e-10, -2.95506e-10, -1.955e-10, -9.46858e-11, -5.75261e-11, -3.54714e-11, -1.43205e-11, 4.4867e-12,
+        1.10504e-11, 2.31978e-11, 3.24973e-11, 4.40708e-11, 5.47711e-11, 6.46483e-11, 7.4263e-11, 8.516e-11,
+        9.61839e-11, 1.04472e-10, 1.13649e-10, 1.23759e-10, 1.3376e-10, 1.44479e-10, 1.54479e-10, 1.6448e-10,
+        1.74382e-10, 1.84481e-10, 2.04481e-10, 2.34383e-10, 2.64481e-10, 3.04481e-10, 4.04481e-10, 5.04481e-10
     };
     real detector_charge_c [DETECTOR_POINTS] = '{
-        -5.0731e-15, -3.8276e-15, -2.6612e-15, -1.4129e-15, -0.1159e-15, -0.0419e-15, -0.0318e-15, 0.0522e-15,
-        0.2905e-15, 0.7290e-15, 1.0085e-15, 1.2834e-15, 1.4892e-15, 1.6103e-15, 1.7229e-15, 1.8878e-15,
-        2.0569e-15, 2.1743e-15, 2.2857e-15, 2.4331e-15, 2.5595e-15, 2.7282e-15, 2.8506e-15, 2.9745e-15,
-        3.0817e-15, 3.2100e-15, 3.4932e-15, 3.8936e-15, 4.2841e-15, 4.8048e-15, 6.1060e-15, 7.4070e-15
+        -5.14312e-15, -3.88117e-15, -2.70338e-15, -1.44185e-15, -1.20941e-16, -4.48794e-17, -3.40393e-17, 5.06569e-17,
+        2.87637e-16, 7.26914e-16, 1.00775e-15, 1.28471e-15, 1.49209e-15, 1.61449e-15, 1.728e-15, 1.8941e-15,
+        2.06427e-15, 2.18239e-15, 2.29464e-15, 2.44296e-15, 2.57045e-15, 2.74007e-15, 2.86345e-15, 2.98816e-15,
+        3.09615e-15, 3.22541e-15, 3.51033e-15, 3.91337e-15, 4.30653e-15, 4.83071e-15, 6.14064e-15, 7.45041e-15
     };
     // The open pump's static currents into vctrl and into zero, both switches open and the
     // assists off, with pump_en high (on) and low (off), code by code over the vctrl grid static_v.
@@ -111,26 +113,26 @@ module tapro_analog (
     real r1_ohm = 19998.2;
     real c0_f = 3.96991e-11;
     real c2_f = 1.03809e-12;
-    real tap_v [3] = '{0.3019, 0.5992, 0.8964};
+    real tap_v [3] = '{0.301904, 0.599172, 0.896444};
     real tap_vctrl_tau_s = 1.18128e-07;
     real tap_zero_tau_s = 1.20734e-07;
-    real ring_start_s = 4.51133e-08;
+    real ring_start_s = 7.54496e-08;
     real ring_v [POINTS] = '{0, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2};
     // band curves, band by band, each over the vctrl grid ring_v
     real ring_hz [8 * POINTS] = '{
-        307.9e6, 333.7e6, 370.8e6, 409.9e6, 449.6e6, 487.1e6, 520.9e6,
-        366.2e6, 389.6e6, 432.5e6, 478.2e6, 523.5e6, 566.3e6, 605.1e6,
-        422.1e6, 444.2e6, 492.5e6, 543.7e6, 594.2e6, 642.2e6, 685.1e6,
-        470.0e6, 496.7e6, 550.2e6, 606.3e6, 662.3e6, 714.7e6, 761.7e6,
-        506.6e6, 547.6e6, 605.9e6, 666.9e6, 727.4e6, 784.1e6, 834.6e6,
-        568.8e6, 596.9e6, 659.5e6, 725.5e6, 789.7e6, 850.3e6, 904.2e6,
-        613.2e6, 644.8e6, 711.5e6, 781.7e6, 850.2e6, 914.1e6, 970.7e6,
-        658.6e6, 690.7e6, 761.5e6, 835.8e6, 908.0e6, 975.0e6, 1034.1e6
+        2.94095e+08, 3.18786e+08, 3.54489e+08, 3.92076e+08, 4.29494e+08, 4.65205e+08, 4.97173e+08,
+        3.48893e+08, 3.72162e+08, 4.12761e+08, 4.56481e+08, 4.99333e+08, 5.40024e+08, 5.76453e+08,
+        4.01232e+08, 4.23458e+08, 4.69905e+08, 5.18507e+08, 5.66143e+08, 6.11456e+08, 6.51732e+08,
+        4.45248e+08, 4.73681e+08, 5.24154e+08, 5.77496e+08, 6.29902e+08, 6.79271e+08, 7.22906e+08,
+        4.83064e+08, 5.21991e+08, 5.77297e+08, 6.3522e+08, 6.91787e+08, 7.44993e+08, 7.92326e+08,
+        5.39904e+08, 5.68627e+08, 6.27981e+08, 6.89506e+08, 7.49952e+08, 8.06938e+08, 8.57129e+08,
+        5.85252e+08, 6.13589e+08, 6.76955e+08, 7.42073e+08, 8.06576e+08, 8.66332e+08, 9.19147e+08,
+        6.26273e+08, 6.56624e+08, 7.23818e+08, 7.93069e+08, 8.60438e+08, 9.23096e+08, 9.78669e+08
     };
-    real clkout_delay_s = 2.27004e-10;
-    real fb_rise_s = 6.58524e-10;
-    real fb_fall_s = 7.06882e-10;
-    real fb_duty [3] = '{0.5023, 0.5024, 0.5024};
+    real clkout_delay_s = 2.38162e-10;
+    real fb_rise_s = 6.61176e-10;
+    real fb_fall_s = 7.10903e-10;
+    real fb_duty [3] = '{0.502215, 0.502486, 0.502401};
 
     // parameter file, and a preset of vctrl and C0 for benches that start near lock
     initial begin : read_parameters
@@ -424,7 +426,8 @@ module tapro_analog (
     // cycle's charge from the table, scaled from trim code 3 by Icp. The cycle's first pulse to
     // end moves it, since both sides fire in one cycle when fb leads by a few tens of ps. Any
     // other pulse of width w moves slope x Icp x w + Q0 of its side, and nothing below the
-    // narrowest width. The switches conduct only while pump_en is high.
+    // narrowest width. The switches conduct only while pump_en is high. The static currents,
+    // the bleed among them, flow apart from the pulses (see currents above).
     function automatic void pump_pulse(real sign, real slope, real q0, real since);
         real phase, width, charge;
         if (!(en && pump_en)) return;

@@ -63,3 +63,42 @@ def test_a_model_without_a_typical_value_fails(tmp_path):
     (tmp_path / "model.sv").write_text(text)
     with pytest.raises(ValueError):
         model_parameters.typical(tmp_path / "model.sv")
+
+
+def flat(values, into_vctrl, into_zero=0.0, state="on"):
+    """The values with one static current into each node at every code and point of a state."""
+    values = dict(values)
+    for code in range(model_parameters.CODES):
+        for k in range(model_parameters.STATIC_POINTS):
+            values[f"static_vctrl_{state}_a_{code}_{k}"] = into_vctrl
+            values[f"static_zero_{state}_a_{code}_{k}"] = into_zero
+    return values
+
+
+def test_static_current_interpolates_and_holds_the_ends():
+    values = model_parameters.typical()
+    grid = model_parameters.static_grid(values)
+    table = [values[f"static_vctrl_on_a_5_{k}"] for k in range(model_parameters.STATIC_POINTS)]
+    zero = [values[f"static_zero_off_a_5_{k}"] for k in range(model_parameters.STATIC_POINTS)]
+    middle = (grid[1] + grid[2]) / 2
+    assert model_parameters.static_current(values, 5, middle)[0] == pytest.approx((table[1] + table[2]) / 2)
+    assert model_parameters.static_current(values, 5, middle, "off")[1] == pytest.approx((zero[1] + zero[2]) / 2)
+    assert model_parameters.static_current(values, 5, 0.1)[0] == pytest.approx(table[0])
+    assert model_parameters.static_current(values, 5, 1.1)[0] == pytest.approx(table[-1])
+    with pytest.raises(ValueError):
+        model_parameters.static_current(values, 5, 0.6, "high")
+
+
+def test_static_charge_is_drawn_from_both_nodes_in_units_of_code_3():
+    values = flat(model_parameters.typical(), -80e-9, -20e-9)
+    assert model_parameters.static_charge(values, 3, 0.6, 50e6) == pytest.approx(2e-15)
+    ratio = values["icp_a_3"] / values["icp_a_7"]
+    assert model_parameters.static_charge(values, 7, 0.6, 50e6) == pytest.approx(2e-15 * ratio)
+    # a current that charges the filter is a charge returned, of the other sign
+    assert model_parameters.static_charge(flat(values, 100e-9), 3, 0.6, 50e6) == pytest.approx(-2e-15)
+
+
+def test_a_static_grid_short_of_the_range_fails(case):
+    with pytest.raises(ValueError):
+        model_parameters.read(edited(case, lambda lines: ["static_v_14 0.9" if line.startswith("static_v_14 ")
+                                                          else line for line in lines]))

@@ -93,6 +93,15 @@ def test_the_model_flags_vctrl_below_zero(typical, tmp_path):
         model_runs.step_response(path, N, BAND, TRIM, vctrl, 0.5e-9, tmp_path / "run", settle=0.2e-6)
 
 
+@pytest.mark.parametrize("line", ["static_vctrl_on_a_8_0 1e-9", "static_zero_off_a_3_15 1e-9",
+                                  "static_zero_off_a_3_1x 1e-9", "static_zero_of_a_3_1 1e-9", "static_v_15 0.9"])
+def test_the_model_refuses_a_static_entry_outside_its_tables(typical, tmp_path, line):
+    path, values, vctrl = typical
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(ModelError):
+        model_runs.step_response(path, N, BAND, TRIM, vctrl, 0.5e-9, tmp_path / "run", settle=0.2e-6)
+
+
 def test_bad_inputs_fail(typical, tmp_path):
     path, values, vctrl = typical
     with pytest.raises(ValueError):
