@@ -442,11 +442,11 @@ def static_deck(models):
     """Pump currents at each code with the switches held, and the open pump's static currents.
 
     The held copies sit at AVDD/2. The open copies, both switches open and the assists off,
-    sit with vctrl and zero together on a level that a second DC run sweeps over STATIC_V, at
-    every code with pump_en high and low.
+    sit with vctrl and zero together on a level that the DC run sweeps over STATIC_V, at every
+    code with pump_en high and low. The held copies ride along unchanged, which costs less than
+    an operating point of their own, and pump.txt's first row holds them.
     """
-    lines = ["* pump currents", *models,
-             "vavdd avdd 0 {vdd}", "von on 0 {dvdd}", "voff off 0 0", "vsweep sweep 0 0", "rsweep sweep 0 1k"]
+    lines = ["* pump currents", *models, "vavdd avdd 0 {vdd}", "von on 0 {dvdd}", "voff off 0 0"]
     probes = []
     for code in range(8):
         t = ["on" if bit else "off" for bit in bits(code)]
@@ -471,8 +471,8 @@ def static_deck(models):
                       f"vv{name} v{name} level 0", f"vz{name} z{name} level 0"]
             sweep += [f"i(vv{name})", f"i(vz{name})"]
     step = (STATIC_V[-1] - STATIC_V[0]) / (len(STATIC_V) - 1)
-    lines += _control(["dc vsweep 0 1 1", "wrdata pump.txt " + " ".join(probes),
-                       f"dc vlevel {STATIC_V[0]} {STATIC_V[-1]} {step:.4f}", "wrdata static.txt " + " ".join(sweep)])
+    lines += _control([f"dc vlevel {STATIC_V[0]} {STATIC_V[-1]} {step:.4f}", "wrdata pump.txt " + " ".join(probes),
+                       "wrdata static.txt " + " ".join(sweep)])
     return "\n".join(lines) + "\n"
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tapro import jitter_budget, noise_decks, phase_noise
+from tapro import jitter_budget, model_parameters, noise_decks, phase_noise
 from tapro.phase_noise import JitterError
 from tapro.waves import WaveformError
 
@@ -235,3 +235,31 @@ def test_missing_noise_tables_fail(tmp_path):
         noise_decks.ring_spectra(tmp_path, ["onoise_n.xring.xn1"])
     with pytest.raises(WaveformError):
         noise_decks.Sources(tmp_path / "sources.txt", [3, 4])
+
+
+def test_dither_takes_the_static_currents_size_of_either_sign():
+    charge, c2, kvco = 2e-15, 1e-12, 360e6
+    period = 1 / REFERENCE
+    drawn = phase_noise.dither(charge / period, 1e-3, 0.0, 1e15, 1.0, c2, kvco, CARRIER, REFERENCE)
+    charged = phase_noise.dither(-charge / period, 1e-3, 0.0, 1e15, 1.0, c2, kvco, CARRIER, REFERENCE)
+    assert charged == pytest.approx(drawn, rel=1e-9)
+    assert phase_noise.dither(0.0, 1e-3, 0.0, 1e15, 1.0, c2, kvco, CARRIER, REFERENCE) == pytest.approx((0, 0), abs=1e-18)
+    with pytest.raises(JitterError):
+        phase_noise.dither(float("nan"), 1e-3, 0.0, 1e15, 1.0, c2, kvco, CARRIER, REFERENCE)
+
+
+def test_the_pump_duty_follows_the_static_current_to_either_side():
+    values = model_parameters.typical()
+    phases, charges = model_parameters.detector_table(values)
+    for code in range(8):
+        for k in range(model_parameters.STATIC_POINTS):
+            values[f"static_vctrl_on_a_{code}_{k}"] = -charges[21] * REFERENCE
+            values[f"static_zero_on_a_{code}_{k}"] = 0.0
+    width = phases[21] + values["up_clear_s"] - values["up_set_s"]
+    assert jitter_budget.pump_duty(values, 3, 0.6, REFERENCE) == pytest.approx(width * REFERENCE, rel=1e-6)
+    # a static current into the filter is returned by DN pulses, on the other side of zero
+    for code in range(8):
+        for k in range(model_parameters.STATIC_POINTS):
+            values[f"static_vctrl_on_a_{code}_{k}"] = -charges[3] * REFERENCE
+    width = -phases[3] + values["dn_clear_s"] - values["dn_set_s"]
+    assert jitter_budget.pump_duty(values, 3, 0.6, REFERENCE) == pytest.approx(width * REFERENCE, rel=1e-6)
