@@ -165,7 +165,7 @@ def print_blocks(values, held):
     print(f"pump_q0_dn_fc = {values['dn_q0_c'] * 1e15:.4f}")
     # the static currents into the filter at trim code 3, vctrl and zero together
     trim = model_parameters.DETECTOR_TRIM
-    for k, volts in enumerate(model_parameters.static_grid(values)):
+    for volts in model_parameters.static_grid(values):
         for state in model_parameters.STATIC_STATES:
             total = sum(model_parameters.static_current(values, trim, volts, state))
             print(f"static_{state}_{volts * 1e3:.0f}mv_na = {total * 1e9:.2f}")
@@ -292,8 +292,8 @@ def loop_figures(values, parameters, work):
         print(f"fit_phase_margin_n{n}_deg = {fit['phase_margin_deg']:.2f}")
         print(f"fit_gap_n{n}_pct = {gap:.2f}")
         results[n] = {"bandwidth_hz": measured["bandwidth_hz"], "margin_deg": delayed,
-                      "lock_time_s": measured["lock_time_s"], "band": band, "trim": trim, "vctrl": vctrl, "gain_a": gain,
-                      "kvco_hz_per_v": local_kvco(values, band, vctrl)}
+                      "lock_time_s": measured["lock_time_s"], "band": band, "trim": trim, "vctrl": vctrl,
+                      "gain_a": gain, "kvco_hz_per_v": local_kvco(values, band, vctrl)}
     return results
 
 
@@ -311,8 +311,9 @@ def static_phase_figures(values, results, work):
             print(f"static_phase_n{n}_{vctrl * 1e3:.0f}mv_ps = {model * 1e12:.2f}")
             print(f"static_phase_table_n{n}_{vctrl * 1e3:.0f}mv_ps = {table * 1e12:.2f}")
     for vctrl, by_n in errors.items():
-        print(f"static_phase_error_{vctrl * 1e3:.0f}mv_ps = {max(abs(error) for error in by_n.values()) * 1e12:.2f}")
-        print(f"static_phase_error_ps = {max(abs(error) for error in by_n.values()) * 1e12:.2f}")
+        worst = max(abs(error) for error in by_n.values())
+        print(f"static_phase_error_{vctrl * 1e3:.0f}mv_ps = {worst * 1e12:.2f}")
+        print(f"static_phase_error_ps = {worst * 1e12:.2f}")
     print(f"static_phase_minutes = {child_minutes() - before:.2f}")
 
 

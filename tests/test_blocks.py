@@ -98,7 +98,8 @@ def test_the_static_deck_sweeps_every_code_in_both_states():
         for code in range(8):
             pins = " ".join("on" if code >> k & 1 else "off" for k in range(3))
             # en high, pump_en in its state, UP (active low) and DN open, assists off
-            assert f"x{state}{code} avdd 0 on {state} on off off off {pins} v{state}{code} z{state}{code} tapro_cp" in deck
+            line = f"x{state}{code} avdd 0 on {state} on off off off {pins} v{state}{code} z{state}{code} tapro_cp"
+            assert line in deck
     assert "dc vlevel 0.25 0.95 0.0500" in deck
 
 

@@ -243,7 +243,8 @@ def test_dither_takes_the_static_currents_size_of_either_sign():
     drawn = phase_noise.dither(charge / period, 1e-3, 0.0, 1e15, 1.0, c2, kvco, CARRIER, REFERENCE)
     charged = phase_noise.dither(-charge / period, 1e-3, 0.0, 1e15, 1.0, c2, kvco, CARRIER, REFERENCE)
     assert charged == pytest.approx(drawn, rel=1e-9)
-    assert phase_noise.dither(0.0, 1e-3, 0.0, 1e15, 1.0, c2, kvco, CARRIER, REFERENCE) == pytest.approx((0, 0), abs=1e-18)
+    silent = phase_noise.dither(0.0, 1e-3, 0.0, 1e15, 1.0, c2, kvco, CARRIER, REFERENCE)
+    assert silent == pytest.approx((0, 0), abs=1e-18)
     with pytest.raises(JitterError):
         phase_noise.dither(float("nan"), 1e-3, 0.0, 1e15, 1.0, c2, kvco, CARRIER, REFERENCE)
 

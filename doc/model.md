@@ -11,7 +11,7 @@ Each block follows the transfer that the model bench measures on its transistors
 | tapro_refbuf | refclk follows refin by its own rising and falling delays |
 | tapro_pfd | UP is set at a reference edge only while fb is low and released once fb is high. DN is set at an fb edge only while the reference is low and released once the reference is high. Each rule acts on copies of ref and fb delayed by its measured set or clear delay |
 | tapro_pfd with tapro_cp near lock | a cycle whose fb edge lies within the detector table's phases of its reference edge moves the table's charge, interpolated at that phase and scaled from trim code 3 by Icp(trim), as the first of its pulses ends |
-| tapro_cp | any other pulse of width w moves slope x Icp(trim) x w + Q0 of its side onto vctrl as it ends, and nothing below the narrowest pulse. The DN bleed, bleed ratio x Icp, flows while pump_en is high. The assist legs, assist ratio x Icp, drive the zero node for as long as assist_up or assist_dn is high |
+| tapro_cp | any other pulse of width w moves slope x Icp(trim) x w + Q0 of its side onto vctrl as it ends, and nothing below the narrowest pulse. The open pump's static currents into vctrl and into zero, the DN bleed among them, are read from tables of vctrl at the trim code, with pump_en high or low, and flow while en is high (see Static current of the open pump). The assist legs, assist ratio x Icp, drive the zero node for as long as assist_up or assist_dn is high |
 | tapro_lf | R1 in series with C0, C2 across, solved exactly between events: the total charge grows with the summed current, and vctrl minus zero relaxes with R1 C0 C2 / (C0 + C2) |
 | tapro_taps | while a tap is selected, vctrl and zero relax towards its measured voltage with their own measured time constants |
 | bias, bands, ring | each band's frequency is interpolated in its curve, measured at 0, 1/4, 3/8, 1/2, 5/8, 3/4 and 1 of AVDD. The ring starts its measured delay after en and stops low when en falls |
@@ -19,7 +19,7 @@ Each block follows the transfer that the model bench measures on its transistors
 
 A bench may read `vctrl`, `zero` and `frequency_hz`, and may write `frequency_scale`, `tuning_scale` and `assist_scale` at any time, all 1.0 by default. `tuning_scale` scales each band's departure from its frequency at AVDD/2, so 0 leaves the ring untuned.
 
-The detector and pump are modelled by their measured net charge near lock, not by Icp times the pulse width. Near lock the reset-free detector's UP pulse is about 45 ps wider than the phase error, and a pulse under about 100 ps delivers charge faster than Icp, so with the plan's bleed of Icp/250 the charge per picosecond where the loop parked was 1.2 to 2.6 times Icp. With the bleed at Icp/125 the loop parks near 93 ps at tt, where it is 1.13 times Icp. Between about -45 and 0 ps both switches close in one cycle and nearly cancel, which leaves a dead band there. The table holds the pump's charge per reference cycle with the bleed's share added back, since the model runs the bleed as a steady current of its own, and the loop settles where the table's charge equals the bleed's charge over one period.
+The detector and pump are modelled by their measured net charge near lock, not by Icp times the pulse width. Near lock the reset-free detector's UP pulse is about 45 ps wider than the phase error, and a pulse under about 100 ps delivers charge faster than Icp, so with the plan's bleed of Icp/250 the charge per picosecond where the loop parked was 1.2 to 2.6 times Icp. With the bleed at Icp/125 the loop parks near 93 ps at tt, where it is 1.14 times Icp. Between about -45 and 0 ps both switches close in one cycle and nearly cancel, which leaves a dead band there. The table holds the charge of the pump's pulses per reference cycle, with the open pump's static current at the detector run's held vctrl taken out, since the model runs the static currents as steady currents of their own. The loop settles where the table's charge returns the charge that the static currents draw over one period.
 
 The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. Without the plusarg the model uses the typical values in its declarations, every one of them from the model bench at tt on the schematic (the run named in the results below). `+tapro_vctrl=V` presets vctrl and C0.
 
@@ -48,12 +48,12 @@ The model counts each of these as a violation and reports it with `$error`.
 | Run | What it measures |
 |---|---|
 | oscillator, two runs | tapro_bias, tapro_bands and tapro_ring from their extraction, and tapro_buffer with div2 as load, every band stepped through the seven vctrl points, the ring's start after en and the buffer's delay |
-| detector | tapro_refbuf on the reference and a copy on fb driving tapro_pfd and tapro_cp at trim 3, pump_en high so the bleed runs, vctrl and zero held at the lock voltage. fb steps from 400 ps early to 500 ps late, 5 ps apart from -20 to +50 ps, and each phase is held for two cycles |
+| detector | tapro_refbuf on the reference and a copy on fb driving tapro_pfd and tapro_cp at trim 3, pump_en high so the static currents flow as near lock, vctrl and zero held at the lock voltage. fb steps from 400 ps early to 500 ps late, 10 ps apart from 0 to +180 ps, and each phase is held for two cycles |
 | timing | tapro_refbuf's delays, and fb's delays and duty from ph4 through the buffer, div2 and div456 at N = 8, 10 and 12 |
-| static | Icp at each code, the bleed and the assist legs from held pump copies |
+| static | Icp at each code and the assist legs from pump copies held at AVDD/2, and in the same DC run the open pump's static currents into vctrl and zero at every code, with pump_en high and low, over 0.25 to 0.95 V |
 | filter | R1, C0 and C2 from two admittances at 10 MHz, and the taps' steps from 0 V to the mid tap, then low, then high |
 
-The oscillator runs go first, because the detector run holds vctrl at the lock voltage of N = 12 in the band that the calibration picks, read from their curves. Only the second cycle of each phase enters the detector's figures, so that each measured cycle follows one of the same phase, as it does in lock. From that run the bench takes the detector's set and clear delays from pulses of 100 ps or more, the pump's line of charge against pulse width over 20 to 400 ps on each side, from cycles in which the other switch stays open, and the table of 32 phases and charges. The loop parks where the table's charge rises through the bleed's charge over one period, and the near-lock gain is the slope of a line through the table's points within 15 ps of there, the tones' amplitude.
+The oscillator runs go first, because the detector run holds vctrl at the lock voltage of N = 12 in the band that the calibration picks, read from their curves. Only the second cycle of each phase enters the detector's figures, so that each measured cycle follows one of the same phase, as it does in lock. From that run the bench takes the detector's set and clear delays from pulses of 100 ps or more, the pump's line of charge against pulse width over 20 to 400 ps on each side, from cycles in which the other switch stays open, and the table of 32 phases and charges. The loop parks where the table's charge rises through the charge that the static currents draw over one period at the lock voltage, and the near-lock gain is the slope of a line through the table's points within 15 ps of there, the tones' amplitude.
 
 Each wire load comes from `spice/tapro_pll.spice`, so C2 and C0 include the 30 fF and 20 fF of wire on vctrl and zero.
 
@@ -61,12 +61,14 @@ Each wire load comes from `spice/tapro_pll.spice`, so C2 and C0 include the 30 f
 
 After a clean lead of 1600 reference cycles, in which lock must rise and settle, the reference carries tones of 15 ps peak from 0.5 to 6.7 MHz, a quarter octave apart. Each tone settles for 100 cycles and is measured over whole periods, at least 150 cycles. Lock must rise 150 cycles before the first tone, so a lock time of up to about 29 us is still measured, and a later one stops the bench. The jitter transfer H is fb's tone over the reference's. The bandwidth is where |H| falls through -3 dB after its peak, and the crossover is where |G| = |H / (1 - H)| falls through 1.
 
-The margin row takes the loop's phase at the model's measured crossover with the reference sampling delay e^(-sT/2), as the plan defines it. The model's own sampling costs less phase than that delay, so the bench also prints the margin of G itself as `phase_margin_sampled_nN_deg`. The two margins differ by 4 to 9 degrees, most where the crossover is highest. Beside the model stands the fit Kd/2pi x Z(s) x Kvco/(N s) x e^(-sT/2) from the block figures, with Kd the near-lock gain scaled to the trim that the logic chose, and Kvco the local slope at the lock point of the band it chose. The fit's crossover lies within 6% of the model's at every corner. Its extra lag gives it more peaking, so its bandwidth lies 8 to 19% above the model's, more at a higher crossover. The own rows `model_fit_nN` hold that gap to 15%.
+The margin row takes the loop's phase at the model's measured crossover with the reference sampling delay e^(-sT/2), as the plan defines it. The model's own sampling costs less phase than that delay, so the bench also prints the margin of G itself as `phase_margin_sampled_nN_deg`. The two margins differ by 4 to 9 degrees, most where the crossover is highest. Beside the model stands the fit Kd/2pi x Z(s) x Kvco/(N s) x e^(-sT/2) from the block figures, with Kd the near-lock gain at the trim that the logic chose and on the static current at the lock voltage of the band it chose, and Kvco the local slope there. The fit's crossover lies within 6% of the model's at every corner. Its extra lag gives it more peaking, so its bandwidth lies 8 to 19% above the model's, more at a higher crossover. The own rows `model_fit_nN` hold that gap to 15%.
 
 | Figure | Meaning |
 |---|---|
-| near_lock_phase_ps, near_lock_gain_ua, near_lock_gain_ratio | where the table's charge returns the bleed's, the slope there, and that slope over Icp at trim code 3 |
-| detector_phase_ps_K, detector_net_fc_K | the detector table, as net charge per cycle with the bleed |
+| static_on_Vmv_na, static_off_Vmv_na | the open pump's static current into vctrl and zero together at trim code 3, with pump_en high and low, at each point of the grid |
+| static_held_na | the same with pump_en high at the detector run's held vctrl |
+| near_lock_phase_ps, near_lock_gain_ua, near_lock_gain_ratio | where the table's charge returns the static currents' charge at the held vctrl, the slope there, and that slope over Icp at trim code 3 |
+| detector_phase_ps_K, detector_net_fc_K | the detector table, as net charge per cycle with the static currents at the held vctrl |
 | bandwidth_nN_mhz, crossover_nN_mhz | measured in the model |
 | phase_margin_nN_deg | with e^(-sT/2) at the measured crossover |
 | lock_time_nN_us | from enable to the first rise of lock |
@@ -75,11 +77,41 @@ The margin row takes the loop's phase at the model's measured crossover with the
 | phase_margin_deg, lock_time_us | the lowest margin and the longest lock time |
 | model_minutes | CPU minutes of the whole bench |
 | jitter_nN_ps, jitter_ps | rms jitter from 10 kHz to 25 MHz at each N and at the worst N, an estimate (see `doc/jitter.md` for the rest of the jitter figures) |
-| dither_pp_nN_ps | the bleed's periodic edge deviation, deterministic and not part of the jitter |
+| static_phase_nN_Vmv_ps, static_phase_table_nN_Vmv_ps | fb minus the reference at refin with the lock point at V, from the model and from the tables |
+| static_phase_error_Vmv_ps, static_phase_error_ps | the largest static phase error over N at V, printed once for each V |
+| static_phase_minutes | CPU minutes of the static phase runs |
+| dither_pp_nN_ps | the static current's periodic edge deviation, deterministic and not part of the jitter |
+
+## Static current of the open pump
+
+With both switches open the pump still moves a current into vctrl and into zero. With pump_en high most of it over the middle of the range is the DN bleed, about Icp/125 drawn from vctrl. Near the ends of the range the open output devices add their own current. Each output's source is clamped to its own gate line while its switch is open, so the device conducts backwards once its drain lies below vbn on the DN side or above vbpu on the UP side, and the assist legs on zero do the same four times over. With pump_en low the bleed is off and only this conduction is left. The loop parks where each cycle's pulse returns the charge that the static currents draw in that cycle, so the static current at the lock voltage sets the static phase error. The lock voltage can lie anywhere from 0.3 to 0.9 V after a temperature swing, so the model carries the current over the whole range.
+
+The static run holds a copy of the pump at every trim code with pump_en high and another with pump_en low, both switches open and the assists off, and sweeps vctrl and zero together from 0.25 to 0.95 V in 50 mV steps in one DC run. Each node has its own ammeter, so the currents into vctrl and into zero are read apart. The copies held at AVDD/2 for Icp and the assist legs ride along in the same sweep, and their static share at AVDD/2, interpolated in the tables, is taken out of them, since the model adds it back.
+
+The currents are measured at every code, not at code 3 scaled by Icp. The backwards conduction sets in where vctrl crosses a bias line, and vbn and vbpu move with the code, so the current grows far faster than Icp from code to code. At ss and 0.30 V the current into the filter with pump_en high is +87 nA at code 0 and +1325 nA at code 7, while Icp only doubles from 7.5 to 15.8 uA. A DC sweep of sixteen pump copies costs little beside the transient runs.
+
+The model holds four tables, into vctrl and into zero with pump_en high and low, each of 8 codes by 15 points. It interpolates them linearly at vctrl, holds the end values beyond 0.25 and 0.95 V, and looks them up again after every update of the filter. The filter integrates constant currents between events, and while the ring runs it is updated at least once a ring half period. With en low the pump draws nothing. The near-lock gain of the loop fit, the pump's share of the cycle in the jitter budget and the dither all take the static current with pump_en high at each N's lock voltage and trim code. Where the static current charges the filter, a DN pulse returns it and the loop parks with fb ahead of the reference.
+
+The table below gives the current into vctrl and zero together at trim code 3, from the model bench's runs named under Results. A positive current charges the filter.
+
+| vctrl | tt, pump_en high | tt, pump_en low | ss, pump_en high | ss, pump_en low | ff, pump_en high | ff, pump_en low |
+|---|---|---|---|---|---|---|
+| 0.25 V | +362 nA | +455 nA | +1250 nA | +1315 nA | +8 nA | +131 nA |
+| 0.30 V | -13 nA | +84 nA | +401 nA | +473 nA | -112 nA | +14 nA |
+| 0.35 V | -85 nA | +14 nA | +59 nA | +134 nA | -125 nA | +1 nA |
+| 0.40 V | -97 nA | +2 nA | -41 nA | +35 nA | -126 nA | 0 nA |
+| 0.60 V | -100 nA | 0 nA | -76 nA | +2 nA | -128 nA | 0 nA |
+| 0.85 V | -102 nA | -1 nA | -137 nA | -58 nA | -130 nA | 0 nA |
+| 0.90 V | -108 nA | -6 nA | -326 nA | -247 nA | -130 nA | 0 nA |
+| 0.95 V | -143 nA | -41 nA | -1087 nA | -1008 nA | -131 nA | -1 nA |
+
+### Static phase error over the lock range
+
+For each N the bench takes the band and trim code that the logic chose, scales that band's curve in a copy of the parameters so that it reaches N x 50 MHz at each of 0.3 to 0.9 V in 0.1 V steps, and runs `tapro_forced_bench` under Icarus from vctrl and C0 preset there, after a phase step of 200 ps. After 6 us the last 50 cycles must lie within 5 ps of their mean, and that mean, fb minus the reference at refin, is the static phase error. Scaling the curve moves the lock voltage and Kvco, and the phase where the loop parks depends on neither. The bench prints beside it the phase that the detector table and the static tables alone predict, with the table carried beyond its ends along each side's pulse line. The two agree within 1 ps wherever the static current is flat, and within 40 ps at ss where it changes steeply with vctrl and the ripple of a long pulse averages it unevenly. The own row `model_static_phase_error` holds the largest error over N at each voltage to the specification's 200 ps, and judges each voltage once.
 
 ## Jitter
 
-The bench goes on from the block figures to a jitter budget. A kick run of the ring at the 600 MHz operating point gives its impulse sensitivity, per-device .noise at 24 points of its cycle gives its own noise, and one more run gives the noise of the bias and band legs, the pump and the reference buffer. Each source is shaped by the loop fit above at each N and integrated from 10 kHz to 25 MHz. Because ngspice has no periodic noise analysis and its devices are silent in transient, the jitter is an estimate from simulated sensitivities and device noise, and the bench prints it as one. On commit 6a019f0 (schematic) the bench gives 59.07, 54.16 and 64.31 ps at the worst N of tt, ss and ff, against the specification's 12 ps, so the row stands in `signoff/pending`. The four runs added 2.17, 1.90 and 1.75 CPU minutes to the bench there (jitter_minutes), on a machine shared with other runs. `doc/jitter.md` describes the budget and its results. `doc/phase_noise.png` was drawn by `scripts/plot_phase_noise.py` from the model bench's folders of the whole run in CI on commit 56b8c3b (schematic), at ff and N = 8, the worst corner and N there.
+The bench goes on from the block figures to a jitter budget. A kick run of the ring at the 600 MHz operating point gives its impulse sensitivity, per-device .noise at 24 points of its cycle gives its own noise, and one more run gives the noise of the bias and band legs, the pump and the reference buffer. Each source is shaped by the loop fit above at each N and integrated from 10 kHz to 25 MHz. The pump's noise is weighted by the share of the cycle for which a switch is closed where the loop parks on the static current at that N's lock voltage. Because ngspice has no periodic noise analysis and its devices are silent in transient, the jitter is an estimate from simulated sensitivities and device noise, and the bench prints it as one. On commit 6a019f0 (schematic) the bench gives 59.07, 54.16 and 64.31 ps at the worst N of tt, ss and ff, against the specification's 12 ps, so the row stands in `signoff/pending`. The four runs added 2.17, 1.90 and 1.75 CPU minutes to the bench there (jitter_minutes), on a machine shared with other runs. `doc/jitter.md` describes the budget and its results. `doc/phase_noise.png` was drawn by `scripts/plot_phase_noise.py` from the model bench's folders of the whole run in CI on commit 56b8c3b (schematic), at ff and N = 8, the worst corner and N there.
 
 ## Phase step for the loop bench
 
@@ -95,39 +127,66 @@ It runs `tapro_forced_bench` under Icarus (or `simulator="verilator"`) with the 
 
 ## Results
 
-The figures below come from the model, on block figures measured on the schematic by the model bench at each corner (`signoff sim signoff/tapro.toml model --corner C` on commit 3276e6c, with the pump's bleed at Icp/125). The whole sign-off run behind `doc/datasheet.md` prints the same bench again.
+The figures below come from the model, on block figures that the model bench measured at each corner with the oscillator from its extraction and every other block on the schematic (`signoff sim signoff/tapro.toml model --corner C` on commit a366134, with the pump of commit 4181792). The whole sign-off run behind `doc/datasheet.md` prints the same bench again.
 
 ### Detector and pump near lock
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vctrl held in the detector run | 0.583 V | 0.613 V | 0.592 V |
+| vctrl held in the detector run | 0.664 V | 0.609 V | 0.626 V |
 | Icp at trim code 3 | 13.16 uA | 11.08 uA | 15.70 uA |
-| Icp over the bleed | 131 | 143 | 122 |
-| phase where the loop parks (near_lock_phase_ps) | 92.6 ps | 62.8 ps | 119.2 ps |
-| charge per unit phase there (near_lock_gain_ua) | 14.9 uA | 15.3 uA | 15.5 uA |
-| the same over Icp (near_lock_gain_ratio) | 1.13 | 1.38 | 0.98 |
-| UP and DN slope over 20 to 400 ps, over Icp | 1.13 and 1.05 | 1.18 and 1.03 | 1.07 and 0.99 |
-| UP and DN Q0 | -0.24 and -0.08 fC | -0.37 and 0.12 fC | -0.05 and 0.12 fC |
+| static current at the held vctrl, pump_en high (static_held_na) | -100.6 nA | -76.5 nA | -128.4 nA |
+| Icp over that current | 131 | 145 | 122 |
+| phase where the loop parks (near_lock_phase_ps) | 92.7 ps | 61.3 ps | 119.3 ps |
+| charge per unit phase there (near_lock_gain_ua) | 14.96 uA | 15.90 uA | 15.50 uA |
+| the same over Icp (near_lock_gain_ratio) | 1.14 | 1.44 | 0.99 |
+| UP and DN slope over 20 to 400 ps, over Icp | 1.13 and 1.06 | 1.18 and 1.03 | 1.07 and 0.99 |
+| UP and DN Q0 | -0.24 and -0.07 fC | -0.36 and 0.11 fC | -0.05 and 0.13 fC |
 | narrowest pulse | 72.8 ps | 90.3 ps | 44.2 ps |
 
 With the plan's bleed of Icp/250 the loop parked at 33.6, 25.4 and 45.0 ps, where the charge per unit phase was 1.98, 2.56 and 1.25 times Icp, and the bandwidth reached 5.06 MHz (`doc/attempts/bandwidth.md`).
 
 ### Loop
 
-| Corner | N | Band | Trim | Bandwidth | Crossover | Margin with e^(-sT/2) | Margin of the sampled loop | Lock time | Fit's bandwidth gap |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 0 | 3 | 2.11 MHz | 1.51 MHz | 66.2 deg | 70.3 deg | 15.5 us | 10.6% |
-| tt | 10 | 1 | 4 | 2.18 MHz | 1.55 MHz | 65.9 deg | 70.3 deg | 15.4 us | 10.5% |
-| tt | 12 | 3 | 4 | 2.27 MHz | 1.61 MHz | 65.6 deg | 70.2 deg | 15.4 us | 10.5% |
-| ss | 8 | 1 | 4 | 2.93 MHz | 1.91 MHz | 61.6 deg | 67.1 deg | 17.4 us | 7.1% |
-| ss | 10 | 2 | 5 | 2.73 MHz | 1.79 MHz | 62.7 deg | 67.3 deg | 16.5 us | 10.3% |
-| ss | 12 | 4 | 5 | 2.65 MHz | 1.76 MHz | 63.0 deg | 67.8 deg | 17.2 us | 9.5% |
-| ff | 8 | 0 | 1 | 1.64 MHz | 1.19 MHz | 66.9 deg | 70.1 deg | 17.5 us | 8.9% |
-| ff | 10 | 0 | 3 | 1.77 MHz | 1.29 MHz | 66.9 deg | 70.4 deg | 15.4 us | 9.2% |
-| ff | 12 | 2 | 2 | 1.76 MHz | 1.28 MHz | 66.9 deg | 70.5 deg | 16.6 us | 8.7% |
+| Corner | N | Band | Trim | Lock voltage | Bandwidth | Crossover | Margin with e^(-sT/2) | Margin of the sampled loop | Lock time | Fit's bandwidth gap |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 0 | 3 | 0.632 V | 2.03 MHz | 1.45 MHz | 66.5 deg | 70.5 deg | 15.5 us | 9.8% |
+| tt | 10 | 2 | 3 | 0.543 V | 2.13 MHz | 1.52 MHz | 66.1 deg | 70.4 deg | 17.3 us | 9.5% |
+| tt | 12 | 3 | 4 | 0.664 V | 2.16 MHz | 1.53 MHz | 66.0 deg | 70.4 deg | 14.7 us | 7.7% |
+| ss | 8 | 1 | 4 | 0.577 V | 2.77 MHz | 1.81 MHz | 62.5 deg | 67.7 deg | 17.2 us | 10.1% |
+| ss | 10 | 3 | 5 | 0.580 V | 2.90 MHz | 1.87 MHz | 62.0 deg | 66.9 deg | 17.2 us | 11.9% |
+| ss | 12 | 5 | 5 | 0.609 V | 2.74 MHz | 1.79 MHz | 62.7 deg | 67.6 deg | 17.2 us | 11.7% |
+| ff | 8 | 0 | 1 | 0.467 V | 1.55 MHz | 1.15 MHz | 66.9 deg | 70.1 deg | 18.1 us | 6.7% |
+| ff | 10 | 1 | 2 | 0.554 V | 1.80 MHz | 1.33 MHz | 66.8 deg | 70.5 deg | 16.2 us | 11.5% |
+| ff | 12 | 2 | 3 | 0.626 V | 1.94 MHz | 1.40 MHz | 66.7 deg | 70.7 deg | 17.2 us | 9.7% |
 
-Every row of the model is met at every corner. The least margin is the bandwidth at ss and N = 8, 2.4% under its 3 MHz. The bench printed model_minutes of 6.7, 7.0 and 7.3 at tt, ss and ff.
+The bandwidth, margin, lock time and fit rows are met at every corner. The least margin to a limit is the bandwidth at ss and N = 10, 3.4% under its 3 MHz.
+
+### Static phase error
+
+The largest static phase error over N at each lock voltage, from the model's forced runs (`static_phase_error_Vmv_ps`). A negative phase in the bench's log means fb leads the reference, where the static current charges the filter.
+
+| Lock voltage | tt | ss | ff |
+|---|---|---|---|
+| 0.3 V | 58.6 ps | 1108.0 ps | 154.9 ps |
+| 0.4 V | 136.1 ps | 80.2 ps | 165.0 ps |
+| 0.5 V | 139.8 ps | 117.2 ps | 166.3 ps |
+| 0.6 V | 140.7 ps | 121.5 ps | 167.3 ps |
+| 0.7 V | 141.4 ps | 123.9 ps | 168.3 ps |
+| 0.8 V | 142.2 ps | 146.3 ps | 169.1 ps |
+| 0.9 V | 151.5 ps | 636.5 ps | 169.9 ps |
+
+The row `model_static_phase_error` is met at tt and ff and missed at ss, at 0.3 V (-1108 ps at N = 10, trim code 5, where the pump charges the filter with +788 nA at code 5) and at 0.9 V (636 ps at N = 10, where it draws 473 nA). Those currents come from the open outputs and the assist legs conducting backwards, which the pump itself has to stop (`doc/failures/model-pump-static-current.md`). The tables' prediction lies within 1 ps of the model at tt and ff and within 41 ps at ss, where the current changes steeply with vctrl.
+
+### CPU time
+
+| Corner | model_minutes | of which the static phase runs | bench wall minutes |
+|---|---|---|---|
+| tt | 6.55 | 0.23 | 4.44 |
+| ss | 6.76 | 0.23 | 4.53 |
+| ff | 6.60 | 0.22 | 4.44 |
+
+The static run's DC sweep took 14.4 s of ngspice at tt against 6.4 s for the former static run with its eleven held copies, each deck run alone on the bench's tt header. With the static phase runs the bench thus costs about 0.36 CPU minutes a corner more than before, on runs that share the machine with other simulations.
 
 ### Fault
 
