@@ -19,7 +19,6 @@ EN_AT = 2e-9
 DIVIDER_CLOCK_HZ = 500e6
 MODULUS_SPAN = 150e-9
 # fb against the reference at the detector's inputs, each held for two cycles after two at zero.
-# The steps are 5 ps from -20 to +50 ps, where the bleed parks the loop at every corner.
 # 10 ps apart wherever the bleed can park the loop, so three points or more lie within NEAR_SPAN
 PHASES = tuple(step * 1e-12 for step in (
     -400, -300, -200, -100, -60, -40, -20, 0, 10, 20, 30, 40, 50, 60, 70, 80,
@@ -213,7 +212,7 @@ def timing_deck(models, top_text, timing):
 def detector_deck(models, top_text, sweep, vctrl):
     """The detector driving the pump at trim code 3 through the phase sweep, vctrl held at vctrl.
 
-    pump_en is high, so the bleed runs as it does near lock.
+    pump_en is high, so the static currents flow as they do near lock.
     """
     # each fb edge crosses mid-swing at its reference edge plus the cycle's phase
     fb = [(0.0, 0)]

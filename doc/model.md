@@ -107,7 +107,7 @@ The table below gives the current into vctrl and zero together at trim code 3, f
 
 ### Static phase error over the lock range
 
-For each N the bench takes the band and trim code that the logic chose, scales that band's curve in a copy of the parameters so that it reaches N x 50 MHz at each of 0.3 to 0.9 V in 0.1 V steps, and runs `tapro_forced_bench` under Icarus from vctrl and C0 preset there, after a phase step of 200 ps. After 6 us the last 50 cycles must lie within 5 ps of their mean, and that mean, fb minus the reference at refin, is the static phase error. Scaling the curve moves the lock voltage and Kvco, and the phase where the loop parks depends on neither. The bench prints beside it the phase that the detector table and the static tables alone predict, with the table carried beyond its ends along each side's pulse line. The two agree within 1 ps wherever the static current is flat, and within 40 ps at ss where it changes steeply with vctrl and the ripple of a long pulse averages it unevenly. The own row `model_static_phase_error` holds the largest error over N at each voltage to the specification's 200 ps, and judges each voltage once.
+For each N the bench takes the band and trim code that the logic chose, scales that band's curve in a copy of the parameters so that it reaches N x 50 MHz at each of 0.3 to 0.9 V in 0.1 V steps, and runs `tapro_forced_bench` under Icarus from vctrl and C0 preset there, after a phase step of 200 ps. After 6 us the last 50 cycles must lie within 5 ps of their mean, and that mean, fb minus the reference at refin, is the static phase error. Scaling the curve moves the lock voltage and Kvco, and the phase where the loop parks depends on neither. The bench prints beside it the phase that the detector table and the static tables alone predict, with the table carried beyond its ends along each side's pulse line. The two agree within 1 ps wherever the static current changes little with vctrl. At ss near 0.3 and 0.9 V they part by up to 41 ps, since the model takes the current at vctrl as it ripples through each long pulse, while the prediction takes it at the lock voltage alone. The own row `model_static_phase_error` holds the largest error over N at each voltage to the specification's 200 ps, and judges each voltage once.
 
 ## Jitter
 
