@@ -32,15 +32,16 @@ module tapro_analog (
 
     int violations = 0;
 
-    // Typical values at tt (1.2 V, 27 C), from the model bench at tt (signoff sim
-    // signoff/tapro.toml model --corner tt) on commit 4654d0d, with the oscillator from its
-    // extraction and every other block on the schematic. The detector table holds the pump's
-    // charge per reference cycle at trim code 3, against fb minus the reference, with the open
-    // pump's static current at the detector run's held vctrl taken out, since the model carries
-    // that current apart from the pulses.
+    // Typical values at tt (1.2 V, 27 C) from the model bench at tt (signoff sim
+    // signoff/tapro.toml model --corner tt). The detector and pump's values, from the detector
+    // delays to the static tables, come from its run on commit 4654d0d, and the others from its
+    // run on commit 3276e6c, both with the pump on the schematic. The detector table holds the
+    // pump's charge per reference cycle at trim code 3, against fb minus the reference, with the
+    // open pump's static current at the detector run's held vctrl taken out, since the model
+    // carries that current apart from the pulses.
     real avdd_v = 1.2;
-    real refbuf_rise_s = 4.8376e-11;
-    real refbuf_fall_s = 1.28914e-10;
+    real refbuf_rise_s = 4.80302e-11;
+    real refbuf_fall_s = 1.28966e-10;
     real up_set_s = 3.87754e-11;
     real up_clear_s = 8.84007e-11;
     real dn_set_s = 6.22338e-11;
@@ -113,26 +114,26 @@ module tapro_analog (
     real r1_ohm = 19998.2;
     real c0_f = 3.96991e-11;
     real c2_f = 1.03809e-12;
-    real tap_v [3] = '{0.301904, 0.599172, 0.896444};
+    real tap_v [3] = '{0.3019, 0.5992, 0.8964};
     real tap_vctrl_tau_s = 1.18128e-07;
     real tap_zero_tau_s = 1.20734e-07;
-    real ring_start_s = 7.54496e-08;
+    real ring_start_s = 4.51133e-08;
     real ring_v [POINTS] = '{0, 0.3, 0.45, 0.6, 0.75, 0.9, 1.2};
     // band curves, band by band, each over the vctrl grid ring_v
     real ring_hz [8 * POINTS] = '{
-        2.94095e+08, 3.18786e+08, 3.54489e+08, 3.92076e+08, 4.29494e+08, 4.65205e+08, 4.97173e+08,
-        3.48893e+08, 3.72162e+08, 4.12761e+08, 4.56481e+08, 4.99333e+08, 5.40024e+08, 5.76453e+08,
-        4.01232e+08, 4.23458e+08, 4.69905e+08, 5.18507e+08, 5.66143e+08, 6.11456e+08, 6.51732e+08,
-        4.45248e+08, 4.73681e+08, 5.24154e+08, 5.77496e+08, 6.29902e+08, 6.79271e+08, 7.22906e+08,
-        4.83064e+08, 5.21991e+08, 5.77297e+08, 6.3522e+08, 6.91787e+08, 7.44993e+08, 7.92326e+08,
-        5.39904e+08, 5.68627e+08, 6.27981e+08, 6.89506e+08, 7.49952e+08, 8.06938e+08, 8.57129e+08,
-        5.85252e+08, 6.13589e+08, 6.76955e+08, 7.42073e+08, 8.06576e+08, 8.66332e+08, 9.19147e+08,
-        6.26273e+08, 6.56624e+08, 7.23818e+08, 7.93069e+08, 8.60438e+08, 9.23096e+08, 9.78669e+08
+        307.9e6, 333.7e6, 370.8e6, 409.9e6, 449.6e6, 487.1e6, 520.9e6,
+        366.2e6, 389.6e6, 432.5e6, 478.2e6, 523.5e6, 566.3e6, 605.1e6,
+        422.1e6, 444.2e6, 492.5e6, 543.7e6, 594.2e6, 642.2e6, 685.1e6,
+        470.0e6, 496.7e6, 550.2e6, 606.3e6, 662.3e6, 714.7e6, 761.7e6,
+        506.6e6, 547.6e6, 605.9e6, 666.9e6, 727.4e6, 784.1e6, 834.6e6,
+        568.8e6, 596.9e6, 659.5e6, 725.5e6, 789.7e6, 850.3e6, 904.2e6,
+        613.2e6, 644.8e6, 711.5e6, 781.7e6, 850.2e6, 914.1e6, 970.7e6,
+        658.6e6, 690.7e6, 761.5e6, 835.8e6, 908.0e6, 975.0e6, 1034.1e6
     };
-    real clkout_delay_s = 2.38162e-10;
-    real fb_rise_s = 6.61176e-10;
-    real fb_fall_s = 7.10903e-10;
-    real fb_duty [3] = '{0.502215, 0.502486, 0.502401};
+    real clkout_delay_s = 2.27004e-10;
+    real fb_rise_s = 6.58524e-10;
+    real fb_fall_s = 7.06882e-10;
+    real fb_duty [3] = '{0.5023, 0.5024, 0.5024};
 
     // parameter file, and a preset of vctrl and C0 for benches that start near lock
     initial begin : read_parameters

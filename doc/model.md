@@ -21,7 +21,7 @@ A bench may read `vctrl`, `zero` and `frequency_hz`, and may write `frequency_sc
 
 The detector and pump are modelled by their measured net charge near lock, not by Icp times the pulse width. Near lock the reset-free detector's UP pulse is about 45 ps wider than the phase error, and a pulse under about 100 ps delivers charge faster than Icp, so with the plan's bleed of Icp/250 the charge per picosecond where the loop parked was 1.2 to 2.6 times Icp. With the bleed at Icp/125 the loop parks near 93 ps at tt, where it is 1.14 times Icp. Between about -45 and 0 ps both switches close in one cycle and nearly cancel, which leaves a dead band there. The table holds the charge of the pump's pulses per reference cycle, with the open pump's static current at the detector run's held vctrl taken out, since the model runs the static currents as steady currents of their own. The loop settles where the table's charge returns the charge that the static currents draw over one period.
 
-The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. Without the plusarg the model uses the typical values in its declarations, every one of them from the model bench at tt on the schematic (the run named in the results below). `+tapro_vctrl=V` presets vctrl and C0.
+The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. Without the plusarg the model uses the typical values in its declarations, from the model bench at tt with the pump on the schematic. The detector and pump's values, the static tables among them, come from its run on commit 4654d0d, and the others from its run on commit 3276e6c. `+tapro_vctrl=V` presets vctrl and C0.
 
 ## Checks
 
