@@ -5,7 +5,7 @@
 .include spice/tapro_lf.spice
 
 .param code0=0 code1=0 code2=0 side=0 supply=0
-.param dcsupply={supply == 1 ? 1.14 : vdd}
+.param dcsupply={supply == 1 ? 1.14 : (supply == 2 ? 1.26 : vdd)}
 
 * supplies, trim code 3 for the pulse runs
 vavdd avdd 0 {vdd}
@@ -65,7 +65,8 @@ czero zero 0 20f
 .ic v(vctrl)=0.6 v(zero)=0.6
 
 * a second pump with its inputs held, for the currents. side 0 and 1 turn the up or dn switch
-* on, 2 leaves only the bleed, 3 and 4 turn an assist leg on with pump_en low.
+* on, 2 leaves only the bleed, 3 and 4 turn an assist leg on with pump_en low, and 5 leaves
+* every switch open with pump_en low. zero follows vctrl.
 vdcavdd dcavdd 0 {dcsupply}
 vdcup dcup 0 {side == 0 ? 0 : dcsupply}
 vdcdn dcdn 0 {side == 1 ? dcsupply : 0}
@@ -77,7 +78,8 @@ vdct1 dct1 0 {code1*dcsupply}
 vdct2 dct2 0 {code2*dcsupply}
 xdc dcavdd 0 dcavdd dcpe dcup dcdn dcau dcad dct0 dct1 dct2 dcctrl dczero tapro_cp
 vdcctrl dcctrl 0 0.6
-vdczero dczero 0 0.6
+ezero zeroset 0 dcctrl 0 1
+vdczero dczero zeroset 0
 
 .control
 set num_threads=1
@@ -284,5 +286,32 @@ alterparam side=4
 reset
 dc vdcctrl 0.55 0.65 0.05
 wrdata assist_dn.txt -i(vdczero)
+
+* every switch open and the assists off, vctrl = zero over 0.25 to 0.95 V, every code, at AVDD
+* 1.14 and 1.26 V, with pump_en high (open_on) and low (open_off)
+foreach level 1 2
+foreach bit2 0 1
+foreach bit1 0 1
+foreach bit0 0 1
+alterparam supply=$level
+alterparam code0=$bit0
+alterparam code1=$bit1
+alterparam code2=$bit2
+alterparam side=2
+reset
+dc vdcctrl 0.25 0.95 0.025
+let code = $bit0 + 2 * $bit1 + 4 * $bit2
+set table = open_on{$&code}_{$level}.txt
+wrdata $table i(vdcctrl) i(vdczero)
+alterparam side=5
+reset
+dc vdcctrl 0.25 0.95 0.025
+let code = $bit0 + 2 * $bit1 + 4 * $bit2
+set table = open_off{$&code}_{$level}.txt
+wrdata $table i(vdcctrl) i(vdczero)
+end
+end
+end
+end
 .endc
 .end

@@ -19,6 +19,7 @@ UP_FIRST, DN_FIRST = 10, 10 + 2 * len(WIDTHS)
 CYCLES = DN_FIRST + 2 * len(WIDTHS)
 FIT = (20e-12, 400e-12)
 SETTLED_CYCLES, START_TOLERANCE = 3, 0.05
+SUPPLIES = {1: 1.14, 2: 1.26}
 
 
 def dc_point(run, name, vctrl=0.6):
@@ -37,6 +38,25 @@ def currents(run):
             raise WaveformError(f"the sweeps of code {code} do not span 0.25 to 0.95 V")
         worst = max(worst, pump.worst_mismatch(up["time"], up[list(up)[1]], dn[list(dn)[1]]))
     return icp, worst
+
+
+def open_currents(run):
+    """Worst open-switch figures over every code and both supply ends, with where each occurs."""
+    worst_bleed, worst_leak = (-1.0, None), (-1.0, None)
+    for code in range(8):
+        for level, supply in SUPPLIES.items():
+            for state in ("on", "off"):
+                table = read_wrdata(run / f"open_{state}{code}_{level}.txt", ["i(vdcctrl)", "i(vdczero)"])
+                into_filter = table["i(vdcctrl)"] + table["i(vdczero)"]
+                if state == "on":
+                    error, vctrl = pump.open_bleed_error(table["time"], into_filter)
+                    if error > worst_bleed[0]:
+                        worst_bleed = (error, (code, supply, vctrl))
+                else:
+                    leak, vctrl = pump.off_leak(table["time"], into_filter)
+                    if leak > worst_leak[0]:
+                        worst_leak = (leak, (code, supply, vctrl))
+    return worst_bleed, worst_leak
 
 
 def pulses(run, vdd):
@@ -70,6 +90,7 @@ def main():
     icp, mismatch = currents(run)
     bleed = dc_point(run, "bleed.txt")
     assist_up, assist_dn = dc_point(run, "assist_up.txt"), dc_point(run, "assist_dn.txt")
+    (bleed_error, bleed_where), (leak, leak_where) = open_currents(run)
     start, up, dn = pulses(run, vdd)
     # DN pulses take charge away, so their fit is made on the charge taken
     slope_up, q0_up = pump.transfer_fit(up[:, 0], up[:, 1], *FIT)
@@ -87,6 +108,14 @@ def main():
     print(f"icp_over_bleed = {icp[3] / bleed:.4g}")
     print(f"assist_up_ua = {assist_up * 1e6:.4g}")
     print(f"assist_dn_ua = {assist_dn * 1e6:.4g}")
+    print(f"open_bleed_error_pct = {bleed_error:.4g}")
+    print(f"open_bleed_worst_code = {bleed_where[0]}")
+    print(f"open_bleed_worst_avdd_v = {bleed_where[1]:.4g}")
+    print(f"open_bleed_worst_vctrl_v = {bleed_where[2]:.4g}")
+    print(f"off_leak_na = {leak * 1e9:.4g}")
+    print(f"off_leak_worst_code = {leak_where[0]}")
+    print(f"off_leak_worst_avdd_v = {leak_where[1]:.4g}")
+    print(f"off_leak_worst_vctrl_v = {leak_where[2]:.4g}")
     for nominal, (width, charge) in zip(WIDTHS, up):
         print(f"up_width_ps_{nominal} = {width * 1e12:.4g}")
         print(f"up_charge_fc_{nominal} = {charge * 1e15:.4g}")

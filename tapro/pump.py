@@ -224,3 +224,38 @@ def beat_mean(time, current, start, beat, fb_rises, fb_falls, fb_cycles):
         raise WaveformError("too few fb cycles in the beat for a duty cycle")
     duty = float(np.mean(highs) / np.mean(np.diff(inside)))
     return net_charge(time, current, start, start + beat) / beat, duty
+
+
+def _open_sweep(vctrl, current, low, high):
+    vctrl, current = _pair(vctrl, current)
+    if np.any(np.diff(vctrl) <= 0):
+        raise WaveformError("the vctrl sweep is not strictly increasing")
+    if vctrl[0] > low + 1e-9 or vctrl[-1] < high - 1e-9:
+        raise WaveformError(f"the sweep covers {vctrl[0]:.3g} to {vctrl[-1]:.3g} V, not {low:.3g} to {high:.3g} V")
+    inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+    return vctrl[inside], current[inside]
+
+
+def open_bleed_error(vctrl, current, reference=0.6, low=0.25, high=0.95):
+    """Largest distance of the open-switch current from its own value at reference, in percent of
+    that value, and the vctrl where it occurs.
+
+    current is the net current into the filter with every switch open and pump_en high, so it
+    is the bleed and must be negative at the reference point.
+    """
+    vctrl, current = _open_sweep(vctrl, current, low, high)
+    if not vctrl[0] <= reference <= vctrl[-1]:
+        raise WaveformError(f"the reference point {reference} V lies outside the sweep")
+    bleed = float(np.interp(reference, vctrl, current))
+    if not bleed < 0:
+        raise WaveformError(f"the current at {reference} V is {bleed:.3g} A, where a bleed out of the filter is expected")
+    error = np.abs(current - bleed) / -bleed * 100
+    worst = int(np.argmax(error))
+    return float(error[worst]), float(vctrl[worst])
+
+
+def off_leak(vctrl, current, low=0.25, high=0.95):
+    """Largest magnitude of the net current over the sweep, and the vctrl where it occurs."""
+    vctrl, current = _open_sweep(vctrl, current, low, high)
+    worst = int(np.argmax(np.abs(current)))
+    return float(abs(current[worst])), float(vctrl[worst])

@@ -1,8 +1,14 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from tapro import pump
-from tapro.waves import WaveformError
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import pump_post  # noqa: E402
+from tapro import pump  # noqa: E402
+from tapro.waves import WaveformError, read_wrdata  # noqa: E402
 
 PERIOD = 20e-9
 
@@ -214,3 +220,101 @@ def test_beat_mean_fails_on_a_wrong_fb_count_or_a_missing_fall():
         pump.beat_mean(time, np.zeros_like(time), 50e-9, 100e-9, rises, rises + 10e-9, 5)
     with pytest.raises(WaveformError):
         pump.beat_mean(time, np.zeros_like(time), 50e-9, 100e-9, rises, [], 4)
+
+
+SWEEP = np.round(np.arange(0.25, 0.95 + 1e-9, 0.05), 3)
+CASES = Path(__file__).parent / "cases"
+
+
+def test_open_bleed_error_of_a_known_bump():
+    current = np.full(SWEEP.size, -100e-9)
+    current[0] += 10e-9
+    assert pump.open_bleed_error(SWEEP, current) == (pytest.approx(10.0), 0.25)
+    current[0] += 10e-9
+    assert pump.open_bleed_error(SWEEP, current)[0] == pytest.approx(20.0)
+
+
+def test_open_bleed_error_picks_the_worst_end_in_both_orders():
+    current = np.full(SWEEP.size, -100e-9)
+    current[0], current[-1] = -95e-9, -112e-9
+    assert pump.open_bleed_error(SWEEP, current) == (pytest.approx(12.0), 0.95)
+    current[0], current[-1] = -88e-9, -105e-9
+    assert pump.open_bleed_error(SWEEP, current) == (pytest.approx(12.0), 0.25)
+
+
+def test_open_bleed_error_takes_its_reference_at_0_6_v():
+    current = -100e-9 - 50e-9 * (SWEEP - 0.6)
+    assert pump.open_bleed_error(SWEEP, current) == (pytest.approx(17.5), 0.25)
+
+
+def test_open_bleed_error_needs_a_bleed_out_of_the_filter():
+    with pytest.raises(WaveformError):
+        pump.open_bleed_error(SWEEP, np.full(SWEEP.size, 100e-9))
+    with pytest.raises(WaveformError):
+        pump.open_bleed_error(SWEEP, np.zeros(SWEEP.size))
+
+
+def test_open_sweeps_must_span_the_range_and_be_clean():
+    current = np.full(SWEEP.size, -100e-9)
+    with pytest.raises(WaveformError):
+        pump.open_bleed_error(SWEEP[1:], current[1:])
+    with pytest.raises(WaveformError):
+        pump.off_leak(SWEEP[:-1], current[:-1])
+    with pytest.raises(WaveformError):
+        pump.off_leak(SWEEP[::-1], current)
+    current[3] = np.nan
+    with pytest.raises(WaveformError):
+        pump.off_leak(SWEEP, current)
+    with pytest.raises(WaveformError):
+        pump.off_leak(SWEEP, current[:-1])
+
+
+def test_off_leak_is_the_largest_magnitude_in_both_orders():
+    current = np.zeros(SWEEP.size)
+    current[0], current[-1] = 30e-9, -45e-9
+    assert pump.off_leak(SWEEP, current) == (pytest.approx(45e-9), 0.95)
+    current[0], current[-1] = -45e-9, 30e-9
+    assert pump.off_leak(SWEEP, current) == (pytest.approx(45e-9), 0.25)
+
+
+def test_open_case_sums_the_currents_into_vctrl_and_zero():
+    table = read_wrdata(CASES / "pump_open_on.txt", ["i(vdcctrl)", "i(vdczero)"])
+    into_filter = table["i(vdcctrl)"] + table["i(vdczero)"]
+    error, vctrl = pump.open_bleed_error(table["time"], into_filter)
+    assert error == pytest.approx(5.4 / 54.7 * 100, rel=1e-6)
+    assert vctrl == 0.25
+    with pytest.raises(WaveformError):
+        read_wrdata(CASES / "pump_open_garbled.txt")
+
+
+def write_open_tables(folder, worst=None):
+    """Every open sweep of the pump bench from the case table, with one code and supply made worse."""
+    case = (CASES / "pump_open_on.txt").read_text().splitlines()
+    for code in range(8):
+        for level in (1, 2):
+            for state in ("on", "off"):
+                rows = [case[0]]
+                for line in case[1:]:
+                    vctrl, into_vctrl, into_zero = (float(word) for word in line.split())
+                    if state == "off":
+                        into_vctrl = 1e-9
+                    if (code, level) == worst and vctrl == 0.95:
+                        into_zero -= 20e-9
+                    rows.append(f" {vctrl:.8e} {into_vctrl:.8e} {into_zero:.8e}")
+                (folder / f"open_{state}{code}_{level}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_pump_post_finds_the_worst_code_and_supply(tmp_path):
+    write_open_tables(tmp_path, worst=(5, 2))
+    (bleed_error, bleed_where), (leak, leak_where) = pump_post.open_currents(tmp_path)
+    assert bleed_where == (5, 1.26, 0.95)
+    assert bleed_error == pytest.approx((57.7 - 1.6 + 20 - 54.7) / 54.7 * 100, rel=1e-6)
+    assert leak_where == (5, 1.26, 0.95)
+    assert leak == pytest.approx(20e-9 - 1.6e-9 - 1e-9, rel=1e-6)
+
+
+def test_pump_post_fails_on_a_missing_sweep(tmp_path):
+    write_open_tables(tmp_path)
+    (tmp_path / "open_off3_2.txt").unlink()
+    with pytest.raises(WaveformError):
+        pump_post.open_currents(tmp_path)
