@@ -4,12 +4,13 @@
 .include spice/tapro_cp.spice
 .include spice/tapro_lf.spice
 
-.param code0=0 code1=0 code2=0 side=0 supply=0
+.param code0=0 code1=0 code2=0 side=0 supply=0 pulses=1
 .param dcsupply={supply == 1 ? 1.14 : (supply == 2 ? 1.26 : vdd)}
 
-* supplies, trim code 3 for the pulse runs
-vavdd avdd 0 {vdd}
-vlogic logic 0 {dvdd}
+* supplies, trim code 3 for the pulse runs. The DC runs turn the pulse circuit off, because the
+* operating point of its floating vctrl took most of their time.
+vavdd avdd 0 {pulses*vdd}
+vlogic logic 0 {pulses*dvdd}
 vzerocode zerocode 0 0
 
 * pump_en rises 0.5 ns after the third reference edge, as the logic clocked by ref raises it
@@ -92,6 +93,7 @@ tran 1p 924n 0 20p
 wrdata pulses.txt v(ref) v(fb) v(up) v(dn) v(pumpen) i(vmeter)
 
 * Icp at the corner's supply and vctrl = 0.6 V, and up and dn over vctrl 0.25 to 0.95 V at AVDD = 1.14 V
+alterparam pulses=0
 * trim code 0
 alterparam code0=0
 alterparam code1=0
@@ -299,13 +301,13 @@ alterparam code1=$bit1
 alterparam code2=$bit2
 alterparam side=2
 reset
-dc vdcctrl 0.25 0.95 0.025
+dc vdcctrl 0.25 0.95 0.05
 let code = $bit0 + 2 * $bit1 + 4 * $bit2
 set table = open_on{$&code}_{$level}.txt
 wrdata $table i(vdcctrl) i(vdczero)
 alterparam side=5
 reset
-dc vdcctrl 0.25 0.95 0.025
+dc vdcctrl 0.25 0.95 0.05
 let code = $bit0 + 2 * $bit1 + 4 * $bit2
 set table = open_off{$&code}_{$level}.txt
 wrdata $table i(vdcctrl) i(vdczero)

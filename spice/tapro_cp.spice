@@ -106,38 +106,120 @@ Xtpld1 tpm tpm vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 Xtpld2 vbpu tpm vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                $ mirror out of vbpu
 Xtptail tptail vbp avdd avdd sg13_lv_pmos w=48u l=2u ng=3 ad=5.44p as=10.88p pd=32.68u ps=65.36u                       $ three I0 units
 
-* up output, switched in its source and clamped to vbpu while off
+* rest levels of the open sources
+* dnrest is the lower of vbn and vctrl and uprest the higher of vbpu and vctrl. Between the two lines an
+* open source rests at its own gate line, as before, and beyond them at vctrl itself, because a source
+* at the gate line would then conduct backwards. Each rest node has two followers that can only pull
+* one way, on vctrl and on the gate line, and a fixed current the other way, so the follower with the
+* further target turns fully off. Near the range ends the output conducts about 10 uS at zero drain
+* voltage, so the vctrl followers are two-stage and self-cascoded for an offset well under 1 mV.
+
+* dnrest, follower on vctrl
+Xdatail datail vbp avdd avdd sg13_lv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u                        $ one I0 unit
+Xdafb dam dnrest dafx datail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                         $ input on dnrest, upper device, wells at the tail for headroom
+Xdafbb dafx dnrest datail datail sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                       $ input on dnrest, lower device
+Xdain daout vctrl daix datail sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                        $ input on vctrl, small so that it adds little to vctrl
+Xdainb daix vctrl datail datail sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                        $ input on vctrl, lower device
+Xdald1 dam dam dalx vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                            $ self-cascode mirror, upper device
+Xdald1b dalx dam vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                               $ self-cascode mirror, lower device
+Xdald2 daout dam daly vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                          $ self-cascode mirror, upper device
+Xdald2b daly dam vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                               $ self-cascode mirror, lower device
+Xdacs dnrest daout dacsx vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u                      $ four mirror units for 2 x I0, so daout sits at dam
+Xdacsb dacsx daout vss vss sg13_lv_nmos w=4u l=4u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u                             $ four mirror units, lower devices
+Xdacc dnrest daout cap_cmim w=14u l=14u                                                                                $ 0.3 pF, Miller compensation
+
+* dnrest, follower on vbn
+Xdbtail dbtail vbp avdd avdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                           $ a quarter I0 unit, a few mV of offset is harmless here
+Xdbfb dbm dnrest dbtail dbtail sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                         $ input on dnrest
+Xdbin dbout vbn dbtail dbtail sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                          $ input on vbn
+Xdbld1 dbm dbm vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                 $ mirror
+Xdbld2 dbout dbm vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                               $ mirror
+Xdbcs dnrest dbout vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                           $ pulls dnrest down to vbn
+Xdbcc dnrest dbout cap_cmim w=8u l=8u                                                                                  $ 0.1 pF, Miller compensation
+
+* dnrest, pull-up and hold
+Xdrsrc dnrest vbp avdd avdd sg13_lv_pmos w=32u l=2u ng=2 ad=5.44p as=10.88p pd=32.68u ps=65.36u                        $ two I0 units, recharge dnrest after each dn pulse
+Xdrcap dnrest vss cap_cmim w=26u l=26u                                                                                 $ 1 pF, takes the source node's charge after each pulse
+
+* level shifters for the uprest followers, whose inputs would otherwise lack headroom at 0.95 V
+Xusc avdd vctrl usc vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                                $ shifter on vctrl
+Xusck usc vbn vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                  $ shifter current
+Xusb avdd vbpu usb vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                                 $ shifter on vbpu
+Xusbk usb vbn vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                  $ shifter current
+Xusf avdd uprest usf vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                               $ shifter on uprest, matched to the vctrl shifter
+Xusfk usf vbn vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                  $ shifter current
+
+* uprest, follower on vctrl
+Xuatail uatail vbn vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                             $ tail, about Icp/16
+Xuafb uam usf uafx vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                             $ input on uprest, upper device
+Xuafbb uafx usf uatail vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                             $ input on uprest, lower device
+Xuain uaout usc uaix vss sg13_lv_nmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                           $ input on vctrl, matched to the uprest input
+Xuainb uaix usc uatail vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                             $ input on vctrl, lower device
+Xuald1 uam uam ualx avdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u                          $ self-cascode mirror, upper device
+Xuald1b ualx uam avdd avdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                             $ self-cascode mirror, lower device
+Xuald2 uaout uam ualy avdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u                        $ self-cascode mirror, upper device
+Xuald2b ualy uam avdd avdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                             $ self-cascode mirror, lower device
+Xuacs uprest uaout uacsx avdd sg13_lv_pmos w=128u l=0.5u ng=8 ad=21.76p as=27.2p pd=130.7u ps=163.4u                   $ eight mirror units, for the four tail units of Xursk
+Xuacsb uacsx uaout avdd avdd sg13_lv_pmos w=32u l=2u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u                          $ eight mirror units, lower devices
+Xuacc uprest uaout cap_cmim w=14u l=14u                                                                                $ 0.3 pF, Miller compensation
+
+* uprest, follower on vbpu
+Xubtail ubtail vbn vss vss sg13_lv_nmos w=1u l=16u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                            $ tail, a few mV of offset is harmless here
+Xubfb ubm usf ubtail vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                               $ input on uprest
+Xubin ubout usb ubtail vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                             $ input on vbpu
+Xubld1 ubm ubm avdd avdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                               $ mirror
+Xubld2 ubout ubm avdd avdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                             $ mirror
+Xubcs uprest ubout avdd avdd sg13_lv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u                        $ pulls uprest up to vbpu
+Xubcc uprest ubout cap_cmim w=8u l=8u                                                                                  $ 0.1 pF, Miller compensation
+
+* uprest, pull-down and hold
+Xursk uprest vbn vss vss sg13_lv_nmos w=4u l=8u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u                               $ about Icp/4, discharges uprest after each up pulse
+Xurcap uprest vss cap_cmim w=26u l=26u                                                                                 $ 1 pF, takes the source node's charge after each pulse
+
+* up output, switched in its source and clamped to uprest while off
 Xupen upe pumpenb avdd avdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.36u                      $ static enable, wide so the switch draws on a stiff node
 Xupsw ups up upe avdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u                               $ lifts the source node in about 40 ps, small to keep the detector's edge fast
-Xupclamp ups upb vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                          $ holds the source at the gate line while up is high
+Xupclamp ups upb uprest avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                        $ holds the source at uprest while up is high
 Xupout vctrl vbpu ups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                       $ short for a small source node, wide to stay saturated at 0.19 V
 
-* dn output, switched in its source and clamped to vbn while off
+* dn output, switched in its source and clamped to dnrest while off
 Xdnen dne pump_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                           $ static enable, wide for a small drop
 Xdnsw dns dn dne vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                $ pulls the source node down in about 30 ps
-Xdnclamp dns dnb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                          $ holds the source at the gate line while dn is low
+Xdnclamp dns dnb dnrest vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                       $ holds the source at dnrest while dn is low
 Xdnoutb dnm vbn dns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                $ self-cascode lower device
 Xdnoutt vctrl vbn dnm vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ self-cascode upper device, raises the output resistance
 
-* dn bleed of Icp/125 while pump_en is high
+* dn bleed of Icp/125 while pump_en is high, a copy of Icp/125 in weak inversion so that it
+* holds its current down to vctrl = 0.25 V
 Xbleeden bleeds pump_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                 $ gates the bleed with the pump
-Xbleed vctrl vbn bleeds vss sg13_lv_nmos w=0.3u l=47.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                     $ long and narrow, near Icp/125
+Xblref blp vbn vss vss sg13_lv_nmos w=0.3u l=47.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                          $ long and narrow, near Icp/125 with its drain near 0.7 V
+Xblpd blp blp avdd avdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                $ turns the bleed current round
+Xblpm bln blp avdd avdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                $ turns the bleed current round
+Xblden blds avdd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                        $ replica of the bleed enable
+Xbldb bldm bln blds vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                $ bleed diode, self-cascode lower device
+Xbld bln bln bldm vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                                $ bleed diode, self-cascode upper device
+Xbleedb bleedm bln bleeds vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                          $ bleed, lower device, as the diode
+Xbleed vctrl bln bleedm vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                          $ bleed, upper device, within 2% from 0.25 to 0.95 V
 
-* assist legs of 4 x Icp into the filter's zero node, whole reference cycles
-Xaupsw aups assistupb avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ assist up switch
-Xaupclamp aups assist_up vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                  $ holds the source at the gate line while off
-Xaup0 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                        $ one up output unit
-Xaup1 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                        $ one up output unit
-Xaup2 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                        $ one up output unit
-Xaup3 zero vbpu aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                        $ one up output unit
-Xadnsw adns assist_dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                       $ assist dn switch
-Xadnclamp adns assistdnb vbn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                  $ holds the source at the gate line while off
-Xadnb0 adnm0 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                              $ one dn output unit, lower device
-Xadnt0 zero vbn adnm0 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ one dn output unit, upper device
-Xadnb1 adnm1 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                              $ one dn output unit, lower device
-Xadnt1 zero vbn adnm1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ one dn output unit, upper device
-Xadnb2 adnm2 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                              $ one dn output unit, lower device
-Xadnt2 zero vbn adnm2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ one dn output unit, upper device
-Xadnb3 adnm3 vbn adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                              $ one dn output unit, lower device
-Xadnt3 zero vbn adnm3 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ one dn output unit, upper device
+* assist legs of 4 x Icp into the filter's zero node, switched at their gates for whole reference cycles
+Xaugp augate assistupb vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                    $ passes vbpu to the up gates while assist_up is high
+Xaugn augate assist_up vbpu vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ passes vbpu to the up gates while assist_up is high
+Xaugoff augate assist_up avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                  $ parks the up gates at avdd
+Xaupsw aups assistupb avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u                     $ assist up switch, in series so the off legs leak less
+Xaup0 zero augate aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                      $ one up output unit
+Xaup1 zero augate aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                      $ one up output unit
+Xaup2 zero augate aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                      $ one up output unit
+Xaup3 zero augate aups avdd sg13_lv_pmos w=12u l=0.35u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u                      $ one up output unit
+Xadgn adgate assist_dn vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                      $ passes vbn to the dn gates while assist_dn is high
+Xadgp adgate assistdnb vbn avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                     $ passes vbn to the dn gates while assist_dn is high
+Xadgoff adgate assistdnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                    $ parks the dn gates at vss
+Xadnsw adns assist_dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                       $ assist dn switch, in series so the off legs leak less
+Xadnb0 adnm0 adgate adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                           $ one dn output unit, lower device
+Xadnt0 zero adgate adnm0 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                        $ one dn output unit, upper device
+Xadnb1 adnm1 adgate adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                           $ one dn output unit, lower device
+Xadnt1 zero adgate adnm1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                        $ one dn output unit, upper device
+Xadnb2 adnm2 adgate adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                           $ one dn output unit, lower device
+Xadnt2 zero adgate adnm2 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                        $ one dn output unit, upper device
+Xadnb3 adnm3 adgate adns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                           $ one dn output unit, lower device
+Xadnt3 zero adgate adnm3 vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                        $ one dn output unit, upper device
 .ends tapro_cp
