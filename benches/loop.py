@@ -3,8 +3,10 @@ transistor run or as the specification's two-run pair."""
 
 import math
 import os
+import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +16,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model as model_bench  # noqa: E402
-from tapro import lock, loopdeck, model_parameters, model_runs, presets, tuning  # noqa: E402
+from tapro import blocks, lock, loopdeck, model_parameters, model_runs, presets, tuning  # noqa: E402
 from tapro.model_runs import ModelError  # noqa: E402
 from tapro.loopdeck import ENABLE_AT, INITIAL_LEAD, EDGE, PERIOD, SETTLE, TARGET_HZ  # noqa: E402
-from tapro.waves import WaveformError, frequency  # noqa: E402
+from tapro.waves import WaveformError, frequency, read_wrdata  # noqa: E402
 
 N = 12
 SWEEP_FROM = 15e-9
@@ -25,9 +27,21 @@ SWEEP_STOP = 45e-9
 PRE_ROLL = 10e-9
 # the three tuning points of the settling run's oscillator, about the table's lock voltage
 FIT_SPAN = 0.06
-# the transistor check: reference cycles, and the extra lag of fb over the settled phase at its start
+# The transistor check: reference cycles before the flat ones, the flat cycles before each
+# step, the cycles after it and the step of fb minus the reference
+CHECK_SETTLE = 2
+CHECK_FLAT = 6
 CHECK_CYCLES = 10
 CHECK_STEP = 100e-12
+# the second trial phase of the search for the transistor loop's static phase
+STATIC_TRIAL = 15e-12
+# the ring's frequency at the check's start, with the pump off
+OFFSET_FROM, OFFSET_STOP = 15e-9, 65e-9
+# the lag run's step of vctrl
+LAG_VOLTS = 0.02
+# The model's pre-roll before each step, long enough for its flat phase from the transistor
+# check's start state.
+MODEL_FLAT_CYCLES = 150
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TOP = ROOT / "spice/tapro_pll.spice"
 SETTLING_TOP = ROOT / "benches/loop_settling.spice"
@@ -58,10 +72,17 @@ class Setting:
         return loopdeck.simulate(self.folder / name, text, stop, probes=probes)
 
 
-def ring_frequency(setting, band, vctrl):
-    waves, _ = setting.run(f"sweep_b{band}_{vctrl:.3f}", "tuning point", band, 3, vctrl, SWEEP_STOP)
+def ring_frequency(setting, band, vctrl, name=None, start=SWEEP_FROM, stop=SWEEP_STOP):
+    name = name or f"sweep_b{band}_{vctrl:.3f}"
+    waves, _ = setting.run(name, "tuning point", band, 3, vctrl, stop)
     rises = loopdeck.edges(waves, "v(clkout)", setting.vdd)
-    return frequency(rises[rises > SWEEP_FROM])
+    return frequency(rises[rises > start])
+
+
+def two_at_a_time(jobs):
+    """Results of the calls in jobs, run two at a time, in order."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda job: job(), jobs))
 
 
 def table_presets(values):
@@ -100,7 +121,8 @@ def fit_oscillator(setting, values):
     divide-by-6 is a Johnson counter, so fb is high for half of each cycle."""
     band, trim, difference, estimate = table_presets(values)
     points = [estimate - FIT_SPAN, estimate, estimate + FIT_SPAN]
-    measured = [ring_frequency(setting, band, vctrl) for vctrl in points]
+    jobs = [lambda vctrl=vctrl: ring_frequency(setting, band, vctrl) for vctrl in points]
+    *measured, lag = two_at_a_time([*jobs, lambda: measure_lag(setting, band, estimate)])
     fit = tuning.local_fit(points, measured, estimate)
     vctrl = tuning.fit_vctrl(fit, estimate, TARGET_HZ)
     if abs(vctrl - estimate) > FIT_SPAN:
@@ -110,19 +132,40 @@ def fit_oscillator(setting, values):
         print(f"fit_{name}_mhz = {value / 1e6:.3f}")
     print(f"fit_gain_mhz_per_v = {fit[1] / 1e6:.1f}")
     oscillator = {"n": N, "fref": presets.REFERENCE_HZ, "centre": estimate, "fcentre": fit[0],
-                  "gain": fit[1], "curvature": fit[2], "duty": 0.5}
+                  "gain": fit[1], "curvature": fit[2], "duty": 0.5, "lag": lag}
     return band, trim, vctrl, estimate, oscillator
+
+
+def measure_lag(setting, band, vctrl):
+    """The transistor ring's lag from vctrl to its frequency, from a step of LAG_VOLTS up and back."""
+    schedule = loopdeck.LagSchedule()
+    text = loopdeck.lag_deck(setting.models, TOP.read_text(), band, vctrl, LAG_VOLTS, schedule)
+    folder = setting.folder / "lag"
+    waves, seconds = loopdeck.simulate(folder, text, schedule.stop, probes=("v(ph4)",), wave_name="lag.txt")
+    rises = loopdeck.edges(waves, "v(ph4)", setting.vdd)
+    lags = []
+    for step, (before, after) in zip(schedule.steps, schedule.windows):
+        lag, first, second = tuning.tuning_lag(rises, step, before, after)
+        lags.append(lag)
+        print(f"tuning_lag_ps = {lag * 1e12:.1f}")
+    print(f"tuning_gain_mhz_per_v = {(second - first) / -LAG_VOLTS / 1e6:.1f}")
+    print(f"lag_run_minutes = {seconds / 60:.2f}")
+    return float(np.mean(lags))
 
 
 def configured_corners(arguments):
     """Corners given the two-run pair (--pair) and those where the loop is compared with the model (--compare).
 
-    Every other corner gets the whole transistor run. An empty list is written as none.
+    Every other corner gets the whole transistor run. An empty list is written as none. The model
+    is compared with the check's steps, so a compared corner must have the pair.
     """
     options = dict(zip(arguments[::2], arguments[1::2]))
     if len(arguments) != 4 or set(options) != {"--pair", "--compare"}:
         sys.exit("loop: usage: loop.py --pair none|CORNER[,CORNER...] --compare none|CORNER[,CORNER...]")
-    return [[] if options[key] == "none" else options[key].split(",") for key in ("--pair", "--compare")]
+    pair, compare = [[] if options[key] == "none" else options[key].split(",") for key in ("--pair", "--compare")]
+    if not set(compare) <= set(pair):
+        sys.exit("loop: a corner compared with the model must have the two-run pair")
+    return pair, compare
 
 
 def step_run(setting, name, title, band, trim, vctrl, lag, settle, zero=None, oscillator=None, save=()):
@@ -161,9 +204,9 @@ def settled(references, phases):
     return True
 
 
-def print_power(waves, setting, window):
-    avdd = loopdeck.supply_power(waves, "i(vavdd)", setting.vdd, window)
-    dvdd = loopdeck.supply_power(waves, "i(vdvdd)", setting.dvdd, window)
+def print_power(waves, setting, window, end=None):
+    avdd = loopdeck.supply_power(waves, "i(vavdd)", setting.vdd, window, end)
+    dvdd = loopdeck.supply_power(waves, "i(vdvdd)", setting.dvdd, window, end)
     print(f"power_avdd_mw = {avdd * 1e3:.3f}")
     print(f"power_dvdd_mw = {dvdd * 1e3:.3f}")
     print(f"power_mw = {(avdd + dvdd) * 1e3:.3f}")
@@ -184,15 +227,115 @@ def whole_run(setting, corner, values):
     return band, trim, model_vctrl, phases
 
 
-def pair_run(setting, corner, values):
-    """The settling run with the oscillator and dividers behavioural, fitted at this corner,
-    then ten reference cycles on transistors alone from its settled state."""
+def check_run(setting, name, title, band, trim, vctrl, aligned, sign, after=CHECK_CYCLES):
+    """The whole loop on transistors from vctrl with the pump on from the start, the reference's
+    edges a period apart from `aligned` on, and fb minus the reference stepped by sign x CHECK_STEP
+    after the flat cycles. With `after` = 0 the run ends at the step."""
+    step_index = CHECK_SETTLE + CHECK_FLAT
+    cycles = step_index + after
+    edges = aligned + PERIOD * np.arange(cycles)
+    # fb lags more when the reference comes earlier
+    edges[step_index:] -= sign * CHECK_STEP
+    stop = aligned + cycles * PERIOD
+    waves, seconds = setting.run(name, title, band, trim, vctrl, stop, pump_enable_at=0, reference_edges=edges,
+                                 reference_high=True, save=("i(vavdd)", "i(vdvdd)"))
+    references, phases = loopdeck.phases(waves, setting.vdd, setting.dvdd, aligned - PERIOD / 4, stop)
+    np.savetxt(setting.folder / f"{name}_phases.txt", np.column_stack([references, phases]),
+               header="reference_edge_s fb_minus_reference_s")
+    if references.size != cycles:
+        raise WaveformError(f"the {name} run has {references.size} reference edges, not {cycles}")
+    if after == 0:
+        return {"minutes": seconds / 60, "trend": lock.trend(phases[CHECK_SETTLE:]),
+                "phase": float(np.mean(phases[CHECK_SETTLE:]))}
+    response, slope = lock.step_response(phases, step_index, CHECK_CYCLES, CHECK_FLAT)
+    fb_edges = (references + phases)[step_index:]
+    counts = loopdeck.fb_counts(loopdeck.edges(waves, "v(clkout)", setting.vdd), fb_edges)
+    return {"waves": waves, "minutes": seconds / 60, "response": response, "trend": slope, "counts": counts,
+            "step_edge": references[step_index]}
+
+
+def check_start(setting, band, trim, oscillator, settled_vctrl, static):
+    """vctrl and zero at the check's start, and the time of its first reference edge.
+
+    One run of the whole loop with the pump off gives the transistor ring's frequency at the
+    settling run's mean vctrl, and the start is moved from there along the fit's local gain to
+    the target. The pump runs from the operating point, because raising pump_en puts about
+    10 fC onto vctrl, and the reference stands high until half a period before its first
+    edge, because the detector comes up with DN held at an operating point with the reference
+    low (doc/failures/loop-check-start.md). A second short run from that start, with the
+    reference held high, gives fb's first edge more than half a period in, and the reference's
+    first edge leads it by the settled phase.
+    """
+    measured = ring_frequency(setting, band, settled_vctrl, name="check_offset", start=OFFSET_FROM, stop=OFFSET_STOP)
+    gain = oscillator["gain"] + 2 * oscillator["curvature"] * (settled_vctrl - oscillator["centre"])
+    start = settled_vctrl + (TARGET_HZ - measured) / gain
+    print(f"check_offset_ppm = {(measured / TARGET_HZ - 1) * 1e6:.1f}")
+    print(f"check_start_vctrl_v = {start:.6f}")
+    waves, _ = setting.run("check_phase", "fb's first edge with the pump on and the reference held high", band, trim,
+                           start, 2 * PERIOD, pump_enable_at=0, reference_high=True)
+    rises = loopdeck.edges(waves, "v(fb)", setting.vdd)
+    rises = rises[rises > static + PERIOD / 2 + 2 * EDGE]
+    if rises.size == 0:
+        raise WaveformError("fb has no edge in the first reference period of the check")
+    print(f"check_first_fb_ns = {rises[0] * 1e9:.3f}")
+    return start, rises[0], measured, gain
+
+
+def static_phase(setting, band, trim, start, first_fb, settled):
+    """The transistor loop's own static phase, where its phase stays flat from the check's start.
+
+    The settling run's static phase differs from the whole transistor loop's by some ps, and
+    each ps of difference makes the phase drift by about 0.1 ps a cycle. Two runs of the flat
+    cycles alone, with the reference at the settling run's phase and STATIC_TRIAL ahead of it,
+    give the trend at each, and the phase where the line through them has none.
+    """
+    trials = (settled, settled - STATIC_TRIAL)
+    runs = two_at_a_time([lambda k=k, phase=phase: check_run(setting, f"static{k}", "the check's flat cycles", band,
+                                                             trim, start, first_fb - phase, 0, after=0)
+                          for k, phase in enumerate(trials)])
+    for k, run in enumerate(runs):
+        print(f"static{k}_phase_ps = {run['phase'] * 1e12:.1f}")
+        print(f"static{k}_trend_ps_per_cycle = {run['trend'] * 1e12:.3f}")
+        print(f"static{k}_run_minutes = {run['minutes']:.1f}")
+    (first_trend, second_trend), (first, second) = [run["trend"] for run in runs], [run["phase"] for run in runs]
+    if not second_trend > first_trend:
+        raise WaveformError("the check's trend does not grow as the reference comes later, so the loop does not "
+                            "pull towards a static phase")
+    phase = first - first_trend * (second - first) / (second_trend - first_trend)
+    print(f"check_static_phase_ps = {phase * 1e12:.1f}")
+    return phase
+
+
+def print_check(runs, setting):
+    for kind, run in runs.items():
+        print(f"check_{kind}_run_minutes = {run['minutes']:.1f}")
+        print(f"check_{kind}_trend_ps_per_cycle = {run['trend'] * 1e12:.3f}")
+        print(f"check_{kind}_step_ps = {run['response'][0] * 1e12:.1f}")
+        print(f"check_{kind}_final_ps = {run['response'][-1] * 1e12:.1f}")
+    print(f"check_flat_ps_per_cycle = {max(abs(run['trend']) for run in runs.values()) * 1e12:.3f}")
+    lag, lead = runs["lag"]["response"], runs["lead"]["response"]
+    print(f"check_correction_ps = {(lag[0] - lag[-1]) * 1e12:.1f}")
+    print(f"check_lead_correction_ps = {(lead[-1] - lead[0]) * 1e12:.1f}")
+    for run in runs.values():
+        for count in run["counts"]:
+            print(f"fb_count = {count}")
+    # the flat cycles before the lag step, locked at 600 MHz
+    print_power(runs["lag"]["waves"], setting, 5 * PERIOD, runs["lag"]["step_edge"] - PERIOD / 4)
+
+
+def pair_run(setting, corner, values, compared):
+    """The settling run with the oscillator and dividers behavioural, fitted at this corner, then
+    the check on transistors alone from its settled state, one run for each sign of step, and
+    where compared, the model against the check's steps."""
     band, trim, vctrl, model_vctrl, oscillator = fit_oscillator(setting, values)
 
-    # settling run
-    waves, seconds, references, phases = step_run(
-        setting, "settling", "closed loop at N = 12, oscillator and dividers behavioural", band, trim, vctrl,
-        INITIAL_LEAD, SETTLE[corner], oscillator=oscillator, save=("v(xpll.zero)",))
+    # settling run, beside the near-lock measurement for the model
+    jobs = [lambda: step_run(setting, "settling", "closed loop at N = 12, oscillator and dividers behavioural", band,
+                             trim, vctrl, INITIAL_LEAD, SETTLE[corner], oscillator=oscillator, save=("v(xpll.zero)",))]
+    if compared:
+        jobs.append(lambda: near_lock_values(model_bench.Setting(), band, trim, vctrl))
+    results = two_at_a_time(jobs)
+    waves, seconds, references, phases = results[0]
     print(f"settling_run_minutes = {seconds / 60:.1f}")
     reach = np.abs(waves["v(xpll.vctrl)"] - oscillator["centre"]).max()
     if reach > FIT_SPAN:
@@ -203,27 +346,135 @@ def pair_run(setting, corner, values):
     for name, value in loopdeck.settled_figures(waves, setting.vdd, waves["time"][-1], outputs=outputs).items():
         print(f"{name} = {value:.4f}")
 
-    # check run, from the settled vctrl and zero with fb lagging CHECK_STEP more than it settled
+    # check runs, from a flat phase at the settled vctrl and phase
     tail = waves["time"] > waves["time"][-1] - 20 * PERIOD
-    start_vctrl = float(np.mean(waves["v(xpll.vctrl)"][tail]))
-    start_zero = float(np.mean(waves["v(xpll.zero)"][tail]))
-    lag = lock.final_phase(phases) + CHECK_STEP
-    check, seconds, references, check_phases = step_run(
-        setting, "check", "ten reference cycles at N = 12 on transistors, from lock", band, trim, start_vctrl,
-        lag, CHECK_CYCLES * PERIOD, zero=start_zero, save=("i(vavdd)", "i(vdvdd)"))
-    print(f"check_run_minutes = {seconds / 60:.1f}")
-    if check_phases.size != CHECK_CYCLES or np.any(np.isnan(check_phases)):
-        sys.exit(f"loop: the check run has {np.count_nonzero(~np.isnan(check_phases))} fb edges near the "
-                 f"reference in {check_phases.size} cycles, not {CHECK_CYCLES}")
-    print(f"check_initial_phase_ps = {check_phases[0] * 1e12:.1f}")
-    print(f"check_final_phase_ps = {check_phases[-1] * 1e12:.1f}")
-    print(f"check_correction_ps = {(check_phases[0] - check_phases[-1]) * 1e12:.1f}")
-    fb_edges = references + check_phases
-    for count in loopdeck.fb_counts(loopdeck.edges(check, "v(clkout)", setting.vdd), fb_edges):
-        print(f"fb_count = {count}")
-    print_power(check, setting, 5 * PERIOD)
-    return band, trim, model_vctrl, phases
+    settled_vctrl = float(np.mean(waves["v(xpll.vctrl)"][tail]))
+    static = lock.final_phase(phases)
+    start, first_fb, measured, gain = check_start(setting, band, trim, oscillator, settled_vctrl, static)
+    static = static_phase(setting, band, trim, start, first_fb, static)
+    aligned = first_fb - static
+    title = "the whole loop at N = 12 on transistors from lock, with a phase step"
+    checks = two_at_a_time([lambda name=name, sign=sign: check_run(setting, f"check_{name}", title, band, trim, start,
+                                                                   aligned, sign)
+                            for name, sign in (("lag", 1), ("lead", -1))])
+    runs = dict(zip(("lag", "lead"), checks))
+    print_check(runs, setting)
 
+    if compared:
+        model_values = parameters_near_lock(values, results[1], band, settled_vctrl, measured, gain, oscillator)
+        parameters = setting.folder / "model_parameters.txt"
+        model_parameters.write(parameters, model_values)
+        compare_model(setting, parameters, band, trim, start, static, runs)
+
+
+def compare_model(setting, parameters, band, trim, start, static, runs):
+    """The model from the check's start state through the same steps, each from its own flat phase."""
+    steps = {MODEL_FLAT_CYCLES: CHECK_STEP, 2 * MODEL_FLAT_CYCLES: -CHECK_STEP}
+    cycles = 2 * MODEL_FLAT_CYCLES + CHECK_CYCLES
+    references, phases = model_runs.check_steps(parameters, N, band, trim, start, static, steps, cycles,
+                                                setting.folder / "model_check")
+    np.savetxt(setting.folder / "model_phases.txt", np.column_stack([references, phases]),
+               header="reference_edge_s fb_minus_reference_s")
+    gaps = []
+    for kind, index in (("lag", MODEL_FLAT_CYCLES), ("lead", 2 * MODEL_FLAT_CYCLES)):
+        response, slope = lock.step_response(phases, index, CHECK_CYCLES, CHECK_FLAT)
+        print(f"model_{kind}_trend_ps_per_cycle = {slope * 1e12:.3f}")
+        print(f"model_{kind}_flat_phase_ps = {np.mean(phases[index - CHECK_FLAT:index]) * 1e12:.1f}")
+        print(f"model_{kind}_final_ps = {response[-1] * 1e12:.1f}")
+        gaps.append(lock.response_gap(runs[kind]["response"], response, CHECK_STEP))
+        print(f"agreement_{kind}_pct = {gaps[-1]:.2f}")
+    print(f"agreement_pct = {max(gaps):.2f}")
+
+
+class TimingAtTwelve(blocks.Timing):
+    """The timing deck's schedule at N = 12 alone, the loop bench's only modulus."""
+
+    def __init__(self):
+        super().__init__()
+        self.moduli = ((12, 0.0),)
+        self.stop = blocks.MODULUS_SPAN
+        self.references = 4e-9 + PERIOD * np.arange(int((self.stop - 4e-9) / PERIOD))
+
+
+def near_lock_values(block_setting, band, trim, held):
+    """The model's entries that the forced comparison uses near lock, from four short runs one
+    after another: the detector and pump at the chosen trim code with vctrl held at the lock
+    voltage, the pump's currents, fb's and the reference buffer's delays at N = 12, and the filter."""
+    models, top = block_setting.models, block_setting.top
+    vdd, dvdd, folder = block_setting.vdd, block_setting.dvdd, block_setting.folder
+    sweep, timing = blocks.Sweep(), TimingAtTwelve()
+    decks = {"detector": loopdeck.detector_deck_at_trim(models, top, sweep, held, trim),
+             "timing": blocks.timing_deck(models, top, timing),
+             "static": blocks.static_deck(models),
+             "filter": loopdeck.filter_deck(models, top)}
+    started = model_bench.child_minutes()
+    for name, text in decks.items():
+        model_bench.spice(folder / name, text)
+
+    row = blocks.read_row(folder / "static/pump.txt", [f"i(vup{code})" for code in range(8)] +
+                          ["i(vbleed)", "i(vzassistup)", "i(vzassistdn)"])
+    icp, bleed, assist_up, assist_dn = blocks.pump_currents(row)
+    unit = icp[model_parameters.DETECTOR_TRIM]
+    values = {f"icp_a_{code}": current for code, current in enumerate(icp)}
+    values["bleed_ratio"] = bleed / unit
+    values["assist_ratio"] = (assist_up + assist_dn) / 2 / unit
+
+    waves = read_wrdata(folder / "timing/timing.txt")
+    values["refbuf_rise_s"], values["refbuf_fall_s"] = blocks.refbuf_delays(waves, dvdd, vdd)
+    duties, values["fb_rise_s"], values["fb_fall_s"] = blocks.divider_figures(waves, timing, vdd, dvdd)
+    values[f"fb_duty_{model_parameters.MODULUS[N]}"] = duties[N]
+
+    # The model holds the table at trim code 3 and scales it by Icp, so the charges measured at
+    # the chosen code are scaled back to code 3, and the model meets them at that code exactly.
+    waves = read_wrdata(folder / "detector/detector.txt", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"])
+    detector = blocks.detector_figures(waves, sweep, vdd, bleed * icp[trim] / unit)
+    for name in ("up_set_s", "up_clear_s", "dn_set_s", "dn_clear_s", "pulse_min_s", "up_q0_c", "dn_q0_c"):
+        values[name] = detector[name]
+    values["up_slope"] = detector["up_current"] / icp[trim]
+    values["dn_slope"] = detector["dn_current"] / icp[trim]
+    for k, (phase, charge) in enumerate(zip(detector["phases"], detector["charges"])):
+        values[f"detector_phase_s_{k}"], values[f"detector_charge_c_{k}"] = phase, charge * unit / icp[trim]
+
+    row = blocks.read_row(folder / "filter/filter.txt", ["gv", "bv", "gz", "bz"])
+    values["r1_ohm"], values["c0_f"], values["c2_f"] = blocks.filter_values(row)
+    print(f"near_lock_minutes = {model_bench.child_minutes() - started:.2f}")
+    return values
+
+
+def parameters_near_lock(oscillator_values, near, band, settled_vctrl, measured, gain, oscillator):
+    """The model's parameter file for the forced comparison.
+
+    The comparison holds band, trim and N = 12 and selects no tap, so it reads the filter, the
+    detector and pump, the delays at N = 12, the tuning lag and the chosen band near lock. The
+    chosen band's curve passes through the transistor ring's frequency at the settling run's
+    mean vctrl, from the check's offset run, and runs FIT_SPAN either side along the three-point
+    fit. The vctrl grid is moved to hold those three points, and the rest of every band's curve,
+    with the ring's start and the output buffer's delay, comes from the two oscillator runs that
+    give the presets, interpolated onto that grid. The entries that the comparison never reads,
+    the taps and fb's duty at N = 8 and 10, are the model's typical values at tt from the model
+    bench (see doc/model.md), not measured at this corner.
+    """
+    vdd = oscillator_values["avdd_v"]
+    values = dict(near)
+    typical = model_parameters.typical()
+    for name in ("tap_v_0", "tap_v_1", "tap_v_2", "tap_vctrl_tau_s", "tap_zero_tau_s", "fb_duty_0", "fb_duty_1"):
+        values[name] = typical[name]
+    for name in ("avdd_v", "ring_start_s", "clkout_delay_s"):
+        values[name] = oscillator_values[name]
+    grid = np.array([0, vdd / 4, settled_vctrl - FIT_SPAN, settled_vctrl, settled_vctrl + FIT_SPAN, 3 * vdd / 4, vdd])
+    if np.any(np.diff(grid) <= 0):
+        raise ValueError(f"the lock voltage {settled_vctrl:.4f} V lies within {FIT_SPAN} V of a tap")
+    offsets = grid[2:5] - settled_vctrl
+    for k, volts in enumerate(grid):
+        values[f"ring_v_{k}"] = float(volts)
+    for code in range(model_parameters.BANDS):
+        curve = np.interp(grid, *model_parameters.band_curve(oscillator_values, code))
+        if code == band:
+            curve[2:5] = measured + gain * offsets + oscillator["curvature"] * offsets ** 2
+        for k, hz in enumerate(curve):
+            values[f"ring_hz_{code}_{k}"] = float(hz)
+    values["tuning_tau_s"] = oscillator["lag"]
+    return values
 
 def main():
     setting = Setting()
@@ -231,32 +482,21 @@ def main():
     pair, compare = configured_corners(sys.argv[1:])
     started = time.monotonic()
 
-    # Every block is measured for the model only where the run is compared with it; elsewhere
-    # the band curves alone give the presets.
-    if corner in compare:
-        values, _, _ = model_bench.measure_blocks(model_bench.Setting())
-        parameters = setting.folder / "model_parameters.txt"
-        model_parameters.write(parameters, values)
-    else:
-        values = model_bench.measure_oscillator(model_bench.Setting())
+    # The band curves give the presets. Where the loop is compared with the model, the pair run
+    # measures what the comparison uses near lock besides.
+    values = model_bench.measure_oscillator(model_bench.Setting())
     if corner in pair:
-        band, trim, model_vctrl, phases = pair_run(setting, corner, values)
+        pair_run(setting, corner, values, corner in compare)
     else:
-        band, trim, model_vctrl, phases = whole_run(setting, corner, values)
-
-    # The model starts from its own lock voltage on the measured curve, as the loop starts
-    # from its own, so both see the same phase step and no frequency step.
-    if corner in compare:
-        _, model_phases = model_runs.step_response(parameters, N, band, trim, model_vctrl, INITIAL_LEAD,
-                                                   setting.folder / "model_step", settle=SETTLE[corner])
-        np.savetxt(setting.folder / "model_phases.txt", model_phases, header="model fb_minus_reference_s")
-        print(f"model_phase_error_ps = {lock.final_phase(model_phases) * 1e12:.2f}")
-        print(f"agreement_pct = {lock.response_gap(phases, model_phases, INITIAL_LEAD):.2f}")
+        whole_run(setting, corner, values)
 
     loads = presets.device_count(CLOCK_PIN.read_text(), "flop_clock_pin") * 8
     pll = presets.device_count(setting.netlist.read_text() + TOP.read_text(), "tapro_pll")
     print(f"devices = {pll + loads}")
     print(f"bench_minutes = {(time.monotonic() - started) / 60:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"bench_cpu_minutes = {(usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,17 @@
 * Tapro top for the loop's settling run: oscillator and dividers behavioural, the rest on transistors
 .subckt tapro_pll_settling avdd vss refin en pump_en assist_up assist_dn t0 t1 t2 sel_lo sel_mid sel_hi fb ref
-+ n=12 fref=50e6 centre=0.6 fcentre=600e6 gain=1e9 curvature=0 duty=0.5 edge=80e-12
++ n=12 fref=50e6 centre=0.6 fcentre=600e6 gain=1e9 curvature=0 duty=0.5 edge=80e-12 lag=1e-12
+
+* The ring follows vctrl through a first-order lag, measured on the transistor ring by the
+* loop bench, as the band legs' V-to-I and the tune node delay it.
+btuned vss tuned i=(v(vctrl,vss)-v(tuned,vss))/{lag}
+ctuned tuned vss 1
 
 * The ring's frequency is the loop bench's quadratic fit about centre, from three transistor
 * runs of the whole oscillator with its real load. fb's phase is fref x time plus the
 * integral of f/n - fref, in cycles of fb, so the integrator holds a fraction of a cycle and
 * keeps its precision over the run.
-bslip vss slip i={1/n}*({fcentre} + {gain}*(v(vctrl,vss)-{centre}) + {curvature}*(v(vctrl,vss)-{centre})^2) - {fref}
+bslip vss slip i={1/n}*({fcentre} + {gain}*(v(tuned,vss)-{centre}) + {curvature}*(v(tuned,vss)-{centre})^2) - {fref}
 cslip slip vss 1
 
 * fb high for duty of each cycle, rising where fb's phase passes a whole cycle. Its edge

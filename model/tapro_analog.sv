@@ -85,6 +85,12 @@ module tapro_analog (
     real fb_rise_s = 6.58524e-10;
     real fb_fall_s = 7.06882e-10;
     real fb_duty [3] = '{0.5023, 0.5024, 0.5024};
+    // The ring follows vctrl through a first-order lag of this time constant, as the band legs'
+    // V-to-I and the tune node delay it on transistors. The model bench does not measure it yet,
+    // so the typical set leaves the lag out.
+    real tuning_tau_s = 0.0;
+    // vctrl as the ring sees it, lagged from the vctrl at the start of each interval
+    real tuned_v = 0.0;
 
     // parameter file, and a preset of vctrl and C0 for benches that start near lock
     initial begin : read_parameters
@@ -95,6 +101,7 @@ module tapro_analog (
         if ($value$plusargs("tapro_vctrl=%f", preset)) begin
             vctrl = preset;
             zero = preset;
+            tuned_v = preset;
         end
         if ($value$plusargs("tapro_params=%s", path)) begin
             file = $fopen(path, "r");
@@ -141,6 +148,7 @@ module tapro_analog (
         else if (name == "clkout_delay_s") clkout_delay_s = value;
         else if (name == "fb_rise_s") fb_rise_s = value;
         else if (name == "fb_fall_s") fb_fall_s = value;
+        else if (name == "tuning_tau_s") tuning_tau_s = value;
         else begin
             found = 1'b0;
             for (int code = 0; code < 8; code++) begin
@@ -197,6 +205,7 @@ module tapro_analog (
         dt = now_s() - updated_s;
         updated_s = now_s();
         if (dt <= 0.0) return;
+        tuned_v = tuning_tau_s > 0.0 ? vctrl + (tuned_v - vctrl) * $exp(-dt / tuning_tau_s) : vctrl;
         if (forcing >= 0) begin
             vctrl = tap_v[forcing] + (vctrl - tap_v[forcing]) * $exp(-dt / tap_vctrl_tau_s);
             zero = tap_v[forcing] + (zero - tap_v[forcing]) * $exp(-dt / tap_zero_tau_s);
@@ -336,9 +345,10 @@ module tapro_analog (
     endfunction
 
     function automatic real ring_frequency();
-        real middle;
+        real middle, tuned;
         middle = band_hz(int'(band), avdd_v / 2.0);
-        return frequency_scale * (middle + tuning_scale * (band_hz(int'(band), vctrl) - middle));
+        tuned = tuning_tau_s > 0.0 ? tuned_v : vctrl;
+        return frequency_scale * (middle + tuning_scale * (band_hz(int'(band), tuned) - middle));
     endfunction
 
     logic ring = 1'b0;

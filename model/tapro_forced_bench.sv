@@ -36,6 +36,7 @@ module tapro_forced_bench;
         void'($value$plusargs("pump_ns=%f", pump_ns));
         void'($value$plusargs("stop_ns=%f", stop_ns));
         if ($value$plusargs("modulation=%s", path)) source.open_modulation(path);
+        if ($value$plusargs("steps=%s", path)) source.open_steps(path);
         en = 1'b1;
     end
 

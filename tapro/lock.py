@@ -104,3 +104,31 @@ def response_gap(first, second, step):
     if np.any(np.isnan(first[:cycles])) or np.any(np.isnan(second[:cycles])):
         raise WaveformError("a phase-step response has a cycle without an fb edge")
     return float(100 * np.max(np.abs(first[:cycles] - second[:cycles])) / abs(step))
+
+
+def trend(phases):
+    """Slope of a least-squares line through phases taken one reference cycle apart, per cycle."""
+    phases = np.asarray(phases, float)
+    if phases.size < 3:
+        raise WaveformError(f"{phases.size} phases are too few for a trend")
+    if np.any(np.isnan(phases)):
+        raise WaveformError("a cycle without an fb edge lies where the phase must be flat")
+    return float(np.polyfit(np.arange(phases.size), phases, 1)[0])
+
+
+def step_response(phases, step_index, cycles=10, flat=6):
+    """The response to a phase step from the flat phase before it.
+
+    Returns fb minus reference at the step's edge and the `cycles` - 1 edges after it, less the
+    mean of the `flat` phases before the step, and the trend of those flat phases per cycle.
+    """
+    phases = np.asarray(phases, float)
+    if step_index < flat or step_index + cycles > phases.size:
+        raise WaveformError(f"the run holds {phases.size} cycles, too few for {flat} flat cycles before a step at "
+                            f"cycle {step_index} and {cycles} after it")
+    before = phases[step_index - flat:step_index]
+    slope = trend(before)
+    response = phases[step_index:step_index + cycles] - np.mean(before)
+    if np.any(np.isnan(response)):
+        raise WaveformError("a cycle after the step has no fb edge near the reference")
+    return response, slope

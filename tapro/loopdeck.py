@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lock
+from . import blocks, lock
 from .presets import REFERENCE_HZ
 from .waves import WaveformError, crossings, frequency, mean_over, read_wrdata
 
@@ -20,18 +20,25 @@ SETTLE = {"tt": 2.4e-6, "ss": 2.4e-6, "ff": 3.4e-6}
 INITIAL_LEAD = 0.5e-9
 EDGE = 100e-12
 NSEL = {"s0": 0, "s1": 1}
+# the lag deck's vctrl edge, and a time step of 200 a period of the ring at 600 MHz
+LAG_EDGE = 20e-12
+LAG_STEP = 1 / (200 * TARGET_HZ)
 PROBES = ("v(clkout)", "v(fb)", "v(refin)", "v(xpll.vctrl)")
 
 
 def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_delay=None,
-         extra_pulse_at=None, flops=True, ring_kick=True, save=(), zero=None, oscillator=None):
+         extra_pulse_at=None, flops=True, ring_kick=True, save=(), zero=None, oscillator=None,
+         reference_edges=None, reference_high=False):
     """A deck of tapro_pll with its output load, the codes held by sources and vctrl preset.
 
     models are the lines that bring in the corner's models, the leaves and the top. The
     reference stays low until reference_delay when that is given, so a run matches a run
-    without reference until then. zero is the filter's inner node at the start, vctrl unless
-    given. With oscillator, a dict of tapro_pll_settling's parameters, the deck holds that
-    top in place of tapro_pll, with no clkout and so no output load.
+    without reference until then. reference_edges, where given in its place, are the times
+    at which each rising edge of the reference crosses mid-swing. With reference_high the
+    reference stands high from the start until half a period before its first rising edge,
+    or throughout where no edge is given. zero is the filter's inner
+    node at the start, vctrl unless given. With oscillator, a dict of tapro_pll_settling's
+    parameters, the deck holds that top in place of tapro_pll, with no clkout and so no output load.
     """
     codes = {f"b{k}": band >> k & 1 for k in range(3)} | {f"t{k}": trim >> k & 1 for k in range(3)}
     codes |= NSEL | {"sel_lo": 0, "sel_mid": 0, "sel_hi": 0, "assist_up": 0, "assist_dn": 0, "en": 1}
@@ -39,12 +46,18 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
     lines += [f"v{name} {name} 0 {'{dvdd}' if bit else 0}" for name, bit in codes.items()]
     if pump_enable_at is None:
         lines.append("vpump_en pump_en 0 0")
+    elif pump_enable_at <= 0:
+        lines.append("vpump_en pump_en 0 {dvdd}")
     else:
         lines.append(f"vpump_en pump_en 0 pwl(0 0 {pump_enable_at:.6e} 0 {pump_enable_at + EDGE:.6e} {{dvdd}})")
 
     lines.append("* reference through 50 ohm with 100 ps edges")
     width = PERIOD / 2 - EDGE
-    if reference_delay is None:
+    if reference_edges is not None:
+        lines.append(f"vrefsource refsource 0 {reference_pwl(reference_edges, reference_high)}")
+    elif reference_high:
+        lines.append("vrefsource refsource 0 {dvdd}")
+    elif reference_delay is None:
         lines.append("vrefsource refsource 0 0")
     else:
         lines.append(f"vrefsource refsource 0 pulse(0 {{dvdd}} {reference_delay:.6e} {EDGE:.1e} {EDGE:.1e} {width:.6e} {PERIOD:.6e})")
@@ -72,13 +85,13 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
     # A transistor ring needs one phase preset, without which its operating point does not
     # converge. The settling run's fb starts on the ideal clock.
     if oscillator is not None:
-        kick = " v(xpll.slip)=0"
+        kick = f" v(xpll.slip)=0 v(xpll.tuned)={vctrl:.6f}"
     else:
         kick = " v(xpll.ph0)=0" if ring_kick else ""
     probes = probe_names(oscillator is not None, save)
     zero = vctrl if zero is None else zero
     lines += [
-        f".ic v(xpll.vctrl)={vctrl:.4f} v(xpll.zero)={zero:.4f}{kick}",
+        f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.zero)={zero:.6f}{kick}",
         ".save " + " ".join(probes),
         ".control",
         "set num_threads=1",
@@ -92,13 +105,33 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
     return "\n".join(lines) + "\n"
 
 
+def reference_pwl(edges, start_high=False):
+    """The reference's source as a PWL of 100 ps edges, high for half a period less an edge
+    from each rising edge, so that it matches the pulse source wherever the edges lie a period
+    apart. With start_high it stands high from the start and falls half a period before the first edge."""
+    edges = np.asarray(edges, float)
+    first = EDGE + (PERIOD / 2 if start_high else 0)
+    if edges.size == 0 or edges[0] < first or np.any(np.diff(edges) < PERIOD / 2 + 2 * EDGE):
+        raise ValueError("reference edges must start after one edge time, and half a period more where the "
+                         "reference starts high, and lie over half a period apart")
+    points = ["0 0"]
+    if start_high:
+        fall = edges[0] - PERIOD / 2
+        points = ["0 {dvdd}", f"{fall - EDGE / 2:.6e} {{dvdd}}", f"{fall + EDGE / 2:.6e} 0"]
+    for edge in edges:
+        high = edge + EDGE / 2 + PERIOD / 2 - EDGE
+        points += [f"{edge - EDGE / 2:.6e} 0", f"{edge + EDGE / 2:.6e} {{dvdd}}",
+                   f"{high:.6e} {{dvdd}}", f"{high + EDGE:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def probe_names(settling=False, save=()):
     """Waveforms that a closed-loop run writes, PROBES and those saved besides; a settling run has
     fb's phase slip in place of clkout."""
     return (*(("v(xpll.slip)", *PROBES[1:]) if settling else PROBES), *save)
 
 
-def simulate(folder, text, stop, environment=None, probes=PROBES):
+def simulate(folder, text, stop, environment=None, probes=PROBES, wave_name="wave.txt"):
     """Run one deck in its own folder; the waveforms and the wall-clock seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -109,7 +142,7 @@ def simulate(folder, text, stop, environment=None, probes=PROBES):
     seconds = time.monotonic() - started
     if result.returncode != 0:
         raise WaveformError(f"ngspice failed in {folder}, see run.log")
-    waves = read_wrdata(folder / "wave.txt", probes)
+    waves = read_wrdata(folder / wave_name, probes)
     if waves["time"][-1] < stop * (1 - 1e-6):
         raise WaveformError(f"ngspice stopped at {waves['time'][-1]:.4g} s in {folder}, before {stop:.4g} s")
     return waves, seconds
@@ -175,12 +208,72 @@ def settled_figures(waves, vdd, stop, window=20 * PERIOD, outputs=None):
     }
 
 
-def supply_power(waves, source, volts, window=20 * PERIOD):
-    """Power drawn through a supply source over the last `window` of a run, in watts.
+def supply_power(waves, source, volts, window=20 * PERIOD, end=None):
+    """Power drawn through a supply source over the `window` before `end`, in watts.
 
-    The window ends at the run's last sample, which can fall a rounding error short of the
-    stop time asked of ngspice.
+    Without end, the window ends at the run's last sample, which can fall a rounding error
+    short of the stop time asked of ngspice.
     """
     time = waves["time"]
-    end = time[-1]
+    end = time[-1] if end is None else end
     return -mean_over(time, waves[source], end - window, end) * volts
+
+
+def lag_deck(models, top_text, band, vctrl, step, schedule):
+    """Bias, band legs, ring and buffer with vctrl from a source that steps up by `step` and back.
+
+    schedule holds the times at which the two steps cross their middle. The ring starts from
+    its operating point with one phase preset, as in the closed-loop decks.
+    """
+    up, down = schedule.steps
+    points = [(0.0, vctrl), (up - LAG_EDGE / 2, vctrl), (up + LAG_EDGE / 2, vctrl + step),
+              (down - LAG_EDGE / 2, vctrl + step), (down + LAG_EDGE / 2, vctrl)]
+    lines = [f"* tuning lag of band {band} about {vctrl:.4f} V", *models,
+             "vavdd avdd 0 {vdd}", "ven en 0 {dvdd}",
+             *[f"vb{k} b{k} 0 {'{dvdd}' if band >> k & 1 else 0}" for k in range(3)],
+             "vvctrl vctrl 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")",
+             *blocks.oscillator_lines(top_text),
+             ".ic v(ph0)=0",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran {LAG_STEP:.4e} {schedule.stop:.6e} 0 {LAG_STEP:.4e}",
+             "wrdata lag.txt v(ph4)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class LagSchedule:
+    """Times of the lag deck: the ring settles, the step up and the step back, each followed by
+    `hold` of steady frequency, and the windows over which the steady frequencies are taken."""
+
+    def __init__(self, start=40e-9, hold=50e-9, settle=20e-9):
+        self.steps = (start + hold, start + 2 * hold)
+        self.stop = start + 3 * hold
+        self.windows = [((step - hold + settle / 2, step - 1e-9), (step + settle, step + hold - 1e-9))
+                        for step in self.steps]
+
+
+def detector_deck_at_trim(models, top_text, sweep, vctrl, trim):
+    """The model bench's detector deck with the pump at trim code `trim` in place of its own."""
+    lines, changed = [], 0
+    for line in blocks.detector_deck(models, top_text, sweep, vctrl).splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] in ("vt0", "vt1", "vt2") and words[1] == words[0][1:] and words[2] == "0":
+            bit = trim >> int(words[0][2]) & 1
+            line = f"{words[0]} {words[1]} 0 {'{dvdd}' if bit else 0}"
+            changed += 1
+        lines.append(line)
+    if changed != 3:
+        raise ValueError(f"the detector deck holds {changed} trim sources, not 3")
+    return "\n".join(lines) + "\n"
+
+
+def filter_deck(models, top_text):
+    """The filter's admittances at the model bench's frequency, each node driven with the other held."""
+    lines = ["* filter admittances", *models, "vavdd avdd 0 {vdd}",
+             "xlfv fv fz0 0 tapro_lf", "vfv fv 0 dc {vdd/2} ac 1", "vfz0 fz0 0 {vdd/2}",
+             "xlfz fv0 fz 0 tapro_lf", "vfz fz 0 dc {vdd/2} ac 1", "vfv0 fv0 0 {vdd/2}",
+             *blocks.wire_loads(top_text, {"vctrl": "fv", "zero": "fz"}, "filter"),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"ac lin 1 {blocks.FILTER_HZ:.0f} {blocks.FILTER_HZ:.0f}",
+             "let gv = real(-i(vfv))", "let bv = imag(-i(vfv))", "let gz = real(-i(vfz))", "let bz = imag(-i(vfz))",
+             "wrdata filter.txt gv bv gz bz", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -29,6 +29,9 @@ SCALARS = (
 )
 # Q0 and the detector's table may take either sign, and every other value is a size or a time
 SIGNED = ("up_q0_c", "dn_q0_c", "ring_v_", "detector_phase_s_", "detector_charge_c_")
+# Entries a file may leave out, where the model keeps its typical value. The ring's tuning lag
+# is written by the loop bench alone, and zero leaves it out.
+OPTIONAL = ("tuning_tau_s",)
 
 
 def names():
@@ -48,7 +51,7 @@ def check(values):
     """Raise ValueError unless values holds every name, and only those, with sane numbers."""
     expected = set(names())
     missing = sorted(expected - set(values))
-    extra = sorted(set(values) - expected)
+    extra = sorted(set(values) - expected - set(OPTIONAL))
     if missing:
         raise ValueError(f"model parameters lack {', '.join(missing[:5])}")
     if extra:
@@ -56,7 +59,10 @@ def check(values):
     for name, value in values.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"model parameter {name} is not a finite number: {value!r}")
-        if not name.startswith(SIGNED) and not value > 0:
+        if name in OPTIONAL:
+            if value < 0:
+                raise ValueError(f"model parameter {name} must not be negative, not {value}")
+        elif not name.startswith(SIGNED) and not value > 0:
             raise ValueError(f"model parameter {name} must be positive, not {value}")
     grid = ring_grid(values)
     if grid[0] != 0 or np.any(np.diff(grid) <= 0) or not math.isclose(grid[-1], values["avdd_v"], rel_tol=1e-6):
@@ -73,7 +79,7 @@ def check(values):
 
 def write(path, values):
     check(values)
-    lines = [f"{name} {values[name]:.9g}" for name in names()]
+    lines = [f"{name} {values[name]:.9g}" for name in (*names(), *OPTIONAL) if name in values]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -123,7 +129,7 @@ def typical(path=MODEL):
     """The typical values built into tapro_analog, read from its declarations."""
     text = Path(path).read_text()
     values = {}
-    for name in SCALARS:
+    for name in (*SCALARS, *OPTIONAL):
         match = re.search(rf"^\s*real {name} = ([-+0-9.e]+);", text, flags=re.MULTILINE)
         if not match:
             raise ValueError(f"tapro_analog declares no typical {name}")

@@ -169,3 +169,43 @@ def step_response(parameters, n, band, trim, vctrl, lead, folder, settle=SETTLE,
     references = edges["ref"]
     references = references[(references > enable) & (references < stop - PERIOD / 2)]
     return references, lock.cycle_phases(references, edges["fb"], PERIOD)
+
+
+def check_steps(parameters, n, band, trim, vctrl, phase, steps, cycles, folder, simulator="icarus",
+                pump_lead=1e-9):
+    """fb minus the reference at each reference edge of a run that starts in lock and takes phase steps.
+
+    A first run with the pump off finds the first fb edge after 105 ns. The reference's edge
+    that counts as cycle 0 lies `phase` ahead of it, so that fb lags the reference by `phase`,
+    and the reference runs on a whole number of periods back to its first edge after 10 ns.
+    The pump is enabled pump_lead before cycle 0. steps maps a cycle to a step of fb minus the
+    reference from that cycle on, made by moving the reference the other way. Returns the
+    reference edges from cycle 0 to cycle `cycles` - 1 and fb minus the reference at each.
+    """
+    folder = Path(folder)
+    command = build(simulator, "tapro_forced_bench", folder)
+    edges = run(command, folder, forced_plusargs(parameters, n, band, trim, vctrl, stop_ns=(FB_AFTER + 2 * PERIOD) * 1e9),
+                log_name="phase.log")
+    later = edges.get("fb", np.array([]))
+    later = later[later > FB_AFTER]
+    if later.size == 0:
+        raise ModelError(f"fb has no edge after {FB_AFTER * 1e9:.0f} ns in {folder}")
+    aligned = later[0] - phase
+    early = int(np.floor((aligned - PRE_ROLL) / PERIOD))
+    first = aligned - early * PERIOD
+    lines = []
+    for cycle in sorted(steps):
+        if not 0 < cycle < cycles:
+            raise ValueError(f"a step at cycle {cycle} lies outside the run's {cycles} cycles")
+        lines.append(f"{cycle + early} {-steps[cycle]:.6e}")
+    (folder / "steps.txt").write_text("\n".join(lines) + "\n")
+    enable = aligned - pump_lead
+    edges = run(command, folder, forced_plusargs(parameters, n, band, trim, vctrl, first_ns=first * 1e9,
+                                                 pump_ns=enable * 1e9, cycles=early + cycles,
+                                                 steps=folder / "steps.txt"))
+    if "ref" not in edges or "fb" not in edges:
+        raise ModelError(f"the bench in {folder} wrote no reference or fb edges")
+    references = edges["ref"][early:]
+    if references.size != cycles:
+        raise ModelError(f"the bench in {folder} wrote {references.size} reference edges from cycle 0, not {cycles}")
+    return references, lock.cycle_phases(references, edges["fb"], PERIOD)

@@ -94,3 +94,36 @@ def pulse_ratio(time, value, level, steady_period):
         raise WaveformError("rising and falling edges do not alternate")
     return float(np.min(np.diff(edges)) / (0.5 * steady_period))
 
+
+
+def _steady_line(edges, window):
+    """Frequency and offset of the line through the edges inside window, numbered as in edges."""
+    edges = np.asarray(edges, float)
+    inside = np.flatnonzero((edges > window[0]) & (edges < window[1]))
+    if inside.size < 5:
+        raise WaveformError(f"{inside.size} edges between {window[0]:.4g} and {window[1]:.4g} s are too few for a frequency")
+    periods = np.diff(edges[inside])
+    if np.ptp(periods) > 0.2 * np.median(periods):
+        raise WaveformError(f"the ring's period is not steady between {window[0]:.4g} and {window[1]:.4g} s")
+    frequency, offset = np.polyfit(edges[inside], inside.astype(float), 1)
+    return float(frequency), float(offset)
+
+
+def tuning_lag(edges, step_at, before, after):
+    """Time constant of the lag from a vctrl step to the ring's frequency, and the frequencies on either side.
+
+    edges are the ring's rising edges, each cycle's, and before and after are windows (start,
+    stop) of steady frequency on either side of the vctrl step at step_at. A line through the
+    edge count against time in each window gives the frequencies f0 and f1. Had the ring
+    answered the step at once, the two lines would meet at step_at, so the cycles that the
+    ring has lost there, over f1 - f0, are the time constant of a first-order lag. It comes
+    out positive for a step of either sign.
+    """
+    if not before[0] < before[1] <= step_at <= after[0] < after[1]:
+        raise ValueError("the windows must lie before and after the step, in order")
+    first, first_offset = _steady_line(edges, before)
+    second, second_offset = _steady_line(edges, after)
+    if abs(second - first) < 1e-4 * first:
+        raise WaveformError(f"the ring moved {second - first:.4g} Hz, too little to time its lag")
+    lost = (first * step_at + first_offset) - (second * step_at + second_offset)
+    return float(lost / (second - first)), first, second

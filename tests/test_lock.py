@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from tapro.lock import cycle_phases, final_phase, locked_cycles, response_gap, settling_time, spur_dbc
+from tapro.lock import (cycle_phases, final_phase, locked_cycles, response_gap, settling_time, spur_dbc,
+                        step_response, trend)
 from tapro.waves import WaveformError
 
 PERIOD = 20e-9
@@ -123,3 +124,40 @@ def test_response_gap_fails_on_a_missing_edge_or_too_few_cycles():
         response_gap(np.append(settling(10), np.nan), settling(11), 500e-12)
     with pytest.raises(WaveformError):
         response_gap(settling(1), settling(1), 500e-12)
+
+
+def test_trend_of_a_known_ramp_in_either_direction():
+    ramp = 100e-12 + 0.8e-12 * np.arange(6)
+    assert trend(ramp) == pytest.approx(0.8e-12)
+    assert trend(ramp[::-1]) == pytest.approx(-0.8e-12)
+    assert trend(np.full(6, 90e-12)) == pytest.approx(0, abs=1e-18)
+
+
+def test_trend_fails_on_a_missing_edge_or_too_few_cycles():
+    with pytest.raises(WaveformError):
+        trend([1e-12, np.nan, 2e-12, 3e-12])
+    with pytest.raises(WaveformError):
+        trend([1e-12, 2e-12])
+
+
+def test_step_response_from_the_flat_phase_before_the_step():
+    flat = 100e-12 + 0.5e-12 * np.arange(8)
+    after = 103e-12 + 100e-12 * 0.8 ** np.arange(10)
+    response, slope = step_response(np.concatenate([flat, after]), 8, cycles=10, flat=6)
+    assert slope == pytest.approx(0.5e-12)
+    # measured from the mean of the six flat phases, 102.25 ps
+    assert response[0] == pytest.approx(100.75e-12)
+    assert response[-1] == pytest.approx(after[-1] - 102.25e-12)
+    lead, _ = step_response(np.concatenate([flat, 206e-12 - after]), 8)
+    assert lead[0] == pytest.approx(3e-12 - 102.25e-12)
+
+
+def test_step_response_needs_its_cycles_and_every_edge():
+    phases = np.full(18, 100e-12)
+    with pytest.raises(WaveformError):
+        step_response(phases, 4)
+    with pytest.raises(WaveformError):
+        step_response(phases, 9)
+    phases[12] = np.nan
+    with pytest.raises(WaveformError):
+        step_response(phases, 8)

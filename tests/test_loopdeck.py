@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from tapro.loopdeck import PERIOD, fb_counts, slip_edges, supply_power
+from tapro import blocks
+from tapro.loopdeck import (PERIOD, detector_deck_at_trim, fb_counts, filter_deck, reference_pwl, slip_edges,
+                            supply_power)
 from tapro.waves import WaveformError
 
 
@@ -52,3 +56,61 @@ def test_counts_need_clock_across_the_fb_edges():
         fb_counts(np.arange(0, 100) * 1.0, [0.5])
     with pytest.raises(WaveformError):
         fb_counts([], [0.5, 12.5])
+
+
+def pwl_levels(source, times):
+    """The PWL source's level at times, with {dvdd} read as 1."""
+    words = source[source.index("(") + 1:source.rindex(")")].replace("{dvdd}", "1").split()
+    points = np.array(words, float).reshape(-1, 2)
+    return np.interp(times, points[:, 0], points[:, 1])
+
+
+def test_reference_edges_cross_mid_swing_where_asked():
+    edges = 10e-9 + PERIOD * np.arange(5)
+    edges[3:] -= 100e-12
+    source = reference_pwl(edges)
+    assert pwl_levels(source, edges) == pytest.approx(np.full(5, 0.5))
+    # high over each first half period, low over the second
+    assert pwl_levels(source, edges + PERIOD / 4) == pytest.approx(np.ones(5))
+    assert pwl_levels(source, edges + 3 * PERIOD / 4) == pytest.approx(np.zeros(5))
+    assert pwl_levels(source, [edges[3] - 60e-12])[0] == pytest.approx(0)
+
+
+def test_reference_edges_must_be_apart_and_after_the_start():
+    with pytest.raises(ValueError):
+        reference_pwl([10e-9, 10e-9 + PERIOD / 4])
+    with pytest.raises(ValueError):
+        reference_pwl([])
+    with pytest.raises(ValueError):
+        reference_pwl([0.0, PERIOD])
+
+
+def test_detector_deck_at_another_trim_code():
+    top = (Path(__file__).resolve().parents[1] / "spice/tapro_pll.spice").read_text()
+    standard = blocks.detector_deck([".include x"], top, blocks.Sweep(), 0.6)
+    for code in (0, 5, 6):
+        text = detector_deck_at_trim([".include x"], top, blocks.Sweep(), 0.6, code)
+        sources = [line for line in text.splitlines() if line.startswith("vt")]
+        assert sources == [f"vt{k} t{k} 0 {'{dvdd}' if code >> k & 1 else 0}" for k in range(3)]
+        assert len(text.splitlines()) == len(standard.splitlines())
+    assert detector_deck_at_trim([".include x"], top, blocks.Sweep(), 0.6, blocks.TRIM_CODE) == standard
+
+
+def test_filter_deck_holds_the_admittance_runs_alone():
+    top = (Path(__file__).resolve().parents[1] / "spice/tapro_pll.spice").read_text()
+    text = filter_deck([".include x"], top)
+    assert "tapro_taps" not in text and "tran" not in text
+    assert text.count("tapro_lf") == 2
+    assert "cvctrlfilter fv 0 30f" in text
+    with pytest.raises(ValueError):
+        filter_deck([".include x"], top.replace("cvctrl vctrl", "cvctrl other"))
+
+
+def test_a_reference_that_starts_high_falls_half_a_period_before_its_first_edge():
+    edges = 12e-9 + PERIOD * np.arange(3)
+    source = reference_pwl(edges, start_high=True)
+    assert pwl_levels(source, [0.0, edges[0] - PERIOD / 2 - 60e-12]) == pytest.approx([1, 1])
+    assert pwl_levels(source, [edges[0] - PERIOD / 2, edges[0]]) == pytest.approx([0.5, 0.5])
+    assert pwl_levels(source, [edges[0] - 1e-9, edges[1] - 1e-9]) == pytest.approx([0, 0])
+    with pytest.raises(ValueError):
+        reference_pwl(edges - 5e-9, start_high=True)

@@ -13,7 +13,7 @@ def case(tmp_path):
 def test_round_trip_of_the_typical_set(case, tmp_path):
     values = model_parameters.read(case)
     assert values == pytest.approx(model_parameters.typical(), rel=1e-8)
-    assert len(values) == len(model_parameters.names())
+    assert len(values) == len(model_parameters.names()) + len(model_parameters.OPTIONAL)
 
 
 def test_band_interpolation_between_grid_points():
@@ -45,6 +45,18 @@ def edited(case, change):
 def test_missing_repeated_unknown_or_garbled_entries_fail(case, change):
     with pytest.raises(ValueError):
         model_parameters.read(edited(case, change))
+
+
+def test_the_tuning_lag_may_be_left_out_but_not_negative(case):
+    lines = case.read_text().splitlines()
+    edited(case, lambda lines: [line for line in lines if not line.startswith("tuning_tau_s ")])
+    assert "tuning_tau_s" not in model_parameters.read(case)
+    case.write_text("\n".join(lines + ["tuning_tau_s 4e-10"]) + "\n")
+    with pytest.raises(ValueError):
+        model_parameters.read(case)
+    edited(case, lambda lines: [line for line in lines if not line.startswith("tuning_tau_s ")] + ["tuning_tau_s -1e-12"])
+    with pytest.raises(ValueError):
+        model_parameters.read(case)
 
 
 def test_the_detector_table_takes_either_sign():

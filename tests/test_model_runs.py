@@ -123,3 +123,36 @@ def test_the_logic_locks_the_model_with_the_calibrations_codes(typical, tmp_path
     references = edges["ref"][edges["ref"] > edges["lock"][0]]
     phases = lock.cycle_phases(references, edges["fb"], PERIOD)
     assert np.nanmax(np.abs(phases)) < PERIOD / 4
+
+
+def test_check_steps_start_flat_and_step_either_way(typical, tmp_path):
+    path, values, vctrl = typical
+    references, phases = model_runs.check_steps(path, N, BAND, TRIM, vctrl, 140e-12, {40: 100e-12, 120: -100e-12}, 130,
+                                                tmp_path / "steps")
+    assert references.size == 130
+    lag, flat = lock.step_response(phases, 40)
+    lead, _ = lock.step_response(phases, 120)
+    assert abs(flat) < 0.1e-12
+    assert lag[0] == pytest.approx(100e-12, abs=1e-12) and lead[0] == pytest.approx(-100e-12, abs=1e-12)
+    assert lag[0] - lag[-1] > 30e-12 and lead[-1] - lead[0] > 30e-12
+    # the reference moves the other way, once at each step
+    assert np.diff(references)[39] == pytest.approx(PERIOD - 100e-12, abs=1e-15)
+    assert np.diff(references)[119] == pytest.approx(PERIOD + 100e-12, abs=1e-15)
+    with pytest.raises(ValueError):
+        model_runs.check_steps(path, N, BAND, TRIM, vctrl, 140e-12, {130: 100e-12}, 130, tmp_path / "late")
+
+
+def test_the_tuning_lag_slows_the_first_correction(typical, tmp_path):
+    """A lag of tau keeps 1 - tau/T (1 - exp(-T/tau)) of the phase that the first pulse's frequency
+    step gains over the period T that follows it."""
+    path, values, vctrl = typical
+    first = {}
+    for tau in (0.0, 10e-9):
+        values["tuning_tau_s"] = tau
+        model_parameters.write(tmp_path / f"lag{tau}.txt", values)
+        phases = model_runs.check_steps(tmp_path / f"lag{tau}.txt", N, BAND, TRIM, vctrl, 140e-12, {20: 100e-12}, 30,
+                                        tmp_path / f"lag{tau}")[1]
+        response = lock.step_response(phases, 20)[0]
+        first[tau] = response[0] - response[1]
+    kept = 1 - 10e-9 / PERIOD * (1 - math.exp(-PERIOD / 10e-9))
+    assert first[10e-9] / first[0.0] == pytest.approx(kept, abs=0.06)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tapro.tuning import best_band, fit_vctrl, kvco_per_f, local_fit, pulse_ratio, vctrl_for
+from tapro.tuning import best_band, fit_vctrl, kvco_per_f, local_fit, pulse_ratio, tuning_lag, vctrl_for
 from tapro.waves import WaveformError
 
 VCTRL = [0.3, 0.45, 0.55, 0.6, 0.65, 0.75, 0.9]
@@ -140,3 +140,39 @@ def test_local_fit_rejects_bad_points():
         local_fit([0.5, 0.6, 0.7], [5e8, float("nan"), 7e8], 0.6)
     with pytest.raises(ValueError):
         fit_vctrl((600e6, 1e9, -1e10), 0.6, 700e6)
+
+
+def lagged_edges(f0, f1, tau, step_at, stop=200e-9):
+    """Rising edges of a ring whose frequency moves from f0 to f1 through a first-order lag of tau from step_at."""
+    time = np.linspace(0, stop, 2000001)
+    after = np.clip(time - step_at, 0, None)
+    cycles = f0 * time + (f1 - f0) * (after - tau * (1 - np.exp(-after / tau)))
+    return np.interp(np.arange(1, np.floor(cycles[-1]) + 1), cycles, time)
+
+
+def test_tuning_lag_of_a_known_first_order_lag_either_way():
+    for f0, f1 in ((600e6, 607e6), (607e6, 600e6)):
+        edges = lagged_edges(f0, f1, 0.6e-9, 100e-9)
+        lag, first, second = tuning_lag(edges, 100e-9, (60e-9, 99e-9), (120e-9, 190e-9))
+        assert lag == pytest.approx(0.6e-9, rel=0.02)
+        assert (first, second) == pytest.approx((f0, f1), rel=1e-7)
+    # twice the lag, twice the phase lost
+    edges = lagged_edges(600e6, 607e6, 1.2e-9, 100e-9)
+    assert tuning_lag(edges, 100e-9, (60e-9, 99e-9), (120e-9, 190e-9))[0] == pytest.approx(1.2e-9, rel=0.02)
+
+
+def test_tuning_lag_of_a_ring_that_answers_at_once_is_nothing():
+    edges = lagged_edges(600e6, 607e6, 1e-15, 100e-9)
+    assert abs(tuning_lag(edges, 100e-9, (60e-9, 99e-9), (120e-9, 190e-9))[0]) < 5e-12
+
+
+def test_tuning_lag_refuses_bad_windows_and_input():
+    edges = lagged_edges(600e6, 607e6, 0.6e-9, 100e-9)
+    with pytest.raises(ValueError):
+        tuning_lag(edges, 100e-9, (120e-9, 190e-9), (60e-9, 99e-9))
+    with pytest.raises(WaveformError):
+        tuning_lag(edges, 100e-9, (98e-9, 99e-9), (120e-9, 190e-9))
+    with pytest.raises(WaveformError):
+        tuning_lag(np.delete(edges, 45), 100e-9, (60e-9, 99e-9), (120e-9, 190e-9))
+    with pytest.raises(WaveformError):
+        tuning_lag(lagged_edges(600e6, 600.01e6, 0.6e-9, 100e-9), 100e-9, (60e-9, 99e-9), (120e-9, 190e-9))
