@@ -297,12 +297,14 @@ def static_phase(setting, band, trim, start, first_fb, settled):
         print(f"static{k}_phase_ps = {run['phase'] * 1e12:.1f}")
         print(f"static{k}_trend_ps_per_cycle = {run['trend'] * 1e12:.3f}")
         print(f"static{k}_run_minutes = {run['minutes']:.1f}")
-    (first_trend, second_trend), (first, second) = [run["trend"] for run in runs], [run["phase"] for run in runs]
+    # The reference's lead is what the check sets, and the phase that the loop shows from fb's
+    # first edge on lies a few ps from it.
+    (first_trend, second_trend), (first, second) = [run["trend"] for run in runs], trials
     if not second_trend > first_trend:
         raise WaveformError("the check's trend does not grow as the reference comes later, so the loop does not "
                             "pull towards a static phase")
     phase = first - first_trend * (second - first) / (second_trend - first_trend)
-    print(f"check_static_phase_ps = {phase * 1e12:.1f}")
+    print(f"check_static_lead_ps = {phase * 1e12:.1f}")
     return phase
 
 
