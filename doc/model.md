@@ -14,14 +14,14 @@ Each block follows the transfer that the model bench measures on its transistors
 | tapro_cp | any other pulse of width w moves slope x Icp(trim) x w + Q0 of its side onto vctrl as it ends, and nothing below the narrowest pulse. The DN bleed, bleed ratio x Icp, flows while pump_en is high. The assist legs, assist ratio x Icp, drive the zero node for as long as assist_up or assist_dn is high |
 | tapro_lf | R1 in series with C0, C2 across, solved exactly between events: the total charge grows with the summed current, and vctrl minus zero relaxes with R1 C0 C2 / (C0 + C2) |
 | tapro_taps | while a tap is selected, vctrl and zero relax towards its measured voltage with their own measured time constants |
-| bias, bands, ring | each band's frequency is interpolated in its curve, measured at 0, 1/4, 3/8, 1/2, 5/8, 3/4 and 1 of AVDD. The ring starts its measured delay after en and stops low when en falls |
+| bias, bands, ring | each band's frequency is interpolated in its curve, measured at 0, 1/4, 3/8, 1/2, 5/8, 3/4 and 1 of AVDD, at vctrl seen through a first-order lag of `tuning_tau_s`. The ring starts its measured delay after en and stops low when en falls |
 | buffer, div2, div456 | clkout follows the ring by the buffer's delay. fb rises at the terminal count, where a new N is taken, and falls after its measured share of the period |
 
 A bench may read `vctrl`, `zero` and `frequency_hz`, and may write `frequency_scale`, `tuning_scale` and `assist_scale` at any time, all 1.0 by default. `tuning_scale` scales each band's departure from its frequency at AVDD/2, so 0 leaves the ring untuned.
 
 The detector and pump are modelled by their measured net charge near lock, not by Icp times the pulse width. Near lock the reset-free detector's UP pulse is about 45 ps wider than the phase error, and a pulse under about 100 ps delivers charge faster than Icp, so with the plan's bleed of Icp/250 the charge per picosecond where the loop parked was 1.2 to 2.6 times Icp. With the bleed at Icp/125 the loop parks near 93 ps at tt, where it is 1.13 times Icp. Between about -45 and 0 ps both switches close in one cycle and nearly cancel, which leaves a dead band there. The table holds the pump's charge per reference cycle with the bleed's share added back, since the model runs the bleed as a steady current of its own, and the loop settles where the table's charge equals the bleed's charge over one period.
 
-The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. Without the plusarg the model uses the typical values in its declarations, every one of them from the model bench at tt on the schematic (the run named in the results below). `+tapro_vctrl=V` presets vctrl and C0.
+The parameters are read at time zero from `+tapro_params=PATH`, one `name value` a line in SI units, as `benches/model.py` writes them. A file may leave out `tuning_tau_s`, the lag from vctrl to the ring's frequency, which only the loop bench measures so far. Its typical value is zero, which leaves the lag out, so the model bench's figures do not change with it. Without the plusarg the model uses the typical values in its declarations, every one but the lag from the model bench at tt on the schematic (the run named in the results below). `+tapro_vctrl=V` presets vctrl and C0.
 
 ## Checks
 
@@ -81,17 +81,20 @@ The margin row takes the loop's phase at the model's measured crossover with the
 
 The bench goes on from the block figures to a jitter budget. A kick run of the ring at the 600 MHz operating point gives its impulse sensitivity, per-device .noise at 24 points of its cycle gives its own noise, and one more run gives the noise of the bias and band legs, the pump and the reference buffer. Each source is shaped by the loop fit above at each N and integrated from 10 kHz to 25 MHz. Because ngspice has no periodic noise analysis and its devices are silent in transient, the jitter is an estimate from simulated sensitivities and device noise, and the bench prints it as one. On commit 6a019f0 (schematic) the bench gives 59.07, 54.16 and 64.31 ps at the worst N of tt, ss and ff, against the specification's 12 ps, so the row stands in `signoff/pending`. The four runs added 2.17, 1.90 and 1.75 CPU minutes to the bench there (jitter_minutes), on a machine shared with other runs. `doc/jitter.md` describes the budget and its results. `doc/phase_noise.png` was drawn by `scripts/plot_phase_noise.py` from the model bench's folders of the whole run in CI on commit 56b8c3b (schematic), at ff and N = 8, the worst corner and N there.
 
-## Phase step for the loop bench
+## Phase steps for the loop bench
 
-`tapro.model_runs.step_response` gives the model's response to the loop bench's phase step:
+`tapro.model_runs.check_steps` runs the model through the loop bench's transistor check:
 
 ```
 from tapro import model_runs
-references, phases = model_runs.step_response("model_parameters.txt", n=12, band=3, trim=4, vctrl=0.584,
-                                              lead=0.5e-9, folder="build/step", settle=2.4e-6)
+references, phases = model_runs.check_steps("model_parameters.txt", n=12, band=3, trim=4, vctrl=0.6642,
+                                            phase=108.4e-12, steps={150: 100e-12, 300: -100e-12}, cycles=310,
+                                            folder="build/check")
 ```
 
-It runs `tapro_forced_bench` under Icarus (or `simulator="verilator"`) with the codes held and vctrl and C0 preset. A first run with the pump off finds the first fb edge after 105 ns. The step edge of the reference lies `lead` ahead of it, the reference runs from the first of its edges after 10 ns, and the pump is enabled a quarter period before the step, as `benches/loop.py` does on transistors. It returns the reference edges after the pump enable and fb minus the reference at each, in seconds, with NaN for a cycle without an fb edge within half a period.
+It runs `tapro_forced_bench` under Icarus (or `simulator="verilator"`) with the codes held and vctrl and C0 preset. A first run with the pump off finds the first fb edge after 105 ns, and the reference's edge of cycle 0 leads it by `phase`. The reference runs from its first edge after 10 ns, and the pump is enabled a nanosecond before cycle 0. Each entry of `steps` moves fb minus the reference by its value from that cycle on, by moving the reference the other way, through `+steps=PATH` of `tapro_reference`. It returns the reference edges from cycle 0 and fb minus the reference at each, in seconds, with NaN for a cycle without an fb edge within half a period. `step_response` runs the earlier single phase step from the pump enable.
+
+The loop bench writes its own parameter file for this comparison. It measures the detector and pump at the chosen trim code, the pump's currents, the reference buffer's and fb's delays at N = 12 and the filter's admittances, and takes the chosen band's curve near lock from its own transistor runs of the whole loop's oscillator. The taps and fb's duty at N = 8 and 10, which the comparison never reads, are the typical values above.
 
 ## Results
 
