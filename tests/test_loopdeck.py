@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from tapro import blocks
-from tapro.loopdeck import (PERIOD, detector_deck_at_trim, fb_counts, filter_deck, reference_pwl, slip_edges,
-                            supply_power)
+from tapro.loopdeck import (PERIOD, LagSchedule, detector_deck_at_trim, fb_counts, filter_deck, lag_deck, reference_pwl,
+                            slip_edges, supply_power)
 from tapro.waves import WaveformError
 
 
@@ -114,3 +114,16 @@ def test_a_reference_that_starts_high_falls_half_a_period_before_its_first_edge(
     assert pwl_levels(source, [edges[0] - 1e-9, edges[1] - 1e-9]) == pytest.approx([0, 0])
     with pytest.raises(ValueError):
         reference_pwl(edges - 5e-9, start_high=True)
+
+
+def test_lag_deck_steps_vctrl_up_and_back_between_its_windows():
+    top = (Path(__file__).resolve().parents[1] / "spice/tapro_pll.spice").read_text()
+    schedule = LagSchedule()
+    text = lag_deck([".include x"], top, 5, 0.61, 0.02, schedule)
+    source = next(line for line in text.splitlines() if line.startswith("vvctrl "))
+    up, down = schedule.steps
+    levels = pwl_levels(source, [0.0, up - 1e-9, up, up + 1e-9, down - 1e-9, down + 1e-9])
+    assert levels == pytest.approx([0.61, 0.61, 0.62, 0.63, 0.63, 0.61])
+    assert [line for line in text.splitlines() if line.startswith("vb")] == ["vb0 b0 0 {dvdd}", "vb1 b1 0 0", "vb2 b2 0 {dvdd}"]
+    for step, (before, after) in zip(schedule.steps, schedule.windows):
+        assert before[0] < before[1] < step < after[0] < after[1] <= schedule.stop

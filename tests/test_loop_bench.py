@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from loop import FIT_SPAN, configured_corners, parameters_near_lock  # noqa: E402
+from tapro import model_parameters  # noqa: E402
+
+OSCILLATOR = {"centre": 0.66, "gain": 350e6, "curvature": -40e6, "lag": 3.2e-9}
+
+
+def near_lock_file(settled=0.664, measured=599.97e6, band=3):
+    typical = model_parameters.typical()
+    return typical, parameters_near_lock(typical, typical, band, settled, measured, 351e6, OSCILLATOR)
+
+
+def test_the_chosen_band_passes_through_the_transistor_point_with_the_fitted_gain():
+    typical, values = near_lock_file()
+    model_parameters.check(values)
+    assert list(model_parameters.ring_grid(values)) == pytest.approx([0, 0.3, 0.604, 0.664, 0.724, 0.9, 1.2])
+    assert model_parameters.band_hz(values, 3, 0.664) == pytest.approx(599.97e6)
+    slope = (model_parameters.band_hz(values, 3, 0.664 + FIT_SPAN) - model_parameters.band_hz(values, 3, 0.664 - FIT_SPAN))
+    assert slope / (2 * FIT_SPAN) == pytest.approx(351e6)
+    assert model_parameters.band_hz(values, 3, 0.664 + FIT_SPAN) == pytest.approx(599.97e6 + 351e6 * 0.06 - 40e6 * 0.0036)
+    assert values["tuning_tau_s"] == 3.2e-9
+
+
+def test_the_other_bands_and_the_unread_entries_keep_their_curves_and_typical_values():
+    typical, values = near_lock_file()
+    for band in (0, 2, 4, 7):
+        for volts in (0.0, 0.3, 0.604, 0.664, 0.9, 1.2):
+            assert model_parameters.band_hz(values, band, volts) == pytest.approx(
+                model_parameters.band_hz(typical, band, volts))
+    for name in ("tap_v_1", "tap_vctrl_tau_s", "fb_duty_0", "ring_start_s"):
+        assert values[name] == typical[name]
+
+
+def test_a_lock_voltage_next_to_a_tap_fails():
+    with pytest.raises(ValueError):
+        near_lock_file(settled=0.33)
+    with pytest.raises(ValueError):
+        near_lock_file(settled=0.86)
+
+
+def test_corners_compared_with_the_model_need_the_pair():
+    assert configured_corners(["--pair", "tt,ss", "--compare", "tt"]) == (["tt", "ss"], ["tt"])
+    assert configured_corners(["--compare", "none", "--pair", "ff"]) == (["ff"], [])
+    for arguments in (["--pair", "tt", "--compare", "ss"], ["--pair", "tt"], ["--pair", "tt", "--other", "tt"]):
+        with pytest.raises(SystemExit):
+            configured_corners(arguments)
