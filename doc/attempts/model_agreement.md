@@ -23,6 +23,8 @@ The gaps without the lag come from the same transistor responses and the model w
 
 At ff the transistor phase scatters by about 3 ps from cycle to cycle in the flat cycles (118.7 to 124.4 ps), against about 1 ps at tt, and the responses scatter as much after the step, so a part of the ff gap is that scatter. The transistor loop at ff also corrects the lag step more slowly than the model in cycles 5 to 10 (41.2 against 25.0 ps left at cycle 7), and the lead step faster.
 
+A finer time step does not serve as a quick cure for the scatter. The first of the ff runs that find the check's static lead, rerun with a half and a quarter of the bench's time step (50 steps a period at 600 MHz) and its reference unchanged, drifted by about 30 ps a cycle from the start, because the ring runs about 0.15% faster at the finer steps. Every run of the loop bench shares one time step, so its offset correction and static lead hold within the bench, but a finer step for the check would need its offset, phase and static runs at that step too, about twice their CPU time.
+
 ## The first cycles on a small step
 
 On a 20 ps step at tt from the same flat start (the check's functions run on the tt netlist of commit 803c67e, schematic), the transistor loop and the model with the lag gave these responses, in ps from each flat phase.
