@@ -413,12 +413,12 @@ def near_lock_values(block_setting, band, trim, held):
     for name, text in decks.items():
         model_bench.spice(folder / name, text)
 
+    values = blocks.static_currents(folder / "static/static.txt")
     row = blocks.read_row(folder / "static/pump.txt", [f"i(vup{code})" for code in range(8)] +
-                          ["i(vbleed)", "i(vzassistup)", "i(vzassistdn)"])
-    icp, bleed, assist_up, assist_dn = blocks.pump_currents(row)
+                          ["i(vzassistup)", "i(vzassistdn)"])
+    icp, assist_up, assist_dn = blocks.pump_currents(row, values, vdd)
     unit = icp[model_parameters.DETECTOR_TRIM]
-    values = {f"icp_a_{code}": current for code, current in enumerate(icp)}
-    values["bleed_ratio"] = bleed / unit
+    values.update({f"icp_a_{code}": current for code, current in enumerate(icp)})
     values["assist_ratio"] = (assist_up + assist_dn) / 2 / unit
 
     waves = read_wrdata(folder / "timing/timing.txt")
@@ -429,7 +429,8 @@ def near_lock_values(block_setting, band, trim, held):
     # The model holds the table at trim code 3 and scales it by Icp, so the charges measured at
     # the chosen code are scaled back to code 3, and the model meets them at that code exactly.
     waves = read_wrdata(folder / "detector/detector.txt", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"])
-    detector = blocks.detector_figures(waves, sweep, vdd, bleed * icp[trim] / unit)
+    # the detector run holds vctrl at the lock voltage, so the static current there is taken out
+    detector = blocks.detector_figures(waves, sweep, vdd, model_parameters.static_current(values, trim, held)[0])
     for name in ("up_set_s", "up_clear_s", "dn_set_s", "dn_clear_s", "pulse_min_s", "up_q0_c", "dn_q0_c"):
         values[name] = detector[name]
     values["up_slope"] = detector["up_current"] / icp[trim]

@@ -13,7 +13,7 @@ from tapro.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 
 PERIOD = 20e-9
 WARM_CYCLES = 2
-SMALL, LARGE, LEADING = 10e-12, 200e-12, 100e-12
+SMALL, LARGE, LEADING, LEADING_TOLERANCE = 10e-12, 200e-12, 100e-12, 10e-12
 
 
 def edges(table, name, vdd):
@@ -31,10 +31,12 @@ def phase_sweep(run, vdd):
     slopes = [(pump.charge_at(phase, charge, offset + span) - pump.charge_at(phase, charge, offset - span)) / (2 * span)
               for span in (SMALL, LARGE)]
 
-    # the cycle in which the reference leads by 100 ps
+    # The cycle in which the reference leads by about 100 ps. Mismatch in the two input buffers
+    # moves the buffered edges by up to about 7 ps from the source's steps, which lie 10 ps apart
+    # here, so the nearest cycle within 10 ps is taken.
     index = int(np.argmin(np.abs(phase - LEADING)))
-    if abs(phase[index] - LEADING) > 5e-12:
-        raise WaveformError("the sweep has no cycle with the reference leading by 100 ps")
+    if abs(phase[index] - LEADING) > LEADING_TOLERANCE:
+        raise WaveformError("the sweep has no cycle with the reference leading by 90 to 110 ps")
     edge = ref[WARM_CYCLES + 2 * index + 1]
     window = (edge - PERIOD / 4, edge + 3 * PERIOD / 4)
     up_width = pump.pulse_width(table["time"], table["v(up)"], vdd / 2, True, *window)

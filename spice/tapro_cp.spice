@@ -189,9 +189,10 @@ Xdnclamp dns dnb dnrest vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 Xdnoutb dnm vbn dns vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                                $ self-cascode lower device
 Xdnoutt vctrl vbn dnm vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ self-cascode upper device, raises the output resistance
 
-* dn bleed of Icp/125 while pump_en is high, a copy of Icp/125 in weak inversion so that it
-* holds its current down to vctrl = 0.25 V
-Xbleeden bleeds pump_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                 $ gates the bleed with the pump
+* dn bleed of Icp/125, a copy in weak inversion so that it holds its current down to vctrl = 0.25 V.
+* It runs all the time and is steered into vctrl while pump_en is high and into avdd otherwise,
+* because a bleed switched in its source took about 100 ns to reach its current at ff
+Xbleeden bleeds avdd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                    $ always on, matched to the diode's replica enable
 Xblref blp vbn vss vss sg13_lv_nmos w=0.3u l=47.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                          $ long and narrow, near Icp/125 with its drain near 0.7 V
 Xblpd blp blp avdd avdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                $ turns the bleed current round
 Xblpm bln blp avdd avdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                $ turns the bleed current round
@@ -199,7 +200,10 @@ Xblden blds avdd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 Xbldb bldm bln blds vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                $ bleed diode, self-cascode lower device
 Xbld bln bln bldm vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                                $ bleed diode, self-cascode upper device
 Xbleedb bleedm bln bleeds vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                          $ bleed, lower device, as the diode
-Xbleed vctrl bln bleedm vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                          $ bleed, upper device, within 2% from 0.25 to 0.95 V
+Xbleed bleedd bln bleedm vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                         $ bleed, upper device, within 2% from 0.25 to 0.95 V
+Xbleedn bleedd pump_en vctrl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                  $ passes the bleed to vctrl while pump_en is high
+Xbleedp bleedd pumpenb vctrl avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                 $ passes the bleed near the top of the range
+Xbleedoff bleedd pump_en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                $ takes the bleed from avdd while pump_en is low
 
 * assist legs of 4 x Icp into the filter's zero node, switched at their gates for whole reference cycles
 Xaugp augate assistupb vbpu avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                    $ passes vbpu to the up gates while assist_up is high
