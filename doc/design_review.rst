@@ -136,8 +136,7 @@ Review of the first loop
 The first transistor loop locked at tt, ss and ff, and its benches showed faults that the plan had
 not seen. The plan was changed for each finding below and the change was read once more against the
 specification. The pump's replica amplifier (see DR13) and the larger bleed (see DR15) were added
-while the pump and the model were built and have not had that reading yet, so they stay listed in
-``signoff/pending``.
+while the pump and the model were built, and their reading is in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +246,62 @@ while the pump and the model were built and have not had that reading yet, so th
      - The taps charged C0 through R1 and took about 4 us to settle within 6 mV, twice in TRIM.
      - The taps also switch onto the filter's zero node, so C0 charges through the tap alone.
      - Row taps_settle at tt, ss and ff (taps bench), and lock_time in the model.
+
+Review of the pump, the transistor check and the model
+------------------------------------------------------
+
+The pump's replica amplifier and the bleed of Icp/125, which DR13 and DR15 brought in, were read
+against the specification after the first loop landed. The replica loop has at least 51.7 degrees
+of margin and starts the right way, its noise in the UP current is about 0.05 ps, and the bleed
+leaves 100 to 143 ps of static phase error and a spur of -50 to -57 dBc at the lock point. That
+reading also found the three faults below between the blocks and their benches. Each is fixed, and
+each now has a row that would have caught it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - DR22
+     - serious
+     - With both switches open each pump output's source was clamped to its own gate line, so below
+       vbn the NMOS outputs and above vbpu the PMOS outputs conducted backwards into the filter,
+       the assist legs on zero most of all. At ss, code 5 and AVDD 1.14 V the open pump put
+       +788 nA into the filter at 0.30 V and -473 nA at 0.90 V against a bleed of -89 nA, and it
+       leaked +0.87 uA with pump_en low. After a temperature swing the loop locks at 0.367 or
+       0.841 V at ss, where the static phase error would reach 200 to 700 ps.
+     - The assist legs are switched at their gates. An open main source rests at the lower of vbn
+       and vctrl on the DN side and the higher of vbpu and vctrl on the UP side, from followers,
+       so beyond the gate lines the open output has no drain voltage. The bleed is a
+       weak-inversion copy steered between vctrl and avdd (``doc/failures/pump-open-outputs.md``).
+     - Rows pump_open_bleed and pump_off_leak at tt, ss and ff (pump bench, every code, AVDD 1.14
+       and 1.26 V, vctrl 0.25 to 0.95 V), with the pump rows that held before.
+   * - DR23
+     - serious
+     - The transistor check started cold from the settling run's vctrl with the pump off through
+       the pre-roll. A frequency offset of 0.05% between the behavioural fit and the transistor
+       ring moves fb by 100 ps in 200 ns, as much as the step, so loop_correction passed a fast
+       ring and failed a slow one whatever the loop did, and fb_count = 12 holds locked or not.
+     - The check starts at vctrl corrected by one transistor run of the ring, with the pump on from
+       the start and the reference at the transistor loop's own static phase, found by two short
+       trial runs. It takes a step of +100 ps in one run and -100 ps in another, each after six
+       flat cycles (``doc/failures/loop-check-start.md``).
+     - Rows loop_flat, loop_correction, loop_lead_correction and loop_count at tt, ss and ff (loop
+       bench).
+   * - DR24
+     - serious
+     - The model carried the bleed as a constant and nothing with pump_en low, so it could not show
+       the leak of DR22, and it was compared with the loop at tt alone, against the settling run
+       whose oscillator answers vctrl at once. The last comparisons with the whole transistor loop
+       had missed at ss and ff.
+     - The model carries the open pump's measured static currents into vctrl and zero as tables of
+       vctrl at every code, with pump_en high and low, and the ring's measured lag from vctrl to
+       frequency where the loop bench compares it. The loop bench compares the model with both
+       steps of the transistor check at every corner, from the blocks measured near lock
+       (``doc/failures/model-pump-static-current.md``, ``doc/attempts/model_agreement.md``).
+     - Rows model_static_phase_error (model bench, lock voltages 0.3 to 0.9 V) and
+       model_agreement at tt, ss and ff (loop bench).

@@ -2,7 +2,7 @@
 
 Tapro is a 400 to 600 MHz integer-N clock PLL for the transmit side of a 0.8 to 1.2 Gb/s double-data-rate serial link, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by N = 8, 10 or 12 and drives the serializer clock, eight sg13g2_dfrbp_1 clock pins plus 20 fF of wire. The analog core is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors. A five-stage current-starved ring with binary band legs is tuned by a degenerated V-to-I, and a reset-free phase detector drives a switched-source pump whose current is a fraction of AVDD across an rppd resistor, trimmed from a counted Kvco. The control logic `tapro_ctrl` is synthesisable SystemVerilog, and a real-number SystemVerilog model of the analog loop closes the loop around it.
 
-Every analog block is on transistors. At tt, ss and ff the loop settles from a phase step with its oscillator and dividers behavioural, fitted at that corner to the transistor oscillator, and then ten reference cycles of the whole loop on transistors from that lock show the right count and a correction of the right sign. The logic calibrates the band and the pump from counts and locks the model at every N. The ring, band legs and bias are drawn in Magic and pass DRC, LVS and their row on Magic's extraction in `signoff/tapro_osc.toml`, and every bench of `signoff/tapro.toml` that holds them simulates that extraction, with each device's identical fingers folded into one kit device (`doc/failures/extraction-in-benches.md`). The supply rejection and the jitter estimate miss their rows, the buffer bench and the logic's flow come later, and `signoff/pending` lists each of them.
+Every analog block is on transistors. At tt, ss and ff the loop settles from a phase step with its oscillator and dividers behavioural, fitted at that corner to the transistor oscillator, and then the whole loop on transistors, started flat from that lock, shows the right count and corrects phase steps of both signs. The model is compared with those two steps at every corner. The logic calibrates the band and the pump from counts and locks the model at every N. The ring, band legs and bias are drawn in Magic and pass DRC, LVS and their row on Magic's extraction in `signoff/tapro_osc.toml`, and every bench of `signoff/tapro.toml` that holds them simulates that extraction, with each device's identical fingers folded into one kit device (`doc/failures/extraction-in-benches.md`). The supply rejection and the jitter estimate miss their rows, the buffer bench and the logic's flow come later, and `signoff/pending` lists each of them.
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ The buffer squares ph4 and drives the serializer load and, through a separate ch
 
 The phase detector has no reset path. UP (active low) is set in a short window after the reference edge while fb is low and released once fb is high, and DN (active high) is set after the fb edge while the reference is low and released once the reference is high. Near lock the pump sees one pulse a cycle. With fb at 50% duty the detector's mean current has the right sign with fb 20% fast or slow at every N, which `tapro/detector_events.py` shows on the ideal rules and the detector bench on transistors (`doc/attempts/pfd_frequency.md`).
 
-The pump has one output device a side with its drain on vctrl and the switch in its source. While a switch is open its source is clamped to the output's own bias line, so nothing is dumped into vctrl when it closes. The unit current is AVDD/4 forced across a 210 kohm rppd resistor by a small OTA, so Icp x R1 is a resistor ratio times AVDD, and the trim scales the static reference branch to Icp = I0 x (6 + code). A replica of both outputs and a small amplifier hold the up current to the dn current over the whole vctrl range. A DN bleed of Icp/125, on with pump_en, makes every cycle near lock carry an UP pulse of about 100 ps, so the pump's fixed charge keeps one sign and the detector works where it gives about Icp per unit phase (`doc/failures/model-near-lock-gain.md`). Assist legs of about 4 x Icp drive C0 directly while the logic pulls the frequency in.
+The pump has one output device a side with its drain on vctrl and the switch in its source. While a switch is open its source rests at its own bias line, or at vctrl where vctrl lies beyond that line, from small followers. An open output therefore never conducts backwards into the filter anywhere from 0.25 to 0.95 V, and nothing is dumped into vctrl when its switch closes (`doc/failures/pump-open-outputs.md`). The unit current is AVDD/4 forced across a 210 kohm rppd resistor by a small OTA, so Icp x R1 is a resistor ratio times AVDD, and the trim scales the static reference branch to Icp = I0 x (6 + code). A replica of both outputs and a small amplifier hold the up current to the dn current over the whole vctrl range. A DN bleed of Icp/125, steered into vctrl while pump_en is high, makes every cycle near lock carry an UP pulse of about 100 ps, so the pump's fixed charge keeps one sign and the detector works where it gives about Icp per unit phase (`doc/failures/model-near-lock-gain.md`). Assist legs of about 4 x Icp drive C0 directly while the logic pulls the frequency in, and are switched at their gates.
 
 The logic runs OFF, BIAS, BAND, TRIM, ASSIST, ACQUIRE and LOCKED. In BAND the mid tap holds vctrl and C0 while a binary search picks the band whose 32-cycle fb count is nearest 32. In TRIM the low and high taps hold vctrl in turn, and the count difference over 128 cycles sets the trim code, so Icp x Kvco / N stays near its centre. ASSIST drives the assist legs for whole reference cycles, first by a feed-forward from the trim counts and then by corrections from 64-cycle counts, until the count is within one of 64. ACQUIRE enables the pump, and lock rises after four good 32-cycle windows. A watchdog in the fb domain drops lock and the pump within two fb cycles of a lost reference and restarts at BAND when it returns. `doc/control_logic.md` has the sequence, the crossings and the registers.
 
@@ -167,16 +167,16 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the dra
 | supply | benches/supply.sp, benches/supply_post.py | clkout edge deviation, peak to peak, for 10 mV at 100 MHz on AVDD at 600 MHz, with the floor of the same run before the ripple starts, the band, vctrl and frequency used, and the supply term at 100 MHz in phase and in quadrature |
 | powerdown | benches/powerdown.sp, benches/powerdown_post.py | AVDD current of the core and buffer with en low, distance of each phase from its rail, time from en rising to a ring within 1% of its settled period |
 | pfd | benches/pfd.sp, benches/pfd_post.py | net pump charge against phase through the real detector, each phase held for two cycles: gain near zero over gain far out, UP when the reference leads, offset under mismatch |
-| pump | benches/pump.sp, benches/pump_post.py | pulse transfer slope and Q0 of each side, Icp at every code, bleed and assist currents, UP/DN match at AVDD 1.14 V, time from pump_en to the first right pulse |
+| pump | benches/pump.sp, benches/pump_post.py | pulse transfer slope and Q0 of each side, Icp at every code, bleed and assist currents, UP/DN match at AVDD 1.14 V, time from pump_en to the first right pulse, and the net current with both switches open over vctrl 0.25 to 0.95 V, every code and both supply ends, with pump_en high and low |
 | detector | benches/detector.sp, benches/detector_post.py | mean pump current with fb from div456 20% fast and slow at each N, over whole beats at four starts |
 | divider | benches/divider.sp, benches/divider_post.py | div2 at 1.3 GHz and 150 MHz through the buffer, every modulus and a change at 650 MHz, fb duty at each N, delays |
 | taps | benches/taps.sp, benches/taps_post.py | worst vctrl error 1 us after any tap change, settling time of each change |
-| model | benches/model.py | every leaf measured at the corner, then the model with the logic at N = 8, 10 and 12: bandwidth of the jitter transfer, crossover, phase margin with the sampling delay, lock time, and the gap to the loop fit; then the jitter estimate at each N from the ring's impulse sensitivity and the devices' .noise, with each source's share and the bleed's periodic dither |
-| loop | benches/loop.py, benches/loop_settling.spice | band and trim from the band curves, the oscillator fitted to three runs of the whole loop's own transistor ring, the settling run at N = 12 from a 0.5 ns phase step with that oscillator and behavioural dividers (locked cycles, settling, static phase error, spur, vctrl ripple), ten reference cycles of the whole loop on transistors from its lock (ring cycles per fb cycle, correction of a 100 ps extra lag, power), at tt the block measurement for the model and the model's response to the same step, run minutes and device count |
+| model | benches/model.py | every leaf measured at the corner, then the model with the logic at N = 8, 10 and 12: bandwidth of the jitter transfer, crossover, phase margin with the sampling delay, lock time, and the gap to the loop fit; then the jitter estimate at each N from the ring's impulse sensitivity and the devices' .noise, with each source's share and the periodic dither of the pump's static current; the static phase error with the lock point moved to 0.3 to 0.9 V |
+| loop | benches/loop.py, benches/loop_settling.spice | band and trim from the band curves, the oscillator fitted to three runs of the whole loop's own transistor ring, the settling run at N = 12 from a 0.5 ns phase step with that oscillator and behavioural dividers (locked cycles, settling, static phase error, spur, vctrl ripple), the ring's lag from vctrl to frequency, the whole loop on transistors started flat from its lock with a step of +100 ps and one of -100 ps (trend before each step, ring cycles per fb cycle, correction of each step, power), the blocks measured near lock for the model and the model's response to the same steps, run minutes and device count |
 | osc (in `signoff/tapro_osc.toml`) | benches/osc.sp, benches/osc_post.py | on Magic's extraction of the drawn ring, band legs and bias, loaded by the buffer: the band nearest 600 MHz at 0.6 V and the control voltage that gives 600 MHz in it |
 | logic | benches/logic.py | the self-checking bench of tapro_ctrl around the model (35 cases) under Icarus and Verilator, and the reset test in Icarus |
 
-The whole transistor loop outgrew the 30 minutes a corner above which the specification lets two runs serve (`doc/failures/loop-whole-run-time.md`), so every corner takes the two-run pair, and that choice is fixed in `signoff/tapro.toml`. The settling run keeps the reference buffer, detector, pump, filter and taps on transistors. Its oscillator follows the parabola through three transistor runs of the whole loop's own ring, 60 mV apart about the lock voltage of the band curves, and fb's phase is the integral of f/N against the ideal reference clock, so the run needs no time step of the ring's. It runs 2.4 us past its step at tt and ss and 3.4 us at ff and gives the lock, static phase error, spur and ripple figures, the spur from the edges that the fitted ring's phase gives. The bench stops with an error if vctrl leaves the span of the fitted points. The check run then starts the whole transistor loop from the settled vctrl and zero with fb 100 ps later than the phase it settled at, and runs ten reference cycles. It prints the ring cycles between fb edges (row loop_count), how much of the extra lag the loop takes back (row loop_correction) and the power over its last five cycles.
+The whole transistor loop outgrew the 30 minutes a corner above which the specification lets two runs serve (`doc/failures/loop-whole-run-time.md`), so every corner takes the two-run pair, and that choice is fixed in `signoff/tapro.toml`. The settling run keeps the reference buffer, detector, pump, filter and taps on transistors. Its oscillator follows the parabola through three transistor runs of the whole loop's own ring, 60 mV apart about the lock voltage of the band curves, and fb's phase is the integral of f/N against the ideal reference clock, so the run needs no time step of the ring's. It runs 2.4 us past its step at tt and ss and 3.4 us at ff and gives the lock, static phase error, spur and ripple figures, the spur from the edges that the fitted ring's phase gives. The bench stops with an error if vctrl leaves the span of the fitted points. The behavioural oscillator follows vctrl through the first-order lag that a transistor run of the ring shows at that corner, 2.6 to 4.4 ns. The check then runs the whole loop on transistors with the pump on from the start. Its vctrl is corrected by one transistor run of the ring, so the transistor ring starts at 600 MHz, and its reference starts at the transistor loop's own static phase, which two short trial runs find. After six flat cycles (row loop_flat holds the trend under 1 ps a cycle) the reference steps by 100 ps, later in one run and earlier in the other, and ten cycles follow. The bench prints the ring cycles between fb edges (row loop_count), how much of each step the loop takes back with the right sign (rows loop_correction and loop_lead_correction) and the power. The model then runs from the same start through the same steps, from the filter, detector, pump and delays measured near lock, and row model_agreement holds the largest gap between the two responses at every corner (`doc/failures/loop-check-start.md`).
 
 The serializer load in the vco, supply, powerdown, divider, loop and osc benches is `benches/flop_clock_pin.spice`, the two clock inverters of sg13g2_dfrbp_1 with the latch gates they drive as capacitors, since a flop that holds its data loads its clock pin through nothing else. It draws the same charge each edge as the kit's cell to 1 part in 10^5. With it, the vco, divider and supply benches at tt (`signoff sim` on a copy of commit 0e21d01 with the stand-in) gave the rows of CI's run on commit 1a250b7 with the whole cells to within 0.1% (reach_600 0.5925 V against 0.5921 V, supply_edge_deviation 26.01 ps against 26.02 ps), and the vco bench took 280 s with four other runs beside it, against 988 s in that CI run.
 
