@@ -200,9 +200,9 @@ Xblden blds avdd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 Xbldb bldm bln blds vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                                $ bleed diode, self-cascode lower device
 Xbld bln bln bldm vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                                $ bleed diode, self-cascode upper device
 Xbleedb bleedm bln bleeds vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                          $ bleed, lower device, as the diode
-Xbleed bleedd bln bleedm vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u                         $ bleed, upper device, within 2% from 0.25 to 0.95 V
-Xbleedn bleedd pump_en vctrl vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                  $ passes the bleed to vctrl while pump_en is high
-Xbleedp bleedd pumpenb vctrl avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                 $ passes the bleed near the top of the range
+Xbleed bleedd bln bleedm vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.68u                           $ bleed, upper device, two fingers for a small drain on the steered node
+Xbleedn bleedd pump_en vctrl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u               $ passes the bleed to vctrl while pump_en is high
+Xbleedp bleedd pumpenb vctrl avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              $ passes the bleed near the top of the range
 Xbleedoff bleedd pump_en avdd avdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u                $ takes the bleed from avdd while pump_en is low
 
 * assist legs of 4 x Icp into the filter's zero node, switched at their gates for whole reference cycles
