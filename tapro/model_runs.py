@@ -126,6 +126,17 @@ PRE_ROLL = 10e-9
 SETTLE = 4.5e-6
 
 
+def first_fb_edge(command, folder, parameters, n, band, trim, vctrl):
+    """The first fb edge after 105 ns of a run with the pump off and no reference."""
+    edges = run(command, folder, forced_plusargs(parameters, n, band, trim, vctrl, stop_ns=(FB_AFTER + 2 * PERIOD) * 1e9),
+                log_name="phase.log")
+    later = edges.get("fb", np.array([]))
+    later = later[later > FB_AFTER]
+    if later.size == 0:
+        raise ModelError(f"fb has no edge after {FB_AFTER * 1e9:.0f} ns in {folder}")
+    return later[0]
+
+
 def step_start(command, folder, parameters, n, band, trim, vctrl, lead):
     """First reference edge, pump enable and step edge of a phase step of `lead` seconds.
 
@@ -137,13 +148,7 @@ def step_start(command, folder, parameters, n, band, trim, vctrl, lead):
     """
     if not 0 < lead < PERIOD / 4:
         raise ValueError(f"the reference's lead must lie between 0 and a quarter period, not {lead}")
-    edges = run(command, folder, forced_plusargs(parameters, n, band, trim, vctrl, stop_ns=(FB_AFTER + 2 * PERIOD) * 1e9),
-                log_name="phase.log")
-    later = edges.get("fb", np.array([]))
-    later = later[later > FB_AFTER]
-    if later.size == 0:
-        raise ModelError(f"fb has no edge after {FB_AFTER * 1e9:.0f} ns in {folder}")
-    step = later[0] - lead
+    step = first_fb_edge(command, folder, parameters, n, band, trim, vctrl) - lead
     first = step - np.floor((step - PRE_ROLL) / PERIOD) * PERIOD
     return first, step - PERIOD / 4, step
 
@@ -184,13 +189,7 @@ def check_steps(parameters, n, band, trim, vctrl, phase, steps, cycles, folder, 
     """
     folder = Path(folder)
     command = build(simulator, "tapro_forced_bench", folder)
-    edges = run(command, folder, forced_plusargs(parameters, n, band, trim, vctrl, stop_ns=(FB_AFTER + 2 * PERIOD) * 1e9),
-                log_name="phase.log")
-    later = edges.get("fb", np.array([]))
-    later = later[later > FB_AFTER]
-    if later.size == 0:
-        raise ModelError(f"fb has no edge after {FB_AFTER * 1e9:.0f} ns in {folder}")
-    aligned = later[0] - phase
+    aligned = first_fb_edge(command, folder, parameters, n, band, trim, vctrl) - phase
     early = int(np.floor((aligned - PRE_ROLL) / PERIOD))
     first = aligned - early * PERIOD
     lines = []
