@@ -22,17 +22,16 @@ A note on the kit's models: a single-finger sg13_lv_pmos of 32 um gave less curr
 
 The pump bench now sweeps vctrl = zero from 0.25 to 0.95 V with both switches open and the assists off, at every trim code and at AVDD 1.14 and 1.26 V, with pump_en high and low. Row pump_open_bleed holds the net current with pump_en high to within 10% of the bleed, taken as the same sweep's current at 0.6 V, because the bleed follows Icp and so AVDD. Row pump_off_leak holds its magnitude with pump_en low to 40 nA. The match sweeps now also hold zero at vctrl, where the former pump's assist legs loaded vbn and raised pump_match at ss from 3.7% to 7.8%.
 
-| Row | Limit | Former pump, ss | New pump, ss | New pump, ff |
-|---|---|---|---|---|
-| pump_open_bleed | at most 10% | 3452% | 6.10% | 11.79% (missed) |
-| pump_off_leak | at most 40 nA | 3720 nA | 6.91 nA | 3.63 nA |
-| pump_slope_up | 0.9 to 1.1 | 1.094 | 1.058 | 0.955 |
-| pump_slope_dn | 0.9 to 1.1 | 0.942 | 0.930 | 0.901 |
-| pump_q0_up | -0.3 to 0.3 fC | -0.249 fC | -0.259 fC | -0.035 fC |
-| pump_match | at most 5% | 7.81% | 2.88% | 2.93% |
-| pump_start | at most 21 ns | 19.56 ns | 19.56 ns | 39.54 ns (missed) |
-| CPU minutes of the run | | 3.0 | 4.8 | 12.6 |
+| Row | Limit | Former pump, ss | tt | ss | ff |
+|---|---|---|---|---|---|
+| pump_open_bleed | at most 10% | 3452% | 1.81% | 6.80% | 1.70% |
+| pump_off_leak | at most 40 nA | 3720 nA | 0.34 nA | 7.03 nA | 0.20 nA |
+| pump_slope_up | 0.9 to 1.1 | 1.094 | 1.002 | 1.058 | 0.955 |
+| pump_slope_dn | 0.9 to 1.1 | 0.942 | 0.937 | 0.931 | 0.901 |
+| pump_q0_up | -0.3 to 0.3 fC | -0.249 fC | -0.130 fC | -0.260 fC | -0.034 fC |
+| pump_match | at most 5% | 7.81% | 2.32% | 2.90% | 2.91% |
+| pump_start | at most 21 ns | 19.56 ns | 19.55 ns | 19.56 ns | 19.54 ns |
 
-The former pump's worst open-switch figures were both at code 7, AVDD 1.26 V and vctrl = 0.25 V. The new pump's worst bleed error at ss was at code 0, AVDD 1.14 V and 0.25 V, and at ff at code 7, AVDD 1.14 V and 0.70 V, in the middle of the range, where the followers on the gate lines hold the rest nodes. The ff miss and the late first pulse at ff have not been traced yet. A likely place to look is the settling of the vbn and vbpu followers at ff, since pump_start is set by the first pulses after pump_en and the middle of the range is theirs.
+The new pump's columns come from CI on commit b538775 (`.ci/run` on a clean clone, schematic). A first version of the new pump switched the bleed in its source. Its weak-inversion lower device then needed about 100 ns to reach its current at ff, so the first UP pulse after pump_en was 6% short and pump_start read 39.54 ns there. The bleed now runs all the time and is steered between vctrl and avdd. The follower inputs and the bleed's steered drain hang on vctrl inside the pump and keep a little of each pulse's charge from the port that the bench measures, which is why the slopes fell by 2 to 5%. pump_slope_dn at ff has 0.1% left.
 
-The figures come from `signoff sim signoff/tapro.toml pump --corner CORNER` on the schematic. The former pump was run at ss with the extended bench of commit cd6902a and the pump of commit 4181792. The new pump was run at ss on commit d274833. The ff run had the netlist of d274833 and the bench of cd6902a, whose open sweeps step 25 mV and keep the pulse circuit powered, which explains its run time. The new pump has not been run at tt on d274833. A run at tt on an earlier state of the same design, with larger input devices on vctrl, met every row (pump_open_bleed 1.23%, pump_off_leak 0.36 nA). The followers' offsets quoted above come from plain ngspice operating-point runs of the pump alone, outside the repository. The pump bench now costs more than 3 CPU minutes a corner, so no fault has been planted on the new rows.
+The former pump's column comes from `signoff sim signoff/tapro.toml pump --corner ss` with the extended bench of commit cd6902a and the pump of commit 4181792.
