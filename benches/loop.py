@@ -413,13 +413,9 @@ def near_lock_values(block_setting, band, trim, held):
     for name, text in decks.items():
         model_bench.spice(folder / name, text)
 
-    values = blocks.static_currents(folder / "static/static.txt")
-    row = blocks.read_row(folder / "static/pump.txt", [f"i(vup{code})" for code in range(8)] +
-                          ["i(vzassistup)", "i(vzassistdn)"])
-    icp, assist_up, assist_dn = blocks.pump_currents(row, values, vdd)
+    values = blocks.pump_values(folder / "static", vdd)
+    icp = [values[f"icp_a_{code}"] for code in range(8)]
     unit = icp[model_parameters.DETECTOR_TRIM]
-    values.update({f"icp_a_{code}": current for code, current in enumerate(icp)})
-    values["assist_ratio"] = (assist_up + assist_dn) / 2 / unit
 
     waves = read_wrdata(folder / "timing/timing.txt")
     values["refbuf_rise_s"], values["refbuf_fall_s"] = blocks.refbuf_delays(waves, dvdd, vdd)

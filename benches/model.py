@@ -109,13 +109,8 @@ def measure_blocks(setting):
                                     "static": blocks.static_deck(setting.models),
                                     "filter": filter_text}))
 
-    values.update(blocks.static_currents(done["static"] / "static.txt"))
-    row = blocks.read_row(done["static"] / "pump.txt", [f"i(vup{code})" for code in range(8)] +
-                          ["i(vzassistup)", "i(vzassistdn)"])
-    icp, assist_up, assist_dn = blocks.pump_currents(row, values, vdd)
-    unit = icp[blocks.TRIM_CODE]
-    values.update({f"icp_a_{code}": current for code, current in enumerate(icp)})
-    values["assist_ratio"] = (assist_up + assist_dn) / 2 / unit
+    values.update(blocks.pump_values(done["static"], vdd))
+    unit = values[f"icp_a_{blocks.TRIM_CODE}"]
 
     waves = read_wrdata(done["timing"] / "timing.txt")
     values["refbuf_rise_s"], values["refbuf_fall_s"] = blocks.refbuf_delays(waves, dvdd, vdd)

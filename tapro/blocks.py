@@ -555,6 +555,18 @@ def pump_currents(row, static, vdd):
     return icp, row["i(vzassistup)"] - zero, zero - row["i(vzassistdn)"]
 
 
+def pump_values(folder, vdd):
+    """Model entries of the pump from the static deck's folder: the open pump's static tables,
+    Icp at each code and the assist ratio at code 3."""
+    folder = Path(folder)
+    values = static_currents(folder / "static.txt")
+    row = read_row(folder / "pump.txt", [f"i(vup{code})" for code in range(8)] + ["i(vzassistup)", "i(vzassistdn)"])
+    icp, assist_up, assist_dn = pump_currents(row, values, vdd)
+    values.update({f"icp_a_{code}": current for code, current in enumerate(icp)})
+    values["assist_ratio"] = (assist_up + assist_dn) / 2 / icp[TRIM_CODE]
+    return values
+
+
 def filter_values(row, frequency_hz=FILTER_HZ):
     """R1, C0 and C2 from the admittance of vctrl with zero held, and of zero with vctrl held."""
     omega = 2 * math.pi * frequency_hz

@@ -1,11 +1,11 @@
 import math
-
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tapro import blocks
+from tapro import blocks, model_parameters
 from tapro.model_parameters import STATIC_STATES, STATIC_V
 from tapro.waves import WaveformError
 
@@ -90,6 +90,23 @@ def test_static_currents_refuse_a_missing_column_a_short_sweep_or_a_missing_file
         blocks.static_currents(tmp_path / "short.txt")
     with pytest.raises(WaveformError):
         blocks.static_currents(tmp_path / "absent.txt")
+
+
+def test_pump_values_read_both_files_of_the_static_folder(tmp_path):
+    shutil.copy(CASES / "static_sweep.txt", tmp_path / "static.txt")
+    static = blocks.static_currents(tmp_path / "static.txt")
+    drawn = [model_parameters.static_current(static, code, 0.6)[0] for code in range(8)]
+    zero = model_parameters.static_current(static, blocks.TRIM_CODE, 0.6)[1]
+    names = [f"i(vup{code})" for code in range(8)] + ["i(vzassistup)", "i(vzassistdn)"]
+    row = [(6 + code) * 1.4e-6 + drawn[code] for code in range(8)] + [50e-6 + zero, zero - 48e-6]
+    (tmp_path / "pump.txt").write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in row) + "\n")
+    values = blocks.pump_values(tmp_path, 1.2)
+    assert values["icp_a_3"] == pytest.approx(9 * 1.4e-6, rel=1e-6)
+    assert values["assist_ratio"] == pytest.approx(49e-6 / (9 * 1.4e-6), rel=1e-6)
+    assert values["static_vctrl_on_a_5_0"] == static["static_vctrl_on_a_5_0"]
+    (tmp_path / "pump.txt").unlink()
+    with pytest.raises(WaveformError):
+        blocks.pump_values(tmp_path, 1.2)
 
 
 def test_the_static_deck_sweeps_every_code_in_both_states():
