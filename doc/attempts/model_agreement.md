@@ -8,6 +8,7 @@ The row model_agreement compares the real-number model with the transistor loop 
 |---|---|---|---|---|
 | 1 | detector and pump from the measured net charge per cycle near lock, bleed Icp/125 | 18.3% | 28.5% | 25.9% |
 | 2 | the transistor check from a flat phase with steps of +100 and -100 ps, the model with the ring's measured tuning lag | 6.03% | 6.57% | 16.84% |
+| 3 | attempt 2 with the pump's open outputs held off and its measured static current carried by the model as tables against vctrl | 5.33% | 5.11% | 4.57% |
 
 Attempt 1 ran in CI on commit 890a320 (schematic, 2.8 us after the step), and the same gaps within 0.1% came from `signoff sim` at each corner on commit 817fd14 with 2.2 us after the step. Since then CI compares at tt alone, because the loop bench's second measurement of every block for the model takes about 8 CPU minutes a corner and CI reached 216 CPU minutes with it at all three corners.
 
@@ -24,6 +25,16 @@ The gaps without the lag come from the same transistor responses and the model w
 At ff the transistor phase scatters by about 3 ps from cycle to cycle in the flat cycles (118.7 to 124.4 ps), against about 1 ps at tt, and the responses scatter as much after the step, so a part of the ff gap is that scatter. The transistor loop at ff also corrects the lag step more slowly than the model in cycles 5 to 10 (41.2 against 25.0 ps left at cycle 7), and the lead step faster.
 
 A finer time step does not serve as a quick cure for the scatter. The first of the ff runs that find the check's static lead, rerun with a half and a quarter of the bench's time step (50 steps a period at 600 MHz) and its reference unchanged, drifted by about 30 ps a cycle from the start, because the ring runs about 0.15% faster at the finer steps. Every run of the loop bench shares one time step, so its offset correction and static lead hold within the bench, but a finer step for the check would need its offset, phase and static runs at that step too, about twice their CPU time.
+
+Attempt 3 ran in CI on commit b538775 (a clean clone run by `.ci/run` with an empty HOME), on the drawn oscillator core's extraction, where it read 5.33, 5.11 and 4.57% at tt, ss and ff. The row is met at every corner. A later whole run on commit be4b12a, whose model bench timed out on a busy machine, gave the same three gaps from its loop bench, and the table below is taken from that run's logs.
+
+| Corner | Tuning lag, up and down | Lag step | Lead step |
+|---|---|---|---|
+| tt | 3.16 and 3.20 ns | 4.76% | 5.33% |
+| ss | 4.28 and 4.38 ns | 3.41% | 5.11% |
+| ff | 2.62 and 2.63 ns | 4.57% | 2.83% |
+
+At ff the gap fell from 16.8% to 4.6%. Two things changed between the attempts. The open pump no longer leaks into the filter at the ends of the range, and the model reads the pump's measured static current at its own lock voltage in place of a constant bleed. The two changes were not run apart, so we don't know which of them closed the gap at ff.
 
 ## The first cycles on a small step
 
