@@ -29,13 +29,14 @@ loop: $(SETUP)
 # drawn oscillator core (tapro_ring, tapro_bands and tapro_bias), one Magic script a cell
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
-# Magic leaves EXTBlock out of an rppd, so the cells with resistors get it from a KLayout step
+# layout/blocks.tcl holds procedures that the cell scripts source, and is no cell
+DRAWN := $(filter-out blocks,$(basename $(notdir $(wildcard layout/*.tcl))))
+# Magic leaves EXTBlock out of rppd and rhigh, and nSD out of rhigh, so the cells with resistors get them from a KLayout step
 RESISTIVE := tapro_bands tapro_bias
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/blocks.tcl layout/resistor_block.py
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	$(if $(filter $*,$(RESISTIVE)),$(PYTHON_EXE) layout/resistor_block.py $@)
