@@ -114,3 +114,107 @@ def test_folded_device_draws_the_fingers_current_in_the_kits_model(tmp_path):
     # one 4 um finger at this bias draws some hundreds of uA, so a lost m shows as half
     assert fingers > 1e-4
     assert folded == pytest.approx(fingers, rel=1e-6)
+
+
+CAPACITOR = """* MOS capacitor as Magic extracts it, the tap's diffusion on one finger's source
+.subckt cap vss g
+X0 vss g vss vss sg13_lv_nmos ad=1.7p pd=10.68u as=50.5p ps=364.5u w=5u l=4u pre_layout=0
+X1 vss g vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=4u pre_layout=0
+X2 vss g vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=4u pre_layout=0
+X3 vss g vss vss sg13_lv_nmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=4u pre_layout=0
+.ends cap
+"""
+
+
+def test_capacitor_fingers_fold_into_one_device_keeping_the_junction_totals():
+    mos = devices(merge_fingers.merge(CAPACITOR))
+    assert len(mos) == 1
+    assert mos[0][1:5] == ["vss", "g", "vss", "vss"]
+    found = sizes(mos[0])
+    assert found["m"] == 4
+    assert found["ad"] * 4 == pytest.approx(1.7e-12 + 3 * 0.95e-12)
+    assert found["as"] * 4 == pytest.approx(50.5e-12)
+    assert found["ps"] * 4 == pytest.approx(364.5e-6)
+
+
+def gate_capacitance(folder, cell):
+    """Capacitance at g in F, from the current at 1 MHz with g at 0.6 V over vss."""
+    (folder / ".spiceinit").write_text(f"osdi '{KIT}/osdi/psp103.osdi'\n")
+    deck = (f"* folded against per-finger\n.lib {KIT}/models/cornerMOSlv.lib mos_tt\n{cell}"
+            "vg g 0 dc 0.6 ac 1\nx1 0 g cap\n.control\nac lin 1 1e6 1e6\n"
+            "let c = -imag(i(vg)) / (2 * pi * 1e6)\nprint c\n.endc\n.end\n")
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    match = re.search(r"^c\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+    assert match, result.stdout + result.stderr
+    return float(match.group(1))
+
+
+def test_folded_capacitor_has_the_fingers_capacitance_in_the_kits_model(tmp_path):
+    (tmp_path / "fingers").mkdir()
+    (tmp_path / "folded").mkdir()
+    fingers = gate_capacitance(tmp_path / "fingers", CAPACITOR)
+    folded = gate_capacitance(tmp_path / "folded", merge_fingers.merge(CAPACITOR))
+    # 80 um2 of gate at about 12 fF/um2, so a lost m shows as a quarter
+    assert 0.7e-12 < fingers < 1.2e-12
+    assert folded == pytest.approx(fingers, rel=1e-6)
+
+
+CHAIN = """* high-ohmic chain of three segments in series, and two segments in parallel
+.subckt chain a b c vss
+X0 a n1 vss rhigh l=20u w=0.5u
+X1 n2 n1 vss rhigh l=20u w=0.5u
+X2 n2 b vss rhigh l=20u w=0.5u
+X3 c vss vss rhigh l=20u w=0.5u
+X4 vss c vss rhigh l=20u w=0.5u
+.ends chain
+"""
+
+
+def test_series_segments_stay_and_parallel_segments_fold():
+    text = merge_fingers.merge(CHAIN)
+    for line in CHAIN.splitlines()[2:5]:
+        assert line in text
+    parallel = [d for d in devices(text) if "c" in d[1:3]]
+    assert len(parallel) == 1
+    assert sorted(parallel[0][1:3]) == ["c", "vss"]
+    assert parallel[0][3:5] == ["vss", "rhigh"]
+    assert "m=2" in parallel[0]
+    assert "l=20u" in parallel[0] and "w=0.5u" in parallel[0]
+
+
+def test_parallel_segments_of_another_length_stay_apart():
+    text = merge_fingers.merge(CHAIN.replace("X4 vss c vss rhigh l=20u", "X4 vss c vss rhigh l=10u"))
+    assert len([d for d in devices(text) if "c" in d[1:3]]) == 2
+    assert "m=" not in text
+
+
+@pytest.mark.parametrize("broken", [
+    CHAIN.replace("X1 n2 n1 vss rhigh l=20u w=0.5u", "X1 n2 n1 vss rhigh w=0.5u"),
+    CHAIN.replace("X1 n2 n1 vss rhigh l=20u", "X1 n2 n1 vss rhigh l=20x"),
+    CHAIN.replace("X3 c vss vss rhigh l=20u w=0.5u", "X3 c vss vss rhigh l=20u w=0.5u m=2"),
+])
+def test_garbled_resistors_fail(broken):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(broken)
+
+
+def current_into_c(folder, cell):
+    (folder / ".spiceinit").write_text(f"osdi '{KIT}/osdi/r3_cmc.osdi'\n")
+    deck = (f"* folded against parallel\n.lib {KIT}/models/cornerRES.lib res_typ\n{cell}"
+            "vc c 0 1\nx1 0 0 c 0 chain\n.control\nop\nprint -i(vc)\n.endc\n.end\n")
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    match = re.search(r"-i\(vc\)\s*=\s*([-+0-9.eE]+)", result.stdout)
+    assert match, result.stdout + result.stderr
+    return float(match.group(1))
+
+
+def test_folded_resistors_draw_the_parallel_current_in_the_kits_model(tmp_path):
+    (tmp_path / "parallel").mkdir()
+    (tmp_path / "folded").mkdir()
+    parallel = current_into_c(tmp_path / "parallel", CHAIN)
+    folded = current_into_c(tmp_path / "folded", merge_fingers.merge(CHAIN))
+    # two segments of 1360 ohm a square over 20 um by 0.46 um, about 59 kohm each, in parallel
+    assert parallel == pytest.approx(2 / 59.1e3, rel=0.15)
+    assert folded == pytest.approx(parallel, rel=1e-6)
