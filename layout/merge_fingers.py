@@ -41,8 +41,12 @@ def merge(text):
             inside = True
         elif words and words[0].lower() == ".ends":
             inside = False
-            for index, key in enumerate(order):
-                lines.append(device_line(index, key, groups[key]))
+            # MOS and resistors are counted apart, so the names of the MOS stay as they were
+            counts = {"mos": 0, "resistor": 0}
+            for key in order:
+                kind = "resistor" if key[1] is None else "mos"
+                lines.append(device_line(counts[kind], key, groups[key]))
+                counts[kind] += 1
             groups, order = {}, []
         if inside and words and words[0][0] in "Xx" and len(words) >= 6 and words[5] in MOS:
             drain, gate, source, bulk, model = words[1:6]

@@ -31,6 +31,7 @@ set sizes {
 set resistor {0.5 20 8}
 
 foreach {name kind w l nf} $sizes {set size($name) [list $kind $w $l $nf]}
+source [file join [file dirname [info script]] blocks.tcl]
 units microns
 set cell tapro_bands
 file mkdir build/layout

@@ -31,6 +31,7 @@ set resistors {
 }
 
 foreach {name kind w l nf} $sizes {set size($name) [list $kind $w $l $nf]}
+source [file join [file dirname [info script]] blocks.tcl]
 units microns
 set cell tapro_bias
 file mkdir build/layout

@@ -22,6 +22,7 @@ set track_pitch 1.2
 set track_width 0.3
 
 set root [file normalize [file dirname [info script]]/..]
+source $root/layout/blocks.tcl
 file mkdir $root/build/layout
 cd $root/build/layout
 file delete -force tapro_ring.mag tapro_ring.gds
