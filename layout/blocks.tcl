@@ -152,10 +152,18 @@ proc blocks::capacitor {kind w l nf rows x y} {
     return [dict create box [list $x $y [expr {$xr + 0.15}] $top] rail $xl gate $xr taps $taps bars $bars]
 }
 
-# Fingers for each row of a capacitor of the given capacitance in pF, from the estimated density
-proc blocks::capacitor_fingers {kind pF w l rows} {
+# MOS capacitor of about pF at most height um tall, in rows of fingers w um wide and l long,
+# drawn as blocks::capacitor. The fingers of a row follow from the estimated density. Returns
+# what blocks::capacitor does, with the finger count and rows, which the netlist must carry
+# as one device of w times fingers times rows in all, with fingers times rows for ng.
+proc blocks::capacitor_for {kind pF height w l x y} {
     variable density
-    return [expr {int(ceil($pF * 1000.0 / $density($kind) / ($w * $l) / $rows))}]
+    # a pair of rows with its tap and gate bar takes 2 w + 2.44 um
+    set rows [expr {int(floor(($height - 0.3) / ($w + 1.22)))}]
+    if {$rows < 1} {error "a capacitor row of $w um fingers is taller than $height um"}
+    set nf [expr {int(ceil($pF * 1000.0 / $density($kind) / ($w * $l) / $rows))}]
+    set result [capacitor $kind $w $l $nf $rows $x $y]
+    return [dict merge $result [dict create fingers $nf rows $rows]]
 }
 
 # Mirror row: devices of one finger width and length side by side, drawn as the band legs are.
