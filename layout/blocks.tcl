@@ -1,4 +1,4 @@
-# Large devices of the oscillator core: MOS capacitors, mirror rows and high-ohmic resistor chains
+# Drawing procedures for the large devices of the oscillator core
 
 namespace eval blocks {
     # Gate capacitance in fF per um2 of drawn gate at 0.6 V across the oxide, tt, from the
@@ -93,8 +93,8 @@ proc blocks::snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
-# MOS capacitor: rows of one device with source, drain and bulk on the tap rail, its gate on
-# a metal2 riser at the right. Rows alternate their gate contacts, so two rows share one gate
+# MOS capacitor of rows of one device, with source, drain and bulk on the tap rail and the gate
+# on a metal2 riser at the right. Rows alternate their gate contacts, so two rows share one gate
 # bar and two rows share one tap, and every source and drain stripe runs straight on metal1
 # into its tap. An NMOS sits on the substrate tap (vss), a PMOS in a well on its tap (avdd).
 # The stripes carry no metal2, which leaves metal2 and above free over the block.
@@ -105,7 +105,7 @@ proc blocks::capacitor {kind w l nf rows x y} {
     set width [expr {$nf * $pitch + 0.3}]
     set tapgap 0.55
     set contactgap 0.6
-    # left edge: rail, tap end; right edge: gate riser
+    # rail at the left edge, gate riser at the right
     set xl [expr {$x + 0.3}]
     set xc [expr {$xl + 0.5 + $width / 2.0}]
     set xr [expr {$xc + $width / 2.0 + 0.6}]
@@ -166,7 +166,7 @@ proc blocks::capacitor_for {kind pF height w l x y} {
     return [dict merge $result [dict create fingers $nf rows $rows]]
 }
 
-# Mirror row: devices of one finger width and length side by side, drawn as the band legs are.
+# Mirror row of devices of one finger width and length side by side, drawn as the band legs are.
 # The gate contacts lie on top and one metal1 bar joins them. Sources drop on metal2 to a rail
 # on metal1 at y rail, over a tap when tap is 1. Drains rise on metal2 to a metal3 track for
 # each net, the first at y track and the others above it in the order met.
@@ -230,18 +230,18 @@ proc blocks::mirror {kind w l devices gate x y rail track {tap 1} {gap 1.2}} {
     return $result
 }
 
-# High-ohmic resistor: segments of the kit's rhigh or rppd side by side from x, their bodies
+# High-ohmic resistor of segments of the kit's rhigh or rppd side by side from x, their bodies
 # from y up, joined at alternate ends on metal1. The total length is split evenly and must
 # give a segment on the 10 nm grid. Returns the two ends on metal1 as x y pairs, the first
 # at the bottom of the first segment.
 proc blocks::resistor {kind w total segments x y {space 0.3}} {
+    variable shape
     set units [microns]
     set l [expr {double($total) / $segments}]
     if {abs($l * 100.0 - round($l * 100.0)) > 1e-6} {
         error "resistor segment of $l um is off the 10 nm grid"
     }
     set l [expr {round($l * 100.0) / 100.0}]
-    variable shape
     set parent [cellname list window]
     set child [name blocks_${kind}_w${w}_l$l]
     if {![info exists shape($child)]} {

@@ -1,6 +1,6 @@
 # Drawn oscillator core
 
-The ring, the band legs and the bias are the one drawn block of Tapro. Each cell is drawn by its own short Magic Tcl script under `layout/`, which places the kit's device generators (`sg13g2::sg13_lv_nmos_draw` and `sg13g2::sg13_lv_pmos_draw`) and paints every wire and via by hand-written coordinates. There is no router and no schematic writer, so the script is the whole source of the layout. The band legs and the bias carry rppd resistors, and their scripts are followed by a KLayout step that adds the EXTBlock layer that Magic leaves out of an rppd (`doc/failures/layout-resistor-extblock.md`).
+The ring, the band legs and the bias are the one drawn block of Tapro. Each cell is drawn by its own short Magic Tcl script under `layout/`, which places the kit's device generators (`sg13g2::sg13_lv_nmos_draw` and `sg13g2::sg13_lv_pmos_draw`) and paints every wire and via by hand-written coordinates. There is no router and no schematic writer, so the script is the whole source of the layout. The band legs and the bias carry rppd resistors, and their scripts are followed by a KLayout step that adds the EXTBlock layer that Magic leaves out of an rppd (`doc/failures/layout-resistor-extblock.md`). Every script sources `layout/blocks.tcl`, which draws the large devices of the low-noise core, the MOS capacitors, mirror rows and high-ohmic resistor chains.
 
 ![The drawn cells side by side](layout.png)
 
@@ -30,6 +30,55 @@ The PMOS devices form the upper row and the NMOS devices the lower row, with the
 
 The two resistors stand to the right as series segments at w = 1 um, `r` as two of 15 um and `rc` as ten of 17.3 um. Both ends of each chain lie at the bottom, one on its track and one on the substrate tap.
 
+## How the large devices are drawn
+
+The procedures in `layout/blocks.tcl` take their coordinates in um, whatever units the calling script has set. Each draws the kit's generator once for each size into a cell of its own (`blocks_nmos_w10_l4_f12_s1_v0` and the like) and places it. A cell that uses them must therefore end flattened, as the band legs and the bias do, and its pins must be labelled after the flattening, where its own metal lies under them. The ring's script saves its cell unflattened, so it needs the band legs' closing lines before it uses them.
+
+| Procedure | Draws | Returns |
+|---|---|---|
+| `blocks::capacitor kind w l fingers rows x y` | a MOS capacitor from its lower left corner | its box, the rail's x, the gate riser's x, the taps and the gate bars |
+| `blocks::capacitor_for kind pF height w l x y` | the same, with as many rows as fit the height and the fingers for the capacitance | the same, with the fingers and rows |
+| `blocks::mirror kind w l devices gate x y rail track ?tap? ?gap?` | a mirror row centred on y | each device's stripes, the gate bar's y, each net's track and the row's right edge |
+| `blocks::resistor kind w total segments x y ?space?` | an rhigh or rppd chain from its lower left corner | the two ends on Metal1 |
+| `blocks::tap kind y x1 x2` | a substrate tap (nmos) or well tap (pmos) on Metal1 | |
+
+### MOS capacitors
+
+A capacitor is rows of one device, with gate, and source, drain and bulk on a rail. The rows alternate the side of their gate contacts, so two rows share one Metal1 gate bar and two rows share one tap. Every source and drain stripe runs straight down or up on Metal1 into its tap, which needs no via, and the stripes carry no Metal2, so Metal2 and above are free for wires over the block. An NMOS capacitor sits on the substrate tap (vss), and a PMOS capacitor in a well of its own on its well tap (avdd). A Metal1 rail at the left joins the taps, and a Metal2 riser at the right joins the gate bars by via1. The schematic carries the capacitor as one device whose w is the finger width times fingers times rows, with ng the fingers times rows. The match merges the fingers.
+
+`blocks::capacitor_for` sizes the fingers from a gate density of 11.8 fF/um2 (NMOS) and 11.5 fF/um2 (PMOS) at 0.6 V across the oxide. These come from two extracted test blocks, driven at 1 MHz at tt, and they fall steeply below the threshold, as the table shows. A capacitor on a bias line must be sized at that line's own voltage.
+
+| Gate voltage across the oxide | 0.3 V | 0.4 V | 0.5 V | 0.6 V | 0.8 V | 1.0 V |
+|---|---|---|---|---|---|---|
+| NMOS, 18 fingers of 5 by 4 um | 9.2 | 10.7 | 11.4 | 11.8 | 12.3 | 12.6 |
+| PMOS, 20 fingers of 4 by 2 um | 4.5 | 8.9 | 10.8 | 11.5 | 12.0 | 12.2 |
+
+The figures are fF per um2 of drawn gate, wiring included. Magic gives the diffusion of the whole rail, tap included, to one finger's source, so one finger of an extracted capacitor has a source area of tens of um2 and the others none. Its junction is shorted, so this does not matter, and `make extracted` folds the fingers into one device with their mean.
+
+### Mirror rows
+
+A mirror row is drawn as the band legs' mirror is. The devices share one finger width and length and stand side by side from the left, 1.2 um apart, with their gate contacts on top and one Metal1 bar over all of them. The sources drop on Metal2 to a Metal1 rail under the row, which lies on a tap unless tap is 0. The drains rise on Metal2 to a Metal3 track for each net, 0.6 um apart and in the order in which the nets first appear. A device whose drain is the gate net is a diode, and Metal1 joins its first stripe to the bar. A PMOS row gets its own well around the devices and the rail.
+
+### High-ohmic resistors
+
+A resistor chain is segments of the kit's rhigh or rppd, 0.3 um apart, joined at alternate ends on Metal1, which also pads the two free ends to the minimum Metal1 area. The total length is split evenly, and a segment off the 10 nm grid stops the script. Magic writes rhigh and rppd into the GDS alike, without EXTBlock, and rhigh also without the nSD that the kit draws over it. `layout/resistor_block.py` therefore reads the cell's flat `.mag` beside the GDS, where Magic keeps the two body layers apart, puts EXTBlock over the pSD of every resistor, heads included, and puts nSD over the same area of every rhigh. It stops on a body that the `.mag` does not hold, on an rhigh whose pSD also covers diffusion, and on a `.mag` with subcells. Without the nSD the match reads an rhigh as an rppd. A new cell with resistors must be added to `RESISTIVE` in the Makefile.
+
+Each segment adds the resistance of its two heads in the kit's model, about 160 ohm for an rhigh of w = 0.5 um, so a schematic of one long resistor lies slightly under the drawn chain. `make extracted` keeps segments in series apart for that reason, and folds only segments in parallel into one device with m.
+
+### Test blocks
+
+Test cells drawn with these procedures, and not kept in the repository, passed DRC and LVS through the same checks as `signoff/tapro_osc.toml`. LVS failed, as it should, on an rhigh without its nSD and on a schematic resistor of half the drawn length. The values below come from Magic's extraction of those cells on commit 3d155b3, simulated with ngspice at tt, the capacitors by their current at 1 MHz with 0.6 V across the oxide and the resistors at 0.1 V. The area of a capacitor is its whole block, and that of a resistor is its pSD.
+
+| Block | Value | Area | Area per unit |
+|---|---|---|---|
+| NMOS capacitor, 4 rows of 12 fingers of 10 by 4 um | 22.6 pF | 2463 um2 | 109 um2/pF |
+| PMOS capacitor, 4 rows of 12 fingers of 10 by 4 um | 22.1 pF | 2520 um2 | 114 um2/pF |
+| NMOS capacitor for 5 pF in 25 um, 3 rows of 8 fingers of 5 by 4 um | 5.66 pF | 690 um2 | 122 um2/pF |
+| rhigh, 20 segments of 17 um at w = 0.5 um | 1.107 Mohm | 293 um2 | 264 um2/Mohm |
+| rppd, 20 segments of 27 um at w = 0.5 um | 0.277 Mohm | 453 um2 | 1636 um2/Mohm |
+
+A PMOS mirror (5 by 2 um fingers, a diode of 2 and legs of 4 and 8) and an NMOS mirror (4 by 3 um fingers, a diode of 2 and legs of 6 and 12) passed as well.
+
 ## Building
 
 `make layout` runs each script under `layout/` in Magic as
@@ -38,7 +87,7 @@ The two resistors stand to the right as series segments at w = 1 um, `r` as two 
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tapro_ring.tcl
 ```
 
-and writes `build/layout/tapro_ring.mag` and `build/layout/tapro_ring.gds`. For `tapro_bands` and `tapro_bias` it then runs `$PYTHON_EXE layout/resistor_block.py build/layout/CELL.gds`, which puts EXTBlock over each rppd body. Without it the match finds no resistor. CI runs it before the sign-off runs. Nothing under `build/` is committed. The script deletes its old output first, because Magic would otherwise load the old cell and draw over it. `make layout_plot` redraws `doc/layout.png` from whatever GDS files exist, with the kit's layer colours.
+and writes `build/layout/tapro_ring.mag` and `build/layout/tapro_ring.gds`. For `tapro_bands` and `tapro_bias` it then runs `$PYTHON_EXE layout/resistor_block.py build/layout/CELL.gds`, which puts EXTBlock over each resistor and nSD over each rhigh, as described above. Without it the match finds no resistor. CI runs it before the sign-off runs. Nothing under `build/` is committed. The script deletes its old output first, because Magic would otherwise load the old cell and draw over it. `make layout_plot` redraws `doc/layout.png` from whatever GDS files exist, with the kit's layer colours.
 
 ## Cell sizes and checks
 
@@ -90,3 +139,4 @@ Every bench of `signoff/tapro.toml` that holds the three cells simulates Magic's
 
 - Wire resistance is not extracted (parasitics "c"), antennas and metal density are not checked, and the cells have no LEF.
 - The row extracted_reach_600 was not run with mismatch.
+- The large devices were drawn only in test cells, and their values were measured at tt alone.
