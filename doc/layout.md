@@ -67,7 +67,7 @@ Each segment adds the resistance of its two heads in the kit's model, about 160 
 
 ### Test blocks
 
-Test cells drawn with these procedures, and not kept in the repository, passed DRC and LVS through the same checks as `signoff/tapro_osc.toml`. LVS failed, as it should, on an rhigh without its nSD and on a schematic resistor of half the drawn length. The values below come from Magic's extraction of those cells on commit 3d155b3, simulated with ngspice at tt, the capacitors by their current at 1 MHz with 0.6 V across the oxide and the resistors at 0.1 V. The area of a capacitor is its whole block, and that of a resistor is its pSD.
+Test cells drawn with these procedures, and not kept in the repository, passed DRC and LVS through the same checks as `signoff/tapro_osc.toml`. LVS failed, as it should, on an rhigh without its nSD and on a schematic resistor of half the drawn length. The values below come from Magic's extraction of those cells on commit 6aa7d68, simulated with ngspice at tt, the capacitors by their current at 1 MHz with 0.6 V across the oxide and the resistors at 0.1 V. The area of a capacitor is its whole block, and that of a resistor is its pSD.
 
 | Block | Value | Area | Area per unit |
 |---|---|---|---|
