@@ -152,7 +152,7 @@ Other targets:
 | `make sim BENCH=pump CORNER=ss` | one bench at one corner, exactly as sign-off runs it |
 | `make signoff` | the whole sign-off, every bench at every corner |
 | `make behavioural` | the loop on behavioural stand-ins, see `bench/behavioural/README.md` |
-| `make layout` | the drawn cells' GDS under `build/layout/` from `layout/*.tcl` |
+| `make layout` | the drawn cells' GDS under `build/layout/` from their scripts under `layout/`, which share the drawing procedures of `layout/blocks.tcl` |
 | `make extracted` | Magic's extraction of the drawn cells under `build/extracted/`, and the same with each device's identical fingers folded into one under `build/merged/`, which the benches of `signoff/tapro.toml` simulate |
 | `make layout_plot` | `doc/layout.png` from the drawn cells |
 | `make datasheet` | `doc/datasheet.md`, the tuning curves and the lock transient from the last whole sign-off run |
@@ -164,7 +164,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the dra
 | Bench | Files | Figures |
 |---|---|---|
 | vco | benches/vco.sp, benches/vco_post.py | control voltage for 400, 500 and 600 MHz in the best band, pulse ratio while band code and taps switch, drift at a fixed band code, Kvco/f and frequencies of every band |
-| supply | benches/supply.sp, benches/supply_post.py | clkout edge deviation, peak to peak, for 10 mV at 100 MHz on AVDD at 600 MHz, with the floor of the same run before the ripple starts, the band, vctrl and frequency used, and the supply term at 100 MHz in phase and in quadrature |
+| supply | benches/supply.sp, benches/supply_post.py | clkout edge deviation, peak to peak, for 10 mV at 100 MHz on AVDD at 600 MHz, with the floor of the same run before the ripple starts, the band, vctrl and frequency used, and the supply term at 100 MHz in phase (row supply_term, within 150 MHz/V either way) and in quadrature |
 | powerdown | benches/powerdown.sp, benches/powerdown_post.py | AVDD current of the core and buffer with en low, distance of each phase from its rail, time from en rising to a ring within 1% of its settled period |
 | pfd | benches/pfd.sp, benches/pfd_post.py | net pump charge against phase through the real detector, each phase held for two cycles: gain near zero over gain far out, UP when the reference leads, offset under mismatch |
 | pump | benches/pump.sp, benches/pump_post.py | pulse transfer slope and Q0 of each side, Icp at every code, bleed and assist currents, UP/DN match at AVDD 1.14 V, time from pump_en to the first right pulse, and the net current with both switches open over vctrl 0.25 to 0.95 V, every code and both supply ends, with pump_en high and low |
@@ -172,7 +172,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the dra
 | divider | benches/divider.sp, benches/divider_post.py | div2 at 1.3 GHz and 150 MHz through the buffer, every modulus and a change at 650 MHz, fb duty at each N, delays |
 | taps | benches/taps.sp, benches/taps_post.py | worst vctrl error 1 us after any tap change, settling time of each change |
 | model | benches/model.py | every leaf measured at the corner, then the model with the logic at N = 8, 10 and 12: bandwidth of the jitter transfer, crossover, phase margin with the sampling delay, lock time, and the gap to the loop fit; then the jitter estimate at each N from the ring's impulse sensitivity and the devices' .noise, with each source's share and the periodic dither of the pump's static current; the static phase error with the lock point moved to 0.3 to 0.9 V |
-| loop | benches/loop.py, benches/loop_settling.spice | band and trim from the band curves, the oscillator fitted to three runs of the whole loop's own transistor ring, the settling run at N = 12 from a 0.5 ns phase step with that oscillator and behavioural dividers (locked cycles, settling, static phase error, spur, vctrl ripple), the ring's lag from vctrl to frequency, the whole loop on transistors started flat from its lock with a step of +100 ps and one of -100 ps (trend before each step, ring cycles per fb cycle, correction of each step, power), the blocks measured near lock for the model and the model's response to the same steps, run minutes and device count |
+| loop | benches/loop.py, benches/loop_settling.spice | band and trim from the band curves, the oscillator fitted to three runs of the whole loop's own transistor ring, the settling run at N = 12 from a 0.5 ns phase step with that oscillator and behavioural dividers (locked cycles, settling, static phase error, spur, vctrl ripple), the ring's lag from vctrl to frequency and the pole it gives (row tuning_pole, at least 20 MHz), the whole loop on transistors started flat from its lock with a step of +100 ps and one of -100 ps (trend before each step, ring cycles per fb cycle, correction of each step, power against the locked 14 mW and the plan's own 8 mW), the blocks measured near lock for the model and the model's response to the same steps, run minutes and device count |
 | osc (in `signoff/tapro_osc.toml`) | benches/osc.sp, benches/osc_post.py | on Magic's extraction of the drawn ring, band legs and bias, loaded by the buffer: the band nearest 600 MHz at 0.6 V and the control voltage that gives 600 MHz in it |
 | logic | benches/logic.py | the self-checking bench of tapro_ctrl around the model (35 cases) under Icarus and Verilator, and the reset test in Icarus |
 
