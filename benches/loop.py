@@ -148,6 +148,7 @@ def measure_lag(setting, band, vctrl):
         lag, first, second = tuning.tuning_lag(rises, step, before, after)
         lags.append(lag)
         print(f"tuning_lag_ps = {lag * 1e12:.1f}")
+    print(f"tuning_pole_mhz = {tuning.tuning_pole(lags) / 1e6:.1f}")
     print(f"tuning_gain_mhz_per_v = {(second - first) / -LAG_VOLTS / 1e6:.1f}")
     print(f"lag_run_minutes = {seconds / 60:.2f}")
     return float(np.mean(lags))

@@ -127,3 +127,13 @@ def tuning_lag(edges, step_at, before, after):
         raise WaveformError(f"the ring moved {second - first:.4g} Hz, too little to time its lag")
     lost = (first * step_at + first_offset) - (second * step_at + second_offset)
     return float(lost / (second - first)), first, second
+
+
+def tuning_pole(lags):
+    """Pole of the tuning path, 1/(2 pi tau), from the slowest of the lags measured."""
+    lags = np.asarray(lags, float)
+    if lags.ndim != 1 or lags.size == 0:
+        raise ValueError("the tuning pole needs one lag or more")
+    if not np.all(np.isfinite(lags)) or np.any(lags <= 0):
+        raise ValueError(f"a lag of the tuning path is not a positive time: {lags}")
+    return float(1 / (2 * np.pi * np.max(lags)))

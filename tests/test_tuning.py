@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from tapro.tuning import best_band, fit_vctrl, kvco_per_f, local_fit, pulse_ratio, tuning_lag, vctrl_for
+from tapro.tuning import (best_band, fit_vctrl, kvco_per_f, local_fit, pulse_ratio, tuning_lag, tuning_pole,
+                          vctrl_for)
 from tapro.waves import WaveformError
 
 VCTRL = [0.3, 0.45, 0.55, 0.6, 0.65, 0.75, 0.9]
@@ -176,3 +177,22 @@ def test_tuning_lag_refuses_bad_windows_and_input():
         tuning_lag(np.delete(edges, 45), 100e-9, (60e-9, 99e-9), (120e-9, 190e-9))
     with pytest.raises(WaveformError):
         tuning_lag(lagged_edges(600e6, 600.01e6, 0.6e-9, 100e-9), 100e-9, (60e-9, 99e-9), (120e-9, 190e-9))
+
+
+def test_tuning_pole_takes_the_slower_step_in_either_order():
+    # 2.6 ns is 61.2 MHz and 4.4 ns is 36.2 MHz
+    assert tuning_pole([2.6e-9, 4.4e-9]) == pytest.approx(36.17e6, rel=1e-3)
+    assert tuning_pole([4.4e-9, 2.6e-9]) == pytest.approx(36.17e6, rel=1e-3)
+    assert tuning_pole([2.6e-9]) == pytest.approx(61.21e6, rel=1e-3)
+
+
+def test_tuning_pole_of_a_lag_from_its_own_measure():
+    lags = [tuning_lag(lagged_edges(f0, f1, tau, 100e-9), 100e-9, (60e-9, 99e-9), (120e-9, 190e-9))[0]
+            for f0, f1, tau in ((600e6, 607e6, 2e-9), (607e6, 600e6, 4e-9))]
+    assert tuning_pole(lags) == pytest.approx(1 / (2 * np.pi * 4e-9), rel=0.03)
+
+
+def test_tuning_pole_refuses_missing_or_garbled_lags():
+    for lags in ([], [3e-9, 0.0], [3e-9, -1e-9], [float("nan")], [[3e-9, 4e-9]]):
+        with pytest.raises(ValueError):
+            tuning_pole(lags)
