@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tapro.tuning import best_band, kvco_per_f, pulse_ratio, vctrl_for  # noqa: E402
+from tapro.tuning import (SETTLE_LIMIT, SETTLE_PERIODS, best_band, kvco_per_f, pulse_ratio,  # noqa: E402
+                          settled_window, vctrl_for)
 from tapro.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 
 BANDS = range(8)
@@ -21,7 +22,7 @@ STEADY_CYCLES = 5
 
 
 def settle(step):
-    """Settling time that the deck leaves after a vctrl step of this size."""
+    """Settling time that benches/osc.sp leaves after a vctrl step of this size."""
     return 3e-9 + 20e-9 * abs(step)
 
 
@@ -44,7 +45,8 @@ def plateaus(time, vctrl):
 
 
 def measure(path, vdd):
-    """Frequency and mean ring current on each plateau of one table, over its last CYCLES periods."""
+    """Frequency and mean ring current on each plateau of a staircase fixed in advance, as
+    benches/osc.sp steps it, over its last CYCLES periods."""
     table = read_wrdata(path, ["v(clkout)", "v(vctrl)", "i(vring)"])
     time, clkout, vctrl, ring = table["time"], table["v(clkout)"], table["v(vctrl)"], table["i(vring)"]
     rises = crossings(time, clkout, vdd / 2, "rise", 0.1 * vdd)
@@ -60,12 +62,71 @@ def measure(path, vdd):
     return points
 
 
+def read_levels(path):
+    """Level, start, first edge and state of each level that benches/vco.sp held, from its record."""
+    if not path.is_file():
+        raise WaveformError(f"{path.name} does not exist")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["level", "start", "origin", "state"]:
+        raise WaveformError(f"{path.name} has no header of level, start, origin and state")
+    levels = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            level, start, origin, state = (float(word) for word in words)
+        except ValueError:
+            raise WaveformError(f"{path.name}:{number} is not four numbers: {line.strip()[:60]}") from None
+        if levels and start <= levels[-1][1]:
+            raise WaveformError(f"{path.name}:{number} starts no later than the level before it")
+        levels.append((level, start, origin, state))
+    if not levels:
+        raise WaveformError(f"{path.name} holds no level")
+    return levels
+
+
+def measure_settled(path, vdd):
+    """Frequency and mean ring current of each level of one table over its settled window, the
+    first of SETTLE_PERIODS periods within SETTLE_TOLERANCE of the window before it."""
+    table = read_wrdata(path, ["v(clkout)", "v(vctrl)", "i(vring)"])
+    time, clkout, vctrl, ring = table["time"], table["v(clkout)"], table["v(vctrl)"], table["i(vring)"]
+    rises = crossings(time, clkout, vdd / 2, "rise", 0.1 * vdd)
+    levels = read_levels(path.with_suffix(".plateaus"))
+    points = {}
+    for index, (level, start, origin, state) in enumerate(levels):
+        stop = levels[index + 1][1] if index + 1 < len(levels) else time[-1]
+        where = f"{path.name} at vctrl = {level:.3f} V"
+        # the record holds six digits of the step's time, so the last sample at the old level lies a
+        # rounding error past it
+        held = (time > start + 1e-11) & (time <= stop)
+        if not np.any(held) or np.max(np.abs(vctrl[held] - level)) > 1e-3:
+            raise WaveformError(f"{where}: vctrl does not hold the recorded level")
+        if state != 1:
+            raise WaveformError(f"{where}: the deck gave up after {SETTLE_LIMIT} periods unsettled")
+        edges = rises[(rises > start) & (rises <= stop)]
+        if edges.size < 2:
+            raise WaveformError(f"{where}: the ring has too few edges")
+        # the first edge as the deck counted it, which a sample at the step can move by one
+        first = int(np.argmin(np.abs(edges - origin)))
+        if abs(edges[first] - origin) > 0.25 * (edges[1] - edges[0]) or first > 1:
+            raise WaveformError(f"{where}: no edge at the recorded first edge {origin:.6g} s")
+        try:
+            middle, last = settled_window(edges[first:])
+        except WaveformError as error:
+            raise WaveformError(f"{where}: {error}") from None
+        middle, last = first + middle, first + last
+        window = (time >= edges[middle]) & (time <= edges[last])
+        points[round(level, 4)] = (SETTLE_PERIODS / (edges[last] - edges[middle]), abs(float(np.mean(ring[window]))))
+    return points
+
+
 def gather(folder, pattern, vdd):
     """Plateaus of every table matching pattern, merged by band code."""
     merged = {}
     for code in BANDS:
         for path in sorted(folder.glob(pattern.format(code=code))):
-            merged.setdefault(code, {}).update(measure(path, vdd))
+            merged.setdefault(code, {}).update(measure_settled(path, vdd))
     return merged
 
 

@@ -4,6 +4,13 @@ import numpy as np
 
 from tapro.waves import WaveformError, crossings
 
+# The vco bench holds each level of vctrl until two successive windows of SETTLE_PERIODS ring
+# periods agree in mean frequency within SETTLE_TOLERANCE, and gives up after SETTLE_LIMIT periods.
+# benches/vco.sp checks the same rule as it runs.
+SETTLE_PERIODS = 5
+SETTLE_TOLERANCE = 1e-3
+SETTLE_LIMIT = 80
+
 
 def _curve(vctrl_points, frequencies):
     vctrl = np.asarray(vctrl_points, float)
@@ -77,6 +84,29 @@ def kvco_per_f(vctrl_points, frequencies, at=0.6):
     low, high = np.searchsorted(vctrl, below[-1]), np.searchsorted(vctrl, above[0])
     slope = (frequency[high] - frequency[low]) / (vctrl[high] - vctrl[low])
     return float(slope / np.interp(at, vctrl, frequency))
+
+
+def settled_window(edges, periods=SETTLE_PERIODS, tolerance=SETTLE_TOLERANCE, limit=SETTLE_LIMIT):
+    """First and last edge of the first window of `periods` ring periods whose mean frequency is
+    within tolerance of the window just before it.
+
+    edges are the ring's rising edges from the first after a step of vctrl. The check runs at
+    each edge from 2 * periods on, the first window ending at the edge checked, and fails at edge
+    `limit` or at the end of the edges.
+    """
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("the edges must be one row of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise WaveformError("the edges do not rise in time")
+    for last in range(2 * periods, min(limit, edges.size - 1) + 1):
+        middle = last - periods
+        before, after = edges[middle] - edges[middle - periods], edges[last] - edges[middle]
+        if abs(after - before) <= tolerance * before:
+            return middle, last
+    if edges.size - 1 < limit:
+        raise WaveformError(f"the level ended {edges.size - 1} periods after its step, before it settled")
+    raise WaveformError(f"the frequency did not settle within {limit} periods")
 
 
 def pulse_ratio(time, value, level, steady_period):

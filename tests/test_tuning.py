@@ -1,8 +1,11 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from tapro.tuning import (best_band, fit_vctrl, kvco_per_f, local_fit, pulse_ratio, tuning_lag, tuning_pole,
-                          vctrl_for)
+from tapro.tuning import (SETTLE_LIMIT, SETTLE_PERIODS, SETTLE_TOLERANCE, best_band, fit_vctrl, kvco_per_f,
+                          local_fit, pulse_ratio, settled_window, tuning_lag, tuning_pole, vctrl_for)
 from tapro.waves import WaveformError
 
 VCTRL = [0.3, 0.45, 0.55, 0.6, 0.65, 0.75, 0.9]
@@ -196,3 +199,61 @@ def test_tuning_pole_refuses_missing_or_garbled_lags():
     for lags in ([], [3e-9, 0.0], [3e-9, -1e-9], [float("nan")], [[3e-9, 4e-9]]):
         with pytest.raises(ValueError):
             tuning_pole(lags)
+
+
+def edges_of(periods):
+    return np.concatenate([[1e-9], 1e-9 + np.cumsum(periods)])
+
+
+def test_settled_window_after_a_lagged_step_either_way():
+    for f0, f1 in ((450e6, 500e6), (500e6, 450e6)):
+        edges = lagged_edges(f0, f1, 4e-9, 0.0, stop=300e-9)
+        middle, last = settled_window(edges)
+        # a 10% step under a 4 ns lag needs about 20 ns, ten periods, to come within 0.1%
+        assert last > 2 * SETTLE_PERIODS
+        assert last - middle == SETTLE_PERIODS
+        assert SETTLE_PERIODS / (edges[last] - edges[middle]) == pytest.approx(f1, rel=SETTLE_TOLERANCE)
+        # the check one edge earlier failed
+        windows = np.diff(edges[last - 1 - 2 * SETTLE_PERIODS:last:SETTLE_PERIODS])
+        assert abs(windows[1] - windows[0]) > SETTLE_TOLERANCE * windows[0]
+
+
+def test_settled_window_of_a_steady_ring_is_the_first_check():
+    assert settled_window(edges_of(np.full(30, 2e-9))) == (5, 10)
+
+
+def test_settled_window_waits_out_a_move_of_either_sign():
+    for move in (1.5e-3, -1.5e-3):
+        periods = np.full(30, 2e-9)
+        periods[5:] *= 1 + move
+        # windows that hold four and then three of the old periods still differ by more than 0.1%
+        assert settled_window(edges_of(periods)) == (7, 12)
+    for move in (0.5e-3, -0.5e-3):
+        periods = np.full(30, 2e-9)
+        periods[5:] *= 1 + move
+        assert settled_window(edges_of(periods)) == (5, 10)
+
+
+def test_settled_window_fails_at_the_limit_on_a_drifting_ring():
+    periods = 2e-9 * (1 + 5e-4) ** np.arange(200)
+    with pytest.raises(WaveformError, match=f"within {SETTLE_LIMIT} periods"):
+        settled_window(edges_of(periods))
+    with pytest.raises(WaveformError, match="before it settled"):
+        settled_window(edges_of(periods[:40]))
+
+
+def test_settled_window_refuses_garbled_edges():
+    edges = edges_of(np.full(30, 2e-9))
+    with pytest.raises(WaveformError):
+        settled_window(edges[::-1])
+    with pytest.raises(ValueError):
+        settled_window(np.where(np.arange(edges.size) == 7, np.nan, edges))
+    with pytest.raises(WaveformError):
+        settled_window(edges[:8])
+
+
+def test_the_vco_deck_checks_the_same_rule():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "vco.sp").read_text()
+    values = {name: float(re.search(rf"^let {name} = (\S+)$", deck, re.M).group(1))
+              for name in ("periods", "tolerance", "limit")}
+    assert values == {"periods": SETTLE_PERIODS, "tolerance": SETTLE_TOLERANCE, "limit": SETTLE_LIMIT}
