@@ -6,6 +6,9 @@
 * reference's own noise reaches the frequency only through the short rising edges.
 Xnr vp tune vss vss sg13_lv_nmos w=64u l=1u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; copy of one NMOS starve, area and a starve's current for low noise
 Xpr vp vp avdd avdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u  ; PMOS reference, a quarter of a PMOS starve
+* gate line decoupling, each to the rail of its sources
+Xct vss tune vss vss sg13_lv_nmos w=48u l=4u ng=12 ad=8.16p as=9.52p pd=52.08u ps=60.76u  ; about 2 pF beside the starves' 4 pF, keeps the ring's tuning pole above 80 MHz at ss
+Xcp avdd vp avdd avdd sg13_lv_pmos w=24u l=4u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u  ; about 1 pF beside the PMOS starves' gates, which already hold vp to avdd
 * stage 1, ph4 to ph0
 Xn1s ns1 tune vss vss sg13_lv_nmos w=64u l=1u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; starve, about 0.6 mA at 600 MHz, long and wide for low flicker and headroom
 Xn1 ph0 ph4 ns1 vss sg13_lv_nmos w=40u l=0.13u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u  ; switch at Lmin, its gate sets most of the node load for 600 MHz at the starve current
