@@ -45,4 +45,7 @@ Xh1 ph1 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=
 Xh2 ph2 en avdd avdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; ph2 high
 Xh3 ph3 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; ph3 low
 Xh4 ph4 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; ph4 low, against stage 5, whose starves are off
+* The gate lines hold about 5 pF each, so these two stop the ring within a few ns of en falling.
+Xpvf vp en avdd avdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; empties vp to avdd
+Xnto tune enb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; empties tune to vss beside the bands' own pull-down
 .ends tapro_ring
