@@ -15,3 +15,19 @@ The row jitter holds the integrated jitter from 10 kHz to 25 MHz to 12 ps rms at
 The plan's budget gave the ring L(1 MHz) ≤ -100 dBc/Hz at 600 MHz. The ring alone, without the bias and band legs, reaches -89.5, -90.4 and -89.2 dBc/Hz at tt, ss and ff, and the bias and band legs, which act as frequency modulation through vctrl, give about four times the ring's share of the jitter. Both come from flicker noise in the devices that set the tuning current and the PMOS starves' bias. The ring term is led by the PMOS reference pair inside tapro_ring, whose noise reaches all five stages at once, and the bias term by six mirror devices of tapro_bands and tapro_bias with similar shares (`doc/jitter.md`). This noise rises steeply towards low offsets, and the loop, whose bandwidth the bandwidth row keeps under 3 MHz, leaves the most of it between about 100 kHz and 2 MHz.
 
 To meet 12 ps the bias term must fall about seven times in amplitude and the ring term about two times. Flicker noise falls with gate area, so the candidates are much larger and longer diodes and mirrors in that chain, or an RC filter on the mirror gate lines (the band legs' gate line in tapro_bands and the PMOS starves' bias in tapro_ring) with its corner well below 10 kHz. A filter on the starves' bias must not slow the band switching or the ring's start after en beyond what the lock time allows. Neither has been tried. tapro_ring, tapro_bands and tapro_bias are being changed by the oscillator work, so the next attempt belongs there, and the model bench prints each source's share to judge it.
+
+## Attempt 3, the ring rebuilt
+
+Each stage now has NMOS starves of 64 um by 1 um (16 fingers of 4 um), switches of 40 um and 80 um at the minimum length, and PMOS starves of 128 um by 0.5 um. The PMOS starves take their bias from a reference inside the ring that copies one NMOS starve (64 um by 1 um) into a PMOS diode of a quarter of a PMOS starve, so the reference carries a starve's current, about 0.6 mA, and each PMOS starve about four times the NMOS one. The PMOS side is thus starved lightly, and the falling edges set the frequency (`doc/failures/ring-supply-corner-spread.md`). At 600 MHz an NMOS starve carries about 0.62 mA at tt, and the ring draws about 1.7 mA from AVDD, its reference included.
+
+The figures below come from scratch runs of the model bench's own kick and ring noise decks (`tapro.noise_decks`, 12 kicks instead of 24) on the ring of commit b730c8b, with an ideal tuning current into a tune diode of 16u/1u, 600 MHz at each corner, and the ring term shaped by the loop of the plan (Icp 13.6 uA, Kvco 360 MHz/V, N = 12). They are estimates from simulated sensitivities and device noise, on the schematic.
+
+| Corner | L(1 MHz), free-running | L(100 kHz), free-running | Ring devices' jitter, plan's loop | Largest single device |
+|---|---|---|---|---|
+| tt | -105.5 dBc/Hz | -80.8 dBc/Hz | 2.51 ps | an NMOS starve, 0.95 ps |
+| ss | -103.3 dBc/Hz | -80.1 dBc/Hz | 3.16 ps | an NMOS starve, 1.09 ps |
+| ff | -103.2 dBc/Hz | -78.3 dBc/Hz | 3.31 ps | an NMOS starve, 1.22 ps |
+
+The five NMOS starves now lead, each independently, and the PMOS reference (0.60 ps at tt) follows them, because its noise reaches the frequency only through the short rising edges. Against attempt 1, where the ring alone reached -89.5 dBc/Hz, the free-running ring is about 15 dB quieter at 1 MHz.
+
+The model bench was run once at ff on the tree of commit 08afe8c with the rebuilt chain's band legs and bias copied in and its tune diode widened to 124u/1u (`signoff sim` on a schematic copy of signoff/tapro.toml). It stopped before the jitter figures, because its kick run, held at the lock voltage that the oscillator runs' band curves gave (0.6087 V), ran at 656.8 MHz instead of near 600 MHz. So the model bench has no figure on this ring yet. The ring's tuning pole, from a 20 mV step of vctrl at ss in band 3 on the same tree, timed with tapro.tuning.tuning_lag on ph0, is 66.5 MHz (2.4 ns), and the ring alone, with an ideal tune current into a 64u/1u diode, has 81.8 MHz at ss, 150 MHz at tt (without the decoupling of commit b730c8b) and 174 MHz at ff (likewise).

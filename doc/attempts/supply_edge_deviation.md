@@ -27,3 +27,23 @@ Attempt 11 was also run on the benches, on the tree of commit 42b3d0d with the t
 ## On the drawn core
 
 Since commit cde7071 the supply bench simulates Magic's extraction of the drawn ring, band legs and bias, with no capacitors added. In CI on that commit it read 34.59, 33.16 and 33.47 ps at tt, ss and ff, with supply terms of +635, +591 and +620 MHz/V in phase. The drawn core is therefore further from the row than its schematic, and every corner is well past the 150 MHz/V at which the plan falls back to a local regulator for the ring. That regulator is a change of architecture with its own review, and it has not been designed yet, so the row stays listed.
+
+## Attempt 13, the ring rebuilt
+
+The ring of `doc/attempts/jitter.md` attempt 3 holds tune to vss and vp to avdd on its starves' own gates and on about 2 pF and 1 pF of MOS capacitance, and starves its PMOS side lightly. Probe runs of the ring alone, with an ideal current into a tune diode of 64u/1u and tapro.edges.supply_gain on ph0 and on clkout from 35 to 65 ns, gave its own supply term. With evenly starved stages the in-phase term on ph0 had spread from +131 MHz/V at ss to -489 MHz/V at ff, which no common path into tune can centre (`doc/failures/ring-supply-corner-spread.md`), and light starving of the PMOS side narrowed it.
+
+| Ring | Corner | ph0: in phase, quadrature | clkout: in phase, quadrature, edge deviation |
+|---|---|---|---|
+| evenly starved | ss, ff | +131, -139; -489, -133 | +150, -214, 15.0 ps; -476, -200, 30.6 ps |
+| commit b730c8b | ss | -4, -138 | +15, -221, 13.4 ps |
+| commit b730c8b | ff | -253, -140 | -246, -197, 18.2 ps |
+
+The bench was then run on the tree of commit 08afe8c with the band legs and bias of the rebuilt tuning chain (`doc/attempts/jitter.md` attempt 2) copied in, and their tune diode widened to 124u/1u so that band 3 at 0.6 V runs near 600 MHz with that chain's currents (`signoff sim` on a schematic copy of signoff/tapro.toml, one corner at a time).
+
+| Corner | edge_pp_ps | ripple_mhz_per_v, in phase | quadrature | band, vctrl |
+|---|---|---|---|---|
+| tt | 13.25 ps | -71.5 | -227.9 | 3, 0.575 V |
+| ss | 13.73 ps | +66.0 | -234.7 | 3, 0.626 V |
+| ff | 15.80 ps | -174.0 | -219.7 | 2, 0.649 V |
+
+The in-phase term now lies within +-150 MHz/V at tt and ss and 24 MHz/V outside it at ff, and its spread over the corners is about 240 MHz/V. What keeps the row missed is the quadrature term of about -220 to -235 MHz/V, the same at every corner. About -140 of it comes from the ring itself and about -70 from the buffer. A capacitor from avdd to tune made it worse in a probe at tt (-441 on ph0 with about 1 pF), and a resistor from avdd carrying a tenth of the tune current moved it by +26 and the in-phase term by +35, so neither cancels it alone.
