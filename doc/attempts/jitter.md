@@ -15,3 +15,19 @@ The row jitter holds the integrated jitter from 10 kHz to 25 MHz to 12 ps rms at
 The plan's budget gave the ring L(1 MHz) ≤ -100 dBc/Hz at 600 MHz. The ring alone, without the bias and band legs, reaches -89.5, -90.4 and -89.2 dBc/Hz at tt, ss and ff, and the bias and band legs, which act as frequency modulation through vctrl, give about four times the ring's share of the jitter. Both come from flicker noise in the devices that set the tuning current and the PMOS starves' bias. The ring term is led by the PMOS reference pair inside tapro_ring, whose noise reaches all five stages at once, and the bias term by six mirror devices of tapro_bands and tapro_bias with similar shares (`doc/jitter.md`). This noise rises steeply towards low offsets, and the loop, whose bandwidth the bandwidth row keeps under 3 MHz, leaves the most of it between about 100 kHz and 2 MHz.
 
 To meet 12 ps the bias term must fall about seven times in amplitude and the ring term about two times. Flicker noise falls with gate area, so the candidates are much larger and longer diodes and mirrors in that chain, or an RC filter on the mirror gate lines (the band legs' gate line in tapro_bands and the PMOS starves' bias in tapro_ring) with its corner well below 10 kHz. A filter on the starves' bias must not slow the band switching or the ring's start after en beyond what the lock time allows. Neither has been tried. tapro_ring, tapro_bands and tapro_bias are being changed by the oscillator work, so the next attempt belongs there, and the model bench prints each source's share to judge it.
+
+## Attempt 2, the tuning chain rebuilt
+
+The band legs now take their static current from a line filtered at about 5 kHz, after the last diode of the static path, and the degenerated V-to-I has its own legs of 5 + 1, 2 and 4 units behind the same band switches, fed from a diode of six units, so Kvco still scales with the band. The tune diode is a whole NMOS starve of the ring (48u/1u), so it carries about 1.2 mA at band 3 and 0.6 V at tt. The static current is about two parts Vgs/R and one part beta multiplier.
+
+The figures come from a scratch .noise run at tt, 27 C, band 3, vctrl 0.6 V, on the schematic of the netlists in this commit, with the bias and band legs loaded by a stopped trial ring whose NMOS starves are 64u/1u, as the model bench's sources deck loads them. The noise at tune was turned into relative current noise with the tune diode's gm/I and shaped by the loop of the plan (Icp 13.6 uA, Kvco 360 MHz/V, N = 12). The same arithmetic on the design of attempt 1 gives 57.7 ps against the model bench's 56.1 ps, so it tracks the bench. Every figure is an estimate from simulated device noise, and the model bench has not been run on this chain yet.
+
+| Device | Role | Share of the estimate |
+|---|---|---|
+| Xnt | tune diode | 2.79 ps |
+| Xs5, Xs1, Xs0 | static legs at band 3 | 1.94 ps |
+| Xdv | V-to-I diode | 1.46 ps |
+| Xrf, Xcf | filter | 1.13 ps |
+| all devices | | 4.21 ps |
+
+With the measured Kvco/f of about 0.55 against the relative current, the model bench's bias term should read near 3.5 ps at tt. Two findings shaped the filter. MOS capacitance on the filtered line leaked about 0.6 nA per pF through the filter resistor, which moved the legs' current by up to 12% between corners, and the gate noise that the model gives these capacitors was as large as the resistor's own, so the line's capacitor is a MIM capacitor (`doc/failures/bands-filter-mos-leakage.md`). The tune diode leads, and a longer NMOS starve in the ring would lower it.

@@ -27,3 +27,7 @@ Attempt 11 was also run on the benches, on the tree of commit 42b3d0d with the t
 ## On the drawn core
 
 Since commit cde7071 the supply bench simulates Magic's extraction of the drawn ring, band legs and bias, with no capacitors added. In CI on that commit it read 34.59, 33.16 and 33.47 ps at tt, ss and ff, with supply terms of +635, +591 and +620 MHz/V in phase. The drawn core is therefore further from the row than its schematic, and every corner is well past the 150 MHz/V at which the plan falls back to a local regulator for the ring. That regulator is a change of architecture with its own review, and it has not been designed yet, so the row stays listed.
+
+## Attempt 12, the tuning chain rebuilt
+
+The chain of `doc/attempts/jitter.md` attempt 2 holds every gate line to the rail of its sources: the static legs' line sits on a MIM capacitor to avdd behind its filter, the V-to-I legs' line on the gates of 18 PMOS units to avdd, and tune on the tune diode and the ring's starves to vss. A starved ring with stiff lines is expected near -500 MHz/V, so the in-phase term will need a deliberate path from avdd into tune. A resistor alone would act through the pole of tune, so at 100 MHz it would add mostly a lagging quadrature term, and a small capacitor from avdd to tune, with the resistor sized to cancel the pole, is the candidate. The supply bench has not been run on this chain yet, because the ring it needs was still being designed.
