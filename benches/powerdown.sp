@@ -2,6 +2,7 @@ Tapro power-down bench: off current, phase levels and start-up of the oscillator
 .include spice/tapro_bias.spice
 .include spice/tapro_bands.spice
 .include spice/tapro_ring.spice
+.include spice/tapro_reg.spice
 .include spice/tapro_buffer.spice
 .include spice/tapro_div2.spice
 .include spice/tapro_taps.spice
@@ -42,7 +43,8 @@ vhi sel_hi 0 0
 * oscillator core and buffer
 xbias avcore 0 en vbn vbp tapro_bias
 xbands avcore 0 en vctrl vbn b0 b1 b2 tune tapro_bands
-xring avcore 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
+xreg avcore 0 en vring tapro_reg
+xring vring 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
 xbuffer avcore 0 ph4 clkout clkdiv tapro_buffer
 
 * vctrl held at 0.6 V by the charge on the loop filter, taps released

@@ -2,6 +2,7 @@ Tapro supply bench: clkout edge deviation for 10 mV peak at 100 MHz on AVDD, vct
 .include spice/tapro_bias.spice
 .include spice/tapro_bands.spice
 .include spice/tapro_ring.spice
+.include spice/tapro_reg.spice
 .include spice/tapro_buffer.spice
 .include spice/tapro_div2.spice
 .include spice/tapro_lf.spice
@@ -40,7 +41,8 @@ xlf vctrl zero 0 tapro_lf
 * oscillator core and buffer
 xbias avdd 0 en vbn vbp tapro_bias
 xbands avdd 0 en vctrl vbn b0 b1 b2 tune tapro_bands
-xring avdd 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
+xreg avdd 0 en vring tapro_reg
+xring vring 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
 xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer
 
 * wire loads of tapro_pll.spice
@@ -65,8 +67,9 @@ xf6 clkout dvdd 0 flop_clock_pin
 xf7 clkout dvdd 0 flop_clock_pin
 xf8 clkout dvdd 0 flop_clock_pin
 
-* a kick on the phases starts the ring at once
-.ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd}
+* No kick on the phases. The operating point leaves every stage at mid-rail, where the ring draws
+* about its running current, so the regulator starts near its working state and the ring starts
+* within a few ns. A kick would start it from zero current, and vring would take microseconds to recover.
 
 .control
 set num_threads=1

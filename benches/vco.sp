@@ -2,6 +2,7 @@ Tapro oscillator bench: tuning curves, temperature drift and band switching
 .include spice/tapro_bias.spice
 .include spice/tapro_bands.spice
 .include spice/tapro_ring.spice
+.include spice/tapro_reg.spice
 .include spice/tapro_buffer.spice
 .include spice/tapro_div2.spice
 .include spice/tapro_taps.spice
@@ -36,7 +37,7 @@ Tapro oscillator bench: tuning curves, temperature drift and band switching
 * supplies, the ring's own through a probe
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vring avdd avring 0
+vring vreg avring 0
 
 * control inputs from the logic, the band code stepping between code and code2 in the switching run
 ven en 0 {dvdd}
@@ -58,6 +59,7 @@ rsrc vsrc vctrl {rsrc}
 * oscillator core
 xbias avdd 0 en vbn vbp tapro_bias
 xbands avdd 0 en vctrl vbn b0 b1 b2 tune tapro_bands
+xreg avdd 0 en vreg tapro_reg
 xring avring 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
 xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer
 xtaps avdd 0 sel_lo sel_mid sel_hi vctrl zero tapro_taps

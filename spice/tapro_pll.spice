@@ -4,7 +4,8 @@
 * oscillator
 xbias avdd vss en vbn vbp tapro_bias
 xbands avdd vss en vctrl vbn b0 b1 b2 tune tapro_bands
-xring avdd vss en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
+xreg avdd vss en vring tapro_reg
+xring vring vss en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
 xbuffer avdd vss ph4 clkout clkdiv tapro_buffer
 
 * dividers
