@@ -45,7 +45,7 @@ xbias avcore 0 en vbn vbp tapro_bias
 xbands avcore 0 en vctrl vbn b0 b1 b2 tune tapro_bands
 xreg avcore 0 en vring tapro_reg
 xring vring 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
-xbuffer avcore 0 ph4 clkout clkdiv tapro_buffer
+xbuffer vring 0 ph4 clkout clkdiv tapro_buffer
 
 * vctrl held at 0.6 V by the charge on the loop filter, taps released
 xtaps avdd 0 sel_lo sel_mid sel_hi vctrl zero tapro_taps

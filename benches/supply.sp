@@ -43,7 +43,7 @@ xbias avdd 0 en vbn vbp tapro_bias
 xbands avdd 0 en vctrl vbn b0 b1 b2 tune tapro_bands
 xreg avdd 0 en vring tapro_reg
 xring vring 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
-xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer
+xbuffer vring 0 ph4 clkout clkdiv tapro_buffer
 
 * wire loads of tapro_pll.spice
 cph4 ph4 0 2f

@@ -61,7 +61,7 @@ xbias avdd 0 en vbn vbp tapro_bias
 xbands avdd 0 en vctrl vbn b0 b1 b2 tune tapro_bands
 xreg avdd 0 en vreg tapro_reg
 xring avring 0 en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
-xbuffer avdd 0 ph4 clkout clkdiv tapro_buffer
+xbuffer vreg 0 ph4 clkout clkdiv tapro_buffer
 xtaps avdd 0 sel_lo sel_mid sel_hi vctrl zero tapro_taps
 xlf vctrl zero 0 tapro_lf
 

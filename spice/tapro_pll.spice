@@ -6,7 +6,7 @@ xbias avdd vss en vbn vbp tapro_bias
 xbands avdd vss en vctrl vbn b0 b1 b2 tune tapro_bands
 xreg avdd vss en vring tapro_reg
 xring vring vss en tune ph0 ph1 ph2 ph3 ph4 tapro_ring
-xbuffer avdd vss ph4 clkout clkdiv tapro_buffer
+xbuffer vring vss ph4 clkout clkdiv tapro_buffer
 
 * dividers
 xdiv2 avdd vss clkdiv div2 tapro_div2
