@@ -16,16 +16,18 @@ Xn2 b2b b2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xnb pd vbn vss vss sg13_lv_nmos w=14u l=1u ng=4 ad=2.38p as=3.57p pd=15.36u ps=23.04u  ; 0.875 of the bias diode, about 48 uA, so the diode's own noise stays small
 Xds pd pd sds avdd sg13_lv_pmos w=16u l=2u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; 0.4 of a leg unit at the same current density
 Xsds sds enb avdd avdd sg13_lv_pmos w=19.2u l=0.13u ng=4 ad=3.264p as=4.896p pd=20.56u ps=30.84u  ; matches the leg switches' drop
-* filter, about 5 kHz with the legs' gates and the capacitor
-Xrf pd ps vss rhigh w=0.5u l=500u  ; about 1.5 Mohm, so its noise stays small against the legs' own while the legs' gate leakage drops only about 4 mV on it
-Xcf ps avdd cap_cmim w=90u l=90u  ; about 12 pF, a MIM capacitor because MOS capacitance here leaked and added its gate noise
+* filter, about 8 kHz with the legs' gates and the capacitor
+* The legs' gate leakage flows through the resistor, so its drop is in the line's DC value but not in
+* the value that the fast start leaves behind. The resistor is kept low to hold that difference near 5 mV at ff.
+Xrf pd ps vss rhigh w=0.5u l=250u  ; about 750 kohm, the legs' gate leakage of up to 6 nA drops about 5 mV on it
+Xcf ps avdd cap_cmim w=110u l=110u  ; about 18 pF, a MIM capacitor because MOS capacitance here leaked and added its gate noise
 
 * fast start
-* For about 100 ns after en rises a diode 12 times the reference, fed by 12 times its current,
+* For about 250 ns after en rises a diode 12 times the reference, fed by 12 times its current,
 * drives the line with the filter shorted, because the reference alone would take several
 * microseconds to pull the legs' gates down. Both run at the reference's current density, so
 * the line is already at its value when the switches open.
-Xrt en timer vss rhigh w=0.5u l=100u  ; about 300 kohm, with the capacitor below about 100 ns to the NOR's threshold
+Xrt en timer vss rhigh w=0.5u l=250u  ; about 750 kohm, with the capacitor below about 250 ns to the NOR's threshold, long enough for the bias to start and the filter to charge
 Xct vss timer vss vss sg13_lv_nmos w=6u l=8u ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; about 0.5 pF
 Xtr timer enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; empties the timer with en low
 Xf1 nf timer avdd avdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; NOR of timer and enb, so fast is high only while en is high and the timer runs
@@ -54,24 +56,33 @@ Xpos ps en avdd avdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.6
 Xpov pv en avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the V-to-I mirror off with en low
 Xnto tune enb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; stops the ring with en low
 
-* legs, one unit being a static leg of 40u/2u and a V-to-I leg of 8u/1u, each behind its switch
+* legs, one unit being a static leg of 40u/2u and a V-to-I leg of 8u/1u
+* The static legs always conduct, and the band code steers each one's drain to tune or to vss.
+* A switch at a leg's source moved the filtered line by about 10 mV a unit at every band change,
+* through the leg's gate-source capacitance, and the filter kept that error for tens of microseconds.
 Xs5 tune ps s5 avdd sg13_lv_pmos w=200u l=2u ng=50 ad=34p as=35.36p pd=217u ps=225.7u  ; static leg, base, five units, long for low gm/I and flicker
 Xss5 s5 enb avdd avdd sg13_lv_pmos w=240u l=0.13u ng=60 ad=40.8p as=42.16p pd=260.4u ps=269.1u  ; its switch, wide for a drop of a few mV
 Xv5 tune pv v5 avdd sg13_lv_pmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u  ; V-to-I leg, base, five units
 Xsv5 v5 enb avdd avdd sg13_lv_pmos w=60u l=0.13u ng=15 ad=10.88p as=10.88p pd=69.44u ps=69.44u  ; its switch
-Xs0 tune ps s0 avdd sg13_lv_pmos w=40u l=2u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u  ; static leg, b0, one unit, long for low gm/I and flicker
-Xss0 s0 b0b avdd avdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=8.16p as=9.52p pd=52.08u ps=60.76u  ; its switch, wide for a drop of a few mV
+Xs0 d0 ps s0 avdd sg13_lv_pmos w=40u l=2u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u  ; static leg, b0, one unit, long for low gm/I and flicker
+Xss0 s0 enb avdd avdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=8.16p as=9.52p pd=52.08u ps=60.76u  ; its switch, opened only by en, wide for a drop of a few mV
+Xt0 d0 b0 tune vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; steers the leg into tune, a drop of a few tens of mV at a unit's current
+Xu0 d0 b0b vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; steers it to vss, sized like the other
 Xv0 tune pv v0 avdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; V-to-I leg, b0, one unit
 Xsv0 v0 b0b avdd avdd sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u  ; its switch
-Xs1 tune ps s1 avdd sg13_lv_pmos w=80u l=2u ng=20 ad=13.6p as=14.96p pd=86.8u ps=95.48u  ; static leg, b1, two units, long for low gm/I and flicker
-Xss1 s1 b1b avdd avdd sg13_lv_pmos w=96u l=0.13u ng=24 ad=16.32p as=17.68p pd=104.2u ps=112.8u  ; its switch, wide for a drop of a few mV
+Xs1 d1 ps s1 avdd sg13_lv_pmos w=80u l=2u ng=20 ad=13.6p as=14.96p pd=86.8u ps=95.48u  ; static leg, b1, two units, long for low gm/I and flicker
+Xss1 s1 enb avdd avdd sg13_lv_pmos w=96u l=0.13u ng=24 ad=16.32p as=17.68p pd=104.2u ps=112.8u  ; its switch, opened only by en, wide for a drop of a few mV
+Xt1 d1 b1 tune vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; steers the leg into tune, two units
+Xu1 d1 b1b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; steers it to vss
 Xv1 tune pv v1 avdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; V-to-I leg, b1, two units
 Xsv1 v1 b1b avdd avdd sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u  ; its switch
-Xs2 tune ps s2 avdd sg13_lv_pmos w=160u l=2u ng=40 ad=27.2p as=28.56p pd=173.6u ps=182.3u  ; static leg, b2, four units, long for low gm/I and flicker
-Xss2 s2 b2b avdd avdd sg13_lv_pmos w=192u l=0.13u ng=48 ad=32.64p as=34p pd=208.3u ps=217u  ; its switch, wide for a drop of a few mV
+Xs2 d2 ps s2 avdd sg13_lv_pmos w=160u l=2u ng=40 ad=27.2p as=28.56p pd=173.6u ps=182.3u  ; static leg, b2, four units, long for low gm/I and flicker
+Xss2 s2 enb avdd avdd sg13_lv_pmos w=192u l=0.13u ng=48 ad=32.64p as=34p pd=208.3u ps=217u  ; its switch, opened only by en, wide for a drop of a few mV
+Xt2 d2 b2 tune vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; steers the leg into tune, four units
+Xu2 d2 b2b vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; steers it to vss
 Xv2 tune pv v2 avdd sg13_lv_pmos w=32u l=1u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u  ; V-to-I leg, b2, four units
 Xsv2 v2 b2b avdd avdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=8.16p as=9.52p pd=52.08u ps=60.76u  ; its switch
 
 * tune diode
-Xnt tune tune vss vss sg13_lv_nmos w=48u l=1u ng=12 ad=8.16p as=9.52p pd=52.08u ps=60.76u  ; the ring's NMOS starve, same L and fingers, ratio 1:1 for low noise
+Xnt tune tune vss vss sg13_lv_nmos w=124u l=1u ng=31 ad=21.08p as=21.08p pd=134.6u ps=134.6u  ; the ring's NMOS starve finger and length, about two starves wide, so the legs' currents need no halving and the tune pole stays high
 .ends tapro_bands
