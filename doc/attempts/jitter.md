@@ -47,3 +47,31 @@ The figures below come from scratch runs of the model bench's own kick and ring 
 The five NMOS starves now lead, each independently, and the PMOS reference (0.60 ps at tt) follows them, because its noise reaches the frequency only through the short rising edges. Against attempt 1, where the ring alone reached -89.5 dBc/Hz, the free-running ring is about 15 dB quieter at 1 MHz.
 
 The model bench was run once at ff on the tree of commit 08afe8c with the rebuilt chain's band legs and bias copied in and its tune diode widened to 124u/1u (`signoff sim` on a schematic copy of signoff/tapro.toml). It stopped before the jitter figures, because its kick run, held at the lock voltage that the oscillator runs' band curves gave (0.6087 V), ran at 656.8 MHz instead of near 600 MHz. So the model bench has no figure on this ring yet. The ring's tuning pole, from a 20 mV step of vctrl at ss in band 3 on the same tree, timed with tapro.tuning.tuning_lag on ph0, is 66.5 MHz (2.4 ns), and the ring alone, with an ideal tune current into a 64u/1u diode, has 81.8 MHz at ss, 150 MHz at tt (without the decoupling of commit b730c8b) and 174 MHz at ff (likewise).
+
+## Attempt 4, ring and tuning chain together
+
+The rebuilt ring and the rebuilt tuning chain now sit together in the tree. The tune diode Xnt is 124 um by 1 um (31 fingers of 4 um), about two NMOS starves, so the band legs keep the currents of attempt 2 and band 3 at 0.6 V lands near 600 MHz. A starve-sized diode of 64 um with halved legs would have saved about 0.6 mA, but its relative current noise is about 1.4 times higher, the legs' own relative noise rises the same way, and the tuning pole would fall to about half. We chose the wider diode, since the whole PLL stays well under its 8 mW at tt.
+
+Three faults of the chain were found on the way and fixed in the netlists.
+
+| Fault | Cause | Fix |
+|---|---|---|
+| The model bench's kick run ran at 656.8 MHz at ff instead of near 600 MHz | band switches at the static legs' sources pushed about 10 mV a unit onto the filtered line, which kept it for tens of microseconds | the static legs always conduct and the band code steers their drains to tune or to vss (`doc/failures/bands-filter-switch-charge.md`) |
+| The line's DC value lay 5 to 9 mV from the value the fast start left | the legs' gate leakage drops across the filter's 1.5 Mohm | about 750 kohm and 18 pF, corner near 8 kHz, and a fast start of about 250 ns |
+| Band 0 missed 400 MHz at ss and -40 C | the lightly starved ring runs about 13% slower in the cold at the same current | the static current is now about nine parts Vgs/R to one part beta multiplier |
+
+The steering switches first were too narrow and starved band 7 at ss (1.04 V on the leg's drain), so they are now 32 um a unit.
+
+The vco bench on the schematic gave these results (`signoff sim build/schematic.toml vco --corner C`, a copy of signoff/tapro.toml without the three cells' extraction, on the netlists of commit fdc8fbd).
+
+| Corner | reach_400, 500, 600 (vctrl) | band_drift_low, high | no_glitch | f(0, 0.6 V) | f(7, 0.6 V) |
+|---|---|---|---|---|---|
+| ss | 0.733, 0.606, 0.568 V | 0.089 V, 1.055 V (missed) | 0.813 | 376 MHz | 748 MHz |
+| ff | 0.444, 0.552, 0.636 V | 0.443 V, 0.744 V | 0.767 (missed) | 440 MHz | 922 MHz |
+
+| Corner | Kvco/f in bands 0 to 7 |
+|---|---|
+| ss | 0.53, 0.51, 0.51, 0.49, 0.47, 0.44, 0.41, 0.39 |
+| ff | 0.60, 0.62, 0.61, 0.57, 0.52, 0.60, 0.61, 0.70 |
+
+At ss the bands drift further over temperature than vctrl can follow, and the V-to-I compresses above about 0.65 V (band 0 gains only 5 MHz from 0.9 V to 1.14 V at -40 C). f(7, 0.6 V) at ss is 748 MHz against the 750 MHz that reach margin asks for. The vco bench was not run at tt.
