@@ -75,3 +75,13 @@ The vco bench on the schematic gave these results (`signoff sim build/schematic.
 | ff | 0.60, 0.62, 0.61, 0.57, 0.52, 0.60, 0.61, 0.70 |
 
 At ss the bands drift further over temperature than vctrl can follow, and the V-to-I compresses above about 0.65 V (band 0 gains only 5 MHz from 0.9 V to 1.14 V at -40 C). f(7, 0.6 V) at ss is 748 MHz against the 750 MHz that reach margin asks for. The vco bench was not run at tt.
+
+The model bench ran at ff on the same tree (`signoff sim build/schematic.toml model --corner ff`, schematic). Its jitter figures are estimates from simulated sensitivities and device noise.
+
+| N | Trim | Band | Bandwidth | Phase margin | Lock time | Ring devices | Bias and band legs | Pump | R1 | Total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 8 | 3 | 0 | 1.739 MHz | 66.9 deg | 17.41 us | 3.19 ps | 4.37 ps | 1.94 ps | 1.67 ps | 5.99 ps |
+| 10 | 5 | 0 | 1.351 MHz | 66.5 deg | 15.95 us | 3.68 ps | 3.31 ps | 1.68 ps | 1.19 ps | 5.36 ps |
+| 12 | 4 | 2 | 1.884 MHz | 66.7 deg | 15.43 us | 3.08 ps | 4.03 ps | 1.89 ps | 1.56 ps | 5.64 ps |
+
+The worst N gives 5.99 ps against 12 ps and the stretch of 9 ps, from 64.31 ps in attempt 1, and the free-running ring reaches -103.3 dBc/Hz at 1 MHz. The model bench was not run at tt or ss.

@@ -51,3 +51,17 @@ The bench was then run on the tree of commit 08afe8c with the band legs and bias
 | ff | 15.80 ps | -174.0 | -219.7 | 2, 0.649 V |
 
 The in-phase term now lies within +-150 MHz/V at tt and ss and 24 MHz/V outside it at ff, and its spread over the corners is about 240 MHz/V. What keeps the row missed is the quadrature term of about -220 to -235 MHz/V, the same at every corner. About -140 of it comes from the ring itself and about -70 from the buffer. A capacitor from avdd to tune made it worse in a probe at tt (-441 on ph0 with about 1 pF), and a resistor from avdd carrying a tenth of the tune current moved it by +26 and the in-phase term by +35, so neither cancels it alone.
+
+## Attempt 14, ring and tuning chain together
+
+The supply bench ran on the tree of `doc/attempts/jitter.md` attempt 4, with the tune diode at 124 um by 1 um, the static legs steered by band, and more Vgs/R in the static current (`signoff sim build/schematic.toml supply --corner C`, schematic, commit fdc8fbd's netlists).
+
+| Corner | edge_pp_ps | ripple_mhz_per_v, in phase | quadrature | band, vctrl |
+|---|---|---|---|---|
+| tt | 13.34 ps | -88.4 | -218.1 | 3, 0.597 V |
+| ss | 12.79 ps | +48.5 | -227.7 | 4, 0.565 V |
+| ff | 15.63 ps | -192.6 | -204.0 | 2, 0.633 V |
+
+The in-phase term stays within +-150 MHz/V at tt and ss and lies 43 MHz/V outside it at ff, with a spread of about 240 MHz/V over the corners as in attempt 13. The quadrature term of about -205 to -230 MHz/V, from the ring and the buffer, still keeps the row missed at every corner.
+
+The powerdown bench at ss on the same tree gave no figures, because the ring's period still drifted by 1.2% over the last 20 cycles of its 225 ns run. The fast start now lasts about 250 ns, and the filter's 18 pF charge from the boost only once the bias has started, so the start-up there needs a stronger boost or a smaller capacitor.
