@@ -27,3 +27,103 @@ Attempt 11 was also run on the benches, on the tree of commit 42b3d0d with the t
 ## On the drawn core
 
 Since commit cde7071 the supply bench simulates Magic's extraction of the drawn ring, band legs and bias, with no capacitors added. In CI on that commit it read 34.59, 33.16 and 33.47 ps at tt, ss and ff, with supply terms of +635, +591 and +620 MHz/V in phase. The drawn core is therefore further from the row than its schematic, and every corner is well past the 150 MHz/V at which the plan falls back to a local regulator for the ring. That regulator is a change of architecture with its own review, and it has not been designed yet, so the row stays listed.
+
+## A redesigned core on the schematic
+
+Attempts 12 onwards were made on a redesign of the ring, band legs and bias for noise and supply, and on a first local regulator for the ring. Their netlists are kept in the history (the core of commit fdc8fbd and the regulator of commit 4d8e01d) and are not in the tree yet, because the drawn cells have not been redrawn for them, so every bench of `signoff/tapro.toml` still holds the drawn core of the section above. Every figure in these attempts comes from the schematic.
+
+## Attempt 12, the tuning chain rebuilt
+
+The chain of `doc/attempts/jitter.md` attempt 2 holds every gate line to the rail of its sources: the static legs' line sits on a MIM capacitor to avdd behind its filter, the V-to-I legs' line on the gates of 18 PMOS units to avdd, and tune on the tune diode and the ring's starves to vss. A starved ring with stiff lines is expected near -500 MHz/V, so the in-phase term will need a deliberate path from avdd into tune. A resistor alone would act through the pole of tune, so at 100 MHz it would add mostly a lagging quadrature term, and a small capacitor from avdd to tune, with the resistor sized to cancel the pole, is the candidate. The supply bench has not been run on this chain yet, because the ring it needs was still being designed.
+
+## Attempt 13, the ring rebuilt
+
+The ring of `doc/attempts/jitter.md` attempt 3 holds tune to vss and vp to avdd on its starves' own gates and on about 2 pF and 1 pF of MOS capacitance, and starves its PMOS side lightly. Probe runs of the ring alone, with an ideal current into a tune diode of 64u/1u and tapro.edges.supply_gain on ph0 and on clkout from 35 to 65 ns, gave its own supply term. With evenly starved stages the in-phase term on ph0 had spread from +131 MHz/V at ss to -489 MHz/V at ff, which no common path into tune can centre (`doc/failures/ring-supply-corner-spread.md`), and light starving of the PMOS side narrowed it.
+
+| Ring | Corner | ph0: in phase, quadrature | clkout: in phase, quadrature, edge deviation |
+|---|---|---|---|
+| evenly starved | ss, ff | +131, -139; -489, -133 | +150, -214, 15.0 ps; -476, -200, 30.6 ps |
+| commit b730c8b | ss | -4, -138 | +15, -221, 13.4 ps |
+| commit b730c8b | ff | -253, -140 | -246, -197, 18.2 ps |
+
+The bench was then run on the tree of commit 08afe8c with the band legs and bias of the rebuilt tuning chain (`doc/attempts/jitter.md` attempt 2) copied in, and their tune diode widened to 124u/1u so that band 3 at 0.6 V runs near 600 MHz with that chain's currents (`signoff sim` on a schematic copy of signoff/tapro.toml, one corner at a time).
+
+| Corner | edge_pp_ps | ripple_mhz_per_v, in phase | quadrature | band, vctrl |
+|---|---|---|---|---|
+| tt | 13.25 ps | -71.5 | -227.9 | 3, 0.575 V |
+| ss | 13.73 ps | +66.0 | -234.7 | 3, 0.626 V |
+| ff | 15.80 ps | -174.0 | -219.7 | 2, 0.649 V |
+
+The in-phase term now lies within +-150 MHz/V at tt and ss and 24 MHz/V outside it at ff, and its spread over the corners is about 240 MHz/V. What keeps the row missed is the quadrature term of about -220 to -235 MHz/V, the same at every corner. About -140 of it comes from the ring itself and about -70 from the buffer. A capacitor from avdd to tune made it worse in a probe at tt (-441 on ph0 with about 1 pF), and a resistor from avdd carrying a tenth of the tune current moved it by +26 and the in-phase term by +35, so neither cancels it alone.
+
+## Attempt 14, ring and tuning chain together
+
+The supply bench ran on the tree of `doc/attempts/jitter.md` attempt 4, with the tune diode at 124 um by 1 um, the static legs steered by band, and more Vgs/R in the static current (`signoff sim build/schematic.toml supply --corner C`, schematic, commit fdc8fbd's netlists).
+
+| Corner | edge_pp_ps | ripple_mhz_per_v, in phase | quadrature | band, vctrl |
+|---|---|---|---|---|
+| tt | 13.34 ps | -88.4 | -218.1 | 3, 0.597 V |
+| ss | 12.79 ps | +48.5 | -227.7 | 4, 0.565 V |
+| ff | 15.63 ps | -192.6 | -204.0 | 2, 0.633 V |
+
+The in-phase term stays within +-150 MHz/V at tt and ss and lies 43 MHz/V outside it at ff, with a spread of about 240 MHz/V over the corners as in attempt 13. The quadrature term of about -205 to -230 MHz/V, from the ring and the buffer, still keeps the row missed at every corner.
+
+The powerdown bench at ss on the same tree gave no figures, because the ring's period still drifted by 1.2% over the last 20 cycles of its 225 ns run. The fast start now lasts about 250 ns, and the filter's 18 pF charge from the boost only once the bias has started, so the start-up there needs a stronger boost or a smaller capacitor.
+
+## Attempt 20, a local regulator for the ring
+
+The ring's avdd pin is moved to vring, the output of a new cell tapro_reg (`spice/tapro_reg.spice`, ports avdd, vss, en and vring). A PMOS pass device of 3000 by 0.4 um carries the ring's current with about 150 mV of dropout at 2.5 mA at ss. Its gate line holds about 20 pF of MOS capacitance to avdd, so at 100 MHz the device acts as a current source into about 75 pF of MOS decoupling on vring, and the ripple reaches vring only through its output resistance. A PMOS pair, degenerated by about 21 kohm, compares 0.4 of vring with a reference of 0.35 of avdd, taken from a divider of rhigh behind a filter of about 2 Mohm and 8 pF (a corner near 10 kHz). The reference's capacitor is split into a part held at avdd and a part held at vss with en low, which share their charge at en, so the reference starts near its final value without any timer. The pass gate's capacitor is split in the same way, so that the pass device starts near its working current. With en low the pass gate is pulled to avdd and vring to vss.
+
+The first probes used the regulator alone at each corner, with the ring replaced by a resistor of 430 ohm and a current source that draw 1.4 mA at 1.0 V, the slope and current that the ring showed in short transient runs with its supply held by a source. The loop was broken by a large inductor between vring and the feedback divider and driven through a large capacitor. These are scratch probes (ngspice on the corner's model lines, tapro_reg as in commit 1d9889a), not sign-off figures.
+
+| Corner | vring | Rejection at 100 MHz | Loop gain at 1 kHz | Crossover | Phase margin |
+|---|---|---|---|---|---|
+| tt | 1.043 V | 24.2 dB | 33.6 dB | 874 kHz | 85 deg |
+| ss | 0.969 V | 25.4 dB | 28.9 dB | 580 kHz | 87 deg |
+| ff | 1.116 V | 22.8 dB | 29.9 dB | 1.04 MHz | 85 deg |
+
+The supply bench was then run with the regulator in, as `signoff sim build/schematic.toml supply --corner C` on commit abaeaf3, with tapro_bands taken from commit 095aaac (the tune diode of 124 by 1 um) and tapro_reg added to the cell list of the schematic copy of signoff/tapro.toml. The bench's kick on the phases was taken out, because it started the ring from zero current and the regulator's loop needs microseconds to recover from that step. From the mid-rail operating point the ring starts within about 3 ns at ss with vring steady.
+
+| Corner | edge_pp_ps | quiet_edge_pp_ps | in phase | quadrature | band, vctrl | frequency |
+|---|---|---|---|---|---|---|
+| tt | 15.06 ps | 0.80 ps | +79.9 | -243.4 | 3, 0.535 V | 602 MHz |
+| ss | 17.35 ps | 1.50 ps | +131.5 | -123.1 | 4, 1.036 V | 573 MHz |
+| ff | 58.82 ps | 7.66 ps | +45.7 | -264.4 | 2, 0.586 V | 599 MHz |
+
+The in-phase term now lies within +-150 MHz/V at every corner, but the row is missed by more than before. The quadrature term stayed near -240 MHz/V at tt and grew at ff, so with the ring's own supply rejected by more than 20 dB it does not come from the ring's supply. The bands, the tune line and the buffer still run from avdd, and the ring's phases now swing to vring while the buffer's threshold follows avdd. A threshold that moves with the ripple shifts each edge in time by the ripple itself, which reads as a frequency term in quadrature, so this path is the likely cause. At ff the quiet stretch already shows 7.7 ps, so the run had not settled there and its figures do not stand. At ss the ring on 0.97 V reached only 573 MHz in band 4 at vctrl 1.04 V, so the reach margin that the schematic must keep is lost with this dropout.
+
+The vco bench at ss on the same tree (`signoff sim build/schematic.toml vco --corner ss`) gave no figures, because the operating point of most of its runs failed to converge (transient op failed, timestep too small). It has not been run again.
+
+The power-down bench at ss on the same tree (`signoff sim build/schematic.toml powerdown --corner ss`) gave a start-up of 131 ns and 572 MHz settled, but 31 uA of off current and phases up to 147 mV from their rails. Commit fb6c21d widened the pull-up on the pass gate and the phases moved further, to 269 mV. The waveforms showed why. With vring emptied, the phases that the ring holds high through its PMOS holds to its own supply are left floating, and they were pulled about 0.27 V below vss as vring fell. Commit 7930973 therefore holds vring at avdd with en low instead of emptying it, and the bench then gave the rows below.
+
+| Row | Figure at ss, commit 7930973 | Limit |
+|---|---|---|
+| startup | 134.5 ns | 1000 ns |
+| powerdown_rails | 3.1 % | 5 % |
+| powerdown_current | 23.6 uA | 5 uA |
+
+A probe of the 75 pF decoupling alone gave about 1 uA of gate leakage at ss, so most of the 23.6 uA is still to be found.
+
+## Attempt 21, the buffer on vring beside the ring
+
+A scratch run of the supply bench's deck at tt, taken from the ff run of attempt 20 with the tt model lines and with the buffer's supply moved to vring, gave 8.05 ps with +84 MHz/V in phase and -11.5 MHz/V in quadrature, against 15.06 ps and -243 MHz/V with the buffer on avdd. Commit 6274850 moved the buffer to vring in tapro_pll and in the supply, vco and power-down benches, and the supply bench was run at each corner on that commit with the same tapro_bands and schematic copy as in attempt 20.
+
+| Corner | edge_pp_ps | quiet_edge_pp_ps | in phase | quadrature | band, vctrl | frequency |
+|---|---|---|---|---|---|---|
+| tt | 8.88 ps | 0.46 ps | +88.9 | -11.1 | 3, 0.534 V | 602 MHz |
+| ss | 31.85 ps | 7.23 ps | +123.0 | +138.9 | 4, 1.089 V | 565 MHz |
+| ff | 56.60 ps | 8.41 ps | +70.4 | -59.7 | 2, 0.577 V | 598 MHz |
+
+At tt the row is met. At ss and ff the quiet stretch before the ripple already shows 7 to 8 ps, so those runs had not settled and their figures do not stand. At ss the ring on vring does not reach 600 MHz in band 4, and vctrl ran out to 1.09 V. The cause at ff was not found in the time available; the regulator's loop with the ring as its load, rather than with the resistor of the probes, is the first suspect.
+
+## Regulator noise
+
+A noise run of the same scratch probes (the ring replaced by its resistor and current) gave the regulator's output noise on vring. The ring's sensitivity to its own supply was taken from short runs of bias, bands and ring with vring held by a source (band 3, 3 and 2 at tt, ss and ff, vctrl 0.6 V), as about 0.2, 0.55 and 0.03 of the frequency per volt near the vring of each corner. Their product is an estimate of the relative frequency noise that the regulator adds, to be set against the 3.4e-8 /sqrt(Hz) near 1 MHz that the jitter budget leaves for all shared elements together.
+
+| Corner | vring noise, 100 kHz | 316 kHz | 1 MHz | 3.2 MHz | relative frequency noise at 1 MHz |
+|---|---|---|---|---|---|
+| tt | 255 nV/sqrt(Hz) | 180 | 116 | 46 | 2.3e-8 /sqrt(Hz) |
+| ss | 285 | 199 | 108 | 39 | 6e-8 /sqrt(Hz) |
+| ff | 242 | 166 | 111 | 47 | 3e-9 /sqrt(Hz) |
+
+At ss the regulator alone would use more than the whole budget, so its amplifier and dividers would need lower noise before the regulator could be kept.
