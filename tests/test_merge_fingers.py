@@ -65,18 +65,6 @@ def test_fingers_of_another_length_or_width_stay_apart(change):
     assert len(mos) == 3
 
 
-@pytest.mark.parametrize("broken", [
-    CELL.replace("w=4u l=0.26u pre_layout=0\nX1", "w=4u pre_layout=0\nX1"),
-    CELL.replace("ad=1p pd=3u as=2p", "ad=1q pd=3u as=2p"),
-    CELL.replace("pre_layout=0\nX1", "pre_layout\nX1"),
-    CELL.replace(".ends cell\n", ""),
-    CELL.replace("w=4u l=0.26u pre_layout=0\nX1", "w=4u l=0.26u m=2 pre_layout=0\nX1"),
-])
-def test_garbled_netlists_fail(broken):
-    with pytest.raises(merge_fingers.NetlistError):
-        merge_fingers.merge(broken)
-
-
 def test_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
@@ -92,21 +80,25 @@ X1 vss a y vss sg13_lv_nmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=0.13u pre
 """
 
 
-def drain_current(folder, cell):
-    """Current into y with a at 0.6 V and y at 0.3 V, from ngspice and the kit's typical models."""
-    (folder / ".spiceinit").write_text(f"osdi '{KIT}/osdi/psp103.osdi'\n")
-    deck = (f"* folded against per-finger\n.lib {KIT}/models/cornerMOSlv.lib mos_tt\n{cell}"
-            "va a 0 0.6\nvy y 0 0.3\nx1 a y 0 pair\n.control\nop\nprint -i(vy)\n.endc\n.end\n")
+def simulate(folder, osdi, library, cell, body, name):
+    """The value that ngspice prints as `name` for body run on cell with one of the kit's models."""
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi '{KIT}/osdi/{osdi}'\n")
+    deck = f"* folded against unfolded\n.lib {KIT}/models/{library}\n{cell}{body}.end\n"
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    match = re.search(r"-i\(vy\)\s*=\s*([-+0-9.eE]+)", result.stdout)
+    match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
     assert match, result.stdout + result.stderr
     return float(match.group(1))
 
 
+def drain_current(folder, cell):
+    """Current into y with a at 0.6 V and y at 0.3 V, from the kit's typical models."""
+    body = "va a 0 0.6\nvy y 0 0.3\nx1 a y 0 pair\n.control\nop\nprint -i(vy)\n.endc\n"
+    return simulate(folder, "psp103.osdi", "cornerMOSlv.lib mos_tt", cell, body, "-i(vy)")
+
+
 def test_folded_device_draws_the_fingers_current_in_the_kits_model(tmp_path):
-    (tmp_path / "fingers").mkdir()
-    (tmp_path / "folded").mkdir()
     fingers = drain_current(tmp_path / "fingers", FINGERS)
     folded_text = merge_fingers.merge(FINGERS)
     assert len(devices(folded_text)) == 1
@@ -139,20 +131,12 @@ def test_capacitor_fingers_fold_into_one_device_keeping_the_junction_totals():
 
 def gate_capacitance(folder, cell):
     """Capacitance at g in F, from the current at 1 MHz with g at 0.6 V over vss."""
-    (folder / ".spiceinit").write_text(f"osdi '{KIT}/osdi/psp103.osdi'\n")
-    deck = (f"* folded against per-finger\n.lib {KIT}/models/cornerMOSlv.lib mos_tt\n{cell}"
-            "vg g 0 dc 0.6 ac 1\nx1 0 g cap\n.control\nac lin 1 1e6 1e6\n"
-            "let c = -imag(i(vg)) / (2 * pi * 1e6)\nprint c\n.endc\n.end\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    match = re.search(r"^c\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
-    assert match, result.stdout + result.stderr
-    return float(match.group(1))
+    body = ("vg g 0 dc 0.6 ac 1\nx1 0 g cap\n.control\nac lin 1 1e6 1e6\n"
+            "let c = -imag(i(vg)) / (2 * pi * 1e6)\nprint c\n.endc\n")
+    return simulate(folder, "psp103.osdi", "cornerMOSlv.lib mos_tt", cell, body, "c")
 
 
 def test_folded_capacitor_has_the_fingers_capacitance_in_the_kits_model(tmp_path):
-    (tmp_path / "fingers").mkdir()
-    (tmp_path / "folded").mkdir()
     fingers = gate_capacitance(tmp_path / "fingers", CAPACITOR)
     folded = gate_capacitance(tmp_path / "folded", merge_fingers.merge(CAPACITOR))
     # 80 um2 of gate at about 12 fF/um2, so a lost m shows as a quarter
@@ -190,29 +174,26 @@ def test_parallel_segments_of_another_length_stay_apart():
 
 
 @pytest.mark.parametrize("broken", [
+    CELL.replace("w=4u l=0.26u pre_layout=0\nX1", "w=4u pre_layout=0\nX1"),
+    CELL.replace("ad=1p pd=3u as=2p", "ad=1q pd=3u as=2p"),
+    CELL.replace("pre_layout=0\nX1", "pre_layout\nX1"),
+    CELL.replace(".ends cell\n", ""),
+    CELL.replace("w=4u l=0.26u pre_layout=0\nX1", "w=4u l=0.26u m=2 pre_layout=0\nX1"),
     CHAIN.replace("X1 n2 n1 vss rhigh l=20u w=0.5u", "X1 n2 n1 vss rhigh w=0.5u"),
     CHAIN.replace("X1 n2 n1 vss rhigh l=20u", "X1 n2 n1 vss rhigh l=20x"),
     CHAIN.replace("X3 c vss vss rhigh l=20u w=0.5u", "X3 c vss vss rhigh l=20u w=0.5u m=2"),
 ])
-def test_garbled_resistors_fail(broken):
+def test_garbled_netlists_fail(broken):
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge(broken)
 
 
 def current_into_c(folder, cell):
-    (folder / ".spiceinit").write_text(f"osdi '{KIT}/osdi/r3_cmc.osdi'\n")
-    deck = (f"* folded against parallel\n.lib {KIT}/models/cornerRES.lib res_typ\n{cell}"
-            "vc c 0 1\nx1 0 0 c 0 chain\n.control\nop\nprint -i(vc)\n.endc\n.end\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    match = re.search(r"-i\(vc\)\s*=\s*([-+0-9.eE]+)", result.stdout)
-    assert match, result.stdout + result.stderr
-    return float(match.group(1))
+    body = "vc c 0 1\nx1 0 0 c 0 chain\n.control\nop\nprint -i(vc)\n.endc\n"
+    return simulate(folder, "r3_cmc.osdi", "cornerRES.lib res_typ", cell, body, "-i(vc)")
 
 
 def test_folded_resistors_draw_the_parallel_current_in_the_kits_model(tmp_path):
-    (tmp_path / "parallel").mkdir()
-    (tmp_path / "folded").mkdir()
     parallel = current_into_c(tmp_path / "parallel", CHAIN)
     folded = current_into_c(tmp_path / "folded", merge_fingers.merge(CHAIN))
     # two segments of 1360 ohm a square over 20 um by 0.46 um, about 59 kohm each, in parallel
