@@ -400,15 +400,16 @@ class TimingAtTwelve(blocks.Timing):
 
 
 def near_lock_values(block_setting, band, trim, held):
-    """The model's entries that the forced comparison uses near lock, from four short runs one
+    """The model's entries that the forced comparison uses near lock, from six short runs one
     after another: the detector and pump at the chosen trim code with vctrl held at the lock
-    voltage, the pump's currents, fb's and the reference buffer's delays at N = 12, and the filter."""
+    voltage, the pump's currents in three decks, fb's and the reference buffer's delays at N = 12,
+    and the filter."""
     models, top = block_setting.models, block_setting.top
     vdd, dvdd, folder = block_setting.vdd, block_setting.dvdd, block_setting.folder
     sweep, timing = blocks.Sweep(), TimingAtTwelve()
     decks = {"detector": loopdeck.detector_deck_at_trim(models, top, sweep, held, trim),
              "timing": blocks.timing_deck(models, top, timing),
-             "static": blocks.static_deck(models),
+             **{f"static/{name}": text for name, text in blocks.static_decks(models).items()},
              "filter": loopdeck.filter_deck(models, top)}
     started = model_bench.child_minutes()
     for name, text in decks.items():

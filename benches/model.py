@@ -90,7 +90,7 @@ def measure_oscillator(setting):
 
 
 def measure_blocks(setting):
-    """Every model parameter from six short ngspice runs at the corner, two at a time.
+    """Every model parameter from eight short ngspice runs at the corner, two at a time.
 
     The oscillator runs go first, because the detector's sweep holds vctrl at the lock voltage
     that their band curves give.
@@ -104,12 +104,12 @@ def measure_blocks(setting):
     held = lock_voltage(values, band, 12)
     timing, sweep = blocks.Timing(), blocks.Sweep()
     filter_text, taps_steps = blocks.filter_deck(setting.models, setting.top)
-    done = (run_decks(setting, {"detector": blocks.detector_deck(setting.models, setting.top, sweep, held),
-                                    "timing": blocks.timing_deck(setting.models, setting.top, timing),
-                                    "static": blocks.static_deck(setting.models),
-                                    "filter": filter_text}))
+    static = {f"static/{name}": text for name, text in blocks.static_decks(setting.models).items()}
+    done = run_decks(setting, {"detector": blocks.detector_deck(setting.models, setting.top, sweep, held),
+                               "timing": blocks.timing_deck(setting.models, setting.top, timing),
+                               **static, "filter": filter_text})
 
-    values.update(blocks.pump_values(done["static"], vdd))
+    values.update(blocks.pump_values(setting.folder / "static", vdd))
     unit = values[f"icp_a_{blocks.TRIM_CODE}"]
 
     waves = read_wrdata(done["timing"] / "timing.txt")

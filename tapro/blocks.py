@@ -437,42 +437,45 @@ def near_lock(phases, charges, static_charge, span=NEAR_SPAN):
     return centre, slope
 
 
-def static_deck(models):
-    """Pump currents at each code with the switches held, and the open pump's static currents.
+def static_decks(models):
+    """Pump currents at each code with the switches held, and the open pump's static currents,
+    as three decks by the name of their subfolder.
 
-    The held copies sit at AVDD/2. The open copies, both switches open and the assists off,
-    sit with vctrl and zero together on a level that the DC run sweeps over STATIC_V, at every
-    code with pump_en high and low. The held copies ride along unchanged, which costs less than
-    an operating point of their own, and pump.txt's first row holds them.
+    The held copies sit at AVDD/2 in an operating point of their own. The open copies, both
+    switches open and the assists off, sit with vctrl and zero together on a level that a DC run
+    sweeps over STATIC_V, at every code, one deck for each state of pump_en. Every copy in a
+    deck is solved again at each point of its sweep, and one deck of all 26 copies took about
+    twice the CPU time of these three decks run one after another.
     """
-    lines = ["* pump currents", *models, "vavdd avdd 0 {vdd}", "von on 0 {dvdd}", "voff off 0 0"]
-    probes = []
+    head = [*models, "vavdd avdd 0 {vdd}", "von on 0 {dvdd}", "voff off 0 0"]
+    held, probes = ["* pump currents with the switches held", *head], []
     for code in range(8):
         t = ["on" if bit else "off" for bit in bits(code)]
-        lines += [f"xup{code} avdd 0 on on off off off off {' '.join(t)} vup{code} zup{code} tapro_cp",
-                  f"vup{code} vup{code} 0 {{vdd/2}}", f"vzup{code} zup{code} 0 {{vdd/2}}"]
+        held += [f"xup{code} avdd 0 on on off off off off {' '.join(t)} vup{code} zup{code} tapro_cp",
+                 f"vup{code} vup{code} 0 {{vdd/2}}", f"vzup{code} zup{code} 0 {{vdd/2}}"]
         probes.append(f"i(vup{code})")
     t = " ".join("on" if bit else "off" for bit in bits(TRIM_CODE))
     # up is active low, so "on" holds the UP switch open
     for name, pins in (("assistup", "on off on off"), ("assistdn", "on off off on")):
-        lines += [f"x{name} avdd 0 on on {pins} {t} v{name} z{name} tapro_cp",
-                  f"v{name} v{name} 0 {{vdd/2}}", f"vz{name} z{name} 0 {{vdd/2}}"]
+        held += [f"x{name} avdd 0 on on {pins} {t} v{name} z{name} tapro_cp",
+                 f"v{name} v{name} 0 {{vdd/2}}", f"vz{name} z{name} 0 {{vdd/2}}"]
     probes += ["i(vzassistup)", "i(vzassistdn)"]
-    lines += ["* open pumps, vctrl and zero each through its own ammeter from one swept level",
-              f"vlevel level 0 {STATIC_V[0]}"]
-    sweep = []
+    decks = {"held": "\n".join(held + _control(["op", "wrdata pump.txt " + " ".join(probes)])) + "\n"}
+    step = (STATIC_V[-1] - STATIC_V[0]) / (len(STATIC_V) - 1)
     # the states are named after the node that drives pump_en
     for state in STATIC_STATES:
+        lines = [f"* open pumps with pump_en {'high' if state == 'on' else 'low'}, vctrl and zero each through "
+                 "its own ammeter from one swept level", *head, f"vlevel level 0 {STATIC_V[0]}"]
+        sweep = []
         for code in range(8):
             t = " ".join("on" if bit else "off" for bit in bits(code))
             name = f"{state}{code}"
             lines += [f"x{name} avdd 0 on {state} on off off off {t} v{name} z{name} tapro_cp",
                       f"vv{name} v{name} level 0", f"vz{name} z{name} level 0"]
             sweep += [f"i(vv{name})", f"i(vz{name})"]
-    step = (STATIC_V[-1] - STATIC_V[0]) / (len(STATIC_V) - 1)
-    lines += _control([f"dc vlevel {STATIC_V[0]} {STATIC_V[-1]} {step:.4f}", "wrdata pump.txt " + " ".join(probes),
-                       "wrdata static.txt " + " ".join(sweep)])
-    return "\n".join(lines) + "\n"
+        lines += _control([f"dc vlevel {STATIC_V[0]} {STATIC_V[-1]} {step:.4f}", "wrdata static.txt " + " ".join(sweep)])
+        decks[state] = "\n".join(lines) + "\n"
+    return decks
 
 
 def filter_deck(models, top_text):
@@ -524,18 +527,22 @@ def read_row(path, names):
     return {name: values[name.lower()] for name in names}
 
 
-def static_currents(path):
-    """Model entries of the open pump's static currents from the static deck's DC sweep."""
-    waves = read_wrdata(path)
-    if waves["time"].size != STATIC_POINTS or not np.allclose(waves["time"], STATIC_V, atol=1e-6):
-        raise WaveformError(f"{path} does not sweep vctrl over the {STATIC_POINTS} points of the static grid")
-    values = {f"static_v_{k}": float(volts) for k, volts in enumerate(waves["time"])}
+def static_currents(*paths):
+    """Model entries of the open pump's static currents from the static decks' DC sweeps, each
+    state of pump_en in one of the files."""
+    waves = {}
+    for path in paths:
+        sweep = read_wrdata(path)
+        if sweep["time"].size != STATIC_POINTS or not np.allclose(sweep["time"], STATIC_V, atol=1e-6):
+            raise WaveformError(f"{path} does not sweep vctrl over the {STATIC_POINTS} points of the static grid")
+        waves.update(sweep)
+    values = {f"static_v_{k}": float(volts) for k, volts in enumerate(STATIC_V)}
     for state in STATIC_STATES:
         for code in range(8):
             for node, probe in (("vctrl", "vv"), ("zero", "vz")):
                 column = f"i({probe}{state}{code})"
                 if column not in waves:
-                    raise WaveformError(f"{path} has no column {column}")
+                    raise WaveformError(f"no static sweep has the column {column}")
                 values.update({f"static_{node}_{state}_a_{code}_{k}": float(current)
                                for k, current in enumerate(waves[column])})
     return values
@@ -556,11 +563,11 @@ def pump_currents(row, static, vdd):
 
 
 def pump_values(folder, vdd):
-    """Model entries of the pump from the static deck's folder: the open pump's static tables,
-    Icp at each code and the assist ratio at code 3."""
+    """Model entries of the pump from the static decks' folders under folder: the open pump's
+    static tables, Icp at each code and the assist ratio at code 3."""
     folder = Path(folder)
-    values = static_currents(folder / "static.txt")
-    row = read_row(folder / "pump.txt", [f"i(vup{code})" for code in range(8)] + ["i(vzassistup)", "i(vzassistdn)"])
+    values = static_currents(*(folder / state / "static.txt" for state in STATIC_STATES))
+    row = read_row(folder / "held/pump.txt", [f"i(vup{code})" for code in range(8)] + ["i(vzassistup)", "i(vzassistdn)"])
     icp, assist_up, assist_dn = pump_currents(row, values, vdd)
     values.update({f"icp_a_{code}": current for code, current in enumerate(icp)})
     values["assist_ratio"] = (assist_up + assist_dn) / 2 / icp[TRIM_CODE]

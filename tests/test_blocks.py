@@ -92,32 +92,59 @@ def test_static_currents_refuse_a_missing_column_a_short_sweep_or_a_missing_file
         blocks.static_currents(tmp_path / "absent.txt")
 
 
-def test_pump_values_read_both_files_of_the_static_folder(tmp_path):
-    shutil.copy(CASES / "static_sweep.txt", tmp_path / "static.txt")
-    static = blocks.static_currents(tmp_path / "static.txt")
+def split_sweep(folder):
+    """The static sweep case written as the two decks' files, one state of pump_en in each."""
+    lines = [line.split() for line in (CASES / "static_sweep.txt").read_text().splitlines() if line.strip()]
+    for state in STATIC_STATES:
+        keep = [0] + [k for k, name in enumerate(lines[0]) if name.startswith((f"i(vv{state}", f"i(vz{state}"))]
+        (folder / state).mkdir(parents=True)
+        (folder / state / "static.txt").write_text("\n".join(" ".join(line[k] for k in keep) for line in lines) + "\n")
+
+
+def test_static_currents_join_the_states_from_two_files(tmp_path):
+    split_sweep(tmp_path)
+    values = blocks.static_currents(tmp_path / "on/static.txt", tmp_path / "off/static.txt")
+    assert values == blocks.static_currents(CASES / "static_sweep.txt")
+    with pytest.raises(WaveformError):
+        blocks.static_currents(tmp_path / "on/static.txt")
+
+
+def test_pump_values_read_the_three_static_folders(tmp_path):
+    split_sweep(tmp_path)
+    static = blocks.static_currents(CASES / "static_sweep.txt")
     drawn = [model_parameters.static_current(static, code, 0.6)[0] for code in range(8)]
     zero = model_parameters.static_current(static, blocks.TRIM_CODE, 0.6)[1]
     names = [f"i(vup{code})" for code in range(8)] + ["i(vzassistup)", "i(vzassistdn)"]
     row = [(6 + code) * 1.4e-6 + drawn[code] for code in range(8)] + [50e-6 + zero, zero - 48e-6]
-    (tmp_path / "pump.txt").write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in row) + "\n")
+    (tmp_path / "held").mkdir()
+    (tmp_path / "held/pump.txt").write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in row) + "\n")
     values = blocks.pump_values(tmp_path, 1.2)
     assert values["icp_a_3"] == pytest.approx(9 * 1.4e-6, rel=1e-6)
     assert values["assist_ratio"] == pytest.approx(49e-6 / (9 * 1.4e-6), rel=1e-6)
     assert values["static_vctrl_on_a_5_0"] == static["static_vctrl_on_a_5_0"]
-    (tmp_path / "pump.txt").unlink()
+    assert values["static_vctrl_off_a_5_0"] == static["static_vctrl_off_a_5_0"]
+    (tmp_path / "held/pump.txt").unlink()
     with pytest.raises(WaveformError):
         blocks.pump_values(tmp_path, 1.2)
 
 
-def test_the_static_deck_sweeps_every_code_in_both_states():
-    deck = blocks.static_deck([".include models.spice"])
+def test_the_static_decks_hold_every_code_and_sweep_it_in_both_states():
+    decks = blocks.static_decks([".include models.spice"])
+    assert sorted(decks) == sorted(("held", *STATIC_STATES))
+    for code in range(8):
+        pins = " ".join("on" if code >> k & 1 else "off" for k in range(3))
+        # en and pump_en high, UP (active low) and DN closed
+        assert f"xup{code} avdd 0 on on off off off off {pins} vup{code} zup{code} tapro_cp" in decks["held"]
+    assert "\nop\n" in decks["held"] and "dc vlevel" not in decks["held"] and "xon0 " not in decks["held"]
     for state in STATIC_STATES:
+        other = "off" if state == "on" else "on"
         for code in range(8):
             pins = " ".join("on" if code >> k & 1 else "off" for k in range(3))
             # en high, pump_en in its state, UP (active low) and DN open, assists off
             line = f"x{state}{code} avdd 0 on {state} on off off off {pins} v{state}{code} z{state}{code} tapro_cp"
-            assert line in deck
-    assert "dc vlevel 0.25 0.95 0.0500" in deck
+            assert line in decks[state]
+            assert f"x{other}{code} " not in decks[state]
+        assert "dc vlevel 0.25 0.95 0.0500" in decks[state]
 
 
 def test_filter_values_from_known_admittances():
