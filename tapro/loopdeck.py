@@ -23,6 +23,11 @@ NSEL = {"s0": 0, "s1": 1}
 # the lag deck's vctrl edge, and a time step of 200 a period of the ring at 600 MHz
 LAG_EDGE = 20e-12
 LAG_STEP = 1 / (200 * TARGET_HZ)
+# The settling run has no transistor ring, so its step follows the truncation error of the
+# detector's and pump's edges, with trtol at 1, under a cap of 200 ps. At tt its fb edges then
+# lay within 1.7 ps of a run with a fixed 8.3 ps step, where the fixed 33 ps step of the
+# transistor runs came within 6.6 ps, in under half that run's CPU time.
+SETTLING_STEP = 200e-12
 PROBES = ("v(clkout)", "v(fb)", "v(refin)", "v(xpll.vctrl)")
 
 
@@ -95,7 +100,8 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
         ".save " + " ".join(probes),
         ".control",
         "set num_threads=1",
-        f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
+        *(("option trtol=1", f"tran {STEP:.4e} {stop:.6e} 0 {SETTLING_STEP:.4e}") if oscillator is not None
+          else (f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",)),
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata wave.txt " + " ".join(probes),
