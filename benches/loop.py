@@ -402,20 +402,28 @@ class TimingAtTwelve(blocks.Timing):
 def near_lock_values(block_setting, band, trim, held):
     """The model's entries that the forced comparison uses near lock, from six short runs one
     after another: the detector and pump at the chosen trim code with vctrl held at the lock
-    voltage, the pump's currents in three decks, fb's and the reference buffer's delays at N = 12,
-    and the filter."""
+    voltage, the pump's currents at that code and at code 3 in three decks, fb's and the
+    reference buffer's delays at N = 12, and the filter.
+
+    The comparison reads the pump's Icp and static tables at the chosen code alone, with Icp at
+    code 3 for the detector table's scale, and never the assist legs. The other codes' entries
+    and the assist ratio are therefore the model's typical values (see parameters_near_lock)."""
     models, top = block_setting.models, block_setting.top
     vdd, dvdd, folder = block_setting.vdd, block_setting.dvdd, block_setting.folder
     sweep, timing = blocks.Sweep(), TimingAtTwelve()
+    codes = tuple(sorted({trim, model_parameters.DETECTOR_TRIM}))
+    static = blocks.static_decks(models, codes, assists=False)
     decks = {"detector": loopdeck.detector_deck_at_trim(models, top, sweep, held, trim),
              "timing": blocks.timing_deck(models, top, timing),
-             **{f"static/{name}": text for name, text in blocks.static_decks(models).items()},
+             **{f"static/{name}": text for name, text in static.items()},
              "filter": loopdeck.filter_deck(models, top)}
     started = model_bench.child_minutes()
     for name, text in decks.items():
         model_bench.spice(folder / name, text)
 
-    values = blocks.pump_values(folder / "static", vdd)
+    typical = model_parameters.typical()
+    values = {name: value for name, value in typical.items() if name.startswith(("icp_a_", "static_", "assist_ratio"))}
+    values.update(blocks.pump_values(folder / "static", vdd, codes, assists=False))
     icp = [values[f"icp_a_{code}"] for code in range(8)]
     unit = icp[model_parameters.DETECTOR_TRIM]
 
@@ -452,8 +460,9 @@ def parameters_near_lock(oscillator_values, near, band, settled_vctrl, measured,
     fit. The vctrl grid is moved to hold those three points, and the rest of every band's curve,
     with the ring's start and the output buffer's delay, comes from the two oscillator runs that
     give the presets, interpolated onto that grid. The entries that the comparison never reads,
-    the taps and fb's duty at N = 8 and 10, are the model's typical values at tt from the model
-    bench (see doc/model.md), not measured at this corner.
+    the taps, fb's duty at N = 8 and 10, the assist ratio and the pump's Icp and static tables
+    at the codes other than the chosen trim and code 3, are the model's typical values at tt
+    from the model bench (see doc/model.md), not measured at this corner.
     """
     vdd = oscillator_values["avdd_v"]
     values = dict(near)

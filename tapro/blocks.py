@@ -26,6 +26,7 @@ PHASES = tuple(step * 1e-12 for step in (
 WARM_CYCLES = 2
 REPEATS = 2
 FIT_FROM, FIT_TO = 20e-12, 400e-12
+CODES = tuple(range(8))
 # the jitter transfer's tones are 15 ps peak, so the gain that the loop sees is fitted over that span
 NEAR_SPAN = 15e-12
 TAP_HOLD = 1.5e-6
@@ -441,29 +442,34 @@ def near_lock(phases, charges, static_charge, span=NEAR_SPAN):
     return centre, slope
 
 
-def static_decks(models):
-    """Pump currents at each code with the switches held, and the open pump's static currents,
-    as three decks by the name of their subfolder.
+def static_decks(models, codes=CODES, assists=True):
+    """Pump currents with the switches held, and the open pump's static currents, at each of
+    codes, as three decks by the name of their subfolder.
 
-    The held copies sit at AVDD/2 in an operating point of their own. The open copies, both
-    switches open and the assists off, sit with vctrl and zero together on a level that a DC run
-    sweeps over STATIC_V, at every code, one deck for each state of pump_en. Every copy in a
-    deck is solved again at each point of its sweep, and one deck of all 26 copies took about
-    twice the CPU time of these three decks run one after another.
+    The held copies sit at AVDD/2 in an operating point of their own, with the assist legs at
+    code 3 where assists is set. The open copies, both switches open and the assists off, sit
+    with vctrl and zero together on a level that a DC run sweeps over STATIC_V, one deck for
+    each state of pump_en. Every copy in a deck is solved again at each point of its sweep, and
+    one deck of all 26 copies took about twice the CPU time of these three decks run one after
+    another.
     """
+    codes = tuple(codes)
+    if not codes or any(code not in CODES for code in codes) or (assists and TRIM_CODE not in codes):
+        raise ValueError(f"the static decks need trim codes from 0 to 7, with code {TRIM_CODE} for the assists")
     head = [*models, "vavdd avdd 0 {vdd}", "von on 0 {dvdd}", "voff off 0 0"]
     held, probes = ["* pump currents with the switches held", *head], []
-    for code in range(8):
+    for code in codes:
         t = ["on" if bit else "off" for bit in bits(code)]
         held += [f"xup{code} avdd 0 on on off off off off {' '.join(t)} vup{code} zup{code} tapro_cp",
                  f"vup{code} vup{code} 0 {{vdd/2}}", f"vzup{code} zup{code} 0 {{vdd/2}}"]
         probes.append(f"i(vup{code})")
-    t = " ".join("on" if bit else "off" for bit in bits(TRIM_CODE))
-    # up is active low, so "on" holds the UP switch open
-    for name, pins in (("assistup", "on off on off"), ("assistdn", "on off off on")):
-        held += [f"x{name} avdd 0 on on {pins} {t} v{name} z{name} tapro_cp",
-                 f"v{name} v{name} 0 {{vdd/2}}", f"vz{name} z{name} 0 {{vdd/2}}"]
-    probes += ["i(vzassistup)", "i(vzassistdn)"]
+    if assists:
+        t = " ".join("on" if bit else "off" for bit in bits(TRIM_CODE))
+        # up is active low, so "on" holds the UP switch open
+        for name, pins in (("assistup", "on off on off"), ("assistdn", "on off off on")):
+            held += [f"x{name} avdd 0 on on {pins} {t} v{name} z{name} tapro_cp",
+                     f"v{name} v{name} 0 {{vdd/2}}", f"vz{name} z{name} 0 {{vdd/2}}"]
+        probes += ["i(vzassistup)", "i(vzassistdn)"]
     decks = {"held": "\n".join(held + _control(["op", "wrdata pump.txt " + " ".join(probes)])) + "\n"}
     step = (STATIC_V[-1] - STATIC_V[0]) / (len(STATIC_V) - 1)
     # the states are named after the node that drives pump_en
@@ -471,7 +477,7 @@ def static_decks(models):
         lines = [f"* open pumps with pump_en {'high' if state == 'on' else 'low'}, vctrl and zero each through "
                  "its own ammeter from one swept level", *head, f"vlevel level 0 {STATIC_V[0]}"]
         sweep = []
-        for code in range(8):
+        for code in codes:
             t = " ".join("on" if bit else "off" for bit in bits(code))
             name = f"{state}{code}"
             lines += [f"x{name} avdd 0 on {state} on off off off {t} v{name} z{name} tapro_cp",
@@ -531,9 +537,9 @@ def read_row(path, names):
     return {name: values[name.lower()] for name in names}
 
 
-def static_currents(*paths):
-    """Model entries of the open pump's static currents from the static decks' DC sweeps, each
-    state of pump_en in one of the files."""
+def static_currents(*paths, codes=CODES):
+    """Model entries of the open pump's static currents at each of codes from the static decks'
+    DC sweeps, each state of pump_en in one of the files."""
     waves = {}
     for path in paths:
         sweep = read_wrdata(path)
@@ -542,7 +548,7 @@ def static_currents(*paths):
         waves.update(sweep)
     values = {f"static_v_{k}": float(volts) for k, volts in enumerate(STATIC_V)}
     for state in STATIC_STATES:
-        for code in range(8):
+        for code in codes:
             for node, probe in (("vctrl", "vv"), ("zero", "vz")):
                 column = f"i({probe}{state}{code})"
                 if column not in waves:
@@ -552,29 +558,38 @@ def static_currents(*paths):
     return values
 
 
-def pump_currents(row, static, vdd):
-    """Icp at each code, and the assist currents at code 3, from the held pump copies.
+def pump_currents(row, static, vdd, codes=CODES):
+    """Icp at each of codes from the held pump copies.
 
     Each held copy at AVDD/2 carries the open pump's static current beside its switched one, so
     the static current at AVDD/2 is taken out, as the model adds it back. Currents into the
-    vctrl and zero sources are positive when the pump charges the node.
+    vctrl source are positive when the pump charges the node.
     """
-    icp = [row[f"i(vup{code})"] - static_current(static, code, vdd / 2)[0] for code in range(8)]
-    if any(not value > 0 for value in icp) or np.any(np.diff(icp) <= 0):
+    icp = [row[f"i(vup{code})"] - static_current(static, code, vdd / 2)[0] for code in codes]
+    order = np.argsort(codes)
+    if any(not value > 0 for value in icp) or np.any(np.diff(np.array(icp)[order]) <= 0):
         raise WaveformError("Icp does not rise with the trim code")
+    return icp
+
+
+def assist_currents(row, static, vdd):
+    """The assist legs' currents at code 3 into zero, up and down, from the held copies."""
     zero = static_current(static, TRIM_CODE, vdd / 2)[1]
-    return icp, row["i(vzassistup)"] - zero, zero - row["i(vzassistdn)"]
+    return row["i(vzassistup)"] - zero, zero - row["i(vzassistdn)"]
 
 
-def pump_values(folder, vdd):
+def pump_values(folder, vdd, codes=CODES, assists=True):
     """Model entries of the pump from the static decks' folders under folder: the open pump's
-    static tables, Icp at each code and the assist ratio at code 3."""
+    static tables and Icp at each of codes, and the assist ratio at code 3 where assists is set."""
     folder = Path(folder)
-    values = static_currents(*(folder / state / "static.txt" for state in STATIC_STATES))
-    row = read_row(folder / "held/pump.txt", [f"i(vup{code})" for code in range(8)] + ["i(vzassistup)", "i(vzassistdn)"])
-    icp, assist_up, assist_dn = pump_currents(row, values, vdd)
-    values.update({f"icp_a_{code}": current for code, current in enumerate(icp)})
-    values["assist_ratio"] = (assist_up + assist_dn) / 2 / icp[TRIM_CODE]
+    values = static_currents(*(folder / state / "static.txt" for state in STATIC_STATES), codes=codes)
+    names = [f"i(vup{code})" for code in codes] + (["i(vzassistup)", "i(vzassistdn)"] if assists else [])
+    row = read_row(folder / "held/pump.txt", names)
+    icp = pump_currents(row, values, vdd, codes)
+    values.update({f"icp_a_{code}": current for code, current in zip(codes, icp)})
+    if assists:
+        assist_up, assist_dn = assist_currents(row, values, vdd)
+        values["assist_ratio"] = (assist_up + assist_dn) / 2 / values[f"icp_a_{TRIM_CODE}"]
     return values
 
 

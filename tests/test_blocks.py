@@ -54,15 +54,20 @@ def flat_static(into_vctrl, into_zero):
 def test_pump_currents_take_the_static_current_out():
     row = {f"i(vup{code})": (6 + code) * 1.4e-6 - 0.05e-6 for code in range(8)}
     row |= {"i(vzassistup)": 50e-6 + 0.01e-6, "i(vzassistdn)": -48e-6 + 0.01e-6}
-    icp, up, down = blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2)
+    icp = blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2)
     assert icp[3] == pytest.approx(9 * 1.4e-6, rel=1e-6)
-    assert (up, down) == pytest.approx((50e-6, 48e-6), rel=1e-6)
+    assert blocks.assist_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2) == pytest.approx((50e-6, 48e-6), rel=1e-6)
     # a static current of the wrong sign moves Icp by twice its size
-    icp, _, _ = blocks.pump_currents(row, flat_static(0.05e-6, 0.01e-6), 1.2)
+    icp = blocks.pump_currents(row, flat_static(0.05e-6, 0.01e-6), 1.2)
     assert icp[3] == pytest.approx(9 * 1.4e-6 - 0.1e-6, rel=1e-6)
+    # two codes, given in either order
+    assert blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2, (5, 3)) == pytest.approx(
+        [11 * 1.4e-6, 9 * 1.4e-6], rel=1e-6)
     row["i(vup5)"], row["i(vup6)"] = row["i(vup6)"], row["i(vup5)"]
     with pytest.raises(WaveformError):
         blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2)
+    with pytest.raises(WaveformError):
+        blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2, (6, 5))
 
 
 CASES = Path(__file__).parent / "cases"
@@ -128,6 +133,23 @@ def test_pump_values_read_the_three_static_folders(tmp_path):
         blocks.pump_values(tmp_path, 1.2)
 
 
+def test_pump_values_of_two_codes_without_the_assists(tmp_path):
+    split_sweep(tmp_path)
+    static = blocks.static_currents(CASES / "static_sweep.txt")
+    codes = (6, 3)
+    drawn = {code: model_parameters.static_current(static, code, 0.6)[0] for code in codes}
+    (tmp_path / "held").mkdir()
+    (tmp_path / "held/pump.txt").write_text(" ".join(f"i(vup{code})" for code in codes) + "\n" +
+                                            " ".join(f"{(6 + code) * 1.4e-6 + drawn[code]:.9e}" for code in codes) + "\n")
+    values = blocks.pump_values(tmp_path, 1.2, codes, assists=False)
+    assert values["icp_a_6"] == pytest.approx(12 * 1.4e-6, rel=1e-6)
+    assert values["icp_a_3"] == pytest.approx(9 * 1.4e-6, rel=1e-6)
+    assert "icp_a_5" not in values and "assist_ratio" not in values and "static_vctrl_on_a_5_0" not in values
+    assert values["static_zero_off_a_6_14"] == static["static_zero_off_a_6_14"]
+    with pytest.raises(WaveformError):
+        blocks.pump_values(tmp_path, 1.2, codes)
+
+
 def test_the_static_decks_hold_every_code_and_sweep_it_in_both_states():
     decks = blocks.static_decks([".include models.spice"])
     assert sorted(decks) == sorted(("held", *STATIC_STATES))
@@ -145,6 +167,15 @@ def test_the_static_decks_hold_every_code_and_sweep_it_in_both_states():
             assert line in decks[state]
             assert f"x{other}{code} " not in decks[state]
         assert "dc vlevel 0.25 0.95 0.0500" in decks[state]
+    # the loop's decks, at its trim code and code 3 with no assists
+    decks = blocks.static_decks([".include models.spice"], (6, 3), assists=False)
+    for name in decks:
+        assert sorted(line.split()[0] for line in decks[name].splitlines() if line.endswith("tapro_cp")) == sorted(
+            f"x{'up' if name == 'held' else name}{code}" for code in (6, 3))
+    with pytest.raises(ValueError):
+        blocks.static_decks([".include models.spice"], (6, 5))
+    with pytest.raises(ValueError):
+        blocks.static_decks([".include models.spice"], (8, 3), assists=False)
 
 
 def test_filter_values_from_known_admittances():
