@@ -92,8 +92,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* phase sweep
-tran 1p 1644n 0 100p
+* Phase sweep, the step following the truncation error with trtol at 1. At tt this gave a gain
+* ratio of 0.872 and an offset of 97.8 ps against 0.877 and 96.0 ps with a fixed 5 ps step, where
+* the fixed 100 ps step read 0.997 and 98.8 ps, in a little less CPU time.
+option trtol=1
+tran 1p 1644n 0 1n
 wrdata sweep.txt v(ref) v(fb) v(up) v(dn) i(vhold)
 
 .endc
