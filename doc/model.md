@@ -86,9 +86,9 @@ The margin row takes the loop's phase at the model's measured crossover with the
 
 With both switches open the pump still moves a current into vctrl and into zero. With pump_en high most of it over the middle of the range is the DN bleed, about Icp/125 drawn from vctrl. Near the ends of the range the open output devices add their own current. Each output's source is clamped to its own gate line while its switch is open, so the device conducts backwards once its drain lies below vbn on the DN side or above vbpu on the UP side, and the assist legs on zero do the same four times over. With pump_en low the bleed is off and only this conduction is left. The loop parks where each cycle's pulse returns the charge that the static currents draw in that cycle, so the static current at the lock voltage sets the static phase error. The lock voltage can lie anywhere from 0.3 to 0.9 V after a temperature swing, so the model carries the current over the whole range.
 
-The static run holds a copy of the pump at every trim code with pump_en high and another with pump_en low, both switches open and the assists off, and sweeps vctrl and zero together from 0.25 to 0.95 V in 50 mV steps in one DC run. Each node has its own ammeter, so the currents into vctrl and into zero are read apart. The copies held at AVDD/2 for Icp and the assist legs ride along in the same sweep, and their static share at AVDD/2, interpolated in the tables, is taken out of them, since the model adds it back.
+The static runs hold a copy of the pump at every trim code, with pump_en high in one deck and low in another, both switches open and the assists off. Each deck sweeps vctrl and zero together from 0.25 to 0.95 V in 50 mV steps in one DC run, and each node has its own ammeter, so the currents into vctrl and into zero are read apart. The copies held at AVDD/2 for Icp and the assist legs take an operating point in a third deck. Their static share at AVDD/2, interpolated in the tables, is taken out of them, since the model adds it back.
 
-The currents are measured at every code, not at code 3 scaled by Icp. The backwards conduction sets in where vctrl crosses a bias line, and vbn and vbpu move with the code, so the current grows far faster than Icp from code to code. At ss and 0.30 V the current into the filter with pump_en high is +87 nA at code 0 and +1325 nA at code 7, while Icp only doubles from 7.5 to 15.8 uA. A DC sweep of sixteen pump copies costs little beside the transient runs.
+The currents are measured at every code, not at code 3 scaled by Icp. The backwards conduction sets in where vctrl crosses a bias line, and vbn and vbpu move with the code, so the current grows far faster than Icp from code to code. At ss and 0.30 V the current into the filter with pump_en high is +87 nA at code 0 and +1325 nA at code 7, while Icp only doubles from 7.5 to 15.8 uA.
 
 The model holds four tables, into vctrl and into zero with pump_en high and low, each of 8 codes by 15 points. It interpolates them linearly at vctrl, holds the end values beyond 0.25 and 0.95 V, and looks them up again after every update of the filter. The filter integrates constant currents between events, and while the ring runs it is updated at least once a ring half period. With en low the pump draws nothing. The near-lock gain of the loop fit, the pump's share of the cycle in the jitter budget and the dither all take the static current with pump_en high at each N's lock voltage and trim code. Where the static current charges the filter, a DN pulse returns it and the loop parks with fb ahead of the reference.
 
@@ -189,7 +189,7 @@ The row `model_static_phase_error` is met at tt and ff and missed at ss, at 0.3 
 | ss | 6.76 | 0.23 | 4.53 |
 | ff | 6.60 | 0.22 | 4.44 |
 
-The static run's DC sweep took 14.4 s of ngspice at tt against 6.4 s for the former static run with its eleven held copies, each deck run alone on the bench's tt header. With the static phase runs the bench thus costs about 0.36 CPU minutes a corner more than before, on runs that share the machine with other simulations.
+Since the open outputs rest on their followers, the pump takes far longer to converge. One deck of all 26 copies took 7.0 CPU minutes at tt, where the held, high and low decks took 0.4, 1.6 and 1.5 minutes, each run alone on the bench's tt header on a machine shared with other runs. Every copy in a deck is solved again at each point of its sweep, which is why the copies are kept in three decks.
 
 ### Fault
 
