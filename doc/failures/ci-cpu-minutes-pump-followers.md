@@ -1,0 +1,35 @@
+# CI over its CPU minutes after the pump's rest followers
+
+## Symptom
+CI on a clean clone of commit 86cb7b2 ended with the sign-off runs at 328.5 CPU minutes against the limit of 200, and `.ci/run` failed. Its figures were those of the runs before, and every row that had been met was still met.
+
+## Cause
+The open pump's outputs now rest on followers of vctrl and of their gate lines (`doc/failures/pump-open-outputs.md`). That made every deck that holds the pump far slower, and the pump is in the model bench's block measurement, the loop bench's settling and check runs, and the pfd, detector and pump benches.
+
+| Deck at tt, run alone beside the other simulations of the machine | Before the followers | With them |
+|---|---|---|
+| the loop's settling run, the ring behavioural (commit 803c67e's pump against 86cb7b2's, same deck) | 245 s | 378 s |
+| the pump's static run, 26 copies in one DC sweep | 6.4 s (eleven held copies, `doc/model.md`) | 421 s |
+
+The DC sweep suffered most. Every copy in one deck is solved again at every point, and the sweep of all 26 copies fell back to gmin stepping at several of its 15 points. The loop bench took 35.2 CPU minutes at tt in signoff sim on 86cb7b2 and the model bench 20.2.
+
+The machine adds its own spread. A short ring deck took 16 s alone and up to 24.5 s with seven copies beside it on the 8-core machine. The loop bench's check run took 192 s with one other run on the machine, and 4.3 to 5.7 minutes of wall time inside bench runs with six to ten others.
+
+## Fix
+The measurements stay as they were. Only how the decks are split and how ngspice chooses its time step changed.
+
+- The static run is three decks: the held copies in an operating point of their own, and the open copies with pump_en high and low in a DC sweep each. At tt the three took 212 s against 421 s, with the same currents within 1e-14 A.
+- The loop bench's near-lock runs measure the pump at its trim code and at code 3 alone, which is all that the forced comparison reads. The other codes' entries in its parameter file are the model's typical values, as the taps were already.
+- The detector deck of the model and loop benches, the loop's settling run and the pfd bench let the time step follow the truncation error with trtol at 1, instead of a fixed maximum step. Each was checked against a run with a fixed step four or more times finer:
+
+| Deck at tt | Fixed step before | Its error | trtol 1 | Its error | CPU time |
+|---|---|---|---|---|---|
+| detector deck, phases and charges | 20 ps | 3.5 ps, 0.12 fC | 1 ns cap | 0.38 ps, 0.04 fC | 276 s to 58 s |
+| settling run, fb edges | 33 ps | 6.6 ps | 200 ps cap | 1.7 ps | 270 s to 115 s |
+| pfd bench, gain ratio and offset | 100 ps | 0.997 and 98.8 ps against 0.877 and 96.0 ps | 1 ns cap | 0.872 and 97.8 ps | about the same |
+
+- The pump bench keeps its DC copy out of the transient's matrix, and the detector bench's runs were cut without changing what they measure (see their comments in `signoff/tapro.toml`).
+
+The decks that hold the transistor ring keep their fixed step. There, trtol at 1 cost more CPU time than the fixed step of 50 a period and came no closer to a run with a finer step.
+
+In signoff sim on commit 049a7cb, beside other runs, the loop bench then took 25.8, 24.3 and 27.1 CPU minutes at tt, ss and ff, and the model bench 14.0 and 15.1 at ss and ff, with every row as before.
