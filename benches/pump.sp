@@ -4,13 +4,14 @@
 .include spice/tapro_cp.spice
 .include spice/tapro_lf.spice
 
-.param code0=0 code1=0 code2=0 side=0 supply=0 pulses=1
-.param dcsupply={supply == 1 ? 1.14 : (supply == 2 ? 1.26 : vdd)}
+* The pulse circuit and the DC copy are never in one matrix. The deck is read with pulses=1 for
+* the transient, then reset once with pulses=0 for the DC sweeps, which alter sets one by one.
+.param pulses=1
+.if (pulses == 1)
 
-* supplies, trim code 3 for the pulse runs. The DC runs turn the pulse circuit off, because the
-* operating point of its floating vctrl took most of their time.
-vavdd avdd 0 {pulses*vdd}
-vlogic logic 0 {pulses*dvdd}
+* supplies, trim code 3 for the pulse runs
+vavdd avdd 0 {vdd}
+vlogic logic 0 {dvdd}
 vzerocode zerocode 0 0
 
 * pump_en rises 0.5 ns after the third reference edge, as the logic clocked by ref raises it
@@ -65,22 +66,25 @@ cvctrl vctrl 0 30f
 czero zero 0 20f
 .ic v(vctrl)=0.6 v(zero)=0.6
 
-* a second pump with its inputs held, for the currents. side 0 and 1 turn the up or dn switch
-* on, 2 leaves only the bleed, 3 and 4 turn an assist leg on with pump_en low, and 5 leaves
-* every switch open with pump_en low. zero follows vctrl.
-vdcavdd dcavdd 0 {dcsupply}
-vdcup dcup 0 {side == 0 ? 0 : dcsupply}
-vdcdn dcdn 0 {side == 1 ? dcsupply : 0}
-vdcpe dcpe 0 {side <= 2 ? dcsupply : 0}
-vdcau dcau 0 {side == 3 ? dcsupply : 0}
-vdcad dcad 0 {side == 4 ? dcsupply : 0}
-vdct0 dct0 0 {code0*dcsupply}
-vdct1 dct1 0 {code1*dcsupply}
-vdct2 dct2 0 {code2*dcsupply}
+
+.else
+
+* a second pump with its inputs held, for the currents. The control block sets each source to
+* its share of the sweep's supply. zero follows vctrl.
+vdcavdd dcavdd 0 {vdd}
+vdcup dcup 0 0
+vdcdn dcdn 0 0
+vdcpe dcpe 0 0
+vdcau dcau 0 0
+vdcad dcad 0 0
+vdct0 dct0 0 0
+vdct1 dct1 0 0
+vdct2 dct2 0 0
 xdc dcavdd 0 dcavdd dcpe dcup dcdn dcau dcad dct0 dct1 dct2 dcctrl dczero tapro_cp
 vdcctrl dcctrl 0 0.6
 ezero zeroset 0 dcctrl 0 1
 vdczero dczero zeroset 0
+.endif
 
 .control
 set num_threads=1
@@ -92,202 +96,90 @@ option numdgt=8
 tran 1p 924n 0 20p
 wrdata pulses.txt v(ref) v(fb) v(up) v(dn) v(pumpen) i(vmeter)
 
-* Icp at the corner's supply and vctrl = 0.6 V, and up and dn over vctrl 0.25 to 0.95 V at AVDD = 1.14 V
+* the DC copy alone from here. Its tables live in the const plot, which every later plot sees.
 alterparam pulses=0
-* trim code 0
-alterparam code0=0
-alterparam code1=0
-alterparam code2=0
-alterparam supply=0
-alterparam side=0
 reset
+setplot const
+
+* Sources of each side as fractions of the supply. Side 0 and 1 turn the up or dn switch on,
+* 2 leaves only the bleed, 3 and 4 turn an assist leg on with pump_en low, and 5 leaves every
+* switch open with pump_en low. up is active low.
+compose upoff values 0 1 1 1 1 1
+compose dnon values 0 1 0 0 0 0
+compose enable values 1 1 1 0 0 0
+compose assistup values 0 0 0 1 0 0
+compose assistdn values 0 0 0 0 1 0
+* AVDD at the corner (level 0) and at 1.14 and 1.26 V
+let levels = vector(3)
+let levels[0] = @vdcavdd[dc]
+let levels[1] = 1.14
+let levels[2] = 1.26
+
+* Icp at the corner's supply and vctrl = 0.6 V, and up and dn over vctrl 0.25 to 0.95 V at AVDD = 1.14 V
+foreach bit2 0 1
+foreach bit1 0 1
+foreach bit0 0 1
+let code = $bit0 + 2 * $bit1 + 4 * $bit2
+foreach level 0 1
+foreach side 0 1
+let supply = levels[$level]
+alter vdcavdd dc = supply
+alter vdct0 dc = supply * $bit0
+alter vdct1 dc = supply * $bit1
+alter vdct2 dc = supply * $bit2
+alter vdcup dc = supply * upoff[$side]
+alter vdcdn dc = supply * dnon[$side]
+alter vdcpe dc = supply * enable[$side]
+alter vdcau dc = supply * assistup[$side]
+alter vdcad dc = supply * assistdn[$side]
+if $level = 0
 dc vdcctrl 0.55 0.65 0.05
-wrdata icp_up0.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_dn0.txt -i(vdcctrl)
-alterparam supply=1
-alterparam side=0
-reset
+if $side = 0
+set table = icp_up{$&code}.txt
+wrdata $table i(vdcctrl)
+else
+set table = icp_dn{$&code}.txt
+wrdata $table -i(vdcctrl)
+end
+else
 dc vdcctrl 0.25 0.95 0.05
-wrdata match_up0.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_dn0.txt -i(vdcctrl)
-* trim code 1
-alterparam code0=1
-alterparam code1=0
-alterparam code2=0
-alterparam supply=0
-alterparam side=0
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_up1.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_dn1.txt -i(vdcctrl)
-alterparam supply=1
-alterparam side=0
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_up1.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_dn1.txt -i(vdcctrl)
-* trim code 2
-alterparam code0=0
-alterparam code1=1
-alterparam code2=0
-alterparam supply=0
-alterparam side=0
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_up2.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_dn2.txt -i(vdcctrl)
-alterparam supply=1
-alterparam side=0
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_up2.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_dn2.txt -i(vdcctrl)
-* trim code 3
-alterparam code0=1
-alterparam code1=1
-alterparam code2=0
-alterparam supply=0
-alterparam side=0
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_up3.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_dn3.txt -i(vdcctrl)
-alterparam supply=1
-alterparam side=0
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_up3.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_dn3.txt -i(vdcctrl)
-* trim code 4
-alterparam code0=0
-alterparam code1=0
-alterparam code2=1
-alterparam supply=0
-alterparam side=0
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_up4.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_dn4.txt -i(vdcctrl)
-alterparam supply=1
-alterparam side=0
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_up4.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_dn4.txt -i(vdcctrl)
-* trim code 5
-alterparam code0=1
-alterparam code1=0
-alterparam code2=1
-alterparam supply=0
-alterparam side=0
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_up5.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_dn5.txt -i(vdcctrl)
-alterparam supply=1
-alterparam side=0
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_up5.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_dn5.txt -i(vdcctrl)
-* trim code 6
-alterparam code0=0
-alterparam code1=1
-alterparam code2=1
-alterparam supply=0
-alterparam side=0
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_up6.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_dn6.txt -i(vdcctrl)
-alterparam supply=1
-alterparam side=0
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_up6.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_dn6.txt -i(vdcctrl)
-* trim code 7
-alterparam code0=1
-alterparam code1=1
-alterparam code2=1
-alterparam supply=0
-alterparam side=0
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_up7.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.55 0.65 0.05
-wrdata icp_dn7.txt -i(vdcctrl)
-alterparam supply=1
-alterparam side=0
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_up7.txt i(vdcctrl)
-alterparam side=1
-reset
-dc vdcctrl 0.25 0.95 0.05
-wrdata match_dn7.txt -i(vdcctrl)
+if $side = 0
+set table = match_up{$&code}.txt
+wrdata $table i(vdcctrl)
+else
+set table = match_dn{$&code}.txt
+wrdata $table -i(vdcctrl)
+end
+end
+end
+end
+end
+end
+end
 
 * bleed and assist legs at trim code 3 and the corner's supply
-alterparam code0=1
-alterparam code1=1
-alterparam code2=0
-alterparam supply=0
-alterparam side=2
-reset
+foreach side 2 3 4
+let supply = levels[0]
+alter vdcavdd dc = supply
+alter vdct0 dc = supply
+alter vdct1 dc = supply
+alter vdct2 dc = 0
+alter vdcup dc = supply * upoff[$side]
+alter vdcdn dc = supply * dnon[$side]
+alter vdcpe dc = supply * enable[$side]
+alter vdcau dc = supply * assistup[$side]
+alter vdcad dc = supply * assistdn[$side]
 dc vdcctrl 0.55 0.65 0.05
+if $side = 2
 wrdata bleed.txt -i(vdcctrl)
-alterparam side=3
-reset
-dc vdcctrl 0.55 0.65 0.05
+end
+if $side = 3
 wrdata assist_up.txt i(vdczero)
-alterparam side=4
-reset
-dc vdcctrl 0.55 0.65 0.05
+end
+if $side = 4
 wrdata assist_dn.txt -i(vdczero)
+end
+end
 
 * every switch open and the assists off, vctrl = zero over 0.25 to 0.95 V, every code, at AVDD
 * 1.14 and 1.26 V, with pump_en high (open_on) and low (open_off)
@@ -295,22 +187,26 @@ foreach level 1 2
 foreach bit2 0 1
 foreach bit1 0 1
 foreach bit0 0 1
-alterparam supply=$level
-alterparam code0=$bit0
-alterparam code1=$bit1
-alterparam code2=$bit2
-alterparam side=2
-reset
-dc vdcctrl 0.25 0.95 0.05
 let code = $bit0 + 2 * $bit1 + 4 * $bit2
+foreach side 2 5
+let supply = levels[$level]
+alter vdcavdd dc = supply
+alter vdct0 dc = supply * $bit0
+alter vdct1 dc = supply * $bit1
+alter vdct2 dc = supply * $bit2
+alter vdcup dc = supply * upoff[$side]
+alter vdcdn dc = supply * dnon[$side]
+alter vdcpe dc = supply * enable[$side]
+alter vdcau dc = supply * assistup[$side]
+alter vdcad dc = supply * assistdn[$side]
+dc vdcctrl 0.25 0.95 0.05
+if $side = 2
 set table = open_on{$&code}_{$level}.txt
-wrdata $table i(vdcctrl) i(vdczero)
-alterparam side=5
-reset
-dc vdcctrl 0.25 0.95 0.05
-let code = $bit0 + 2 * $bit1 + 4 * $bit2
+else
 set table = open_off{$&code}_{$level}.txt
+end
 wrdata $table i(vdcctrl) i(vdczero)
+end
 end
 end
 end
