@@ -50,7 +50,10 @@ set wr_vecnames
 option numdgt=8
 
 * Each run steps at most 50 ps, 55 steps a period of div456's fastest clock (360 MHz). Against
-* 25 ps it moved the mean currents at tt by 2.3% at most (signoff sim on a copy of commit 0e21d01).
+* 25 ps it moved the mean currents at tt by 4.5% at most, the fast case at N = 12. A 100 ps step
+* moved that case by 14% from the 25 ps run, more than a tenth of its distance from zero, so it
+* was not taken (at 25 ps a plain ngspice run of the deck that signoff sim wrote on commit
+* e4f28a3, at 50 and 100 ps signoff sim on copies of that commit).
 alterparam divide=8
 alterparam ratio=1.2
 alterparam phase=0
