@@ -66,7 +66,6 @@ cvctrl vctrl 0 30f
 czero zero 0 20f
 .ic v(vctrl)=0.6 v(zero)=0.6
 
-
 .else
 
 * a second pump with its inputs held, for the currents. The control block sets each source to
@@ -96,7 +95,7 @@ option numdgt=8
 tran 1p 924n 0 20p
 wrdata pulses.txt v(ref) v(fb) v(up) v(dn) v(pumpen) i(vmeter)
 
-* the DC copy alone from here. Its tables live in the const plot, which every later plot sees.
+* the DC copy alone from here. Its settings live in the const plot, which every later plot sees.
 alterparam pulses=0
 reset
 setplot const
