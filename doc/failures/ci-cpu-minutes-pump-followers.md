@@ -29,7 +29,7 @@ The measurements stay as they were. Only how the decks are split and how ngspice
 | pfd bench, gain ratio and offset | 100 ps | 0.997 and 98.8 ps against 0.877 and 96.0 ps | 1 ns cap | 0.872 and 97.8 ps | about the same |
 
 - The pump bench keeps its DC copy out of the transient's matrix and sets its DC sweeps with alter instead of a reset before each. At tt it took 216 CPU seconds against 560, with every figure it prints the same to the last digit at tt, ss and ff. Its transient keeps its fixed step, because with the step left to the truncation error its pulse charges, which it takes from quiet windows of the current, came out wrong.
-- The detector bench is as it was. A 100 ps step moved its fast case at N = 12 by 96 nA against a run at 25 ps, more than a tenth of its margin, and trtol at 1 left its time points nearly as they were, since the divider switches all the time.
+- The detector bench is as it was. A 100 ps step moved its fast case at N = 12 by 96 nA against a run at 25 ps, more than a tenth of its margin, and with the step left to the truncation error under a 1 ns cap, its fast case at N = 8 came 1.7% from a run at 12.5 ps, against 1.2% for the present 50 ps step.
 
 The decks that hold the transistor ring keep their fixed step. There, trtol at 1 cost more CPU time than the fixed step of 50 a period and came no closer to a run with a finer step.
 
