@@ -240,7 +240,9 @@ while the pump and the model were built, and their reading is in the next sectio
      - Rows lock_typical and lock on the settling run, loop_count and loop_correction on the
        transistor run, with settling_run_minutes, check_run_minutes and devices printed by the
        loop bench, and the CPU total printed by ``.ci/run``, 194.4 CPU minutes in CI on commit
-       0149a13 with the drawn core's extraction in every bench that holds it.
+       0149a13 with the drawn core's extraction in every bench that holds it, and 228.8 in CI on
+       commit 0f15968, over the limit since the pump's rest followers
+       (``doc/failures/ci-cpu-minutes-pump-followers.md``).
    * - DR21
      - moderate
      - The taps charged C0 through R1 and took about 4 us to settle within 6 mV, twice in TRIM.

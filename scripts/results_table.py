@@ -51,14 +51,23 @@ def source(row):
     return SOURCES.get(row["bench"], "schematic")
 
 
-def status(row, verdicts, pending):
-    """met or missed by the run's own verdict, with listed where the pending list holds the row."""
+def within(row, figures):
+    """Whether every figure lies within the row's limits."""
+    return all((row["min"] is None or float(value) >= float(row["min"])) and
+               (row["max"] is None or float(value) <= float(row["max"])) for value in figures)
+
+
+def status(row, verdicts, pending, figures=()):
+    """met or missed by the run's own verdict, with listed where the pending list holds the row.
+    A stretch row is no item of the run's verdict, so its figures are held to its limits here."""
+    if row["stretch"]:
+        if not figures:
+            return "stretch, not measured"
+        return "stretch, " + ("met" if within(row, figures) else "missed")
     verdict = verdicts.get(row["name"])
     if verdict is None:
         return "not run"
     met = verdict == "pass"
-    if row["stretch"]:
-        return "stretch, " + ("met" if met else "missed")
     listed = re.search(rf"^tapro:spec:{row['name']}\s", pending, flags=re.MULTILINE) is not None
     return ("met" if met else "missed") + (", listed" if listed else "")
 
@@ -81,7 +90,7 @@ def main(run, pending_path, *configuration_paths):
         else:
             cells = [figures.get(corner, "") for corner in CORNERS]
         lines.append(f"| {row['name']} | {limit(row)} | {' | '.join(cells)} | {source(row)} | "
-                     f"{status(row, verdicts, pending)} |")
+                     f"{status(row, verdicts, pending, list(figures.values()))} |")
     print("\n".join(lines))
 
 

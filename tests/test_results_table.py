@@ -60,7 +60,10 @@ def test_status_follows_the_verdict_and_the_pending_list():
     assert results_table.status(rows["reach_600"], verdicts, pending) == "met"
     assert results_table.status(rows["lock"], verdicts, pending) == "missed"
     assert results_table.status(rows["jitter"], verdicts, pending) == "missed, listed"
-    assert results_table.status(rows["jitter_stretch"], verdicts, pending) == "stretch, missed"
+    assert results_table.status(rows["jitter_stretch"], verdicts, pending, ["8.5", "9.5"]) == "stretch, missed"
+    assert results_table.status(rows["jitter_stretch"], verdicts, pending, ["9.5", "8.5"]) == "stretch, missed"
+    assert results_table.status(rows["jitter_stretch"], verdicts, pending, ["8.5"]) == "stretch, met"
+    assert results_table.status(rows["jitter_stretch"], verdicts, pending) == "stretch, not measured"
     assert results_table.status(rows["lock"], {}, pending) == "not run"
 
 

@@ -48,9 +48,9 @@ The logic runs OFF, BIAS, BAND, TRIM, ASSIST, ACQUIRE and LOCKED. In BAND the mi
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 0149a13, a clean clone run by `.ci/run` with an empty HOME, whose sign-off runs took 194.4 CPU minutes on four cores). The ring, band legs and bias are simulated from Magic's extraction of their layout, capacitance only, with each device's identical fingers folded into one kit device, and the rows of the vco, supply and powerdown benches are marked extraction. The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner, the oscillator's from its extraction. The loop's lock, static phase error and spur come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the extracted ring, and its power, fb counts and correction from ten reference cycles of the whole loop on transistors. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
+Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 0f15968, a clean clone run by `.ci/run` with an empty HOME). That run failed on CI's own limit alone: its sign-off runs took 228.8 CPU minutes on four cores against 200 (`doc/failures/ci-cpu-minutes-pump-followers.md`), and every row it judged was met or listed. The ring, band legs and bias are simulated from Magic's extraction of their layout, capacitance only, with each device's identical fingers folded into one kit device, and the rows of the vco, supply and powerdown benches are marked extraction. The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner, the oscillator's from its extraction. The loop's lock, static phase error and spur come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the extracted ring, and its power, fb counts and corrections from the whole loop on transistors, started flat, with a phase step of each sign. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
 
-Each cell is the figure at that corner. The From column says which run gave it. A row marked listed stands in `signoff/pending` with its reason. The table was transcribed from that run's `spec/values.csv`, except model_agreement, which was taken from the loop bench's log at tt, because CI compares the loop with the model at tt alone and the row's missing values at ss and ff leave it out of that file. Its Status column matches the run's verdict, which left the rows marked listed open and passed the rest.
+Each cell is the figure at that corner. The From column says which run gave it. A row marked listed stands in `signoff/pending` with its reason. The table is written by `scripts/results_table.py` from that run's `report.json` and `spec/values.csv`, and its Status column follows the run's verdict on each row. The stretch rows are no part of the verdict, so the script holds their figures to their limits itself.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
@@ -59,65 +59,73 @@ Each cell is the figure at that corner. The From column says which run gave it. 
 | reach_600 | 0.3 to 0.9 V | 0.6687 | 0.6122 | 0.6293 | extraction | met |
 | no_glitch | at least 0.8 | 0.874 | 0.8985 | 0.8672 | extraction | met |
 | supply_edge_deviation | at most 12 ps | 34.592 | 33.158 | 33.473 | extraction | missed, listed |
-| pfd_gain_near_zero | at least 0.5 | 0.8501 | 1.14 | 0.8044 | schematic | met |
-| pfd_up_when_reference_leads | at least 1 | 1 | 1 | 1 | schematic | met |
-| static_phase_error_mismatch | at most 200 ps | 77.08 to 98.51 (10 samples) |  |  | schematic | met |
-| lock_typical | at least 50 | 76 |  |  | settling run | met |
-| lock | at least 50 | 76 | 100 | 119 | settling run | met |
-| static_phase_error | at most 200 ps | 116.97 | 100.11 | 142.96 | settling run | met |
-| reference_spur | at most -32 dBc | -53.4617 | -56.9278 | -50.0365 | settling run | met |
-| power | at most 14 mW | 1.2 |  |  | transistor check run | met |
-| model_agreement | at most 20 % | 21.3 |  |  | settling run and model | missed at tt, not measured at ss and ff, listed |
-| bandwidth | 1.2 to 3 MHz | 2.1218 | 2.7162 | 1.6381 | model | met |
-| phase_margin | at least 55 deg | 66.11 | 62.78 | 66.69 | model | met |
-| jitter | at most 12 ps | 59.197 | 57.661 | 64.356 | model | missed, listed |
-| jitter_stretch | at most 9 ps | 59.197 | 57.661 | 64.356 | model | stretch, missed |
+| pfd_gain_near_zero | at least 0.5 | 0.8717 | 0.9605 | 0.8678 | schematic | met |
+| pfd_up_when_reference_leads | at least 1 | 1.0 | 1.0 | 1.0 | schematic | met |
+| static_phase_error_mismatch | at most 200 ps | 75.41 to 108 (10 samples) |  |  | schematic | met |
+| lock_typical | at least 50 | 75.0 |  |  | settling run | met |
+| lock | at least 50 | 75.0 | 95.0 | 125.0 | settling run | met |
+| static_phase_error | at most 200 ps | 125.26 | 105.51 | 148.23 | settling run | met |
+| reference_spur | at most -32 dBc | -56.7215 | -61.8066 | -52.507 | settling run | met |
+| power | at most 14 mW | 1.223 |  |  | transistor check run | met |
+| model_agreement | at most 20 % | 5.04 | 7.06 | 5.26 | transistor check and model | met |
+| bandwidth | 1.2 to 3.0 MHz | 2.0357 | 2.8413 | 1.6086 | model | met |
+| phase_margin | at least 55 deg | 66.44 | 62.42 | 66.61 | model | met |
+| jitter | at most 12 ps | 60.53 | 56.209 | 66.867 | model | missed, listed |
+| jitter_stretch | at most 9 ps | 60.53 | 56.209 | 66.867 | model | stretch, missed |
 | lock_time | at most 20 us | 17.25 | 17.21 | 18.11 | model | met |
-| duty_cycle | 47 to 53 % |  |  |  | schematic | stretch, not measured yet |
-| logic_bench | at most 0 | 0 |  |  | RTL | met |
-| logic_reset | at most 0 | 0 |  |  | RTL | met |
-| setup_slack | at least 0 ns |  |  |  | flow | listed |
-| hold_slack | at least 0 ns |  |  |  | flow | listed |
-| route_violations | at most 0 |  |  |  | flow | listed |
+| duty_cycle | 47 to 53 % |  |  |  | schematic | stretch, not measured |
+| logic_bench | at most 0 | 0.0 |  |  | RTL | met |
+| logic_reset | at most 0 | 0.0 |  |  | RTL | met |
+| setup_slack | at least 0 ns |  |  |  | flow | missed, listed |
+| hold_slack | at least 0 ns |  |  |  | flow | missed, listed |
+| route_violations | at most 0 |  |  |  | flow | missed, listed |
 | band_drift_low | at least 0.3 V | 0.512 | 0.3672 | 0.4608 | extraction | met |
 | band_drift_high | at most 0.9 V | 0.7204 | 0.8406 | 0.7615 | extraction | met |
 | powerdown_current | at most 5 uA | 0.01861 | 0.2464 | 0.01151 | extraction | met |
 | powerdown_rails | at most 5 % | 0.02995 | 0.06546 | 0.01906 | extraction | met |
 | startup | at most 1000 ns | 68.69 | 87.17 | 56.25 | extraction | met |
 | powerdown_current_typical | at most 5 uA | 0.01861 |  |  | extraction | met |
-| pfd_frequency_n8 | at least 1 | 1 | 1 | 1 | schematic | met |
-| pfd_frequency_n10 | at least 1 | 1 | 1 | 1 | schematic | met |
-| pfd_frequency_n12 | at least 1 | 1 | 1 | 1 | schematic | met |
-| pump_slope_up | 0.9 to 1.1 | 1.042 | 1.094 | 0.9949 | schematic | met |
-| pump_slope_dn | 0.9 to 1.1 | 0.9528 | 0.9416 | 0.9202 | schematic | met |
-| pump_q0_up | -0.3 to 0.3 fC | -0.1191 | -0.2485 | -0.0117 | schematic | met |
-| pump_match | at most 5 % | 2.669 | 3.748 | 2.961 | schematic | met |
+| supply_term | -150 to 150 MHz/V | 634.9 | 590.6 | 619.6 | extraction | missed, listed |
+| pfd_frequency_n8 | at least 1 | 1.0 | 1.0 | 1.0 | schematic | met |
+| pfd_frequency_n10 | at least 1 | 1.0 | 1.0 | 1.0 | schematic | met |
+| pfd_frequency_n12 | at least 1 | 1.0 | 1.0 | 1.0 | schematic | met |
+| pump_slope_up | 0.9 to 1.1 | 1.002 | 1.058 | 0.9546 | schematic | met |
+| pump_slope_dn | 0.9 to 1.1 | 0.937 | 0.9305 | 0.9006 | schematic | met |
+| pump_q0_up | -0.3 to 0.3 fC | -0.1299 | -0.2602 | -0.03425 | schematic | met |
+| pump_match | at most 5 % | 2.319 | 2.901 | 2.911 | schematic | met |
 | pump_start | at most 21 ns | 19.55 | 19.56 | 19.54 | schematic | met |
-| div2_top_speed | at least 1 |  |  | 1 | schematic | met |
-| div2_low_speed | at least 1 | 1 | 1 | 1 | schematic | met |
-| div456_n8 | at least 1 | 1 | 1 | 1 | schematic | met |
-| div456_n10 | at least 1 | 1 | 1 | 1 | schematic | met |
-| div456_n12 | at least 1 | 1 | 1 | 1 | schematic | met |
-| div456_modulus_change | at least 1 | 1 | 1 | 1 | schematic | met |
+| pump_open_bleed | at most 10 % | 1.81 | 6.797 | 1.696 | schematic | met |
+| pump_off_leak | at most 40 nA | 0.339 | 7.027 | 0.2044 | schematic | met |
+| div2_top_speed | at least 1 |  |  | 1.0 | schematic | met |
+| div2_low_speed | at least 1 | 1.0 | 1.0 | 1.0 | schematic | met |
+| div456_n8 | at least 1 | 1.0 | 1.0 | 1.0 | schematic | met |
+| div456_n10 | at least 1 | 1.0 | 1.0 | 1.0 | schematic | met |
+| div456_n12 | at least 1 | 1.0 | 1.0 | 1.0 | schematic | met |
+| div456_modulus_change | at least 1 | 1.0 | 1.0 | 1.0 | schematic | met |
 | div456_duty_n8 | 48 to 52 % | 50.54 | 50.79 | 50.33 | schematic | met |
 | div456_duty_n10 | 48 to 52 % | 50.61 | 50.78 | 50.4 | schematic | met |
 | div456_duty_n12 | 48 to 52 % | 50.62 | 50.76 | 50.37 | schematic | met |
-| taps_settle | at most 3 mV | 0.1025 | 0.6883 | 0.01517 | schematic | met |
-| bandwidth_n8 | 1.2 to 3 MHz | 2.0293 | 2.6399 | 1.6381 | model | met |
-| bandwidth_n10 | 1.2 to 3 MHz | 2.1218 | 2.7162 | 1.8263 | model | met |
-| bandwidth_n12 | 1.2 to 3 MHz | 2.1172 | 2.5863 | 1.9411 | model | met |
-| phase_margin_n8 | at least 55 deg | 66.45 | 63.02 | 66.91 | model | met |
-| phase_margin_n10 | at least 55 deg | 66.11 | 62.78 | 66.83 | model | met |
-| phase_margin_n12 | at least 55 deg | 66.11 | 63.34 | 66.69 | model | met |
+| taps_settle | at most 3 mV | 0.09268 | 0.709 | 0.00531 | schematic | met |
+| bandwidth_n8 | 1.2 to 3.0 MHz | 1.928 | 2.712 | 1.6086 | model | met |
+| bandwidth_n10 | 1.2 to 3.0 MHz | 2.0248 | 2.8413 | 1.7978 | model | met |
+| bandwidth_n12 | 1.2 to 3.0 MHz | 2.0357 | 2.6868 | 1.9635 | model | met |
+| phase_margin_n8 | at least 55 deg | 66.81 | 62.87 | 66.9 | model | met |
+| phase_margin_n10 | at least 55 deg | 66.49 | 62.42 | 66.86 | model | met |
+| phase_margin_n12 | at least 55 deg | 66.44 | 63.05 | 66.61 | model | met |
 | lock_time_n8 | at most 20 us | 15.47 | 17.21 | 18.11 | model | met |
 | lock_time_n10 | at most 20 us | 17.25 | 17.19 | 16.21 | model | met |
 | lock_time_n12 | at most 20 us | 14.73 | 16.51 | 17.21 | model | met |
-| model_fit_n8 | at most 15 % | 9.88 | 6.8 | 9.11 | model | met |
-| model_fit_n10 | at most 15 % | 10.05 | 10.3 | 9.75 | model | met |
-| model_fit_n12 | at most 15 % | 9.69 | 9.32 | 9.61 | model | met |
+| model_fit_n8 | at most 15 % | 10.23 | 10.76 | 3.81 | model | met |
+| model_fit_n10 | at most 15 % | 9.87 | 12.32 | 4.0 | model | met |
+| model_fit_n12 | at most 15 % | 8.76 | 12.17 | 13.54 | model | met |
+| model_static_phase_error | at most 200 ps | 145.19 | 125.95 | 177.77 | model | met |
 | lock_time_typical | at most 20 us | 17.25 |  |  | model | met |
-| loop_count | 12 to 12 | 12 | 12 | 12 | transistor check run | met |
-| loop_correction | at least 30 ps | 121.3 | 120.2 | 122.8 | transistor check run | met |
+| loop_count | 12 to 12 | 12.0 | 12.0 | 12.0 | transistor check run | met |
+| loop_correction | at least 30 ps | 88.5 | 95.6 | 92.1 | transistor check run | met |
+| loop_lead_correction | at least 30 ps | 104.7 | 106.5 | 94.6 | transistor check run | met |
+| loop_flat | at most 1 ps | 0.63 | 0.063 | 0.321 | transistor check run | met |
+| power_design | at most 8 mW | 1.223 |  |  | transistor check run | met |
+| tuning_pole | at least 20 MHz | 49.8 | 36.3 | 60.4 | transistor check run | met |
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # Tapro datasheet
 
-Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit 0149a13. The ring, band legs and bias are Magic's extraction of their drawn layout, capacitance only, with each device's identical fingers folded into one. The other circuits are schematics with junction areas and estimated wire loads. The model bench's loop figures come from the real-number model built on those blocks as measured at each corner. The loop bench's lock, static phase error, spur and ripple figures come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the transistor ring, and its fb counts, correction and power from ten reference cycles of the whole loop on transistors. This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
+Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit 0f15968. The ring, band legs and bias are Magic's extraction of their drawn layout, capacitance only, with each device's identical fingers folded into one. The other circuits are schematics with junction areas and estimated wire loads. The model bench's loop figures come from the real-number model built on those blocks as measured at each corner. The loop bench's lock, static phase error, spur and ripple figures come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the transistor ring, and its fb counts, correction and power from ten reference cycles of the whole loop on transistors. This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
 
 ## Rows of the specification
 
@@ -21,45 +21,48 @@ Every figure here comes from one whole run of `signoff run signoff/tapro.toml` o
 | supply_edge_deviation | tt | 34.592 | ps |
 | supply_edge_deviation | ss | 33.158 | ps |
 | supply_edge_deviation | ff | 33.473 | ps |
-| pfd_gain_near_zero | tt | 0.8501 |  |
-| pfd_gain_near_zero | ss | 1.14 |  |
-| pfd_gain_near_zero | ff | 0.8044 |  |
+| pfd_gain_near_zero | tt | 0.8717 |  |
+| pfd_gain_near_zero | ss | 0.9605 |  |
+| pfd_gain_near_zero | ff | 0.8678 |  |
 | pfd_up_when_reference_leads | tt | 1.0 |  |
 | pfd_up_when_reference_leads | ss | 1.0 |  |
 | pfd_up_when_reference_leads | ff | 1.0 |  |
-| static_phase_error_mismatch | tt sample 1 | 96.27 | ps |
-| static_phase_error_mismatch | tt sample 2 | 89.67 | ps |
-| static_phase_error_mismatch | tt sample 3 | 94.84 | ps |
-| static_phase_error_mismatch | tt sample 4 | 95.8 | ps |
-| static_phase_error_mismatch | tt sample 5 | 77.08 | ps |
-| static_phase_error_mismatch | tt sample 6 | 82.6 | ps |
-| static_phase_error_mismatch | tt sample 7 | 98.51 | ps |
-| static_phase_error_mismatch | tt sample 8 | 92.3 | ps |
-| static_phase_error_mismatch | tt sample 9 | 88.17 | ps |
-| static_phase_error_mismatch | tt sample 10 | 92.26 | ps |
-| lock_typical | tt | 76.0 |  |
-| lock | tt | 76.0 |  |
-| lock | ss | 100.0 |  |
-| lock | ff | 119.0 |  |
-| static_phase_error | tt | 116.97 | ps |
-| static_phase_error | ss | 100.11 | ps |
-| static_phase_error | ff | 142.96 | ps |
-| reference_spur | tt | -53.4617 | dBc |
-| reference_spur | ss | -56.9278 | dBc |
-| reference_spur | ff | -50.0365 | dBc |
-| power | tt | 1.2 | mW |
-| bandwidth | tt | 2.1218 | MHz |
-| bandwidth | ss | 2.7162 | MHz |
-| bandwidth | ff | 1.6381 | MHz |
-| phase_margin | tt | 66.11 | deg |
-| phase_margin | ss | 62.78 | deg |
-| phase_margin | ff | 66.69 | deg |
-| jitter | tt | 59.197 | ps |
-| jitter | ss | 57.661 | ps |
-| jitter | ff | 64.356 | ps |
-| jitter_stretch | tt | 59.197 | ps |
-| jitter_stretch | ss | 57.661 | ps |
-| jitter_stretch | ff | 64.356 | ps |
+| static_phase_error_mismatch | tt sample 1 | 98.15 | ps |
+| static_phase_error_mismatch | tt sample 2 | 97.66 | ps |
+| static_phase_error_mismatch | tt sample 3 | 97.6 | ps |
+| static_phase_error_mismatch | tt sample 4 | 101.6 | ps |
+| static_phase_error_mismatch | tt sample 5 | 86.78 | ps |
+| static_phase_error_mismatch | tt sample 6 | 108.0 | ps |
+| static_phase_error_mismatch | tt sample 7 | 102.8 | ps |
+| static_phase_error_mismatch | tt sample 8 | 96.27 | ps |
+| static_phase_error_mismatch | tt sample 9 | 75.41 | ps |
+| static_phase_error_mismatch | tt sample 10 | 88.87 | ps |
+| lock_typical | tt | 75.0 |  |
+| lock | tt | 75.0 |  |
+| lock | ss | 95.0 |  |
+| lock | ff | 125.0 |  |
+| static_phase_error | tt | 125.26 | ps |
+| static_phase_error | ss | 105.51 | ps |
+| static_phase_error | ff | 148.23 | ps |
+| reference_spur | tt | -56.7215 | dBc |
+| reference_spur | ss | -61.8066 | dBc |
+| reference_spur | ff | -52.507 | dBc |
+| power | tt | 1.223 | mW |
+| model_agreement | tt | 5.04 | % |
+| model_agreement | ss | 7.06 | % |
+| model_agreement | ff | 5.26 | % |
+| bandwidth | tt | 2.0357 | MHz |
+| bandwidth | ss | 2.8413 | MHz |
+| bandwidth | ff | 1.6086 | MHz |
+| phase_margin | tt | 66.44 | deg |
+| phase_margin | ss | 62.42 | deg |
+| phase_margin | ff | 66.61 | deg |
+| jitter | tt | 60.53 | ps |
+| jitter | ss | 56.209 | ps |
+| jitter | ff | 66.867 | ps |
+| jitter_stretch | tt | 60.53 | ps |
+| jitter_stretch | ss | 56.209 | ps |
+| jitter_stretch | ff | 66.867 | ps |
 | lock_time | tt | 17.25 | us |
 | lock_time | ss | 17.21 | us |
 | lock_time | ff | 18.11 | us |
@@ -81,6 +84,9 @@ Every figure here comes from one whole run of `signoff run signoff/tapro.toml` o
 | startup | ss | 87.17 | ns |
 | startup | ff | 56.25 | ns |
 | powerdown_current_typical | tt | 0.01861 | uA |
+| supply_term | tt | 634.9 | MHz/V |
+| supply_term | ss | 590.6 | MHz/V |
+| supply_term | ff | 619.6 | MHz/V |
 | pfd_frequency_n8 | tt | 1.0 |  |
 | pfd_frequency_n8 | ss | 1.0 |  |
 | pfd_frequency_n8 | ff | 1.0 |  |
@@ -90,21 +96,27 @@ Every figure here comes from one whole run of `signoff run signoff/tapro.toml` o
 | pfd_frequency_n12 | tt | 1.0 |  |
 | pfd_frequency_n12 | ss | 1.0 |  |
 | pfd_frequency_n12 | ff | 1.0 |  |
-| pump_slope_up | tt | 1.042 |  |
-| pump_slope_up | ss | 1.094 |  |
-| pump_slope_up | ff | 0.9949 |  |
-| pump_slope_dn | tt | 0.9528 |  |
-| pump_slope_dn | ss | 0.9416 |  |
-| pump_slope_dn | ff | 0.9202 |  |
-| pump_q0_up | tt | -0.1191 | fC |
-| pump_q0_up | ss | -0.2485 | fC |
-| pump_q0_up | ff | -0.0117 | fC |
-| pump_match | tt | 2.669 | % |
-| pump_match | ss | 3.748 | % |
-| pump_match | ff | 2.961 | % |
+| pump_slope_up | tt | 1.002 |  |
+| pump_slope_up | ss | 1.058 |  |
+| pump_slope_up | ff | 0.9546 |  |
+| pump_slope_dn | tt | 0.937 |  |
+| pump_slope_dn | ss | 0.9305 |  |
+| pump_slope_dn | ff | 0.9006 |  |
+| pump_q0_up | tt | -0.1299 | fC |
+| pump_q0_up | ss | -0.2602 | fC |
+| pump_q0_up | ff | -0.03425 | fC |
+| pump_match | tt | 2.319 | % |
+| pump_match | ss | 2.901 | % |
+| pump_match | ff | 2.911 | % |
 | pump_start | tt | 19.55 | ns |
 | pump_start | ss | 19.56 | ns |
 | pump_start | ff | 19.54 | ns |
+| pump_open_bleed | tt | 1.81 | % |
+| pump_open_bleed | ss | 6.797 | % |
+| pump_open_bleed | ff | 1.696 | % |
+| pump_off_leak | tt | 0.339 | nA |
+| pump_off_leak | ss | 7.027 | nA |
+| pump_off_leak | ff | 0.2044 | nA |
 | div2_top_speed | ff | 1.0 |  |
 | div2_low_speed | tt | 1.0 |  |
 | div2_low_speed | ss | 1.0 |  |
@@ -130,27 +142,27 @@ Every figure here comes from one whole run of `signoff run signoff/tapro.toml` o
 | div456_duty_n12 | tt | 50.62 | % |
 | div456_duty_n12 | ss | 50.76 | % |
 | div456_duty_n12 | ff | 50.37 | % |
-| taps_settle | tt | 0.1025 | mV |
-| taps_settle | ss | 0.6883 | mV |
-| taps_settle | ff | 0.01517 | mV |
-| bandwidth_n8 | tt | 2.0293 | MHz |
-| bandwidth_n8 | ss | 2.6399 | MHz |
-| bandwidth_n8 | ff | 1.6381 | MHz |
-| bandwidth_n10 | tt | 2.1218 | MHz |
-| bandwidth_n10 | ss | 2.7162 | MHz |
-| bandwidth_n10 | ff | 1.8263 | MHz |
-| bandwidth_n12 | tt | 2.1172 | MHz |
-| bandwidth_n12 | ss | 2.5863 | MHz |
-| bandwidth_n12 | ff | 1.9411 | MHz |
-| phase_margin_n8 | tt | 66.45 | deg |
-| phase_margin_n8 | ss | 63.02 | deg |
-| phase_margin_n8 | ff | 66.91 | deg |
-| phase_margin_n10 | tt | 66.11 | deg |
-| phase_margin_n10 | ss | 62.78 | deg |
-| phase_margin_n10 | ff | 66.83 | deg |
-| phase_margin_n12 | tt | 66.11 | deg |
-| phase_margin_n12 | ss | 63.34 | deg |
-| phase_margin_n12 | ff | 66.69 | deg |
+| taps_settle | tt | 0.09268 | mV |
+| taps_settle | ss | 0.709 | mV |
+| taps_settle | ff | 0.00531 | mV |
+| bandwidth_n8 | tt | 1.928 | MHz |
+| bandwidth_n8 | ss | 2.712 | MHz |
+| bandwidth_n8 | ff | 1.6086 | MHz |
+| bandwidth_n10 | tt | 2.0248 | MHz |
+| bandwidth_n10 | ss | 2.8413 | MHz |
+| bandwidth_n10 | ff | 1.7978 | MHz |
+| bandwidth_n12 | tt | 2.0357 | MHz |
+| bandwidth_n12 | ss | 2.6868 | MHz |
+| bandwidth_n12 | ff | 1.9635 | MHz |
+| phase_margin_n8 | tt | 66.81 | deg |
+| phase_margin_n8 | ss | 62.87 | deg |
+| phase_margin_n8 | ff | 66.9 | deg |
+| phase_margin_n10 | tt | 66.49 | deg |
+| phase_margin_n10 | ss | 62.42 | deg |
+| phase_margin_n10 | ff | 66.86 | deg |
+| phase_margin_n12 | tt | 66.44 | deg |
+| phase_margin_n12 | ss | 63.05 | deg |
+| phase_margin_n12 | ff | 66.61 | deg |
 | lock_time_n8 | tt | 15.47 | us |
 | lock_time_n8 | ss | 17.21 | us |
 | lock_time_n8 | ff | 18.11 | us |
@@ -160,22 +172,53 @@ Every figure here comes from one whole run of `signoff run signoff/tapro.toml` o
 | lock_time_n12 | tt | 14.73 | us |
 | lock_time_n12 | ss | 16.51 | us |
 | lock_time_n12 | ff | 17.21 | us |
-| model_fit_n8 | tt | 9.88 | % |
-| model_fit_n8 | ss | 6.8 | % |
-| model_fit_n8 | ff | 9.11 | % |
-| model_fit_n10 | tt | 10.05 | % |
-| model_fit_n10 | ss | 10.3 | % |
-| model_fit_n10 | ff | 9.75 | % |
-| model_fit_n12 | tt | 9.69 | % |
-| model_fit_n12 | ss | 9.32 | % |
-| model_fit_n12 | ff | 9.61 | % |
+| model_fit_n8 | tt | 10.23 | % |
+| model_fit_n8 | ss | 10.76 | % |
+| model_fit_n8 | ff | 3.81 | % |
+| model_fit_n10 | tt | 9.87 | % |
+| model_fit_n10 | ss | 12.32 | % |
+| model_fit_n10 | ff | 4.0 | % |
+| model_fit_n12 | tt | 8.76 | % |
+| model_fit_n12 | ss | 12.17 | % |
+| model_fit_n12 | ff | 13.54 | % |
+| model_static_phase_error | tt | 142.04 | ps |
+| model_static_phase_error | tt | 142.84 | ps |
+| model_static_phase_error | tt | 143.52 | ps |
+| model_static_phase_error | tt | 144.06 | ps |
+| model_static_phase_error | tt | 144.5 | ps |
+| model_static_phase_error | tt | 144.87 | ps |
+| model_static_phase_error | tt | 145.19 | ps |
+| model_static_phase_error | ss | 118.62 | ps |
+| model_static_phase_error | ss | 119.82 | ps |
+| model_static_phase_error | ss | 121.01 | ps |
+| model_static_phase_error | ss | 122.64 | ps |
+| model_static_phase_error | ss | 123.87 | ps |
+| model_static_phase_error | ss | 124.87 | ps |
+| model_static_phase_error | ss | 125.95 | ps |
+| model_static_phase_error | ff | 173.31 | ps |
+| model_static_phase_error | ff | 174.54 | ps |
+| model_static_phase_error | ff | 175.48 | ps |
+| model_static_phase_error | ff | 176.22 | ps |
+| model_static_phase_error | ff | 176.83 | ps |
+| model_static_phase_error | ff | 177.33 | ps |
+| model_static_phase_error | ff | 177.77 | ps |
 | lock_time_typical | tt | 17.25 | us |
 | loop_count | tt | 12.0 |  |
 | loop_count | ss | 12.0 |  |
 | loop_count | ff | 12.0 |  |
-| loop_correction | tt | 121.3 | ps |
-| loop_correction | ss | 120.2 | ps |
-| loop_correction | ff | 122.8 | ps |
+| loop_correction | tt | 88.5 | ps |
+| loop_correction | ss | 95.6 | ps |
+| loop_correction | ff | 92.1 | ps |
+| loop_lead_correction | tt | 104.7 | ps |
+| loop_lead_correction | ss | 106.5 | ps |
+| loop_lead_correction | ff | 94.6 | ps |
+| loop_flat | tt | 0.63 | ps |
+| loop_flat | ss | 0.063 | ps |
+| loop_flat | ff | 0.321 | ps |
+| power_design | tt | 1.223 | mW |
+| tuning_pole | tt | 49.8 | MHz |
+| tuning_pole | ss | 36.3 | MHz |
+| tuning_pole | ff | 60.4 | MHz |
 
 ## Oscillator (vco bench)
 
@@ -237,90 +280,98 @@ The spread is the frequency at ff over that at ss, for the same band at vctrl = 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| gain_ratio | 0.8501 | 1.14 | 0.8044 |
+| gain_ratio | 0.8717 | 0.9605 | 0.8678 |
 | up_leads | 1 | 1 | 1 |
-| offset_ps | 94.5 | 52.71 | 117.3 |
-| pd_gain_near_ua | 13.68 | 17.1 | 14.61 |
-| pd_gain_far_ua | 16.1 | 15 | 18.16 |
-| up_width_ps | 150.7 | 171.4 | 129.4 |
+| offset_ps | 97.77 | 65.97 | 124.8 |
+| pd_gain_near_ua | 13.63 | 14.05 | 15.44 |
+| pd_gain_far_ua | 15.64 | 14.63 | 17.8 |
+| up_width_ps | 154.3 | 170.3 | 135.6 |
 | dn_width_ps | 0 | 0 | 0 |
 
-Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 77.08 to 98.51.
+Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 108.
 
 ## Charge pump (pump bench)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| icp_ua_t0 | 8.834 | 7.475 | 10.51 |
-| icp_ua_t1 | 10.27 | 8.683 | 12.22 |
-| icp_ua_t2 | 11.7 | 9.886 | 13.92 |
-| icp_ua_t3 | 13.13 | 11.09 | 15.62 |
+| icp_ua_t0 | 8.832 | 7.473 | 10.5 |
+| icp_ua_t1 | 10.27 | 8.68 | 12.22 |
+| icp_ua_t2 | 11.7 | 9.884 | 13.92 |
+| icp_ua_t3 | 13.13 | 11.08 | 15.62 |
 | icp_ua_t4 | 14.56 | 12.28 | 17.32 |
-| icp_ua_t5 | 15.98 | 13.48 | 19.02 |
-| icp_ua_t6 | 17.4 | 14.67 | 20.71 |
-| icp_ua_t7 | 18.81 | 15.86 | 22.39 |
-| slope_up | 1.042 | 1.094 | 0.9949 |
-| slope_dn | 0.9528 | 0.9416 | 0.9202 |
-| q0_up_fc | -0.1191 | -0.2485 | -0.0117 |
-| q0_dn_fc | -0.4892 | -0.5854 | -0.2715 |
-| match_pct | 2.669 | 3.748 | 2.961 |
+| icp_ua_t5 | 15.98 | 13.47 | 19.01 |
+| icp_ua_t6 | 17.4 | 14.67 | 20.7 |
+| icp_ua_t7 | 18.81 | 15.85 | 22.39 |
+| slope_up | 1.002 | 1.058 | 0.9546 |
+| slope_dn | 0.937 | 0.9305 | 0.9006 |
+| q0_up_fc | -0.1299 | -0.2602 | -0.03425 |
+| q0_dn_fc | -0.4946 | -0.6005 | -0.2741 |
+| match_pct | 2.319 | 2.901 | 2.911 |
 | start_ns | 19.55 | 19.56 | 19.54 |
-| bleed_na | 100.1 | 77.62 | 128.2 |
-| icp_over_bleed | 131.2 | 142.8 | 121.9 |
-| assist_up_ua | 42.42 | 35.8 | 51.19 |
+| bleed_na | 102.5 | 79.72 | 132.1 |
+| icp_over_bleed | 128.1 | 139 | 118.2 |
+| assist_up_ua | 42.42 | 35.79 | 51.19 |
 | assist_dn_ua | 47.54 | 40.28 | 55.91 |
-| up_width_ps_10 | 57.36 | 87.1 | 41.88 |
-| up_charge_fc_10 | 0.3821 | 0.5557 | 0.4357 |
-| up_width_ps_20 | 70.26 | 98.13 | 49.19 |
-| up_charge_fc_20 | 0.7756 | 0.8419 | 0.7608 |
-| up_width_ps_40 | 92.28 | 118.7 | 72.5 |
-| up_charge_fc_40 | 1.282 | 1.274 | 1.147 |
+| open_bleed_error_pct | 1.81 | 6.797 | 1.696 |
+| open_bleed_worst_code | 0 | 0 | 0 |
+| open_bleed_worst_avdd_v | 1.26 | 1.14 | 1.26 |
+| open_bleed_worst_vctrl_v | 0.25 | 0.25 | 0.25 |
+| off_leak_na | 0.339 | 7.027 | 0.2044 |
+| off_leak_worst_code | 7 | 7 | 7 |
+| off_leak_worst_avdd_v | 1.14 | 1.26 | 1.26 |
+| off_leak_worst_vctrl_v | 0.95 | 0.25 | 0.25 |
+| up_width_ps_10 | 57.35 | 87.07 | 41.88 |
+| up_charge_fc_10 | 0.3528 | 0.5118 | 0.3963 |
+| up_width_ps_20 | 70.26 | 98.11 | 49.19 |
+| up_charge_fc_20 | 0.7301 | 0.7889 | 0.7053 |
+| up_width_ps_40 | 92.29 | 118.7 | 72.51 |
+| up_charge_fc_40 | 1.219 | 1.212 | 1.076 |
 | up_width_ps_70 | 124.1 | 148.1 | 107.8 |
-| up_charge_fc_70 | 1.711 | 1.712 | 1.811 |
+| up_charge_fc_70 | 1.63 | 1.641 | 1.717 |
 | up_width_ps_100 | 153.3 | 179.3 | 135.2 |
-| up_charge_fc_100 | 2.092 | 2.076 | 2.186 |
+| up_charge_fc_100 | 1.995 | 1.994 | 2.078 |
 | up_width_ps_150 | 205 | 231.6 | 185.5 |
-| up_charge_fc_150 | 2.739 | 2.639 | 2.871 |
+| up_charge_fc_150 | 2.619 | 2.535 | 2.73 |
 | up_width_ps_200 | 254.9 | 281.2 | 235.8 |
-| up_charge_fc_200 | 3.418 | 3.175 | 3.62 |
+| up_charge_fc_200 | 3.277 | 3.049 | 3.447 |
 | up_width_ps_300 | 355.1 | 381.5 | 335.8 |
-| up_charge_fc_300 | 4.598 | 4.249 | 5.164 |
+| up_charge_fc_300 | 4.406 | 4.086 | 4.934 |
 | up_width_ps_400 | 455.1 | 481.6 | 435.8 |
-| up_charge_fc_400 | 5.933 | 5.327 | 6.556 |
+| up_charge_fc_400 | 5.697 | 5.128 | 6.265 |
 | dn_width_ps_10 | 0 | 0 | 0 |
-| dn_charge_fc_10 | 0.02004 | 0.07561 | 0.0131 |
+| dn_charge_fc_10 | 0.01249 | 0.06268 | 0.009608 |
 | dn_width_ps_20 | 0 | 0 | 0 |
-| dn_charge_fc_20 | 0.004783 | 0.01197 | -0.001398 |
+| dn_charge_fc_20 | 0.001266 | 0.006041 | -0.002271 |
 | dn_width_ps_40 | 0 | 0 | 17.31 |
-| dn_charge_fc_40 | -0.001419 | 0.000617 | -0.03069 |
-| dn_width_ps_70 | 48.51 | 0 | 70.3 |
-| dn_charge_fc_70 | 0.02566 | -0.01189 | -0.7453 |
-| dn_width_ps_100 | 89.27 | 83.56 | 98.07 |
-| dn_charge_fc_100 | -0.7376 | -0.2133 | -1.141 |
+| dn_charge_fc_40 | -0.0009983 | 0.0002727 | -0.03136 |
+| dn_width_ps_70 | 48.52 | 0 | 70.3 |
+| dn_charge_fc_70 | 0.03702 | -0.006066 | -0.7186 |
+| dn_width_ps_100 | 89.28 | 83.58 | 98.07 |
+| dn_charge_fc_100 | -0.7121 | -0.1887 | -1.11 |
 | dn_width_ps_150 | 141.9 | 151.3 | 144.6 |
-| dn_charge_fc_150 | -1.335 | -1.063 | -1.803 |
+| dn_charge_fc_150 | -1.298 | -1.027 | -1.757 |
 | dn_width_ps_200 | 189.3 | 199.8 | 191.4 |
-| dn_charge_fc_200 | -1.912 | -1.533 | -2.481 |
+| dn_charge_fc_200 | -1.866 | -1.494 | -2.421 |
 | dn_width_ps_300 | 283.5 | 292.3 | 285.7 |
-| dn_charge_fc_300 | -3.036 | -2.468 | -3.818 |
+| dn_charge_fc_300 | -2.972 | -2.416 | -3.728 |
 | dn_width_ps_400 | 378.9 | 386 | 383 |
-| dn_charge_fc_400 | -4.226 | -3.415 | -5.248 |
+| dn_charge_fc_400 | -4.143 | -3.352 | -5.127 |
 
 ## Frequency detection (detector bench)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | fd_sign_n8 | 1 | 1 | 1 |
-| fd_fast_n8_na | -916.7 | -905.9 | -965.5 |
-| fd_slow_n8_na | 514.9 | 519.3 | 934.3 |
+| fd_fast_n8_na | -914.3 | -907.4 | -851.6 |
+| fd_slow_n8_na | 526 | 529.8 | 928.4 |
 | fb_duty_n8_pct | 50.14 | 50.23 | 50.08 |
 | fd_sign_n10 | 1 | 1 | 1 |
-| fd_fast_n10_na | -875.8 | -868.9 | -1153 |
-| fd_slow_n10_na | 529 | 546.6 | 902.3 |
+| fd_fast_n10_na | -876.4 | -881.1 | -1132 |
+| fd_slow_n10_na | 542.4 | 566.7 | 967.1 |
 | fb_duty_n10_pct | 50.38 | 50.49 | 50.23 |
 | fd_sign_n12 | 1 | 1 | 1 |
-| fd_fast_n12_na | -718.8 | -711.2 | -1165 |
-| fd_slow_n12_na | 359.8 | 410.8 | 974.9 |
+| fd_fast_n12_na | -734.5 | -721.2 | -1011 |
+| fd_slow_n12_na | 373.7 | 427.9 | 675.6 |
 | fb_duty_n12_pct | 50.26 | 50.33 | 50.11 |
 
 ## Dividers and reference buffer (divider bench)
@@ -349,120 +400,150 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 77.08 to 9
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| forcing_ua_hi | 148.7 | 126.1 | 174.8 |
-| forcing_ua_lo | 148.7 | 125.9 | 174.8 |
+| forcing_ua_hi | 148.7 | 126 | 174.8 |
+| forcing_ua_lo | 148.7 | 126 | 174.8 |
 | forcing_ua_mid | 148.7 | 126 | 174.8 |
-| idle_na | -1.219 | 19.6 | -3.397 |
-| release_mv_hi | 0.1668 | -0.1612 | 0.229 |
-| release_mv_lo | 0.3766 | 3.349 | -0.05829 |
-| release_mv_mid | 0.02186 | 0.04579 | 0.01765 |
-| settle_error_mv | 0.1025 | 0.6883 | 0.01517 |
-| settle_ns_0v_hi | 481 | 632.7 | 362.6 |
-| settle_ns_0v_lo | 310.3 | 389.9 | 248.6 |
-| settle_ns_0v_mid | 561.8 | 745.3 | 422.3 |
-| settle_ns_hi_lo | 422.4 | 542 | 327.7 |
-| settle_ns_hi_mid | 520.2 | 697.4 | 383.3 |
-| settle_ns_lo_hi | 447.8 | 585.4 | 338.2 |
-| settle_ns_lo_mid | 503 | 669.3 | 376.8 |
-| settle_ns_mid_hi | 369.3 | 476.4 | 283.2 |
-| settle_ns_mid_lo | 345.1 | 435.7 | 273 |
-| tap_v_hi | 0.8964 | 0.8508 | 0.9423 |
-| tap_v_lo | 0.302 | 0.2885 | 0.3172 |
+| idle_na | 2.067 | 23.11 | 0.3709 |
+| release_mv_hi | 0.2042 | 0.2039 | 0.2338 |
+| release_mv_lo | -0.07025 | -0.007254 | -0.09417 |
+| release_mv_mid | 0.02658 | 0.05934 | 0.02112 |
+| settle_error_mv | 0.09268 | 0.709 | 0.00531 |
+| settle_ns_0v_hi | 485.4 | 640.8 | 366.2 |
+| settle_ns_0v_lo | 332.4 | 437.6 | 263.8 |
+| settle_ns_0v_mid | 569 | 754.3 | 429.3 |
+| settle_ns_hi_lo | 422.2 | 545.4 | 327 |
+| settle_ns_hi_mid | 520.5 | 697.8 | 383.5 |
+| settle_ns_lo_hi | 447.9 | 587.8 | 338.4 |
+| settle_ns_lo_mid | 503.4 | 669.3 | 376.7 |
+| settle_ns_mid_hi | 369.6 | 478.9 | 283.3 |
+| settle_ns_mid_lo | 345.1 | 440.8 | 272.2 |
+| tap_v_hi | 0.8964 | 0.8509 | 0.9423 |
+| tap_v_lo | 0.3019 | 0.2873 | 0.3172 |
 | tap_v_mid | 0.5992 | 0.5691 | 0.6297 |
 
 ## Real-number model, every leaf measured at the corner (model bench)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| icp_ua_t0 | 8.877 | 7.488 | 10.59 |
-| icp_ua_t1 | 10.31 | 8.687 | 12.3 |
-| icp_ua_t2 | 11.73 | 9.883 | 14 |
+| icp_ua_t0 | 8.851 | 7.465 | 10.56 |
+| icp_ua_t1 | 10.29 | 8.672 | 12.28 |
+| icp_ua_t2 | 11.72 | 9.874 | 13.99 |
 | icp_ua_t3 | 13.16 | 11.07 | 15.7 |
-| icp_ua_t4 | 14.57 | 12.26 | 17.39 |
-| icp_ua_t5 | 15.99 | 13.45 | 19.08 |
-| icp_ua_t6 | 17.4 | 14.63 | 20.77 |
-| icp_ua_t7 | 18.81 | 15.81 | 22.45 |
-| bleed_ratio | 0.00761 | 0.00699 | 0.00818 |
+| icp_ua_t4 | 14.58 | 12.27 | 17.4 |
+| icp_ua_t5 | 16.01 | 13.46 | 19.1 |
+| icp_ua_t6 | 17.43 | 14.65 | 20.8 |
+| icp_ua_t7 | 18.84 | 15.84 | 22.49 |
 | assist_ratio | 3.419 | 3.425 | 3.42 |
-| pump_slope_up | 1.133 | 1.181 | 1.075 |
-| pump_slope_dn | 1.058 | 1.032 | 0.9913 |
-| pump_q0_up_fc | -0.2497 | -0.3666 | -0.0533 |
-| pump_q0_dn_fc | -0.0666 | 0.1178 | 0.1312 |
+| pump_slope_up | 1.124 | 1.169 | 1.071 |
+| pump_slope_dn | 1.069 | 1.032 | 1.002 |
+| pump_q0_up_fc | -0.2411 | -0.3578 | -0.1147 |
+| pump_q0_dn_fc | -0.0543 | 0.1587 | 0.1498 |
+| static_on_250mv_na | -100.6 | -72.37 | -129.9 |
+| static_off_250mv_na | 0.14 | 6.18 | 0.14 |
+| static_on_300mv_na | -101 | -73.07 | -130.4 |
+| static_off_300mv_na | 0.08 | 5.82 | 0.1 |
+| static_on_350mv_na | -101.3 | -73.62 | -130.8 |
+| static_off_350mv_na | 0.07 | 5.52 | 0.09 |
+| static_on_400mv_na | -101.6 | -74.14 | -131.1 |
+| static_off_400mv_na | 0.07 | 5.23 | 0.08 |
+| static_on_450mv_na | -101.8 | -74.63 | -131.4 |
+| static_off_450mv_na | 0.06 | 4.95 | 0.07 |
+| static_on_500mv_na | -102.1 | -75.19 | -131.7 |
+| static_off_500mv_na | 0.04 | 4.56 | 0.06 |
+| static_on_550mv_na | -102.3 | -75.94 | -131.9 |
+| static_off_550mv_na | 0.03 | 3.98 | 0.05 |
+| static_on_600mv_na | -102.5 | -76.47 | -132.1 |
+| static_off_600mv_na | 0.02 | 3.61 | 0.04 |
+| static_on_650mv_na | -102.6 | -76.95 | -132.3 |
+| static_off_650mv_na | 0.02 | 3.27 | 0.03 |
+| static_on_700mv_na | -102.8 | -77.48 | -132.5 |
+| static_off_700mv_na | 0.01 | 2.86 | 0.02 |
+| static_on_750mv_na | -102.9 | -77.9 | -132.6 |
+| static_off_750mv_na | 0 | 2.56 | 0.02 |
+| static_on_800mv_na | -103 | -78.3 | -132.8 |
+| static_off_800mv_na | -0 | 2.26 | 0.01 |
+| static_on_850mv_na | -103.1 | -78.71 | -132.9 |
+| static_off_850mv_na | -0.01 | 1.95 | -0 |
+| static_on_900mv_na | -103.2 | -79.15 | -133 |
+| static_off_900mv_na | -0.01 | 1.6 | -0.01 |
+| static_on_950mv_na | -103.3 | -79.77 | -133.2 |
+| static_off_950mv_na | -0.03 | 1.06 | -0.02 |
 | detector_vctrl_v | 0.6644 | 0.6093 | 0.6259 |
-| detector_phase_ps_0 | -395.5 | -393.3 | -396.7 |
-| detector_net_fc_0 | -7.152 | -6.087 | -8.632 |
-| detector_phase_ps_1 | -295.5 | -293.3 | -296.7 |
-| detector_net_fc_1 | -5.89 | -5.053 | -7.161 |
-| detector_phase_ps_2 | -195.5 | -193.2 | -196.7 |
-| detector_net_fc_2 | -4.713 | -4.057 | -5.71 |
-| detector_phase_ps_3 | -94.69 | -92.95 | -94.9 |
-| detector_net_fc_3 | -3.451 | -2.605 | -4.291 |
-| detector_phase_ps_4 | -57.53 | -54.11 | -56.45 |
-| detector_net_fc_4 | -2.13 | -1.644 | -3.655 |
-| detector_phase_ps_5 | -35.47 | -33.64 | -35.7 |
-| detector_net_fc_5 | -2.054 | -1.597 | -2.623 |
-| detector_phase_ps_6 | -14.32 | -12.71 | -14.54 |
-| detector_net_fc_6 | -2.043 | -1.583 | -2.595 |
-| detector_phase_ps_7 | 4.49 | 6.74 | 3.27 |
-| detector_net_fc_7 | -1.958 | -1.333 | -2.585 |
-| detector_phase_ps_8 | 11.05 | 15.72 | 12.72 |
-| detector_net_fc_8 | -1.721 | -1.037 | -2.163 |
-| detector_phase_ps_9 | 23.2 | 25.69 | 20.82 |
-| detector_net_fc_9 | -1.282 | -0.7288 | -1.781 |
-| detector_phase_ps_10 | 32.5 | 37.12 | 31.7 |
-| detector_net_fc_10 | -1.001 | -0.4529 | -1.512 |
-| detector_phase_ps_11 | 44.07 | 47.16 | 41.7 |
-| detector_net_fc_11 | -0.7244 | -0.2589 | -1.296 |
-| detector_phase_ps_12 | 54.77 | 56.06 | 53.27 |
-| detector_net_fc_12 | -0.517 | -0.1041 | -1.067 |
-| detector_phase_ps_13 | 64.65 | 66.47 | 63.94 |
-| detector_net_fc_13 | -0.3946 | 0.0576 | -0.869 |
-| detector_phase_ps_14 | 74.26 | 75.72 | 74.62 |
-| detector_net_fc_14 | -0.2811 | 0.1968 | -0.6866 |
-| detector_phase_ps_15 | 85.16 | 88.22 | 85.04 |
-| detector_net_fc_15 | -0.115 | 0.3633 | -0.4859 |
-| detector_phase_ps_16 | 96.18 | 98.21 | 93.45 |
-| detector_net_fc_16 | 0.0552 | 0.4843 | -0.3516 |
-| detector_phase_ps_17 | 104.5 | 106.7 | 102.8 |
-| detector_net_fc_17 | 0.1733 | 0.5856 | -0.2403 |
-| detector_phase_ps_18 | 113.7 | 118.1 | 111.2 |
-| detector_net_fc_18 | 0.2856 | 0.7184 | -0.1099 |
-| detector_phase_ps_19 | 123.8 | 128.2 | 121.4 |
-| detector_net_fc_19 | 0.4339 | 0.8433 | 0.0278 |
-| detector_phase_ps_20 | 133.8 | 138.2 | 133.3 |
-| detector_net_fc_20 | 0.5614 | 0.957 | 0.2303 |
-| detector_phase_ps_21 | 144.5 | 146.7 | 142.4 |
-| detector_net_fc_21 | 0.731 | 1.059 | 0.3279 |
-| detector_phase_ps_22 | 154.5 | 156.7 | 153.3 |
-| detector_net_fc_22 | 0.8544 | 1.172 | 0.495 |
-| detector_phase_ps_23 | 164.5 | 166.7 | 163.3 |
-| detector_net_fc_23 | 0.9791 | 1.288 | 0.6587 |
-| detector_phase_ps_24 | 174.4 | 174.8 | 175 |
-| detector_net_fc_24 | 1.087 | 1.384 | 0.8687 |
-| detector_phase_ps_25 | 184.5 | 186.7 | 183.3 |
-| detector_net_fc_25 | 1.216 | 1.521 | 1.005 |
-| detector_phase_ps_26 | 204.5 | 206.7 | 203.3 |
-| detector_net_fc_26 | 1.501 | 1.737 | 1.32 |
-| detector_phase_ps_27 | 234.4 | 234.8 | 235 |
-| detector_net_fc_27 | 1.904 | 2.046 | 1.807 |
-| detector_phase_ps_28 | 264.5 | 266.7 | 263.3 |
-| detector_net_fc_28 | 2.297 | 2.403 | 2.248 |
-| detector_phase_ps_29 | 304.5 | 306.7 | 303.3 |
-| detector_net_fc_29 | 2.822 | 2.848 | 2.866 |
-| detector_phase_ps_30 | 404.5 | 406.7 | 403.3 |
-| detector_net_fc_30 | 4.132 | 3.956 | 4.412 |
-| detector_phase_ps_31 | 504.5 | 506.7 | 503.3 |
-| detector_net_fc_31 | 5.441 | 5.062 | 5.958 |
-| near_lock_phase_ps | 92.61 | 62.76 | 119.3 |
-| near_lock_gain_ua | 14.96 | 15.31 | 15.5 |
-| near_lock_gain_ratio | 1.137 | 1.383 | 0.9874 |
+| static_held_na | -102.7 | -76.56 | -132.2 |
+| detector_phase_ps_0 | -395.4 | -393.4 | -396.8 |
+| detector_net_fc_0 | -7.28 | -6.135 | -8.801 |
+| detector_phase_ps_1 | -295.4 | -293.2 | -296.7 |
+| detector_net_fc_1 | -6.05 | -5.098 | -7.299 |
+| detector_phase_ps_2 | -195.2 | -193.2 | -196.8 |
+| detector_net_fc_2 | -4.827 | -4.092 | -5.838 |
+| detector_phase_ps_3 | -95.23 | -92.86 | -96.59 |
+| detector_net_fc_3 | -3.593 | -2.654 | -4.43 |
+| detector_phase_ps_4 | -55.61 | -53.5 | -56.93 |
+| detector_net_fc_4 | -2.179 | -1.633 | -3.789 |
+| detector_phase_ps_5 | -35.65 | -33.48 | -36.86 |
+| detector_net_fc_5 | -2.111 | -1.593 | -2.727 |
+| detector_phase_ps_6 | -15.49 | -13.64 | -16.89 |
+| detector_net_fc_6 | -2.101 | -1.577 | -2.694 |
+| detector_phase_ps_7 | 4.59 | 6.68 | 3.2 |
+| detector_net_fc_7 | -1.982 | -1.297 | -2.662 |
+| detector_phase_ps_8 | 14.75 | 16.76 | 13.24 |
+| detector_net_fc_8 | -1.613 | -0.9433 | -2.278 |
+| detector_phase_ps_9 | 24.57 | 26.94 | 23.21 |
+| detector_net_fc_9 | -1.295 | -0.6639 | -1.914 |
+| detector_phase_ps_10 | 34.75 | 37.01 | 33.28 |
+| detector_net_fc_10 | -1.048 | -0.4472 | -1.622 |
+| detector_phase_ps_11 | 44.84 | 46.85 | 43.32 |
+| detector_net_fc_11 | -0.808 | -0.2534 | -1.392 |
+| detector_phase_ps_12 | 54.77 | 56.97 | 53.37 |
+| detector_net_fc_12 | -0.611 | -0.0789 | -1.177 |
+| detector_phase_ps_13 | 64.79 | 67.21 | 63.39 |
+| detector_net_fc_13 | -0.4608 | 0.0752 | -1.024 |
+| detector_phase_ps_14 | 74.52 | 76.73 | 73.12 |
+| detector_net_fc_14 | -0.3095 | 0.2201 | -0.8659 |
+| detector_phase_ps_15 | 84.61 | 86.6 | 83.32 |
+| detector_net_fc_15 | -0.1678 | 0.373 | -0.6944 |
+| detector_phase_ps_16 | 94.5 | 96.78 | 93.08 |
+| detector_net_fc_16 | -0.0204 | 0.4718 | -0.5398 |
+| detector_phase_ps_17 | 104.6 | 106.7 | 103.1 |
+| detector_net_fc_17 | 0.1197 | 0.6057 | -0.3664 |
+| detector_phase_ps_18 | 114.4 | 116.5 | 113.2 |
+| detector_net_fc_18 | 0.2511 | 0.7374 | -0.2132 |
+| detector_phase_ps_19 | 124.5 | 126.7 | 123.1 |
+| detector_net_fc_19 | 0.3935 | 0.8323 | -0.0501 |
+| detector_phase_ps_20 | 134.6 | 136.5 | 133.2 |
+| detector_net_fc_20 | 0.5248 | 0.9622 | 0.1105 |
+| detector_phase_ps_21 | 144.6 | 146.6 | 143.2 |
+| detector_net_fc_21 | 0.6566 | 1.066 | 0.2424 |
+| detector_phase_ps_22 | 154.5 | 156.7 | 153.1 |
+| detector_net_fc_22 | 0.7847 | 1.172 | 0.4095 |
+| detector_phase_ps_23 | 164.5 | 166.6 | 163.2 |
+| detector_net_fc_23 | 0.9207 | 1.303 | 0.5515 |
+| detector_phase_ps_24 | 174.4 | 176.5 | 173.2 |
+| detector_net_fc_24 | 1.057 | 1.413 | 0.7154 |
+| detector_phase_ps_25 | 184.6 | 186.7 | 183.4 |
+| detector_net_fc_25 | 1.174 | 1.513 | 0.8702 |
+| detector_phase_ps_26 | 204.7 | 206.7 | 203.2 |
+| detector_net_fc_26 | 1.441 | 1.76 | 1.17 |
+| detector_phase_ps_27 | 234.5 | 236.8 | 233.1 |
+| detector_net_fc_27 | 1.847 | 2.075 | 1.626 |
+| detector_phase_ps_28 | 264.7 | 266.6 | 263.1 |
+| detector_net_fc_28 | 2.226 | 2.398 | 2.092 |
+| detector_phase_ps_29 | 304.8 | 306.7 | 303.1 |
+| detector_net_fc_29 | 2.752 | 2.852 | 2.702 |
+| detector_phase_ps_30 | 404.4 | 406.7 | 403.1 |
+| detector_net_fc_30 | 4.042 | 3.977 | 4.251 |
+| detector_phase_ps_31 | 504.6 | 506.6 | 503.1 |
+| detector_net_fc_31 | 5.344 | 5.072 | 5.787 |
+| near_lock_phase_ps | 95.98 | 62.21 | 126.3 |
+| near_lock_gain_ua | 14.36 | 15.13 | 16.14 |
+| near_lock_gain_ratio | 1.092 | 1.366 | 1.028 |
 | refbuf_rise_ps | 48.38 | 62.52 | 37.81 |
 | refbuf_fall_ps | 128.9 | 171.3 | 99.33 |
-| up_set_ps | 38.78 | 53.17 | 29.42 |
-| up_clear_ps | 88.4 | 127.8 | 60.93 |
-| dn_set_ps | 62.23 | 85.64 | 43.37 |
-| dn_clear_ps | 50.74 | 86.08 | 33.87 |
-| pulse_min_ps | 72.82 | 90.32 | 44.23 |
+| up_set_ps | 37.5 | 52.28 | 28.59 |
+| up_clear_ps | 87.84 | 128.4 | 60.87 |
+| dn_set_ps | 60.32 | 83.88 | 43.11 |
+| dn_clear_ps | 51.1 | 86.08 | 33.79 |
+| pulse_min_ps | 65.09 | 92.86 | 45.52 |
 | clkout_delay_ps | 238.2 | 313.8 | 175.1 |
 | fb_rise_ps | 661.2 | 928.3 | 484.8 |
 | fb_fall_ps | 710.9 | 909.2 | 515.4 |
@@ -491,43 +572,94 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 77.08 to 9
 | vctrl_lock_n8_v | 0.6318 | 0.5771 | 0.4668 |
 | lock_time_n8_us | 15.47 | 17.21 | 18.11 |
 | modulation_n8_ps | 15 | 15 | 15 |
-| bandwidth_n8_mhz | 2.029 | 2.64 | 1.638 |
-| crossover_n8_mhz | 1.452 | 1.758 | 1.188 |
-| phase_margin_n8_deg | 66.45 | 63.02 | 66.91 |
-| phase_margin_sampled_n8_deg | 70.48 | 68.05 | 70.11 |
-| fit_bandwidth_n8_mhz | 2.23 | 2.819 | 1.788 |
-| fit_crossover_n8_mhz | 1.437 | 1.685 | 1.213 |
-| fit_phase_margin_n8_deg | 66.53 | 63.67 | 66.92 |
-| fit_gap_n8_pct | 9.88 | 6.8 | 9.11 |
+| bandwidth_n8_mhz | 1.928 | 2.712 | 1.609 |
+| crossover_n8_mhz | 1.382 | 1.775 | 1.163 |
+| phase_margin_n8_deg | 66.81 | 62.87 | 66.9 |
+| phase_margin_sampled_n8_deg | 70.64 | 67.96 | 69.96 |
+| fit_bandwidth_n8_mhz | 2.125 | 3.004 | 1.67 |
+| fit_crossover_n8_mhz | 1.383 | 1.77 | 1.142 |
+| fit_phase_margin_n8_deg | 66.8 | 62.92 | 66.88 |
+| fit_gap_n8_pct | 10.23 | 10.76 | 3.81 |
 | band_n10 | 2 | 3 | 1 |
 | trim_n10 | 3 | 5 | 2 |
 | vctrl_lock_n10_v | 0.5429 | 0.5797 | 0.5544 |
 | lock_time_n10_us | 17.25 | 17.19 | 16.21 |
 | modulation_n10_ps | 15 | 15 | 15 |
-| bandwidth_n10_mhz | 2.122 | 2.716 | 1.826 |
-| crossover_n10_mhz | 1.515 | 1.785 | 1.321 |
-| phase_margin_n10_deg | 66.11 | 62.78 | 66.83 |
-| phase_margin_sampled_n10_deg | 70.4 | 67.36 | 70.45 |
-| fit_bandwidth_n10_mhz | 2.335 | 2.996 | 2.004 |
-| fit_crossover_n10_mhz | 1.49 | 1.766 | 1.339 |
-| fit_phase_margin_n10_deg | 66.25 | 62.95 | 66.81 |
-| fit_gap_n10_pct | 10.05 | 10.3 | 9.75 |
+| bandwidth_n10_mhz | 2.025 | 2.841 | 1.798 |
+| crossover_n10_mhz | 1.444 | 1.824 | 1.299 |
+| phase_margin_n10_deg | 66.49 | 62.42 | 66.86 |
+| phase_margin_sampled_n10_deg | 70.62 | 67.14 | 70.41 |
+| fit_bandwidth_n10_mhz | 2.225 | 3.191 | 1.87 |
+| fit_crossover_n10_mhz | 1.434 | 1.856 | 1.262 |
+| fit_phase_margin_n10_deg | 66.55 | 62.14 | 66.9 |
+| fit_gap_n10_pct | 9.87 | 12.32 | 4 |
 | band_n12 | 3 | 5 | 2 |
 | trim_n12 | 4 | 5 | 3 |
 | vctrl_lock_n12_v | 0.6644 | 0.6093 | 0.6259 |
 | lock_time_n12_us | 14.73 | 16.51 | 17.21 |
 | modulation_n12_ps | 15 | 15 | 15 |
-| bandwidth_n12_mhz | 2.117 | 2.586 | 1.941 |
-| crossover_n12_mhz | 1.515 | 1.723 | 1.397 |
-| phase_margin_n12_deg | 66.11 | 63.34 | 66.69 |
-| phase_margin_sampled_n12_deg | 70.49 | 67.98 | 70.66 |
-| fit_bandwidth_n12_mhz | 2.322 | 2.827 | 2.128 |
-| fit_crossover_n12_mhz | 1.484 | 1.688 | 1.408 |
-| fit_phase_margin_n12_deg | 66.28 | 63.64 | 66.67 |
-| fit_gap_n12_pct | 9.69 | 9.32 | 9.61 |
-| bandwidth_mhz | 2.122 | 2.716 | 1.638 |
-| phase_margin_deg | 66.11 | 62.78 | 66.69 |
+| bandwidth_n12_mhz | 2.036 | 2.687 | 1.964 |
+| crossover_n12_mhz | 1.455 | 1.754 | 1.431 |
+| phase_margin_n12_deg | 66.44 | 63.05 | 66.61 |
+| phase_margin_sampled_n12_deg | 70.67 | 67.79 | 70.65 |
+| fit_bandwidth_n12_mhz | 2.214 | 3.014 | 2.229 |
+| fit_crossover_n12_mhz | 1.429 | 1.774 | 1.463 |
+| fit_phase_margin_n12_deg | 66.58 | 62.88 | 66.52 |
+| fit_gap_n12_pct | 8.76 | 12.17 | 13.54 |
+| bandwidth_mhz | 2.036 | 2.841 | 1.609 |
+| phase_margin_deg | 66.44 | 62.42 | 66.61 |
 | lock_time_us | 17.25 | 17.21 | 18.11 |
+| static_phase_n8_300mv_ps | 142 | 118.6 | 173.3 |
+| static_phase_table_n8_300mv_ps | 142.1 | 118.6 | 173.3 |
+| static_phase_n8_400mv_ps | 142.8 | 119.8 | 174.5 |
+| static_phase_table_n8_400mv_ps | 142.8 | 119.8 | 174.5 |
+| static_phase_n8_500mv_ps | 143.5 | 121 | 175.5 |
+| static_phase_table_n8_500mv_ps | 143.5 | 121 | 175.5 |
+| static_phase_n8_600mv_ps | 144.1 | 122.6 | 176.2 |
+| static_phase_table_n8_600mv_ps | 144.1 | 122.7 | 176.2 |
+| static_phase_n8_700mv_ps | 144.5 | 123.9 | 176.8 |
+| static_phase_table_n8_700mv_ps | 144.5 | 123.9 | 176.8 |
+| static_phase_n8_800mv_ps | 144.9 | 124.9 | 177.3 |
+| static_phase_table_n8_800mv_ps | 144.9 | 124.9 | 177.3 |
+| static_phase_n8_900mv_ps | 145.2 | 126 | 177.8 |
+| static_phase_table_n8_900mv_ps | 145.2 | 126 | 177.8 |
+| static_phase_n10_300mv_ps | 142 | 117.4 | 166.8 |
+| static_phase_table_n10_300mv_ps | 142.1 | 117.4 | 166.8 |
+| static_phase_n10_400mv_ps | 142.8 | 118.5 | 167.8 |
+| static_phase_table_n10_400mv_ps | 142.8 | 118.5 | 167.8 |
+| static_phase_n10_500mv_ps | 143.5 | 119.5 | 168.5 |
+| static_phase_table_n10_500mv_ps | 143.5 | 119.5 | 168.5 |
+| static_phase_n10_600mv_ps | 144.1 | 121 | 169.1 |
+| static_phase_table_n10_600mv_ps | 144.1 | 121 | 169.1 |
+| static_phase_n10_700mv_ps | 144.5 | 122.1 | 169.6 |
+| static_phase_table_n10_700mv_ps | 144.5 | 122.1 | 169.6 |
+| static_phase_n10_800mv_ps | 144.9 | 123 | 170 |
+| static_phase_table_n10_800mv_ps | 144.9 | 123.1 | 170 |
+| static_phase_n10_900mv_ps | 145.2 | 124.1 | 170.3 |
+| static_phase_table_n10_900mv_ps | 145.2 | 124.1 | 170.3 |
+| static_phase_n12_300mv_ps | 138.8 | 117.4 | 161.8 |
+| static_phase_table_n12_300mv_ps | 138.8 | 117.4 | 161.8 |
+| static_phase_n12_400mv_ps | 139.6 | 118.5 | 162.7 |
+| static_phase_table_n12_400mv_ps | 139.6 | 118.5 | 162.7 |
+| static_phase_n12_500mv_ps | 140.2 | 119.5 | 163.4 |
+| static_phase_table_n12_500mv_ps | 140.2 | 119.5 | 163.4 |
+| static_phase_n12_600mv_ps | 140.7 | 120.9 | 164 |
+| static_phase_table_n12_600mv_ps | 140.7 | 121 | 164 |
+| static_phase_n12_700mv_ps | 141 | 122.1 | 164.4 |
+| static_phase_table_n12_700mv_ps | 141.1 | 122.1 | 164.4 |
+| static_phase_n12_800mv_ps | 141.4 | 123 | 164.8 |
+| static_phase_table_n12_800mv_ps | 141.4 | 123.1 | 164.8 |
+| static_phase_n12_900mv_ps | 141.7 | 124.1 | 165.2 |
+| static_phase_table_n12_900mv_ps | 141.7 | 124.1 | 165.2 |
+| static_phase_error_300mv_ps | 142 | 118.6 | 173.3 |
+| static_phase_error_ps | 145.2 | 126 | 177.8 |
+| static_phase_error_400mv_ps | 142.8 | 119.8 | 174.5 |
+| static_phase_error_500mv_ps | 143.5 | 121 | 175.5 |
+| static_phase_error_600mv_ps | 144.1 | 122.6 | 176.2 |
+| static_phase_error_700mv_ps | 144.5 | 123.9 | 176.8 |
+| static_phase_error_800mv_ps | 144.9 | 124.9 | 177.3 |
+| static_phase_error_900mv_ps | 145.2 | 126 | 177.8 |
+| static_phase_minutes | 0.34 | 0.35 | 0.42 |
 | kicks | 24 | 24 | 24 |
 | ring_noise_devices | 51 | 51 | 51 |
 | kick_fit_residual_fs | 8.5 | 8.94 | 6.98 |
@@ -536,70 +668,100 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 77.08 to 9
 | isf_mean_ps_per_fc | 0.4137 | 0.3552 | 0.2116 |
 | ring_free_l1mhz_dbc | -89.69 | -90.42 | -89.68 |
 | reference_edge_fs | 30.47 | 46.22 | 20.39 |
-| jitter_ring_n8_ps | 14.43 | 12.11 | 15.99 |
-| jitter_bias_n8_ps | 56.44 | 56.32 | 62.27 |
-| jitter_pump_n8_ps | 1.753 | 1.569 | 1.915 |
-| jitter_r1_n8_ps | 1.963 | 2.081 | 2.038 |
-| jitter_reference_n8_ps | 0.0104 | 0.0171 | 0.0065 |
-| jitter_n8_ps | 58.32 | 57.66 | 64.36 |
-| dither_pp_n8_ps | 2.946 | 2.179 | 3.716 |
-| dither_rms_n8_ps | 0.886 | 0.655 | 1.119 |
-| jitter_ring_n10_ps | 14.04 | 11.71 | 14.83 |
-| jitter_bias_n10_ps | 57.44 | 52.75 | 57.14 |
-| jitter_pump_n10_ps | 1.771 | 1.534 | 1.896 |
-| jitter_r1_n10_ps | 2.005 | 1.953 | 1.894 |
-| jitter_reference_n10_ps | 0.0106 | 0.0176 | 0.0068 |
-| jitter_n10_ps | 59.2 | 54.09 | 59.1 |
-| dither_pp_n10_ps | 3.061 | 2.293 | 4.123 |
-| dither_rms_n10_ps | 0.921 | 0.689 | 1.242 |
-| jitter_ring_n12_ps | 14.09 | 12.09 | 14.28 |
-| jitter_bias_n12_ps | 51.74 | 51.41 | 52.13 |
-| jitter_pump_n12_ps | 1.719 | 1.516 | 1.855 |
-| jitter_r1_n12_ps | 1.806 | 1.9 | 1.739 |
-| jitter_reference_n12_ps | 0.0106 | 0.0171 | 0.007 |
-| jitter_n12_ps | 53.69 | 52.87 | 54.11 |
-| dither_pp_n12_ps | 3.047 | 2.184 | 4.346 |
-| dither_rms_n12_ps | 0.917 | 0.656 | 1.309 |
+| jitter_ring_n8_ps | 14.85 | 11.69 | 16.75 |
+| jitter_bias_n8_ps | 57.7 | 54.92 | 64.66 |
+| jitter_pump_n8_ps | 1.907 | 1.537 | 2.249 |
+| jitter_r1_n8_ps | 2 | 2.033 | 2.099 |
+| jitter_reference_n8_ps | 0.0102 | 0.0176 | 0.0063 |
+| jitter_n8_ps | 59.65 | 56.21 | 66.87 |
+| dither_pp_n8_ps | 3.017 | 2.105 | 4.054 |
+| dither_rms_n8_ps | 0.908 | 0.633 | 1.222 |
+| jitter_ring_n10_ps | 14.45 | 11.3 | 15.52 |
+| jitter_bias_n10_ps | 58.71 | 51.46 | 59.25 |
+| jitter_pump_n10_ps | 1.923 | 1.49 | 2.171 |
+| jitter_r1_n10_ps | 2.042 | 1.908 | 1.949 |
+| jitter_reference_n10_ps | 0.0104 | 0.0181 | 0.0066 |
+| jitter_n10_ps | 60.53 | 52.74 | 61.32 |
+| dither_pp_n10_ps | 3.125 | 2.18 | 4.36 |
+| dither_rms_n10_ps | 0.94 | 0.655 | 1.314 |
+| jitter_ring_n12_ps | 14.49 | 11.67 | 13.88 |
+| jitter_bias_n12_ps | 52.87 | 50.13 | 50.95 |
+| jitter_pump_n12_ps | 1.842 | 1.475 | 1.929 |
+| jitter_r1_n12_ps | 1.838 | 1.856 | 1.707 |
+| jitter_reference_n12_ps | 0.0104 | 0.0176 | 0.0071 |
+| jitter_n12_ps | 54.88 | 51.53 | 52.87 |
+| dither_pp_n12_ps | 3.05 | 2.085 | 4.473 |
+| dither_rms_n12_ps | 0.918 | 0.626 | 1.348 |
 | jitter_worst_n | 10 | 8 | 8 |
-| jitter_ps | 59.2 | 57.66 | 64.36 |
-| jitter_minutes | 2.19 | 2.12 | 2.18 |
-| model_minutes | 10.54 | 11.4 | 12.16 |
-| bench_wall_minutes | 9.73 | 9.87 | 10.01 |
+| jitter_ps | 60.53 | 56.21 | 66.87 |
+| jitter_minutes | 1.95 | 2.02 | 2.24 |
+| model_minutes | 11.36 | 11.28 | 12.75 |
+| bench_wall_minutes | 12.55 | 12.4 | 10.59 |
 
 ## Closed loop at N = 12 (loop bench, the settling run with a behavioural oscillator and dividers, and ten reference cycles on transistors)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
+| tuning_lag_ps | 3195 | 4381 | 2634 |
+| tuning_pole_mhz | 49.8 | 36.3 | 60.4 |
+| tuning_gain_mhz_per_v | 349.4 | 319.7 | 392.4 |
+| lag_run_minutes | 1.32 | 1.61 | 1.66 |
 | preset_band | 3 | 5 | 2 |
 | preset_trim | 4 | 5 | 3 |
 | preset_count_difference | 43 | 39 | 51 |
-| preset_estimate_mhz | 600.1 | 601 | 599.5 |
-| preset_vctrl_v | 0.6642 | 0.6061 | 0.6273 |
+| preset_estimate_mhz | 600.1 | 601 | 599.4 |
+| preset_vctrl_v | 0.6642 | 0.6061 | 0.6274 |
 | fit_low_mhz | 579.2 | 581.6 | 576 |
-| fit_centre_mhz | 600.1 | 601 | 599.5 |
+| fit_centre_mhz | 600.1 | 601 | 599.4 |
 | fit_high_mhz | 620.7 | 620 | 622.7 |
-| fit_gain_mhz_per_v | 346.5 | 320 | 389.3 |
-| settling_run_minutes | 2.9 | 3 | 4.1 |
-| locked_cycles | 76 | 100 | 119 |
-| initial_phase_ps | 472.7 | 472.5 | 468.6 |
-| settle_10ps_us | 1.26 | 0.96 | 1.42 |
-| phase_error_ps | 117 | 100.1 | 143 |
+| fit_gain_mhz_per_v | 346.2 | 320 | 389.1 |
+| near_lock_minutes | 1.74 | 1.71 | 1.67 |
+| settling_run_minutes | 3.3 | 2.8 | 3.6 |
+| locked_cycles | 75 | 95 | 125 |
+| initial_phase_ps | 502.7 | 505.2 | 489 |
+| settle_10ps_us | 1.3 | 1.04 | 1.26 |
+| phase_error_ps | 125.3 | 105.5 | 148.2 |
 | clkout_mhz | 600 | 600 | 600 |
-| spur_dbc | -53.46 | -56.93 | -50.04 |
-| vctrl_final_v | 0.6642 | 0.606 | 0.6273 |
-| vctrl_ripple_mv | 2.175 | 1.584 | 2.779 |
-| check_run_minutes | 3.3 | 3 | 4.7 |
-| check_initial_phase_ps | 206.6 | 186.8 | 218.9 |
-| check_final_phase_ps | 85.3 | 66.7 | 96 |
-| check_correction_ps | 121.3 | 120.2 | 122.8 |
+| spur_dbc | -56.72 | -61.81 | -52.51 |
+| vctrl_final_v | 0.6641 | 0.606 | 0.6273 |
+| vctrl_ripple_mv | 2.172 | 1.613 | 2.837 |
+| check_offset_ppm | -127.6 | -167.5 | -47.8 |
+| check_start_vctrl_v | 0.6643 | 0.6063 | 0.6273 |
+| check_first_fb_ns | 14.07 | 11 | 17.22 |
+| static0_phase_ps | 118.7 | 88.2 | 145.2 |
+| static0_trend_ps_per_cycle | -1.753 | -2.685 | -0.455 |
+| static0_run_minutes | 2.3 | 2.3 | 4.2 |
+| static1_phase_ps | 108.4 | 82.4 | 133 |
+| static1_trend_ps_per_cycle | 0.072 | -0.16 | 0.441 |
+| static1_run_minutes | 2.4 | 2.2 | 3.4 |
+| check_static_lead_ps | 110.9 | 89.6 | 140.6 |
+| check_lag_run_minutes | 7.6 | 5.9 | 5.6 |
+| check_lag_trend_ps_per_cycle | -0.63 | -0.063 | -0.321 |
+| check_lag_step_ps | 101.3 | 100.3 | 102.2 |
+| check_lag_final_ps | 12.8 | 4.7 | 10.1 |
+| check_lead_run_minutes | 6.4 | 4.4 | 6.4 |
+| check_lead_trend_ps_per_cycle | -0.63 | -0.063 | -0.321 |
+| check_lead_step_ps | -99.7 | -99.9 | -99.8 |
+| check_lead_final_ps | 5 | 6.6 | -5.1 |
+| check_flat_ps_per_cycle | 0.63 | 0.063 | 0.321 |
+| check_correction_ps | 88.5 | 95.6 | 92.1 |
+| check_lead_correction_ps | 104.7 | 106.5 | 94.6 |
 | fb_count | 12 | 12 | 12 |
-| power_avdd_mw | 1.11 | 0.986 | 1.288 |
+| power_avdd_mw | 1.133 | 1.005 | 1.316 |
 | power_dvdd_mw | 0.09 | 0.08 | 0.102 |
-| power_mw | 1.2 | 1.067 | 1.39 |
-| model_phase_error_ps | 137.9 |  |  |
-| agreement_pct | 21.3 |  |  |
-| devices | 461 | 461 | 461 |
-| bench_minutes | 17 | 12.8 | 15.5 |
+| power_mw | 1.223 | 1.085 | 1.418 |
+| model_lag_trend_ps_per_cycle | -0.001 | -0.006 | -0 |
+| model_lag_flat_phase_ps | 143.7 | 126.1 | 164.1 |
+| model_lag_final_ps | 9.3 | 5.4 | 7.1 |
+| agreement_lag_pct | 4.14 | 3.57 | 5.26 |
+| model_lead_trend_ps_per_cycle | 0.008 | 0.01 | 0.006 |
+| model_lead_flat_phase_ps | 143.3 | 125.4 | 163.9 |
+| model_lead_final_ps | 0 | 7.2 | -3.5 |
+| agreement_lead_pct | 5.04 | 7.06 | 3.53 |
+| agreement_pct | 5.04 | 7.06 | 5.26 |
+| devices | 523 | 523 | 523 |
+| bench_minutes | 20 | 17.8 | 22.4 |
+| bench_cpu_minutes | 21.1 | 19.5 | 22.7 |
 
 ## Control logic (logic bench, digital, run once)
 
@@ -610,11 +772,11 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 77.08 to 9
 | failures_verilator | 0 |
 | failures | 0 |
 | unknown_outputs | 0 |
-| logic_cpu_minutes | 1.59 |
+| logic_cpu_minutes | 1.74 |
 
 ## Drawn oscillator core (signoff/tapro_osc.toml)
 
-From one whole run of `signoff run signoff/tapro_osc.toml` on commit 0149a13, on Magic's extraction with one device a finger, as the drawn block's own sign-off simulates it.
+From one whole run of `signoff run signoff/tapro_osc.toml` on commit 0f15968, on Magic's extraction with one device a finger, as the drawn block's own sign-off simulates it.
 
 | Row | Where | Value | Unit |
 |---|---|---|---|

@@ -46,11 +46,11 @@ The figures below come from `signoff sim signoff/tapro.toml model --corner tt` o
 | total, rms | 59.07 ps | 54.26 ps | 58.13 ps |
 | dither, peak to peak (not random) | 3.07 ps | 3.16 ps | 2.95 ps |
 
-At ss and ff the same bench on the same commit gives 54.16 ps (N = 10) and 64.31 ps (N = 8), so ff is the worst corner. The benches now simulate the drawn core's extraction, and in CI on commit 0149a13 the estimate reads 59.20, 57.66 and 64.36 ps at tt, ss and ff, ff again the worst. `doc/attempts/jitter.md` has every source at each corner.
+At ss and ff the same bench on the same commit gives 54.16 ps (N = 10) and 64.31 ps (N = 8), so ff is the worst corner. The benches now simulate the drawn core's extraction, and in CI on commit 0149a13 the estimate reads 59.20, 57.66 and 64.36 ps at tt, ss and ff, ff again the worst. In CI on commit 0f15968, with the pump's measured static currents and the detector run's step following the truncation error, it reads 60.53, 56.21 and 66.87 ps. `doc/attempts/jitter.md` has every source at each corner.
 
 The dither is the one figure that can be set beside a transistor run. Its fundamental is about 1.2 ps at tt and N = 12, which corresponds to a reference spur near -53 dBc, while the loop bench measured -58.8 dBc at tt in CI on commit 8c3d28b. The open-loop estimate thus lies on the high side, by about a factor of two.
 
-The kick run ran the ring at 601.6 MHz, and the worst residual of the kick fits was 11 fs against shifts of up to 5.7 ps. The free-running ring alone, without the bias and band legs, reaches -89.5 dBc/Hz at 1 MHz. `scripts/plot_phase_noise.py` draws the phase noise of each source and the total at one corner's worst N from that corner's folder, or at the worst corner and N from the folder that holds all three, as `make datasheet` does after a whole sign-off run. `doc/phase_noise.png` was drawn that way from the whole run in CI on commit 56b8c3b (schematic), at ff and N = 8, where the estimate is 59.48 ps.
+The kick run ran the ring at 601.6 MHz, and the worst residual of the kick fits was 11 fs against shifts of up to 5.7 ps. The free-running ring alone, without the bias and band legs, reaches -89.5 dBc/Hz at 1 MHz. `scripts/plot_phase_noise.py` draws the phase noise of each source and the total at one corner's worst N from that corner's folder, or at the worst corner and N from the folder that holds all three, as `make datasheet` does after a whole sign-off run. `doc/phase_noise.png` was drawn that way from the whole run in CI on commit 0f15968 (the drawn core's extraction), at ff and N = 8, where the estimate is 66.87 ps.
 
 ![Phase noise by source at ff and N = 8](phase_noise.png)
 

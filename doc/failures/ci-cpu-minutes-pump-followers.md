@@ -34,3 +34,18 @@ The measurements stay as they were. Only how the decks are split and how ngspice
 The decks that hold the transistor ring keep their fixed step. There, trtol at 1 cost more CPU time than the fixed step of 50 a period and came no closer to a run with a finer step.
 
 In signoff sim on commit 049a7cb, beside other runs, the loop bench then took 25.8, 24.3 and 27.1 CPU minutes at tt, ss and ff, and the model bench 14.0 and 15.1 at ss and ff, with every row as before.
+
+## Still open
+CI on a clean clone of commit 0f15968, with the cuts above and nothing else on the machine for most of its 73 minutes, took 228.8 CPU minutes and failed on the limit again. Every row it judged was met or listed. The loop and model benches print their own CPU minutes, and the other benches are single runs whose wall minutes in that run stand for theirs:
+
+| Bench | tt | ss | ff | All corners |
+|---|---|---|---|---|
+| loop (bench_cpu_minutes) | 22.7 | 19.5 | 21.1 | 63.3 |
+| model (model_minutes) | 11.4 | 11.3 | 12.8 | 35.4 |
+| detector | 15.6 | 15.4 | 16.0 | 47.0 |
+| pump | 4.8 | 5.8 | 5.0 | 15.6 |
+| pfd, with the ten mismatch samples at tt | 0.9 | 0.9 | 1.0 | 13.7 |
+| vco | 4.1 | 4.2 | 4.4 | 12.7 |
+| divider | 4.6 | 4.2 | 4.8 | 13.6 |
+
+The faults, which rerun the model bench and the powerdown bench at tt and the logic bench once, took 543 s of wall time. The detector bench is now the largest part. Its 24 transient runs each hold the pump, and a coarser step moved its figures too far, so it needs a cut of another kind. About 30 CPU minutes must go before the limit is met at all, and about 60 for the 15% that CI should have to spare.
