@@ -25,8 +25,14 @@ Xcpo cc en avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 Xcno cb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the cell off with en low
 
 * output diode
-Xoc vbn cc avdd avdd sg13_lv_pmos w=13.2u l=1u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u  ; 1.65 times the cell, about 12 uA at tt, sets f(3, 0.6 V) near 600 MHz
-Xod vbn vbn vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; diode that the band legs copy
+* The band legs' static current is about nine parts Vgs/R and one part beta multiplier. The first falls
+* with temperature and the second rises. The lightly starved ring runs about 13% slower at -40 C than
+* at 125 C for the same tuning current at ss, and the V-to-I's current falls in the cold too, so the
+* static current is mixed to rise in the cold. Its noise is filtered in tapro_bands before it
+* reaches a leg.
+Xoc vbn cc avdd avdd sg13_lv_pmos w=52u l=1u ng=13 ad=8.84p as=8.84p pd=56.42u ps=56.42u  ; 6.5 times the cell, about 49 uA at tt
+Xob vbn vbp avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half of p3, about 5 uA of beta multiplier current at tt
+Xod vbn vbn vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; diode that the band legs' reference copies, sized for the 50 uA and a fast start
 * power-down
 Xpo vbp en avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; pulls vbp to avdd
 Xno vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; pulls vbn to vss
