@@ -7,7 +7,7 @@
 Xni a ph4 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small, about 3 fF on ph4
 Xpi a ph4 vin vin sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; four times the NMOS, threshold high on ph4 where its fall is steep, in its own well on vin
 Xrin avdd vin vss rppd w=2u l=11u  ; about 2 kohm, with Xcin a corner near 30 MHz
-Xcin vss vin vss vss sg13_lv_nmos w=64u l=4u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; about 2.7 pF, the stage's charge of 15 fC an edge dips vin by 6 mV at most
+Xcin vss vin vss vss sg13_lv_nmos w=64u l=4u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; about 2.7 pF, sets the corner with Xrin and holds the stage's own pulses to about 60 mV on vin
 * clkout chain, fan-out of about four per stage
 Xno1 b a vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; second stage
 Xpo1 b a avdd avdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; second stage

@@ -127,3 +127,55 @@ A noise run of the same scratch probes (the ring replaced by its resistor and cu
 | ff | 242 | 166 | 111 | 47 | 3e-9 /sqrt(Hz) |
 
 At ss the regulator alone would use more than the whole budget, so its amplifier and dividers would need lower noise before the regulator could be kept.
+
+## Attempt 22, where the quadrature term comes from
+
+Attempts 22 and 23 go back to the core of attempt 14 (commit fdc8fbd's netlists) with the regulator taken out again, so the ring and buffer run from avdd. Probe runs of the ring and buffer alone found the source of the quadrature term. Each probe is the supply bench's deck without the bias, bands and filter: an ideal current into a tune diode of 124 by 1 um (1.2 mA at tt, 1.16 mA at ss, 1.24 mA at ff, near 600 MHz), the ring, the buffer with its div2 and flop loads, and the bench's rail of 1 ohm and cap_cmim, with 10 mV at 100 MHz on the pin from 20 ns. It runs 110 ns at 8 ps a step, and `tapro.edges.supply_gain` is taken over the last eight ripple periods, on clkout as in the bench and on the ring's nodes at a fixed level or at half of avdd. These are scratch runs on the corner's model lines, used only to find the cause.
+
+| Probe at tt | in phase | quadrature | edge deviation |
+|---|---|---|---|
+| ph4 falling through 0.6 V | -178 | +24 | 9.6 ps |
+| ph4 falling through 0.4 V | -179 | +116 | |
+| ph4 rising through 0.6 V | -176 | -134 | 12.3 ps |
+| clkout, buffer on avdd as in commit fdc8fbd | -163 | -210 | 14.6 ps |
+| clkout, buffer on a clean supply | -183 | +64 | 9.3 ps |
+| clkout, only the input stage's PMOS on avdd | -157 | -208 | 14.4 ps |
+| clkout, all but the input stage's PMOS on avdd | -188 | +62 | 9.4 ps |
+
+The ring's own gate lines hardly respond to the ripple. Averaged over each ring cycle, tune moved by 0.08 mV in quadrature and vp followed avdd to within 0.5 mV in phase and 0.25 mV in quadrature, for 9.5 mV of ripple on avdd. The quadrature term is instead made where the buffer reads ph4. ph4 falls through the starve, which leaves the saturation region below about 0.6 V, so its fall slows to about 1.1 V/ns near 0.4 V, the input stage's threshold. That threshold moves with the input stage's PMOS supply, and 10 mV of ripple there moved the clkout edges by about 7 ps, which reads as -270 MHz/V in quadrature. The ratio of the input stage hardly mattered (1 to 4 um of NMOS against 1 to 6 um of PMOS gave -190 to -220), because a lower threshold meets a slower part of the fall. The earlier figure of about -140 from the ring itself came from timing ph0's fast rising edge at a fixed level, and the ring's falling edge at the level that the buffer reads gives a small positive term.
+
+The input stage's PMOS was then run from avdd through an rppd resistor, with MOS capacitance from that node to vss, and its threshold raised with a wider PMOS, where ph4 falls faster. At 100 MHz the filter passes a small part of the ripple with a lag near 70 degrees, so what remains of the stage's supply term lands mostly in phase, where it offsets part of the ring's negative term.
+
+| Probe | Corner | filtered node's ripple | clkout: in phase, quadrature, edge deviation |
+|---|---|---|---|
+| 1 um by 2 um input stage, filter near 20 MHz | tt | 0.25 of avdd, 79 degrees behind | -113, +60, 8.2 ps |
+| 1 um by 6 um, filter near 20 MHz | tt | 0.25, 78 degrees | -113, +31, 7.0 ps |
+| 1 um by 6 um, filter near 20 MHz | ss | 0.23, 80 degrees | +25, +44, 5.8 ps |
+| 1 um by 6 um, filter near 20 MHz | ff | 0.25, 76 degrees | -212, +22, 11.4 ps |
+| 1 um by 6 um, filter near 45 MHz | tt | 0.39, 66 degrees | -88, +5, 4.5 ps |
+| 1 um by 4 um, filter near 45 MHz | tt | 0.39, 66 degrees | -87, +12, 4.7 ps |
+| buffer of commit fdc8fbd | ss | | -20, -229, 13.2 ps |
+| buffer of commit fdc8fbd | ff | | -265, -188, 17.6 ps |
+
+A wider filter moves the term further in phase and leaves less in quadrature. The bench's in-phase terms of attempt 14 were +49 at ss and -193 at ff, so a filter between these two was chosen, to bring ff inside the row of 150 MHz/V without pushing ss out of it.
+
+## Attempt 23, the buffer's input stage on a filtered supply
+
+Commit d2e9bf9 runs the buffer's input PMOS, 4 by 0.13 um in its own well, from avdd through rppd of 2 by 11 um (about 2 kohm), with 64 by 4 um of NMOS gate (about 2.7 pF) from that node to vss. The supply bench ran on that commit with the core of attempt 14 (`signoff sim build/schematic.toml supply --corner C`, schematic).
+
+| Corner | edge_pp_ps | quiet_edge_pp_ps | in phase | quadrature | band, vctrl | frequency |
+|---|---|---|---|---|---|---|
+| tt | 1.71 ps | 0.48 ps | -27.0 | +18.3 | 3, 0.603 V | 602.3 MHz |
+| ss | 5.93 ps | 0.52 ps | +108.0 | +42.5 | 4, 0.572 V | 602.0 MHz |
+| ff | 7.10 ps | 0.54 ps | -131.2 | +2.6 | 2, 0.640 V | 602.9 MHz |
+
+The row is met at every corner on the schematic, and so is the in-phase row of 150 MHz/V either way, with 19 MHz/V to spare at ff. The ring's in-phase spread of about 240 MHz/V over the corners is as in attempt 14, and it now sets what is left of the edge deviation.
+
+The vco bench ran on the same tree at ss and ff (`signoff sim build/schematic.toml vco --corner C`, schematic), against the figures of `doc/attempts/jitter.md` attempt 4 before the change.
+
+| Corner | reach_400, 500, 600 (vctrl) | band_drift_low, high | no_glitch | f(0, 0.6 V) | f(7, 0.6 V) |
+|---|---|---|---|---|---|
+| ss | 0.741, 0.611, 0.574 V | 0.110 V, 1.098 V (missed, as before) | 0.888 | 375 MHz | 746 MHz |
+| ff | 0.448, 0.558, 0.647 V | 0.449 V, 0.754 V | 0.828 | 439 MHz | 922 MHz |
+
+The input stage's wider PMOS loads ph4 a little more and costs about 2 MHz of f(7, 0.6 V) at ss, which was already 2 MHz short of the 750 MHz that the reach margin asks for. no_glitch at ff now meets its row of 0.8, where it read 0.767 before. The ring itself is unchanged, so its noise and tuning pole stay as in attempt 14.
