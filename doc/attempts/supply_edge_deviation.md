@@ -178,4 +178,4 @@ The vco bench ran on the same tree at ss and ff (`signoff sim build/schematic.to
 | ss | 0.741, 0.611, 0.574 V | 0.110 V, 1.098 V (missed, as before) | 0.888 | 375 MHz | 746 MHz |
 | ff | 0.448, 0.558, 0.647 V | 0.449 V, 0.754 V | 0.828 | 439 MHz | 922 MHz |
 
-The input stage's wider PMOS loads ph4 a little more and costs about 2 MHz of f(7, 0.6 V) at ss, which was already 2 MHz short of the 750 MHz that the reach margin asks for. no_glitch at ff now meets its row of 0.8, where it read 0.767 before. The ring itself is unchanged, so its noise and tuning pole stay as in attempt 14.
+f(7, 0.6 V) at ss is about 2 MHz lower than in attempt 4, which was already 2 MHz short of the 750 MHz that the reach margin asks for, as expected from the input stage's wider PMOS on ph4. no_glitch at ff now reads 0.828 against its row of 0.8, where attempt 4 read 0.767; the vco bench was not run on the tree before this change, so the part of that gain due to the buffer is not known. The ring itself is unchanged, so its noise and tuning pole stay as in attempt 14.
