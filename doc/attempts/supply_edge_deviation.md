@@ -179,3 +179,22 @@ The vco bench ran on the same tree at ss and ff (`signoff sim build/schematic.to
 | ff | 0.448, 0.558, 0.647 V | 0.449 V, 0.754 V | 0.828 | 439 MHz | 922 MHz |
 
 f(7, 0.6 V) at ss is about 2 MHz lower than in attempt 4, which was already 2 MHz short of the 750 MHz that the reach margin asks for, as expected from the input stage's wider PMOS on ph4. no_glitch at ff now reads 0.828 against its row of 0.8, where attempt 4 read 0.767; the vco bench was not run on the tree before this change, so the part of that gain due to the buffer is not known. The ring itself is unchanged, so its noise and tuning pole stay as in attempt 14.
+
+## Attempt 24, the ring's gate lines with the new buffer
+
+Probes of the same kind as attempt 22, at tt with the buffer of commit d2e9bf9, measured how much the ring's two gate lines still give. Holding both lines ideal means tune on a voltage source at its mean of 0.480 V and vp on a source 0.846 V below avdd, so that vp follows avdd exactly.
+
+| Probe at tt | in phase | quadrature | edge deviation |
+|---|---|---|---|
+| ring of commit fdc8fbd | -103.0 | +26.6 | 5.2 ps |
+| without Xcp, vp's 1 pF to avdd | -99.3 | +27.0 | 5.6 ps |
+| without Xct, tune's 2 pF to vss | -106.5 | +24.8 | 5.9 ps |
+| tune and vp held ideal | -126.8 | +47.4 | 6.6 ps |
+
+The two lines together add about +24 MHz/V in phase and -20 MHz/V in quadrature, and their decoupling capacitors change each by less than 5 MHz/V, so the ring's lines were left as they are.
+
+The model bench was run at ff on the tree of attempt 23 (`signoff sim build/schematic.toml model --corner ff`, schematic) to confirm the ring's noise, but it stopped at N = 12 before the noise runs. Its near-lock gain fits a line through the detector sweep's points within 15 ps of the parked phase, which lay at 117.9 ps, and the sweep's points there are 10 to 12 ps apart, so only two fell inside. The ring is unchanged and the buffer adds about 4 fF to ph4, so ring_free_l1mhz_dbc at ff is expected to stay near the -103.3 dBc/Hz of `doc/attempts/jitter.md` attempt 4, but it has not been measured on this tree.
+
+An operating-point probe at ss (1.14 V, 125 C) of the buffer and div2 alone, with ph4 held low as the ring holds it with en low, drew 4.31 uA from avdd, against 4.27 uA with the buffer of commit fdc8fbd. The buffer alone drew 45 nA, of which Xcin's gate leakage is about 40 nA. The rest comes from div2, whose clock then sits high and whose dynamic nodes settle at leakage levels that let current through, which may explain part of the power-down current found in attempt 20.
+
+With the row met on the schematic by the ring and buffer alone, the local regulator of commit 4d8e01d was not taken further.
