@@ -193,7 +193,7 @@ Probes of the same kind as attempt 22, at tt with the buffer of commit d2e9bf9, 
 
 The two lines together add about +24 MHz/V in phase and -20 MHz/V in quadrature, and their decoupling capacitors change each by less than 5 MHz/V, so the ring's lines were left as they are.
 
-The model bench was run at ff on the tree of attempt 23 (`signoff sim build/schematic.toml model --corner ff`, schematic) to confirm the ring's noise, but it stopped at N = 12 before the noise runs. Its near-lock gain fits a line through the detector sweep's points within 15 ps of the parked phase, which lay at 117.9 ps, and the sweep's points there are 10 to 12 ps apart, so only two fell inside. The ring is unchanged and the buffer adds about 4 fF to ph4, so ring_free_l1mhz_dbc at ff is expected to stay near the -103.3 dBc/Hz of `doc/attempts/jitter.md` attempt 4, but it has not been measured on this tree.
+The model bench was run at ff on the tree of attempt 23 (`signoff sim build/schematic.toml model --corner ff`, schematic) to confirm the ring's noise, but it stopped at N = 12 before the noise runs. Its near-lock gain fits a line through the detector sweep's points within 15 ps of the parked phase, which lay at 117.9 ps, and the sweep's points there are 10 to 12 ps apart, so only two fell inside. The ring's kick and noise runs had already finished by then, and the bench's own functions (`tapro.noise_decks`, `tapro.jitter_budget` and `tapro.phase_noise`, as benches/model.py calls them) read -103.11 dBc/Hz at 1 MHz from them for the free-running ring at 591 MHz, against -103.3 dBc/Hz in `doc/attempts/jitter.md` attempt 4. Like every phase-noise figure here it is an estimate from simulated sensitivities and device noise. The jitter estimate itself was not reached.
 
 An operating-point probe at ss (1.14 V, 125 C) of the buffer and div2 alone, with ph4 held low as the ring holds it with en low, drew 4.31 uA from avdd, against 4.27 uA with the buffer of commit fdc8fbd. The buffer alone drew 45 nA, of which Xcin's gate leakage is about 40 nA. The rest comes from div2, whose clock then sits high and whose dynamic nodes settle at leakage levels that let current through, which may explain part of the power-down current found in attempt 20.
 
