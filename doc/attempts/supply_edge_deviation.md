@@ -171,12 +171,13 @@ Commit d2e9bf9 runs the buffer's input PMOS, 4 by 0.13 um in its own well, from 
 
 The row is met at every corner on the schematic, and so is the in-phase row of 150 MHz/V either way, with 19 MHz/V to spare at ff. The ring's in-phase spread of about 240 MHz/V over the corners is as in attempt 14, and it now sets what is left of the edge deviation.
 
-The vco bench ran on the same tree at ss and ff (`signoff sim build/schematic.toml vco --corner C`, schematic), against the figures of `doc/attempts/jitter.md` attempt 4 before the change.
+The vco bench ran on the same tree at ss, ff and tt (`signoff sim build/schematic.toml vco --corner C`, schematic), against the figures of `doc/attempts/jitter.md` attempt 4 before the change.
 
 | Corner | reach_400, 500, 600 (vctrl) | band_drift_low, high | no_glitch | f(0, 0.6 V) | f(7, 0.6 V) |
 |---|---|---|---|---|---|
 | ss | 0.741, 0.611, 0.574 V | 0.110 V, 1.098 V (missed, as before) | 0.888 | 375 MHz | 746 MHz |
 | ff | 0.448, 0.558, 0.647 V | 0.449 V, 0.754 V | 0.828 | 439 MHz | 922 MHz |
+| tt | 0.589, 0.710, 0.605 V | 0.579 V, 0.727 V | 0.838 | 402 MHz | 829 MHz |
 
 f(7, 0.6 V) at ss is about 2 MHz lower than in attempt 4, which was already 2 MHz short of the 750 MHz that the reach margin asks for, as expected from the input stage's wider PMOS on ph4. no_glitch at ff now reads 0.828 against its row of 0.8, where attempt 4 read 0.767; the vco bench was not run on the tree before this change, so the part of that gain due to the buffer is not known. The ring itself is unchanged, so its noise and tuning pole stay as in attempt 14.
 
