@@ -6,7 +6,7 @@
 * and the filter turns most of what is left into an in-phase term that offsets the ring's own.
 Xni a ph4 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small, about 3 fF on ph4
 Xpi a ph4 vin vin sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; four times the NMOS, threshold high on ph4 where its fall is steep, in its own well on vin
-Xrin avdd vin vss rppd w=2u l=11u  ; about 2 kohm, with Xcin a corner near 30 MHz
+Xrin avdd vin vss rppd w=2u l=8.5u  ; about 1.4 kohm, with Xcin a corner near 45 MHz, wide enough to centre the in-phase term between ss and ff
 Xcin vss vin vss vss sg13_lv_nmos w=64u l=4u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; about 2.7 pF, sets the corner with Xrin and holds the stage's own pulses to about 60 mV on vin
 * clkout chain, fan-out of about four per stage
 Xno1 b a vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; second stage
