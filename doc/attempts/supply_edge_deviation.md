@@ -199,3 +199,15 @@ The model bench was run at ff on the tree of attempt 23 (`signoff sim build/sche
 An operating-point probe at ss (1.14 V, 125 C) of the buffer and div2 alone, with ph4 held low as the ring holds it with en low, drew 4.31 uA from avdd, against 4.27 uA with the buffer of commit fdc8fbd. The buffer alone drew 45 nA, of which Xcin's gate leakage is about 40 nA. The rest comes from div2, whose clock then sits high and whose dynamic nodes settle at leakage levels that let current through, which may explain part of the power-down current found in attempt 20.
 
 With the row met on the schematic by the ring and buffer alone, the local regulator of commit 4d8e01d was not taken further.
+
+## Attempt 25, a wider filter on the buffer's input stage
+
+In attempt 23 the in-phase term at ff lay only 19 MHz/V inside its row. Commit 2dd90e5 shortens the filter's rppd to 2 by 8.5 um (about 1.4 kohm), which moves the corner to about 45 MHz, passes more of the ripple and so moves the term further in phase. The supply bench ran on that commit with the same core (`signoff sim build/schematic.toml supply --corner C`, schematic).
+
+| Corner | edge_pp_ps | quiet_edge_pp_ps | in phase | quadrature | band, vctrl | frequency |
+|---|---|---|---|---|---|---|
+| tt | 0.71 ps | 0.24 ps | -11.5 | +4.3 | 3, 0.603 V | 602.4 MHz |
+| ss | 6.76 ps | 0.29 ps | +125.7 | +28.3 | 4, 0.572 V | 601.9 MHz |
+| ff | 6.21 ps | 0.30 ps | -118.0 | -10.8 | 2, 0.642 V | 603.4 MHz |
+
+The worst edge deviation falls from 7.10 to 6.76 ps, and the in-phase term now keeps at least 24 MHz/V inside its row at every corner. The vco and model benches were not run again on this commit, because only the filter's resistor changed and the ring's load is the same as in attempt 23.

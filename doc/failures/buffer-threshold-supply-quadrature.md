@@ -14,16 +14,16 @@ ph4 falls through its NMOS starve, which leaves saturation below about 0.6 V, so
 
 ## Fix
 
-The input stage's PMOS runs from its own node, fed from avdd through about 2 kohm of rppd and held by about 2.7 pF of MOS capacitance to vss, a corner near 30 MHz. At 100 MHz the node carries about a third of the ripple, 70 degrees behind it, so the stage's remaining effect lands mostly in phase, where it offsets part of the ring's negative in-phase term. The PMOS is 4 um instead of 2 um, which raises the threshold to where ph4 falls faster.
+The input stage's PMOS runs from its own node, fed from avdd through about 1.4 kohm of rppd and held by about 2.7 pF of MOS capacitance to vss, a corner near 45 MHz. At 100 MHz the node carries about 0.4 of the ripple, 66 degrees behind it, so the stage's remaining effect lands mostly in phase, where it offsets part of the ring's negative in-phase term. The PMOS is 4 um instead of 2 um, which raises the threshold to where ph4 falls faster.
 
 ## Results
 
-Supply bench on the schematic, `signoff sim build/schematic.toml supply --corner C` on commit d2e9bf9 with the core of commit fdc8fbd.
+Supply bench on the schematic, `signoff sim build/schematic.toml supply --corner C` on commit 2dd90e5 with the core of commit fdc8fbd, against the same bench before the change.
 
 | Corner | edge_pp_ps, before | after | in phase, before | after | quadrature, before | after |
 |---|---|---|---|---|---|---|
-| tt | 13.34 ps | 1.71 ps | -88.4 | -27.0 | -218.1 | +18.3 |
-| ss | 12.79 ps | 5.93 ps | +48.5 | +108.0 | -227.7 | +42.5 |
-| ff | 15.63 ps | 7.10 ps | -192.6 | -131.2 | -204.0 | +2.6 |
+| tt | 13.34 ps | 0.71 ps | -88.4 | -11.5 | -218.1 | +4.3 |
+| ss | 12.79 ps | 6.76 ps | +48.5 | +125.7 | -227.7 | +28.3 |
+| ff | 15.63 ps | 6.21 ps | -192.6 | -118.0 | -204.0 | -10.8 |
 
 The wider PMOS adds about 4 fF to ph4, and the vco bench at ss then read f(7, 0.6 V) at 745.9 MHz against 748 MHz before.
