@@ -18,7 +18,7 @@ The input stage's PMOS runs from its own node, fed from avdd through about 1.4 k
 
 ## Results
 
-Supply bench on the schematic, `signoff sim build/schematic.toml supply --corner C` on commit 2dd90e5 with the core of commit fdc8fbd, against the same bench before the change.
+Supply bench on the schematic, `signoff sim build/schematic.toml supply --corner C` on commit 2dd90e5 with the core of commit fdc8fbd. The figures before the change are those of attempt 14 in `doc/attempts/supply_edge_deviation.md`.
 
 | Corner | edge_pp_ps, before | after | in phase, before | after | quadrature, before | after |
 |---|---|---|---|---|---|---|
@@ -26,4 +26,4 @@ Supply bench on the schematic, `signoff sim build/schematic.toml supply --corner
 | ss | 12.79 ps | 6.76 ps | +48.5 | +125.7 | -227.7 | +28.3 |
 | ff | 15.63 ps | 6.21 ps | -192.6 | -118.0 | -204.0 | -10.8 |
 
-The wider PMOS adds about 4 fF to ph4, and the vco bench at ss then read f(7, 0.6 V) at 745.9 MHz against 748 MHz before.
+The wider PMOS adds about 4 fF to ph4, and the vco bench at ss on commit d2e9bf9, with the same input stage, read f(7, 0.6 V) at 745.9 MHz against 748 MHz before.
