@@ -210,4 +210,4 @@ In attempt 23 the in-phase term at ff lay only 19 MHz/V inside its row. Commit 2
 | ss | 6.76 ps | 0.29 ps | +125.7 | +28.3 | 4, 0.572 V | 601.9 MHz |
 | ff | 6.21 ps | 0.30 ps | -118.0 | -10.8 | 2, 0.642 V | 603.4 MHz |
 
-The worst edge deviation falls from 7.10 to 6.76 ps, and the in-phase term now keeps at least 24 MHz/V inside its row at every corner. The vco and model benches were not run again on this commit, because only the filter's resistor changed and the ring's load is the same as in attempt 23.
+The worst edge deviation falls from 7.10 to 6.76 ps, and the in-phase term now keeps at least 24 MHz/V inside its row at every corner. The vco bench at ss on this commit read reach_400, 500 and 600 at 0.740, 0.611 and 0.574 V, band_drift_low and high at 0.110 and 1.102 V (missed, as before), no_glitch 0.892 and f(7, 0.6 V) 745.5 MHz, within 0.5 MHz of attempt 23. The model bench and the vco bench at tt and ff were not run again, because only the filter's resistor changed and the ring's load is the same as in attempt 23.
