@@ -23,7 +23,7 @@ Xrf pd ps vss rhigh w=0.5u l=250u  ; about 750 kohm, the legs' gate leakage of u
 Xcf ps avdd cap_cmim w=110u l=110u  ; about 18 pF, a MIM capacitor because MOS capacitance here leaked and added its gate noise
 
 * fast start
-* For about 250 ns after en rises a diode 12 times the reference, fed by 12 times its current,
+* For about 250 ns after en rises a diode 24 times the reference, fed by 24 times its current,
 * drives the line with the filter shorted, because the reference alone would take several
 * microseconds to pull the legs' gates down. Both run at the reference's current density, so
 * the line is already at its value when the switches open.
@@ -36,12 +36,13 @@ Xf3 fast timer vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 Xf4 fast enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; NOR
 Xfi fastb fast avdd avdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; inverter
 Xfn fastb fast vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; inverter
-Xnbb pd nbg vss vss sg13_lv_nmos w=168u l=1u ng=48 ad=28.56p as=29.75p pd=184.3u ps=192u  ; 12 times nb, switched at its gate so that no switch drop spoils the ratio
+Xnbb pd nbg vss vss sg13_lv_nmos w=336u l=1u ng=96 ad=57.12p as=58.31p pd=368.6u ps=376.3u  ; 24 times nb, switched at its gate so that no switch drop spoils the ratio
 Xgnb vbn fast nbg vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; passes vbn to the boost's gate during the fast start
 Xgno nbg fastb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the boost off otherwise
-Xdb pd pd sdb avdd sg13_lv_pmos w=192u l=2u ng=48 ad=32.64p as=34p pd=208.3u ps=217u  ; 12 times the reference diode
-Xsdb sdb fastb avdd avdd sg13_lv_pmos w=230.4u l=0.13u ng=48 ad=39.17p as=40.8p pd=246.7u ps=257u  ; the reference's switch, 12 times
+Xdb pd pd sdb avdd sg13_lv_pmos w=384u l=2u ng=96 ad=65.28p as=66.64p pd=416.6u ps=425.3u  ; 24 times the reference diode, so the line settles within the fast start at ss
+Xsdb sdb fastb avdd avdd sg13_lv_pmos w=460.8u l=0.13u ng=96 ad=78.34p as=79.97p pd=493.4u ps=503.7u  ; the reference's switch, 24 times
 Xbyp pd fast ps vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u  ; shorts the filter during the fast start
+Xbyq pd fastb ps avdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=8.16p as=9.52p pd=52.08u ps=60.76u  ; with byp a transmission gate, because the NMOS alone barely conducts while the line is still near avdd
 
 * degenerated V-to-I
 Xnv pv vctrl sv vss sg13_lv_nmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u  ; wide, so most of the slope comes from the resistor, and 20 um2 of gate on vctrl
