@@ -59,6 +59,9 @@ Xnto tune enb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.
 
 * legs, one unit being a static leg of 40u/2u and a V-to-I leg of 8u/1u
 * The static legs always conduct, and the band code steers each one's drain to tune or to vss.
+* The path to tune is a transmission gate. At ss and -40 C the NMOS alone dropped about 0.3 V with
+* its gate only about 0.6 V above tune, so the legs left saturation as vctrl rose and the cold
+* tuning curve flattened.
 * A switch at a leg's source moved the filtered line by about 10 mV a unit at every band change,
 * through the leg's gate-source capacitance, and the filter kept that error for tens of microseconds.
 Xs5 tune ps s5 avdd sg13_lv_pmos w=200u l=2u ng=50 ad=34p as=35.36p pd=217u ps=225.7u  ; static leg, base, five units, long for low gm/I and flicker
@@ -69,18 +72,21 @@ Xs0 d0 ps s0 avdd sg13_lv_pmos w=40u l=2u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.
 Xss0 s0 enb avdd avdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=8.16p as=9.52p pd=52.08u ps=60.76u  ; its switch, opened only by en, wide for a drop of a few mV
 Xt0 d0 b0 tune vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u  ; steers the leg into tune, wide because its gate sits only about 0.6 V above tune
 Xu0 d0 b0b vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; steers it to vss, where the full supply drives its gate
+Xq0 d0 b0b tune avdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=5.44p pd=34.72u ps=34.72u  ; PMOS half of the steering switch, as wide as t0, because the NMOS alone left the leg near triode at ss and -40 C
 Xv0 tune pv v0 avdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; V-to-I leg, b0, one unit
 Xsv0 v0 b0b avdd avdd sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u  ; its switch
 Xs1 d1 ps s1 avdd sg13_lv_pmos w=80u l=2u ng=20 ad=13.6p as=14.96p pd=86.8u ps=95.48u  ; static leg, b1, two units, long for low gm/I and flicker
 Xss1 s1 enb avdd avdd sg13_lv_pmos w=96u l=0.13u ng=24 ad=16.32p as=17.68p pd=104.2u ps=112.8u  ; its switch, opened only by en, wide for a drop of a few mV
 Xt1 d1 b1 tune vss sg13_lv_nmos w=64u l=0.13u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; steers the leg into tune, two units
 Xu1 d1 b1b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; steers it to vss
+Xq1 d1 b1b tune avdd sg13_lv_pmos w=64u l=0.13u ng=16 ad=10.88p as=10.88p pd=69.44u ps=69.44u  ; PMOS half of the steering switch, two units
 Xv1 tune pv v1 avdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; V-to-I leg, b1, two units
 Xsv1 v1 b1b avdd avdd sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u  ; its switch
 Xs2 d2 ps s2 avdd sg13_lv_pmos w=160u l=2u ng=40 ad=27.2p as=28.56p pd=173.6u ps=182.3u  ; static leg, b2, four units, long for low gm/I and flicker
 Xss2 s2 enb avdd avdd sg13_lv_pmos w=192u l=0.13u ng=48 ad=32.64p as=34p pd=208.3u ps=217u  ; its switch, opened only by en, wide for a drop of a few mV
 Xt2 d2 b2 tune vss sg13_lv_nmos w=128u l=0.13u ng=32 ad=21.76p as=23.12p pd=138.9u ps=147.6u  ; steers the leg into tune, four units
 Xu2 d2 b2b vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; steers it to vss
+Xq2 d2 b2b tune avdd sg13_lv_pmos w=128u l=0.13u ng=32 ad=21.76p as=21.76p pd=138.9u ps=138.9u  ; PMOS half of the steering switch, four units
 Xv2 tune pv v2 avdd sg13_lv_pmos w=32u l=1u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u  ; V-to-I leg, b2, four units
 Xsv2 v2 b2b avdd avdd sg13_lv_pmos w=48u l=0.13u ng=12 ad=8.16p as=9.52p pd=52.08u ps=60.76u  ; its switch
 

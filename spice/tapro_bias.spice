@@ -25,13 +25,19 @@ Xcpo cc en avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 Xcno cb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the cell off with en low
 
 * output diode
-* The band legs' static current is about nine parts Vgs/R and one part beta multiplier. The first falls
-* with temperature and the second rises. The lightly starved ring runs about 13% slower at -40 C than
-* at 125 C for the same tuning current at ss, and the V-to-I's current falls in the cold too, so the
-* static current is mixed to rise in the cold. Its noise is filtered in tapro_bands before it
-* reaches a leg.
-Xoc vbn cc avdd avdd sg13_lv_pmos w=52u l=1u ng=13 ad=8.84p as=8.84p pd=56.42u ps=56.42u  ; 6.5 times the cell, about 49 uA at tt
+* The band legs' static current is mostly Vgs/R with a little beta multiplier, less the current
+* of Xm. The lightly starved ring runs about 14% faster at 125 C than at -40 C for the same tuning
+* current at ss, and only about 2% at ff, so the static current must fall with temperature at ss
+* more than at ff. Xm's gate sits at a fixed 0.4 of AVDD, below the device's zero temperature
+* coefficient point at ss and above it at ff, so its current rises hot at ss and falls hot at ff,
+* and taking it away from the diode gives that difference. Its noise and its supply coefficient
+* reach the legs only through the filter in tapro_bands.
+Xoc vbn cc avdd avdd sg13_lv_pmos w=68u l=1u ng=17 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; 8.5 times the cell, sized so band 7 at ss and 125 C keeps its frequency with Xm taken away
 Xob vbn vbp avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half of p3, about 5 uA of beta multiplier current at tt
+Xm vbn vg vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; about 6 to 10 uA at ss and 30 to 26 uA at ff from -40 to 125 C, long like the diode
+Xrt avdd vg vss rhigh w=0.5u l=264u  ; divider to 0.4 of AVDD, about 1 Mohm in all, so it draws about 1 uA
+Xrb vg vgs vss rhigh w=0.5u l=176u  ; lower part, same type and width so the ratio holds over corners
+Xrs vgs en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; cuts the divider with en low
 Xod vbn vbn vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; diode that the band legs' reference copies, sized for the 50 uA and a fast start
 * power-down
 Xpo vbp en avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; pulls vbp to avdd
