@@ -7,6 +7,7 @@ The rows band_drift_low (at least 0.3 V) and band_drift_high (at most 0.9 V) hol
 | 1 | first cut: the band offset current copied from the beta multiplier, which rises by 80% from -40 to 125 C | not measured by the bench then; band 3 at 0.6 V and tt ran at 467, 578 and 744 MHz at -40, 27 and 125 C, far outside the window |
 | 2 | the offset from a Vgs/R cell whose current falls with temperature, V-to-I resistor at 160 squares | 0.492 and 0.725 V at tt, 0.347 and 1.104 V at ss, 0.429 and 0.741 V at ff |
 | 3 | an NMOS at 0.4 of AVDD takes a current out of the offset, with the offset's mean restored, not kept | 0.557 and 0.706 V at tt, 0.324 and 0.830 V at ss, 0.476 and 0.715 V at ff |
+| 4 | on the rebuilt core, the static legs steered through transmission gates and an NMOS at 0.4 of AVDD taken out of the bias diode, kept | 0.483 and 0.875 V at tt, 0.523 and 0.697 V at ss, 0.523 and 0.698 V at ff |
 
 At ss the ring itself still runs about 15% faster hot than cold at one tuning current, while the Vgs/R current falls least there, so band 0 chosen at 125 C for 400 MHz needs 1.10 V at -40 C. At ff the drift runs the other way by about 10% and stays inside the window. A fix needs an offset current whose temperature slope follows the process the other way, and attempt 3 below tries one.
 
@@ -75,3 +76,52 @@ The same physics drives the ring. At ss its inverter switches limit the edges, s
 ## On the drawn core
 
 The vco bench was also run on the extraction of the drawn ring, band legs and bias, with each device's fingers merged and the kit's pre-layout allowance kept (`signoff sim signoff/tapro.toml vco` at each corner, on copies of commit c26b4a4 whose `signoff/tapro.toml` gave the three cells their layout and merged netlist). It read drift_vctrl_max_v of 0.6501, 0.864 and 0.8375 V and drift_vctrl_min_v of 0.5857, 0.3606 and 0.4107 V at tt, ss and ff, so both drift rows were met there. The drawn ring runs slower than its schematic, and the band chosen hot at ss then lies lower on its curve when cold. That merged form was not Magic's circuit (`doc/failures/extraction-in-benches.md`). The benches of `signoff/tapro.toml` now simulate Magic's extraction with each device's identical fingers folded into one kit device with `m`, the same circuit as Magic's netlist. On it the vco bench read drift_vctrl_max_v of 0.7204, 0.8406 and 0.7615 V and drift_vctrl_min_v of 0.512, 0.3672 and 0.4608 V at tt, ss and ff (`signoff sim signoff/tapro.toml vco --corner C` on copies of commit b526a1f with the folded extraction), so both drift rows are met at every corner. The row is no longer listed, and CI holds it.
+
+## Attempt 4, on the rebuilt core
+
+The schematic redesign of the ring, band legs and bias (commit fdc8fbd, `doc/attempts/jitter.md` attempt 4) missed both rows at ss again, with 0.089 and 1.055 V, and met them at ff with 0.443 and 0.744 V (`signoff sim build/schematic.toml vco --corner C`, a copy of signoff/tapro.toml without the three cells' extraction).
+
+### What the rebuilt core needs
+
+Short runs of our own split the drift as in attempt 3, on the netlists of commit 04ad9ac. A transient deck of bias, band legs, ring and buffer with its eight load flops ran band 3 at vctrl 0.3, 0.6 and 0.9 V and at -40, 27 and 125 C, with zero-volt sources beside the tune diode, the V-to-I and the static reference. At 0.6 V it gave these ratios of 125 C over -40 C.
+
+| Corner | Tuning current | Frequency | Frequency per current |
+|---|---|---|---|
+| ss | 0.956 | 1.104 | 1.144 |
+| ff | 0.968 | 0.991 | 1.017 |
+
+The ring follows the tuning current to a power of about 0.8, so a drift of about 3% or less needs the tuning current to fall to about 0.88 of its cold value at ss and to stay near 0.97 at ff. The rebuilt ring thus drifts like the old one, by 14% at ss and 2% at ff.
+
+A DC operating point at ss and -40 C showed a second fault. The NMOS that steers a static leg into tune had its gate only about 0.6 V above tune and dropped about 0.3 V, so the leg's drain sat at 0.81 V and the leg was near triode. As vctrl raised tune, the static legs gave back part of what the V-to-I added. In band 5 at 0.9 V the tuning current was 11% short of its value with an ideal switch, and only in the cold at ss, which is where the band chosen hot needed 1.055 V.
+
+### The change tried
+
+A PMOS of the same width now sits beside each NMOS steering switch, with its gate on the inverted band bit, so each leg reaches tune through a transmission gate. The current of band 5 at 0.9 V and -40 C at ss rose from 1449 to 1612 uA, and at 125 C it did not move.
+
+The temperature slope uses the device of attempt 3 in the new bias. Xm, an NMOS of 2 um by 1 um with its gate on an rhigh divider at 0.4 of AVDD, draws its current out of the output diode Xod. It rises by 1.7 times from -40 to 125 C at ss and falls to 0.88 at ff. Xoc was widened so that the static current at ss and 125 C, where band 7 sets the reach margin, stays as it was. The divider is cut with en low. Attempt 3 rejected this device for its supply coefficient, which reached the legs at once. In the rebuilt chain every static current passes the filter of about 8 kHz in tapro_bands, so its supply coefficient and its noise are gone at 100 MHz. The static current still changes with a slow change of AVDD, and the loop follows that.
+
+| Corner | Static reference, -40 and 125 C | Hot over cold, before | Tuning current in band 5 at 0.6 V, hot over cold | Before |
+|---|---|---|---|---|
+| ss | 53.7 and 42.6 uA | 0.878 | 0.873 | 1.007 |
+| tt | 50.9 and 39.0 uA | 0.850 | 0.891 | 0.954 |
+| ff | 43.5 and 34.4 uA | 0.822 | 0.990 | 0.968 |
+
+The transient deck then gave band 3 at 0.6 V a frequency of 554.0 MHz at -40 C and 569.6 MHz at 125 C at ss (1.028), and 568.4 and 571.1 MHz at ff (1.005).
+
+Xm took about 10 uA from the diode at the start, so the Vgs/R cell, whose output gate had grown with Xoc, started later and the line had not settled when the power-down bench timed the ring at ss. The cell now runs at twice its current with half its resistor and doubled devices, which leaves every static current within 0.3% and starts it within about 60 ns of en at ss.
+
+### Figures
+
+The vco bench ran at ss and ff on commit 7fb1c0e and at tt on commit fea2ee1, which adds the doubled cell (`signoff sim build/schematic.toml vco --corner C`, schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| drift_vctrl_min_v | 0.483 | 0.523 (0.089 before) | 0.523 (0.443) |
+| drift_vctrl_max_v | 0.875 | 0.697 (1.055) | 0.698 (0.744) |
+| vctrl_400_v, 500, 600 | 0.628, 0.523, 0.645 | 0.683, 0.562, 0.525 | 0.676, 0.584, 0.541 |
+| pulse_ratio | 0.780 | 0.826 | 0.745 |
+| f at 0.6 V in band 0 | 393 MHz | 385 MHz | 379 MHz |
+| f at 0.6 V in band 7 | 814 MHz | 761 MHz | 798 MHz |
+| Kvco/f over the bands | 0.54 to 0.64 /V | 0.38 to 0.51 /V | 0.65 to 0.75 /V |
+
+Both drift rows and all three reach rows are met at every corner. f(7, 0.6 V) at ss is 27% above 600 MHz and f(0, 0.6 V) at ff is 379 MHz, under the 470 MHz that reach margin asks for. The costs are a lower static current at ff, so Kvco/f there rose from 0.52 to 0.70 /V to 0.65 to 0.75 /V and the trim must carry a wider spread, and a DC supply coefficient of the static current that is largest at ff. no_glitch is missed at tt and ff for a reason outside the band legs (`doc/failures/no-glitch-output-duty.md`).

@@ -89,3 +89,41 @@ The model bench ran at ff on the same tree (`signoff sim build/schematic.toml mo
 | 12 | 4 | 2 | 1.884 MHz | 66.7 deg | 15.43 us | 3.08 ps | 4.03 ps | 1.89 ps | 1.56 ps | 5.64 ps |
 
 The worst N gives 5.99 ps against 12 ps and the stretch of 9 ps, from 64.31 ps in attempt 1, and the free-running ring reaches -103.3 dBc/Hz at 1 MHz. The model bench was not run at tt or ss.
+
+## Attempt 5, start-up and temperature slope of the rebuilt chain
+
+This attempt finishes the chain of attempt 4 on the schematic without changing its noise design. Its three changes are in tapro_bands and tapro_bias, and `doc/attempts/band_drift.md` attempt 4 gives the temperature slope in full.
+
+### Start-up
+
+The power-down bench at ss gave no figures on the tree of attempt 4, because the ring's period still drifted by 1.18% over the last 20 cycles before en fell (`signoff sim build/schematic.toml powerdown --corner ss` on commit 8473d2d). A scratch transient of bias and band legs alone at ss, band 4, vctrl held at 0.6 V and the line probed, showed why. The fast start shorted the filter with an NMOS whose gate sat at AVDD, and the line starts at AVDD, so the NMOS barely conducted until the line had fallen below about 0.6 V. The line reached 0.71 V only 90 ns after en and came within 1 mV of its value after about 190 ns, while the bench times the ring up to 190 ns after en.
+
+| Change | Line within 1 mV, ss | Power-down bench at ss | Commit |
+|---|---|---|---|
+| none | about 190 ns after en | period still drifting by -1.18% | 8473d2d |
+| a PMOS beside the short, a transmission gate | about 180 ns | still drifting by -0.265% | not kept alone |
+| the boost diode and its current doubled to 24 times the reference | about 140 ns | startup 129.6 ns, 610.2 MHz settled | 04ad9ac |
+| Xm in the bias (attempt 5 of the drift below) | about 180 ns | still drifting by -0.213% | 7fb1c0e |
+| the Vgs/R cell at twice its current | about 130 ns | startup 125.6 ns, 622.6 MHz settled | fea2ee1 |
+
+Xm held the bias diode down while the Vgs/R cell was still starting, and the cell had to pull its own output gate of 68 um by 1 um from AVDD on about 7 uA. At twice the current, with half the resistor and every device of the cell doubled, the static currents stay within 0.3% and the cell settles within about 60 ns of en at ss.
+
+On commit fea2ee1 the power-down bench gave these rows.
+
+| Corner | startup | Settled frequency | powerdown_current | powerdown_rails |
+|---|---|---|---|---|
+| ss | 125.6 ns | 622.6 MHz | 2.66 uA | 1.26% |
+| ff | 100.5 ns | 511.3 MHz | 0.053 uA | 0.03% |
+
+The bench ends 190 ns after en, before the fast start lets go of the line at about 290 ns. A scratch copy of the bench with en held high to 1200 ns showed the release (the bench's circuit and start from the operating point with en low, band 4 at ss and band 2 at ff, periods of clkout timed edge by edge, commit fea2ee1).
+
+| Corner | Release after en | Mean period, 150 to 250 ns, against 900 to 1140 ns | 300 to 900 ns | Line after release, DC value |
+|---|---|---|---|---|
+| ss | 287 ns | -0.07% | within 0.002% | 0.3809 V, 0.3812 V |
+| ff | 274 ns | -0.38% | -0.03 to -0.01% | 0.6119 V, 0.6147 V |
+
+At ss the line is at its value when the fast start lets go, and the ring's period stays within 0.1% from 150 ns on. At ff the release moves the line by about 1 mV and the period by 0.35%, and the line still has about 2.7 mV to go to its DC value. That remainder is the legs' gate leakage, about 4 nA at ff and -40 C, which drops across the filter's resistor only once the fast start has let go, and it moves the ring's frequency by about 1% further over the filter's time constant of about 20 us. The loop follows a drift this slow once it is locked, but the trim's counts between 3 and 10 us after en see part of it. Halving the resistor with twice the capacitor would halve it and slow the start at ss again, so it has not been tried.
+
+### Band legs' steering and temperature slope
+
+Each static leg now reaches tune through a transmission gate, and a current from an NMOS at 0.4 of AVDD is taken out of the bias diode (`doc/attempts/band_drift.md` attempt 4). Both drift rows and the three reach rows are met at every corner on the schematic.
