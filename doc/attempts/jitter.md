@@ -96,15 +96,15 @@ This attempt finishes the chain of attempt 4 on the schematic without changing i
 
 ### Start-up
 
-The power-down bench at ss gave no figures on the tree of attempt 4, because the ring's period still drifted by 1.18% over the last 20 cycles before en fell (`signoff sim build/schematic.toml powerdown --corner ss` on commit 8473d2d). A scratch transient of bias and band legs alone at ss, band 4, vctrl held at 0.6 V and the line probed, showed why. The fast start shorted the filter with an NMOS whose gate sat at AVDD, and the line starts at AVDD, so the NMOS barely conducted until the line had fallen below about 0.6 V. The line reached 0.71 V only 90 ns after en and came within 1 mV of its value after about 190 ns, while the bench times the ring up to 190 ns after en.
+The power-down bench at ss gave no figures on the tree of attempt 4, because the ring's period still drifted by 1.18% over the last 20 cycles before en fell (`signoff sim build/schematic.toml powerdown --corner ss` on commit 8473d2d). A scratch transient of bias and band legs alone at ss, band 4, vctrl held at 0.6 V and the line probed, showed why. The fast start shorted the filter with an NMOS whose gate sat at AVDD, and the line starts at AVDD, so the NMOS barely conducted until the line had fallen below about 0.6 V. The line reached 0.71 V only 90 ns after en and came within 1 mV of its value 188 ns after en, while the bench times the ring up to 190 ns after en. The table gives the same scratch transient after each change.
 
 | Change | Line within 1 mV, ss | Power-down bench at ss | Commit |
 |---|---|---|---|
-| none | about 190 ns after en | period still drifting by -1.18% | 8473d2d |
-| a PMOS beside the short, a transmission gate | about 180 ns | still drifting by -0.265% | not kept alone |
-| the boost diode and its current doubled to 24 times the reference | about 140 ns | startup 129.6 ns, 610.2 MHz settled | 04ad9ac |
-| Xm in the bias (attempt 5 of the drift below) | about 180 ns | still drifting by -0.213% | 7fb1c0e |
-| the Vgs/R cell at twice its current | about 130 ns | startup 125.6 ns, 622.6 MHz settled | fea2ee1 |
+| none | 188 ns after en | period still drifting by -1.18% | 8473d2d |
+| a PMOS beside the short, a transmission gate | 166 ns | still drifting by -0.265% | not kept alone |
+| the boost diode and its current doubled to 24 times the reference | 143 ns | startup 129.6 ns, 610.2 MHz settled | 04ad9ac |
+| Xm in the bias (band drift attempt 4) | 161 ns | still drifting by -0.213% | 7fb1c0e |
+| the Vgs/R cell at twice its current | 138 ns | startup 125.6 ns, 622.6 MHz settled | fea2ee1 |
 
 Xm held the bias diode down while the Vgs/R cell was still starting, and the cell had to pull its own output gate of 68 um by 1 um from AVDD on about 7 uA. At twice the current, with half the resistor and every device of the cell doubled, the static currents stay within 0.3% and the cell settles within about 60 ns of en at ss.
 
