@@ -127,3 +127,15 @@ At ss the line is at its value when the fast start lets go, and the ring's perio
 ### Band legs' steering and temperature slope
 
 Each static leg now reaches tune through a transmission gate, and a current from an NMOS at 0.4 of AVDD is taken out of the bias diode (`doc/attempts/band_drift.md` attempt 4). Both drift rows and the three reach rows are met at every corner on the schematic.
+
+### Model bench
+
+The model bench ran once at ff on commit fea2ee1 (`signoff sim build/schematic.toml model --corner ff`, schematic). Its jitter figures are estimates from simulated sensitivities and device noise.
+
+| N | Trim | Band | Bandwidth | Phase margin | Lock time | Ring devices | Bias and band legs | Pump | R1 | Total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 8 | 3 | 0 | 1.953 MHz | 66.6 deg | 15.45 us | 4.09 ps | 4.12 ps | 1.99 ps | 1.77 ps | 6.39 ps |
+| 10 | 2 | 2 | 1.851 MHz | 66.8 deg | 14.87 us | 4.25 ps | 4.59 ps | 2.10 ps | 1.94 ps | 6.88 ps |
+| 12 | 3 | 3 | 1.968 MHz | 66.5 deg | 14.75 us | 4.10 ps | 4.12 ps | 1.99 ps | 1.76 ps | 6.39 ps |
+
+The worst N gives 6.88 ps against 12 ps and the stretch of 9 ps, against 5.99 ps in attempt 4. The free-running ring reaches -100.5 dBc/Hz at 1 MHz instead of -103.3 dBc/Hz, and the ring's share rose from 3.1 to 3.7 ps to 4.1 to 4.3 ps. With less static current at ff the ring reaches each target in a higher band or at a higher vctrl than before, and the V-to-I carries a larger part of the tuning current, so the bias share rose a little too. The model bench was not run at tt or ss.
