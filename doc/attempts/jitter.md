@@ -138,4 +138,4 @@ The model bench ran once at ff on commit fea2ee1 (`signoff sim build/schematic.t
 | 10 | 2 | 2 | 1.851 MHz | 66.8 deg | 14.87 us | 4.25 ps | 4.59 ps | 2.10 ps | 1.94 ps | 6.88 ps |
 | 12 | 3 | 3 | 1.968 MHz | 66.5 deg | 14.75 us | 4.10 ps | 4.12 ps | 1.99 ps | 1.76 ps | 6.39 ps |
 
-The worst N gives 6.88 ps against 12 ps and the stretch of 9 ps, against 5.99 ps in attempt 4. The free-running ring reaches -100.5 dBc/Hz at 1 MHz instead of -103.3 dBc/Hz, and the ring's share rose from 3.1 to 3.7 ps to 4.1 to 4.3 ps. With less static current at ff the ring reaches each target in a higher band or at a higher vctrl than before, and the V-to-I carries a larger part of the tuning current, so the bias share rose a little too. The model bench was not run at tt or ss.
+The worst N gives 6.88 ps against 12 ps and the stretch of 9 ps, against 5.99 ps in attempt 4. The free-running ring reaches -100.5 dBc/Hz at 1 MHz instead of -103.3 dBc/Hz, and the ring's share rose from 3.1 to 3.7 ps to 4.1 to 4.3 ps. With less static current at ff the loop picks a higher band for N = 10 and 12 than before (2 and 3 instead of 0 and 2), and the V-to-I carries a larger part of the tuning current. Why the ring's own noise rose was not examined in the time available. The model bench was not run at tt or ss.
