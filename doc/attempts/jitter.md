@@ -130,7 +130,7 @@ Each static leg now reaches tune through a transmission gate, and a current from
 
 ### Supply bench
 
-The supply bench at tt gave edge_pp_ps of 13.63 ps with an in-phase term of -75.6 MHz/V and a quadrature term of -232.9 MHz/V on commit 7fb1c0e, and 13.66 ps, -75.9 and -232.9 MHz/V on commit fea2ee1 (`signoff sim build/schematic.toml supply --corner tt`, band 3, vctrl 0.636 V, 602 MHz). Attempt 14 of the supply row read 13.34 ps, -88.4 and -218.1 MHz/V on the tree of attempt 4, so the filtered static path kept the changes in the bias away from the 100 MHz term, as expected. The row stays missed through the quadrature term of the ring and the buffer.
+The supply bench at tt gave edge_pp_ps of 13.63 ps with an in-phase term of -75.6 MHz/V and a quadrature term of -232.9 MHz/V on commit 7fb1c0e, and 13.66 ps, -75.9 and -232.9 MHz/V on commit fea2ee1 (`signoff sim build/schematic.toml supply --corner tt`, band 3, vctrl 0.636 V, 602 MHz). Attempt 14 in `doc/attempts/supply_edge_deviation.md` read 13.34 ps, -88.4 and -218.1 MHz/V on the tree of attempt 4, so the filtered static path kept the changes in the bias away from the 100 MHz term, as expected. The row stays missed through the quadrature term of the ring and the buffer.
 
 ### Model bench
 
