@@ -16,7 +16,7 @@ The shortest pulses are the steady high times while the high tap holds vctrl nea
 | clkout, before the events | 1497 ps | 42.8% |
 | clkout, under the high tap | 1283 ps | 42.7% |
 
-The figure is therefore the output's duty cycle times the tap's frequency step. With clkout at 50% the same run would read about 0.91, and with 42.8% it reads 0.78. The ring's lightly starved PMOS side makes its rising edges short and its falling edges long, so ph4 crosses AVDD/2 off the middle of its period, and the buffer moves the duty further from 50%.
+The figure is therefore the output's duty cycle times the tap's frequency step. After the static current was lowered at ff (`doc/attempts/band_drift.md` attempt 4), Kvco/f there rose from about 0.6 to 0.7 /V, the high tap moved the frequency further, and the figure fell to 0.745. At tt it reads 0.780 and at ss 0.821 on the same tree. With clkout at 50% the same run would read about 0.91, and with 42.8% it reads 0.78. The ring's lightly starved PMOS side makes its rising edges short and its falling edges long, so ph4 crosses AVDD/2 off the middle of its period, and the buffer moves the duty further from 50%.
 
 ## Fix
 The duty cycle belongs to tapro_ring and tapro_buffer, and neither the band legs nor the bias can correct it. Band changes and taps were left as they are. The row needs the output's duty within about 46 to 54% at every corner, which the buffer bench's own duty row (47 to 53%) would also hold.
