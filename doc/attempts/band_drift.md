@@ -112,7 +112,7 @@ Xm took about 10 uA from the diode at the start, so the Vgs/R cell, whose output
 
 ### Figures
 
-The vco bench ran at ss and ff on commit 7fb1c0e and at tt on commit fea2ee1, which adds the doubled cell (`signoff sim build/schematic.toml vco --corner C`, schematic). At ss it ran again on commit fea2ee1 and gave drift_vctrl_min_v 0.528 V, drift_vctrl_max_v 0.700 V, vctrl of 0.688, 0.566 and 0.530 V for 400, 500 and 600 MHz, pulse_ratio 0.821 and 760 MHz in band 7 at 0.6 V, within 0.005 V and 1 MHz of the run on commit 7fb1c0e.
+The vco bench ran at ss and ff on commit 7fb1c0e and at tt on commit fea2ee1, which adds the doubled cell (`signoff sim build/schematic.toml vco --corner C`, schematic). At ss it ran again on commit fea2ee1 and gave drift_vctrl_min_v 0.528 V, drift_vctrl_max_v 0.700 V, vctrl of 0.688, 0.566 and 0.530 V for 400, 500 and 600 MHz, pulse_ratio 0.821 and 760 MHz in band 7 at 0.6 V, within 0.005 V and 1 MHz of the run on commit 7fb1c0e. At ff it ran again on commit fea2ee1 and gave 0.532 and 0.706 V, 0.681, 0.589 and 0.544 V, pulse_ratio 0.747, 378 MHz in band 0 and 794 MHz in band 7 at 0.6 V, and Kvco/f of 0.69 to 0.78 /V.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
