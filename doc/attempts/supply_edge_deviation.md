@@ -211,3 +211,15 @@ In attempt 23 the in-phase term at ff lay only 19 MHz/V inside its row. Commit 2
 | ff | 6.21 ps | 0.30 ps | -118.0 | -10.8 | 2, 0.642 V | 603.4 MHz |
 
 The worst edge deviation falls from 7.10 to 6.76 ps, and the in-phase term now keeps at least 24 MHz/V inside its row at every corner. The vco bench at ss on this commit read reach_400, 500 and 600 at 0.740, 0.611 and 0.574 V, band_drift_low and high at 0.110 and 1.102 V (missed, as before), no_glitch 0.892 and f(7, 0.6 V) 745.5 MHz, within 0.5 MHz of attempt 23. The model bench and the vco bench at tt and ff were not run again, because only the filter's resistor changed and the ring's load is the same as in attempt 23.
+
+## Attempt 26, the finished tuning chain with the filtered buffer
+
+Commit 3286601 joins the tuning chain of `doc/attempts/jitter.md` attempt 5 (commit fea2ee1) with the buffer of attempt 25 (commit 2dd90e5). The supply, vco and powerdown benches ran on it at every corner (`signoff sim build/schematic.toml BENCH --corner C`, a copy of signoff/tapro.toml without the three cells' extraction, schematic). The model bench was not run on this tree.
+
+| Corner | edge_pp_ps | in phase | quadrature | reach_400, 500, 600 | band_drift_low, high | no_glitch | f(0, 0.6 V), f(7, 0.6 V) | powerdown current, start-up |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.59 ps | +0.6 | -10.2 | 0.634, 0.527, 0.649 V | 0.487, 0.885 V | 0.835 | 392, 812 MHz | 0.31 uA, 108.9 ns |
+| ss | 9.35 ps | +159.3 (missed) | +57.9 | 0.695, 0.572, 0.536 V | 0.534, 0.706 V | 0.894 | 383, 757 MHz | 2.70 uA, 125.7 ns |
+| ff | 5.15 ps | -100.8 | -27.7 | 0.686, 0.594, 0.554 V | 0.535, 0.712 V | 0.798 (missed) | 377, 792 MHz | 0.35 uA, 100.6 ns |
+
+The row supply_edge_deviation is met at every corner on the schematic. The in-phase term of our own misses at ss by 9 MHz/V, because the finished chain moved it up from the +125.7 of attempt 25, and no_glitch misses at ff by 0.002, from the output's duty cycle (`doc/failures/no-glitch-output-duty.md`). Every other row of the three benches is met.
