@@ -442,6 +442,11 @@ def near_lock(phases, charges, static_charge, span=NEAR_SPAN):
     return centre, slope
 
 
+def _trim_pins(code):
+    """The pump's t0 to t2 pins at a trim code, as the nodes that hold them high or low."""
+    return " ".join("on" if bit else "off" for bit in bits(code))
+
+
 def static_decks(models, codes=CODES, assists=True):
     """Pump currents with the switches held, and the open pump's static currents, at each of
     codes, as three decks by the name of their subfolder.
@@ -459,15 +464,13 @@ def static_decks(models, codes=CODES, assists=True):
     head = [*models, "vavdd avdd 0 {vdd}", "von on 0 {dvdd}", "voff off 0 0"]
     held, probes = ["* pump currents with the switches held", *head], []
     for code in codes:
-        t = ["on" if bit else "off" for bit in bits(code)]
-        held += [f"xup{code} avdd 0 on on off off off off {' '.join(t)} vup{code} zup{code} tapro_cp",
+        held += [f"xup{code} avdd 0 on on off off off off {_trim_pins(code)} vup{code} zup{code} tapro_cp",
                  f"vup{code} vup{code} 0 {{vdd/2}}", f"vzup{code} zup{code} 0 {{vdd/2}}"]
         probes.append(f"i(vup{code})")
     if assists:
-        t = " ".join("on" if bit else "off" for bit in bits(TRIM_CODE))
         # up is active low, so "on" holds the UP switch open
         for name, pins in (("assistup", "on off on off"), ("assistdn", "on off off on")):
-            held += [f"x{name} avdd 0 on on {pins} {t} v{name} z{name} tapro_cp",
+            held += [f"x{name} avdd 0 on on {pins} {_trim_pins(TRIM_CODE)} v{name} z{name} tapro_cp",
                      f"v{name} v{name} 0 {{vdd/2}}", f"vz{name} z{name} 0 {{vdd/2}}"]
         probes += ["i(vzassistup)", "i(vzassistdn)"]
     decks = {"held": "\n".join(held + _control(["op", "wrdata pump.txt " + " ".join(probes)])) + "\n"}
@@ -478,9 +481,8 @@ def static_decks(models, codes=CODES, assists=True):
                  "its own ammeter from one swept level", *head, f"vlevel level 0 {STATIC_V[0]}"]
         sweep = []
         for code in codes:
-            t = " ".join("on" if bit else "off" for bit in bits(code))
             name = f"{state}{code}"
-            lines += [f"x{name} avdd 0 on {state} on off off off {t} v{name} z{name} tapro_cp",
+            lines += [f"x{name} avdd 0 on {state} on off off off {_trim_pins(code)} v{name} z{name} tapro_cp",
                       f"vv{name} v{name} level 0", f"vz{name} z{name} level 0"]
             sweep += [f"i(vv{name})", f"i(vz{name})"]
         lines += _control([f"dc vlevel {STATIC_V[0]} {STATIC_V[-1]} {step:.4f}", "wrdata static.txt " + " ".join(sweep)])

@@ -95,13 +95,16 @@ def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_
         kick = " v(xpll.ph0)=0" if ring_kick else ""
     probes = probe_names(oscillator is not None, save)
     zero = vctrl if zero is None else zero
+    if oscillator is None:
+        tran = [f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}"]
+    else:
+        tran = ["option trtol=1", f"tran {STEP:.4e} {stop:.6e} 0 {SETTLING_STEP:.4e}"]
     lines += [
         f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.zero)={zero:.6f}{kick}",
         ".save " + " ".join(probes),
         ".control",
         "set num_threads=1",
-        *(("option trtol=1", f"tran {STEP:.4e} {stop:.6e} 0 {SETTLING_STEP:.4e}") if oscillator is not None
-          else (f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",)),
+        *tran,
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata wave.txt " + " ".join(probes),
