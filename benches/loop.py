@@ -421,11 +421,8 @@ def near_lock_values(block_setting, band, trim, held):
     for name, text in decks.items():
         model_bench.spice(folder / name, text)
 
-    typical = model_parameters.typical()
-    values = {name: value for name, value in typical.items() if name.startswith(("icp_a_", "static_", "assist_ratio"))}
-    values.update(blocks.pump_values(folder / "static", vdd, codes, assists=False))
-    icp = [values[f"icp_a_{code}"] for code in range(8)]
-    unit = icp[model_parameters.DETECTOR_TRIM]
+    values = blocks.pump_values(folder / "static", vdd, codes, assists=False)
+    unit, chosen = values[f"icp_a_{model_parameters.DETECTOR_TRIM}"], values[f"icp_a_{trim}"]
 
     waves = read_wrdata(folder / "timing/timing.txt")
     values["refbuf_rise_s"], values["refbuf_fall_s"] = blocks.refbuf_delays(waves, dvdd, vdd)
@@ -439,10 +436,10 @@ def near_lock_values(block_setting, band, trim, held):
     detector = blocks.detector_figures(waves, sweep, vdd, model_parameters.static_current(values, trim, held)[0])
     for name in ("up_set_s", "up_clear_s", "dn_set_s", "dn_clear_s", "pulse_min_s", "up_q0_c", "dn_q0_c"):
         values[name] = detector[name]
-    values["up_slope"] = detector["up_current"] / icp[trim]
-    values["dn_slope"] = detector["dn_current"] / icp[trim]
+    values["up_slope"] = detector["up_current"] / chosen
+    values["dn_slope"] = detector["dn_current"] / chosen
     for k, (phase, charge) in enumerate(zip(detector["phases"], detector["charges"])):
-        values[f"detector_phase_s_{k}"], values[f"detector_charge_c_{k}"] = phase, charge * unit / icp[trim]
+        values[f"detector_phase_s_{k}"], values[f"detector_charge_c_{k}"] = phase, charge * unit / chosen
 
     row = blocks.read_row(folder / "filter/filter.txt", ["gv", "bv", "gz", "bz"])
     values["r1_ohm"], values["c0_f"], values["c2_f"] = blocks.filter_values(row)
@@ -469,6 +466,10 @@ def parameters_near_lock(oscillator_values, near, band, settled_vctrl, measured,
     typical = model_parameters.typical()
     for name in ("tap_v_0", "tap_v_1", "tap_v_2", "tap_vctrl_tau_s", "tap_zero_tau_s", "fb_duty_0", "fb_duty_1"):
         values[name] = typical[name]
+    # the pump's entries at the codes that the near-lock runs did not measure
+    for name, value in typical.items():
+        if name.startswith(("icp_a_", "static_", "assist_ratio")):
+            values.setdefault(name, value)
     for name in ("avdd_v", "ring_start_s", "clkout_delay_s"):
         values[name] = oscillator_values[name]
     grid = np.array([0, vdd / 4, settled_vctrl - FIT_SPAN, settled_vctrl, settled_vctrl + FIT_SPAN, 3 * vdd / 4, vdd])

@@ -51,3 +51,15 @@ def test_corners_compared_with_the_model_need_the_pair():
     for arguments in (["--pair", "tt", "--compare", "ss"], ["--pair", "tt"], ["--pair", "tt", "--other", "tt"]):
         with pytest.raises(SystemExit):
             configured_corners(arguments)
+
+
+def test_the_pump_keeps_its_measured_codes_and_takes_the_others_typical():
+    typical = model_parameters.typical()
+    measured = {name: value for name, value in typical.items()
+                if not name.startswith(("icp_a_", "static_vctrl_", "static_zero_", "assist_ratio"))}
+    measured |= {"icp_a_3": 2 * typical["icp_a_3"], "icp_a_6": 3 * typical["icp_a_6"]}
+    values = parameters_near_lock(typical, measured, 3, 0.664, 599.97e6, 351e6, OSCILLATOR)
+    model_parameters.check(values)
+    assert (values["icp_a_3"], values["icp_a_6"]) == (2 * typical["icp_a_3"], 3 * typical["icp_a_6"])
+    assert values["icp_a_5"] == typical["icp_a_5"] and values["assist_ratio"] == typical["assist_ratio"]
+    assert values["static_vctrl_off_a_5_14"] == typical["static_vctrl_off_a_5_14"]
