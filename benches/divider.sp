@@ -70,23 +70,18 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-* div2 at 1.3 GHz from power-up, 6% above the ring's top at ff
-alterparam per=769.23p
-reset
-tran 4p 17.4n 0 4p
-wrdata div2_1300.txt v(clkdiv) v(q)
+* div456 with the ring at 1.3 GHz through every modulus change. Its first 17.4 ns from power-up
+* also judge div2 at 1.3 GHz, 6% above the ring's top at ff. There the worst high and low levels
+* of q lie within 0.4 mV of a run with a 4 ps step, and within 0.6 mV at a 60 ps step.
+tran 15p 240n 0 15p
+wrdata div456.txt v(ph4) v(clkdiv) v(q) v(fb) v(s0) v(s1)
 
-* div2 at the lowest ring frequency, 150 MHz
+* div2 at the lowest ring frequency, 150 MHz, at about 48 steps a cycle. The worst levels of q
+* lie within 0.5 mV of a run with a 35 ps step.
 alterparam per=6.6667n
 reset
-tran 35p 148.7n 0 35p
+tran 140p 148.7n 0 140p
 wrdata div2_low.txt v(clkdiv) v(q)
-
-* div456 with the ring at 1.3 GHz through every modulus change
-alterparam per=769.23p
-reset
-tran 15p 240n 0 15p
-wrdata div456.txt v(ph4) v(q) v(fb) v(s0) v(s1)
 
 * supply current with the ring at 600 MHz and N = 12, and the reference delay
 alterparam per=1.6667n

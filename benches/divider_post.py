@@ -17,10 +17,20 @@ from tapro.waves import WaveformError, crossings, mean_over, read_wrdata  # noqa
 MODULUS = {0: 4, 1: 5, 2: 6, 3: 6}
 LEAST_DIV2_PERIODS = 6
 LEAST_STEADY_PERIODS = 4
+# div2 at 1.3 GHz is judged on the start of the div456 run from power-up
+TOP_SPEED_WINDOW = 17.4e-9
 
 
 def edges(table, name, vdd, edge="rise"):
     return crossings(table["time"], table[name], vdd / 2, edge, 0.1 * vdd)
+
+
+def first_part(table, stop):
+    """The rows of a table up to time stop."""
+    if table["time"][-1] < stop:
+        raise WaveformError(f"the run ends at {table['time'][-1]:.4g} s, before {stop:.4g} s")
+    keep = table["time"] <= stop
+    return {name: values[keep] for name, values in table.items()}
 
 
 def div2_ok(table, vdd):
@@ -99,11 +109,11 @@ def main():
         print(f"divider_post: SIGNOFF_DIR and SIGNOFF_VDD must be set ({problem})", file=sys.stderr)
         return 1
     try:
+        div456 = read_wrdata(folder / "div456.txt", ["v(ph4)", "v(clkdiv)", "v(q)", "v(fb)", "v(s0)", "v(s1)"])
         figures = {
-            "div2_ok_1300": div2_ok(read_wrdata(folder / "div2_1300.txt", ["v(clkdiv)", "v(q)"]), vdd),
+            "div2_ok_1300": div2_ok(first_part(div456, TOP_SPEED_WINDOW), vdd),
             "div2_ok_low": div2_ok(read_wrdata(folder / "div2_low.txt", ["v(clkdiv)", "v(q)"]), vdd),
         }
-        div456 = read_wrdata(folder / "div456.txt", ["v(ph4)", "v(q)", "v(fb)", "v(s0)", "v(s1)"])
         figures.update(div456_figures(div456, vdd))
         figures.update(power_figures(read_wrdata(folder / "power.txt", ["v(fb)", "v(refin)", "v(ref)"]), vdd))
     except WaveformError as problem:
