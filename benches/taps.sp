@@ -63,19 +63,21 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-alterparam run=1
-reset
-tran 1n 18.2u 0 2n
+* vctrl settles over hundreds of ns, so the step is held to 8 ns at most. Against a run held to
+* 2 ns at tt, the settling times moved by under 0.35 ns, the forcing currents by under 0.05 uA
+* and the mV figures by under 1 uV.
+* The first run is the deck's own, run 1, and needs no reset.
+tran 1n 18.2u 0 8n
 wrdata taps_sequence.txt v(vctrl) v(zero) v(sel_lo) v(sel_mid) v(sel_hi) i(vtaps)
 
 alterparam run=2
 reset
-tran 1n 3.2u 0 2n
+tran 1n 3.2u 0 8n
 wrdata taps_mid.txt v(vctrl) v(zero) v(sel_lo) v(sel_mid) v(sel_hi) i(vtaps)
 
 alterparam run=3
 reset
-tran 1n 3.2u 0 2n
+tran 1n 3.2u 0 8n
 wrdata taps_hi.txt v(vctrl) v(zero) v(sel_lo) v(sel_mid) v(sel_hi) i(vtaps)
 .endc
 .end
