@@ -72,12 +72,12 @@ option method=trap
 
 * div456 with the ring at 1.3 GHz through every modulus change. Its first 17.4 ns from power-up
 * also judge div2 at 1.3 GHz, 6% above the ring's top at ff. There the worst high and low levels
-* of q lie within 0.4 mV of a run with a 4 ps step, and within 0.6 mV at a 60 ps step.
+* of q lie within 0.5 mV of a run with a 4 ps step at tt, ss and ff.
 tran 15p 240n 0 15p
 wrdata div456.txt v(ph4) v(clkdiv) v(q) v(fb) v(s0) v(s1)
 
 * div2 at the lowest ring frequency, 150 MHz, at about 48 steps a cycle. The worst levels of q
-* lie within 0.5 mV of a run with a 35 ps step.
+* lie within 1 mV of a run with a 35 ps step at tt, ss and ff.
 alterparam per=6.6667n
 reset
 tran 140p 148.7n 0 140p

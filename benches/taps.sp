@@ -63,9 +63,9 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-* vctrl settles over hundreds of ns, so the step is held to 8 ns at most. Against a run held to
-* 2 ns at tt, the settling times moved by under 0.35 ns, the forcing currents by under 0.05 uA
-* and the mV figures by under 1 uV.
+* vctrl settles over hundreds of ns, so the step is held to 8 ns at most. Against runs held to
+* 2 ns at tt, ss and ff, the settling times moved by under 0.4 ns, the forcing currents by under
+* 0.1 uA and the mV figures by under 1.1 uV.
 * The first run is the deck's own, run 1, and needs no reset.
 tran 1n 18.2u 0 8n
 wrdata taps_sequence.txt v(vctrl) v(zero) v(sel_lo) v(sel_mid) v(sel_hi) i(vtaps)
