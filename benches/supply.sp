@@ -87,10 +87,7 @@ let v2 = 0
 
 * The band nearest 600 MHz at vctrl = 0.6 V is taken from band 3 by the frequency plan's
 * f = (5 + code) u, and the secant search then finds vctrl in that band. Each short run takes
-* 50 steps a cycle.
-alterparam band=3
-alterparam vset=0.6
-reset
+* 50 steps a cycle. The first run is the deck's own, band 3 at 0.6 V, and needs no reset.
 tran 33p 20n 0 33p
 meas tran tp trig v(clkout) val=0.55 rise=1 td=8n targ v(clkout) val=0.55 rise=6 td=8n
 let const.best = floor(const.target*tp/5*8 - 4.5)
