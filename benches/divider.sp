@@ -72,7 +72,7 @@ option method=trap
 
 * div456 with the ring at 1.3 GHz through every modulus change. Its first 17.4 ns from power-up
 * also judge div2 at 1.3 GHz, 6% above the ring's top at ff. There the worst high and low levels
-* of q lie within 0.5 mV of a run with a 4 ps step at tt, ss and ff.
+* of q lie within 0.5 mV of a run with a 3.5 ps step at tt, ss and ff.
 tran 15p 240n 0 15p
 wrdata div456.txt v(ph4) v(clkdiv) v(q) v(fb) v(s0) v(s1)
 
