@@ -85,16 +85,43 @@ def two_at_a_time(jobs):
         return list(pool.map(lambda job: job(), jobs))
 
 
-def table_presets(values):
-    """Band at the mid tap nearest 600 MHz and trim from the 0.3 V and 0.9 V counts, as the
-    calibration finds them on the measured band curves, and the lock voltage on that curve."""
-    vdd = values["avdd_v"]
-    low, middle, high = vdd / 4, vdd / 2, 3 * vdd / 4
-    at_middle = {band: model_parameters.band_hz(values, band, middle) for band in range(model_parameters.BANDS)}
+def measure_bands(block_setting):
+    """The band at the mid tap nearest 600 MHz, as the calibration finds it, and that band's
+    curve, the ring's start and the output delay, from two runs one after the other.
+
+    The first run holds each band at AVDD/2 for one plateau. The second takes the chosen band
+    through the model bench's vctrl grid in the model bench's order and at its time step, so
+    that each plateau settles from the same one as in the model bench's oscillator deck and the
+    curve is the model bench's own.
+    """
+    vdd, dvdd, folder = block_setting.vdd, block_setting.dvdd, block_setting.folder
+    middle = model_parameters.RING_SHARES.index(0.5)
+    bands = range(model_parameters.BANDS)
+    text, plateaus = loopdeck.band_deck(block_setting.models, block_setting.top, vdd,
+                                        [(band, model_parameters.RING_SHARES[middle]) for band in bands],
+                                        loopdeck.band_step(bands))
+    waves = read_wrdata(model_bench.spice(folder / "bands", text) / "oscillator.txt", ["v(ph4)"])
+    at_middle = {band: hz for (band, _), hz in blocks.band_frequencies(waves, plateaus, vdd).items()}
     band = tuning.best_band(at_middle, TARGET_HZ)
-    difference = presets.count_difference(model_parameters.band_hz(values, band, low),
-                                          model_parameters.band_hz(values, band, high), N)
-    return band, presets.trim_code(difference), difference, model_bench.lock_voltage(values, band, N)
+
+    text, plateaus = loopdeck.band_deck(block_setting.models, block_setting.top, vdd,
+                                        [(band, share) for share in model_parameters.RING_SHARES],
+                                        loopdeck.band_step([band]))
+    waves = read_wrdata(model_bench.spice(folder / "band_curve", text) / "oscillator.txt",
+                        ["v(ph4)", "v(clkout)", "v(en)"])
+    values = {"avdd_v": vdd, "ring_start_s": blocks.ring_start(waves, vdd, dvdd),
+              "clkout_delay_s": blocks.output_delay(waves, vdd)}
+    values.update(loopdeck.band_curve(blocks.band_frequencies(waves, plateaus, vdd), band, vdd))
+    return band, values
+
+
+def table_presets(values, band):
+    """Trim from the 0.3 V and 0.9 V counts, as the calibration finds it on the band's measured
+    curve, and the lock voltage on that curve."""
+    vdd = values["avdd_v"]
+    difference = presets.count_difference(model_parameters.band_hz(values, band, vdd / 4),
+                                          model_parameters.band_hz(values, band, 3 * vdd / 4), N)
+    return presets.trim_code(difference), difference, model_bench.lock_voltage(values, band, N)
 
 
 def print_presets(band, trim, difference, measured, vctrl):
@@ -105,21 +132,21 @@ def print_presets(band, trim, difference, measured, vctrl):
     print(f"preset_vctrl_v = {vctrl:.4f}")
 
 
-def find_presets(setting, values):
+def find_presets(setting, values, band):
     """Table presets, with the lock voltage refined on the whole loop's own oscillator with its
     real load by one run at the curve's estimate and the curve's local slope."""
-    band, trim, difference, estimate = table_presets(values)
+    trim, difference, estimate = table_presets(values, band)
     measured = ring_frequency(setting, band, estimate)
     vctrl = estimate + (TARGET_HZ - measured) / model_bench.local_kvco(values, band, estimate)
     print_presets(band, trim, difference, measured, vctrl)
     return band, trim, vctrl, estimate
 
 
-def fit_oscillator(setting, values):
+def fit_oscillator(setting, values, band):
     """Table presets, and the parabola through three runs of the whole loop's own oscillator
     about the curve's estimate, which the settling run's oscillator follows. At N = 12 the
     divide-by-6 is a Johnson counter, so fb is high for half of each cycle."""
-    band, trim, difference, estimate = table_presets(values)
+    trim, difference, estimate = table_presets(values, band)
     points = [estimate - FIT_SPAN, estimate, estimate + FIT_SPAN]
     jobs = [lambda vctrl=vctrl: ring_frequency(setting, band, vctrl) for vctrl in points]
     *measured, lag = two_at_a_time([*jobs, lambda: measure_lag(setting, band, estimate)])
@@ -213,9 +240,9 @@ def print_power(waves, setting, window, end=None):
     print(f"power_mw = {(avdd + dvdd) * 1e3:.3f}")
 
 
-def whole_run(setting, corner, values):
+def whole_run(setting, corner, values, band):
     """Every block on transistors from the presets to 50 settled cycles."""
-    band, trim, vctrl, model_vctrl = find_presets(setting, values)
+    band, trim, vctrl, model_vctrl = find_presets(setting, values, band)
     waves, seconds, references, phases = step_run(
         setting, "loop", "closed loop at N = 12", band, trim, vctrl, INITIAL_LEAD, SETTLE[corner],
         save=("i(vavdd)", "i(vdvdd)"))
@@ -326,11 +353,11 @@ def print_check(runs, setting):
     print_power(runs["lag"]["waves"], setting, 5 * PERIOD, runs["lag"]["step_edge"] - PERIOD / 4)
 
 
-def pair_run(setting, corner, values, compared):
+def pair_run(setting, corner, values, band, compared):
     """The settling run with the oscillator and dividers behavioural, fitted at this corner, then
     the check on transistors alone from its settled state, one run for each sign of step, and
     where compared, the model against the check's steps."""
-    band, trim, vctrl, model_vctrl, oscillator = fit_oscillator(setting, values)
+    band, trim, vctrl, model_vctrl, oscillator = fit_oscillator(setting, values, band)
 
     # settling run, beside the near-lock measurement for the model
     jobs = [lambda: step_run(setting, "settling", "closed loop at N = 12, oscillator and dividers behavioural", band,
@@ -454,12 +481,13 @@ def parameters_near_lock(oscillator_values, near, band, settled_vctrl, measured,
     detector and pump, the delays at N = 12, the tuning lag and the chosen band near lock. The
     chosen band's curve passes through the transistor ring's frequency at the settling run's
     mean vctrl, from the check's offset run, and runs FIT_SPAN either side along the three-point
-    fit. The vctrl grid is moved to hold those three points, and the rest of every band's curve,
-    with the ring's start and the output buffer's delay, comes from the two oscillator runs that
-    give the presets, interpolated onto that grid. The entries that the comparison never reads,
-    the taps, fb's duty at N = 8 and 10, the assist ratio and the pump's Icp and static tables
-    at the codes other than the chosen trim and code 3, are the model's typical values at tt
-    from the model bench (see doc/model.md), not measured at this corner.
+    fit. The vctrl grid is moved to hold those three points, and the rest of the chosen band's
+    curve, with the ring's start and the output buffer's delay, comes from the band run that
+    gives the presets, interpolated onto that grid. The entries that the comparison never reads,
+    the other bands' curves, the taps, fb's duty at N = 8 and 10, the assist ratio and the
+    pump's Icp and static tables at the codes other than the chosen trim and code 3, are the
+    model's typical values at tt from the model bench (see doc/model.md), not measured at this
+    corner.
     """
     vdd = oscillator_values["avdd_v"]
     values = dict(near)
@@ -479,7 +507,7 @@ def parameters_near_lock(oscillator_values, near, band, settled_vctrl, measured,
     for k, volts in enumerate(grid):
         values[f"ring_v_{k}"] = float(volts)
     for code in range(model_parameters.BANDS):
-        curve = np.interp(grid, *model_parameters.band_curve(oscillator_values, code))
+        curve = np.interp(grid, *model_parameters.band_curve(oscillator_values if code == band else typical, code))
         if code == band:
             curve[2:5] = measured + gain * offsets + oscillator["curvature"] * offsets ** 2
         for k, hz in enumerate(curve):
@@ -493,13 +521,13 @@ def main():
     pair, compare = configured_corners(sys.argv[1:])
     started = time.monotonic()
 
-    # The band curves give the presets. Where the loop is compared with the model, the pair run
-    # measures what the comparison uses near lock besides.
-    values = model_bench.measure_oscillator(model_bench.Setting())
+    # The chosen band's curve gives the presets. Where the loop is compared with the model, the
+    # pair run measures what the comparison uses near lock besides.
+    band, values = measure_bands(model_bench.Setting())
     if corner in pair:
-        pair_run(setting, corner, values, corner in compare)
+        pair_run(setting, corner, values, band, corner in compare)
     else:
-        whole_run(setting, corner, values)
+        whole_run(setting, corner, values, band)
 
     loads = presets.device_count(CLOCK_PIN.read_text(), "flop_clock_pin") * 8
     pll = presets.device_count(setting.netlist.read_text() + TOP.read_text(), "tapro_pll")

@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from loop import FIT_SPAN, configured_corners, parameters_near_lock  # noqa: E402
-from tapro import model_parameters  # noqa: E402
+from loop import FIT_SPAN, configured_corners, parameters_near_lock, table_presets  # noqa: E402
+from tapro import model_parameters, presets  # noqa: E402
 
 OSCILLATOR = {"centre": 0.66, "gain": 350e6, "curvature": -40e6, "lag": 3.2e-9}
 
@@ -36,6 +36,31 @@ def test_the_other_bands_and_the_unread_entries_keep_their_curves_and_typical_va
                 model_parameters.band_hz(typical, band, volts))
     for name in ("tap_v_1", "tap_vctrl_tau_s", "fb_duty_0", "ring_start_s"):
         assert values[name] == typical[name]
+
+
+def test_the_other_bands_are_typical_where_only_the_chosen_band_was_measured():
+    typical = model_parameters.typical()
+    measured = {name: value for name, value in typical.items() if not name.startswith("ring_hz_")}
+    measured |= {f"ring_hz_5_{k}": 1.1 * typical[f"ring_hz_5_{k}"] for k in range(model_parameters.RING_POINTS)}
+    values = parameters_near_lock(measured, typical, 5, 0.664, 599.97e6, 351e6, OSCILLATOR)
+    model_parameters.check(values)
+    for band in (0, 4, 6, 7):
+        assert model_parameters.band_hz(values, band, 0.9) == pytest.approx(model_parameters.band_hz(typical, band, 0.9))
+    assert model_parameters.band_hz(values, 5, 0.9) == pytest.approx(1.1 * model_parameters.band_hz(typical, 5, 0.9))
+    with pytest.raises(KeyError):
+        parameters_near_lock(measured, typical, 3, 0.664, 599.97e6, 351e6, OSCILLATOR)
+
+
+def test_presets_come_from_the_chosen_band_alone():
+    # 500 MHz + 200 MHz/V in band 2, so 600 MHz at 0.5 V
+    values = {"avdd_v": 1.2, **{f"ring_v_{k}": share * 1.2 for k, share in enumerate(model_parameters.RING_SHARES)}}
+    values |= {f"ring_hz_2_{k}": 500e6 + 200e6 * share * 1.2 for k, share in enumerate(model_parameters.RING_SHARES)}
+    trim, difference, estimate = table_presets(values, 2)
+    assert estimate == pytest.approx(0.5)
+    assert difference == presets.count_difference(560e6, 680e6, 12)
+    assert trim == presets.trim_code(difference)
+    with pytest.raises(KeyError):
+        table_presets(values, 3)
 
 
 def test_a_lock_voltage_next_to_a_tap_fails():

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from tapro import blocks
-from tapro.loopdeck import (PERIOD, LagSchedule, detector_deck_at_trim, fb_counts, filter_deck, lag_deck, reference_pwl,
-                            slip_edges, supply_power)
+from tapro.loopdeck import (PERIOD, LagSchedule, band_curve, band_deck, band_step, detector_deck_at_trim, fb_counts,
+                            filter_deck, lag_deck, reference_pwl, slip_edges, supply_power)
 from tapro.waves import WaveformError
 
 
@@ -127,3 +127,52 @@ def test_lag_deck_steps_vctrl_up_and_back_between_its_windows():
     assert [line for line in text.splitlines() if line.startswith("vb")] == ["vb0 b0 0 {dvdd}", "vb1 b1 0 0", "vb2 b2 0 {dvdd}"]
     for step, (before, after) in zip(schedule.steps, schedule.windows):
         assert before[0] < before[1] < step < after[0] < after[1] <= schedule.stop
+
+
+def test_a_band_through_the_grid_is_the_model_benchs_deck_at_its_step():
+    top = (Path(__file__).resolve().parents[1] / "spice/tapro_pll.spice").read_text()
+    for band, half in ((1, (0, 1, 2, 3)), (5, (4, 5, 6, 7))):
+        ours, plateaus = band_deck([".include x"], top, 1.2, [(band, share) for share in blocks.RING_SHARES],
+                                   band_step([band]))
+        alone, theirs = blocks.oscillator_deck([".include x"], top, 1.2, (band,))
+        step = next(line for line in blocks.oscillator_deck([".include x"], top, 1.2, half)[0].splitlines()
+                    if line.startswith("tran")).split()[1]
+        tran = next(line for line in ours.splitlines() if line.startswith("tran"))
+        assert tran.split()[1] == tran.split()[4] == step
+        assert [line for line in ours.splitlines() if not line.startswith("tran")] == \
+            [line for line in alone.splitlines() if not line.startswith("tran")]
+        assert [(p.band, p.share, p.start, p.stop) for p in plateaus] == [(p.band, p.share, p.start, p.stop)
+                                                                           for p in theirs]
+
+
+def test_the_band_step_is_the_finest_of_the_model_decks_it_spans():
+    assert band_step([2]) == pytest.approx(1 / (50 * 1.3e9 * 8 / 12))
+    assert band_step([4]) == pytest.approx(1 / (50 * 1.3e9))
+    assert band_step(range(8)) == band_step([7]) < band_step([0, 3])
+
+
+def test_every_band_at_the_mid_tap_in_one_deck():
+    top = (Path(__file__).resolve().parents[1] / "spice/tapro_pll.spice").read_text()
+    text, plateaus = band_deck([".include x"], top, 1.2, [(band, 0.5) for band in range(8)], band_step(range(8)))
+    assert [p.band for p in plateaus] == list(range(8))
+    assert plateaus[0].start == blocks.EN_AT
+    assert plateaus[0].stop - plateaus[0].start == pytest.approx(blocks.FIRST_PLATEAU + blocks.RING_MEASURE)
+    assert plateaus[-1].stop - plateaus[-1].start == pytest.approx(blocks.RING_SETTLE + blocks.RING_MEASURE)
+    source = next(line for line in text.splitlines() if line.startswith("vvctrl "))
+    assert pwl_levels(source, [0.0, 50e-9, plateaus[-1].stop]) == pytest.approx([0.6, 0.6, 0.6])
+    for k in range(3):
+        source = next(line for line in text.splitlines() if line.startswith(f"vb{k} "))
+        middles = [(p.start + p.stop) / 2 for p in plateaus]
+        assert list(pwl_levels(source, middles)) == pytest.approx([band >> k & 1 for band in range(8)])
+
+
+def test_a_band_curve_holds_every_share_of_its_band():
+    frequencies = {(5, share): 500e6 + 200e6 * share for share in blocks.RING_SHARES}
+    values = band_curve(frequencies | {(4, 0.5): 1.0}, 5, 1.2)
+    assert values["ring_v_3"] == pytest.approx(0.6)
+    assert values["ring_hz_5_3"] == pytest.approx(600e6)
+    assert values["ring_hz_5_6"] == pytest.approx(700e6)
+    assert not any(name.startswith("ring_hz_4_") for name in values)
+    del frequencies[(5, 0.75)]
+    with pytest.raises(WaveformError):
+        band_curve(frequencies, 5, 1.2)
