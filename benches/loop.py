@@ -33,6 +33,9 @@ CHECK_SETTLE = 2
 CHECK_FLAT = 6
 CHECK_CYCLES = 10
 CHECK_STEP = 100e-12
+# The transistor runs end this long after the last reference edge that a figure reads. fb's
+# edge lies within a ns of it, and clkout's next rising edge within a ring period after that.
+CHECK_TAIL = 5e-9
 # the second trial phase of the search for the transistor loop's static phase
 STATIC_TRIAL = 15e-12
 # the ring's frequency at the check's start, with the pump off
@@ -265,8 +268,8 @@ def check_run(setting, name, title, band, trim, vctrl, aligned, sign, after=CHEC
     # fb lags more when the reference comes earlier
     edges[step_index:] -= sign * CHECK_STEP
     stop = aligned + cycles * PERIOD
-    waves, seconds = setting.run(name, title, band, trim, vctrl, stop, pump_enable_at=0, reference_edges=edges,
-                                 reference_high=True, save=("i(vavdd)", "i(vdvdd)"))
+    waves, seconds = setting.run(name, title, band, trim, vctrl, edges[-1] + CHECK_TAIL, pump_enable_at=0,
+                                 reference_edges=edges, reference_high=True, save=("i(vavdd)", "i(vdvdd)"))
     references, phases = loopdeck.phases(waves, setting.vdd, setting.dvdd, aligned - PERIOD / 4, stop)
     np.savetxt(setting.folder / f"{name}_phases.txt", np.column_stack([references, phases]),
                header="reference_edge_s fb_minus_reference_s")
@@ -299,10 +302,12 @@ def check_start(setting, band, trim, oscillator, settled_vctrl, static):
     start = settled_vctrl + (TARGET_HZ - measured) / gain
     print(f"check_offset_ppm = {(measured / TARGET_HZ - 1) * 1e6:.1f}")
     print(f"check_start_vctrl_v = {start:.6f}")
+    # fb runs at the reference's period, so its first edge after `earliest` comes within a period
+    earliest = static + PERIOD / 2 + 2 * EDGE
     waves, _ = setting.run("check_phase", "fb's first edge with the pump on and the reference held high", band, trim,
-                           start, 2 * PERIOD, pump_enable_at=0, reference_high=True)
+                           start, earliest + PERIOD + CHECK_TAIL, pump_enable_at=0, reference_high=True)
     rises = loopdeck.edges(waves, "v(fb)", setting.vdd)
-    rises = rises[rises > static + PERIOD / 2 + 2 * EDGE]
+    rises = rises[rises > earliest]
     if rises.size == 0:
         raise WaveformError("fb has no edge in the first reference period of the check")
     print(f"check_first_fb_ns = {rises[0] * 1e9:.3f}")
