@@ -92,24 +92,22 @@ def measure_bands(block_setting):
     """The band at the mid tap nearest 600 MHz, as the calibration finds it, and that band's
     curve, the ring's start and the output delay, from two runs one after the other.
 
-    The first run holds each band at AVDD/2 for one plateau. The second takes the chosen band
-    through the model bench's vctrl grid in the model bench's order and at its time step, so
-    that each plateau settles from the same one as in the model bench's oscillator deck and the
-    curve is the model bench's own.
+    The first run holds each band at AVDD/2 for one plateau. The second is the model bench's
+    oscillator deck of the chosen band's half, at its time step, stopped at the end of that
+    band. A plateau's frequency moves by some 0.5 MHz with the ring's phase as the plateau
+    starts, so only the model bench's whole run up to the band gives its curve to the last
+    digit, and with it the model bench's trim and lock voltage.
     """
     vdd, dvdd, folder = block_setting.vdd, block_setting.dvdd, block_setting.folder
-    middle = model_parameters.RING_SHARES.index(0.5)
     bands = range(model_parameters.BANDS)
-    text, plateaus = loopdeck.band_deck(block_setting.models, block_setting.top, vdd,
-                                        [(band, model_parameters.RING_SHARES[middle]) for band in bands],
+    text, plateaus = loopdeck.band_deck(block_setting.models, block_setting.top, vdd, [(band, 0.5) for band in bands],
                                         loopdeck.band_step(bands))
     waves = read_wrdata(model_bench.spice(folder / "bands", text) / "oscillator.txt", ["v(ph4)"])
     at_middle = {band: hz for (band, _), hz in blocks.band_frequencies(waves, plateaus, vdd).items()}
     band = tuning.best_band(at_middle, TARGET_HZ)
 
     text, plateaus = loopdeck.band_deck(block_setting.models, block_setting.top, vdd,
-                                        [(band, share) for share in model_parameters.RING_SHARES],
-                                        loopdeck.band_step([band]))
+                                        loopdeck.model_band_points(band), loopdeck.band_step([band]))
     waves = read_wrdata(model_bench.spice(folder / "band_curve", text) / "oscillator.txt",
                         ["v(ph4)", "v(clkout)", "v(en)"])
     values = {"avdd_v": vdd, "ring_start_s": blocks.ring_start(waves, vdd, dvdd),

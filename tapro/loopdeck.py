@@ -299,12 +299,21 @@ def band_step(bands):
     return 1 / (50 * RING_TOP_HZ * (5 + top) / (5 + blocks.BANDS - 1))
 
 
+def model_band_points(band):
+    """The plateaus, as (band, share of AVDD), of the model bench's oscillator deck that holds
+    band, from its start to the end of that band."""
+    deck = next((deck for deck in MODEL_BAND_DECKS if band in deck), None)
+    if deck is None:
+        raise ValueError(f"there is no band {band}")
+    return [(code, share) for code in deck if code <= band for share in blocks.RING_SHARES]
+
+
 def band_deck(models, top_text, vdd, points, step):
     """Bias, band legs, ring and buffer through plateaus of (band, share of AVDD) in order.
 
     Each plateau is as long as in the model bench's oscillator deck, the first from en's rise
-    and the others from the last, so a band taken through RING_SHARES gives the model bench's
-    deck of that band alone.
+    and the others from the last, so the plateaus of model_band_points at band_step give the
+    model bench's deck up to the end of that band.
     """
     plateaus, time = [], blocks.EN_AT
     for band, share in points:

@@ -5,7 +5,7 @@ import pytest
 
 from tapro import blocks
 from tapro.loopdeck import (PERIOD, LagSchedule, band_curve, band_deck, band_step, detector_deck_at_trim, fb_counts,
-                            filter_deck, lag_deck, reference_pwl, slip_edges, supply_power)
+                            filter_deck, lag_deck, model_band_points, reference_pwl, slip_edges, supply_power)
 from tapro.waves import WaveformError
 
 
@@ -143,6 +143,23 @@ def test_a_band_through_the_grid_is_the_model_benchs_deck_at_its_step():
             [line for line in alone.splitlines() if not line.startswith("tran")]
         assert [(p.band, p.share, p.start, p.stop) for p in plateaus] == [(p.band, p.share, p.start, p.stop)
                                                                            for p in theirs]
+
+
+def test_the_model_benchs_deck_up_to_the_chosen_band():
+    top = (Path(__file__).resolve().parents[1] / "spice/tapro_pll.spice").read_text()
+    whole, _ = blocks.oscillator_deck([".include x"], top, 1.2, (0, 1, 2, 3))
+    assert band_deck([".include x"], top, 1.2, model_band_points(3), band_step([3]))[0] == whole
+    ours, plateaus = band_deck([".include x"], top, 1.2, model_band_points(5), band_step([5]))
+    theirs, model_plateaus = blocks.oscillator_deck([".include x"], top, 1.2, (4, 5, 6, 7))
+    assert [(p.band, p.share, p.start, p.stop) for p in plateaus] == \
+        [(p.band, p.share, p.start, p.stop) for p in model_plateaus[:14]]
+    times = np.linspace(0, plateaus[-1].stop - 1e-12, 2001)
+    for name in ("ven ", "vb0 ", "vb1 ", "vb2 ", "vvctrl "):
+        source, model_source = [next(line for line in text.splitlines() if line.startswith(name)) for text in (ours, theirs)]
+        assert list(pwl_levels(source, times)) == pytest.approx(list(pwl_levels(model_source, times)))
+    assert [line for line in ours.splitlines() if line.startswith("tran")] == [f"tran {band_step([5]):.4e} 3.740000e-07 0 {band_step([5]):.4e}"]
+    with pytest.raises(ValueError):
+        model_band_points(8)
 
 
 def test_the_band_step_is_the_finest_of_the_model_decks_it_spans():

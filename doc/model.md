@@ -126,7 +126,7 @@ references, phases = model_runs.check_steps("model_parameters.txt", n=12, band=3
 
 It runs `tapro_forced_bench` under Icarus (or `simulator="verilator"`) with the codes held and vctrl and C0 preset. A first run with the pump off finds the first fb edge after 105 ns, and the reference's edge of cycle 0 leads it by `phase`. The reference runs from its first edge after 10 ns, and the pump is enabled a nanosecond before cycle 0. Each entry of `steps` moves fb minus the reference by its value from that cycle on, by moving the reference the other way, through `+steps=PATH` of `tapro_reference`. It returns the reference edges from cycle 0 and fb minus the reference at each, in seconds, with NaN for a cycle without an fb edge within half a period. `step_response` runs the earlier single phase step from the pump enable.
 
-The loop bench writes its own parameter file for this comparison. It measures the detector and pump at the chosen trim code, the pump's currents, the reference buffer's and fb's delays at N = 12 and the filter's admittances, and takes the chosen band's curve near lock from its own transistor runs of the whole loop's oscillator. The rest of that band's curve, the ring's start and the output delay come from its run of the chosen band through the vctrl grid. The other bands' curves, the taps and fb's duty at N = 8 and 10, which the comparison never reads, are the typical values above.
+The loop bench writes its own parameter file for this comparison. It measures the detector and pump at the chosen trim code, the pump's currents, the reference buffer's and fb's delays at N = 12 and the filter's admittances, and takes the chosen band's curve near lock from its own transistor runs of the whole loop's oscillator. The rest of that band's curve, the ring's start and the output delay come from its own copy of the oscillator run above, stopped at the end of the chosen band. The other bands' curves, the taps and fb's duty at N = 8 and 10, which the comparison never reads, are the typical values above.
 
 ## Results
 
