@@ -6,7 +6,6 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -82,10 +81,14 @@ def ring_frequency(setting, band, vctrl, name=None, start=SWEEP_FROM, stop=SWEEP
     return frequency(rises[rises > start])
 
 
-def two_at_a_time(jobs):
-    """Results of the calls in jobs, run two at a time, in order."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(lambda job: job(), jobs))
+def in_turn(jobs):
+    """Results of the calls in jobs, run one after another.
+
+    signoff already runs one bench on each core that it may use, so two runs of one bench side
+    by side put two simulations on one core. Eight copies of a detector deck on four cores each
+    took 1.18 times the CPU time of four copies on four cores.
+    """
+    return [job() for job in jobs]
 
 
 def measure_bands(block_setting):
@@ -150,7 +153,7 @@ def fit_oscillator(setting, values, band):
     trim, difference, estimate = table_presets(values, band)
     points = [estimate - FIT_SPAN, estimate, estimate + FIT_SPAN]
     jobs = [lambda vctrl=vctrl: ring_frequency(setting, band, vctrl) for vctrl in points]
-    *measured, lag = two_at_a_time([*jobs, lambda: measure_lag(setting, band, estimate)])
+    *measured, lag = in_turn([*jobs, lambda: measure_lag(setting, band, estimate)])
     fit = tuning.local_fit(points, measured, estimate)
     vctrl = tuning.fit_vctrl(fit, estimate, TARGET_HZ)
     if abs(vctrl - estimate) > FIT_SPAN:
@@ -321,7 +324,7 @@ def static_phase(setting, band, trim, start, first_fb, settled):
     give the trend at each, and the phase where the line through them has none.
     """
     trials = (settled, settled - STATIC_TRIAL)
-    runs = two_at_a_time([lambda k=k, phase=phase: check_run(setting, f"static{k}", "the check's flat cycles", band,
+    runs = in_turn([lambda k=k, phase=phase: check_run(setting, f"static{k}", "the check's flat cycles", band,
                                                              trim, start, first_fb - phase, 0, after=0)
                           for k, phase in enumerate(trials)])
     for k, run in enumerate(runs):
@@ -362,12 +365,12 @@ def pair_run(setting, corner, values, band, compared):
     where compared, the model against the check's steps."""
     band, trim, vctrl, model_vctrl, oscillator = fit_oscillator(setting, values, band)
 
-    # settling run, beside the near-lock measurement for the model
+    # settling run, then the near-lock measurement for the model
     jobs = [lambda: step_run(setting, "settling", "closed loop at N = 12, oscillator and dividers behavioural", band,
                              trim, vctrl, INITIAL_LEAD, SETTLE[corner], oscillator=oscillator, save=("v(xpll.zero)",))]
     if compared:
         jobs.append(lambda: near_lock_values(model_bench.Setting(), band, trim, vctrl))
-    results = two_at_a_time(jobs)
+    results = in_turn(jobs)
     waves, seconds, references, phases = results[0]
     print(f"settling_run_minutes = {seconds / 60:.1f}")
     reach = np.abs(waves["v(xpll.vctrl)"] - oscillator["centre"]).max()
@@ -387,7 +390,7 @@ def pair_run(setting, corner, values, band, compared):
     static = static_phase(setting, band, trim, start, first_fb, static)
     aligned = first_fb - static
     title = "the whole loop at N = 12 on transistors from lock, with a phase step"
-    checks = two_at_a_time([lambda name=name, sign=sign: check_run(setting, f"check_{name}", title, band, trim, start,
+    checks = in_turn([lambda name=name, sign=sign: check_run(setting, f"check_{name}", title, band, trim, start,
                                                                    aligned, sign)
                             for name, sign in (("lag", 1), ("lead", -1))])
     runs = dict(zip(("lag", "lead"), checks))
