@@ -90,7 +90,7 @@ def measure_oscillator(setting):
 
 
 def measure_blocks(setting):
-    """Every model parameter from eight short ngspice runs at the corner, two at a time.
+    """Every model parameter from six short ngspice runs at the corner, two at a time.
 
     The oscillator runs go first, because the detector's sweep holds vctrl at the lock voltage
     that their band curves give.

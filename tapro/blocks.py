@@ -442,59 +442,67 @@ def near_lock(phases, charges, static_charge, span=NEAR_SPAN):
     return centre, slope
 
 
-def _trim_pins(code):
-    """The pump's t0 to t2 pins at a trim code, as the nodes that hold them high or low."""
-    return " ".join("on" if bit else "off" for bit in bits(code))
+STATIC_DECK = "pump"
+# pins of the pump copy in the static deck that the control block sets, each on a DC source
+PUMP_PINS = ("pump_en", "up", "assist_up", "assist_dn", "t0", "t1", "t2")
+
+
+def _set_pins(code, pump_en=1, up=1, assist_up=0, assist_dn=0):
+    """alter lines that put the pump copy's pins at a trim code and the given logic levels."""
+    levels = dict(zip(PUMP_PINS, (pump_en, up, assist_up, assist_dn, *bits(code))))
+    return [f"alter v{pin} dc = {'high' if levels[pin] else 0}" for pin in PUMP_PINS]
 
 
 def static_decks(models, codes=CODES, assists=True):
     """Pump currents with the switches held, and the open pump's static currents, at each of
-    codes, as three decks by the name of their subfolder.
+    codes, as decks by the name of their subfolder.
 
-    The held copies sit at AVDD/2 in an operating point of their own, with the assist legs at
-    code 3 where assists is set. The open copies, both switches open and the assists off, sit
-    with vctrl and zero together on a level that a DC run sweeps over STATIC_V, one deck for
-    each state of pump_en. Every copy in a deck is solved again at each point of its sweep, and
-    one deck of all 26 copies took about twice the CPU time of these three decks run one after
-    another.
+    One copy of the pump is set through every case by alter, in one ngspice run. Held at AVDD/2
+    with the UP switch closed it gives Icp at each code, in an operating point of its own, and
+    with the assist legs on at code 3 where assists is set. Open, both switches open and the
+    assists off, it sits with vctrl and zero together on a level that a DC run sweeps over
+    STATIC_V, at each code with pump_en high and then low. Eight open copies in one matrix took
+    three times the CPU time of this deck, since ngspice solved them all again at every point
+    where one of them needed gmin stepping.
     """
     codes = tuple(codes)
     if not codes or any(code not in CODES for code in codes) or (assists and TRIM_CODE not in codes):
         raise ValueError(f"the static decks need trim codes from 0 to 7, with code {TRIM_CODE} for the assists")
-    head = [*models, "vavdd avdd 0 {vdd}", "von on 0 {dvdd}", "voff off 0 0"]
-    held, probes = ["* pump currents with the switches held", *head], []
+    lines = ["* pump currents, one copy held and then open at each trim code", *models,
+             "vavdd avdd 0 {vdd}", "ven en 0 {dvdd}",
+             *[f"v{pin} {pin} 0 0" for pin in PUMP_PINS],
+             "vlevel level 0 {vdd/2}",
+             "xpump avdd 0 en pump_en up 0 assist_up assist_dn t0 t1 t2 vctrl zero tapro_cp",
+             "* vctrl and zero each through its own ammeter from one level",
+             "vvctrl vctrl level 0", "vzero zero level 0"]
+    # Newton from the initial guess never converged on this pump, so each operating point goes
+    # straight to gmin stepping, and so does a sweep point that has not converged in 20
+    # iterations. That saved a quarter of the iterations with the currents unchanged within
+    # 1e-14 A or 1e-6, while source stepping instead moved them by 5e-6.
+    analyses = ["option noopiter itl2=20"]
+    # The logic high is a vector of the const plot, which every later plot sees. The held cases
+    # come first, while the level still stands at AVDD/2, and up is active low.
+    analyses += ["let high = @ven[dc]"]
     for code in codes:
-        held += [f"xup{code} avdd 0 on on off off off off {_trim_pins(code)} vup{code} zup{code} tapro_cp",
-                 f"vup{code} vup{code} 0 {{vdd/2}}", f"vzup{code} zup{code} 0 {{vdd/2}}"]
-        probes.append(f"i(vup{code})")
+        analyses += [*_set_pins(code, up=0), "op", f"wrdata held{code}.txt i(vvctrl) i(vzero)"]
     if assists:
-        # up is active low, so "on" holds the UP switch open
-        for name, pins in (("assistup", "on off on off"), ("assistdn", "on off off on")):
-            held += [f"x{name} avdd 0 on on {pins} {_trim_pins(TRIM_CODE)} v{name} z{name} tapro_cp",
-                     f"v{name} v{name} 0 {{vdd/2}}", f"vz{name} z{name} 0 {{vdd/2}}"]
-        probes += ["i(vzassistup)", "i(vzassistdn)"]
-    decks = {"held": "\n".join(held + _control(["op", "wrdata pump.txt " + " ".join(probes)])) + "\n"}
+        for name, legs in (("assist_up", (1, 0)), ("assist_dn", (0, 1))):
+            analyses += [*_set_pins(TRIM_CODE, 1, 1, *legs), "op", f"wrdata {name}.txt i(vvctrl) i(vzero)"]
     step = (STATIC_V[-1] - STATIC_V[0]) / (len(STATIC_V) - 1)
-    # the states are named after the node that drives pump_en
+    # the states are named after the level of pump_en
     for state in STATIC_STATES:
-        lines = [f"* open pumps with pump_en {'high' if state == 'on' else 'low'}, vctrl and zero each through "
-                 "its own ammeter from one swept level", *head, f"vlevel level 0 {STATIC_V[0]}"]
-        sweep = []
         for code in codes:
-            name = f"{state}{code}"
-            lines += [f"x{name} avdd 0 on {state} on off off off {_trim_pins(code)} v{name} z{name} tapro_cp",
-                      f"vv{name} v{name} level 0", f"vz{name} z{name} level 0"]
-            sweep += [f"i(vv{name})", f"i(vz{name})"]
-        lines += _control([f"dc vlevel {STATIC_V[0]} {STATIC_V[-1]} {step:.4f}", "wrdata static.txt " + " ".join(sweep)])
-        decks[state] = "\n".join(lines) + "\n"
-    return decks
+            analyses += [*_set_pins(code, pump_en=int(state == "on")),
+                         f"dc vlevel {STATIC_V[0]} {STATIC_V[-1]} {step:.4f}",
+                         f"wrdata {state}{code}.txt i(vvctrl) i(vzero)"]
+    return {STATIC_DECK: "\n".join(lines + _control(analyses)) + "\n"}
 
 
 def filter_deck(models, top_text):
     """The filter's admittances, and the taps' steps into it from 0 V to the mid tap, then low, then high.
 
-    The eleven held pumps of the static deck stay out of this deck. Its AC run would solve their
-    operating point again, and its transient would carry them for every step.
+    The pump of the static deck stays out of this deck. Its AC run would solve the pump's
+    operating point again, and its transient would carry it for every step.
     """
     hold = TAP_HOLD
     lines = ["* filter admittances and tap settling", *models, "vavdd avdd 0 {vdd}",
@@ -539,58 +547,55 @@ def read_row(path, names):
     return {name: values[name.lower()] for name in names}
 
 
-def static_currents(*paths, codes=CODES):
-    """Model entries of the open pump's static currents at each of codes from the static decks'
-    DC sweeps, each state of pump_en in one of the files."""
-    waves = {}
-    for path in paths:
-        sweep = read_wrdata(path)
-        if sweep["time"].size != STATIC_POINTS or not np.allclose(sweep["time"], STATIC_V, atol=1e-6):
-            raise WaveformError(f"{path} does not sweep vctrl over the {STATIC_POINTS} points of the static grid")
-        waves.update(sweep)
+def static_currents(folder, codes=CODES):
+    """Model entries of the open pump's static currents at each of codes from the static deck's
+    DC sweeps, one file for each state of pump_en and code."""
+    folder = Path(folder)
     values = {f"static_v_{k}": float(volts) for k, volts in enumerate(STATIC_V)}
     for state in STATIC_STATES:
         for code in codes:
-            for node, probe in (("vctrl", "vv"), ("zero", "vz")):
-                column = f"i({probe}{state}{code})"
-                if column not in waves:
-                    raise WaveformError(f"no static sweep has the column {column}")
+            path = folder / f"{state}{code}.txt"
+            sweep = read_wrdata(path, ["i(vvctrl)", "i(vzero)"])
+            if sweep["time"].size != STATIC_POINTS or not np.allclose(sweep["time"], STATIC_V, atol=1e-6):
+                raise WaveformError(f"{path} does not sweep vctrl over the {STATIC_POINTS} points of the static grid")
+            for node in ("vctrl", "zero"):
                 values.update({f"static_{node}_{state}_a_{code}_{k}": float(current)
-                               for k, current in enumerate(waves[column])})
+                               for k, current in enumerate(sweep[f"i(v{node})"])})
     return values
 
 
-def pump_currents(row, static, vdd, codes=CODES):
-    """Icp at each of codes from the held pump copies.
+def pump_currents(held, static, vdd, codes=CODES):
+    """Icp at each of codes from the pump held at AVDD/2, held being its current into vctrl by code.
 
-    Each held copy at AVDD/2 carries the open pump's static current beside its switched one, so
-    the static current at AVDD/2 is taken out, as the model adds it back. Currents into the
-    vctrl source are positive when the pump charges the node.
+    The held pump carries the open pump's static current beside its switched one, so the static
+    current at AVDD/2 is taken out, as the model adds it back. Currents into the vctrl source are
+    positive when the pump charges the node.
     """
-    icp = [row[f"i(vup{code})"] - static_current(static, code, vdd / 2)[0] for code in codes]
+    icp = [held[code] - static_current(static, code, vdd / 2)[0] for code in codes]
     order = np.argsort(codes)
     if any(not value > 0 for value in icp) or np.any(np.diff(np.array(icp)[order]) <= 0):
         raise WaveformError("Icp does not rise with the trim code")
     return icp
 
 
-def assist_currents(row, static, vdd):
-    """The assist legs' currents at code 3 into zero, up and down, from the held copies."""
+def assist_currents(up, down, static, vdd):
+    """The assist legs' currents at code 3 into zero, up and down, from the held pump's current
+    into zero with each leg on."""
     zero = static_current(static, TRIM_CODE, vdd / 2)[1]
-    return row["i(vzassistup)"] - zero, zero - row["i(vzassistdn)"]
+    return up - zero, zero - down
 
 
 def pump_values(folder, vdd, codes=CODES, assists=True):
-    """Model entries of the pump from the static decks' folders under folder: the open pump's
+    """Model entries of the pump from the static deck's folder under folder: the open pump's
     static tables and Icp at each of codes, and the assist ratio at code 3 where assists is set."""
-    folder = Path(folder)
-    values = static_currents(*(folder / state / "static.txt" for state in STATIC_STATES), codes=codes)
-    names = [f"i(vup{code})" for code in codes] + (["i(vzassistup)", "i(vzassistdn)"] if assists else [])
-    row = read_row(folder / "held/pump.txt", names)
-    icp = pump_currents(row, values, vdd, codes)
+    folder = Path(folder) / STATIC_DECK
+    values = static_currents(folder, codes)
+    held = {code: read_row(folder / f"held{code}.txt", ["i(vvctrl)"])["i(vvctrl)"] for code in codes}
+    icp = pump_currents(held, values, vdd, codes)
     values.update({f"icp_a_{code}": current for code, current in zip(codes, icp)})
     if assists:
-        assist_up, assist_dn = assist_currents(row, values, vdd)
+        legs = [read_row(folder / f"{name}.txt", ["i(vzero)"])["i(vzero)"] for name in ("assist_up", "assist_dn")]
+        assist_up, assist_dn = assist_currents(*legs, values, vdd)
         values["assist_ratio"] = (assist_up + assist_dn) / 2 / values[f"icp_a_{TRIM_CODE}"]
     return values
 

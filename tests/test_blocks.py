@@ -52,29 +52,41 @@ def flat_static(into_vctrl, into_zero):
 
 
 def test_pump_currents_take_the_static_current_out():
-    row = {f"i(vup{code})": (6 + code) * 1.4e-6 - 0.05e-6 for code in range(8)}
-    row |= {"i(vzassistup)": 50e-6 + 0.01e-6, "i(vzassistdn)": -48e-6 + 0.01e-6}
-    icp = blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2)
+    held = {code: (6 + code) * 1.4e-6 - 0.05e-6 for code in range(8)}
+    icp = blocks.pump_currents(held, flat_static(-0.05e-6, 0.01e-6), 1.2)
     assert icp[3] == pytest.approx(9 * 1.4e-6, rel=1e-6)
-    assert blocks.assist_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2) == pytest.approx((50e-6, 48e-6), rel=1e-6)
+    assert blocks.assist_currents(50e-6 + 0.01e-6, -48e-6 + 0.01e-6, flat_static(-0.05e-6, 0.01e-6),
+                                  1.2) == pytest.approx((50e-6, 48e-6), rel=1e-6)
     # a static current of the wrong sign moves Icp by twice its size
-    icp = blocks.pump_currents(row, flat_static(0.05e-6, 0.01e-6), 1.2)
+    icp = blocks.pump_currents(held, flat_static(0.05e-6, 0.01e-6), 1.2)
     assert icp[3] == pytest.approx(9 * 1.4e-6 - 0.1e-6, rel=1e-6)
     # two codes, given in either order
-    assert blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2, (5, 3)) == pytest.approx(
+    assert blocks.pump_currents(held, flat_static(-0.05e-6, 0.01e-6), 1.2, (5, 3)) == pytest.approx(
         [11 * 1.4e-6, 9 * 1.4e-6], rel=1e-6)
-    row["i(vup5)"], row["i(vup6)"] = row["i(vup6)"], row["i(vup5)"]
+    held[5], held[6] = held[6], held[5]
     with pytest.raises(WaveformError):
-        blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2)
+        blocks.pump_currents(held, flat_static(-0.05e-6, 0.01e-6), 1.2)
     with pytest.raises(WaveformError):
-        blocks.pump_currents(row, flat_static(-0.05e-6, 0.01e-6), 1.2, (6, 5))
+        blocks.pump_currents(held, flat_static(-0.05e-6, 0.01e-6), 1.2, (6, 5))
 
 
 CASES = Path(__file__).parent / "cases"
 
 
-def test_static_currents_of_a_sweep():
-    values = blocks.static_currents(CASES / "static_sweep.txt")
+def split_sweep(folder):
+    """The static sweep case written as the static deck's files, one for each state and code."""
+    lines = [line.split() for line in (CASES / "static_sweep.txt").read_text().splitlines() if line.strip()]
+    folder.mkdir(parents=True, exist_ok=True)
+    for state in STATIC_STATES:
+        for code in range(8):
+            keep = [0, lines[0].index(f"i(vv{state}{code})"), lines[0].index(f"i(vz{state}{code})")]
+            rows = [["v-sweep", "i(vvctrl)", "i(vzero)"]] + [[line[k] for k in keep] for line in lines[1:]]
+            (folder / f"{state}{code}.txt").write_text("\n".join(" ".join(row) for row in rows) + "\n")
+
+
+def test_static_currents_of_a_sweep(tmp_path):
+    split_sweep(tmp_path)
+    values = blocks.static_currents(tmp_path)
     assert [values[f"static_v_{k}"] for k in range(len(STATIC_V))] == pytest.approx(STATIC_V)
     # the case holds -(code + 1) nA into vctrl with pump_en high and +(code + 1) nA with it low,
     # and k pA into zero, so each table and each point can be told apart
@@ -86,61 +98,62 @@ def test_static_currents_of_a_sweep():
 
 
 def test_static_currents_refuse_a_missing_column_a_short_sweep_or_a_missing_file(tmp_path):
-    lines = (CASES / "static_sweep.txt").read_text().splitlines()
-    (tmp_path / "column.txt").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
-    with pytest.raises(WaveformError):
-        blocks.static_currents(tmp_path / "column.txt")
-    (tmp_path / "short.txt").write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(WaveformError):
-        blocks.static_currents(tmp_path / "short.txt")
-    with pytest.raises(WaveformError):
-        blocks.static_currents(tmp_path / "absent.txt")
-
-
-def split_sweep(folder):
-    """The static sweep case written as the two decks' files, one state of pump_en in each."""
-    lines = [line.split() for line in (CASES / "static_sweep.txt").read_text().splitlines() if line.strip()]
-    for state in STATIC_STATES:
-        keep = [0] + [k for k, name in enumerate(lines[0]) if name.startswith((f"i(vv{state}", f"i(vz{state}"))]
-        (folder / state).mkdir(parents=True)
-        (folder / state / "static.txt").write_text("\n".join(" ".join(line[k] for k in keep) for line in lines) + "\n")
-
-
-def test_static_currents_join_the_states_from_two_files(tmp_path):
     split_sweep(tmp_path)
-    values = blocks.static_currents(tmp_path / "on/static.txt", tmp_path / "off/static.txt")
-    assert values == blocks.static_currents(CASES / "static_sweep.txt")
+    path = tmp_path / "off6.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
     with pytest.raises(WaveformError):
-        blocks.static_currents(tmp_path / "on/static.txt")
+        blocks.static_currents(tmp_path)
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(WaveformError):
+        blocks.static_currents(tmp_path)
+    path.write_text("\n".join(lines[:-1] + [lines[-1].replace("e-01", "e-00", 1)]) + "\n")
+    with pytest.raises(WaveformError):
+        blocks.static_currents(tmp_path)
+    path.unlink()
+    with pytest.raises(WaveformError):
+        blocks.static_currents(tmp_path)
+    # a file of another code is not missed when only the codes that are there are asked for
+    assert "static_vctrl_on_a_6_0" not in blocks.static_currents(tmp_path, (3, 5))
 
 
-def test_pump_values_read_the_three_static_folders(tmp_path):
-    split_sweep(tmp_path)
-    static = blocks.static_currents(CASES / "static_sweep.txt")
+def write_held(folder, currents):
+    """Files of the held cases by name, each with its current into vctrl and into zero."""
+    for name, (into_vctrl, into_zero) in currents.items():
+        (folder / f"{name}.txt").write_text("i(vvctrl) i(vzero)\n" + f"{into_vctrl:.9e} {into_zero:.9e}\n")
+
+
+def test_pump_values_read_the_static_folder(tmp_path):
+    split_sweep(tmp_path / blocks.STATIC_DECK)
+    static = blocks.static_currents(tmp_path / blocks.STATIC_DECK)
     drawn = [model_parameters.static_current(static, code, 0.6)[0] for code in range(8)]
     zero = model_parameters.static_current(static, blocks.TRIM_CODE, 0.6)[1]
-    names = [f"i(vup{code})" for code in range(8)] + ["i(vzassistup)", "i(vzassistdn)"]
-    row = [(6 + code) * 1.4e-6 + drawn[code] for code in range(8)] + [50e-6 + zero, zero - 48e-6]
-    (tmp_path / "held").mkdir()
-    (tmp_path / "held/pump.txt").write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in row) + "\n")
+    held = {f"held{code}": ((6 + code) * 1.4e-6 + drawn[code], 0.0) for code in range(8)}
+    held |= {"assist_up": (0.0, 50e-6 + zero), "assist_dn": (0.0, zero - 48e-6)}
+    write_held(tmp_path / blocks.STATIC_DECK, held)
     values = blocks.pump_values(tmp_path, 1.2)
     assert values["icp_a_3"] == pytest.approx(9 * 1.4e-6, rel=1e-6)
+    assert values["icp_a_7"] == pytest.approx(13 * 1.4e-6, rel=1e-6)
     assert values["assist_ratio"] == pytest.approx(49e-6 / (9 * 1.4e-6), rel=1e-6)
     assert values["static_vctrl_on_a_5_0"] == static["static_vctrl_on_a_5_0"]
     assert values["static_vctrl_off_a_5_0"] == static["static_vctrl_off_a_5_0"]
-    (tmp_path / "held/pump.txt").unlink()
+    assert set(values) == {name for name in model_parameters.names()
+                           if name.startswith(("static_", "icp_a_", "assist_ratio"))}
+    (tmp_path / blocks.STATIC_DECK / "assist_dn.txt").unlink()
     with pytest.raises(WaveformError):
         blocks.pump_values(tmp_path, 1.2)
+    (tmp_path / blocks.STATIC_DECK / "held4.txt").write_text("i(vvctrl) i(vzero)\n1.2e-05 x\n")
+    with pytest.raises(WaveformError):
+        blocks.pump_values(tmp_path, 1.2, assists=False)
 
 
 def test_pump_values_of_two_codes_without_the_assists(tmp_path):
-    split_sweep(tmp_path)
-    static = blocks.static_currents(CASES / "static_sweep.txt")
+    split_sweep(tmp_path / blocks.STATIC_DECK)
+    static = blocks.static_currents(tmp_path / blocks.STATIC_DECK)
     codes = (6, 3)
     drawn = {code: model_parameters.static_current(static, code, 0.6)[0] for code in codes}
-    (tmp_path / "held").mkdir()
-    (tmp_path / "held/pump.txt").write_text(" ".join(f"i(vup{code})" for code in codes) + "\n" +
-                                            " ".join(f"{(6 + code) * 1.4e-6 + drawn[code]:.9e}" for code in codes) + "\n")
+    write_held(tmp_path / blocks.STATIC_DECK, {f"held{code}": ((6 + code) * 1.4e-6 + drawn[code], 0.0)
+                                               for code in codes})
     values = blocks.pump_values(tmp_path, 1.2, codes, assists=False)
     assert values["icp_a_6"] == pytest.approx(12 * 1.4e-6, rel=1e-6)
     assert values["icp_a_3"] == pytest.approx(9 * 1.4e-6, rel=1e-6)
@@ -150,28 +163,58 @@ def test_pump_values_of_two_codes_without_the_assists(tmp_path):
         blocks.pump_values(tmp_path, 1.2, codes)
 
 
-def test_the_static_decks_hold_every_code_and_sweep_it_in_both_states():
+def control_block(deck):
+    return deck[deck.index(".control"):].splitlines()
+
+
+def test_the_static_deck_holds_and_sweeps_one_pump_at_every_code():
     decks = blocks.static_decks([".include models.spice"])
-    assert sorted(decks) == sorted(("held", *STATIC_STATES))
+    assert list(decks) == [blocks.STATIC_DECK]
+    deck = decks[blocks.STATIC_DECK]
+    # one pump, en high, dn tied low, and every other pin on a source that alter sets
+    pumps = [line for line in deck.splitlines() if line.endswith("tapro_cp")]
+    assert pumps == ["xpump avdd 0 en pump_en up 0 assist_up assist_dn t0 t1 t2 vctrl zero tapro_cp"]
+    assert "vlevel level 0 {vdd/2}" in deck and "reset" not in deck
+    control = control_block(deck)
+    runs = [k for k, line in enumerate(control) if line in ("op", "run") or line.startswith("dc ")]
+    assert len(runs) == 8 + 2 + 2 * 8
+
+    def pins_before(run):
+        pins = {}
+        for line in control[:run]:
+            if line.startswith("alter "):
+                pins[line.split()[1][1:]] = line.split()[-1]
+        return pins
+
+    def written(run):
+        assert control[run + 1].startswith("wrdata ")
+        return control[run + 1].split()[1]
+
+    held = {written(run): pins_before(run) for run in runs if control[run] == "op"}
     for code in range(8):
-        pins = " ".join("on" if code >> k & 1 else "off" for k in range(3))
-        # en and pump_en high, UP (active low) and DN closed
-        assert f"xup{code} avdd 0 on on off off off off {pins} vup{code} zup{code} tapro_cp" in decks["held"]
-    assert "\nop\n" in decks["held"] and "dc vlevel" not in decks["held"] and "xon0 " not in decks["held"]
+        pins = held[f"held{code}.txt"]
+        # pump_en high and UP (active low) closed
+        assert (pins["pump_en"], pins["up"], pins["assist_up"], pins["assist_dn"]) == ("high", "0", "0", "0")
+        assert [pins[f"t{k}"] for k in range(3)] == ["high" if code >> k & 1 else "0" for k in range(3)]
+    for name, legs in (("assist_up", ("high", "0")), ("assist_dn", ("0", "high"))):
+        pins = held[f"{name}.txt"]
+        assert (pins["up"], pins["assist_up"], pins["assist_dn"]) == ("high", *legs)
+        assert [pins[f"t{k}"] for k in range(3)] == ["high", "high", "0"]
+    swept = {written(run): pins_before(run) for run in runs if control[run].startswith("dc ")}
+    assert all(control[run] == "dc vlevel 0.25 0.95 0.0500" for run in runs if control[run].startswith("dc "))
     for state in STATIC_STATES:
-        other = "off" if state == "on" else "on"
         for code in range(8):
-            pins = " ".join("on" if code >> k & 1 else "off" for k in range(3))
-            # en high, pump_en in its state, UP (active low) and DN open, assists off
-            line = f"x{state}{code} avdd 0 on {state} on off off off {pins} v{state}{code} z{state}{code} tapro_cp"
-            assert line in decks[state]
-            assert f"x{other}{code} " not in decks[state]
-        assert "dc vlevel 0.25 0.95 0.0500" in decks[state]
-    # the loop's decks, at its trim code and code 3 with no assists
-    decks = blocks.static_decks([".include models.spice"], (6, 3), assists=False)
-    for name in decks:
-        assert sorted(line.split()[0] for line in decks[name].splitlines() if line.endswith("tapro_cp")) == sorted(
-            f"x{'up' if name == 'held' else name}{code}" for code in (6, 3))
+            pins = swept[f"{state}{code}.txt"]
+            # both switches open, assists off, pump_en in its state
+            assert pins["pump_en"] == ("high" if state == "on" else "0")
+            assert (pins["up"], pins["assist_up"], pins["assist_dn"]) == ("high", "0", "0")
+            assert [pins[f"t{k}"] for k in range(3)] == ["high" if code >> k & 1 else "0" for k in range(3)]
+    # the held cases run before any sweep has moved the level from AVDD/2
+    assert max(run for run in runs if control[run] == "op") < min(run for run in runs if control[run] != "op")
+    # the loop's deck, at its trim code and code 3 with no assists
+    control = control_block(blocks.static_decks([".include models.spice"], (6, 3), assists=False)[blocks.STATIC_DECK])
+    assert sorted(line.split()[1] for line in control if line.startswith("wrdata ")) == sorted(
+        ["held6.txt", "held3.txt", "on6.txt", "on3.txt", "off6.txt", "off3.txt"])
     with pytest.raises(ValueError):
         blocks.static_decks([".include models.spice"], (6, 5))
     with pytest.raises(ValueError):

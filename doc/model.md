@@ -50,7 +50,7 @@ The model counts each of these as a violation and reports it with `$error`.
 | oscillator, two runs | tapro_bias, tapro_bands and tapro_ring from their extraction, and tapro_buffer with div2 as load, every band stepped through the seven vctrl points, the ring's start after en and the buffer's delay |
 | detector | tapro_refbuf on the reference and a copy on fb driving tapro_pfd and tapro_cp at trim 3, pump_en high so the static currents flow as near lock, vctrl and zero held at the lock voltage. fb steps from 400 ps early to 500 ps late, 10 ps apart from 0 to +180 ps, and each phase is held for two cycles |
 | timing | tapro_refbuf's delays, and fb's delays and duty from ph4 through the buffer, div2 and div456 at N = 8, 10 and 12 |
-| static | Icp at each code and the assist legs from pump copies held at AVDD/2, and in the same DC run the open pump's static currents into vctrl and zero at every code, with pump_en high and low, over 0.25 to 0.95 V |
+| static | Icp at each code and the assist legs from one pump held at AVDD/2, and then the open pump's static currents into vctrl and zero at every code, with pump_en high and low, over 0.25 to 0.95 V |
 | filter | R1, C0 and C2 from two admittances at 10 MHz, and the taps' steps from 0 V to the mid tap, then low, then high |
 
 The oscillator runs go first, because the detector run holds vctrl at the lock voltage of N = 12 in the band that the calibration picks, read from their curves. Only the second cycle of each phase enters the detector's figures, so that each measured cycle follows one of the same phase, as it does in lock. From that run the bench takes the detector's set and clear delays from pulses of 100 ps or more, the pump's line of charge against pulse width over 20 to 400 ps on each side, from cycles in which the other switch stays open, and the table of 32 phases and charges. The loop parks where the table's charge rises through the charge that the static currents draw over one period at the lock voltage, and the near-lock gain is the slope of a line through the table's points within 15 ps of there, the tones' amplitude.
@@ -86,7 +86,7 @@ The margin row takes the loop's phase at the model's measured crossover with the
 
 With both switches open the pump still moves a current into vctrl and into zero. With pump_en high most of it over the middle of the range is the DN bleed, about Icp/125 drawn from vctrl. Near the ends of the range the open output devices add their own current. Each output's source is clamped to its own gate line while its switch is open, so the device conducts backwards once its drain lies below vbn on the DN side or above vbpu on the UP side, and the assist legs on zero do the same four times over. With pump_en low the bleed is off and only this conduction is left. The loop parks where each cycle's pulse returns the charge that the static currents draw in that cycle, so the static current at the lock voltage sets the static phase error. The lock voltage can lie anywhere from 0.3 to 0.9 V after a temperature swing, so the model carries the current over the whole range.
 
-The static runs hold a copy of the pump at every trim code, with pump_en high in one deck and low in another, both switches open and the assists off. Each deck sweeps vctrl and zero together from 0.25 to 0.95 V in 50 mV steps in one DC run, and each node has its own ammeter, so the currents into vctrl and into zero are read apart. The copies held at AVDD/2 for Icp and the assist legs take an operating point in a third deck. Their static share at AVDD/2, interpolated in the tables, is taken out of them, since the model adds it back.
+The static run holds one copy of the pump, whose trim, pump_en, UP and assist pins sit on DC sources that `alter` sets before each analysis, with no reset between them. Held at AVDD/2 with the UP switch closed, the copy gives Icp at each trim code in an operating point, and with one assist leg on at code 3 that leg's current into zero. Then, with both switches open and the assists off, it sweeps vctrl and zero together from 0.25 to 0.95 V in 50 mV steps at each code, with pump_en high and then low. Each node has its own ammeter, so the currents into vctrl and into zero are read apart. The held copy's static share at AVDD/2, interpolated in the tables, is taken out of Icp and the assist legs, since the model adds it back.
 
 The currents are measured at every code, not at code 3 scaled by Icp. The backwards conduction sets in where vctrl crosses a bias line, and vbn and vbpu move with the code, so the current grows far faster than Icp from code to code. At ss and 0.30 V the current into the filter with pump_en high is +87 nA at code 0 and +1325 nA at code 7, while Icp only doubles from 7.5 to 15.8 uA.
 
