@@ -477,9 +477,12 @@ def static_decks(models, codes=CODES, assists=True):
              "vvctrl vctrl level 0", "vzero zero level 0"]
     # Newton from the initial guess never converged on this pump, so each operating point goes
     # straight to gmin stepping, and so does a sweep point that has not converged in 20
-    # iterations. That saved a quarter of the iterations with the currents unchanged within
-    # 1e-14 A or 1e-6, while source stepping instead moved them by 5e-6.
-    analyses = ["option noopiter itl2=20"]
+    # iterations, which saved a quarter of the iterations. Alone in its matrix the copy stops
+    # iterating sooner than eight copies did, and at ss its currents with pump_en low then lay
+    # up to 0.3 pA from theirs. The tighter tolerances bring them within 0.02 pA for a few
+    # percent more iterations. Source stepping instead of gmin stepping moved the currents by
+    # 5e-6 of their size, and reltol 1e-6 left ngspice without a solution at some points.
+    analyses = ["option noopiter itl2=20 reltol=1e-5 vntol=1e-8 abstol=1e-14"]
     # The logic high is a vector of the const plot, which every later plot sees. The held cases
     # come first, while the level still stands at AVDD/2, and up is active low.
     analyses += ["let high = @ven[dc]"]
