@@ -461,9 +461,9 @@ def static_decks(models, codes=CODES, assists=True):
     with the UP switch closed it gives Icp at each code, in an operating point of its own, and
     with the assist legs on at code 3 where assists is set. Open, both switches open and the
     assists off, it sits with vctrl and zero together on a level that a DC run sweeps over
-    STATIC_V, at each code with pump_en high and then low. Eight open copies in one matrix took
-    three times the CPU time of this deck, since ngspice solved them all again at every point
-    where one of them needed gmin stepping.
+    STATIC_V, at each code with pump_en high and then low. The three decks of ten and eight
+    copies that this run replaced took about six times its CPU time, since ngspice solved every
+    copy again at each point where one of them needed gmin stepping.
     """
     codes = tuple(codes)
     if not codes or any(code not in CODES for code in codes) or (assists and TRIM_CODE not in codes):
@@ -481,7 +481,8 @@ def static_decks(models, codes=CODES, assists=True):
     # iterating sooner than eight copies did, and at ss its currents with pump_en low then lay
     # up to 0.3 pA from theirs. The tighter tolerances bring them within 0.02 pA for a few
     # percent more iterations. Source stepping instead of gmin stepping moved the currents by
-    # 5e-6 of their size, and reltol 1e-6 left ngspice without a solution at some points.
+    # 5e-6 of their size, and tolerances ten times tighter still left ngspice without a
+    # solution at some points.
     analyses = ["option noopiter itl2=20 reltol=1e-5 vntol=1e-8 abstol=1e-14"]
     # The logic high is a vector of the const plot, which every later plot sees. The held cases
     # come first, while the level still stands at AVDD/2, and up is active low.

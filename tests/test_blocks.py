@@ -176,6 +176,11 @@ def test_the_static_deck_holds_and_sweeps_one_pump_at_every_code():
     assert pumps == ["xpump avdd 0 en pump_en up 0 assist_up assist_dn t0 t1 t2 vctrl zero tapro_cp"]
     assert "vlevel level 0 {vdd/2}" in deck and "reset" not in deck
     control = control_block(deck)
+    # tolerances only at or below ngspice's defaults
+    options = dict(word.split("=") for line in control if line.startswith("option ")
+                   for word in line.split()[1:] if "=" in word)
+    for name, default in (("reltol", 1e-3), ("vntol", 1e-6), ("abstol", 1e-12)):
+        assert float(options.get(name, default)) <= default
     runs = [k for k, line in enumerate(control) if line in ("op", "run") or line.startswith("dc ")]
     assert len(runs) == 8 + 2 + 2 * 8
 

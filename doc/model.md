@@ -189,7 +189,15 @@ The row `model_static_phase_error` is met at tt and ff and missed at ss, at 0.3 
 | ss | 6.76 | 0.23 | 4.53 |
 | ff | 6.60 | 0.22 | 4.44 |
 
-Since the open outputs rest on their followers, the pump takes far longer to converge. One deck of all 26 copies took 7.0 CPU minutes at tt, where the held, high and low decks took 0.4, 1.6 and 1.5 minutes, each run alone on the bench's tt header on a machine shared with other runs. Every copy in a deck is solved again at each point of its sweep, which is why the copies are kept in three decks.
+Since the open outputs rest on their followers, the pump takes far longer to converge, and Newton's method from the initial guess never converges on it at all, so every operating point ends in gmin stepping. ngspice solves every copy in a matrix again at each point where one of them needs that, which is why the static run holds a single copy and sets it through the codes and states with `alter`. Alone in its matrix the copy stops iterating sooner than a copy among eight, so the run tightens reltol to 1e-5, vntol to 1e-8 V and abstol to 1e-14 A, and its currents then lie within 0.02 pA or 1e-6 of the eight copies' at every code, state and level.
+
+| Corner | three decks of ten and eight copies | one copy | its iterations |
+|---|---|---|---|
+| tt | 199 s | 34 s | 25,719 |
+| ss | 148 s | 22 s | 16,916 |
+| ff | 179 s | 48 s | 30,930 |
+
+These are CPU seconds of runs made one after another on the bench's headers, on a machine shared with other runs. The timing run keeps its fixed step of 20 ps. Against a run with a fixed step of 5 ps, the step left to the truncation error with trtol at 1 came no cheaper, and under default trtol it was cheaper but moved fb's delays by up to 43 ps.
 
 ### Fault
 
