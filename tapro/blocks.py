@@ -462,7 +462,7 @@ def static_decks(models, codes=CODES, assists=True):
     with the assist legs on at code 3 where assists is set. Open, both switches open and the
     assists off, it sits with vctrl and zero together on a level that a DC run sweeps over
     STATIC_V, at each code with pump_en high and then low. The three decks of ten and eight
-    copies that this run replaced took about six times its CPU time, since ngspice solved every
+    copies that this run replaced took four to eight times its CPU time, since ngspice solved every
     copy again at each point where one of them needed gmin stepping.
     """
     codes = tuple(codes)

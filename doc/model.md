@@ -193,11 +193,11 @@ Since the open outputs rest on their followers, the pump takes far longer to con
 
 | Corner | three decks of ten and eight copies | one copy | its iterations |
 |---|---|---|---|
-| tt | 199 s | 34 s | 25,719 |
-| ss | 148 s | 22 s | 16,916 |
-| ff | 179 s | 48 s | 30,930 |
+| tt | 160 s | 25 s | 25,719 |
+| ss | 131 s | 17 s | 16,916 |
+| ff | 172 s | 41 s | 30,930 |
 
-These are CPU seconds of runs made one after another on the bench's headers, on a machine shared with other runs. The timing run keeps its fixed step of 20 ps. Against a run with a fixed step of 5 ps, the step left to the truncation error with trtol at 1 came no cheaper, and under default trtol it was cheaper but moved fb's delays by up to 43 ps.
+These are CPU seconds of runs made one after another on the bench's headers on commit 43ef7da and after it, on a machine shared with other runs. The timing run keeps its fixed step of 20 ps. Against a run with a fixed step of 5 ps, the step left to the truncation error with trtol at 1 came no cheaper, and under default trtol it was cheaper but moved fb's delays by up to 43 ps.
 
 ### Fault
 
