@@ -433,10 +433,10 @@ class TimingAtTwelve(blocks.Timing):
 
 
 def near_lock_values(block_setting, band, trim, held):
-    """The model's entries that the forced comparison uses near lock, from six short runs one
+    """The model's entries that the forced comparison uses near lock, from four short runs one
     after another: the detector and pump at the chosen trim code with vctrl held at the lock
-    voltage, the pump's currents at that code and at code 3 in three decks, fb's and the
-    reference buffer's delays at N = 12, and the filter.
+    voltage, the pump's currents at that code and at code 3 in one deck, fb's and the reference
+    buffer's delays at N = 12, and the filter.
 
     The comparison reads the pump's Icp and static tables at the chosen code alone, with Icp at
     code 3 for the detector table's scale, and never the assist legs. The other codes' entries

@@ -5,7 +5,6 @@ import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -63,9 +62,12 @@ def spice(folder, text):
 
 
 def run_decks(setting, decks):
-    """Run the decks, two at a time; each deck's folder by name."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(zip(decks, pool.map(lambda name: spice(setting.folder / name, decks[name]), decks)))
+    """Run the decks one after another; each deck's folder by name.
+
+    signoff already runs one bench on each core that it may use, so two decks side by side would
+    put two simulations on one core, and each would take more CPU time (see benches/loop.py).
+    """
+    return {name: spice(setting.folder / name, text) for name, text in decks.items()}
 
 
 def measure_oscillator(setting):
@@ -90,7 +92,7 @@ def measure_oscillator(setting):
 
 
 def measure_blocks(setting):
-    """Every model parameter from six short ngspice runs at the corner, two at a time.
+    """Every model parameter from six short ngspice runs at the corner, one after another.
 
     The oscillator runs go first, because the detector's sweep holds vctrl at the lock voltage
     that their band curves give.

@@ -43,7 +43,7 @@ The model counts each of these as a violation and reports it with `$error`.
 | `model/tapro_model_bench.sv` | tapro_model from reset: N is written, enable rises, and the reference may carry tones after a clean lead |
 | `model/tapro_reference.sv` | the reference source of both, with sinusoidal phase modulation read as segments from a file |
 
-`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in six ngspice runs, two at a time, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. Four more ngspice runs then feed the jitter estimate (see Jitter below). The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
+`tapro/model_runs.py` builds and runs them under either simulator. The model bench of sign-off, `benches/model.py`, measures every leaf at the corner in six ngspice runs, one after another, writes `model_parameters.txt` in its run folder, and runs `tapro_model` at N = 8, 10 and 12 under Icarus and Verilator. Four more ngspice runs then feed the jitter estimate (see Jitter below). The two simulators must agree within 1% in bandwidth, crossover and lock time, within 0.5 degrees in margin, and exactly in the chosen band and trim, or the bench fails.
 
 | Run | What it measures |
 |---|---|
