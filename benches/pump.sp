@@ -91,7 +91,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* pulse runs
+* pulse runs, keeping only the vectors that the figures read
+save v(ref) v(fb) v(up) v(dn) v(pumpen) i(vmeter)
 tran 1p 924n 0 20p
 wrdata pulses.txt v(ref) v(fb) v(up) v(dn) v(pumpen) i(vmeter)
 
@@ -99,6 +100,11 @@ wrdata pulses.txt v(ref) v(fb) v(up) v(dn) v(pumpen) i(vmeter)
 alterparam pulses=0
 reset
 setplot const
+delete all
+
+* Every sweep starts from a fresh operating point. Its first Newton attempt always failed and
+* took 100 iterations before gmin stepping found the point, so gmin stepping starts at once.
+option noopiter
 
 * Sources of each side as fractions of the supply. Side 0 and 1 turn the up or dn switch on,
 * 2 leaves only the bleed, 3 and 4 turn an assist leg on with pump_en low, and 5 leaves every
