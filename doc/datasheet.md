@@ -1,6 +1,6 @@
 # Tapro datasheet
 
-Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit 0f15968. The ring, band legs and bias are Magic's extraction of their drawn layout, capacitance only, with each device's identical fingers folded into one. The other circuits are schematics with junction areas and estimated wire loads. The model bench's loop figures come from the real-number model built on those blocks as measured at each corner. The loop bench's lock, static phase error, spur and ripple figures come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the transistor ring, and its fb counts, correction and power from ten reference cycles of the whole loop on transistors. This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
+Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit 8db80fd. The ring, band legs and bias are Magic's extraction of their drawn layout, capacitance only, with each device's identical fingers folded into one. The other circuits are schematics with junction areas and estimated wire loads. The model bench's loop figures come from the real-number model built on those blocks as measured at each corner. The loop bench's lock, static phase error, spur and ripple figures come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the transistor ring, and its fb counts, correction and power from ten reference cycles of the whole loop on transistors. This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
 
 ## Rows of the specification
 
@@ -142,9 +142,9 @@ Every figure here comes from one whole run of `signoff run signoff/tapro.toml` o
 | div456_duty_n12 | tt | 50.62 | % |
 | div456_duty_n12 | ss | 50.76 | % |
 | div456_duty_n12 | ff | 50.37 | % |
-| taps_settle | tt | 0.09268 | mV |
-| taps_settle | ss | 0.709 | mV |
-| taps_settle | ff | 0.00531 | mV |
+| taps_settle | tt | 0.09219 | mV |
+| taps_settle | ss | 0.708 | mV |
+| taps_settle | ff | 0.004852 | mV |
 | bandwidth_n8 | tt | 1.928 | MHz |
 | bandwidth_n8 | ss | 2.712 | MHz |
 | bandwidth_n8 | ff | 1.6086 | MHz |
@@ -200,7 +200,7 @@ Every figure here comes from one whole run of `signoff run signoff/tapro.toml` o
 | model_static_phase_error | ff | 175.48 | ps |
 | model_static_phase_error | ff | 176.22 | ps |
 | model_static_phase_error | ff | 176.83 | ps |
-| model_static_phase_error | ff | 177.33 | ps |
+| model_static_phase_error | ff | 177.34 | ps |
 | model_static_phase_error | ff | 177.77 | ps |
 | lock_time_typical | tt | 17.25 | us |
 | loop_count | tt | 12.0 |  |
@@ -400,23 +400,23 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| forcing_ua_hi | 148.7 | 126 | 174.8 |
-| forcing_ua_lo | 148.7 | 126 | 174.8 |
+| forcing_ua_hi | 148.7 | 126 | 174.9 |
+| forcing_ua_lo | 148.7 | 126 | 174.7 |
 | forcing_ua_mid | 148.7 | 126 | 174.8 |
-| idle_na | 2.067 | 23.11 | 0.3709 |
-| release_mv_hi | 0.2042 | 0.2039 | 0.2338 |
-| release_mv_lo | -0.07025 | -0.007254 | -0.09417 |
-| release_mv_mid | 0.02658 | 0.05934 | 0.02112 |
-| settle_error_mv | 0.09268 | 0.709 | 0.00531 |
-| settle_ns_0v_hi | 485.4 | 640.8 | 366.2 |
-| settle_ns_0v_lo | 332.4 | 437.6 | 263.8 |
-| settle_ns_0v_mid | 569 | 754.3 | 429.3 |
-| settle_ns_hi_lo | 422.2 | 545.4 | 327 |
-| settle_ns_hi_mid | 520.5 | 697.8 | 383.5 |
-| settle_ns_lo_hi | 447.9 | 587.8 | 338.4 |
-| settle_ns_lo_mid | 503.4 | 669.3 | 376.7 |
-| settle_ns_mid_hi | 369.6 | 478.9 | 283.3 |
-| settle_ns_mid_lo | 345.1 | 440.8 | 272.2 |
+| idle_na | 2.067 | 23.11 | 0.371 |
+| release_mv_hi | 0.2034 | 0.2035 | 0.2335 |
+| release_mv_lo | -0.07015 | -0.007147 | -0.09406 |
+| release_mv_mid | 0.02651 | 0.05926 | 0.02112 |
+| settle_error_mv | 0.09219 | 0.708 | 0.004852 |
+| settle_ns_0v_hi | 485.2 | 640.5 | 365.9 |
+| settle_ns_0v_lo | 332.2 | 437.4 | 263.4 |
+| settle_ns_0v_mid | 568.8 | 754.1 | 429 |
+| settle_ns_hi_lo | 422 | 545.3 | 326.7 |
+| settle_ns_hi_mid | 520.2 | 697.7 | 383.3 |
+| settle_ns_lo_hi | 447.7 | 587.7 | 338.1 |
+| settle_ns_lo_mid | 503.2 | 669.2 | 376.4 |
+| settle_ns_mid_hi | 369.5 | 478.8 | 283 |
+| settle_ns_mid_lo | 345 | 440.7 | 272 |
 | tap_v_hi | 0.8964 | 0.8509 | 0.9423 |
 | tap_v_lo | 0.3019 | 0.2873 | 0.3172 |
 | tap_v_mid | 0.5992 | 0.5691 | 0.6297 |
@@ -659,7 +659,7 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | static_phase_error_700mv_ps | 144.5 | 123.9 | 176.8 |
 | static_phase_error_800mv_ps | 144.9 | 124.9 | 177.3 |
 | static_phase_error_900mv_ps | 145.2 | 126 | 177.8 |
-| static_phase_minutes | 0.34 | 0.35 | 0.42 |
+| static_phase_minutes | 0.5 | 0.36 | 0.54 |
 | kicks | 24 | 24 | 24 |
 | ring_noise_devices | 51 | 51 | 51 |
 | kick_fit_residual_fs | 8.5 | 8.94 | 6.98 |
@@ -694,9 +694,9 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | dither_rms_n12_ps | 0.918 | 0.626 | 1.348 |
 | jitter_worst_n | 10 | 8 | 8 |
 | jitter_ps | 60.53 | 56.21 | 66.87 |
-| jitter_minutes | 1.95 | 2.02 | 2.24 |
-| model_minutes | 11.36 | 11.28 | 12.75 |
-| bench_wall_minutes | 12.55 | 12.4 | 10.59 |
+| jitter_minutes | 3.19 | 2.65 | 2.6 |
+| model_minutes | 13.61 | 11.93 | 11.88 |
+| bench_wall_minutes | 13.64 | 11.94 | 11.9 |
 
 ## Closed loop at N = 12 (loop bench, the settling run with a behavioural oscillator and dividers, and ten reference cycles on transistors)
 
@@ -705,7 +705,7 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | tuning_lag_ps | 3195 | 4381 | 2634 |
 | tuning_pole_mhz | 49.8 | 36.3 | 60.4 |
 | tuning_gain_mhz_per_v | 349.4 | 319.7 | 392.4 |
-| lag_run_minutes | 1.32 | 1.61 | 1.66 |
+| lag_run_minutes | 1.17 | 1.08 | 1.35 |
 | preset_band | 3 | 5 | 2 |
 | preset_trim | 4 | 5 | 3 |
 | preset_count_difference | 43 | 39 | 51 |
@@ -715,8 +715,8 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | fit_centre_mhz | 600.1 | 601 | 599.4 |
 | fit_high_mhz | 620.7 | 620 | 622.7 |
 | fit_gain_mhz_per_v | 346.2 | 320 | 389.1 |
-| near_lock_minutes | 1.74 | 1.71 | 1.67 |
-| settling_run_minutes | 3.3 | 2.8 | 3.6 |
+| near_lock_minutes | 2.42 | 2.18 | 2.34 |
+| settling_run_minutes | 2.4 | 2.2 | 4.1 |
 | locked_cycles | 75 | 95 | 125 |
 | initial_phase_ps | 502.7 | 505.2 | 489 |
 | settle_10ps_us | 1.3 | 1.04 | 1.26 |
@@ -730,16 +730,16 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | check_first_fb_ns | 14.07 | 11 | 17.22 |
 | static0_phase_ps | 118.7 | 88.2 | 145.2 |
 | static0_trend_ps_per_cycle | -1.753 | -2.685 | -0.455 |
-| static0_run_minutes | 2.3 | 2.3 | 4.2 |
+| static0_run_minutes | 2.3 | 1.9 | 2.3 |
 | static1_phase_ps | 108.4 | 82.4 | 133 |
 | static1_trend_ps_per_cycle | 0.072 | -0.16 | 0.441 |
-| static1_run_minutes | 2.4 | 2.2 | 3.4 |
+| static1_run_minutes | 2.2 | 2.1 | 2.2 |
 | check_static_lead_ps | 110.9 | 89.6 | 140.6 |
-| check_lag_run_minutes | 7.6 | 5.9 | 5.6 |
+| check_lag_run_minutes | 4.5 | 4.1 | 5.1 |
 | check_lag_trend_ps_per_cycle | -0.63 | -0.063 | -0.321 |
 | check_lag_step_ps | 101.3 | 100.3 | 102.2 |
 | check_lag_final_ps | 12.8 | 4.7 | 10.1 |
-| check_lead_run_minutes | 6.4 | 4.4 | 6.4 |
+| check_lead_run_minutes | 4.6 | 4.5 | 4.1 |
 | check_lead_trend_ps_per_cycle | -0.63 | -0.063 | -0.321 |
 | check_lead_step_ps | -99.7 | -99.9 | -99.8 |
 | check_lead_final_ps | 5 | 6.6 | -5.1 |
@@ -754,14 +754,14 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | model_lag_flat_phase_ps | 143.7 | 126.1 | 164.1 |
 | model_lag_final_ps | 9.3 | 5.4 | 7.1 |
 | agreement_lag_pct | 4.14 | 3.57 | 5.26 |
-| model_lead_trend_ps_per_cycle | 0.008 | 0.01 | 0.006 |
+| model_lead_trend_ps_per_cycle | 0.008 | 0.009 | 0.006 |
 | model_lead_flat_phase_ps | 143.3 | 125.4 | 163.9 |
 | model_lead_final_ps | 0 | 7.2 | -3.5 |
 | agreement_lead_pct | 5.04 | 7.06 | 3.53 |
 | agreement_pct | 5.04 | 7.06 | 5.26 |
 | devices | 523 | 523 | 523 |
-| bench_minutes | 20 | 17.8 | 22.4 |
-| bench_cpu_minutes | 21.1 | 19.5 | 22.7 |
+| bench_minutes | 26 | 24 | 28.1 |
+| bench_cpu_minutes | 26 | 24 | 28.1 |
 
 ## Control logic (logic bench, digital, run once)
 
@@ -772,11 +772,11 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | failures_verilator | 0 |
 | failures | 0 |
 | unknown_outputs | 0 |
-| logic_cpu_minutes | 1.74 |
+| logic_cpu_minutes | 1.92 |
 
 ## Drawn oscillator core (signoff/tapro_osc.toml)
 
-From one whole run of `signoff run signoff/tapro_osc.toml` on commit 0f15968, on Magic's extraction with one device a finger, as the drawn block's own sign-off simulates it.
+From one whole run of `signoff run signoff/tapro_osc.toml` on commit 8db80fd, on Magic's extraction with one device a finger, as the drawn block's own sign-off simulates it.
 
 | Row | Where | Value | Unit |
 |---|---|---|---|

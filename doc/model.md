@@ -183,11 +183,13 @@ The row `model_static_phase_error` is met at tt and ff and missed at ss, at 0.3 
 
 ### CPU time
 
-| Corner | model_minutes | of which the static phase runs | bench wall minutes |
-|---|---|---|---|
-| tt | 6.55 | 0.23 | 4.44 |
-| ss | 6.76 | 0.23 | 4.53 |
-| ff | 6.60 | 0.22 | 4.44 |
+The bench took these CPU minutes in CI on commit 8db80fd, with its decks one after another and three other benches on the machine's other cores.
+
+| Corner | model_minutes | of which the static phase runs | of which the jitter runs | bench wall minutes |
+|---|---|---|---|---|
+| tt | 13.61 | 0.50 | 3.19 | 13.64 |
+| ss | 11.93 | 0.36 | 2.65 | 11.94 |
+| ff | 11.88 | 0.54 | 2.60 | 11.90 |
 
 Since the open outputs rest on their followers, the pump takes far longer to converge, and Newton's method from the initial guess never converges on it at all, so every operating point ends in gmin stepping. ngspice solves every copy in a matrix again at each point where one of them needs that, which is why the static run holds a single copy and sets it through the codes and states with `alter`. Alone in its matrix the copy stops iterating sooner than a copy among eight, so the run tightens reltol to 1e-5, vntol to 1e-8 V and abstol to 1e-14 A, and its currents then lie within 0.02 pA or 1e-6 of the eight copies' at every code, state and level.
 

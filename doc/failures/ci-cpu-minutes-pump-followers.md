@@ -35,12 +35,12 @@ The decks that hold the transistor ring keep their fixed step. There, trtol at 1
 
 In signoff sim on commit 049a7cb, beside other runs, the loop bench then took 25.8, 24.3 and 27.1 CPU minutes at tt, ss and ff, and the model bench 14.0 and 15.1 at ss and ff, with every row as before.
 
-## Still open
+## Second round
 CI on a clean clone of commit 0f15968, with the cuts above and nothing else on the machine for most of its 73 minutes, took 228.8 CPU minutes and failed on the limit again. Every row it judged was met or listed. The loop and model benches print their own CPU minutes, and the other benches are single runs whose wall minutes in that run stand for theirs:
 
 | Bench | tt | ss | ff | All corners |
 |---|---|---|---|---|
-| loop (bench_cpu_minutes) | 22.7 | 19.5 | 21.1 | 63.3 |
+| loop (bench_cpu_minutes) | 21.1 | 19.5 | 22.7 | 63.3 |
 | model (model_minutes) | 11.4 | 11.3 | 12.8 | 35.4 |
 | detector | 15.6 | 15.4 | 16.0 | 47.0 |
 | pump | 4.8 | 5.8 | 5.0 | 15.6 |
@@ -48,4 +48,35 @@ CI on a clean clone of commit 0f15968, with the cuts above and nothing else on t
 | vco | 4.1 | 4.2 | 4.4 | 12.7 |
 | divider | 4.6 | 4.2 | 4.8 | 13.6 |
 
-The faults, which rerun the model bench and the powerdown bench at tt and the logic bench once, took 543 s of wall time. The detector bench is now the largest part. Its 24 transient runs each hold the pump, and a coarser step moved its figures too far, so it needs a cut of another kind. About 30 CPU minutes must go before the limit is met at all, and about 60 for the 15% that CI should have to spare.
+The faults, which rerun the model bench and the powerdown bench at tt and the logic bench once, took 543 s of wall time. The detector bench is now the largest part. Its 24 transient runs each hold the pump, and a coarser step moved its figures too far, so it needs a cut of another kind. About 30 CPU minutes had to go before the limit was met at all, and about 60 for the 15% that CI should have to spare.
+
+Reruns of that CI's decks at tt, four at a time on an idle machine, showed where the time went inside the benches. The static pump decks took 171 CPU s of the model bench's 660, its timing deck 111 and its two oscillator runs 192. In the loop bench the two check runs took 509 s, the static trials 230, and the oscillator runs that it borrowed from the model bench for its presets 220. The following cuts were then made, each with every figure of its bench compared before and after at tt, ss and ff.
+
+| Bench | Change | Its figures |
+|---|---|---|
+| model, and the loop's near-lock runs | The pump's held and open currents come from one copy, which alter sets through every code and state in one ngspice run, with reltol 1e-5, vntol 1e-8 V and abstol 1e-14 A. At tt it took 25 CPU s against 160 for the three decks of ten and eight copies. | every printed figure the same at tt and ss, and one static phase 0.01 ps apart at ff |
+| loop | The presets come from one run of every band at AVDD/2 and the model bench's oscillator run of the chosen band's half, stopped after that band, instead of both whole oscillator runs. The static trials, the check runs and the check's phase run end 5 ns after the last reference edge that a figure reads. | every printed figure the same to the last digit at tt, ss and ff |
+| loop and model | Their decks run one after the other, since signoff already runs a bench on each core that it may use. Eight copies of a detector deck on four cores each took 1.18 times the CPU time of four copies on four cores. | unchanged |
+| detector | Each case is set by altering its sources instead of a reset, keeps only the three vectors it writes and stops at 125 ns, just after the measured beat. About 4% fewer time points and iterations a case. | each start phase's mean current within 1e-5 nA |
+| pump | Its transient keeps only six vectors, and each DC sweep starts its operating point by gmin stepping. 15% fewer iterations in the DC sweeps. | the same at every printed digit |
+| divider | div2 at 1.3 GHz is judged on the first 17.4 ns of the div456 run, which starts from power-up at the same clock, and div2 at 150 MHz runs at a 140 ps step. 94,581 iterations against 115,060 at tt. | the same, and q's levels within 1 mV of runs four times finer |
+| taps | The step is held to 8 ns instead of 2 ns. | settling times within 0.4 ns |
+
+The timing deck keeps its fixed step of 20 ps. Against a run at 5 ps, no step or trtol setting that was tried was both cheaper and as close.
+
+CI on a clean clone of commit 8db80fd, which holds these cuts, took 235.2 CPU minutes and failed on the limit again, with every row as before. The machine ran slower in that run than in the one on 0f15968, as the benches that did not change show: the vco bench took 15.4 CPU minutes against 12.7, the pfd bench 17.5 against 13.7, and the model bench's jitter runs 3.19 minutes at tt against 1.95.
+
+| Bench | tt | ss | ff | All corners |
+|---|---|---|---|---|
+| loop (bench_cpu_minutes) | 26.0 | 24.0 | 28.1 | 78.1 |
+| model (model_minutes) | 13.6 | 11.9 | 11.9 | 37.4 |
+| detector | 13.8 | 13.3 | 13.4 | 40.5 |
+| pump | 4.1 | 3.8 | 4.4 | 12.3 |
+| pfd, with the ten mismatch samples at tt | 1.2 | 1.2 | 1.4 | 17.5 |
+| vco | 5.1 | 5.0 | 5.3 | 15.4 |
+| divider | 3.1 | 3.1 | 3.3 | 9.5 |
+
+The faults took 635 s of wall time. One detector case run alone took 36.8 CPU s on the idle machine in the morning and 35.5 s after this CI, but 38.3 to 41.5 s with one to three copies beside it on other cores after this CI. How many simulations share the machine therefore moves a run's CPU time by about 10%, and the time of day by as much again. Scaled by the unchanged vco and pfd benches, the cuts took 15 to 20% off the work, not enough to pass the limit whatever the machine's state.
+
+## Still open
+The limit needs a cut of about a third more, so that CI passes with its 15% to spare on a slow day too. The loop bench is the largest part. Its two check runs share their first eight cycles and cost 9 CPU minutes a corner, and every run of the whole loop on transistors spends about 7.5 CPU s finding its operating point. The detector bench computes a fresh operating point of about 3.3 CPU s for each of its 24 cases, and the pump bench could fold its two open sweeps of each code into one nested DC sweep.
