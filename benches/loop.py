@@ -86,7 +86,7 @@ def in_turn(jobs):
 
     signoff already runs one bench on each core that it may use, so two runs of one bench side
     by side put two simulations on one core. Eight copies of a detector deck on four cores each
-    took 1.18 times the CPU time of four copies on four cores.
+    took 1.15 times the CPU time of four copies on four cores.
     """
     return [job() for job in jobs]
 

@@ -56,7 +56,7 @@ Reruns of that CI's decks at tt, four at a time on an idle machine, showed where
 |---|---|---|
 | model, and the loop's near-lock runs | The pump's held and open currents come from one copy, which alter sets through every code and state in one ngspice run, with reltol 1e-5, vntol 1e-8 V and abstol 1e-14 A. At tt it took 25 CPU s against 160 for the three decks of ten and eight copies. | every printed figure the same at tt and ss, and one static phase 0.01 ps apart at ff |
 | loop | The presets come from one run of every band at AVDD/2 and the model bench's oscillator run of the chosen band's half, stopped after that band, instead of both whole oscillator runs. The static trials, the check runs and the check's phase run end 5 ns after the last reference edge that a figure reads. | every printed figure the same to the last digit at tt, ss and ff |
-| loop and model | Their decks run one after the other, since signoff already runs a bench on each core that it may use. Eight copies of a detector deck on four cores each took 1.18 times the CPU time of four copies on four cores. | unchanged |
+| loop and model | Their decks run one after the other, since signoff already runs a bench on each core that it may use. Eight copies of a detector deck on four cores each took 1.15 times the CPU time of four copies on four cores. | unchanged |
 | detector | Each case is set by altering its sources instead of a reset, keeps only the three vectors it writes and stops at 125 ns, just after the measured beat. About 4% fewer time points and iterations a case. | each start phase's mean current within 1e-5 nA |
 | pump | Its transient keeps only six vectors, and each DC sweep starts its operating point by gmin stepping. 15% fewer iterations in the DC sweeps. | the same at every printed digit |
 | divider | div2 at 1.3 GHz is judged on the first 17.4 ns of the div456 run, which starts from power-up at the same clock, and div2 at 150 MHz runs at a 140 ps step. 94,581 iterations against 115,060 at tt. | the same, and q's levels within 1 mV of runs four times finer |
