@@ -81,16 +81,6 @@ def ring_frequency(setting, band, vctrl, name=None, start=SWEEP_FROM, stop=SWEEP
     return frequency(rises[rises > start])
 
 
-def in_turn(jobs):
-    """Results of the calls in jobs, run one after another.
-
-    signoff already runs one bench on each core that it may use, so two runs of one bench side
-    by side put two simulations on one core. Eight copies of a detector deck on four cores each
-    took 1.15 times the CPU time of four copies on four cores.
-    """
-    return [job() for job in jobs]
-
-
 def measure_bands(block_setting):
     """The band at the mid tap nearest 600 MHz, as the calibration finds it, and that band's
     curve, the ring's start and the output delay, from two runs one after the other.
@@ -103,14 +93,14 @@ def measure_bands(block_setting):
     """
     vdd, dvdd, folder = block_setting.vdd, block_setting.dvdd, block_setting.folder
     bands = range(model_parameters.BANDS)
-    text, plateaus = loopdeck.band_deck(block_setting.models, block_setting.top, vdd, [(band, 0.5) for band in bands],
-                                        loopdeck.band_step(bands))
+    text, plateaus = blocks.plateau_deck(block_setting.models, block_setting.top, vdd, [(band, 0.5) for band in bands],
+                                         loopdeck.band_step(bands))
     waves = read_wrdata(model_bench.spice(folder / "bands", text) / "oscillator.txt", ["v(ph4)"])
     at_middle = {band: hz for (band, _), hz in blocks.band_frequencies(waves, plateaus, vdd).items()}
     band = tuning.best_band(at_middle, TARGET_HZ)
 
-    text, plateaus = loopdeck.band_deck(block_setting.models, block_setting.top, vdd,
-                                        loopdeck.model_band_points(band), loopdeck.band_step([band]))
+    text, plateaus = blocks.plateau_deck(block_setting.models, block_setting.top, vdd,
+                                         loopdeck.model_band_points(band), loopdeck.band_step([band]))
     waves = read_wrdata(model_bench.spice(folder / "band_curve", text) / "oscillator.txt",
                         ["v(ph4)", "v(clkout)", "v(en)"])
     values = {"avdd_v": vdd, "ring_start_s": blocks.ring_start(waves, vdd, dvdd),
@@ -152,8 +142,8 @@ def fit_oscillator(setting, values, band):
     divide-by-6 is a Johnson counter, so fb is high for half of each cycle."""
     trim, difference, estimate = table_presets(values, band)
     points = [estimate - FIT_SPAN, estimate, estimate + FIT_SPAN]
-    jobs = [lambda vctrl=vctrl: ring_frequency(setting, band, vctrl) for vctrl in points]
-    *measured, lag = in_turn([*jobs, lambda: measure_lag(setting, band, estimate)])
+    measured = [ring_frequency(setting, band, vctrl) for vctrl in points]
+    lag = measure_lag(setting, band, estimate)
     fit = tuning.local_fit(points, measured, estimate)
     vctrl = tuning.fit_vctrl(fit, estimate, TARGET_HZ)
     if abs(vctrl - estimate) > FIT_SPAN:
@@ -324,9 +314,8 @@ def static_phase(setting, band, trim, start, first_fb, settled):
     give the trend at each, and the phase where the line through them has none.
     """
     trials = (settled, settled - STATIC_TRIAL)
-    runs = in_turn([lambda k=k, phase=phase: check_run(setting, f"static{k}", "the check's flat cycles", band,
-                                                             trim, start, first_fb - phase, 0, after=0)
-                          for k, phase in enumerate(trials)])
+    runs = [check_run(setting, f"static{k}", "the check's flat cycles", band, trim, start, first_fb - phase, 0,
+                      after=0) for k, phase in enumerate(trials)]
     for k, run in enumerate(runs):
         print(f"static{k}_phase_ps = {run['phase'] * 1e12:.1f}")
         print(f"static{k}_trend_ps_per_cycle = {run['trend'] * 1e12:.3f}")
@@ -365,13 +354,13 @@ def pair_run(setting, corner, values, band, compared):
     where compared, the model against the check's steps."""
     band, trim, vctrl, model_vctrl, oscillator = fit_oscillator(setting, values, band)
 
-    # settling run, then the near-lock measurement for the model
-    jobs = [lambda: step_run(setting, "settling", "closed loop at N = 12, oscillator and dividers behavioural", band,
-                             trim, vctrl, INITIAL_LEAD, SETTLE[corner], oscillator=oscillator, save=("v(xpll.zero)",))]
-    if compared:
-        jobs.append(lambda: near_lock_values(model_bench.Setting(), band, trim, vctrl))
-    results = in_turn(jobs)
-    waves, seconds, references, phases = results[0]
+    # Every run goes one after another. signoff already runs one bench on each core that it may
+    # use, and eight copies of a detector deck on four cores each took 1.15 times the CPU time of
+    # four copies on four cores.
+    waves, seconds, references, phases = step_run(
+        setting, "settling", "closed loop at N = 12, oscillator and dividers behavioural", band, trim, vctrl,
+        INITIAL_LEAD, SETTLE[corner], oscillator=oscillator, save=("v(xpll.zero)",))
+    near = near_lock_values(model_bench.Setting(), band, trim, vctrl) if compared else None
     print(f"settling_run_minutes = {seconds / 60:.1f}")
     reach = np.abs(waves["v(xpll.vctrl)"] - oscillator["centre"]).max()
     if reach > FIT_SPAN:
@@ -390,14 +379,12 @@ def pair_run(setting, corner, values, band, compared):
     static = static_phase(setting, band, trim, start, first_fb, static)
     aligned = first_fb - static
     title = "the whole loop at N = 12 on transistors from lock, with a phase step"
-    checks = in_turn([lambda name=name, sign=sign: check_run(setting, f"check_{name}", title, band, trim, start,
-                                                                   aligned, sign)
-                            for name, sign in (("lag", 1), ("lead", -1))])
-    runs = dict(zip(("lag", "lead"), checks))
+    runs = {name: check_run(setting, f"check_{name}", title, band, trim, start, aligned, sign)
+            for name, sign in (("lag", 1), ("lead", -1))}
     print_check(runs, setting)
 
     if compared:
-        model_values = parameters_near_lock(values, results[1], band, settled_vctrl, measured, gain, oscillator)
+        model_values = parameters_near_lock(values, near, band, settled_vctrl, measured, gain, oscillator)
         parameters = setting.folder / "model_parameters.txt"
         model_parameters.write(parameters, model_values)
         compare_model(setting, parameters, band, trim, start, static, runs)

@@ -65,7 +65,7 @@ def run_decks(setting, decks):
     """Run the decks one after another; each deck's folder by name.
 
     signoff already runs one bench on each core that it may use, so two decks side by side would
-    put two simulations on one core, and each would take more CPU time (see benches/loop.py).
+    put two simulations on one core, and each would take more CPU time (see pair_run in benches/loop.py).
     """
     return {name: spice(setting.folder / name, text) for name, text in decks.items()}
 
@@ -73,7 +73,7 @@ def run_decks(setting, decks):
 def measure_oscillator(setting):
     """The ring's band curves, start and output delay from two ngspice runs, one for each half of the bands."""
     vdd, dvdd = setting.vdd, setting.dvdd
-    halves = ((0, 1, 2, 3), (4, 5, 6, 7))
+    halves = blocks.OSCILLATOR_HALVES
     plateaus, decks = {}, {}
     for index, bands in enumerate(halves):
         decks[f"oscillator{index}"], plateaus[index] = blocks.oscillator_deck(setting.models, setting.top, vdd, bands)

@@ -17,6 +17,8 @@ RING_MEASURE = 12e-9
 FIRST_PLATEAU = 100e-9
 EN_AT = 2e-9
 DIVIDER_CLOCK_HZ = 500e6
+# the model bench's two oscillator runs
+OSCILLATOR_HALVES = ((0, 1, 2, 3), (4, 5, 6, 7))
 MODULUS_SPAN = 150e-9
 # fb against the reference at the detector's inputs, each held for two cycles after two at zero.
 # 10 ps apart wherever the bleed can park the loop, so three points or more lie within NEAR_SPAN
@@ -89,29 +91,40 @@ class Plateau:
         self.band, self.share, self.start, self.stop = band, share, start, stop
 
 
-def oscillator_deck(models, top_text, vdd, bands):
-    """Bias, band legs, ring and buffer, stepping each band through the vctrl grid in one run."""
+def ring_step(bands):
+    """The time step of an oscillator run through bands, 50 steps a period at its fastest point.
+    The ring stays under 1.3 GHz in band 7 at AVDD, and the bands scale as 5 + code, so the lower
+    bands take a longer step."""
+    return 1 / (50 * 1.3e9 * (5 + max(bands)) / (5 + BANDS - 1))
+
+
+def plateau_deck(models, top_text, vdd, points, step):
+    """Bias, band legs, ring and buffer through plateaus of (band, share of AVDD) in order, the
+    first from en's rise and the others from the last."""
     plateaus, time = [], EN_AT
-    for band in bands:
-        for share in RING_SHARES:
-            length = (FIRST_PLATEAU if not plateaus else RING_SETTLE) + RING_MEASURE
-            plateaus.append(Plateau(band, share, time, time + length))
-            time += length
+    for band, share in points:
+        length = (FIRST_PLATEAU if not plateaus else RING_SETTLE) + RING_MEASURE
+        plateaus.append(Plateau(band, share, time, time + length))
+        time += length
     stop = time
-    vctrl = [(0.0, RING_SHARES[0] * vdd)]
+    vctrl = [(0.0, plateaus[0].share * vdd)]
     for plateau in plateaus:
         vctrl += [(plateau.start, vctrl[-1][1]), (plateau.start + 200e-12, f"{plateau.share * vdd:.6f}")]
+    bands = sorted({plateau.band for plateau in plateaus})
     lines = [f"* oscillator curves of bands {', '.join(map(str, bands))}", *models,
              "vavdd avdd 0 {vdd}", _steps("en", [(0.0, 0), (EN_AT, 1)], "{dvdd}")]
     for k in range(3):
         lines.append(_steps(f"b{k}", [(0.0, bits(plateaus[0].band)[k])] +
                             [(p.start, bits(p.band)[k]) for p in plateaus[1:]], "{dvdd}"))
     lines += [f"vvctrl vctrl 0 {_pwl(vctrl)}", *oscillator_lines(top_text)]
-    # 50 steps a period at the deck's fastest point. The ring stays under 1.3 GHz in band 7 at
-    # AVDD, and the bands scale as 5 + code, so the lower bands take a longer step.
-    step = 1 / (50 * 1.3e9 * (5 + max(bands)) / (5 + BANDS - 1))
     lines += _control([f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata oscillator.txt v(ph4) v(clkout) v(en)"])
     return "\n".join(lines) + "\n", plateaus
+
+
+def oscillator_deck(models, top_text, vdd, bands):
+    """Bias, band legs, ring and buffer, stepping each band through the vctrl grid in one run."""
+    points = [(band, share) for band in bands for share in RING_SHARES]
+    return plateau_deck(models, top_text, vdd, points, ring_step(bands))
 
 
 def band_frequencies(waves, plateaus, vdd):

@@ -29,11 +29,6 @@ LAG_STEP = 1 / (200 * TARGET_HZ)
 # transistor runs came within 6.6 ps, in under half that run's CPU time.
 SETTLING_STEP = 200e-12
 PROBES = ("v(clkout)", "v(fb)", "v(refin)", "v(xpll.vctrl)")
-# The model bench runs the band curves in two decks, bands 0 to 3 and 4 to 7, each at 50 steps
-# a period of its fastest band at AVDD. The ring stays under 1.3 GHz in band 7, and the bands
-# scale as 5 + code.
-MODEL_BAND_DECKS = ((0, 1, 2, 3), (4, 5, 6, 7))
-RING_TOP_HZ = 1.3e9
 
 
 def deck(title, models, band, trim, vctrl, stop, pump_enable_at=None, reference_delay=None,
@@ -294,46 +289,18 @@ def filter_deck(models, top_text):
 
 
 def band_step(bands):
-    """The time step of the model bench's oscillator decks that hold bands, the finest of them."""
-    top = max(max(deck) for deck in MODEL_BAND_DECKS if set(deck) & set(bands))
-    return 1 / (50 * RING_TOP_HZ * (5 + top) / (5 + blocks.BANDS - 1))
+    """The time step of the model bench's oscillator runs that hold bands, the finest of them."""
+    return blocks.ring_step([code for half in blocks.OSCILLATOR_HALVES if set(half) & set(bands) for code in half])
 
 
 def model_band_points(band):
-    """The plateaus, as (band, share of AVDD), of the model bench's oscillator deck that holds
-    band, from its start to the end of that band."""
-    deck = next((deck for deck in MODEL_BAND_DECKS if band in deck), None)
-    if deck is None:
+    """The plateaus, as (band, share of AVDD), of the model bench's oscillator run that holds
+    band, from its start to the end of that band. blocks.plateau_deck at band_step gives that
+    run up to there."""
+    half = next((half for half in blocks.OSCILLATOR_HALVES if band in half), None)
+    if half is None:
         raise ValueError(f"there is no band {band}")
-    return [(code, share) for code in deck if code <= band for share in blocks.RING_SHARES]
-
-
-def band_deck(models, top_text, vdd, points, step):
-    """Bias, band legs, ring and buffer through plateaus of (band, share of AVDD) in order.
-
-    Each plateau is as long as in the model bench's oscillator deck, the first from en's rise
-    and the others from the last, so the plateaus of model_band_points at band_step give the
-    model bench's deck up to the end of that band.
-    """
-    plateaus, time = [], blocks.EN_AT
-    for band, share in points:
-        length = (blocks.FIRST_PLATEAU if not plateaus else blocks.RING_SETTLE) + blocks.RING_MEASURE
-        plateaus.append(blocks.Plateau(band, share, time, time + length))
-        time += length
-    vctrl = [(0.0, plateaus[0].share * vdd)]
-    for plateau in plateaus:
-        vctrl += [(plateau.start, vctrl[-1][1]), (plateau.start + 200e-12, f"{plateau.share * vdd:.6f}")]
-    bands = sorted({plateau.band for plateau in plateaus})
-    lines = [f"* oscillator curves of bands {', '.join(map(str, bands))}", *models,
-             "vavdd avdd 0 {vdd}", blocks._steps("en", [(0.0, 0), (blocks.EN_AT, 1)], "{dvdd}")]
-    for k in range(3):
-        changes = [(0.0, blocks.bits(plateaus[0].band)[k])] + [(p.start, blocks.bits(p.band)[k]) for p in plateaus[1:]]
-        lines.append(blocks._steps(f"b{k}", changes, "{dvdd}"))
-    lines += [f"vvctrl vctrl 0 {blocks._pwl(vctrl)}", *blocks.oscillator_lines(top_text),
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.4e} {time:.6e} 0 {step:.4e}", "wrdata oscillator.txt v(ph4) v(clkout) v(en)",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", plateaus
+    return [(code, share) for code in half if code <= band for share in blocks.RING_SHARES]
 
 
 def band_curve(frequencies, band, vdd):

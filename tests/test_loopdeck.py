@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tapro import blocks
-from tapro.loopdeck import (PERIOD, LagSchedule, band_curve, band_deck, band_step, detector_deck_at_trim, fb_counts,
+from tapro.loopdeck import (PERIOD, LagSchedule, band_curve, band_step, detector_deck_at_trim, fb_counts,
                             filter_deck, lag_deck, model_band_points, reference_pwl, slip_edges, supply_power)
 from tapro.waves import WaveformError
 
@@ -132,7 +132,7 @@ def test_lag_deck_steps_vctrl_up_and_back_between_its_windows():
 def test_a_band_through_the_grid_is_the_model_benchs_deck_at_its_step():
     top = (Path(__file__).resolve().parents[1] / "spice/tapro_pll.spice").read_text()
     for band, half in ((1, (0, 1, 2, 3)), (5, (4, 5, 6, 7))):
-        ours, plateaus = band_deck([".include x"], top, 1.2, [(band, share) for share in blocks.RING_SHARES],
+        ours, plateaus = blocks.plateau_deck([".include x"], top, 1.2, [(band, share) for share in blocks.RING_SHARES],
                                    band_step([band]))
         alone, theirs = blocks.oscillator_deck([".include x"], top, 1.2, (band,))
         step = next(line for line in blocks.oscillator_deck([".include x"], top, 1.2, half)[0].splitlines()
@@ -148,8 +148,8 @@ def test_a_band_through_the_grid_is_the_model_benchs_deck_at_its_step():
 def test_the_model_benchs_deck_up_to_the_chosen_band():
     top = (Path(__file__).resolve().parents[1] / "spice/tapro_pll.spice").read_text()
     whole, _ = blocks.oscillator_deck([".include x"], top, 1.2, (0, 1, 2, 3))
-    assert band_deck([".include x"], top, 1.2, model_band_points(3), band_step([3]))[0] == whole
-    ours, plateaus = band_deck([".include x"], top, 1.2, model_band_points(5), band_step([5]))
+    assert blocks.plateau_deck([".include x"], top, 1.2, model_band_points(3), band_step([3]))[0] == whole
+    ours, plateaus = blocks.plateau_deck([".include x"], top, 1.2, model_band_points(5), band_step([5]))
     theirs, model_plateaus = blocks.oscillator_deck([".include x"], top, 1.2, (4, 5, 6, 7))
     assert [(p.band, p.share, p.start, p.stop) for p in plateaus] == \
         [(p.band, p.share, p.start, p.stop) for p in model_plateaus[:14]]
@@ -170,7 +170,7 @@ def test_the_band_step_is_the_finest_of_the_model_decks_it_spans():
 
 def test_every_band_at_the_mid_tap_in_one_deck():
     top = (Path(__file__).resolve().parents[1] / "spice/tapro_pll.spice").read_text()
-    text, plateaus = band_deck([".include x"], top, 1.2, [(band, 0.5) for band in range(8)], band_step(range(8)))
+    text, plateaus = blocks.plateau_deck([".include x"], top, 1.2, [(band, 0.5) for band in range(8)], band_step(range(8)))
     assert [p.band for p in plateaus] == list(range(8))
     assert plateaus[0].start == blocks.EN_AT
     assert plateaus[0].stop - plateaus[0].start == pytest.approx(blocks.FIRST_PLATEAU + blocks.RING_MEASURE)
