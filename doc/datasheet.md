@@ -1,6 +1,6 @@
 # Tapro datasheet
 
-Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit 8db80fd. The ring, band legs and bias are Magic's extraction of their drawn layout, capacitance only, with each device's identical fingers folded into one. The other circuits are schematics with junction areas and estimated wire loads. The model bench's loop figures come from the real-number model built on those blocks as measured at each corner. The loop bench's lock, static phase error, spur and ripple figures come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the transistor ring, and its fb counts, correction and power from ten reference cycles of the whole loop on transistors. This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
+Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit 2689360. The ring, band legs and bias are Magic's extraction of their drawn layout, capacitance only, with each device's identical fingers folded into one. The other circuits are schematics with junction areas and estimated wire loads. The model bench's loop figures come from the real-number model built on those blocks as measured at each corner. The loop bench's lock, static phase error, spur and ripple figures come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the transistor ring, and its fb counts, correction and power from ten reference cycles of the whole loop on transistors. This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
 
 ## Rows of the specification
 
@@ -659,7 +659,7 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | static_phase_error_700mv_ps | 144.5 | 123.9 | 176.8 |
 | static_phase_error_800mv_ps | 144.9 | 124.9 | 177.3 |
 | static_phase_error_900mv_ps | 145.2 | 126 | 177.8 |
-| static_phase_minutes | 0.5 | 0.36 | 0.54 |
+| static_phase_minutes | 0.45 | 0.41 | 0.41 |
 | kicks | 24 | 24 | 24 |
 | ring_noise_devices | 51 | 51 | 51 |
 | kick_fit_residual_fs | 8.5 | 8.94 | 6.98 |
@@ -694,9 +694,9 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | dither_rms_n12_ps | 0.918 | 0.626 | 1.348 |
 | jitter_worst_n | 10 | 8 | 8 |
 | jitter_ps | 60.53 | 56.21 | 66.87 |
-| jitter_minutes | 3.19 | 2.65 | 2.6 |
-| model_minutes | 13.61 | 11.93 | 11.88 |
-| bench_wall_minutes | 13.64 | 11.94 | 11.9 |
+| jitter_minutes | 2.25 | 1.96 | 2.24 |
+| model_minutes | 9.62 | 9.38 | 10.39 |
+| bench_wall_minutes | 9.63 | 9.4 | 10.4 |
 
 ## Closed loop at N = 12 (loop bench, the settling run with a behavioural oscillator and dividers, and ten reference cycles on transistors)
 
@@ -705,7 +705,7 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | tuning_lag_ps | 3195 | 4381 | 2634 |
 | tuning_pole_mhz | 49.8 | 36.3 | 60.4 |
 | tuning_gain_mhz_per_v | 349.4 | 319.7 | 392.4 |
-| lag_run_minutes | 1.17 | 1.08 | 1.35 |
+| lag_run_minutes | 0.87 | 0.81 | 0.92 |
 | preset_band | 3 | 5 | 2 |
 | preset_trim | 4 | 5 | 3 |
 | preset_count_difference | 43 | 39 | 51 |
@@ -715,8 +715,8 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | fit_centre_mhz | 600.1 | 601 | 599.4 |
 | fit_high_mhz | 620.7 | 620 | 622.7 |
 | fit_gain_mhz_per_v | 346.2 | 320 | 389.1 |
-| near_lock_minutes | 2.42 | 2.18 | 2.34 |
-| settling_run_minutes | 2.4 | 2.2 | 4.1 |
+| near_lock_minutes | 1.48 | 1.38 | 1.76 |
+| settling_run_minutes | 1.6 | 1.6 | 2.5 |
 | locked_cycles | 75 | 95 | 125 |
 | initial_phase_ps | 502.7 | 505.2 | 489 |
 | settle_10ps_us | 1.3 | 1.04 | 1.26 |
@@ -730,16 +730,16 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | check_first_fb_ns | 14.07 | 11 | 17.22 |
 | static0_phase_ps | 118.7 | 88.2 | 145.2 |
 | static0_trend_ps_per_cycle | -1.753 | -2.685 | -0.455 |
-| static0_run_minutes | 2.3 | 1.9 | 2.3 |
+| static0_run_minutes | 1.8 | 1.6 | 2 |
 | static1_phase_ps | 108.4 | 82.4 | 133 |
 | static1_trend_ps_per_cycle | 0.072 | -0.16 | 0.441 |
-| static1_run_minutes | 2.2 | 2.1 | 2.2 |
+| static1_run_minutes | 1.8 | 1.7 | 1.7 |
 | check_static_lead_ps | 110.9 | 89.6 | 140.6 |
-| check_lag_run_minutes | 4.5 | 4.1 | 5.1 |
+| check_lag_run_minutes | 3.7 | 3.6 | 3.6 |
 | check_lag_trend_ps_per_cycle | -0.63 | -0.063 | -0.321 |
 | check_lag_step_ps | 101.3 | 100.3 | 102.2 |
 | check_lag_final_ps | 12.8 | 4.7 | 10.1 |
-| check_lead_run_minutes | 4.6 | 4.5 | 4.1 |
+| check_lead_run_minutes | 3.4 | 3.1 | 3.6 |
 | check_lead_trend_ps_per_cycle | -0.63 | -0.063 | -0.321 |
 | check_lead_step_ps | -99.7 | -99.9 | -99.8 |
 | check_lead_final_ps | 5 | 6.6 | -5.1 |
@@ -760,8 +760,8 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | agreement_lead_pct | 5.04 | 7.06 | 3.53 |
 | agreement_pct | 5.04 | 7.06 | 5.26 |
 | devices | 523 | 523 | 523 |
-| bench_minutes | 26 | 24 | 28.1 |
-| bench_cpu_minutes | 26 | 24 | 28.1 |
+| bench_minutes | 19.4 | 17.9 | 20.5 |
+| bench_cpu_minutes | 19.4 | 17.9 | 20.5 |
 
 ## Control logic (logic bench, digital, run once)
 
@@ -772,11 +772,11 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | failures_verilator | 0 |
 | failures | 0 |
 | unknown_outputs | 0 |
-| logic_cpu_minutes | 1.92 |
+| logic_cpu_minutes | 1.8 |
 
 ## Drawn oscillator core (signoff/tapro_osc.toml)
 
-From one whole run of `signoff run signoff/tapro_osc.toml` on commit 8db80fd, on Magic's extraction with one device a finger, as the drawn block's own sign-off simulates it.
+From one whole run of `signoff run signoff/tapro_osc.toml` on commit 2689360, on Magic's extraction with one device a finger, as the drawn block's own sign-off simulates it.
 
 | Row | Where | Value | Unit |
 |---|---|---|---|

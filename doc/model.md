@@ -183,13 +183,15 @@ The row `model_static_phase_error` is met at tt and ff and missed at ss, at 0.3 
 
 ### CPU time
 
-The bench took these CPU minutes in CI on commit 8db80fd, with its decks one after another and three other benches on the machine's other cores.
+The bench took these CPU minutes in CI on commit 2689360, with its decks one after another and three other benches on the machine's other cores.
 
 | Corner | model_minutes | of which the static phase runs | of which the jitter runs | bench wall minutes |
 |---|---|---|---|---|
-| tt | 13.61 | 0.50 | 3.19 | 13.64 |
-| ss | 11.93 | 0.36 | 2.65 | 11.94 |
-| ff | 11.88 | 0.54 | 2.60 | 11.90 |
+| tt | 9.62 | 0.45 | 2.25 | 9.63 |
+| ss | 9.38 | 0.41 | 1.96 | 9.40 |
+| ff | 10.39 | 0.41 | 2.24 | 10.40 |
+
+The same decks took 13.61, 11.93 and 11.88 minutes in CI on commit 8db80fd, on a slower day of the machine. Every figure that the bench printed was the same in both runs.
 
 Since the open outputs rest on their followers, the pump takes far longer to converge, and Newton's method from the initial guess never converges on it at all, so every operating point ends in gmin stepping. ngspice solves every copy in a matrix again at each point where one of them needs that, which is why the static run holds a single copy and sets it through the codes and states with `alter`. Alone in its matrix the copy stops iterating sooner than a copy among eight, so the run tightens reltol to 1e-5, vntol to 1e-8 V and abstol to 1e-14 A, and its currents then lie within 0.02 pA or 1e-6 of the eight copies' at every code, state and level.
 

@@ -78,5 +78,39 @@ CI on a clean clone of commit 8db80fd, which holds these cuts, took 235.2 CPU mi
 
 The faults took 635 s of wall time. One detector case run alone took 36.8 CPU s on the idle machine in the morning and 35.5 s after this CI, but 38.3 to 41.5 s with one to three copies beside it on other cores after this CI. How many simulations share the machine therefore moves a run's CPU time by about 10%, and the time of day by as much again. Scaled by the unchanged vco and pfd benches, the cuts took 15 to 20% off the work, not enough to pass the limit whatever the machine's state.
 
+## Third reading, the same work on a faster day
+CI on a clean clone of commit 2689360 passed, with its sign-off runs at 192.4 CPU minutes against the limit of 200. That is short of the 170 minutes that keep 15% to spare. Its decks are the same to the byte as those of 8db80fd, and all 2,505 figure lines that the benches printed were the same in both runs. Only the machine differed.
+
+| Bench | tt | ss | ff | All corners |
+|---|---|---|---|---|
+| loop (bench_cpu_minutes) | 19.4 | 17.9 | 20.5 | 57.8 |
+| model (model_minutes) | 9.6 | 9.4 | 10.4 | 29.4 |
+| detector | 12.8 | 12.3 | 12.6 | 37.8 |
+| pump | 4.2 | 3.5 | 4.7 | 12.5 |
+| pfd, with the ten mismatch samples at tt | 0.9 | 0.8 | 0.9 | 12.4 |
+| vco | 4.0 | 4.1 | 4.2 | 12.2 |
+| divider | 3.3 | 2.9 | 3.2 | 9.4 |
+
+The faults took 523 s of wall time. The loop bench took 26% less than on 8db80fd, the model bench 21% less and the detector bench 7% less. The probe deck, one detector case, took 30.1 CPU s alone before this run and 31.4 to 33.2 s with three copies beside it, against 35.5 to 41.5 s on the day of 8db80fd. Pinning the four copies to cores 0 to 3, to 4 to 7, or not at all made no difference. The whole CI therefore moves by about a fifth with the host's load, and the limit with its spare has to hold on the slow days.
+
+Reruns of this CI's model and loop decks at tt, four at a time, show where the work now lies (CPU s):
+
+| Deck | CPU s | Deck | CPU s |
+|---|---|---|---|
+| loop, check run with the lag step | 179 | model, timing | 100 |
+| loop, check run with the lead step | 180 | model, oscillator bands 4 to 7 | 97 |
+| loop, settling run | 88 | model, kick | 72 |
+| loop, two static trials | 85 and 84 | model, oscillator bands 0 to 3 | 69 |
+| loop, the chosen band's curve | 68 | model, detector | 41 |
+| loop, three fit points | 27 to 29 each | model, ring noise | 25 |
+| loop, lag run | 48 | model, static pump | 23 |
+| loop, detector near lock | 43 | model, sources | 12 |
+
+Four things were tried on these decks and did not help.
+- ngspice's device bypass (option bypass=1) left a detector case's 14,311 iterations and 31.7 CPU s unchanged, since the PSP devices are evaluated through OSDI.
+- With trtol at 1 and a step cap of 1 ns or 200 ps, the same case took 53 and 55 CPU s instead of 32 and moved its mean current from -591 to -507 and -502 nA.
+- Each fresh operating point of the detector deck takes 1,345 Newton iterations of dynamic gmin stepping, about 2.6 CPU s. noopiter, itl1, gminsteps and gminfactor changed that by less than 15%, and source stepping alone took 35,552. A .nodeset of every node from a solved point brought it to 5 iterations.
+- A transient stopped, saved with snsave and resumed did not converge on resuming.
+
 ## Still open
-The limit needs a cut of about a third more, so that CI passes with its 15% to spare on a slow day too. The loop bench is the largest part. Its two check runs share their first eight cycles and cost 9 CPU minutes a corner, and every run of the whole loop on transistors spends about 7.5 CPU s finding its operating point. The detector bench computes a fresh operating point of about 3.3 CPU s for each of its 24 cases, and the pump bench could fold its two open sweeps of each code into one nested DC sweep.
+About 25 CPU minutes must still come off on a day like this one, and about 60 on a day like that of 8db80fd. No single deck holds that much. The fresh operating points are the largest share that adds no information. By the counts above they come to roughly 10 to 15 CPU minutes across CI, an estimate: 24 a corner in the detector bench at about 2.6 s each, about ten whole-loop runs a corner in the loop bench at about 7.5 s each, and the pump bench's 67 DC sweeps a corner, whose 79,989 iterations at tt average about 1,200 a sweep over 3 to 15 points, so most of them are gmin stepping. A nodeset taken from each bench's own first operating point would remove most of that. It can settle a flop of the divider or detector in another state than gmin stepping does, so it must be checked case by case against the present figures. Beyond that, the loop bench's two check runs share their first eight cycles, and only a restart that ngspice can resume would share them.
