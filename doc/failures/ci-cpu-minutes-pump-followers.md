@@ -91,7 +91,7 @@ CI on a clean clone of commit 2689360 passed, with its sign-off runs at 192.4 CP
 | vco | 4.0 | 4.1 | 4.2 | 12.2 |
 | divider | 3.3 | 2.9 | 3.2 | 9.4 |
 
-The faults took 523 s of wall time. The loop bench took 26% less than on 8db80fd, the model bench 21% less and the detector bench 7% less. The probe deck, one detector case, took 30.1 CPU s alone before this run and 31.4 to 33.2 s with three copies beside it, against 35.5 to 41.5 s on the day of 8db80fd. Pinning the four copies to cores 0 to 3, to 4 to 7, or not at all made no difference. The whole CI therefore moves by about a fifth with the host's load, and the limit with its spare has to hold on the slow days.
+The faults took 523 s of wall time. The loop bench took 26% less than on 8db80fd, the model bench 21% less and the detector bench 7% less. The probe deck, one detector case, took 30.1 CPU s alone before this run and 31.0 to 33.2 s with three copies beside it, against 35.5 to 41.5 s on the day of 8db80fd. Pinning the four copies to cores 0 to 3, to 4 to 7, or not at all made no difference. The whole CI therefore moves by about a fifth with the host's load, and the limit with its spare has to hold on the slow days.
 
 Reruns of this CI's model and loop decks at tt, four at a time, show where the work now lies (CPU s):
 
