@@ -6,13 +6,16 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
+import pfd_sweep  # noqa: E402
 from tapro import pump  # noqa: E402
 from tapro.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 
-PERIOD = 20e-9
-WARM_CYCLES = 2
+PERIOD = pfd_sweep.PERIOD * 1e-9
+WARM_CYCLES = pfd_sweep.WARM
 SMALL, LARGE, LEADING, LEADING_TOLERANCE = 10e-12, 200e-12, 100e-12, 10e-12
 
 
@@ -24,8 +27,13 @@ def phase_sweep(run, vdd):
     table = read_wrdata(run / "sweep.txt", ["v(ref)", "v(fb)", "v(up)", "v(dn)", "i(vhold)"])
     ref, fb = edges(table, "v(ref)", vdd), edges(table, "v(fb)", vdd)
     phase, charge = pump.cycle_charges(table["time"], table["i(vhold)"], ref, fb, PERIOD, WARM_CYCLES)
-    # each phase is held for two cycles, and only the second enters the figures
-    phase, charge = phase[1::2], charge[1::2]
+    expected = len(pfd_sweep.cycle_phases())
+    if phase.size != expected:
+        raise WaveformError(f"the sweep holds {phase.size} cycles after the warm ones, where scripts/pfd_sweep.py "
+                            f"makes {expected}")
+    # the last cycle of each phase, the second where it is held for two
+    last = pfd_sweep.last_cycles()
+    phase, charge = phase[last], charge[last]
     offset = pump.zero_crossing(phase, charge)
     ratio = pump.gain_ratio(phase, charge, offset, SMALL, LARGE)
     slopes = [(pump.charge_at(phase, charge, offset + span) - pump.charge_at(phase, charge, offset - span)) / (2 * span)
@@ -37,7 +45,7 @@ def phase_sweep(run, vdd):
     index = int(np.argmin(np.abs(phase - LEADING)))
     if abs(phase[index] - LEADING) > LEADING_TOLERANCE:
         raise WaveformError("the sweep has no cycle with the reference leading by 90 to 110 ps")
-    edge = ref[WARM_CYCLES + 2 * index + 1]
+    edge = ref[WARM_CYCLES + last[index]]
     window = (edge - PERIOD / 4, edge + 3 * PERIOD / 4)
     up_width = pump.pulse_width(table["time"], table["v(up)"], vdd / 2, True, *window)
     dn_width = pump.pulse_width(table["time"], table["v(dn)"], vdd / 2, False, *window)
