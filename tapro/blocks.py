@@ -19,6 +19,7 @@ EN_AT = 2e-9
 DIVIDER_CLOCK_HZ = 500e6
 # the model bench's two oscillator runs
 OSCILLATOR_HALVES = ((0, 1, 2, 3), (4, 5, 6, 7))
+# the hold of each modulus in the loop bench's timing deck
 MODULUS_SPAN = 150e-9
 # fb against the reference at the detector's inputs, each held for two cycles after two at zero.
 # 10 ps apart wherever the bleed can park the loop, so three points or more lie within NEAR_SPAN
@@ -168,12 +169,23 @@ def output_delay(waves, vdd):
 
 
 class Timing:
-    """Schedule of the timing deck: the reference edges and the modulus segments."""
+    """Schedule of the timing deck: the reference edges and the modulus segments.
+
+    Each modulus is held for the fb period under way at its change, one more to settle, and the
+    two or more that divider_figures reads, wherever the divider's state at power-up puts fb's
+    first rise up to 33 ns. N = 8 and 10 are held for MODULUS_SPAN less three and two of their
+    periods, so the changes fall at the same points of fb's cycle as with holds of MODULUS_SPAN.
+    A change to N = 12 may leave one more period of N = 10, so N = 12 is held for the first rise
+    up to 21 ns after its change, one period of N = 10 and three of N = 12, and 2 ns more.
+    """
 
     def __init__(self):
-        self.moduli = ((8, 0.0), (10, MODULUS_SPAN), (12, 2 * MODULUS_SPAN))
-        self.stop = 3 * MODULUS_SPAN
-        self.references = 4e-9 + PERIOD * np.arange(int((self.stop - 4e-9) / PERIOD))
+        self.moduli = ((8, 0.0), (10, 102e-9), (12, 212e-9))
+        self.stop = 327e-9
+        # A source edge of the reference that meets a divider edge moves fb's delay by up to
+        # 0.5 ps through its breakpoints. From 16 ns its edges meet fb at N = 10 and 12 where a
+        # reference from 4 ns met them with holds of MODULUS_SPAN.
+        self.references = 16e-9 + PERIOD * np.arange(int((self.stop - 16e-9) / PERIOD))
 
 
 class Sweep:

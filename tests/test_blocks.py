@@ -293,6 +293,69 @@ def test_reference_buffer_delays_of_each_edge():
     assert fall == pytest.approx(130e-12, abs=2e-12)
 
 
+def divider_waves(timing, delays, first=16e-9, lag=0.0, step=5e-12, vdd=1.2):
+    """ph4 at 500 MHz with an edge every ns from 1 ns, and fb from an ideal divider on the
+    timing schedule, whose first period starts at first. delays gives (rise, fall) from the ph4
+    edge before at each N. A period takes the modulus set lag before it starts, and its fall lies
+    N ns after the ph4 edge of its rise."""
+    time = np.arange(0, timing.stop, step)
+    points, edge = [(0.0, 0.0)], first
+    while edge < timing.stop:
+        n = next((n for n, start in reversed(timing.moduli) if start <= edge - lag), timing.moduli[0][0])
+        rise, fall = delays[n]
+        for at, low, high in ((edge + rise, 0.0, vdd), (edge + n * 1e-9 + fall, vdd, 0.0)):
+            points += [(at - 10e-12, low), (at + 10e-12, high)]
+        edge += 2 * n * 1e-9
+    return {"time": time, "v(ph4)": square(time, 2e-9, 1e-9), "v(fb)": np.interp(time, *zip(*points))}
+
+
+def test_divider_figures_read_whole_periods_at_each_modulus_of_the_schedule():
+    timing = blocks.Timing()
+    # the delays of N = 10 lie between the others, so both medians are theirs
+    delays = {8: (600e-12, 650e-12), 10: (660e-12, 710e-12), 12: (670e-12, 720e-12)}
+    duties, rise, fall = blocks.divider_figures(divider_waves(timing, delays), timing, 1.2, 1.2)
+    for n, (up, down) in delays.items():
+        assert duties[n] == pytest.approx((n * 1e-9 + down - up) / (2 * n * 1e-9), abs=2e-6)
+    assert rise == pytest.approx(660e-12, abs=3e-12)
+    assert fall == pytest.approx(710e-12, abs=3e-12)
+    # a fall swapped with the rise gives the other half of the period
+    swapped = {n: (down, up) for n, (up, down) in delays.items()}
+    duties = blocks.divider_figures(divider_waves(timing, swapped), timing, 1.2, 1.2)[0]
+    assert duties[12] == pytest.approx((12e-9 - 50e-12) / 24e-9, abs=2e-6)
+
+
+@pytest.mark.parametrize("first", [1e-9, 9e-9, 17e-9, 21e-9, 27e-9, 32e-9])
+@pytest.mark.parametrize("lag", [0.0, 10e-9, 19e-9])
+def test_the_schedule_gives_every_modulus_five_rises_wherever_fb_starts(first, lag):
+    timing = blocks.Timing()
+    delays = {n: (1e-9, 1.05e-9) for n in (8, 10, 12)}
+    waves = divider_waves(timing, delays, first, lag)
+    rises = blocks.crossings(waves["time"], waves["v(fb)"], 0.6, "rise", 0.12)
+    for index, (n, start) in enumerate(timing.moduli):
+        stop = timing.moduli[index + 1][1] if index + 1 < len(timing.moduli) else timing.stop
+        assert np.count_nonzero((rises > start) & (rises < stop)) >= 5
+    duties = blocks.divider_figures(waves, timing, 1.2, 1.2)[0]
+    assert duties[10] == pytest.approx((10e-9 + 50e-12) / 20e-9, abs=2e-6)
+
+
+def test_divider_figures_refuse_a_modulus_cut_short():
+    timing = blocks.Timing()
+    timing.stop = timing.moduli[-1][1] + 60e-9
+    delays = {n: (0.7e-9, 0.75e-9) for n in (8, 10, 12)}
+    with pytest.raises(WaveformError):
+        blocks.divider_figures(divider_waves(timing, delays), timing, 1.2, 1.2)
+
+
+def test_the_timing_schedule_starts_the_reference_in_the_run():
+    timing = blocks.Timing()
+    assert timing.references[0] == pytest.approx(16e-9)
+    assert np.all(np.diff(timing.references) == pytest.approx(blocks.PERIOD))
+    assert timing.references[-1] < timing.stop
+    top = "\n".join(f"c{net} {net} vss 5f" for net in ("ph4", "clkdiv", "div2", "fb", "ref"))
+    deck = blocks.timing_deck([], top, timing)
+    assert "tran 2.0000e-11 3.270000e-07" in deck
+
+
 def steep_transfer(phases):
     """Pulse charge per cycle, 25 uA of phase over 0 to 60 ps and 12 uA beyond, 1 fC at 30 ps."""
     phases = np.asarray(phases, float)
