@@ -51,11 +51,13 @@ cup up 0 3f
 cdn dn 0 3f
 xcount count countn fb countn dvdd dvdd 0 sg13g2_dfrbp_1
 
-* modulus code, N = 12 from power-up, then every change between N = 8, 10 and 12 mid-count
-vs0 s0 0 pwl(0 0 {42.0*c} 0 {42.0*c+100p} {vdd} {63.5*c} {vdd} {63.5*c+100p} 0
-+ {88.7*c} 0 {88.7*c+100p} {vdd} {110.2*c} {vdd} {110.2*c+100p} 0)
-vs1 s1 0 pwl(0 {vdd} {24.4*c} {vdd} {24.4*c+100p} 0 {63.5*c} 0 {63.5*c+100p} {vdd}
-+ {88.7*c} {vdd} {88.7*c+100p} 0 {127.8*c} 0 {127.8*c+100p} {vdd})
+* modulus code, N = 12 from power-up for hold div456 clocks, then every change between N = 8, 10 and
+* 12 mid-count. The supply run holds N = 12 by moving the changes past its end.
+.param hold=18.4
+vs0 s0 0 pwl(0 0 {(hold+17.6)*c} 0 {(hold+17.6)*c+100p} {vdd} {(hold+39.1)*c} {vdd} {(hold+39.1)*c+100p} 0
++ {(hold+64.3)*c} 0 {(hold+64.3)*c+100p} {vdd} {(hold+85.8)*c} {vdd} {(hold+85.8)*c+100p} 0)
+vs1 s1 0 pwl(0 {vdd} {hold*c} {vdd} {hold*c+100p} 0 {(hold+39.1)*c} 0 {(hold+39.1)*c+100p} {vdd}
++ {(hold+64.3)*c} {vdd} {(hold+64.3)*c+100p} 0 {(hold+103.4)*c} 0 {(hold+103.4)*c+100p} {vdd})
 
 * reference, 50 MHz through 50 ohm with 100 ps edges
 vref rsrc 0 pulse(0 {vdd} 3n 100p 100p 9.9n 20n)
@@ -70,21 +72,24 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-* div456 with the ring at 1.3 GHz through every modulus change. Its first 17.4 ns from power-up
-* also judge div2 at 1.3 GHz, 6% above the ring's top at ff. There the worst high and low levels
-* of q lie within 0.5 mV of a run with a 3.5 ps step at tt, ss and ff.
-tran 15p 240n 0 15p
+* div456 with the ring at 1.3 GHz through every modulus change, stopped two N = 12 periods after
+* the last. Its first 17.4 ns from power-up also judge div2 at 1.3 GHz, 6% above the ring's top at
+* ff. There the worst high and low levels of q lie within 0.5 mV of a run with a 3.5 ps step at tt,
+* ss and ff.
+tran 15p 213n 0 15p
 wrdata div456.txt v(ph4) v(clkdiv) v(q) v(fb) v(s0) v(s1)
 
-* div2 at the lowest ring frequency, 150 MHz, at about 48 steps a cycle. The worst levels of q
-* lie within 1 mV of a run with a 35 ps step at tt, ss and ff.
+* div2 at the lowest ring frequency, 150 MHz, at about 48 steps a cycle for seven q periods. Over
+* eleven periods the worst levels of q lay within 1 mV of a run with a 35 ps step at tt, ss and ff,
+* and within 0.2 mV of those over the first seven.
 alterparam per=6.6667n
 reset
-tran 140p 148.7n 0 140p
+tran 140p 110n 0 140p
 wrdata div2_low.txt v(clkdiv) v(q)
 
 * supply current with the ring at 600 MHz and N = 12, and the reference delay
 alterparam per=1.6667n
+alterparam hold=24.4
 reset
 tran 20p 80n 0 20p
 wrdata power.txt v(q) v(fb) i(vdiv) v(refin) v(ref)
