@@ -8,52 +8,22 @@ Tapro oscillator bench: tuning curves, temperature drift and band switching
 .include spice/tapro_lf.spice
 .include benches/flop_clock_pin.spice
 
-.func bit(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
-.func gain(v) {min(0.65 + 0.583*v, 1.0 + 0.25*v)}
-
-* run selection, set from the control section
-* set 1: corner sweep, 2: rest of the tuning curve, 3: one plateau at 0.6 V,
-* 5 and 6: the lower or upper part of the curve only, out to 0 V or AVDD
-.param code=0 code2=0 set=1 fest=300e6 rsrc=1m pulse=0
-.param te1=1 te2=2 te3=3 ts1=1 ts2=2
-
-* vctrl plateaus: a settling time that grows with the step, then seven periods at the expected frequency
-.param v1={set == 1 ? 0 : set == 2 ? 0.3 : set == 5 ? 0.45 : set == 6 ? 0.75 : 0.6}
-.param v2={set == 1 ? 0.55 : set == 2 ? 0.45 : set == 5 ? 0.3 : set == 6 ? 0.9 : 0.6}
-.param v3={set == 1 ? 0.6 : set == 2 ? 0.75 : set == 5 ? 0 : set == 6 ? vdd : 0.6}
-.param v4={set == 1 ? 0.65 : set == 2 ? 0.9 : set == 5 ? 0 : set == 6 ? vdd : 0.6}
-.param v5={set == 1 ? vdd : set == 2 ? 0.9 : set == 5 ? 0 : set == 6 ? vdd : 0.6}
-.param levels={set == 1 ? (code == 7 ? 5 : 4) : set == 2 ? 4 : set == 3 ? 1 : 3}
-.param s1=3n s2={3n + 20n*abs(v2 - v1)} s3={3n + 20n*abs(v3 - v2)} s4={3n + 20n*abs(v4 - v3)}
-+ s5={3n + 20n*abs(v5 - v4)}
-.param d1={s1 + 7/(fest*gain(v1))}
-.param d2={levels >= 2 ? s2 + 7/(fest*gain(v2)) : 0.4n}
-.param d3={levels >= 3 ? s3 + 7/(fest*gain(min(v3, 1.2))) : 0.4n}
-.param d4={levels >= 4 ? s4 + 7/(fest*gain(min(v4, 1.2))) : 0.4n}
-.param d5={levels >= 5 ? s5 + 7/(fest*gain(min(v5, 1.2))) : 0.4n}
-.param t1={d1} t2={t1 + d2} t3={t2 + d3} t4={t3 + d4} t5={t4 + d5}
-
 * supplies, the ring's own through a probe
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vring avdd avring 0
 
-* control inputs from the logic, the band code stepping between code and code2 in the switching run
+* control inputs from the logic and the vctrl staircase, each set for every run from the control
+* section; in the switching run rsrc opens and the taps drive vctrl through the filter
 ven en 0 {dvdd}
-vb0 b0 0 pwl(0 {dvdd*bit(code, 0)} {te1} {dvdd*bit(code, 0)} {te1 + 50p} {dvdd*bit(code2, 0)}
-+ {te2} {dvdd*bit(code2, 0)} {te2 + 50p} {dvdd*bit(code, 0)} {te3} {dvdd*bit(code, 0)} {te3 + 50p} {dvdd*bit(code2, 0)})
-vb1 b1 0 pwl(0 {dvdd*bit(code, 1)} {te1} {dvdd*bit(code, 1)} {te1 + 50p} {dvdd*bit(code2, 1)}
-+ {te2} {dvdd*bit(code2, 1)} {te2 + 50p} {dvdd*bit(code, 1)} {te3} {dvdd*bit(code, 1)} {te3 + 50p} {dvdd*bit(code2, 1)})
-vb2 b2 0 pwl(0 {dvdd*bit(code, 2)} {te1} {dvdd*bit(code, 2)} {te1 + 50p} {dvdd*bit(code2, 2)}
-+ {te2} {dvdd*bit(code2, 2)} {te2 + 50p} {dvdd*bit(code, 2)} {te3} {dvdd*bit(code, 2)} {te3 + 50p} {dvdd*bit(code2, 2)})
-vmid sel_mid 0 pwl(0 {dvdd*pulse} {ts1} {dvdd*pulse} {ts1 + 50p} 0)
-vhi sel_hi 0 pwl(0 0 {ts1} 0 {ts1 + 50p} {dvdd*pulse} {ts2} {dvdd*pulse} {ts2 + 50p} 0)
-vlo sel_lo 0 pwl(0 0 {ts2} 0 {ts2 + 50p} {dvdd*pulse})
-
-* vctrl staircase; in the switching run rsrc opens and the taps drive vctrl through the filter
-vvctrl vsrc 0 pwl(0 {v1} {t1} {v1} {t1 + 0.2n} {v2} {t2} {v2} {t2 + 0.2n} {v3} {t3} {v3}
-+ {t3 + 0.2n} {v4} {t4} {v4} {t4 + 0.2n} {v5} {t5} {v5})
-rsrc vsrc vctrl {rsrc}
+vb0 b0 0 pwl(0 0 1 0)
+vb1 b1 0 pwl(0 0 1 0)
+vb2 b2 0 pwl(0 0 1 0)
+vmid sel_mid 0 pwl(0 0 1 0)
+vhi sel_hi 0 pwl(0 0 1 0)
+vlo sel_lo 0 pwl(0 0 1 0)
+vvctrl vsrc 0 pwl(0 0 1 0)
+rsrc vsrc vctrl 1m
 
 * oscillator core
 xbias avdd 0 en vbn vbp tapro_bias
@@ -92,6 +62,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+save v(clkout) v(vctrl) i(vring) v(b2) v(sel_hi)
 
 * The control section times each band roughly (five periods at 0.55 V, below every corner's half
 * supply) only to size the plateaus and to choose which bands get a full curve. The post measures
@@ -112,160 +83,247 @@ let fe = 300e6
 let best = 0
 let gap = 0
 let f = 0
-let done = 0
 let part = 6
+let k = 0
+let side = 0
+let go = 1
 
-* corner sweep: vctrl = 0, 0.55, 0.6, 0.65 in every band, and AVDD in band 7
-foreach c 0 1 2 3 4 5 6 7
-  alterparam code=$c
-  alterparam code2=$c
-  alterparam set=1
-  alterparam fest=$&const.fe
-  reset
-  let tstop = @vvctrl[pwl][18]
-  tran 40p $&tstop
-  wrdata corner_b{$c}.txt v(clkout) v(vctrl) i(vring)
-  let td = @vvctrl[pwl][8] + 4n
-  meas tran tp trig v(clkout) val=0.55 rise=1 td=$&td targ v(clkout) val=0.55 rise=6 td=$&td
-  let const.fcorner[$c] = 5/tp
-  let const.fe = 5/tp*(6 + $c)/(5 + $c)*0.93
-end
+* Every run sets the band code and the vctrl staircase by alter, which needs no reset, where
+* alterparam and a reset took about 0.25 CPU s a run.
+* A staircase holds count levels, each for a settling time that grows with the step and then seven
+* periods at the expected frequency fest.
+* Staircase 1 is the corner sweep, vctrl = 0, 0.55, 0.6 and 0.65 and AVDD in band 7, 2 the rest of
+* the tuning curve, 3 one plateau at 0.6 V, and 5 and 6 the lower or upper part of the curve only,
+* out to 0 V or AVDD.
+let vdd = @vavdd[dc]
+let dvdd = @vdvdd[dc]
+let code = 0
+let stair = 1
+let fest = 300e6
+let count = 1
+let levels = vector(5)
+let stairs = vector(20)
+let bit = vector(4)
+let bit[2] = 1
+let t = 0
+let v = 0
+let gain = 0
+let dwell = 0
+let tstop = 0
 
-* rest of the tuning curve in the best band for each target
-foreach k 0 1 2
-  let const.gap = 1e12
-  foreach c 0 1 2 3 4 5 6 7
-    if abs(const.fcorner[$c] - const.targets[$k]) < const.gap
-      let const.gap = abs(const.fcorner[$c] - const.targets[$k])
-      let const.best = $c
+* Runs by phase: 1 the corner sweep of every band, 2 the rest of the tuning curve in the best band
+* for each target, 3 the switching run and every band at 0.6 V at -40 and at 125 C, and 4 the tuning
+* curve at one end in the band chosen at the other, on the side of 0.6 V where the target lies
+foreach phase 1 2 3 4
+  if $phase eq 1
+    set items = ( 0 1 2 3 4 5 6 7 )
+  end
+  if $phase eq 2
+    set items = ( 0 1 2 )
+  end
+  if $phase eq 3
+    set items = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+  end
+  if $phase eq 4
+    set items = ( 0 1 2 3 4 5 )
+  end
+  * band code 3 to 4 and back and taps mid, high, low, with vctrl on the filter, at the corner's
+  * own temperature before the drift runs; the events are spread over different phases of the
+  * output cycle
+  if $phase eq 3
+    alter @vb0[pwl] = [ 0 $&const.dvdd 20.37n $&const.dvdd 20.42n 0 42.84n 0 42.89n $&const.dvdd 65.53n $&const.dvdd 65.58n 0 ]
+    alter @vb1[pwl] = [ 0 $&const.dvdd 20.37n $&const.dvdd 20.42n 0 42.84n 0 42.89n $&const.dvdd 65.53n $&const.dvdd 65.58n 0 ]
+    alter @vb2[pwl] = [ 0 0 20.37n 0 20.42n $&const.dvdd 42.84n $&const.dvdd 42.89n 0 65.53n 0 65.58n $&const.dvdd ]
+    alter @vmid[pwl] = [ 0 $&const.dvdd 31.61n $&const.dvdd 31.66n 0 ]
+    alter @vhi[pwl] = [ 0 0 31.61n 0 31.66n $&const.dvdd 54.12n $&const.dvdd 54.17n 0 ]
+    alter @vlo[pwl] = [ 0 0 54.12n 0 54.17n $&const.dvdd ]
+    alter @vvctrl[pwl] = [ 0 0.6 1 0.6 ]
+    alter rsrc = 1e12
+    tran 40p 84n
+    wrdata switching.txt v(clkout) v(vctrl) v(b2) v(sel_hi)
+    alter rsrc = 1m
+    alter @vmid[pwl] = [ 0 0 1 0 ]
+    alter @vhi[pwl] = [ 0 0 1 0 ]
+    alter @vlo[pwl] = [ 0 0 1 0 ]
+  end
+
+  foreach item $items
+    let const.go = 1
+
+    * corner sweep of band item
+    if $phase eq 1
+      let const.code = $item
+      let const.stair = 1
+      set file = corner_b{$item}
     end
-  end
-  let const.done = 0
-  foreach c 0 1 2 3 4 5 6 7
-    if const.best eq $c
-      let const.done = const.curved[$c]
-      let const.curved[$c] = 1
-      let const.fe = const.fcorner[$c]*0.93
-    end
-  end
-  if const.done < 0.5
-    alterparam code=$&const.best
-    alterparam code2=$&const.best
-    alterparam set=2
-    alterparam fest=$&const.fe
-    reset
-    let tstop = @vvctrl[pwl][18]
-    tran 40p $&tstop
-    wrdata corner_curve_b{$&const.best}.txt v(clkout) v(vctrl) i(vring)
-  end
-end
 
-* band code 3 to 4 and back and taps mid, high, low, with vctrl on the filter; the events are
-* spread over different phases of the output cycle
-alterparam code=3
-alterparam code2=4
-alterparam set=3
-alterparam rsrc=1e12
-alterparam pulse=1
-alterparam te1=20.37n
-alterparam ts1=31.61n
-alterparam te2=42.84n
-alterparam ts2=54.12n
-alterparam te3=65.53n
-reset
-tran 40p 84n
-wrdata switching.txt v(clkout) v(vctrl) v(b2) v(sel_hi)
-alterparam rsrc=1m
-alterparam pulse=0
-alterparam te1=1
-alterparam ts1=1
-alterparam te2=2
-alterparam ts2=2
-alterparam te3=3
-
-* drift: every band at 0.6 V at -40 and at 125 C
-foreach side 0 1
-  if $side eq 0
-    set name = cold
-    set temperature = -40
-  else
-    set name = hot
-    set temperature = 125
-  end
-  foreach c 0 1 2 3 4 5 6 7
-    let const.fe = const.fcorner[$c]*0.85
-    alterparam code=$c
-    alterparam code2=$c
-    alterparam set=3
-    alterparam fest=$&const.fe
-    reset
-    option temp=$temperature
-    let tstop = @vvctrl[pwl][18]
-    tran 40p $&tstop
-    wrdata {$name}_scan_b{$c}.txt v(clkout) v(vctrl) i(vring)
-    meas tran tp trig v(clkout) val=0.55 rise=1 td=3n targ v(clkout) val=0.55 rise=6 td=3n
-    if $side eq 0
-      let const.fcold[$c] = 5/tp
-    else
-      let const.fhot[$c] = 5/tp
-    end
-  end
-end
-
-* drift: the tuning curve at one end in the band chosen at the other, on the side of 0.6 V where
-* the target lies
-foreach k 0 1 2
-  foreach side 0 1
-    let const.gap = 1e12
-    foreach c 0 1 2 3 4 5 6 7
-      if $side eq 0
-        let const.f = const.fhot[$c]
-      else
-        let const.f = const.fcold[$c]
-      end
-      if abs(const.f - const.targets[$k]) < const.gap
-        let const.gap = abs(const.f - const.targets[$k])
-        let const.best = $c
-      end
-    end
-    foreach c 0 1 2 3 4 5 6 7
-      if const.best eq $c
-        if $side eq 0
-          let const.f = const.fcold[$c]
-        else
-          let const.f = const.fhot[$c]
+    * curve for target item in the band nearest it at 0.6 V, unless that band has one
+    if $phase eq 2
+      let const.gap = 1e12
+      foreach c 0 1 2 3 4 5 6 7
+        if abs(const.fcorner[$c] - const.targets[$item]) < const.gap
+          let const.gap = abs(const.fcorner[$c] - const.targets[$item])
+          let const.best = $c
         end
-        let const.part = 6
-        if const.targets[$k] < const.f
-          let const.part = 5
-        end
-        if $side eq 0
-          let const.done = const.curvedcold[$c] eq const.part
-          let const.curvedcold[$c] = const.part
-        else
-          let const.done = const.curvedhot[$c] eq const.part
-          let const.curvedhot[$c] = const.part
-        end
-        let const.fe = const.f*0.93
       end
+      let const.go = const.curved[const.best] lt 0.5
+      let const.curved[const.best] = 1
+      let const.fe = const.fcorner[const.best]*0.93
+      let const.code = const.best
+      let const.stair = 2
+      set file = corner_curve_b{$&const.best}
     end
-    if $side eq 0
+
+    * drift scan of band item at -40 C, or of band item - 8 at 125 C
+    if $phase eq 3
+      let const.side = $item gt 7
+      let const.code = $item - 8*const.side
+      let const.fe = const.fcorner[const.code]*0.85
+      let const.stair = 3
       set name = cold
       set temperature = -40
-    else
+      if const.side eq 1
+        set name = hot
+        set temperature = 125
+      end
+      set file = {$name}_scan_b{$&const.code}
+    end
+
+    * drift curve for target item / 2, at -40 C for even item in the band chosen at 125 C, and at
+    * 125 C for odd item in the band chosen at -40 C
+    if $phase eq 4
+      let const.k = floor($item/2)
+      let const.side = $item - 2*const.k
+      let const.gap = 1e12
+      foreach c 0 1 2 3 4 5 6 7
+        let const.f = const.fcold[$c]
+        if const.side eq 0
+          let const.f = const.fhot[$c]
+        end
+        if abs(const.f - const.targets[const.k]) < const.gap
+          let const.gap = abs(const.f - const.targets[const.k])
+          let const.best = $c
+        end
+      end
+      let const.f = const.fhot[const.best]
       set name = hot
       set temperature = 125
+      if const.side eq 0
+        let const.f = const.fcold[const.best]
+        set name = cold
+        set temperature = -40
+      end
+      let const.part = 6
+      if const.targets[const.k] < const.f
+        let const.part = 5
+      end
+      if const.side eq 0
+        let const.go = const.curvedcold[const.best] ne const.part
+        let const.curvedcold[const.best] = const.part
+      else
+        let const.go = const.curvedhot[const.best] ne const.part
+        let const.curvedhot[const.best] = const.part
+      end
+      let const.fe = const.f*0.93
+      let const.code = const.best
+      let const.stair = const.part
+      set file = {$name}_curve_b{$&const.best}_{$&const.part}
     end
-    if const.done < 0.5
-      alterparam code=$&const.best
-      alterparam code2=$&const.best
-      alterparam set=$&const.part
-      alterparam fest=$&const.fe
-      reset
+
+    if const.go eq 0
+      continue
+    end
+
+    * band code
+    let const.bit[1] = const.dvdd*(const.code - 2*floor(const.code/2))
+    let const.bit[3] = const.bit[1]
+    alter @vb0[pwl] = const.bit
+    let const.bit[1] = const.dvdd*(floor(const.code/2) - 2*floor(const.code/4))
+    let const.bit[3] = const.bit[1]
+    alter @vb1[pwl] = const.bit
+    let const.bit[1] = const.dvdd*floor(const.code/4)
+    let const.bit[3] = const.bit[1]
+    alter @vb2[pwl] = const.bit
+
+    * vctrl staircase, with fest rounded to six digits as alterparam gave it
+    let const.fest = $&const.fe
+    let const.levels = vector(5)*0 + 0.6
+    let const.count = 1
+    if const.stair eq 1
+      let const.levels[0] = 0
+      let const.levels[1] = 0.55
+      let const.levels[2] = 0.6
+      let const.levels[3] = 0.65
+      let const.levels[4] = const.vdd
+      let const.count = 4 + (const.code eq 7)
+    end
+    if const.stair eq 2
+      let const.levels[0] = 0.3
+      let const.levels[1] = 0.45
+      let const.levels[2] = 0.75
+      let const.levels[3] = 0.9
+      let const.levels[4] = 0.9
+      let const.count = 4
+    end
+    if const.stair eq 5
+      let const.levels = vector(5)*0
+      let const.levels[0] = 0.45
+      let const.levels[1] = 0.3
+      let const.count = 3
+    end
+    if const.stair eq 6
+      let const.levels = vector(5)*0 + const.vdd
+      let const.levels[0] = 0.75
+      let const.levels[1] = 0.9
+      let const.count = 3
+    end
+    let const.t = 0
+    foreach n 0 1 2 3 4
+      let const.v = const.levels[$n]
+      if const.v > 1.2
+        let const.v = 1.2
+      end
+      let const.gain = 0.65 + 0.583*const.v
+      if 1.0 + 0.25*const.v < const.gain
+        let const.gain = 1.0 + 0.25*const.v
+      end
+      if $n eq 0
+        let const.dwell = 3n + 7/(const.fest*const.gain)
+      else
+        let const.dwell = 0.4n
+        if const.count > $n
+          let const.dwell = 3n + 20n*abs(const.levels[$n] - const.levels[$n - 1]) + 7/(const.fest*const.gain)
+        end
+        let const.stairs[4*$n] = const.t + 0.2n
+      end
+      let const.t = const.t + const.dwell
+      let const.stairs[4*$n + 1] = const.levels[$n]
+      let const.stairs[4*$n + 2] = const.t
+      let const.stairs[4*$n + 3] = const.levels[$n]
+    end
+    alter @vvctrl[pwl] = const.stairs
+
+    if $phase ge 3
       option temp=$temperature
-      let tstop = @vvctrl[pwl][18]
-      tran 40p $&tstop
-      wrdata {$name}_curve_b{$&const.best}_{$&const.part}.txt v(clkout) v(vctrl) i(vring)
+    end
+    let const.tstop = const.stairs[18]
+    tran 40p $&const.tstop
+    wrdata {$file}.txt v(clkout) v(vctrl) i(vring)
+
+    * the band's frequency at 0.6 V for the next estimate and the choice of bands
+    if $phase eq 1
+      let td = const.stairs[8] + 4n
+      meas tran tp trig v(clkout) val=0.55 rise=1 td=$&td targ v(clkout) val=0.55 rise=6 td=$&td
+      let const.fcorner[const.code] = 5/tp
+      let const.fe = 5/tp*(6 + const.code)/(5 + const.code)*0.93
+    end
+    if $phase eq 3
+      meas tran tp trig v(clkout) val=0.55 rise=1 td=3n targ v(clkout) val=0.55 rise=6 td=3n
+      if const.side eq 0
+        let const.fcold[const.code] = 5/tp
+      else
+        let const.fhot[const.code] = 5/tp
+      end
     end
   end
 end
