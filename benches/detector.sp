@@ -20,8 +20,8 @@ cref ref 0 10f
 * div2's output, 50 ohm and 100 ps edges at half the ring clock, squared by a refbuf copy into
 * div456 with its wire load. div2 itself is left out, because its clock at up to 1.44 GHz would
 * set the time step of every run, and fb still comes from div456's own output stage. The control
-* block sets the clock's timing, and s0 and s1, for each case.
-vclk csrc 0 pulse(0 {vdd} 2n 100p 100p 1n 2n)
+* block sets the clock's edges, and s0 and s1, for each case.
+vclk csrc 0 pwl(0 0 1n 0)
 rclk csrc cin 50
 xdrive avdd 0 cin half tapro_refbuf
 chalf half 0 5f
@@ -45,13 +45,25 @@ save v(ref) v(fb) i(vhold)
 
 * The ring clock runs at N x 50 MHz x ratio, the ratio 1.2 (fast) or 0.8 (slow). fb then slips
 * one whole period against the reference every 100 ns, and its edges meet the reference at six
-* (fast) or four (slow) phases a beat, a step of 20 ns / 6 or 20 ns / 4 apart. Each case is run at
-* four start phases spread across one step, so the clock starts 2 ns + phase x step / 4 in, and
-* runs high for 1 / ring - 100 ps of its period of 2 / ring.
+* (fast) or four (slow) phases a beat, a step of 20 ns / 6 or 20 ns / 4 apart. The clock starts
+* 2 ns in and runs high for 1 / ring - 100 ps of its period of 2 / ring.
+*
+* Each case takes four beats in one run, at four start phases spread across one step. Once
+* between beats the clock's low time is stretched by a quarter step, so beat k sees fb k quarter
+* steps later than beat 0, as a run whose clock started k quarter steps later would. One
+* operating point and one warm-up then serve four beats.
+*
+* A stretch must fall between the fb edges on either side of the reference edge that starts the
+* next beat, and that edge must come more than three quarter steps after the fb edge before it,
+* or a later beat would start with fb at another level than its own phase gives. Where fb's
+* edges lie depends on the divider's count at the operating point, which differs between
+* corners, so each run stops at 40 ns and takes fb's first rise. The beats then start at the
+* first reference edge from 24 ns on that comes a whole step after an fb edge, and each stretch
+* falls in the clock cycle nearest the middle of its gap. detector_post.py finds the beats from
+* the stretches and fails where one misses.
 *
 * The cases differ only in s0, s1 and the clock, so alter sets those sources and no run needs the
-* reset that alterparam would, about 1 CPU s each. Each run still finds its own operating point.
-* It stops at 125 ns, just after the beat that the figures take ends near 124 ns.
+* reset that alterparam would, about 1 CPU s each. Each run stops just after its fourth beat.
 *
 * Each run steps at most 50 ps, 55 steps a period of div456's fastest clock (360 MHz). Against
 * 25 ps it moved the mean currents at tt by 4.5% at most, the fast case at N = 12. A 100 ps step
@@ -60,113 +72,86 @@ save v(ref) v(fb) i(vhold)
 * e4f28a3, at 50 and 100 ps signoff sim on copies of that commit).
 let vdd = @vavdd[dc]
 let dvdd = @vlogic[dc]
+let middle = vdd / 2
 
-* N = 8
-alter vs0 dc = 0
-alter vs1 dc = 0
-alter @vclk[pulse] = [ 0 $&vdd 2n 100p 100p 1.98333333333n 4.16666666667n ]
-tran 1p 125n 0 50p
-wrdata fd_n8_fast_0.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 2.83333333333n 100p 100p 1.98333333333n 4.16666666667n ]
-tran 1p 125n 0 50p
-wrdata fd_n8_fast_1.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 3.66666666667n 100p 100p 1.98333333333n 4.16666666667n ]
-tran 1p 125n 0 50p
-wrdata fd_n8_fast_2.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 4.5n 100p 100p 1.98333333333n 4.16666666667n ]
-tran 1p 125n 0 50p
-wrdata fd_n8_fast_3.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 2n 100p 100p 3.025n 6.25n ]
-tran 1p 125n 0 50p
-wrdata fd_n8_slow_0.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 3.25n 100p 100p 3.025n 6.25n ]
-tran 1p 125n 0 50p
-wrdata fd_n8_slow_1.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 4.5n 100p 100p 3.025n 6.25n ]
-tran 1p 125n 0 50p
-wrdata fd_n8_slow_2.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 5.75n 100p 100p 3.025n 6.25n ]
-tran 1p 125n 0 50p
-wrdata fd_n8_slow_3.txt v(ref) v(fb) i(vhold)
-destroy all
+* cases in the order of the loops below
+compose ratios values 1.2 0.8 1.2 0.8 1.2 0.8
+compose s0s values 0 0 1 1 0 0
+compose s1s values 0 0 0 0 1 1
+compose fbedges values 6 4 6 4 6 4
 
-* N = 10
-alter vs0 dc = dvdd
-alter vs1 dc = 0
-alter @vclk[pulse] = [ 0 $&vdd 2n 100p 100p 1.56666666667n 3.33333333333n ]
-tran 1p 125n 0 50p
-wrdata fd_n10_fast_0.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 2.83333333333n 100p 100p 1.56666666667n 3.33333333333n ]
-tran 1p 125n 0 50p
-wrdata fd_n10_fast_1.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 3.66666666667n 100p 100p 1.56666666667n 3.33333333333n ]
-tran 1p 125n 0 50p
-wrdata fd_n10_fast_2.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 4.5n 100p 100p 1.56666666667n 3.33333333333n ]
-tran 1p 125n 0 50p
-wrdata fd_n10_fast_3.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 2n 100p 100p 2.4n 5n ]
-tran 1p 125n 0 50p
-wrdata fd_n10_slow_0.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 3.25n 100p 100p 2.4n 5n ]
-tran 1p 125n 0 50p
-wrdata fd_n10_slow_1.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 4.5n 100p 100p 2.4n 5n ]
-tran 1p 125n 0 50p
-wrdata fd_n10_slow_2.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 5.75n 100p 100p 2.4n 5n ]
-tran 1p 125n 0 50p
-wrdata fd_n10_slow_3.txt v(ref) v(fb) i(vhold)
-destroy all
+let i = 0
+foreach divide 8 10 12
+  foreach case fast slow
+    alter vs0 dc = s0s[i] * dvdd
+    alter vs1 dc = s1s[i] * dvdd
+    let period = 2 / ($divide * 50e6 * ratios[i])
+    let high = period / 2 - 100p
+    let fbhalf = 50n / fbedges[i]
+    let slip = 20n / fbedges[i] / 4
+    let beats = $divide / 2 * fbedges[i]
 
-* N = 12
-alter vs0 dc = 0
-alter vs1 dc = dvdd
-alter @vclk[pulse] = [ 0 $&vdd 2n 100p 100p 1.28888888889n 2.77777777778n ]
-tran 1p 125n 0 50p
-wrdata fd_n12_fast_0.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 2.83333333333n 100p 100p 1.28888888889n 2.77777777778n ]
-tran 1p 125n 0 50p
-wrdata fd_n12_fast_1.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 3.66666666667n 100p 100p 1.28888888889n 2.77777777778n ]
-tran 1p 125n 0 50p
-wrdata fd_n12_fast_2.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 4.5n 100p 100p 1.28888888889n 2.77777777778n ]
-tran 1p 125n 0 50p
-wrdata fd_n12_fast_3.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 2n 100p 100p 1.98333333333n 4.16666666667n ]
-tran 1p 125n 0 50p
-wrdata fd_n12_slow_0.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 3.25n 100p 100p 1.98333333333n 4.16666666667n ]
-tran 1p 125n 0 50p
-wrdata fd_n12_slow_1.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 4.5n 100p 100p 1.98333333333n 4.16666666667n ]
-tran 1p 125n 0 50p
-wrdata fd_n12_slow_2.txt v(ref) v(fb) i(vhold)
-destroy all
-alter @vclk[pulse] = [ 0 $&vdd 5.75n 100p 100p 1.98333333333n 4.16666666667n ]
-tran 1p 125n 0 50p
-wrdata fd_n12_slow_3.txt v(ref) v(fb) i(vhold)
-destroy all
+    * clock corners, four a cycle, as time and value pairs, first with no stretch
+    let cycles = floor(503n / period) + 2
+    let corner = vector(8 * cycles)
+    let cycle = floor(corner / 8)
+    let place = corner - 8 * cycle
+    let even = 1 - (place - 2 * floor(place / 2))
+    let first = 2 * cycles
+    let rise = 2n + cycle * period + slip * ((cycle ge first) + (cycle ge first + beats) + (cycle ge first + 2 * beats))
+    let pwl = even * (rise + 100p * (place ge 2) + high * (place ge 4) + 100p * (place ge 6)) + (1 - even) * vdd * ((place eq 3) + (place eq 5))
+    alter @vclk[pwl] = pwl
+
+    * warm-up, then fb's first rise and the reference's second, where the figures may begin.
+    * ngspice warns that 40 ns lies before the end of the run before, and still stops there.
+    stop when time > 40n
+    tran 1p 505n 0 50p
+    let fbwave = v(fb)
+    let refwave = v(ref)
+    let times = time
+    let fbrise = 0
+    let refrise = 0
+    let refrises = 0
+    let k = 1
+    while (k lt length(times)) and ((refrises lt 2) or (fbrise eq 0))
+      if (refrises lt 2) and (refwave[k - 1] lt middle) and (refwave[k] ge middle)
+        let refrises = refrises + 1
+        let refrise = times[k - 1] + (middle - refwave[k - 1]) * (times[k] - times[k - 1]) / (refwave[k] - refwave[k - 1])
+      end
+      if (fbrise eq 0) and (fbwave[k - 1] lt middle) and (fbwave[k] ge middle)
+        let fbrise = times[k - 1] + (middle - fbwave[k - 1]) * (times[k] - times[k - 1]) / (fbwave[k] - fbwave[k - 1])
+      end
+      let k = k + 1
+    end
+
+    * first reference edge a whole step after fb's edge before it
+    let edge = 0
+    while edge lt 5
+      let start = refrise + 20n * edge
+      let lead = start - fbrise - fbhalf * floor((start - fbrise) / fbhalf)
+      if lead ge 4 * slip
+        break
+      end
+      let edge = edge + 1
+    end
+
+    * Stretches one, two and three beats on, each before the clock cycle nearest the middle of the
+    * span from fb's edge before the reference edge, two quarter steps later by the third stretch,
+    * to 1 ns before fb's next edge, which leaves div456 its delay from the clock.
+    let first = floor((start + 100n + (fbhalf - 1n + 2 * slip) / 2 - lead - 2n) / period + 0.5)
+    let rise = 2n + cycle * period + slip * ((cycle ge first) + (cycle ge first + beats) + (cycle ge first + 2 * beats))
+    let pwl = even * (rise + 100p * (place ge 2) + high * (place ge 4) + 100p * (place ge 6)) + (1 - even) * vdd * ((place eq 3) + (place eq 5))
+    alter @vclk[pwl] = pwl
+    let stop = start + 401n
+    delete all
+    stop when time > $&stop
+    resume
+
+    wrdata fd_n{$divide}_{$case}.txt v(ref) v(fb) i(vhold)
+    delete all
+    destroy all
+    let i = i + 1
+  end
+end
 .endc
 .end
