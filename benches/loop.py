@@ -22,7 +22,7 @@ from tapro.waves import WaveformError, frequency, read_wrdata  # noqa: E402
 
 N = 12
 SWEEP_FROM = 15e-9
-SWEEP_STOP = 45e-9
+SWEEP_STOP = 30e-9
 PRE_ROLL = 10e-9
 # the three tuning points of the settling run's oscillator, about the table's lock voltage
 FIT_SPAN = 0.06

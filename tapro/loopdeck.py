@@ -14,9 +14,10 @@ TARGET_HZ = 600e6
 PERIOD = 1 / REFERENCE_HZ
 STEP = 1 / (50 * TARGET_HZ)
 ENABLE_AT = 100e-9
-# Run past the step at each corner. The phase comes within 10 ps of its final value about
-# 1.4, 1.6 and 2.1 us after the step at tt, ss and ff, and 50 settled cycles take 1 us more.
-SETTLE = {"tt": 2.4e-6, "ss": 2.4e-6, "ff": 3.4e-6}
+# Run past the step at each corner. The phase came within 10 ps of its final value 1.30, 1.04
+# and 1.26 us after the step at tt, ss and ff in CI on commit 2689360, and 50 settled cycles
+# take 1 us more.
+SETTLE = {"tt": 2.4e-6, "ss": 2.4e-6, "ff": 2.4e-6}
 INITIAL_LEAD = 0.5e-9
 EDGE = 100e-12
 NSEL = {"s0": 0, "s1": 1}

@@ -176,7 +176,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the dra
 | powerdown | benches/powerdown.sp, benches/powerdown_post.py | AVDD current of the core and buffer with en low, distance of each phase from its rail, time from en rising to a ring within 1% of its settled period |
 | pfd | benches/pfd.sp, benches/pfd_post.py | net pump charge against phase through the real detector, each phase held for two cycles: gain near zero over gain far out, UP when the reference leads, offset under mismatch |
 | pump | benches/pump.sp, benches/pump_post.py | pulse transfer slope and Q0 of each side, Icp at every code, bleed and assist currents, UP/DN match at AVDD 1.14 V, time from pump_en to the first right pulse, and the net current with both switches open over vctrl 0.25 to 0.95 V, every code and both supply ends, with pump_en high and low |
-| detector | benches/detector.sp, benches/detector_post.py | mean pump current with fb from div456 20% fast and slow at each N, over whole beats at four starts |
+| detector | benches/detector.sp, benches/detector_post.py | mean pump current with fb from div456 20% fast and slow at each N, over four whole beats at four start phases in one run a case |
 | divider | benches/divider.sp, benches/divider_post.py | div2 at 1.3 GHz and 150 MHz through the buffer, every modulus and a change at 650 MHz, fb duty at each N, delays |
 | taps | benches/taps.sp, benches/taps_post.py | worst vctrl error 1 us after any tap change, settling time of each change |
 | model | benches/model.py | every leaf measured at the corner, then the model with the logic at N = 8, 10 and 12: bandwidth of the jitter transfer, crossover, phase margin with the sampling delay, lock time, and the gap to the loop fit; then the jitter estimate at each N from the ring's impulse sensitivity and the devices' .noise, with each source's share and the periodic dither of the pump's static current; the static phase error with the lock point moved to 0.3 to 0.9 V |
@@ -184,7 +184,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, builds the dra
 | osc (in `signoff/tapro_osc.toml`) | benches/osc.sp, benches/osc_post.py | on Magic's extraction of the drawn ring, band legs and bias, loaded by the buffer: the band nearest 600 MHz at 0.6 V and the control voltage that gives 600 MHz in it |
 | logic | benches/logic.py | the self-checking bench of tapro_ctrl around the model (35 cases) under Icarus and Verilator, and the reset test in Icarus |
 
-The whole transistor loop outgrew the 30 minutes a corner above which the specification lets two runs serve (`doc/failures/loop-whole-run-time.md`), so every corner takes the two-run pair, and that choice is fixed in `signoff/tapro.toml`. The settling run keeps the reference buffer, detector, pump, filter and taps on transistors. Two runs of bias, band legs, ring and buffer give the presets, one with every band at AVDD/2 for the band nearest 600 MHz there, and the model bench's oscillator run of that band's half of the bands, stopped at the end of that band, so that its curve is the model bench's own to the last digit. The settling run's oscillator follows the parabola through three transistor runs of the whole loop's own ring, 60 mV apart about the lock voltage of that curve, and fb's phase is the integral of f/N against the ideal reference clock, so the run needs no time step of the ring's. It runs 2.4 us past its step at tt and ss and 3.4 us at ff and gives the lock, static phase error, spur and ripple figures, the spur from the edges that the fitted ring's phase gives. The bench stops with an error if vctrl leaves the span of the fitted points. The behavioural oscillator follows vctrl through the first-order lag that a transistor run of the ring shows at that corner, 2.6 to 4.4 ns. The check then runs the whole loop on transistors with the pump on from the start. Its vctrl is corrected by one transistor run of the ring, so the transistor ring starts at 600 MHz, and its reference starts at the transistor loop's own static phase, which two short trial runs find. After six flat cycles (row loop_flat holds the trend under 1 ps a cycle) the reference steps by 100 ps, later in one run and earlier in the other, and ten cycles follow. The bench prints the ring cycles between fb edges (row loop_count), how much of each step the loop takes back with the right sign (rows loop_correction and loop_lead_correction) and the power. The model then runs from the same start through the same steps, from the filter, detector, pump and delays measured near lock, and row model_agreement holds the largest gap between the two responses at every corner (`doc/failures/loop-check-start.md`).
+The whole transistor loop outgrew the 30 minutes a corner above which the specification lets two runs serve (`doc/failures/loop-whole-run-time.md`), so every corner takes the two-run pair, and that choice is fixed in `signoff/tapro.toml`. The settling run keeps the reference buffer, detector, pump, filter and taps on transistors. Two runs of bias, band legs, ring and buffer give the presets, one with every band at AVDD/2 for the band nearest 600 MHz there, and the model bench's oscillator run of that band's half of the bands, stopped at the end of that band, so that its curve is the model bench's own to the last digit. The settling run's oscillator follows the parabola through three transistor runs of the whole loop's own ring, 60 mV apart about the lock voltage of that curve, and fb's phase is the integral of f/N against the ideal reference clock, so the run needs no time step of the ring's. It runs 2.4 us past its step at every corner and gives the lock, static phase error, spur and ripple figures, the spur from the edges that the fitted ring's phase gives. The bench stops with an error if vctrl leaves the span of the fitted points. The behavioural oscillator follows vctrl through the first-order lag that a transistor run of the ring shows at that corner, 2.6 to 4.4 ns. The check then runs the whole loop on transistors with the pump on from the start. Its vctrl is corrected by one transistor run of the ring, so the transistor ring starts at 600 MHz, and its reference starts at the transistor loop's own static phase, which two short trial runs find. After six flat cycles (row loop_flat holds the trend under 1 ps a cycle) the reference steps by 100 ps, later in one run and earlier in the other, and ten cycles follow. The bench prints the ring cycles between fb edges (row loop_count), how much of each step the loop takes back with the right sign (rows loop_correction and loop_lead_correction) and the power. The model then runs from the same start through the same steps, from the filter, detector, pump and delays measured near lock, and row model_agreement holds the largest gap between the two responses at every corner (`doc/failures/loop-check-start.md`).
 
 The serializer load in the vco, supply, powerdown, divider, loop and osc benches is `benches/flop_clock_pin.spice`, the two clock inverters of sg13g2_dfrbp_1 with the latch gates they drive as capacitors, since a flop that holds its data loads its clock pin through nothing else. It draws the same charge each edge as the kit's cell to 1 part in 10^5. With it, the vco, divider and supply benches at tt (`signoff sim` on a copy of commit 0e21d01 with the stand-in) gave the rows of CI's run on commit 1a250b7 with the whole cells to within 0.1% (reach_600 0.5925 V against 0.5921 V, supply_edge_deviation 26.01 ps against 26.02 ps), and the vco bench took 280 s with four other runs beside it, against 988 s in that CI run.
 
