@@ -1,17 +1,10 @@
-import importlib.util
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import bench_scripts
 from tapro.waves import WaveformError
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("detector_post", ROOT / "benches" / "detector_post.py")
-detector_post = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(detector_post)
+detector_post = bench_scripts.load("detector_post")
 
 VDD = 1.2
 REF_FIRST = 4.045e-9
@@ -111,9 +104,7 @@ def test_beat_means_fail_on_the_wrong_case(tmp_path):
 
 
 def test_post_fails_without_the_runs(tmp_path):
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "detector_post.py")],
-                            capture_output=True, text=True, env=env, cwd=ROOT)
+    result = bench_scripts.run("detector_post", tmp_path)
     assert result.returncode != 0
     assert "fd_n8_fast.txt" in result.stderr
 
@@ -122,8 +113,6 @@ def test_post_fails_on_a_garbled_run(tmp_path):
     write_table(tmp_path / "fd_n8_fast.txt", "fast", [-1e-7] * 4)
     text = (tmp_path / "fd_n8_fast.txt").read_text().splitlines()
     (tmp_path / "fd_n8_fast.txt").write_text("\n".join(text[:5000] + ["1e-7 0.1"] + text[5001:]))
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "detector_post.py")],
-                            capture_output=True, text=True, env=env, cwd=ROOT)
+    result = bench_scripts.run("detector_post", tmp_path)
     assert result.returncode != 0
     assert "columns" in result.stderr

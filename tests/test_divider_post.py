@@ -1,17 +1,10 @@
-import importlib.util
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import bench_scripts
 from tapro.waves import WaveformError
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("divider_post", ROOT / "benches" / "divider_post.py")
-divider_post = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(divider_post)
+divider_post = bench_scripts.load("divider_post")
 
 VDD = 1.2
 PERIOD = 769.23e-12
@@ -57,8 +50,6 @@ def test_first_part_of_a_run_shorter_than_the_window_fails():
 
 
 def test_post_fails_without_the_div456_table(tmp_path):
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "divider_post.py")],
-                            capture_output=True, text=True, env=env, cwd=ROOT)
+    result = bench_scripts.run("divider_post", tmp_path)
     assert result.returncode != 0
     assert "div456.txt" in result.stderr

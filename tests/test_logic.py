@@ -1,16 +1,15 @@
 """Reading the logic bench's and the reset test's logs."""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+import bench_scripts
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 
-spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic.py")
-logic = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(logic)
+logic = bench_scripts.load("logic", "logic_bench")
 
 TWO = ["lock_n8", "cal_band7_slow"]
 

@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -6,13 +5,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import bench_scripts
 from tapro.waves import WaveformError
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-SPEC = importlib.util.spec_from_file_location("pfd_post", ROOT / "benches" / "pfd_post.py")
-pfd_post = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(pfd_post)
+pfd_post = bench_scripts.load("pfd_post")
 import pfd_sweep  # noqa: E402
 
 VDD = 1.2

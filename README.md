@@ -48,26 +48,26 @@ The logic runs OFF, BIAS, BAND, TRIM, ASSIST, ACQUIRE and LOCKED. In BAND the mi
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 2689360, a clean clone run by `.ci/run` with an empty HOME). CI passed. Its sign-off runs took 192.4 CPU minutes on four cores against the limit of 200, short of the 15% that CI should keep to spare (`doc/failures/ci-cpu-minutes-pump-followers.md`), and every row it judged was met or listed. The ring, band legs and bias are simulated from Magic's extraction of their layout, capacitance only, with each device's identical fingers folded into one kit device, and the rows of the vco, supply and powerdown benches are marked extraction. The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner, the oscillator's from its extraction. The loop's lock, static phase error and spur come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the extracted ring, and its power, fb counts and corrections from the whole loop on transistors, started flat, with a phase step of each sign. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
+Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 8a58fb4, a clean clone run by `.ci/run` with an empty HOME). CI passed. Its sign-off runs took 132.7 CPU minutes on four cores against the limit of 200, on a day when the machine ran fast, and every row it judged was met or listed. The same work would take some 200 to 210 CPU minutes on a day like that of CI on commit 609f0aa, which failed at 225.9, so CI is not yet sure to pass on a slow day (`doc/failures/ci-cpu-minutes-host-speed.md`). The ring, band legs and bias are simulated from Magic's extraction of their layout, capacitance only, with each device's identical fingers folded into one kit device, and the rows of the vco, supply and powerdown benches are marked extraction. The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner, the oscillator's from its extraction. The loop's lock, static phase error and spur come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the extracted ring, and its power, fb counts and corrections from the whole loop on transistors, started flat, with a phase step of each sign. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
 
 Each cell is the figure at that corner. The From column says which run gave it. A row marked listed stands in `signoff/pending` with its reason. The table is written by `scripts/results_table.py` from that run's `report.json` and `spec/values.csv`, and its Status column follows the run's verdict on each row. The stretch rows are no part of the verdict, so the script holds their figures to their limits itself.
 
 | Row | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|
-| reach_400 | 0.3 to 0.9 V | 0.6331 | 0.5763 | 0.4698 | extraction | met |
-| reach_500 | 0.3 to 0.9 V | 0.5448 | 0.5796 | 0.5568 | extraction | met |
-| reach_600 | 0.3 to 0.9 V | 0.6687 | 0.6122 | 0.6293 | extraction | met |
-| no_glitch | at least 0.8 | 0.874 | 0.8985 | 0.8672 | extraction | met |
+| reach_400 | 0.3 to 0.9 V | 0.6331 | 0.5763 | 0.4699 | extraction | met |
+| reach_500 | 0.3 to 0.9 V | 0.5448 | 0.5796 | 0.5569 | extraction | met |
+| reach_600 | 0.3 to 0.9 V | 0.6687 | 0.6122 | 0.6296 | extraction | met |
+| no_glitch | at least 0.8 | 0.8735 | 0.8973 | 0.8672 | extraction | met |
 | supply_edge_deviation | at most 12 ps | 34.592 | 33.158 | 33.473 | extraction | missed, listed |
-| pfd_gain_near_zero | at least 0.5 | 0.8717 | 0.9605 | 0.8678 | schematic | met |
+| pfd_gain_near_zero | at least 0.5 | 0.8869 | 0.962 | 0.8612 | schematic | met |
 | pfd_up_when_reference_leads | at least 1 | 1.0 | 1.0 | 1.0 | schematic | met |
-| static_phase_error_mismatch | at most 200 ps | 75.41 to 108 (10 samples) |  |  | schematic | met |
-| lock_typical | at least 50 | 75.0 |  |  | settling run | met |
-| lock | at least 50 | 75.0 | 95.0 | 125.0 | settling run | met |
-| static_phase_error | at most 200 ps | 125.26 | 105.51 | 148.23 | settling run | met |
-| reference_spur | at most -32 dBc | -56.7215 | -61.8066 | -52.507 | settling run | met |
+| static_phase_error_mismatch | at most 200 ps | 75.28 to 108.1 (10 samples) |  |  | schematic | met |
+| lock_typical | at least 50 | 76.0 |  |  | settling run | met |
+| lock | at least 50 | 76.0 | 95.0 | 76.0 | settling run | met |
+| static_phase_error | at most 200 ps | 125.33 | 105.59 | 146.58 | settling run | met |
+| reference_spur | at most -32 dBc | -56.7062 | -61.7555 | -52.555 | settling run | met |
 | power | at most 14 mW | 1.223 |  |  | transistor check run | met |
-| model_agreement | at most 20 % | 5.04 | 7.06 | 5.26 | transistor check and model | met |
+| model_agreement | at most 20 % | 3.88 | 5.66 | 7.12 | transistor check and model | met |
 | bandwidth | 1.2 to 3.0 MHz | 2.0357 | 2.8413 | 1.6086 | model | met |
 | phase_margin | at least 55 deg | 66.44 | 62.42 | 66.61 | model | met |
 | jitter | at most 12 ps | 60.53 | 56.209 | 66.867 | model | missed, listed |
@@ -115,15 +115,15 @@ Each cell is the figure at that corner. The From column says which run gave it. 
 | lock_time_n8 | at most 20 us | 15.47 | 17.21 | 18.11 | model | met |
 | lock_time_n10 | at most 20 us | 17.25 | 17.19 | 16.21 | model | met |
 | lock_time_n12 | at most 20 us | 14.73 | 16.51 | 17.21 | model | met |
-| model_fit_n8 | at most 15 % | 10.23 | 10.76 | 3.81 | model | met |
+| model_fit_n8 | at most 15 % | 10.23 | 10.75 | 3.81 | model | met |
 | model_fit_n10 | at most 15 % | 9.87 | 12.32 | 4.0 | model | met |
 | model_fit_n12 | at most 15 % | 8.76 | 12.17 | 13.54 | model | met |
 | model_static_phase_error | at most 200 ps | 145.19 | 125.95 | 177.77 | model | met |
 | lock_time_typical | at most 20 us | 17.25 |  |  | model | met |
 | loop_count | 12 to 12 | 12.0 | 12.0 | 12.0 | transistor check run | met |
-| loop_correction | at least 30 ps | 88.5 | 95.6 | 92.1 | transistor check run | met |
-| loop_lead_correction | at least 30 ps | 104.7 | 106.5 | 94.6 | transistor check run | met |
-| loop_flat | at most 1 ps | 0.63 | 0.063 | 0.321 | transistor check run | met |
+| loop_correction | at least 30 ps | 89.8 | 97.7 | 93.4 | transistor check run | met |
+| loop_lead_correction | at least 30 ps | 101.2 | 103.8 | 90.0 | transistor check run | met |
+| loop_flat | at most 1 ps | 0.087 | 0.339 | 0.398 | transistor check run | met |
 | power_design | at most 8 mW | 1.223 |  |  | transistor check run | met |
 | tuning_pole | at least 20 MHz | 49.8 | 36.3 | 60.4 | transistor check run | met |
 

@@ -1,6 +1,6 @@
 # Tapro datasheet
 
-Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit 2689360. The ring, band legs and bias are Magic's extraction of their drawn layout, capacitance only, with each device's identical fingers folded into one. The other circuits are schematics with junction areas and estimated wire loads. The model bench's loop figures come from the real-number model built on those blocks as measured at each corner. The loop bench's lock, static phase error, spur and ripple figures come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the transistor ring, and its fb counts, correction and power from ten reference cycles of the whole loop on transistors. This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
+Every figure here comes from one whole run of `signoff run signoff/tapro.toml` on commit 8a58fb4. The ring, band legs and bias are Magic's extraction of their drawn layout, capacitance only, with each device's identical fingers folded into one. The other circuits are schematics with junction areas and estimated wire loads. The model bench's loop figures come from the real-number model built on those blocks as measured at each corner. The loop bench's lock, static phase error, spur and ripple figures come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the transistor ring, and its fb counts, correction and power from ten reference cycles of the whole loop on transistors. This file is written by `scripts/datasheet.py` from that run's logs and `spec/values.csv`, and is not edited by hand. Corners are tt (1.2 V, 27 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
 
 ## Rows of the specification
 
@@ -8,49 +8,49 @@ Every figure here comes from one whole run of `signoff run signoff/tapro.toml` o
 |---|---|---|---|
 | reach_400 | tt | 0.6331 | V |
 | reach_400 | ss | 0.5763 | V |
-| reach_400 | ff | 0.4698 | V |
+| reach_400 | ff | 0.4699 | V |
 | reach_500 | tt | 0.5448 | V |
 | reach_500 | ss | 0.5796 | V |
-| reach_500 | ff | 0.5568 | V |
+| reach_500 | ff | 0.5569 | V |
 | reach_600 | tt | 0.6687 | V |
 | reach_600 | ss | 0.6122 | V |
-| reach_600 | ff | 0.6293 | V |
-| no_glitch | tt | 0.874 |  |
-| no_glitch | ss | 0.8985 |  |
+| reach_600 | ff | 0.6296 | V |
+| no_glitch | tt | 0.8735 |  |
+| no_glitch | ss | 0.8973 |  |
 | no_glitch | ff | 0.8672 |  |
 | supply_edge_deviation | tt | 34.592 | ps |
 | supply_edge_deviation | ss | 33.158 | ps |
 | supply_edge_deviation | ff | 33.473 | ps |
-| pfd_gain_near_zero | tt | 0.8717 |  |
-| pfd_gain_near_zero | ss | 0.9605 |  |
-| pfd_gain_near_zero | ff | 0.8678 |  |
+| pfd_gain_near_zero | tt | 0.8869 |  |
+| pfd_gain_near_zero | ss | 0.962 |  |
+| pfd_gain_near_zero | ff | 0.8612 |  |
 | pfd_up_when_reference_leads | tt | 1.0 |  |
 | pfd_up_when_reference_leads | ss | 1.0 |  |
 | pfd_up_when_reference_leads | ff | 1.0 |  |
-| static_phase_error_mismatch | tt sample 1 | 98.15 | ps |
-| static_phase_error_mismatch | tt sample 2 | 97.66 | ps |
-| static_phase_error_mismatch | tt sample 3 | 97.6 | ps |
-| static_phase_error_mismatch | tt sample 4 | 101.6 | ps |
-| static_phase_error_mismatch | tt sample 5 | 86.78 | ps |
-| static_phase_error_mismatch | tt sample 6 | 108.0 | ps |
-| static_phase_error_mismatch | tt sample 7 | 102.8 | ps |
-| static_phase_error_mismatch | tt sample 8 | 96.27 | ps |
-| static_phase_error_mismatch | tt sample 9 | 75.41 | ps |
-| static_phase_error_mismatch | tt sample 10 | 88.87 | ps |
-| lock_typical | tt | 75.0 |  |
-| lock | tt | 75.0 |  |
+| static_phase_error_mismatch | tt sample 1 | 98.11 | ps |
+| static_phase_error_mismatch | tt sample 2 | 97.74 | ps |
+| static_phase_error_mismatch | tt sample 3 | 97.66 | ps |
+| static_phase_error_mismatch | tt sample 4 | 102.2 | ps |
+| static_phase_error_mismatch | tt sample 5 | 87.26 | ps |
+| static_phase_error_mismatch | tt sample 6 | 108.1 | ps |
+| static_phase_error_mismatch | tt sample 7 | 103.5 | ps |
+| static_phase_error_mismatch | tt sample 8 | 96.36 | ps |
+| static_phase_error_mismatch | tt sample 9 | 75.28 | ps |
+| static_phase_error_mismatch | tt sample 10 | 89.06 | ps |
+| lock_typical | tt | 76.0 |  |
+| lock | tt | 76.0 |  |
 | lock | ss | 95.0 |  |
-| lock | ff | 125.0 |  |
-| static_phase_error | tt | 125.26 | ps |
-| static_phase_error | ss | 105.51 | ps |
-| static_phase_error | ff | 148.23 | ps |
-| reference_spur | tt | -56.7215 | dBc |
-| reference_spur | ss | -61.8066 | dBc |
-| reference_spur | ff | -52.507 | dBc |
+| lock | ff | 76.0 |  |
+| static_phase_error | tt | 125.33 | ps |
+| static_phase_error | ss | 105.59 | ps |
+| static_phase_error | ff | 146.58 | ps |
+| reference_spur | tt | -56.7062 | dBc |
+| reference_spur | ss | -61.7555 | dBc |
+| reference_spur | ff | -52.555 | dBc |
 | power | tt | 1.223 | mW |
-| model_agreement | tt | 5.04 | % |
-| model_agreement | ss | 7.06 | % |
-| model_agreement | ff | 5.26 | % |
+| model_agreement | tt | 3.88 | % |
+| model_agreement | ss | 5.66 | % |
+| model_agreement | ff | 7.12 | % |
 | bandwidth | tt | 2.0357 | MHz |
 | bandwidth | ss | 2.8413 | MHz |
 | bandwidth | ff | 1.6086 | MHz |
@@ -173,7 +173,7 @@ Every figure here comes from one whole run of `signoff run signoff/tapro.toml` o
 | lock_time_n12 | ss | 16.51 | us |
 | lock_time_n12 | ff | 17.21 | us |
 | model_fit_n8 | tt | 10.23 | % |
-| model_fit_n8 | ss | 10.76 | % |
+| model_fit_n8 | ss | 10.75 | % |
 | model_fit_n8 | ff | 3.81 | % |
 | model_fit_n10 | tt | 9.87 | % |
 | model_fit_n10 | ss | 12.32 | % |
@@ -200,21 +200,21 @@ Every figure here comes from one whole run of `signoff run signoff/tapro.toml` o
 | model_static_phase_error | ff | 175.48 | ps |
 | model_static_phase_error | ff | 176.22 | ps |
 | model_static_phase_error | ff | 176.83 | ps |
-| model_static_phase_error | ff | 177.34 | ps |
+| model_static_phase_error | ff | 177.33 | ps |
 | model_static_phase_error | ff | 177.77 | ps |
 | lock_time_typical | tt | 17.25 | us |
 | loop_count | tt | 12.0 |  |
 | loop_count | ss | 12.0 |  |
 | loop_count | ff | 12.0 |  |
-| loop_correction | tt | 88.5 | ps |
-| loop_correction | ss | 95.6 | ps |
-| loop_correction | ff | 92.1 | ps |
-| loop_lead_correction | tt | 104.7 | ps |
-| loop_lead_correction | ss | 106.5 | ps |
-| loop_lead_correction | ff | 94.6 | ps |
-| loop_flat | tt | 0.63 | ps |
-| loop_flat | ss | 0.063 | ps |
-| loop_flat | ff | 0.321 | ps |
+| loop_correction | tt | 89.8 | ps |
+| loop_correction | ss | 97.7 | ps |
+| loop_correction | ff | 93.4 | ps |
+| loop_lead_correction | tt | 101.2 | ps |
+| loop_lead_correction | ss | 103.8 | ps |
+| loop_lead_correction | ff | 90.0 | ps |
+| loop_flat | tt | 0.087 | ps |
+| loop_flat | ss | 0.339 | ps |
+| loop_flat | ff | 0.398 | ps |
 | power_design | tt | 1.223 | mW |
 | tuning_pole | tt | 49.8 | MHz |
 | tuning_pole | ss | 36.3 | MHz |
@@ -230,24 +230,24 @@ The spread is the frequency at ff over that at ss, for the same band at vctrl = 
 | 1 | 456 | 406 | 515 | 1.27 | 0.62 | 0.58 | 0.67 | 343 | 301 | 384 |
 | 2 | 518 | 457 | 588 | 1.29 | 0.61 | 0.56 | 0.66 | 390 | 340 | 440 |
 | 3 | 576 | 506 | 659 | 1.3 | 0.59 | 0.55 | 0.64 | 437 | 379 | 495 |
-| 4 | 632 | 552 | 729 | 1.32 | 0.58 | 0.54 | 0.63 | 481 | 416 | 549 |
+| 4 | 632 | 552 | 728 | 1.32 | 0.58 | 0.54 | 0.63 | 481 | 416 | 549 |
 | 5 | 687 | 596 | 794 | 1.33 | 0.58 | 0.52 | 0.63 | 525 | 451 | 601 |
-| 6 | 739 | 638 | 858 | 1.34 | 0.57 | 0.52 | 0.6 | 567 | 485 | 652 |
-| 7 | 788 | 678 | 919 | 1.36 | 0.56 | 0.52 | 0.61 | 607 | 518 | 702 |
+| 6 | 739 | 638 | 858 | 1.35 | 0.57 | 0.52 | 0.6 | 567 | 485 | 652 |
+| 7 | 788 | 678 | 919 | 1.36 | 0.56 | 0.52 | 0.6 | 607 | 518 | 702 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vctrl_400_v | 0.6331 | 0.5763 | 0.4698 |
-| vctrl_500_v | 0.5448 | 0.5796 | 0.5568 |
-| vctrl_600_v | 0.6687 | 0.6122 | 0.6293 |
+| vctrl_400_v | 0.6331 | 0.5763 | 0.4699 |
+| vctrl_500_v | 0.5448 | 0.5796 | 0.5569 |
+| vctrl_600_v | 0.6687 | 0.6122 | 0.6296 |
 | best_band_400 | 0 | 1 | 0 |
 | best_band_500 | 2 | 3 | 1 |
 | best_band_600 | 3 | 5 | 2 |
-| pulse_ratio | 0.874 | 0.8985 | 0.8672 |
+| pulse_ratio | 0.8735 | 0.8973 | 0.8672 |
 | drift_vctrl_min_v | 0.512 | 0.3672 | 0.4608 |
 | drift_vctrl_max_v | 0.7204 | 0.8406 | 0.7615 |
-| fmax_mhz | 972 | 797.8 | 1184 |
-| ring_ma_600 | 0.56 | 0.5173 | 0.6343 |
+| fmax_mhz | 971.8 | 797.8 | 1185 |
+| ring_ma_600 | 0.56 | 0.5173 | 0.634 |
 
 ## Supply rejection, 10 mV at 100 MHz on AVDD (supply bench)
 
@@ -280,15 +280,15 @@ The spread is the frequency at ff over that at ss, for the same band at vctrl = 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| gain_ratio | 0.8717 | 0.9605 | 0.8678 |
+| gain_ratio | 0.8869 | 0.962 | 0.8612 |
 | up_leads | 1 | 1 | 1 |
-| offset_ps | 97.77 | 65.97 | 124.8 |
-| pd_gain_near_ua | 13.63 | 14.05 | 15.44 |
-| pd_gain_far_ua | 15.64 | 14.63 | 17.8 |
-| up_width_ps | 154.3 | 170.3 | 135.6 |
+| offset_ps | 98.12 | 66.28 | 124.8 |
+| pd_gain_near_ua | 13.88 | 14.06 | 15.33 |
+| pd_gain_far_ua | 15.65 | 14.62 | 17.8 |
+| up_width_ps | 154.3 | 170.4 | 135.6 |
 | dn_width_ps | 0 | 0 | 0 |
 
-Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 108.
+Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.28 to 108.1.
 
 ## Charge pump (pump bench)
 
@@ -362,16 +362,16 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | fd_sign_n8 | 1 | 1 | 1 |
-| fd_fast_n8_na | -914.3 | -907.4 | -851.6 |
-| fd_slow_n8_na | 526 | 529.8 | 928.4 |
+| fd_fast_n8_na | -915.4 | -907.4 | -882.6 |
+| fd_slow_n8_na | 518.8 | 526 | 881.3 |
 | fb_duty_n8_pct | 50.14 | 50.23 | 50.08 |
 | fd_sign_n10 | 1 | 1 | 1 |
-| fd_fast_n10_na | -876.4 | -881.1 | -1132 |
-| fd_slow_n10_na | 542.4 | 566.7 | 967.1 |
+| fd_fast_n10_na | -879.6 | -881.8 | -1162 |
+| fd_slow_n10_na | 534.9 | 561.1 | 920 |
 | fb_duty_n10_pct | 50.38 | 50.49 | 50.23 |
 | fd_sign_n12 | 1 | 1 | 1 |
-| fd_fast_n12_na | -734.5 | -721.2 | -1011 |
-| fd_slow_n12_na | 373.7 | 427.9 | 675.6 |
+| fd_fast_n12_na | -735.8 | -723.7 | -1053 |
+| fd_slow_n12_na | 368.7 | 423.7 | 626 |
 | fb_duty_n12_pct | 50.26 | 50.33 | 50.11 |
 
 ## Dividers and reference buffer (divider bench)
@@ -383,15 +383,15 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | div456_switch_ok | 1 | 1 | 1 |
 | div456_ok_n8 | 1 | 1 | 1 |
 | fb_duty_pct_n8 | 50.54 | 50.79 | 50.33 |
-| fb_delay_ps_n8 | 376.1 | 533.4 | 272.3 |
-| fb_delay_from_ph4_ps_n8 | 637.2 | 879.3 | 472.6 |
+| fb_delay_ps_n8 | 375.8 | 533.4 | 272.3 |
+| fb_delay_from_ph4_ps_n8 | 636.9 | 879.3 | 472.7 |
 | div456_ok_n10 | 1 | 1 | 1 |
 | fb_duty_pct_n10 | 50.61 | 50.78 | 50.4 |
 | fb_delay_ps_n10 | 422.9 | 604.9 | 304.7 |
 | fb_delay_from_ph4_ps_n10 | 683.9 | 950.7 | 505 |
 | div456_ok_n12 | 1 | 1 | 1 |
 | fb_duty_pct_n12 | 50.62 | 50.76 | 50.37 |
-| fb_delay_ps_n12 | 425.5 | 608.9 | 307.3 |
+| fb_delay_ps_n12 | 425.6 | 608.9 | 307.3 |
 | fb_delay_from_ph4_ps_n12 | 686.6 | 954.7 | 507.6 |
 | divider_ua | 22.69 | 21.14 | 24.55 |
 | refbuf_delay_ps | 48.18 | 60.08 | 39.55 |
@@ -548,7 +548,7 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | fb_rise_ps | 661.2 | 928.3 | 484.8 |
 | fb_fall_ps | 710.9 | 909.2 | 515.4 |
 | ring_start_ns | 75.45 | 90.11 | 61.12 |
-| fb_duty_n8_pct | 50.22 | 50.33 | 50.13 |
+| fb_duty_n8_pct | 50.22 | 50.33 | 50.14 |
 | fb_duty_n10_pct | 50.25 | 50.32 | 50.15 |
 | fb_duty_n12_pct | 50.24 | 50.3 | 50.15 |
 | r1_kohm | 20 | 22.43 | 17.84 |
@@ -579,7 +579,7 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | fit_bandwidth_n8_mhz | 2.125 | 3.004 | 1.67 |
 | fit_crossover_n8_mhz | 1.383 | 1.77 | 1.142 |
 | fit_phase_margin_n8_deg | 66.8 | 62.92 | 66.88 |
-| fit_gap_n8_pct | 10.23 | 10.76 | 3.81 |
+| fit_gap_n8_pct | 10.23 | 10.75 | 3.81 |
 | band_n10 | 2 | 3 | 1 |
 | trim_n10 | 3 | 5 | 2 |
 | vctrl_lock_n10_v | 0.5429 | 0.5797 | 0.5544 |
@@ -659,7 +659,7 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | static_phase_error_700mv_ps | 144.5 | 123.9 | 176.8 |
 | static_phase_error_800mv_ps | 144.9 | 124.9 | 177.3 |
 | static_phase_error_900mv_ps | 145.2 | 126 | 177.8 |
-| static_phase_minutes | 0.45 | 0.41 | 0.41 |
+| static_phase_minutes | 0.24 | 0.26 | 0.26 |
 | kicks | 24 | 24 | 24 |
 | ring_noise_devices | 51 | 51 | 51 |
 | kick_fit_residual_fs | 8.5 | 8.94 | 6.98 |
@@ -694,9 +694,9 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | dither_rms_n12_ps | 0.918 | 0.626 | 1.348 |
 | jitter_worst_n | 10 | 8 | 8 |
 | jitter_ps | 60.53 | 56.21 | 66.87 |
-| jitter_minutes | 2.25 | 1.96 | 2.24 |
-| model_minutes | 9.62 | 9.38 | 10.39 |
-| bench_wall_minutes | 9.63 | 9.4 | 10.4 |
+| jitter_minutes | 1.77 | 1.49 | 1.38 |
+| model_minutes | 6.97 | 6.5 | 7.09 |
+| bench_wall_minutes | 6.98 | 6.51 | 7.09 |
 
 ## Closed loop at N = 12 (loop bench, the settling run with a behavioural oscillator and dividers, and ten reference cycles on transistors)
 
@@ -705,63 +705,63 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | tuning_lag_ps | 3195 | 4381 | 2634 |
 | tuning_pole_mhz | 49.8 | 36.3 | 60.4 |
 | tuning_gain_mhz_per_v | 349.4 | 319.7 | 392.4 |
-| lag_run_minutes | 0.87 | 0.81 | 0.92 |
+| lag_run_minutes | 0.67 | 0.7 | 0.69 |
 | preset_band | 3 | 5 | 2 |
 | preset_trim | 4 | 5 | 3 |
 | preset_count_difference | 43 | 39 | 51 |
 | preset_estimate_mhz | 600.1 | 601 | 599.4 |
-| preset_vctrl_v | 0.6642 | 0.6061 | 0.6274 |
-| fit_low_mhz | 579.2 | 581.6 | 576 |
+| preset_vctrl_v | 0.6642 | 0.6061 | 0.6275 |
+| fit_low_mhz | 579.1 | 581.6 | 575.9 |
 | fit_centre_mhz | 600.1 | 601 | 599.4 |
-| fit_high_mhz | 620.7 | 620 | 622.7 |
-| fit_gain_mhz_per_v | 346.2 | 320 | 389.1 |
-| near_lock_minutes | 1.48 | 1.38 | 1.76 |
-| settling_run_minutes | 1.6 | 1.6 | 2.5 |
-| locked_cycles | 75 | 95 | 125 |
-| initial_phase_ps | 502.7 | 505.2 | 489 |
-| settle_10ps_us | 1.3 | 1.04 | 1.26 |
-| phase_error_ps | 125.3 | 105.5 | 148.2 |
+| fit_high_mhz | 620.8 | 620 | 622.7 |
+| fit_gain_mhz_per_v | 346.9 | 320 | 389.7 |
+| near_lock_minutes | 1.13 | 1.16 | 1.2 |
+| settling_run_minutes | 1.3 | 1.4 | 1.4 |
+| locked_cycles | 76 | 95 | 76 |
+| initial_phase_ps | 495.8 | 496.3 | 493.3 |
+| settle_10ps_us | 1.3 | 1 | 1.2 |
+| phase_error_ps | 125.3 | 105.6 | 146.6 |
 | clkout_mhz | 600 | 600 | 600 |
-| spur_dbc | -56.72 | -61.81 | -52.51 |
-| vctrl_final_v | 0.6641 | 0.606 | 0.6273 |
-| vctrl_ripple_mv | 2.172 | 1.613 | 2.837 |
-| check_offset_ppm | -127.6 | -167.5 | -47.8 |
-| check_start_vctrl_v | 0.6643 | 0.6063 | 0.6273 |
-| check_first_fb_ns | 14.07 | 11 | 17.22 |
-| static0_phase_ps | 118.7 | 88.2 | 145.2 |
-| static0_trend_ps_per_cycle | -1.753 | -2.685 | -0.455 |
-| static0_run_minutes | 1.8 | 1.6 | 2 |
-| static1_phase_ps | 108.4 | 82.4 | 133 |
-| static1_trend_ps_per_cycle | 0.072 | -0.16 | 0.441 |
-| static1_run_minutes | 1.8 | 1.7 | 1.7 |
-| check_static_lead_ps | 110.9 | 89.6 | 140.6 |
-| check_lag_run_minutes | 3.7 | 3.6 | 3.6 |
-| check_lag_trend_ps_per_cycle | -0.63 | -0.063 | -0.321 |
-| check_lag_step_ps | 101.3 | 100.3 | 102.2 |
-| check_lag_final_ps | 12.8 | 4.7 | 10.1 |
-| check_lead_run_minutes | 3.4 | 3.1 | 3.6 |
-| check_lead_trend_ps_per_cycle | -0.63 | -0.063 | -0.321 |
-| check_lead_step_ps | -99.7 | -99.9 | -99.8 |
-| check_lead_final_ps | 5 | 6.6 | -5.1 |
-| check_flat_ps_per_cycle | 0.63 | 0.063 | 0.321 |
-| check_correction_ps | 88.5 | 95.6 | 92.1 |
-| check_lead_correction_ps | 104.7 | 106.5 | 94.6 |
+| spur_dbc | -56.71 | -61.76 | -52.55 |
+| vctrl_final_v | 0.664 | 0.606 | 0.6274 |
+| vctrl_ripple_mv | 2.174 | 1.621 | 2.813 |
+| check_offset_ppm | -138.1 | -125.2 | 35.4 |
+| check_start_vctrl_v | 0.6643 | 0.6062 | 0.6273 |
+| check_first_fb_ns | 14.07 | 14.33 | 17.22 |
+| static0_phase_ps | 118.7 | 95.2 | 145 |
+| static0_trend_ps_per_cycle | -1.763 | -2.451 | -0.351 |
+| static0_run_minutes | 1.3 | 1.2 | 1.5 |
+| static1_phase_ps | 108 | 89.1 | 134 |
+| static1_trend_ps_per_cycle | -0.221 | -0.364 | 0.903 |
+| static1_run_minutes | 1.5 | 1.1 | 1.4 |
+| check_static_lead_ps | 108.2 | 88 | 142.4 |
+| check_lag_run_minutes | 2.8 | 2.7 | 3.1 |
+| check_lag_trend_ps_per_cycle | -0.087 | -0.339 | -0.398 |
+| check_lag_step_ps | 102.8 | 99.5 | 100.7 |
+| check_lag_final_ps | 13 | 1.9 | 7.3 |
+| check_lead_run_minutes | 2.7 | 2.6 | 2.9 |
+| check_lead_trend_ps_per_cycle | -0.087 | -0.339 | -0.398 |
+| check_lead_step_ps | -98.3 | -100.8 | -100.6 |
+| check_lead_final_ps | 3 | 2.9 | -10.6 |
+| check_flat_ps_per_cycle | 0.087 | 0.339 | 0.398 |
+| check_correction_ps | 89.8 | 97.7 | 93.4 |
+| check_lead_correction_ps | 101.2 | 103.8 | 90 |
 | fb_count | 12 | 12 | 12 |
 | power_avdd_mw | 1.133 | 1.005 | 1.316 |
 | power_dvdd_mw | 0.09 | 0.08 | 0.102 |
-| power_mw | 1.223 | 1.085 | 1.418 |
-| model_lag_trend_ps_per_cycle | -0.001 | -0.006 | -0 |
-| model_lag_flat_phase_ps | 143.7 | 126.1 | 164.1 |
-| model_lag_final_ps | 9.3 | 5.4 | 7.1 |
-| agreement_lag_pct | 4.14 | 3.57 | 5.26 |
-| model_lead_trend_ps_per_cycle | 0.008 | 0.009 | 0.006 |
-| model_lead_flat_phase_ps | 143.3 | 125.4 | 163.9 |
-| model_lead_final_ps | 0 | 7.2 | -3.5 |
-| agreement_lead_pct | 5.04 | 7.06 | 3.53 |
-| agreement_pct | 5.04 | 7.06 | 5.26 |
+| power_mw | 1.223 | 1.085 | 1.419 |
+| model_lag_trend_ps_per_cycle | -0.002 | -0.006 | 0 |
+| model_lag_flat_phase_ps | 143.7 | 126.2 | 164.1 |
+| model_lag_final_ps | 9.2 | 5.4 | 6.9 |
+| agreement_lag_pct | 3.88 | 4.7 | 4.4 |
+| model_lead_trend_ps_per_cycle | 0.009 | 0.01 | 0.004 |
+| model_lead_flat_phase_ps | 143.3 | 125.4 | 164 |
+| model_lead_final_ps | 0.1 | 7.2 | -3.4 |
+| agreement_lead_pct | 3.45 | 5.66 | 7.12 |
+| agreement_pct | 3.88 | 5.66 | 7.12 |
 | devices | 523 | 523 | 523 |
-| bench_minutes | 19.4 | 17.9 | 20.5 |
-| bench_cpu_minutes | 19.4 | 17.9 | 20.5 |
+| bench_minutes | 14.8 | 13.9 | 15.3 |
+| bench_cpu_minutes | 14.8 | 13.9 | 15.3 |
 
 ## Control logic (logic bench, digital, run once)
 
@@ -772,11 +772,11 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.41 to 1
 | failures_verilator | 0 |
 | failures | 0 |
 | unknown_outputs | 0 |
-| logic_cpu_minutes | 1.8 |
+| logic_cpu_minutes | 1.34 |
 
 ## Drawn oscillator core (signoff/tapro_osc.toml)
 
-From one whole run of `signoff run signoff/tapro_osc.toml` on commit 2689360, on Magic's extraction with one device a finger, as the drawn block's own sign-off simulates it.
+From one whole run of `signoff run signoff/tapro_osc.toml` on commit 8a58fb4, on Magic's extraction with one device a finger, as the drawn block's own sign-off simulates it.
 
 | Row | Where | Value | Unit |
 |---|---|---|---|

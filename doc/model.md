@@ -183,15 +183,15 @@ The row `model_static_phase_error` is met at tt and ff and missed at ss, at 0.3 
 
 ### CPU time
 
-The bench took these CPU minutes in CI on commit 2689360, with its decks one after another and three other benches on the machine's other cores.
+The bench took these CPU minutes in CI on commit 8a58fb4, with its decks one after another and three other benches on the machine's other cores.
 
 | Corner | model_minutes | of which the static phase runs | of which the jitter runs | bench wall minutes |
 |---|---|---|---|---|
-| tt | 9.62 | 0.45 | 2.25 | 9.63 |
-| ss | 9.38 | 0.41 | 1.96 | 9.40 |
-| ff | 10.39 | 0.41 | 2.24 | 10.40 |
+| tt | 6.97 | 0.24 | 1.77 | 6.98 |
+| ss | 6.50 | 0.26 | 1.49 | 6.51 |
+| ff | 7.09 | 0.26 | 1.38 | 7.09 |
 
-The same decks took 13.61, 11.93 and 11.88 minutes in CI on commit 8db80fd, on a slower day of the machine. Every figure that the bench printed was the same in both runs.
+The machine ran fast that day. Before the timing run was shortened, the bench took 9.62, 9.38 and 10.39 minutes in CI on commit 2689360 and 13.61, 11.93 and 11.88 in CI on commit 8db80fd, with the same decks in both. Side by side on one day the shorter timing run saved 24 to 43 CPU s a corner (`doc/failures/ci-cpu-minutes-host-speed.md`).
 
 Since the open outputs rest on their followers, the pump takes far longer to converge, and Newton's method from the initial guess never converges on it at all, so every operating point ends in gmin stepping. ngspice solves every copy in a matrix again at each point where one of them needs that, which is why the static run holds a single copy and sets it through the codes and states with `alter`. Alone in its matrix the copy stops iterating sooner than a copy among eight, so the run tightens reltol to 1e-5, vntol to 1e-8 V and abstol to 1e-14 A, and its currents then lie within 0.02 pA or 1e-6 of the eight copies' at every code, state and level.
 
@@ -201,7 +201,7 @@ Since the open outputs rest on their followers, the pump takes far longer to con
 | ss | 131 s | 17 s | 16,916 |
 | ff | 172 s | 41 s | 30,930 |
 
-These are CPU seconds of runs made one after another on the bench's headers on commit 43ef7da and after it, on a machine shared with other runs. The timing run keeps its fixed step of 20 ps. Against a run with a fixed step of 5 ps, the step left to the truncation error with trtol at 1 came no cheaper, and under default trtol it was cheaper but moved fb's delays by up to 43 ps.
+These are CPU seconds of runs made one after another on the bench's headers on commit 43ef7da and after it, on a machine shared with other runs. The timing run keeps its fixed step of 20 ps, and holds N = 8, 10 and 12 for 102, 110 and 115 ns, long enough for the two fb periods that it reads at each after the two that settle, wherever the divider's power-up puts fb's first edge. Against a run with a fixed step of 5 ps, the step left to the truncation error with trtol at 1 came no cheaper, and under default trtol it was cheaper but moved fb's delays by up to 43 ps.
 
 ### Fault
 

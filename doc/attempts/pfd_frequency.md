@@ -1,6 +1,6 @@
 # Attempts at the frequency-detector rows
 
-The rows pfd_frequency_n8, pfd_frequency_n10 and pfd_frequency_n12 require the mean pump current to push vctrl the right way with fb 20% fast and 20% slow at each N. They are measured in the detector bench, where fb comes from tapro_div456's own output stage. Up to attempt 3 its clock came through tapro_div2 from N x 50 MHz x 1.2 or x 0.8. It now comes at half that rate through a copy of the reference buffer, because div2's clock at up to 1.44 GHz set the time step of every run. The mean is taken over one whole beat (100 ns) at four start phases spread across one step of the beat's edge pattern.
+The rows pfd_frequency_n8, pfd_frequency_n10 and pfd_frequency_n12 require the mean pump current to push vctrl the right way with fb 20% fast and 20% slow at each N. They are measured in the detector bench, where fb comes from tapro_div456's own output stage. Up to attempt 3 its clock came through tapro_div2 from N x 50 MHz x 1.2 or x 0.8. It now comes at half that rate through a copy of the reference buffer, because div2's clock at up to 1.44 GHz set the time step of every run. The mean is taken over one whole beat (100 ns) at four start phases spread across one step of the beat's edge pattern, which now follow one another as four beats of one run for each case.
 
 ## What sets the sign
 

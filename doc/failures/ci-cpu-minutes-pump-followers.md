@@ -114,3 +114,5 @@ Four things were tried on these decks and did not help.
 
 ## Still open
 About 25 CPU minutes must still come off on a day like this one, and about 60 on a day like that of 8db80fd. No single deck holds that much. The fresh operating points are the largest share that adds no information. By the counts above they come to roughly 10 to 15 CPU minutes across CI, an estimate: 24 a corner in the detector bench at about 2.6 s each, about ten whole-loop runs a corner in the loop bench at about 7.5 s each, and the pump bench's 67 DC sweeps a corner, whose 79,989 iterations at tt average about 1,200 a sweep over 3 to 15 points, so most of them are gmin stepping. A nodeset taken from each bench's own first operating point would remove most of that. It can settle a flop of the divider or detector in another state than gmin stepping does, so it must be checked case by case against the present figures. Beyond that, the loop bench's two check runs share their first eight cycles, and only a restart that ngspice can resume would share them.
+
+CI on commit 609f0aa, with these decks, then failed at 225.9 CPU minutes. The round of cuts that followed is in `doc/failures/ci-cpu-minutes-host-speed.md`.
