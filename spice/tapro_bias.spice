@@ -15,18 +15,30 @@ Xnk sn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.6
 * Vgs/R cell
 * Its current falls with temperature as Vgs does, and it is the whole offset current of the band
 * legs, because a current that rises with temperature made the ring run 59% faster from -40 to 125 C.
-Xc1 cb ca vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; Vgs across the resistor, sized like n1
-Xrc ca vss vss rppd w=1u l=173u  ; Vgs/R, about 7 uA at tt
-Xc2 cc cb ca vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; follower, wide for a low Vgs so cb stays below AVDD less 0.3 V
-Xc3 cc cc avdd avdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; PMOS diode of the cell
-Xc4 cb cc avdd avdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; loads c1 with the cell current
-Xck cb vbp avdd avdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; start-up, about 0.7 uA from the beta multiplier into cb
+Xc1 cb ca vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u  ; Vgs across the resistor, twice n1 at n1's current density
+Xrc ca vss vss rppd w=1u l=86.5u  ; Vgs/R, about 14 uA at tt, so the cell and the gates on cc start within the fast start at ss
+Xc2 cc cb ca vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; follower, wide for a low Vgs so cb stays below AVDD less 0.3 V
+Xc3 cc cc avdd avdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; PMOS diode of the cell
+Xc4 cb cc avdd avdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; loads c1 with the cell current
+Xck cb vbp avdd avdd sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; start-up, about 1.4 uA from the beta multiplier into cb, a tenth of the cell
 Xcpo cc en avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the cell off with en low
 Xcno cb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the cell off with en low
 
 * output diode
-Xoc vbn cc avdd avdd sg13_lv_pmos w=13.2u l=1u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u  ; 1.65 times the cell, about 12 uA at tt, sets f(3, 0.6 V) near 600 MHz
-Xod vbn vbn vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; diode that the band legs copy
+* The band legs' static current is mostly Vgs/R with a little beta multiplier, less the current
+* of Xm. The lightly starved ring runs about 14% faster at 125 C than at -40 C for the same tuning
+* current at ss, and only about 2% at ff, so the static current must fall with temperature at ss
+* more than at ff. Xm's gate sits at a fixed 0.4 of AVDD, below the device's zero temperature
+* coefficient point at ss and above it at ff, so its current rises hot at ss and falls hot at ff,
+* and taking it away from the diode gives that difference. Its noise and its supply coefficient
+* reach the legs only through the filter in tapro_bands.
+Xoc vbn cc avdd avdd sg13_lv_pmos w=68u l=1u ng=17 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; 4.25 times the cell, sized so band 7 at ss and 125 C keeps its frequency with Xm taken away
+Xob vbn vbp avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half of p3, about 5 uA of beta multiplier current at tt
+Xm vbn vg vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; about 6 to 10 uA at ss and 30 to 26 uA at ff from -40 to 125 C, long like the diode
+Xrt avdd vg vss rhigh w=0.5u l=264u  ; divider to 0.4 of AVDD, about 1.2 Mohm in all, so it draws about 1 uA
+Xrb vg vgs vss rhigh w=0.5u l=176u  ; lower part, same type and width so the ratio holds over corners
+Xrs vgs en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; cuts the divider with en low
+Xod vbn vbn vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; diode that the band legs' reference copies, sized for the 50 uA and a fast start
 * power-down
 Xpo vbp en avdd avdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; pulls vbp to avdd
 Xno vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; pulls vbn to vss
