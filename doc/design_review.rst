@@ -256,8 +256,11 @@ The pump's replica amplifier and the bleed of Icp/125, which DR13 and DR15 broug
 against the specification after the first loop landed. The replica loop has at least 51.7 degrees
 of margin and starts the right way, its noise in the UP current is about 0.05 ps, and the bleed
 leaves 100 to 143 ps of static phase error and a spur of -50 to -57 dBc at the lock point. That
-reading also found the three faults below between the blocks and their benches. Each is fixed, and
-each now has a row that would have caught it.
+reading also found the faults below. Three lay between the blocks and their benches, and each is
+fixed and now has a row that would have caught it. Two lay in the drawn oscillator core, whose jitter
+estimate and supply edge deviation were five and three times their limits. The arithmetic of the
+jitter budget was read and found sound (one-sided spectra, units and shaping), so those figures are
+the circuit's.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +287,34 @@ each now has a row that would have caught it.
        and 1.26 V, vctrl 0.25 to 0.95 V), with the pump rows that held before.
    * - DR23
      - serious
+     - The jitter estimate was 59 to 64 ps against 12 ps. Every device that set the tuning current
+       was common to all five stages, so its flicker noise was frequency noise, and each was a
+       mirror input of 1 to 13 um2 driving 4 to 40 times its area. With 6.1 GHz/V at the tune node
+       that gave about 245 Hz/sqrt(Hz) of frequency noise at 300 kHz. The ring alone reached only
+       -89.5 dBc/Hz at 1 MHz, and the PLL used 1.2 mW of its 14 mW.
+     - The band's fixed current comes from a static line filtered to 10 kHz or lower, and the
+       V-to-I from vctrl adds its current downstream of the filter, so no filter sits on a line
+       that carries tuning. The remaining mirrors have gate area, low gm/I or degeneration and
+       ratios of 1:4 at most, at a larger current. The budget is 5 ps for the ring's devices, 5 ps
+       for the tuning chain and 3 ps for the pump, R1 and the reference together.
+     - Rows jitter and jitter_stretch at tt, ss and ff on the extraction (model bench, which prints
+       each source's share), with the attempts in ``doc/attempts/jitter.md``.
+   * - DR24
+     - serious
+     - The supply term at 100 MHz was +591 to +635 MHz/V on the extraction, 33 to 35 ps of edge
+       deviation against 12 ps. The PMOS gate lines hung from AVDD on 10 and 40 uA with poles near
+       30 to 40 MHz, so at 100 MHz they followed AVDD only through capacitive division. The
+       capacitors that met the row on the schematic slowed the same weak lines that carry the
+       tuning, past what the vco bench's fixed plateaus waited for.
+     - Each gate line is referred to the rail of its sources and stiffened by the larger currents
+       of DR23, so the pole from vctrl to the ring's frequency stays at 20 MHz or more. A local
+       regulator for the ring stays the fallback. The vco bench measures each plateau settled
+       instead of waiting a fixed time.
+     - Row supply_edge_deviation at tt, ss and ff on the extraction (supply bench), and rows of our
+       own supply_term (within 150 MHz/V either way, supply bench) and tuning_pole (at least 20
+       MHz, loop bench), with the attempts in ``doc/attempts/supply_edge_deviation.md``.
+   * - DR25
+     - serious
      - The transistor check started cold from the settling run's vctrl with the pump off through
        the pre-roll. A frequency offset of 0.05% between the behavioural fit and the transistor
        ring moves fb by 100 ps in 200 ns, as much as the step, so loop_correction passed a fast
@@ -294,7 +325,7 @@ each now has a row that would have caught it.
        flat cycles (``doc/failures/loop-check-start.md``).
      - Rows loop_flat, loop_correction, loop_lead_correction and loop_count at tt, ss and ff (loop
        bench).
-   * - DR24
+   * - DR26
      - serious
      - The model carried the bleed as a constant and nothing with pump_en low, so it could not show
        the leak of DR22, and it was compared with the loop at tt alone, against the settling run
@@ -307,3 +338,68 @@ each now has a row that would have caught it.
        (``doc/failures/model-pump-static-current.md``, ``doc/attempts/model_agreement.md``).
      - Rows model_static_phase_error (model bench, lock voltages 0.3 to 0.9 V) and
        model_agreement at tt, ss and ff (loop bench).
+
+Review of the redesigned oscillator core before it is drawn
+-----------------------------------------------------------
+
+The ring, band legs and bias redesigned for DR23 and DR24 were read before they were drawn, with
+short DC and transient decks of the cells. The five faults below were found in the schematics. Each
+was repaired on the schematic before the cells were redrawn, so that nothing had to be drawn twice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR27
+     - serious
+     - pv sat one PMOS Vgs below AVDD, so the V-to-I's NMOS left saturation once vctrl passed about
+       0.65 to 0.8 V. In band 7 at ss, 125 C and 1.14 V the tune current's relative slope fell from
+       0.59 /V at 0.55 V to 0.13 /V at 0.88 V. The trim's secant over 0.3 to 0.9 V then overstated
+       the gain at high lock points, and in triode the V-to-I followed AVDD.
+     - The V-to-I's PMOS diode and legs are wider at the same length, so pv sits higher and the
+       NMOS stays saturated over 0.25 to 0.95 V at AVDD 1.14 V at every corner and temperature end
+       (``doc/failures/bands-vto-i-saturation.md``).
+     - Rows of our own gain_ratio_low and gain_ratio_high (vco bench, local gain over the trim's
+       secant from 0.35 to 0.85 V at both temperature ends), and drift_bandwidth_low,
+       drift_bandwidth_high and drift_phase_margin (model bench, at the drift rows' lock voltages).
+   * - DR28
+     - serious
+     - Once the fast start let go, its 336 um boost NMOS leaked 11 to 21 uA out of the reference
+       diode at ff and 125 C, and devices driven by en at DVDD level leaked into the filtered line.
+       The line then moved by 26 to 40 mV over 12 to 20 us, the ring by -12 to +8%, through the band
+       search, both trim counts and ASSIST. No bench ran past 190 ns after en.
+     - The boost pair sits on its own node, joined to the reference only while the fast start runs
+       and parked at AVDD after it. No device gated at DVDD level touches the filtered line or the
+       tuning current (``doc/failures/bands-fast-start-leakage.md``).
+     - Row of our own first_count_frequency (powerdown bench run on to the settled ring, at both
+       temperature ends and with AVDD and DVDD at opposite ends of their range).
+   * - DR29
+     - serious
+     - The timer crossed the release's threshold at about 1.3 mV/ns, so 10 mV of ripple at 100 MHz
+       made the fast start fire again and left the static line 31 mV high for about 20 us.
+     - The release has hysteresis, so it fires once per enable and en rising still starts it
+       (``doc/failures/bands-release-double-fire.md``).
+     - Row of our own fast_pulses (powerdown bench, 10 mV at 100 MHz on AVDD through the release).
+   * - DR30
+     - moderate
+     - Xm subtracted a MOS-defined current from a resistor-defined one, so the reference current
+       spanned about 29 to 86 uA at -40 C between ff devices with slow passives and ss devices with
+       fast ones, against the plan's 1.45:1.
+     - The subtracted current follows the resistor-defined current
+       (``doc/failures/bias-crossing-spread.md``).
+     - The oscillator bench run once at the two crossings, outside CI, with reach and Kvco/f
+       recorded with its command in the failure note.
+   * - DR31
+     - moderate
+     - With the PMOS side starved four times lighter, ph4 rises fast and falls slowly, and the
+       buffer's input threshold turned that into a clkout duty near 44%, 90 ps at 600 MHz for a DDR
+       serializer.
+     - The buffer's input threshold is set for 50% at tt with the ring as drawn, and the supply
+       term is re-centred after it (``doc/failures/buffer-output-duty.md``).
+     - Row no_glitch at tt, ss and ff, and the buffer bench's duty_cycle row once that bench is
+       built.
