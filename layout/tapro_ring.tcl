@@ -2,24 +2,28 @@
 
 # Device sizes, as in spice/tapro_ring.spice: total width, length and fingers in um
 array set size {
-    nmos_starve     {32   0.26  8}
-    nmos_switch     {16   0.13  4}
-    pmos_switch     {32   0.13  8}
-    pmos_starve     {96   0.26 24}
-    nmos_reference  {4    0.26  1}
-    pmos_reference  {12   0.26  4}
-    pmos_inverter   {1    0.13  1}
-    nmos_inverter   {0.5  0.13  1}
-    vp_pullup       {1    0.13  1}
-    hold            {0.3  0.13  1}
+    nmos_starve     {64   1     16}
+    nmos_switch     {40   0.13  10}
+    pmos_switch     {80   0.13  20}
+    pmos_starve     {128  0.5   32}
+    nmos_reference  {64   1     16}
+    pmos_reference  {32   0.5    8}
+    tune_capacitor  {48   4     12}
+    vp_capacitor    {24   4      6}
+    pmos_inverter   {1    0.13   1}
+    nmos_inverter   {0.5  0.13   1}
+    vp_pullup       {1    0.13   1}
+    hold            {0.3  0.13   1}
+    vp_discharge    {8    0.13   2}
+    tune_discharge  {8    0.13   2}
 }
 
 # Floor plan in um
 set stages 5
-set first 8.0
 set gap 7.6
 set track_pitch 1.2
 set track_width 0.3
+set capacitor_rows 2
 
 set root [file normalize [file dirname [info script]]/..]
 source $root/layout/blocks.tcl
@@ -29,7 +33,7 @@ file delete -force tapro_ring.mag tapro_ring.gds
 
 drc off
 units microns
-load tapro_ring -silent
+load tapro_ring_work -silent
 box values 0 0 0 0
 
 proc width {name} {global size; return [lindex $size($name) 0]}
@@ -37,6 +41,7 @@ proc length {name} {global size; return [lindex $size($name) 1]}
 proc fingers {name} {global size; return [lindex $size($name) 2]}
 proc finger {name} {return [expr {double([width $name]) / [fingers $name]}]}
 proc pitch {name} {return [expr {[length $name] + 0.38}]}
+proc half {name} {return [expr {[pitch $name] * [fingers $name] / 2.0}]}
 
 # x of source or drain stripe i of a device centred on x
 proc stripe {name x i} {
@@ -48,40 +53,12 @@ proc gate {name x i} {
     return [expr {$x + ($i + 0.5 - [fingers $name] / 2.0) * [pitch $name]}]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+interp alias {} rect {} blocks::rect
+interp alias {} via {} blocks::via
 
-# Via1 or via2 centred on a point, with its landing on both metals
-proc via {cut x y} {
-    set lower [dict get {via1 metal1 via2 metal2} $cut]
-    set upper [dict get {via1 metal2 via2 metal3} $cut]
-    rect $lower [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect $cut [expr {$x - 0.11}] [expr {$y - 0.11}] [expr {$x + 0.11}] [expr {$y + 0.11}]
-}
-
-# The generators always draw at the origin, so each device is drawn there and moved into place.
-# The origin is kept clear of the cell for that reason.
-proc place {type name x y pads} {
-    set top [expr {$pads eq "top"}]
-    set params [dict create w [finger $name] l [length $name] nf [fingers $name] \
-        topc $top botc [expr {1 - $top}] doports 0 viasrc 0 viadrn 0 viagate 0 full_metal 1]
-    set params [dict merge [sg13g2::${type}_defaults] $params]
-    box values 0 0 0 0
-    sg13g2::${type}_draw $params
-
-    # The generator centres its whole drawing, pads included, so the diffusion is found and centred on x, y
-    set kind [string index $type end-3]
-    box values -12um -12um 12um 12um
-    select area ${kind}diff,${kind}diffc,${kind}mos
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    select area
-    move e [expr {$x - ($x1 + $x2) / 2.0}]um
-    move n [expr {$y - ($y1 + $y2) / 2.0}]um
-    select clear
+# Each device is a subcell of the kit's generator, centred on its diffusion, so the cell is flattened at the end
+proc place {kind name x y pads} {
+    blocks::device $kind [finger $name] [length $name] [fingers $name] [expr {$pads eq "top" ? 1 : -1}] 0 $x $y
 }
 
 # Vias from every other stripe, starting at stripe first, onto a metal2 bar
@@ -109,12 +86,40 @@ set y_in_low [expr {$y_nmos_switch + $nmos_switch_finger / 2 + 0.22}]
 set y_in_high [expr {$y_pmos_switch - $pmos_switch_finger / 2 - 0.22}]
 set y_track0 [expr {$y_nmos_switch + $nmos_switch_finger / 2 + 0.8}]
 set left 0.0
+
+# Gate line capacitors at the left end, where tune and vp begin. The tune capacitor's lower tap is
+# the substrate tie row and the vp capacitor's upper tap the well tie row.
+set x_capacitor [expr {$left + 0.4}]
+set per_row [expr {[fingers tune_capacitor] / $capacitor_rows}]
+set tune_capacitor [blocks::capacitor nmos [finger tune_capacitor] [length tune_capacitor] $per_row $capacitor_rows \
+    $x_capacitor [expr {$y_vss - 0.15}]]
+set pair [expr {2 * [finger vp_capacitor] + 2.44}]
+set per_row [expr {[fingers vp_capacitor] / $capacitor_rows}]
+set vp_capacitor [blocks::capacitor pmos [finger vp_capacitor] [length vp_capacitor] $per_row $capacitor_rows \
+    $x_capacitor [expr {$y_avdd - 0.15 - $capacitor_rows / 2 * $pair}]]
+if {abs([lindex [dict get $vp_capacitor taps] end] - $y_avdd) > 0.001} {
+    error "vp capacitor's upper tap is off the well tie row"
+}
+set x_tune_riser [dict get $tune_capacitor gate]
+set x_vp_riser [dict get $vp_capacitor gate]
+
+# Stage columns, then the reference pair and the power-down devices to the right
+set x_vss_plate [expr {$x_tune_riser + 0.6}]
+set x_avdd_plate [expr {$x_vp_riser + 0.6}]
+set first [blocks::snap [expr {max($x_vss_plate + 0.3 + [half nmos_starve], $x_avdd_plate + 0.3 + [half pmos_starve])}]]
 set column [expr {[pitch pmos_starve] * [fingers pmos_starve] + 1.24}]
-set reach [expr {max([pitch nmos_switch] * [fingers nmos_switch], [pitch pmos_switch] * [fingers pmos_switch]) / 2 + 0.96}]
-set x_reference [expr {$first + ($stages - 1) * $column + [pitch pmos_starve] * [fingers pmos_starve] / 2 + 2.2}]
-set x_small [expr {$x_reference + 4.0}]
+set reach [expr {max([half nmos_switch], [half pmos_switch]) + 0.96}]
+set x_tracks [expr {$first - $reach - 0.4}]
+set x_last [expr {$first + ($stages - 1) * $column}]
+set x_reference [blocks::snap [expr {$x_last + 1.24 + max([half nmos_starve] + [half nmos_reference], \
+    [half pmos_starve] + [half pmos_reference])}]]
+set x_vss_end [expr {$x_reference + [half nmos_reference] + 0.3}]
+set x_avdd_end [expr {$x_reference + [half pmos_reference] + 0.3}]
+set x_vp [expr {$x_avdd_end + 0.6}]
+set x_tune_link [expr {$x_vss_end + 0.5}]
+set x_discharge [expr {$x_tune_link + 1.2}]
+set x_small [expr {$x_discharge + 3.0}]
 set right [expr {$x_small + 10.6}]
-set x_plate [expr {$x_reference + 1.6}]
 
 # Tracks in the order ph0 ph2 ph4 ph1 ph3 from the bottom, so each lies beside the phases two stages
 # away, which switch the same way as it, and no inverter's input runs beside its own output.
@@ -137,25 +142,31 @@ rect nsc [expr {$left + 0.2}] [expr {$y_avdd - 0.15}] [expr {$right - 0.2}] [exp
 rect metal1 $left [expr {$y_avdd - 0.25}] $right [expr {$y_avdd + 0.25}]
 
 # Supply plates in metal2 over the starve devices, with vias down to the ties
-rect metal2 $left [expr {$y_vss - 0.25}] $x_plate [expr {$y_nmos_starve - $nmos_starve_finger / 2 + 1.1}]
-rect metal2 $left [expr {$y_pmos_starve + $pmos_starve_finger / 2 - 1.1}] $x_plate [expr {$y_avdd + 0.25}]
-for {set x [expr {$left + 0.6}]} {$x < $x_plate - 0.3} {set x [expr {$x + 2.0}]} {
+rect metal2 $x_vss_plate [expr {$y_vss - 0.25}] $x_vss_end [expr {$y_nmos_starve - $nmos_starve_finger / 2 + 1.1}]
+rect metal2 $x_avdd_plate [expr {$y_pmos_starve + $pmos_starve_finger / 2 - 1.1}] $x_avdd_end [expr {$y_avdd + 0.25}]
+for {set x [expr {$x_vss_plate + 0.6}]} {$x < $x_vss_end - 0.3} {set x [expr {$x + 2.0}]} {
     via via1 $x $y_vss
+}
+for {set x [expr {$x_avdd_plate + 0.6}]} {$x < $x_avdd_end - 0.3} {set x [expr {$x + 2.0}]} {
     via via1 $x $y_avdd
 }
 
-# Tuning and PMOS bias gate lines across every stage
-rect metal1 [expr {$first - 3.0}] [expr {$y_tune - 0.08}] [expr {$x_reference + 0.3}] [expr {$y_tune + 0.08}]
-rect metal1 [expr {$first - 8.0}] [expr {$y_vp - 0.08}] [expr {$x_reference + 2.3}] [expr {$y_vp + 0.08}]
+# Tuning and PMOS bias gate lines across every stage, from their capacitors' risers
+rect metal1 $x_tune_riser [expr {$y_tune - 0.08}] $x_tune_link [expr {$y_tune + 0.08}]
+rect metal1 $x_vp_riser [expr {$y_vp - 0.08}] $x_vp [expr {$y_vp + 0.08}]
+blocks::vwire metal2 $x_tune_riser $y_tune [tcl::mathfunc::max {*}[lindex [dict get $tune_capacitor bars] 0]]
+via via1 $x_tune_riser $y_tune
+blocks::vwire metal2 $x_vp_riser [tcl::mathfunc::min {*}[lindex [dict get $vp_capacitor bars] end]] $y_vp
+via via1 $x_vp_riser $y_vp
 
 # Phase tracks in metal3, one for each phase and all of one length, so every phase sees the same wire
 for {set k 0} {$k < $stages} {incr k} {
     set y [track $k]
-    rect metal3 [expr {$first - 3.4}] [expr {$y - $track_width / 2}] $right [expr {$y + $track_width / 2}]
+    rect metal3 $x_tracks [expr {$y - $track_width / 2}] $right [expr {$y + $track_width / 2}]
 }
 
 # A shield on avdd above and below the tracks gives the outer phases the same neighbours as the inner ones
-set x_shield [expr {$left + 1.0}]
+set x_shield [expr {$x_tracks - 1.2}]
 foreach slot [list -1 $stages] {
     set y [level $slot]
     rect metal3 $x_shield [expr {$y - $track_width / 2}] $right [expr {$y + $track_width / 2}]
@@ -169,10 +180,10 @@ for {set k 0} {$k < $stages} {incr k} {
     set x_in [expr {$x - $reach}]
     set x_out [expr {$x + $reach}]
 
-    place sg13_lv_nmos nmos_starve $x $y_nmos_starve bottom
-    place sg13_lv_nmos nmos_switch $x $y_nmos_switch top
-    place sg13_lv_pmos pmos_switch $x $y_pmos_switch bottom
-    place sg13_lv_pmos pmos_starve $x $y_pmos_starve top
+    place nmos nmos_starve $x $y_nmos_starve bottom
+    place nmos nmos_switch $x $y_nmos_switch top
+    place pmos pmos_switch $x $y_pmos_switch bottom
+    place pmos pmos_starve $x $y_pmos_starve top
 
     # starve drains to switch sources
     set low [expr {$y_nmos_starve + $nmos_starve_finger / 2 - 0.8}]
@@ -208,19 +219,24 @@ for {set k 0} {$k < $stages} {incr k} {
     via via2 $x_in [track [expr {($k + $stages - 1) % $stages}]]
 }
 
-# Reference pair, PMOS diode over the NMOS that copies tune
-place sg13_lv_nmos nmos_reference $x_reference $y_nmos_starve bottom
-set y_pmos_reference [expr {$y_pmos_starve + ($pmos_starve_finger - [finger pmos_reference]) / 2}]
-place sg13_lv_pmos pmos_reference $x_reference $y_pmos_reference top
-via via1 [stripe nmos_reference $x_reference 0] [expr {$y_nmos_starve - $nmos_starve_finger / 2 + 0.8}]
-via via1 [stripe nmos_reference $x_reference 1] [expr {$y_nmos_starve + $nmos_starve_finger / 2 - 0.8}]
-strap pmos_reference $x_reference 0 [expr {$y_pmos_starve + $pmos_starve_finger / 2 - 0.8}] [stripe pmos_reference $x_reference 0] [stripe pmos_reference $x_reference [fingers pmos_reference]]
-set y_vp_bar [expr {$y_pmos_reference - [finger pmos_reference] / 2 + 0.5}]
-strap pmos_reference $x_reference 1 $y_vp_bar [expr {$x_reference - 0.8}] [expr {$x_reference + 2.2}]
-rect metal2 [expr {$x_reference + 0.1}] [expr {$y_nmos_starve + $nmos_starve_finger / 2 - 1.1}] [expr {$x_reference + 0.8}] $y_vp_bar
-rect metal1 [expr {$x_reference + 1.9}] [expr {$y_vp - 0.18}] [expr {$x_reference + 2.3}] [expr {$y_vp + 0.18}]
-via via1 [expr {$x_reference + 2.05}] $y_vp
-rect metal2 [expr {$x_reference + 1.9}] [expr {$y_vp_bar - 0.3}] [expr {$x_reference + 2.2}] [expr {$y_vp + 0.15}]
+# Reference pair, PMOS diode over the NMOS that copies tune, with their drains joined on metal2 in the middle
+place nmos nmos_reference $x_reference $y_nmos_starve bottom
+place pmos pmos_reference $x_reference $y_pmos_starve top
+set y_vp_low [expr {$y_nmos_starve + $nmos_starve_finger / 2 - 0.8}]
+set y_vp_bar [expr {$y_pmos_starve - $pmos_starve_finger / 2 + 0.8}]
+strap nmos_reference $x_reference 0 [expr {$y_nmos_starve - $nmos_starve_finger / 2 + 0.8}] \
+    [stripe nmos_reference $x_reference 0] [stripe nmos_reference $x_reference [fingers nmos_reference]]
+strap nmos_reference $x_reference 1 $y_vp_low \
+    [stripe nmos_reference $x_reference 0] [stripe nmos_reference $x_reference [fingers nmos_reference]]
+strap pmos_reference $x_reference 0 [expr {$y_pmos_starve + $pmos_starve_finger / 2 - 0.8}] \
+    [stripe pmos_reference $x_reference 0] [stripe pmos_reference $x_reference [fingers pmos_reference]]
+strap pmos_reference $x_reference 1 $y_vp_bar [stripe pmos_reference $x_reference 0] [expr {$x_vp + 0.15}]
+rect metal2 [expr {$x_reference - 0.35}] $y_vp_low [expr {$x_reference + 0.35}] $y_vp_bar
+
+# diode, vp bar to the drains on a riser past the well plate
+rect metal1 [expr {$x_vp - 0.15}] [expr {$y_vp - 0.18}] [expr {$x_vp + 0.15}] [expr {$y_vp + 0.18}]
+via via1 $x_vp $y_vp
+rect metal2 [expr {$x_vp - 0.15}] [expr {$y_vp_bar - 0.3}] [expr {$x_vp + 0.15}] [expr {$y_vp + 0.15}]
 
 # Power-down devices: PMOS on en below the well ties, NMOS above the substrate ties
 set y_pmos_bottom [expr {$y_pmos_starve - 0.5}]
@@ -231,7 +247,7 @@ set y_enb_bar [expr {$y_nmos_top + 0.95}]
 
 foreach {name dx target} {vp_pullup 0.0 vp pmos_inverter 1.6 enb hold 3.2 0 hold 4.8 2} {
     set x [expr {$x_small + $dx}]
-    place sg13_lv_pmos $name $x [expr {$y_pmos_bottom + [finger $name] / 2}] bottom
+    place pmos $name $x [expr {$y_pmos_bottom + [finger $name] / 2}] bottom
     set source [stripe $name $x 0]
     set drain [stripe $name $x 1]
     set middle [expr {$y_pmos_bottom + [finger $name] / 2}]
@@ -239,7 +255,7 @@ foreach {name dx target} {vp_pullup 0.0 vp pmos_inverter 1.6 enb hold 3.2 0 hold
     rect metal1 [expr {$drain - 0.13}] $middle [expr {$drain + 0.13}] [expr {$y_pmos_via + 0.2}]
     via via1 $drain $y_pmos_via
     switch $target {
-        vp  {rect metal2 [expr {$x_reference + 1.9}] [expr {$y_pmos_via - 0.15}] [expr {$drain + 0.15}] [expr {$y_pmos_via + 0.15}]}
+        vp  {rect metal2 [expr {$x_discharge - 0.15}] [expr {$y_pmos_via - 0.15}] [expr {$drain + 0.15}] [expr {$y_pmos_via + 0.15}]}
         enb {rect metal2 [expr {$drain - 0.15}] [expr {$y_nmos_via - 0.15}] [expr {$drain + 0.15}] [expr {$y_pmos_via + 0.15}]}
         default {
             rect metal2 [expr {$drain - 0.15}] [expr {[track $target] - 0.15}] [expr {$drain + 0.15}] [expr {$y_pmos_via + 0.15}]
@@ -251,7 +267,7 @@ rect metal1 [expr {$x_small - 1.15}] [expr {$y_pmos_bottom - 0.5}] [expr {$x_sma
 
 foreach {name dx target} {nmos_inverter 1.6 enb hold 6.4 1 hold 8.0 3 hold 9.6 4} {
     set x [expr {$x_small + $dx}]
-    place sg13_lv_nmos $name $x [expr {$y_nmos_top - [finger $name] / 2}] top
+    place nmos $name $x [expr {$y_nmos_top - [finger $name] / 2}] top
     set source [stripe $name $x 0]
     set drain [stripe $name $x 1]
     set middle [expr {$y_nmos_top - [finger $name] / 2}]
@@ -266,34 +282,65 @@ foreach {name dx target} {nmos_inverter 1.6 enb hold 6.4 1 hold 8.0 3 hold 9.6 4
     }
 }
 
-# en to the inverter, and the inverter's output enb to the NMOS holds
+# Gate line discharge pair, vp to avdd on en over tune to vss on enb
+place pmos vp_discharge $x_discharge $y_pmos_starve bottom
+place nmos tune_discharge $x_discharge $y_nmos_starve top
+foreach i {0 2} {
+    set x [stripe vp_discharge $x_discharge $i]
+    rect metal1 [expr {$x - 0.13}] $y_pmos_starve [expr {$x + 0.13}] $y_avdd
+    set x [stripe tune_discharge $x_discharge $i]
+    rect metal1 [expr {$x - 0.13}] $y_vss [expr {$x + 0.13}] $y_nmos_starve
+}
+set drain [stripe vp_discharge $x_discharge 1]
+rect metal1 [expr {$drain - 0.13}] $y_pmos_starve [expr {$drain + 0.13}] [expr {$y_pmos_via + 0.2}]
+via via1 $drain $y_pmos_via
+rect metal2 [expr {$x_vp - 0.15}] [expr {$y_pmos_via - 0.15}] [expr {$drain + 0.15}] [expr {$y_pmos_via + 0.15}]
+set drain [stripe tune_discharge $x_discharge 1]
+rect metal1 [expr {$drain - 0.13}] [expr {$y_tune - 0.2}] [expr {$drain + 0.13}] $y_nmos_starve
+via via1 $drain $y_tune
+via via1 $x_tune_link $y_tune
+blocks::hwire metal2 $y_tune $x_tune_link $drain
+
+# their gates, the PMOS pads below it to the en bar and the NMOS pads above it down to enb
+set y_pad [expr {$y_pmos_starve - [finger vp_discharge] / 2 - 0.22}]
+rect metal1 [expr {[gate vp_discharge $x_discharge 0] - 0.13}] [expr {$y_pad - 0.08}] [expr {$x_small - 0.85}] [expr {$y_pad + 0.08}]
+rect metal1 [expr {$x_small - 1.15}] [expr {$y_pad - 0.08}] [expr {$x_small - 0.85}] [expr {$y_pmos_bottom - 0.14}]
+set y_pad [expr {$y_nmos_starve + [finger tune_discharge] / 2 + 0.22}]
+set x_link [expr {[stripe tune_discharge $x_discharge 2] + 0.6}]
+rect metal1 [expr {[gate tune_discharge $x_discharge 0] - 0.13}] [expr {$y_pad - 0.08}] [expr {$x_link + 0.15}] [expr {$y_pad + 0.08}]
+rect metal1 [expr {$x_link - 0.15}] [expr {$y_enb_bar - 0.15}] [expr {$x_link + 0.15}] [expr {$y_pad + 0.08}]
+
+# en to the inverter, and the inverter's output enb to the NMOS holds and the tune discharge
 set pad [gate nmos_inverter [expr {$x_small + 1.6}] 0]
 rect metal1 [expr {$x_small - 1.15}] [expr {$y_nmos_top + 0.14}] [expr {$pad + 0.13}] [expr {$y_nmos_top + 0.5}]
 via via1 [expr {$x_small - 1.0}] [expr {$y_nmos_top + 0.32}]
 via via1 [expr {$x_small - 1.0}] [expr {$y_pmos_bottom - 0.32}]
 rect metal2 [expr {$x_small - 1.15}] [expr {$y_nmos_top + 0.32}] [expr {$x_small - 0.85}] [expr {$y_pmos_bottom - 0.32}]
 set enb [stripe nmos_inverter [expr {$x_small + 1.6}] 1]
-rect metal1 [expr {$enb - 0.15}] [expr {$y_enb_bar - 0.15}] [expr {$x_small + 9.85}] [expr {$y_enb_bar + 0.15}]
+rect metal1 [expr {$x_link - 0.15}] [expr {$y_enb_bar - 0.15}] [expr {$x_small + 9.85}] [expr {$y_enb_bar + 0.15}]
 via via1 $enb $y_enb_bar
 
-# Ports, on metal in this cell, in the subcircuit's order
+# Flat cell, with the ports on its own metal in the subcircuit's order
+flatten tapro_ring
+load tapro_ring
 set index 0
 foreach {name layer x y} [list \
         avdd metal1 [expr {$left + 0.1}] $y_avdd \
         vss metal1 [expr {$left + 0.1}] $y_vss \
         en metal1 [expr {$x_small + 4.5}] [expr {$y_pmos_bottom - 0.32}] \
-        tune metal1 [expr {$first - 2.8}] $y_tune \
-        ph0 metal3 [expr {$first - 3.2}] [track 0] \
-        ph1 metal3 [expr {$first - 3.2}] [track 1] \
-        ph2 metal3 [expr {$first - 3.2}] [track 2] \
-        ph3 metal3 [expr {$first - 3.2}] [track 3] \
-        ph4 metal3 [expr {$first - 3.2}] [track 4]] {
+        tune metal1 [expr {$x_tune_riser + 0.5}] $y_tune \
+        ph0 metal3 [expr {$x_tracks + 0.2}] [track 0] \
+        ph1 metal3 [expr {$x_tracks + 0.2}] [track 1] \
+        ph2 metal3 [expr {$x_tracks + 0.2}] [track 2] \
+        ph3 metal3 [expr {$x_tracks + 0.2}] [track 3] \
+        ph4 metal3 [expr {$x_tracks + 0.2}] [track 4]] {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make [incr index]
 }
 
 select top cell
+puts "tapro_ring bounding box [box values]"
 save tapro_ring.mag
 gds write tapro_ring.gds
 quit -noprompt
