@@ -3,15 +3,18 @@
 ## Symptom
 The static reference current of the band legs, the current into Xod in tapro_bias, spanned 29.4 to
 86.0 uA at -40 C between ff devices with slow (wcs) resistors and ss devices with fast (bcs) ones,
-where the locked corners ss and ff gave 45.0 to 66.9 uA. At the ff and wcs crossing the ring's band 7
-fell to about 620 MHz at 0.6 V on the schematic, under the 690 MHz that the extraction allowance
-needs, and at the ss and bcs crossing Kvco/f fell below the range of the trim table.
+where the locked corners ss and ff gave 45.0 to 66.9 uA. The oscillator bench at the two crossings
+on the schematic showed what that does to the ring. With ff devices and wcs resistors band 7 ran at
+611.7 MHz at 0.6 V, under the 690 MHz that the extraction allowance needs, and 600 MHz was only
+reached in band 7. With ss devices and bcs resistors band 0 ran at 470.6 MHz at 0.6 V and its curve
+from 0.3 to 0.9 V spanned 412 to 507 MHz, so 400 MHz could not be reached at all and the bench's
+post stopped. Kvco/f there was 0.27 to 0.45 /V, at or below the low end of the trim table.
 
 ## Cause
 The output current was the Vgs/R cell's copy (Xoc, 4.25 times the cell) less the current of Xm, an
 NMOS whose gate sat at 0.4 of AVDD. The cell's current follows the rppd resistor and Xm's current
 follows only the devices, so the difference moved by more than the resistor did. At ff Xm carried
-20 to 31 uA of about 75 uA, and the 18% fall of the cell's current at wcs became a 29 to 38% fall of
+20 to 31 uA of about 75 uA, and the 21% fall of the cell's current at wcs became a 29 to 38% fall of
 the output. At ss Xm carried only 7 to 13 uA, and the output rose by 29 to 40% at bcs. In the same
 way, Xm's gate at a fixed fraction of AVDD moved the output at ff by 17% between AVDD of 1.14 and
 1.26 V.
@@ -25,7 +28,7 @@ when hot the share falls with it. At ff the Vgs is low and most of the pair goes
 the process and temperature shape that Xm gave, while the output scales with the cell's current.
 
 Two details needed care. The cell's Vgs rises with its own current, so at bcs the pair alone
-steered more into vbn and the output still rose by about 37% at ss. About 40% of the divider's lower
+steered more into vbn and the output still rose by about 37% at ss and 125 C. About 40% of the divider's lower
 part is therefore rppd, whose corner moves less than rhigh's, and the tap then rises at bcs and
 steers current back to vss. The pair is 24 um wide so that the tail keeps at least 0.22 V of
 headroom at AVDD 1.14 V and -40 C, because at 12 um it fell to about 80 mV at ss and bcs.
@@ -38,8 +41,8 @@ resistors keep band 7 above 690 MHz.
 ## Results
 
 ### Reference current
-DC operating points of tapro_bias alone, the current into Xod in uA (ngspice on short decks in
-`build/bias`, `python3 sweep.py` on the old and the new netlist). At tt, 27 C and 1.2 V it was 52.0
+DC operating points of tapro_bias alone, the current into Xod in uA (short ngspice decks kept
+outside the tree, run on the old and the new netlist). At tt, 27 C and 1.2 V it was 52.0
 uA before and is 52.8 uA now.
 
 | Corner | Temperature | Before, 1.14 V | Before, 1.26 V | After, 1.14 V | After, 1.26 V |
@@ -108,8 +111,21 @@ The runs before the fix are the same bench at ss and ff on commit 26bb2e5.
 | band_drift_high, V | 0.7069 | 0.7117 | 0.8458 | 0.7886 | 0.7213 | 0.8755 |
 | no_glitch | 0.8596 | 0.8605 | 0.8622 | 0.8785 | 0.8177 | 0.8690 |
 
-Every row holds at ss, ff and both crossings. Band 7 reaches at least 690 MHz at 0.6 V in every run,
-where the review found about 620 MHz at ff with wcs resistors before the fix. The highest f(0, 0.6 V)
+The same bench on the old netlist at the crossings (commit 26bb2e5 in a scratch copy, with the same
+`build/crossings.toml`) gave the figures below.
+
+| Figure | ss, bcs before | ff, wcs before |
+|---|---|---|
+| f(7, 0.6 V), MHz | 871.7 | 611.7 |
+| f(0, 0.6 V), MHz | 470.6 | 292.0 |
+| fmax_mhz | 916.7 | 791.5 |
+| Kvco/f at 0.6 V, bands 0 to 7, 1/V | 0.27 to 0.45 | 0.79 to 0.86 |
+| reach_400, reach_500, reach_600, V | not measured, 400 MHz outside band 0 | 0.6429, 0.6525, 0.5786 |
+| band_drift_low, band_drift_high, V | not measured | 0.5252, 0.6675 |
+| no_glitch | not measured | 0.8366 |
+
+After the fix every row holds at ss, ff and both crossings. Band 7 reaches at least 690 MHz at 0.6 V in every run,
+where it gave 611.7 MHz at ff with wcs resistors before the fix. The highest f(0, 0.6 V)
 is 436 MHz, under the 470 MHz that band 0 may reach at the fast end.
 
 The bench's drift runs give every band at 0.6 V at -40 and 125 C. Over the four runs the largest
@@ -130,8 +146,8 @@ tapro_bands and not the bias's. The bands that the three targets use there keep 
 
 ### Start-up
 A transient of tapro_bias, tapro_bands and tapro_ring at ss, -40 C and AVDD 1.14 V, with band 4
-and vctrl at 0.6 V and en rising at 20 ns (`python3 startup.py` in `build/bias`), measures when the
-current into Xod first comes within 1% of its value 1 us later.
+and vctrl at 0.6 V and en rising at 20 ns, measures when the current into Xod first comes within 1%
+of its value 1 us later. It is a short ngspice deck kept outside the tree.
 
 | Netlist | Within 1% after en | Current 80 ns after en | Settled current |
 |---|---|---|---|
@@ -139,6 +155,6 @@ current into Xod first comes within 1% of its value 1 us later.
 | after | 195 ns | 75% | 65.8 uA |
 
 The bias still settles inside the bands' fast start of about 250 ns, with less to spare than before.
-The slower part is the pair's gate line vg, which charges about 0.2 pF of gate through the 1.2 Mohm
-divider. Both netlists show the same step of 6.5% in the current at 350 ns after en, when the fast
-start lets go, which comes from tapro_bands.
+The likely cause is the pair's gate line vg, which charges about 0.2 pF of gate through the 1.2
+Mohm divider, though this was not isolated in a run. Both netlists show the same step of 6.5% in
+the current 350 ns after en, when the fast start of tapro_bands lets go.
