@@ -28,20 +28,22 @@ Xcno cb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68
 * The band legs' static current is mostly Vgs/R with a little beta multiplier, and the lightly
 * starved ring runs about 14% faster at 125 C than at -40 C for the same tuning current at ss,
 * and only about 2% at ff. A PMOS pair therefore splits a second copy of the cell's current
-* between vbn and vss. Its vbn side sits at a fixed part of AVDD and its other side at the cell's
-* Vgs, which is high at ss and falls when hot, so vbn gets the larger share at ss and cold. Every
-* current into vbn is a copy of the cell, and the reference follows the resistor at the crossings
-* of passives against transistors too.
-* The divider's lower part is partly rppd, so its tap rises where the resistors are fast. That
+* between vbn and vss. Its vbn side sits on a divider from AVDD and its other side on the beta
+* multiplier's diode n1, whose Vgs is high at ss and falls a little when hot, so vbn gets the
+* larger share at ss and cold. Apart
+* from the small beta multiplier copy, every current into vbn is a copy of the cell, so the
+* reference follows the resistor at the crossings of passives against transistors too.
+* The divider's lower part is mostly rppd, so its tap rises where the resistors are fast. That
 * steers more of the pair to vss there and offsets the rise of the cell's Vgs with its current.
-Xoc vbn cc avdd avdd sg13_lv_pmos w=36u l=1u ng=9 ad=5.44p as=6.8p pd=34.72u ps=43.4u  ; 2.25 times the cell, the fixed part of vbn
+* The tap also rises when hot, which with n1's falling Vgs gives the static current its fall.
+Xoc vbn cc avdd avdd sg13_lv_pmos w=40u l=1u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u  ; 2.5 times the cell, the fixed part of vbn
 Xob vbn vbp avdd avdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; half of p3, about 5 uA of beta multiplier current at tt
-Xtail tail cc avdd avdd sg13_lv_pmos w=28u l=1u ng=7 ad=4.08p as=5.44p pd=26.04u ps=34.72u  ; 1.75 times the cell, about 28 uA for the pair at tt
-Xm vbn vg tail avdd sg13_lv_pmos w=24u l=1u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u  ; vbn side of the pair, wide so the tail keeps 0.22 V of headroom at 1.14 V
-Xdump vss ca tail avdd sg13_lv_pmos w=24u l=1u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u  ; vss side, on the cell's Vgs, same size as m
-Xrt avdd vg vss rhigh w=0.5u l=320u  ; divider to a quarter to 0.3 of AVDD, about 1.2 Mohm in all, so it draws about 1 uA
-Xrb vg vgp vss rhigh w=0.5u l=72u  ; lower part, rhigh
-Xrp vgp vgs vss rppd w=0.5u l=262u  ; lower part, rppd, about 40% of it, sized so vbn moves about as the band legs' V-to-I with the resistor corner
+Xtail tail cc avdd avdd sg13_lv_pmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; one cell current, about 16 uA for the pair at tt
+Xm vbn vg tail avdd sg13_lv_pmos w=56u l=1u ng=14 ad=9.52p as=10.88p pd=60.76u ps=69.44u  ; vbn side of the pair, wide for a sharp split and 0.27 V of headroom for the tail at 1.14 V
+Xdump vss core tail avdd sg13_lv_pmos w=56u l=1u ng=14 ad=9.52p as=10.88p pd=60.76u ps=69.44u  ; vss side, on n1's Vgs, same size as m
+Xrt avdd vg vss rhigh w=0.5u l=299u  ; divider to about 0.3 of AVDD, about 1.2 Mohm in all, so it draws about 1 uA
+Xrb vg vgp vss rhigh w=0.5u l=18u  ; lower part, rhigh
+Xrp vgp vgs vss rppd w=0.5u l=651u  ; lower part, mostly rppd, sized so vbn moves about as the band legs' V-to-I with the resistor corner and falls hot about as before
 Xrs vgs en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; cuts the divider with en low
 Xod vbn vbn vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  ; diode that the band legs' reference copies, sized for the 50 uA and a fast start
 * power-down

@@ -20,49 +20,60 @@ way, Xm's gate at a fixed fraction of AVDD moved the output at ff by 17% between
 1.26 V.
 
 ## Fix
-Every current into vbn is now a copy of the Vgs/R cell. Xoc is 2.25 times the cell, and a second
-copy of 1.75 times the cell (Xtail) feeds a PMOS pair that splits it between vbn and vss. The vbn
-side (Xm) has its gate on a divider at 0.25 to 0.30 of AVDD, and the vss side (Xdump) on the cell's own
-Vgs, node ca. At ss that Vgs is high, so vbn takes the larger share of the pair, and as it falls
-when hot the share falls with it. At ff the Vgs is low and most of the pair goes to vss. This keeps
-the process and temperature shape that Xm gave, while the output scales with the cell's current.
+Apart from Xob's small copy of the beta multiplier, whose current also falls as the resistor
+rises, every current into vbn is now a copy of the Vgs/R cell. Xoc is 2.5 times the cell, and a
+second copy of one cell current (Xtail) feeds a PMOS pair that splits it between vbn and vss. The
+vbn side (Xm) has its gate on a divider at about 0.3 of AVDD, and the vss side (Xdump) on node core,
+the Vgs of the beta multiplier's diode n1. At ss that Vgs is high, so vbn takes the larger share of
+the pair. At ff it is low and more of the pair goes to vss. This keeps the process shape that Xm
+gave, while the output scales with the cell's current.
 
-Two details needed care. The cell's Vgs rises with its own current, so at bcs the pair alone
-steered more into vbn and the output still rose by about 37% at ss and 125 C. About 40% of the divider's lower
-part is therefore rppd, whose corner moves less than rhigh's, and the tap then rises at bcs and
-steers current back to vss. The pair is 24 um wide so that the tail keeps at least 0.22 V of
-headroom at AVDD 1.14 V and -40 C, because at 12 um it fell to about 80 mV at ss and bcs.
+Two details needed care. The Vgs of each diode rises with its own current, so at bcs the pair
+alone steered more into vbn, and with the cell's Vgs on the vss side the output still rose by about
+37% at ss and 125 C. Most of the divider's lower part is therefore rppd, whose corner moves less
+than rhigh's, and the tap then rises at bcs and steers current back to vss. The same mix makes the
+tap rise by about 10% from -40 to 125 C, and that rise, with n1's Vgs falling a little, gives the
+static current the fall with temperature that Xm gave before. The pair is 56 um wide, so the tail
+keeps at least 0.27 V of headroom at AVDD 1.14 V and -40 C.
+
+A first version had the vss side on the cell's Vgs (node ca), whose fall of about 85 mV from -40 to
+125 C added to the tap's rise. The static current then fell to 0.67 to 0.70 of its cold value, where
+it fell to 0.71 to 0.77 before, and the oscillator bench at tt missed band_drift_high with 1.0033 V
+(band 0 at 0.6 V ran at 416.4 MHz at -40 C and 375.4 MHz at 125 C). ss, ff and both crossings met
+every row with it. n1's Vgs falls by only 6 to 20 mV over the range, so the present pair keeps the
+old slope.
 
 The sizes were found by matching the output to the old one at tt, ss and ff over both temperature
-ends and both supply ends, with the crossings held near the resistor's own ratio (1.22 between wcs
-and bcs). The output at ff was allowed about 15% more than before, so that ff devices with wcs
-resistors keep band 7 above 690 MHz.
+ends and both supply ends, its ratio of hot to cold current included, with the crossings held near
+the resistor's own ratio (1.22 between wcs and bcs). The output at ff was allowed about 15% more
+than before, so that ff devices with wcs resistors keep band 7 above 690 MHz.
 
 ## Results
 
 ### Reference current
 DC operating points of tapro_bias alone, the current into Xod in uA (short ngspice decks kept
 outside the tree, run on the old and the new netlist). At tt, 27 C and 1.2 V it was 52.0
-uA before and is 52.8 uA now.
+uA before and is 51.4 uA now.
 
 | Corner | Temperature | Before, 1.14 V | Before, 1.26 V | After, 1.14 V | After, 1.26 V |
 |---|---|---|---|---|---|
-| tt | -40 C | 61.3 | 54.5 | 62.1 | 60.3 |
-| tt | 125 C | 44.2 | 40.3 | 41.9 | 40.8 |
-| ss | -40 C | 66.9 | 62.3 | 65.8 | 65.0 |
-| ss | 125 C | 50.0 | 46.8 | 46.3 | 45.1 |
-| ff | -40 C | 54.1 | 45.0 | 57.1 | 54.7 |
-| ff | 125 C | 38.4 | 34.5 | 38.2 | 37.7 |
-| ss, bcs | -40 C | 86.0 | 81.7 | 81.1 | 79.8 |
-| ss, bcs | 125 C | 68.3 | 65.4 | 59.6 | 58.1 |
-| ff, wcs | -40 C | 38.6 | 29.4 | 46.2 | 44.2 |
-| ff, wcs | 125 C | 24.8 | 21.3 | 28.7 | 28.4 |
+| tt | -40 C | 61.3 | 54.5 | 59.2 | 58.2 |
+| tt | 125 C | 44.2 | 40.3 | 42.3 | 41.5 |
+| ss | -40 C | 66.9 | 62.3 | 60.7 | 61.4 |
+| ss | 125 C | 50.0 | 46.8 | 46.2 | 45.2 |
+| ff | -40 C | 54.1 | 45.0 | 53.9 | 51.6 |
+| ff | 125 C | 38.4 | 34.5 | 39.2 | 39.2 |
+| ss, bcs | -40 C | 86.0 | 81.7 | 74.8 | 73.8 |
+| ss, bcs | 125 C | 68.3 | 65.4 | 57.2 | 55.8 |
+| ff, wcs | -40 C | 38.6 | 29.4 | 46.1 | 44.8 |
+| ff, wcs | 125 C | 24.8 | 21.3 | 30.5 | 30.2 |
 
-At the same temperature and supply, ss with bcs resistors now carries 1.23 to 1.29 times the current
-of ss, where it carried 1.29 to 1.40, and ff with wcs resistors 0.75 to 0.81 times that of ff, where
-it carried 0.62 to 0.71. Over all ten cases the current spans 1.83:1 at -40 C and 2.10:1 at 125 C,
-against 2.93:1 and 3.20:1 before. The current itself is meant to differ by process, because the
-ring is slower at ss, so the plan's 1.45:1 is read on the ring's frequency below.
+At the same temperature and supply, ss with bcs resistors now carries 1.20 to 1.24 times the current
+of ss, where it carried 1.29 to 1.40, and ff with wcs resistors 0.77 to 0.87 times that of ff, where
+it carried 0.62 to 0.71. Over all ten cases the current spans 1.67:1 at -40 C and 1.89:1 at 125 C,
+against 2.93:1 and 3.20:1 before. From -40 to 125 C it falls to 0.71 to 0.76 of its cold value at
+tt, ss and ff, against 0.71 to 0.77 before. The current itself is meant to differ by process,
+because the ring is slower at ss, so the plan's 1.45:1 is read on the ring's frequency below.
 
 ### Oscillator
 `signoff sim build/schematic.toml vco --corner ss` and `--corner ff` on the schematic, and the same
@@ -97,19 +108,29 @@ at the supply and temperature of the locked corner whose devices it takes.
 The rows of the bench, with the ring's frequency at vctrl = 0.6 V in the bench's own corner sweep.
 The runs before the fix are the same bench at ss and ff on commit 26bb2e5.
 
-| Figure | ss before | ff before | ss | ff | ss, bcs | ff, wcs |
-|---|---|---|---|---|---|---|
-| f(7, 0.6 V), MHz | 757.9 | 791.7 | 732.9 | 875.5 | 830.1 | 757.8 |
-| f(0, 0.6 V), MHz | 382.8 | 377.2 | 366.5 | 419.6 | 435.1 | 359.3 |
-| fmax_mhz | 816.7 | 978.4 | 796.1 | 1056.3 | 881.3 | 925.9 |
-| Kvco/f at 0.6 V, bands 0 to 7, 1/V | 0.39 to 0.51 | 0.68 to 0.80 | 0.42 to 0.54 | 0.60 to 0.65 | 0.30 to 0.50 | 0.59 to 0.68 |
-| Kvco/f in the bands for 400, 500 and 600 MHz, 1/V | 0.51, 0.49, 0.45 | 0.71, 0.70, 0.70 | 0.53, 0.52, 0.49 | 0.63, 0.64, 0.61 | 0.50, 0.48, 0.47 | 0.65, 0.65, 0.68 |
-| reach_400, V | 0.6950 | 0.6847 | 0.4771 | 0.5260 | 0.4346 | 0.5287 |
-| reach_500, V | 0.5727 | 0.5933 | 0.6559 | 0.6324 | 0.5766 | 0.6706 |
-| reach_600, V | 0.5339 | 0.5502 | 0.6174 | 0.5310 | 0.7201 | 0.6170 |
-| band_drift_low, V | 0.5345 | 0.5357 | 0.4176 | 0.4268 | 0.3992 | 0.4869 |
-| band_drift_high, V | 0.7069 | 0.7117 | 0.8458 | 0.7886 | 0.7213 | 0.8755 |
-| no_glitch | 0.8596 | 0.8605 | 0.8622 | 0.8785 | 0.8177 | 0.8690 |
+| Figure | ss before | ff before | tt | ss | ff |
+|---|---|---|---|---|---|
+| f(7, 0.6 V), MHz | 757.9 | 791.7 | 805.7 | 732.4 | 854.0 |
+| f(0, 0.6 V), MHz | 382.8 | 377.2 | 389.5 | 366.0 | 406.2 |
+| fmax_mhz | 816.7 | 978.4 | 927.4 | 795.8 | 1037.2 |
+| Kvco/f at 0.6 V, bands 0 to 7, 1/V | 0.39 to 0.51 | 0.68 to 0.80 | 0.53 to 0.62 | 0.42 to 0.54 | 0.63 to 0.71 |
+| Kvco/f in the bands for 400, 500 and 600 MHz, 1/V | 0.51, 0.49, 0.45 | 0.71, 0.70, 0.70 | 0.61, 0.61, 0.62 | 0.53, 0.52, 0.49 | 0.66, 0.66, 0.69 |
+| reach_400, V | 0.6950 | 0.6847 | 0.6447 | 0.4797 | 0.5767 |
+| reach_500, V | 0.5727 | 0.5933 | 0.5425 | 0.6588 | 0.6814 |
+| reach_600, V | 0.5339 | 0.5502 | 0.6581 | 0.6196 | 0.5826 |
+| band_drift_low, V | 0.5345 | 0.5357 | not measured | 0.4494 | 0.4828 |
+| band_drift_high, V | 0.7069 | 0.7117 | not measured | 0.7278 | 0.7446 |
+| no_glitch | 0.8596 | 0.8605 | not measured | 0.8579 | 0.8785 |
+
+At tt the bench's post stopped before its drift and switching figures, so signoff printed no row
+there. The deck chose the upper half of band 3's curve at -40 C for 600 MHz from its own rough
+timing, while the post, from the measured plateau of 600.2 MHz at 0.6 V, asked for the lower half.
+Read from the run's tables outside the bench, every drift case but one lies within 0.4754 to 0.7052
+V, the 600 MHz case in band 3 at -40 C sits at about 0.60 V, and 500 MHz in band 1 at 125 C
+(chosen at -40 C) needs 0.9223 V, over the row's 0.9 V. Band 1's curve at 125 C runs 443.7, 480.9
+and 499.2 MHz at 0.6, 0.75 and 0.9 V, so its gain falls to about a third above 0.75 V, where the
+V-to-I of tapro_bands leaves saturation. The first version of the fix read 1.0033 V in the same case
+with a bench run that completed. The old netlist was not run at tt.
 
 The same bench on the old netlist at the crossings (commit 26bb2e5 in a scratch copy, with the same
 `build/crossings.toml`) gave the figures below.
@@ -124,25 +145,19 @@ The same bench on the old netlist at the crossings (commit 26bb2e5 in a scratch 
 | band_drift_low, band_drift_high, V | not measured | 0.5252, 0.6675 |
 | no_glitch | not measured | 0.8366 |
 
-After the fix every row holds at ss, ff and both crossings. Band 7 reaches at least 690 MHz at 0.6 V in every run,
-where it gave 611.7 MHz at ff with wcs resistors before the fix. The highest f(0, 0.6 V)
-is 436 MHz, under the 470 MHz that band 0 may reach at the fast end.
+At ss and ff every row holds, and band 7 reaches at least 690 MHz at 0.6 V at both temperature
+ends (710.9 MHz at ss and -40 C is the lowest). From -40 to 125 C band 7 at 0.6 V now runs 3.0%
+faster at ss, 0.5% faster at ff and 2.2% slower at tt, where it ran 1.0% and 2.4% faster at ss and
+ff before. Band 0 at tt runs 7.2% slower hot, which is what puts the 500 MHz case above at 0.92 V.
 
-The bench's drift runs give every band at 0.6 V at -40 and 125 C. Over the four runs the largest
-frequency over the smallest, band for band, is 1.17 to 1.21 at -40 C and 1.19 to 1.32 at 125 C,
-inside the plan's 1.45:1. The extremes are band 0 at 125 C, 435.1 MHz at ss with bcs resistors and
-330.0 MHz at ff with wcs resistors, and the slowest band 7 is 703.4 MHz at ff with wcs resistors and
-125 C. tt was not run on the oscillator bench.
-
-The static current now falls a little more from cold to hot than before (to 0.67 to 0.70 of its
-cold value at tt, ss and ff, against 0.71 to 0.77). At ss, band 7 at 0.6 V runs 1.5% slower at 125 C
-than at -40 C, where it ran 1% faster before, and at ff 4.8% slower, where it ran 2.4% faster. The
-drift rows stay met, with band_drift_high at 0.8755 V at ff with wcs resistors as the closest to
-its limit.
-
-At ss with bcs resistors the upper bands flatten (Kvco/f 0.30 in band 7 and fmax only 51 MHz above
-f(7, 0.6 V)), because the V-to-I leaves saturation at AVDD 1.14 V. That is the V-to-I's own fault in
-tapro_bands and not the bias's. The bands that the three targets use there keep 0.47 to 0.50.
+The first version of the fix (vss side of the pair on the cell's Vgs) was run at both crossings
+and met every row there. Band 7 at 0.6 V gave 757.8 MHz at ff with wcs resistors, where the old
+netlist gave 611.7 MHz, and band 0 gave 435.1 MHz at ss with bcs resistors, where it gave 470.6
+MHz. Over ss, ff and the two crossings the largest frequency over the smallest, band for band, was
+1.17 to 1.21 at -40 C and 1.19 to 1.32 at 125 C, inside the plan's 1.45:1. At ss with bcs resistors
+the upper bands flattened (Kvco/f 0.30 in band 7 and fmax only 51 MHz above f(7, 0.6 V)), because
+the V-to-I of tapro_bands leaves saturation at AVDD 1.14 V, while the bands that the three targets
+use kept 0.47 to 0.50. The present netlist has not yet been run at the crossings.
 
 ### Start-up
 A transient of tapro_bias, tapro_bands and tapro_ring at ss, -40 C and AVDD 1.14 V, with band 4
