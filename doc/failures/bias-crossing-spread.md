@@ -32,7 +32,7 @@ Two details needed care. The Vgs of each diode rises with its own current, so at
 alone steered more into vbn, and with the cell's Vgs on the vss side the output still rose by about
 37% at ss and 125 C. Most of the divider's lower part is therefore rppd, whose corner moves less
 than rhigh's, and the tap then rises at bcs and steers current back to vss. The same mix makes the
-tap rise by about 10% from -40 to 125 C, and that rise, with n1's Vgs falling a little, gives the
+tap rise when hot, and that rise, with n1's Vgs falling a little, gives the
 static current the fall with temperature that Xm gave before. The pair is 56 um wide, so the tail
 keeps at least 0.27 V of headroom at AVDD 1.14 V and -40 C.
 
@@ -157,7 +157,19 @@ MHz. Over ss, ff and the two crossings the largest frequency over the smallest, 
 1.17 to 1.21 at -40 C and 1.19 to 1.32 at 125 C, inside the plan's 1.45:1. At ss with bcs resistors
 the upper bands flattened (Kvco/f 0.30 in band 7 and fmax only 51 MHz above f(7, 0.6 V)), because
 the V-to-I of tapro_bands leaves saturation at AVDD 1.14 V, while the bands that the three targets
-use kept 0.47 to 0.50. The present netlist has not yet been run at the crossings.
+use kept 0.47 to 0.50.
+
+The present netlist at ss with bcs resistors ran the whole bench, but its post stopped because band
+7's plateau at vctrl = AVDD held only 4 settled cycles of the 5 it reads (the deck sizes that
+plateau from its own estimate of the frequency, and the curve flattens there). Read from the run's
+tables outside the bench, leaving that plateau out, band 7 gives 816.8 MHz and band 0 425.0 MHz at
+0.6 V, Kvco/f is 0.34 to 0.51 /V and 0.51, 0.50 and 0.45 in the bands for 400, 500 and 600 MHz,
+the three targets need 0.4848, 0.6227 and 0.5258 V, and the drift cases lie within 0.4843 to 0.6853
+V, with 600 MHz in band 3 at -40 C at about 0.60 V (600.1 MHz at 0.6 V).
+The present netlist at ff with wcs resistors meets every row (signoff sim on the schematic). Band 7
+gives 760.3 MHz and band 0 361.8 MHz at 0.6 V, Kvco/f is 0.61 to 0.67 /V, reach_400, reach_500 and
+reach_600 read 0.5165, 0.6572 and 0.6113 V, band_drift_low and band_drift_high 0.4749 and 0.8200
+V, and no_glitch 0.8793.
 
 ### Start-up
 A transient of tapro_bias, tapro_bands and tapro_ring at ss, -40 C and AVDD 1.14 V, with band 4
@@ -167,9 +179,9 @@ of its value 1 us later. It is a short ngspice deck kept outside the tree.
 | Netlist | Within 1% after en | Current 80 ns after en | Settled current |
 |---|---|---|---|
 | before | 108 ns | 95% | 66.9 uA |
-| after | 195 ns | 75% | 65.8 uA |
+| first version of the fix | 195 ns | 75% | 65.8 uA |
 
-The bias still settles inside the bands' fast start of about 250 ns, with less to spare than before.
+The first version still settled inside the bands' fast start of about 250 ns, with less to spare than before.
 The likely cause is the pair's gate line vg, which charges about 0.2 pF of gate through the 1.2
-Mohm divider, though this was not isolated in a run. Both netlists show the same step of 6.5% in
+Mohm divider, though this was not isolated in a run. The present netlist was not run on this deck. Both netlists show the same step of 6.5% in
 the current 350 ns after en, when the fast start of tapro_bands lets go.
