@@ -180,8 +180,10 @@ of its value 1 us later. It is a short ngspice deck kept outside the tree.
 |---|---|---|---|
 | before | 108 ns | 95% | 66.9 uA |
 | first version of the fix | 195 ns | 75% | 65.8 uA |
+| present netlist | 257 ns | 73% | 60.7 uA |
 
 The first version still settled inside the bands' fast start of about 250 ns, with less to spare than before.
 The likely cause is the pair's gate line vg, which charges about 0.2 pF of gate through the 1.2
-Mohm divider, though this was not isolated in a run. The present netlist was not run on this deck. Both netlists show the same step of 6.5% in
+Mohm divider, though this was not isolated in a run. The present netlist comes within 1% only 257 ns after en, just past the nominal 250 ns, though
+still before the fast start lets go in this run, and the start-up stays to be improved. Both netlists show the same step of 6.5% in
 the current 350 ns after en, when the fast start of tapro_bands lets go.
