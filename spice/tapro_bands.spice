@@ -12,7 +12,7 @@ Xn2 b2b b2 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * en arrives at DVDD level, so it is inverted twice here and only the AVDD-level copy, active,
 * gates the devices on pd, pv and tune. With DVDD 0.12 V below AVDD an en-driven PMOS on the line
 * leaked about 170 nA into it.
-Xpa active enb avdd avdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice minimum, drives nse's gate
+Xpa active enb avdd avdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; twice minimum, drives nse's gate and the timer
 Xna active enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; twice minimum
 
 * static reference
@@ -38,7 +38,7 @@ Xcf4 ps avdd cap_cmim w=55u l=55u  ; a quarter
 * drives the line with the filter shorted, because the reference alone would take several
 * microseconds to pull the legs' gates down. Both run at the reference's current density, so
 * the line is already at its value when the switches open.
-Xrt en timer vss rhigh w=0.5u l=250u  ; about 750 kohm, with the capacitor below about 250 ns to the NOR's threshold, long enough for the bias to start and the filter to charge
+Xrt active timer vss rhigh w=0.5u l=250u  ; about 750 kohm, with the capacitor below about 250 ns to the NOR's threshold, long enough for the bias to start and the filter to charge
 Xct vss timer vss vss sg13_lv_nmos w=6u l=8u ad=2.04p as=2.04p pd=12.68u ps=12.68u  ; about 0.5 pF
 Xtr timer enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; empties the timer with en low
 Xf1 nf timer avdd avdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; NOR of timer and enb, so fast is high only while en is high and the timer runs

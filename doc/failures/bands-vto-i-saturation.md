@@ -16,8 +16,8 @@ The same DC deck then gives these figures in band 7. Band 0 agrees within 0.005 
 | Process, temperature | Leaves saturation at, before | after | Local over secant, 0.35 to 0.85 V, before | after | Relative slope at 0.85 V, after |
 |---|---|---|---|---|---|
 | ss, 125 C | 0.66 V | 0.82 V | 0.38 to 1.31 | 0.86 to 1.10 | 0.46 /V |
-| tt, 125 C | 0.64 V | 0.81 V | 0.34 to 1.33 | 0.89 to 1.09 | 0.47 /V |
-| ff, 125 C | 0.62 V | 0.80 V | 0.32 to 1.34 | 0.86 to 1.08 | 0.49 /V |
+| tt, 125 C | 0.64 V | 0.81 V | 0.34 to 1.33 | 0.89 to 1.09 | 0.49 /V |
+| ff, 125 C | 0.62 V | 0.80 V | 0.32 to 1.34 | 0.86 to 1.08 | 0.53 /V |
 | ss, -40 C | 0.78 V | 0.91 V | 0.60 to 1.27 | 0.56 to 1.17 | 0.50 /V |
 | tt, -40 C | 0.76 V | 0.90 V | 0.52 to 1.23 | 0.77 to 1.11 | 0.53 /V |
 | ff, -40 C | 0.74 V | 0.89 V | 0.44 to 1.22 | 0.87 to 1.08 | 0.57 /V |
