@@ -39,16 +39,42 @@ set resistors {
     rt   rhigh  0.5  264   12  vg   avdd
 }
 
-# rows, taps, tracks and the resistors' lower ends by centre y in um
-set well_tap 3.0
-set pmos_y 0
-set middle_tap -8.1
-set nmos_y -10.8
-set bottom_tap -21.6
-set resistor_end -20.3
-set upper_nets {vbp core cc cb vbn sn enb en}
-set lower_nets {rs ca vg vgs vbp core cc cb vbn sn enb en}
-set left -7.6
+# Nets of the two track channels in the order first met, the supplies aside. The upper channel
+# serves the PMOS row, the lower one the NMOS row and the resistors' ends.
+proc channel_nets {rows resistors} {
+    set found {}
+    foreach row $rows {
+        foreach {name w l nf drain gate source} $row {lappend found $drain $gate $source}
+    }
+    foreach {name kind w length segments first last} $resistors {lappend found $first $last}
+    set nets {}
+    foreach net $found {
+        if {$net ni {avdd vss} && $net ni $nets} {lappend nets $net}
+    }
+    return $nets
+}
+set upper_nets [channel_nets [list $pmos_row] {}]
+set lower_nets [channel_nets [list $nmos_row] $resistors]
+set shared_nets [lmap net $upper_nets {expr {$net in $lower_nets ? $net : [continue]}}]
+
+proc widest {row} {
+    set widest 0.0
+    foreach {name w l nf drain gate source} $row {set widest [expr {max($widest, double($w) / $nf)}]}
+    return $widest
+}
+
+# rows, taps, tracks and the resistors' lower ends by centre y in um, from the widest finger of each row
+set pmos_y 0.0
+set pmos_half [expr {[widest $pmos_row] / 2}]
+set well_tap [expr {$pmos_y + $pmos_half + 1.0}]
+set upper_track [expr {$pmos_y - $pmos_half - 1.0}]
+set middle_tap [expr {$upper_track - 0.6 * ([llength $upper_nets] - 1) - 0.9}]
+set nmos_half [expr {[widest $nmos_row] / 2}]
+set nmos_y [expr {$middle_tap - 0.7 - $nmos_half}]
+set lower_track [expr {$nmos_y - $nmos_half - 0.8}]
+set resistor_end [expr {$lower_track - 0.6 * ([llength $lower_nets] - 1) - 0.1}]
+set bottom_tap [expr {$resistor_end - 1.3}]
+set left [expr {-1.2 - 0.8 * [llength $shared_nets]}]
 
 source [file join [file dirname [info script]] blocks.tcl]
 units microns
@@ -58,13 +84,17 @@ file delete -force build/layout/$cell.mag build/layout/$cell.gds
 
 set i 0
 foreach net $upper_nets {
-    set tracky($net,1) [expr {-3.0 - 0.6 * $i}]
-    set riser($net) [expr {-1.0 - 0.8 * $i}]
+    set tracky($net,1) [expr {$upper_track - 0.6 * $i}]
     incr i
 }
 set i 0
 foreach net $lower_nets {
-    set tracky($net,2) [expr {-13.6 - 0.6 * $i}]
+    set tracky($net,2) [expr {$lower_track - 0.6 * $i}]
+    incr i
+}
+set i 0
+foreach net $shared_nets {
+    set riser($net) [expr {-1.0 - 0.8 * $i}]
     incr i
 }
 
@@ -136,6 +166,9 @@ set nmos_right [row nmos $nmos_row $nmos_y 2 $middle_tap]
 set x [expr {max($pmos_right, $nmos_right) + 1.0}]
 set body [expr {$resistor_end + 0.28}]
 foreach {name kind w length segments first last} $resistors {
+    if {$body + double($length) / $segments + 0.4 > $well_tap - 0.35} {
+        error "the segments of resistor $name reach the well tap"
+    }
     set ends [blocks::resistor $kind $w $length $segments $x $body]
     set right [lindex $ends 1 0]
     foreach end $ends net [list $first $last] {
@@ -163,7 +196,7 @@ foreach {name kind w length segments first last} $resistors {
 set right [expr {$x - 0.6}]
 
 # tracks, and risers on metal4 that join the two channels
-foreach net $upper_nets {
+foreach net $shared_nets {
     set xr $riser($net)
     foreach channel {1 2} {
         set y $tracky($net,$channel)
@@ -172,13 +205,15 @@ foreach net $upper_nets {
     }
     blocks::vwire metal4 $xr $tracky($net,1) $tracky($net,2)
 }
-foreach net [lrange $lower_nets 0 3] {
-    set xs [lsort -real $trackx($net,2)]
-    blocks::hwire metal3 $tracky($net,2) [lindex $xs 0] [lindex $xs end]
+foreach net [concat $upper_nets $lower_nets] {
+    if {$net in $shared_nets} continue
+    set channel [expr {$net in $upper_nets ? 1 : 2}]
+    set xs [lsort -real $trackx($net,$channel)]
+    blocks::hwire metal3 $tracky($net,$channel) [lindex $xs 0] [lindex $xs end]
 }
 
 # well tap for avdd, substrate taps for vss joined down the left side
-blocks::rect nwell [expr {$left - 0.4}] -2.5 [expr {$pmos_right - 0.5}] [expr {$well_tap + 0.5}]
+blocks::rect nwell [expr {$left - 0.4}] [expr {$pmos_y - $pmos_half - 0.5}] [expr {$pmos_right - 0.5}] [expr {$well_tap + 0.5}]
 blocks::tap pmos $well_tap $left [expr {$pmos_right - 0.9}]
 blocks::hwire metal1 $well_tap [expr {$left + 0.15}] [expr {$right - 0.15}]
 blocks::tap nmos $middle_tap $left [expr {$pmos_right - 0.9}]
