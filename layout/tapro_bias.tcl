@@ -105,10 +105,12 @@ proc track {net channel x} {
     blocks::via via2 $x $tracky($net,$channel)
 }
 
-# metal2 from a device's stripe to a track, or to its tap by via1
-proc stripe_to {x y net channel tap} {
-    global tracky
+# metal2 from a device's stripe to a track, or by via1 to the tap of its supply. A PMOS drain on
+# vss crosses the upper channel to the middle tap.
+proc stripe_to {x y net channel} {
+    global tracky well_tap middle_tap
     if {$net in {avdd vss}} {
+        set tap [expr {$net eq "avdd" ? $well_tap : $middle_tap}]
         blocks::vwire metal2 $x $y $tap 0.1
         blocks::via via1 $x $tap
     } else {
@@ -120,7 +122,7 @@ proc stripe_to {x y net channel tap} {
 # A row of devices side by side with their gate contacts below. Sources sit at the even stripes
 # and drains at the odd ones, as the schematic's junction areas assume. Each gate bar runs to a
 # drop 0.6 um right of the device's last stripe. Returns the row's right edge.
-proc row {kind devices y channel tap} {
+proc row {kind devices y channel} {
     set x 0
     foreach {name w l nf drain gate source} $devices {
         set finger [expr {double($w) / $nf}]
@@ -138,9 +140,9 @@ proc row {kind devices y channel tap} {
         set k 0
         foreach xs $stripes {
             if {$k % 2} {
-                stripe_to $xs $y $drain $channel $tap
+                stripe_to $xs $y $drain $channel
             } else {
-                stripe_to $xs $y $source $channel $tap
+                stripe_to $xs $y $source $channel
             }
             incr k
         }
@@ -151,7 +153,7 @@ proc row {kind devices y channel tap} {
         set yc [dict get $d contact]
         blocks::rect metal1 [expr {[lindex [dict get $d gates] 0] - 0.125}] [expr {$yc - 0.08}] [expr {$drop + 0.15}] [expr {$yc + 0.08}]
         blocks::via via1 $drop $yc
-        stripe_to $drop $yc $gate $channel $tap
+        stripe_to $drop $yc $gate $channel
         set x [expr {$last + 1.2}]
     }
     return $x
@@ -159,8 +161,8 @@ proc row {kind devices y channel tap} {
 
 load ${cell}_work -force
 
-set pmos_right [row pmos $pmos_row $pmos_y 1 $well_tap]
-set nmos_right [row nmos $nmos_row $nmos_y 2 $middle_tap]
+set pmos_right [row pmos $pmos_row $pmos_y 1]
+set nmos_right [row nmos $nmos_row $nmos_y 2]
 
 # resistor chains standing on the bottom tap, to the right of both rows
 set x [expr {max($pmos_right, $nmos_right) + 1.0}]
@@ -216,7 +218,7 @@ foreach net [concat $upper_nets $lower_nets] {
 blocks::rect nwell [expr {$left - 0.4}] [expr {$pmos_y - $pmos_half - 0.5}] [expr {$pmos_right - 0.5}] [expr {$well_tap + 0.5}]
 blocks::tap pmos $well_tap $left [expr {$pmos_right - 0.9}]
 blocks::hwire metal1 $well_tap [expr {$left + 0.15}] [expr {$right - 0.15}]
-blocks::tap nmos $middle_tap $left [expr {$pmos_right - 0.9}]
+blocks::tap nmos $middle_tap $left [expr {max($pmos_right, $nmos_right) - 0.9}]
 blocks::tap nmos $bottom_tap $left $right
 blocks::vwire metal1 [expr {$left + 0.15}] $middle_tap $bottom_tap
 
