@@ -8,7 +8,10 @@ set pmos_row {
     ck   1    1     1   cb    vbp  avdd
     c3   16   1     4   cc    cc   avdd
     c4   16   1     4   cb    cc   avdd
-    oc   68   1     17  vbn   cc   avdd
+    oc   36   1     9   vbn   cc   avdd
+    tail 28   1     7   tail  cc   avdd
+    m    24   1     6   vbn   vg   tail
+    dump 24   1     6   vss   ca   tail
     ps   0.3  4     1   sn    enb  avdd
     cpo  1    0.13  1   cc    en   avdd
     po   1    0.13  1   vbp   en   avdd
@@ -24,19 +27,20 @@ set nmos_row {
     c1   8    1     2   cb    ca   vss
     c2   16   0.5   4   cc    cb   ca
     od   16   1     4   vbn   vbn  vss
-    m    2    1     1   vbn   vg   vss
     rs   0.5  0.13  1   vgs   en   vss
     cno  1    0.13  1   cb    enb  vss
     no   1    0.13  1   vbn   enb  vss
     ni   0.5  0.13  1   enb   en   vss
 }
 # resistors from the left: kind, w, length, segments, and the nets at the first and last end
-# rb and rt share one segment of 22 um, so the heads that each segment adds keep their 2 to 3 ratio.
+# The divider runs from rp up to rt. The fewest segments that split rp's 262 um on the 10 nm grid
+# and stay below the well tap are 20 of 13.1 um.
 set resistors {
     r    rppd   1    30    2   rs   vss
     rc   rppd   1    86.5  5   ca   vss
-    rb   rhigh  0.5  176   8   vgs  vg
-    rt   rhigh  0.5  264   12  vg   avdd
+    rp   rppd   0.5  262   20  vgs  vgp
+    rb   rhigh  0.5  72    4   vgp  vg
+    rt   rhigh  0.5  320   16  vg   avdd
 }
 
 # Nets of the two track channels in the order first met, the supplies aside. The upper channel
