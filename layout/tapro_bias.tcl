@@ -175,6 +175,10 @@ foreach {name kind w length segments first last} $resistors {
     if {$body + double($length) / $segments + 0.4 > $well_tap - 0.35} {
         error "the segments of resistor $name reach the well tap"
     }
+    # Both ends of a single segment lie at one x, where their drops to the tracks would meet.
+    if {$segments == 1 && $first ni {avdd vss} && $last ni {avdd vss}} {
+        error "resistor $name needs two segments or more"
+    }
     set ends [blocks::resistor $kind $w $length $segments $x $body]
     set right [lindex $ends 1 0]
     foreach end $ends net [list $first $last] {
