@@ -8,10 +8,10 @@ set pmos_row {
     ck   1    1     1   cb    vbp  avdd
     c3   16   1     4   cc    cc   avdd
     c4   16   1     4   cb    cc   avdd
-    oc   36   1     9   vbn   cc   avdd
-    tail 28   1     7   tail  cc   avdd
-    m    24   1     6   vbn   vg   tail
-    dump 24   1     6   vss   ca   tail
+    oc   40   1     10  vbn   cc   avdd
+    tail 16   1     4   tail  cc   avdd
+    m    56   1     14  vbn   vg   tail
+    dump 56   1     14  vss   core tail
     ps   0.3  4     1   sn    enb  avdd
     cpo  1    0.13  1   cc    en   avdd
     po   1    0.13  1   vbp   en   avdd
@@ -33,14 +33,14 @@ set nmos_row {
     ni   0.5  0.13  1   enb   en   vss
 }
 # resistors from the left: kind, w, length, segments, and the nets at the first and last end
-# The divider runs from rp up to rt. The fewest segments that split rp's 262 um on the 10 nm grid
-# and stay below the well tap are 20 of 13.1 um.
+# The divider runs from rp up to rt. The fewest segments that split rp's 651 um on the 10 nm grid
+# and stay below the well tap are 28 of 23.25 um, and rb takes two segments, as one would short.
 set resistors {
     r    rppd   1    30    2   rs   vss
     rc   rppd   1    86.5  5   ca   vss
-    rp   rppd   0.5  262   20  vgs  vgp
-    rb   rhigh  0.5  72    4   vgp  vg
-    rt   rhigh  0.5  320   16  vg   avdd
+    rp   rppd   0.5  651   28  vgs  vgp
+    rb   rhigh  0.5  18    2   vgp  vg
+    rt   rhigh  0.5  299   13  vg   avdd
 }
 
 # Nets of the two track channels in the order first met, the supplies aside. The upper channel
