@@ -1,8 +1,15 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+import bench_scripts
 from tapro.powerdown import enable_edges, off_current, off_windows, rail_distance, startup
-from tapro.waves import WaveformError
+from tapro.waves import WaveformError, read_wrdata
+
+powerdown_post = bench_scripts.load("powerdown_post")
+CASES = Path(__file__).resolve().parent / "cases"
 
 STEP = 10e-12
 TIME = np.arange(0, 2.1e-6, STEP)
@@ -123,3 +130,103 @@ def test_startup_leaves_out_periods_ending_near_en_falling():
     assert start < 10e-9
     with pytest.raises(WaveformError):
         startup(TIME, clock(periods), 1.2, RISE, FALL, 0.0, 100, 0.01, 0.002)
+
+
+def case(name, columns=None):
+    return read_wrdata(CASES / f"powerdown_{name}.txt", columns)
+
+
+def first_count_cases(**chosen):
+    """The four first count cases, settled unless chosen otherwise."""
+    return {name: case(chosen.get(name, "first_count_settled")) for name in powerdown_post.CASES}
+
+
+def test_first_count_error_of_a_known_shift():
+    table = case("first_count_fast")
+    shift, settled, plateau = powerdown_post.first_count(table, 1.2, 1.2)
+    assert 100 * shift == pytest.approx(0.3, abs=0.005)
+    assert settled == pytest.approx(600e6, rel=1e-5)
+    assert plateau == pytest.approx(0, abs=1e-5)
+    shift, _, _ = powerdown_post.first_count(case("first_count_slow"), 1.2, 1.2)
+    assert 100 * shift == pytest.approx(-0.8, abs=0.005)
+
+
+def test_first_count_takes_the_worst_case_in_both_orders():
+    for fast, slow in (("cold_avdd_high", "hot_avdd_low"), ("hot_avdd_low", "cold_avdd_high")):
+        found = powerdown_post.first_count_figures(first_count_cases(**{fast: "first_count_fast",
+                                                                         slow: "first_count_slow"}))
+        assert found["first_count_error_pct"] == pytest.approx(0.8, abs=0.005)
+        assert found[f"first_count_shift_pct_{fast}"] == pytest.approx(0.3, abs=0.005)
+        assert found[f"first_count_shift_pct_{slow}"] == pytest.approx(-0.8, abs=0.005)
+    found = powerdown_post.first_count_figures(first_count_cases(cold_avdd_low="first_count_fast"))
+    assert found["first_count_error_pct"] == pytest.approx(0.3, abs=0.005)
+
+
+def test_first_count_needs_a_settled_plateau():
+    with pytest.raises(WaveformError, match="no settled plateau"):
+        powerdown_post.first_count(case("first_count_drifting"), 1.2, 1.2)
+
+
+def test_first_count_needs_a_free_settled_ring():
+    table = case("first_count_settled")
+    held = dict(table, **{"v(hold)": np.ones_like(table["time"])})
+    with pytest.raises(WaveformError, match="held"):
+        powerdown_post.first_count(held, 1.2, 1.2)
+    # periods that grow through the stretch, as a ring let go too late
+    time, clock = table["time"], table["v(clkout)"].copy()
+    stretch = (time > 10e-9 + 0.99e-6 + 5e-9) & (time < 10e-9 + 0.99e-6 + 10e-9)
+    clock[stretch] = 0.0
+    with pytest.raises(WaveformError):
+        powerdown_post.first_count(dict(table, **{"v(clkout)": clock}), 1.2, 1.2)
+
+
+def test_fast_pulses_counted_over_the_enable():
+    one = powerdown_post.fast_pulses(case("release_one_pulse"), 1.2, 1.2)
+    assert one["fast_pulses"] == 1
+    assert one["release_ns"] == pytest.approx(290, abs=0.2)
+    assert one["fast_after_release_mv"] == pytest.approx(0, abs=1e-6)
+    two = powerdown_post.fast_pulses(case("release_two_pulses"), 1.2, 1.2)
+    assert two["fast_pulses"] == 2
+    assert two["release_ns"] == pytest.approx(311, abs=0.2)
+    # a second pulse that stays under mid-rail is not counted, but its level is printed
+    table = case("release_one_pulse")
+    weak = table["v(xbands.fast)"] + np.where((table["time"] > 318e-9) & (table["time"] < 321e-9), 0.4, 0.0)
+    found = powerdown_post.fast_pulses(dict(table, **{"v(xbands.fast)": weak}), 1.2, 1.2)
+    assert found["fast_pulses"] == 1
+    assert found["fast_after_release_mv"] == pytest.approx(400, abs=1e-6)
+
+
+def test_fast_must_release_well_before_en_falls():
+    table = case("release_one_pulse")
+    fast = np.where(table["time"] > 700e-9, 1.2, 0.0)
+    fast[(table["time"] > 15e-9) & (table["time"] < 300e-9)] = 1.2
+    with pytest.raises(WaveformError, match="fallen for good"):
+        powerdown_post.fast_pulses(dict(table, **{"v(xbands.fast)": fast}), 1.2, 1.2)
+
+
+def write_main_table(folder):
+    """A settled ring with en high from 200 ns to 1.7 us, phases at their rails with en low."""
+    en, clkout = enable(), clock(ring(1 / 600e6, 20))
+    columns = {"v(en)": en, "v(clkout)": clkout, "i(vcore)": np.full_like(TIME, 1e-8)}
+    for name in ("ph0", "ph1", "ph2", "ph3", "ph4", "xbuffer.a"):
+        columns[f"v({name})"] = np.where(en > 0.6, clkout, 0.0)
+    names = list(columns)
+    table = np.column_stack([TIME, *(columns[name] for name in names)])
+    np.savetxt(folder / "powerdown.txt", table, header=" ".join(["time", *names]), comments="")
+
+
+def test_missing_fast_column_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(WaveformError, match="no column"):
+        case("release_no_fast", powerdown_post.RELEASE_COLUMNS)
+    write_main_table(tmp_path)
+    for name in powerdown_post.CASES:
+        shutil.copy(CASES / "powerdown_first_count_settled.txt", tmp_path / f"powerdown_{name}.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    shutil.copy(CASES / "powerdown_release_one_pulse.txt", tmp_path / "powerdown_release.txt")
+    assert powerdown_post.main() == 0
+    assert "fast_pulses = 1\n" in capsys.readouterr().out
+    shutil.copy(CASES / "powerdown_release_no_fast.txt", tmp_path / "powerdown_release.txt")
+    assert powerdown_post.main() != 0
+    assert "v(xbands.fast)" in capsys.readouterr().err

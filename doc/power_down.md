@@ -24,11 +24,15 @@ Each phase is held at the level its input stage agrees with, except ph4. A five-
 
 When en rises the pulls release the phases, vp and tune, and the bias kick starts the beta multiplier, which in turn starts the Vgs/R cell. The bands then drive the tune diode and the ring starts from its held state with no kick on the phases. The lock-time budget gives the bias and the mid tap 50 reference cycles (1 us) to settle, and the ring needs well under a tenth of that.
 
+For its first few hundred nanoseconds the bands drive their filtered static line from a diode 24 times the reference, with the filter shorted, because the reference alone would take several microseconds to pull the legs' gates down. A timer on en ends this fast start through a NOR, whose output is the node `fast`. From then on the line must hold the ring within 0.5% of its settled frequency, because BAND's first count follows some 0.7 us later and the band search, both trim counts and ASSIST all read the ring as it will stay. The fast start must also fire only once per enable, so that ripple on AVDD near the release cannot drive the line again.
+
 ## Bench
 
-The powerdown bench (`benches/powerdown.sp` and `benches/powerdown_post.py`) holds tapro_bias, tapro_bands, tapro_ring and tapro_buffer with the buffer's real load and the wire loads of tapro_pll. The band is the one each corner uses for about 600 MHz at vctrl = 0.6 V (3 at tt, 4 at ss, 2 at ff), and vctrl is held at 0.6 V by the charge on the loop filter. en comes from an sg13g2_buf_1 on DVDD behind a 50 ohm source with 100 ps edges.
+The powerdown bench (`benches/powerdown.sp` and `benches/powerdown_post.py`) holds tapro_bias, tapro_bands, tapro_ring and tapro_buffer with the buffer's real load and the wire loads of tapro_pll. en comes from an sg13g2_buf_1 on DVDD behind a 50 ohm source with 100 ps edges. Every run starts from the operating point with en low, which is the settled power-down state. The bench makes six runs, a start-up run, a release run and four first count runs.
 
-The run starts from the operating point with en low, which is the settled power-down state. en rises at 10 ns, stays high for 190 ns and falls again, and the run ends 25 ns later. The post takes the following figures.
+### Start-up run
+
+The band is the one each corner uses for about 600 MHz at vctrl = 0.6 V (3 at tt, 4 at ss, 2 at ff), and vctrl is held at 0.6 V by the charge on the loop filter. en rises at 10 ns, stays high for 190 ns and falls again, and the run ends 25 ns later. The time step is at most 30 ps. The post takes the following figures.
 
 | Figure | How it is taken |
 |---|---|
@@ -38,6 +42,43 @@ The run starts from the operating point with en low, which is the settled power-
 | settled_mhz | the settled frequency, the mean of the last 20 periods ending 3 ns or more before en falls |
 
 The last 20 periods must agree within 0.2% between their two halves, or the post fails. A ring that has not settled 190 ns after en therefore fails the bench instead of giving a start-up time. The window after en falls is used for the phases alone. There the phases are at their rails within 20 ns, but charge still drains from the ring's inner nodes for tens of nanoseconds and keeps the current near 1 uA.
+
+### Following the sequencer
+
+The other five runs set the core up as the sequencer does in BIAS and BAND. The band code is 4, the code of BAND's first count, and the mid tap holds vctrl at AVDD/2 from en rising. On the charge of the loop filter alone vctrl leaked away slowly enough to move tune by about 0.4 mV in 100 us at ss and 125 C, which would have spoilt a plateau measured that late.
+
+BIAS lasts 50 reference cycles from the edge before the one that raises en, and BAND waits two more before it takes the fb count at the start of its first window. The count is sampled on the falling reference edge and read one edge later, so the first window covers fb from 49.5 to 81.5 reference cycles after the edge that raised en, 0.99 to 1.63 us (`rtl/tapro_ctrl.sv` and `rtl/tapro_fb_counter.sv`).
+
+A ring running for hundreds of microseconds cannot be simulated here, at about 35 time steps a nanosecond. The bench therefore stops the ring with an ideal switch from ph0 to AVDD while the bias and the bands run on, and lets it go only for short bursts. The ring meets the bands only at the starve gates on tune, so the static line and tune move as they would under a running ring. Open, the switch adds no load to ph0. A burst lets the ring go 8 ns before the stretch it is measured over, which is 10 ns long. The ring's first period after release is about 1% long and the next ones settle within a few periods, but the ring's own pull on tune goes on settling through the stretch, by about 0.1% at most. That offset is the same in every burst of a run, because each is measured at the same time after release, so it drops out of the comparisons below. A burst whose two halves differ by more than 0.3% fails the post.
+
+With the ring stopped, these runs let the simulator choose its time step by the local truncation error (trtol = 4) instead of capping it at 30 ps. Bursts then take about 45 steps a nanosecond, and the 200 us between them take a few hundred steps. These runs integrate by Gear's rule, and each starts from a fresh copy of the circuit. With the trapezoidal rule, steps of a few nanoseconds that met the fast start's release made it ring on the stiff inner nodes of the en buffer until the step fell to nothing, at ss and 125 C, also with its damping set to xmu = 0.49. Gear's rule at trtol = 4 put that burst 0.03% slower than the trapezoidal rule at trtol = 2, an offset that is the same in every burst of a run.
+
+We checked a burst against a ring left running from en rising, at ss and 125 C with AVDD 1.26 V and DVDD 1.14 V, over the 10 ns from 0.97 us after en. The burst gave 612.04 MHz and the running ring 612.06 MHz, both with the trapezoidal rule at trtol = 2 (ngspice on the bench's ss deck of the schematic before the band legs' repair). The running ring took 451 s of ngspice for its first microsecond.
+
+### Release run
+
+The release run is at the corner's own temperature and supplies, with 10 mV at 100 MHz on AVDD from the start. en stays high for 800 ns, and the ring is held throughout, since only the bands' own timer and NOR make `fast`. The time step is at most 0.5 ns, 20 a ripple period.
+
+| Figure | How it is taken |
+|---|---|
+| fast_pulses | rising crossings of `fast` through AVDD/2 while en is high |
+| release_ns | from en crossing DVDD/2 to the last falling crossing of `fast` |
+| fast_after_release_mv | highest level of `fast` from its first dip below 10% of AVDD after that crossing until en falls |
+
+`fast` must have fallen for good 200 ns before en falls, or the post fails, so that a late second pulse cannot go unseen.
+
+### First count runs
+
+Four runs at the corner's process take both temperature ends, -40 and 125 C, each with AVDD 1.26 V and DVDD 1.14 V and with AVDD 1.14 V and DVDD 1.26 V, the two ends of the supplies' range. The ring is measured in three bursts, at the start of the first count's window (0.99 us after en) and at 100 and 200 us. The line's filter, near 8 kHz, has a time constant of about 20 us, so the last two bursts are five time constants apart, and a line still settling shows as a difference between them. They must agree within 0.1%, or the post fails. The later one is the settled frequency.
+
+| Figure | How it is taken |
+|---|---|
+| first_count_error_pct | the largest of the four runs' shifts, by magnitude |
+| first_count_shift_pct_RUN | frequency at the start of the first count over the settled one, less 1, in percent |
+| first_count_settled_mhz_RUN | settled frequency, from the burst at 200 us |
+| plateau_shift_pct_RUN | frequency at 200 us over that at 100 us, less 1, in percent |
+
+The runs are named cold or hot and avdd_high or avdd_low. The start of the window is where a line still settling lies furthest from its plateau, so the shift there bounds the error of the count over the whole window.
 
 ## Results
 
@@ -53,6 +94,30 @@ Every figure in this table is from the schematic, with junction areas and estima
 The off current is largest at ss, where the corner is at 125 C. The bound of 5 uA lies between the leakage of the core's 1,210 um of device width, near 1 uA at about 1 nA per um in the kit's models at ss and 125 C, and the smallest crowbar path, the buffer's 1 um input NMOS at mid-rail, which draws about 12 uA there.
 
 The fault `ring_hold_on_tune` puts the ring's vp hold on tune instead. The patch makes the same slip in the schematic and in the layout script, as a layout drawn from a wrong schematic would be, so the patched ring still passes DRC and LVS against its patched schematic (`signoff run signoff/tapro_osc.toml --only drc,lvs` on a copy of commit 3a35a2a with the patch applied). On the schematic at tt the fault gave an off current of 204.9 uA and left ph4 73 mV above vss after en fell, 6.1% of AVDD, while the start-up stayed at 45.8 ns (`signoff sim signoff/tapro.toml powerdown --corner tt` on a patched copy of commit ef9730f). The bench now simulates the drawn core's extraction, which the fault's copy rebuilds with `make extracted` from the patched layout script. There the fault gave 204.9 uA, ph4 64.7 mV above vss (5.4% of AVDD) and a start-up of 69.95 ns (the same command on a patched copy of commit b526a1f with the folded extraction). An operating point of the faulted deck with en low puts tune at about 0.18 V and vp at about 0.94 V, so the starves are no longer fully off. The fault is judged on the row powerdown_current_typical, which holds the same bound at tt alone, so that it reruns the bench at one corner.
+
+### The redesigned core
+
+These figures are from the schematic of the redesigned core before the repair of the band legs' fast start, by `signoff sim build/schematic.toml powerdown --corner C`, where `build/schematic.toml` is `signoff/tapro.toml` without its drawn cells, on the tree of this bench. The first count row misses at ss, as the leakage into the static line after the release predicts.
+
+| Figure | Limit | ss |
+|---|---|---|
+| off_current_ua | at most 5 uA | 2.699 |
+| rail_pct | at most 5 % | 0.594 |
+| startup_ns | at most 1000 ns | 125.7 |
+| settled_mhz | | 620.8 |
+| first_count_error_pct | at most 0.5 % | 0.912 |
+| first_count_shift_pct_cold_avdd_high | | 0.488 |
+| first_count_shift_pct_cold_avdd_low | | 0.611 |
+| first_count_shift_pct_hot_avdd_high | | 0.912 |
+| first_count_shift_pct_hot_avdd_low | | -0.031 |
+| largest plateau_shift_pct, by magnitude | at most 0.1 % | 0.012 |
+| fast_pulses | exactly 1 | 1 |
+| release_ns | | 286.5 |
+| fast_after_release_mv | | 117.3 |
+
+At ss the ring runs faster at the first count than on its plateau, most of all at 125 C with DVDD 1.14 V against AVDD 1.26 V, where the en-driven pull-up on the legs' line leaks. With ripple on AVDD, `fast` came back up to 117 mV on its way down from the release, short of a second pulse.
+
+The whole bench took 3.7 CPU minutes at ss on the schematic, with other simulations beside it, where the start-up run alone, the whole bench before, took 0.7. The four first count runs take most of that, in twelve bursts of 18 ns of running ring and the held stretches between them.
 
 ## Effect on the running ring
 
