@@ -97,27 +97,27 @@ The fault `ring_hold_on_tune` puts the ring's vp hold on tune instead. The patch
 
 ### The redesigned core
 
-These figures are from the schematic of the redesigned core before the repair of the band legs' fast start, by `signoff sim build/schematic.toml powerdown --corner C`, where `build/schematic.toml` is `signoff/tapro.toml` without its drawn cells, on the tree of this bench. The first count row misses at ss, as the leakage into the static line after the release predicts.
+These figures are from the schematic of the redesigned core before the repair of the band legs' fast start, by `signoff sim build/schematic.toml powerdown --corner C`, where `build/schematic.toml` is `signoff/tapro.toml` without its drawn cells, on the tree of this bench. The first count row misses at every corner, as the leakage into the static line after the release predicts.
 
-| Figure | Limit | ss |
-|---|---|---|
-| off_current_ua | at most 5 uA | 2.699 |
-| rail_pct | at most 5 % | 0.594 |
-| startup_ns | at most 1000 ns | 125.7 |
-| settled_mhz | | 620.8 |
-| first_count_error_pct | at most 0.5 % | 0.912 |
-| first_count_shift_pct_cold_avdd_high | | 0.488 |
-| first_count_shift_pct_cold_avdd_low | | 0.611 |
-| first_count_shift_pct_hot_avdd_high | | 0.912 |
-| first_count_shift_pct_hot_avdd_low | | -0.031 |
-| largest plateau_shift_pct, by magnitude | at most 0.1 % | 0.012 |
-| fast_pulses | exactly 1 | 1 |
-| release_ns | | 286.5 |
-| fast_after_release_mv | | 117.3 |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| off_current_ua | at most 5 uA | 0.308 | 2.699 | 0.353 |
+| rail_pct | at most 5 % | 0.103 | 0.594 | 0.132 |
+| startup_ns | at most 1000 ns | 107.2 | 125.7 | 100.6 |
+| settled_mhz | | 590.8 | 620.8 | 509.6 |
+| first_count_error_pct | at most 0.5 % | 3.072 | 0.912 | 11.67 |
+| first_count_shift_pct_cold_avdd_high | | 0.887 | 0.488 | 1.189 |
+| first_count_shift_pct_cold_avdd_low | | 1.035 | 0.611 | 1.245 |
+| first_count_shift_pct_hot_avdd_high | | 3.072 | 0.912 | 11.67 |
+| first_count_shift_pct_hot_avdd_low | | -2.444 | -0.031 | -7.291 |
+| largest plateau_shift_pct, by magnitude | at most 0.1 % | 0.031 | 0.012 | 0.011 |
+| fast_pulses | exactly 1 | 1 | 1 | 1 |
+| release_ns | | 288.2 | 286.5 | 275.3 |
+| fast_after_release_mv | | 113.9 | 117.3 | 133.0 |
 
-At ss the ring runs faster at the first count than on its plateau, most of all at 125 C with DVDD 1.14 V against AVDD 1.26 V, where the en-driven pull-up on the legs' line leaks. With ripple on AVDD, `fast` came back up to 117 mV on its way down from the release, short of a second pulse.
+The ring runs faster at the first count than on its plateau at 125 C with DVDD 1.14 V against AVDD 1.26 V, where the en-driven pull-up on the legs' line leaks, and slower with DVDD 1.26 V against AVDD 1.14 V. Both grow with the leakage from ss to tt to ff, up to 11.7% and -7.3% at ff, and the plateau at 100 and 200 us agrees within 0.031% everywhere, so the line has settled by then. With ripple on AVDD, `fast` came back up to 114 to 133 mV on its way down from the release, short of a second pulse at this phase of the ripple.
 
-The whole bench took 3.7 CPU minutes at ss on the schematic, with other simulations beside it, where the start-up run alone, the whole bench before, took 0.7. The four first count runs take most of that, in twelve bursts of 18 ns of running ring and the held stretches between them.
+The whole bench took 3.0, 3.7 and 2.9 CPU minutes at tt, ss and ff on the schematic, with other simulations beside it, where the start-up run alone, the whole bench before, took 0.7 at ss. The four first count runs take most of that, in twelve bursts of 18 ns of running ring and the held stretches between them.
 
 ## Effect on the running ring
 

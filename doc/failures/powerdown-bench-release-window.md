@@ -12,4 +12,4 @@ The bench's timing had been set by the start-up row alone, which needs only the 
 
 The bench now runs five more cases, which follow the sequencer with band 4 and vctrl on the mid tap. A release run with 10 mV at 100 MHz on AVDD counts the pulses of `fast` over an enable of 800 ns, for the row fast_pulses. Four first count runs, at -40 and 125 C with AVDD and DVDD at opposite ends of their range, measure the ring at the start of BAND's first count and at 100 and 200 us, for the row first_count_frequency. The ring is held by an ideal switch on ph0 between short bursts, so that 200 us of bias and bands take a few hundred time steps. A burst at ss and 125 C read 612.04 MHz where a ring left running read 612.06 MHz over the same 10 ns, so the hold leaves the line as it is.
 
-On the schematic before the repair of the band legs, the new row missed at ss with 0.912%, at 125 C with AVDD 1.26 V and DVDD 1.14 V, and fast pulsed once with a bump of 117 mV after its release (`signoff sim build/schematic.toml powerdown --corner ss` on the tree of this bench).
+On the schematic before the repair of the band legs, the new row missed at every corner, with 3.072%, 0.912% and 11.67% at tt, ss and ff, each at 125 C with AVDD 1.26 V and DVDD 1.14 V, and fast pulsed once at each corner (`signoff sim build/schematic.toml powerdown --corner C` on the tree of this bench).
