@@ -103,7 +103,7 @@ wrdata powerdown.txt v(en) v(clkout) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(xbuffe
 * Each run starts from a fresh copy of the circuit, because one case right after another once
 * stopped with a time step too small on a node that had not moved.
 * With the ring held for most of a run, the time step follows the local truncation error in place
-* of the 30 ps cap, about 45 steps a ns in a burst and a few hundred over the held stretches.
+* of the 30 ps cap, 45 to 60 steps a ns in a burst and a few hundred over the held stretches.
 * These runs integrate by Gear's rule. Steps of a few ns met the fast start's release, and the
 * trapezoidal rule then rang on the stiff nodes of the en buffer until the step fell to nothing,
 * at ss and 125 C, even with its damping at xmu = 0.49 and trtol = 4.

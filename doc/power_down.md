@@ -49,9 +49,9 @@ The other five runs set the core up as the sequencer does in BIAS and BAND. The 
 
 BIAS lasts 50 reference cycles from the edge before the one that raises en, and BAND waits two more before it takes the fb count at the start of its first window. The count is sampled on the falling reference edge and read one edge later, so the first window covers fb from 49.5 to 81.5 reference cycles after the edge that raised en, 0.99 to 1.63 us (`rtl/tapro_ctrl.sv` and `rtl/tapro_fb_counter.sv`).
 
-A ring running for hundreds of microseconds cannot be simulated here, at about 35 time steps a nanosecond. The bench therefore stops the ring with an ideal switch from ph0 to AVDD while the bias and the bands run on, and lets it go only for short bursts. The ring meets the bands only at the starve gates on tune, so the static line and tune move as they would under a running ring. Open, the switch adds no load to ph0. A burst lets the ring go 8 ns before the stretch it is measured over, which is 10 ns long. The ring's first period after release is about 1% long and the next ones settle within a few periods, but the ring's own pull on tune goes on settling through the stretch, by about 0.1% at most. That offset is the same in every burst of a run, because each is measured at the same time after release, so it drops out of the comparisons below. A burst whose two halves differ by more than 0.3% fails the post.
+A ring running for hundreds of microseconds cannot be simulated here, at about 35 time steps a nanosecond. The bench therefore stops the ring with an ideal switch from ph0 to AVDD while the bias and the bands run on, and lets it go only for short bursts. The ring meets the bands only at the starve gates on tune, so the static line and tune move as they would under a running ring. Open, the switch adds no load to ph0. A burst lets the ring go 8 ns before the stretch it is measured over, which is 10 ns long. The ring's first period after release is up to about 1% long and the next ones settle within a few periods, but the ring's own pull on tune goes on settling through the stretch, by about 0.1% at most. That offset is the same in every burst of a run, because each is measured at the same time after release, so it drops out of the comparisons below. A burst whose two halves differ by more than 0.3% fails the post.
 
-With the ring stopped, these runs let the simulator choose its time step by the local truncation error (trtol = 4) instead of capping it at 30 ps. Bursts then take about 45 steps a nanosecond, and the 200 us between them take a few hundred steps. These runs integrate by Gear's rule, and each starts from a fresh copy of the circuit. With the trapezoidal rule, steps of a few nanoseconds that met the fast start's release made it ring on the stiff inner nodes of the en buffer until the step fell to nothing, at ss and 125 C, also with its damping set to xmu = 0.49. Gear's rule at trtol = 4 put that burst 0.03% slower than the trapezoidal rule at trtol = 2, an offset that is the same in every burst of a run.
+With the ring stopped, these runs let the simulator choose its time step by the local truncation error (trtol = 4) instead of capping it at 30 ps. Bursts then take about 45 to 60 steps a nanosecond, and the 200 us between them take a few hundred steps. These runs integrate by Gear's rule, and each starts from a fresh copy of the circuit. With the trapezoidal rule, steps of a few nanoseconds that met the fast start's release made it ring on the stiff inner nodes of the en buffer until the step fell to nothing, at ss and 125 C, also with its damping set to xmu = 0.49. Gear's rule at trtol = 4 put that burst 0.03% slower than the trapezoidal rule at trtol = 2, an offset that is the same in every burst of a run.
 
 We checked a burst against a ring left running from en rising, at ss and 125 C with AVDD 1.26 V and DVDD 1.14 V, over the 10 ns from 0.97 us after en. The burst gave 612.04 MHz and the running ring 612.06 MHz, both with the trapezoidal rule at trtol = 2 (ngspice on the bench's ss deck of the schematic before the band legs' repair). The running ring took 451 s of ngspice for its first microsecond.
 
