@@ -36,6 +36,7 @@ CASE_COLUMNS = ["v(en)", "v(clkout)", "v(hold)"]
 
 # fast must have fallen for good this long before en falls, or a late second pulse could be missed
 RELEASE_MARGIN = 200e-9
+PULSE_HYSTERESIS = 0.02
 RELEASE_COLUMNS = ["v(en)", "v(xbands.fast)"]
 
 
@@ -113,12 +114,14 @@ def first_count_figures(tables):
 
 
 def fast_pulses(table, vdd, dvdd):
-    """Pulses of the fast start over the enable, the time from en rising to its last release, and the
-    highest level of fast after it."""
+    """Pulses of the fast start over the enable, the time from en rising to its last release, the
+    time fast takes to fall from 80% to 20% of AVDD, and its highest level after the release."""
     time, fast = table["time"], table["v(xbands.fast)"]
     rise, fall = enable_edges(time, table["v(en)"], dvdd / 2)
-    starts = crossings(time, fast, vdd / 2, "rise", 0.1 * vdd)
-    ends = crossings(time, fast, vdd / 2, "fall", 0.1 * vdd)
+    # A slow release that wanders back over mid-rail leaves the switches on fast half on, so a
+    # return of a few tens of mV over it counts as a pulse.
+    starts = crossings(time, fast, vdd / 2, "rise", PULSE_HYSTERESIS * vdd)
+    ends = crossings(time, fast, vdd / 2, "fall", PULSE_HYSTERESIS * vdd)
     starts = starts[(starts >= rise) & (starts <= fall)]
     ends = ends[(ends >= rise) & (ends <= fall)]
     if starts.size == 0:
@@ -126,11 +129,20 @@ def fast_pulses(table, vdd, dvdd):
     if ends.size == 0 or ends[-1] < starts[-1] or ends[-1] > fall - RELEASE_MARGIN:
         raise WaveformError(f"fast has not fallen for good {1e9 * RELEASE_MARGIN:.3g} ns before en falls")
 
+    # fall time, from the last fall through 80% of AVDD to the next through 20%
+    last = float(ends[-1])
+    high = crossings(time, fast, 0.8 * vdd, "fall")
+    high = high[(high >= rise) & (high <= last)]
+    low = crossings(time, fast, 0.2 * vdd, "fall")
+    low = low[(low >= high[-1]) & (low < fall)] if high.size else low[:0]
+    if low.size == 0:
+        raise WaveformError("fast does not fall from 80% to 20% of AVDD while en is high")
+
     # highest level of fast once it is down after its last release, a re-arm too weak to count
-    after = np.flatnonzero((time > ends[-1]) & (time < fall) & (fast < 0.1 * vdd))
+    after = np.flatnonzero((time > last) & (time < fall) & (fast < 0.1 * vdd))
     peak = float(np.max(fast[after[0]:np.searchsorted(time, fall)])) if after.size else vdd
-    return {"fast_pulses": float(starts.size), "release_ns": 1e9 * (float(ends[-1]) - rise),
-            "fast_after_release_mv": 1e3 * peak}
+    return {"fast_pulses": float(starts.size), "release_ns": 1e9 * (last - rise),
+            "release_fall_ns": 1e9 * (float(low[0]) - float(high[-1])), "fast_after_release_mv": 1e3 * peak}
 
 
 def main():

@@ -185,6 +185,7 @@ def test_fast_pulses_counted_over_the_enable():
     assert one["fast_pulses"] == 1
     assert one["release_ns"] == pytest.approx(290, abs=0.2)
     assert one["fast_after_release_mv"] == pytest.approx(0, abs=1e-6)
+    assert one["release_fall_ns"] == pytest.approx(0.06, abs=0.002)
     two = powerdown_post.fast_pulses(case("release_two_pulses"), 1.2, 1.2)
     assert two["fast_pulses"] == 2
     assert two["release_ns"] == pytest.approx(311, abs=0.2)
@@ -194,6 +195,9 @@ def test_fast_pulses_counted_over_the_enable():
     found = powerdown_post.fast_pulses(dict(table, **{"v(xbands.fast)": weak}), 1.2, 1.2)
     assert found["fast_pulses"] == 1
     assert found["fast_after_release_mv"] == pytest.approx(400, abs=1e-6)
+    # a release that wanders 50 mV back over mid-rail counts twice
+    wander = table["v(xbands.fast)"] + np.where((table["time"] > 303e-9) & (table["time"] < 306e-9), 0.65, 0.0)
+    assert powerdown_post.fast_pulses(dict(table, **{"v(xbands.fast)": wander}), 1.2, 1.2)["fast_pulses"] == 2
 
 
 def test_fast_must_release_well_before_en_falls():

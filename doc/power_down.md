@@ -61,11 +61,12 @@ The release run is at the corner's own temperature and supplies, with 10 mV at 1
 
 | Figure | How it is taken |
 |---|---|
-| fast_pulses | rising crossings of `fast` through AVDD/2 while en is high |
+| fast_pulses | rising crossings of `fast` through AVDD/2 while en is high, each counted once it has gone 2% of AVDD past mid-rail |
 | release_ns | from en crossing DVDD/2 to the last falling crossing of `fast` |
-| fast_after_release_mv | highest level of `fast` from its first dip below 10% of AVDD after that crossing until en falls |
+| release_fall_ns | from the last fall of `fast` through 80% of AVDD to its next fall through 20% |
+| fast_after_release_mv | highest level of `fast` from its first dip below 10% of AVDD after the release until en falls |
 
-`fast` must have fallen for good 200 ns before en falls, or the post fails, so that a late second pulse cannot go unseen.
+`fast` must have fallen for good 200 ns before en falls, or the post fails, so that a late second pulse cannot go unseen. The small hysteresis of the count matters for a slow release, which may wander back over mid-rail by only a few tens of millivolts while every switch on `fast` is half on.
 
 ### First count runs
 
@@ -113,9 +114,10 @@ These figures are from the schematic of the redesigned core before the repair of
 | largest plateau_shift_pct, by magnitude | at most 0.1 % | 0.031 | 0.012 | 0.011 |
 | fast_pulses | exactly 1 | 1 | 1 | 1 |
 | release_ns | | 288.2 | 286.5 | 275.3 |
+| release_fall_ns | | | | 30.85 |
 | fast_after_release_mv | | 113.9 | 117.3 | 133.0 |
 
-The ring runs faster at the first count than on its plateau at 125 C with DVDD 1.14 V against AVDD 1.26 V, where the en-driven pull-up on the legs' line leaks, and slower with DVDD 1.26 V against AVDD 1.14 V. Both grow with the leakage from ss to tt to ff, up to 11.7% and -7.3% at ff, and the plateau at 100 and 200 us agrees within 0.031% everywhere, so the line has settled by then. With ripple on AVDD, `fast` came back up to 114 to 133 mV on its way down from the release, short of a second pulse at this phase of the ripple.
+The ring runs faster at the first count than on its plateau at 125 C with DVDD 1.14 V against AVDD 1.26 V, where the en-driven pull-up on the legs' line leaks, and slower with DVDD 1.26 V against AVDD 1.14 V. Both grow with the leakage from ss to tt to ff, up to 11.7% and -7.3% at ff, and the plateau at 100 and 200 us agrees within 0.031% everywhere, so the line has settled by then. With ripple on AVDD, `fast` took 31 ns to fall at ff and came back up to 114 to 133 mV after its release, short of a second pulse at this phase of the ripple. The fall time was read afterwards from the ff run's table, and the count with its present hysteresis gave one pulse there too. Runs of the release alone at ff with the ripple delayed by a quarter, a half and three quarters of its period also gave one pulse, falls of 25 to 31 ns and bumps of 121 to 146 mV, so this bench does not show a second pulse on this schematic at any of those phases.
 
 The whole bench took 3.0, 3.7 and 2.9 CPU minutes at tt, ss and ff on the schematic, with other simulations beside it, where the start-up run alone, the whole bench before, took 0.7 at ss. The four first count runs take most of that, in twelve bursts of 18 ns of running ring and the held stretches between them.
 
