@@ -121,6 +121,27 @@ The ring runs faster at the first count than on its plateau at 125 C with DVDD 1
 
 The whole bench took 3.0, 3.7 and 2.9 CPU minutes at tt, ss and ff on the schematic, with other simulations beside it, where the start-up run alone, the whole bench before, took 0.7 at ss. The four first count runs take most of that, in twelve bursts of 18 ns of running ring and the held stretches between them.
 
+### After the repair of the band legs and the bias
+
+The same bench on the schematic with the repaired band legs and bias (`signoff sim build/schematic.toml powerdown --corner C` after the merge of both repairs) gives no figures through signoff at any corner. The start-up run's ring is still speeding up 190 ns after en, by 1.33%, 1.33% and 0.78% over its last 20 periods at tt, ss and ff, so the post stops there as it is meant to. With the repaired band legs and the bias of the redesigned core, the start-up at ff was 114.3 ns (the same command on a scratch copy), so the slower start comes from the repaired bias. The figures below were read from the same runs' tables with the post's own functions.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| off_current_ua | at most 5 uA | 0.309 | 2.756 | 0.354 |
+| rail_pct | at most 5 % | 0.150 | 1.406 | 0.120 |
+| first_count_error_pct | at most 0.5 % | 1.165 | 0.855 | 1.029 |
+| first_count_shift_pct_cold_avdd_high | | -0.058 | 0.406 | 0.382 |
+| first_count_shift_pct_cold_avdd_low | | -1.165 | 0.468 | -0.733 |
+| first_count_shift_pct_hot_avdd_high | | 0.348 | -0.855 | 1.029 |
+| first_count_shift_pct_hot_avdd_low | | -0.843 | -0.805 | 0.747 |
+| largest plateau_shift_pct, by magnitude | at most 0.1 % | 0.032 | 0.052 | 0.034 |
+| fast_pulses | exactly 1 | 1 | 1 | 1 |
+| release_ns | | 287.9 | 287.3 | 275.0 |
+| release_fall_ns | | 0.179 | 0.176 | 0.144 |
+| fast_after_release_mv | | 84.1 | 49.4 | 48.3 |
+
+The release now falls in under 0.2 ns and fires once. The first count row still misses at every corner, by up to 1.17% at tt with AVDD 1.14 V and DVDD 1.26 V at -40 C, and the shifts no longer follow the direction of the supplies, as the leakage of the en-driven devices did before. What is left of the line's movement after the release is the legs' own gate leakage through the filter's resistor, and the fast start's own charge at the release. The runs took 3.8, 4.0 and 3.2 CPU minutes at tt, ss and ff with other simulations beside them.
+
 ## Effect on the running ring
 
 The power-down devices add their drain junctions to the phases, vp and tune, about 1 fF a phase. The vco bench at tt (`signoff sim signoff/tapro.toml vco --corner tt` on commit 5a4934e, schematic) shows the ring about 0.3% slower than in the whole sign-off run on commit 8c3d28b, whose ring had no power-down devices.
