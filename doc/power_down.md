@@ -123,7 +123,7 @@ The whole bench took 3.0, 3.7 and 2.9 CPU minutes at tt, ss and ff on the schema
 
 ### After the repair of the band legs and the bias
 
-The same bench on the schematic with the repaired band legs and bias (`signoff sim build/schematic.toml powerdown --corner C` after the merge of both repairs) gives no figures through signoff at any corner. The start-up run's ring is still speeding up 190 ns after en, by 1.33%, 1.33% and 0.78% over its last 20 periods at tt, ss and ff, so the post stops there as it is meant to. With the repaired band legs and the bias of the redesigned core, the start-up at ff was 114.3 ns (the same command on a scratch copy), so the slower start comes from the repaired bias. The figures below were read from the same runs' tables with the post's own functions.
+The same bench on the schematic with the repaired band legs and bias (`signoff sim build/schematic.toml powerdown --corner C` after the merge of both repairs) gives no figures through signoff at any corner. The start-up run's ring is still speeding up 190 ns after en, by 1.33%, 1.33% and 0.78% over its last 20 periods at tt, ss and ff, so the post stops there as it is meant to. With the band legs of commit 9b440d8, one step short of their repair, and the bias of the redesigned core, the start-up at ff was 114.3 ns, while the same legs with the repaired bias of commit 714a111 left the ring 0.43% off over its last 20 periods (the same command on scratch copies). The slower start therefore comes from the repaired bias. The figures below were read from the same runs' tables with the post's own functions.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
