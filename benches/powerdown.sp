@@ -15,11 +15,12 @@ Tapro power-down bench: off current, phase levels, start-up and release of the o
 * 4 at ss, 2 at ff). The corners are told apart by their supply, the only corner value a deck sees.
 .param band={vdd < 1.17 ? 4 : vdd > 1.23 ? 2 : 3}
 
-* en low from the start, high at 10 ns for 190 ns, then low again to the end of the run at 225 ns.
-* The drawn core at ss runs its first period about 55 ns after en and comes within 1% of its
-* period about 100 ns after en, so 190 ns leaves 20 settled cycles with margin. Every nanosecond
-* of the run costs about 0.4 CPU seconds, so it is kept this short.
-.param ton=10n toff=200n
+* en low from the start, high at 10 ns for 590 ns, then low again to the end of the run at 625 ns.
+* The bias's output follows the resistor-defined current through a gate line charged from a 1.2 Mohm
+* divider, and it settles about 260 ns after en at ss and -40 C. The fast start lets go some 300 to
+* 350 ns after en, so 590 ns leaves the settled cycles that the start-up figure needs past both.
+* Every nanosecond of the run costs about 0.4 CPU seconds.
+.param ton=10n toff=600n
 
 * supplies, the core and buffer through a probe, and the ripple of the release run
 vavdd avsupply 0 {vdd}
@@ -94,7 +95,7 @@ let dvdd = @vdvdd[dc]
 
 * The run starts from the operating point with en low, so the ring must leave the power-down
 * state by itself. There is no kick on the phases.
-tran 30p 225n
+tran 30p 625n
 wrdata powerdown.txt v(en) v(clkout) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(xbuffer.a) i(vcore)
 
 * The later runs follow the sequencer from en rising. BIAS and BAND hold vctrl on the mid tap and
