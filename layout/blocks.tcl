@@ -274,3 +274,54 @@ proc blocks::resistor {kind w total segments x y {space 0.3}} {
     units $units
     return $ends
 }
+
+# via4 or TopVia1 (via5) on its own pads, from metal4 up
+proc blocks::upper_via {cut x y} {
+    if {$cut eq "via4"} {
+        rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    } elseif {$cut eq "via5"} {
+        rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+        rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    } else {
+        error "no upper via $cut"
+    }
+}
+
+# MIM capacitor of count by count cap_cmim devices, each side um square, centred on x y.
+# The bottom plates share one Metal5 sheet and the top plates one TopMetal1 sheet, so the
+# array has two terminals. The kit allows at most 5625 um2 of MIM in one device (MIM.g).
+# Returns the Metal5 and TopMetal1 boxes.
+proc blocks::mim {side count x y} {
+    variable shape
+    set units [microns]
+    set parent [cellname list window]
+    set child [name blocks_cmim_w$side]
+    if {![info exists shape($child)]} {
+        load $child -silent
+        box values 0 0 0 0
+        sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side doports 0]]
+        set shape($child) $side
+        load $parent
+    }
+    # MIM.b spacing between devices, and the generator's 0.6 um of Metal5 and 0.2 um of contact margin
+    set pitch [expr {$side + 0.6}]
+    set first [expr {-($count - 1) * $pitch / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $count} {incr j} {
+            set xc [expr {$x + $first + $i * $pitch}]
+            set yc [expr {$y + $first + $j * $pitch}]
+            box values ${xc}um ${yc}um ${xc}um ${yc}um
+            getcell $child child 0 0
+        }
+    }
+    set half [expr {($count - 1) * $pitch / 2.0 + $side / 2.0}]
+    set bottom [list [expr {$x - $half - 0.6}] [expr {$y - $half - 0.6}] [expr {$x + $half + 0.6}] [expr {$y + $half + 0.6}]]
+    set top [list [expr {$x - $half + 0.2}] [expr {$y - $half + 0.2}] [expr {$x + $half - 0.2}] [expr {$y + $half - 0.2}]]
+    rect metal5 {*}$bottom
+    rect metal6 {*}$top
+    units $units
+    return [dict create bottom $bottom top $top]
+}
