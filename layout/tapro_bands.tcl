@@ -72,19 +72,20 @@ set resistors {
 # MIM side and count a side, for cf between ps (top plate) and avdd
 set capacitor {55 2}
 
-# Rows from the top. A device named in two rows is split between them, half its fingers in each.
+# Rows from the top, each with the net of its tap, which is also its devices' body. A device
+# named in two rows is split between them, half its fingers in each.
 set rows {
-    pmos {s5}
-    pmos {s2 s0}
-    pmos {s1 ds dv v5 v0 v1 v2}
-    pmos {ss5 ss2 ss1 ss0 sds sdv sv5 sv0 sv1 sv2}
-    pmos {db}
-    pmos {db}
-    pmos {sdb byq q0 q1 q2 pod pos pov pe p0 p1 p2 f1 f2 fi}
-    nmos {t0 t1 t2 u0 u1 u2 byp nto ne n0 n1 n2 tr f3 f4 fn gnb gno}
-    nmos {nbb nv nse nb}
-    nmos {nbb nt}
-    nmos {rf rt rv ct}
+    pmos avdd {s5}
+    pmos avdd {s2 s0}
+    pmos avdd {s1 ds dv v5 v0 v1 v2}
+    pmos avdd {ss5 ss2 ss1 ss0 sds sdv sv5 sv0 sv1 sv2}
+    pmos avdd {db}
+    pmos avdd {db}
+    pmos avdd {sdb byq q0 q1 q2 pod pos pov pe p0 p1 p2 f1 f2 fi}
+    nmos vss {t0 t1 t2 u0 u1 u2 byp nto ne n0 n1 n2 tr f3 f4 fn gnb gno}
+    nmos vss {nbb nv nse nb}
+    nmos vss {nbb nt}
+    nmos vss {rf rt rv ct}
 }
 
 source [file join [file dirname [info script]] blocks.tcl]
@@ -101,7 +102,7 @@ foreach {name kind w l segments first second} $resistors {
     set size($name) [list $kind $w $l $segments]
     set nets($name) [list $first $second]
 }
-foreach {kind names} $rows {
+foreach {kind supply names} $rows {
     foreach name $names {incr parts($name)}
 }
 
@@ -142,11 +143,11 @@ set ytap 0
 set right 0
 set row 0
 set rails {}
-foreach {kind names} $rows {
-    set supply [dict get {pmos avdd nmos vss} $kind]
+foreach {kind supply names} $rows {
     set top [expr {$ytap - 0.15 - $tap_gap}]
     # one track for each net of the row but the supply, in the order met
     set row_nets {}
+    if {$supply ni {avdd vss}} {lappend row_nets $supply}
     foreach name $names {
         foreach net $nets($name) {
             if {$net ne $supply && $net ni $row_nets} {lappend row_nets $net}
@@ -203,23 +204,40 @@ foreach {kind names} $rows {
     set row_right($row) [expr {$x - 0.9}]
     set right [expr {max($right, $row_right($row))}]
     blocks::tap $kind $ytap -0.3 $row_right($row)
-    lappend rails $supply $ytap $row_right($row)
+    if {$supply in {avdd vss}} {
+        lappend rails $supply $ytap $row_right($row)
+    } else {
+        # a tap on a signal net drops to its track left of the row
+        hwire metal1 $ytap -0.6 0
+        via via1 -0.6 $ytap
+        drop $supply $row -0.6 $ytap
+    }
     set row_top($row) [expr {$ytap + 0.15}]
     set row_bottom($row) $bottom
     set row_kind($row) $kind
+    set row_well($row) $supply
     incr row
     set ytap [expr {$bottom - 0.75}]
-    # wells apart from substrate taps
-    if {$kind eq "pmos" && [lindex $rows [expr {2 * $row}]] eq "nmos"} {
+    # wells apart from substrate taps, and wells on two nets 1.8 um apart (NW.b1)
+    lassign [lrange $rows [expr {3 * $row}] [expr {3 * $row + 1}]] next_kind next_supply
+    if {$kind eq "pmos" && $next_kind eq "nmos"} {
         set ytap [expr {$ytap - 1.2}]
+    } elseif {$kind eq "pmos" && $next_supply ne $supply} {
+        set ytap [expr {$ytap - 2.0}]
     }
 }
 set rows_bottom $bottom
 
-# One n-well over the PMOS rows and their well taps
+# One n-well over the PMOS rows on avdd and their well taps, which come first, and one for
+# each PMOS row on another net
 set pmos_rows {}
 for {set r 0} {$r < $row} {incr r} {
-    if {$row_kind($r) eq "pmos"} {lappend pmos_rows $r}
+    if {$row_kind($r) ne "pmos"} continue
+    if {$row_well($r) eq "avdd"} {
+        lappend pmos_rows $r
+    } else {
+        rect nwell -0.9 [expr {$row_bottom($r) - 0.3}] [expr {$row_right($r) + 0.6}] [expr {$row_top($r) + 0.4}]
+    }
 }
 rect nwell -0.9 [expr {$row_bottom([lindex $pmos_rows end]) - 0.3}] [expr {$right + 0.6}] [expr {$row_top(0) + 0.4}]
 
