@@ -93,6 +93,8 @@ foreach name {rect via hwire vwire} {interp alias {} $name {} blocks::$name}
 units microns
 set cell tapro_bands
 file mkdir build/layout
+# a failed run must leave no old cell behind for make to find
+file delete -force build/layout/$cell.mag build/layout/$cell.gds
 
 foreach {name kind w l nf drain gate source} $devices {
     set size($name) [list $kind $w $l $nf]
@@ -104,6 +106,13 @@ foreach {name kind w l segments first second} $resistors {
 }
 foreach {kind supply names} $rows {
     foreach name $names {incr parts($name)}
+}
+# The kit's generator draws no contacts on a finger off the 10 nm grid
+foreach name [array names parts] {
+    lassign $size($name) kind w l nf
+    if {$kind in {rhigh rppd}} continue
+    if {$nf % $parts($name)} {error "$name has $nf fingers, which $parts($name) rows can't share"}
+    if {abs(100.0 * $w / $nf - round(100.0 * $w / $nf)) > 1e-6} {error "$name has fingers off the 10 nm grid"}
 }
 
 # Each connection is a metal2 drop from x y to a track of its row, kept to draw the
