@@ -10,63 +10,72 @@ set devices {
     n1   nmos  1      0.13  1   b1b    b1     vss
     p2   pmos  2      0.13  1   b2b    b2     avdd
     n2   nmos  1      0.13  1   b2b    b2     vss
+    pa   pmos  2      0.13  1   active enb    avdd
+    na   nmos  1      0.13  1   active enb    vss
     nb   nmos  14     1     4   pd     vbn    vss
     ds   pmos  16     2     4   pd     pd     sds
     sds  pmos  19.2   0.13  4   sds    enb    avdd
     ct   nmos  6      8     1   vss    timer  vss
     tr   nmos  1      0.13  1   timer  enb    vss
     f1   pmos  2      0.13  1   nf     timer  avdd
-    f2   pmos  2      0.13  1   fast   enb    nf
-    f3   nmos  0.5    0.13  1   fast   timer  vss
-    f4   nmos  0.5    0.13  1   fast   enb    vss
-    fi   pmos  2      0.13  1   fastb  fast   avdd
-    fn   nmos  1      0.13  1   fastb  fast   vss
-    nbb  nmos  336    1     96  pd     nbg    vss
+    f2   pmos  2      0.13  1   trip   enb    nf
+    f3   nmos  0.5    0.13  1   trip   timer  vss
+    f4   nmos  0.5    0.13  1   trip   enb    vss
+    h1   nmos  1      0.5   1   trip   timer  hold
+    h2   nmos  1      0.13  1   hold   tripb  vss
+    ti   pmos  2      0.13  1   tripb  trip   avdd
+    tn   nmos  1      0.13  1   tripb  trip   vss
+    gi   pmos  4      0.13  1   fast   tripb  avdd
+    gn   nmos  2      0.13  1   fast   tripb  vss
+    fi   pmos  4      0.13  1   fastb  fast   avdd
+    fn   nmos  2      0.13  1   fastb  fast   vss
+    nbb  nmos  336    1     96  boost  nbg    vss
     gnb  nmos  2      0.13  1   vbn    fast   nbg
     gno  nmos  1      0.13  1   nbg    fastb  vss
-    db   pmos  384    2     96  pd     pd     sdb
+    db   pmos  384    2     96  boost  boost  sdb
     sdb  pmos  460.8  0.13  96  sdb    fastb  avdd
+    join nmos  48     0.13  12  pd     fast   boost
+    park pmos  4      0.13  1   boost  fast   avdd
     byp  nmos  24     0.13  6   pd     fast   ps
     byq  pmos  48     0.13  12  pd     fastb  ps
     nv   nmos  40     0.5   10  pv     vctrl  sv
-    nse  nmos  16     0.13  4   sv     en     sr
-    dv   pmos  48     1     12  pv     pv     sdv
-    sdv  pmos  72     0.13  18  sdv    enb    avdd
-    pod  pmos  1      0.13  1   pd     en     avdd
-    pos  pmos  2      0.13  1   ps     en     avdd
-    pov  pmos  1      0.13  1   pv     en     avdd
+    nse  nmos  16     0.13  4   sv     active sr
+    dv   pmos  144    1     36  pv     pv     sdv
+    sdv  pmos  216    0.13  54  sdv    enb    avdd
+    pod  pmos  1      0.13  1   pd     active avdd
+    pov  pmos  1      0.13  1   pv     active avdd
     nto  nmos  2      0.13  1   tune   enb    vss
     s5   pmos  200    2     50  tune   ps     s5
     ss5  pmos  240    0.13  60  s5     enb    avdd
-    v5   pmos  40     1     10  tune   pv     v5
-    sv5  pmos  60     0.13  15  v5     enb    avdd
+    v5   pmos  120    1     30  tune   pv     v5
+    sv5  pmos  180    0.13  45  v5     enb    avdd
     s0   pmos  40     2     10  d0     ps     s0
     ss0  pmos  48     0.13  12  s0     enb    avdd
     t0   nmos  32     0.13  8   d0     b0     tune
     u0   nmos  4      0.13  1   d0     b0b    vss
     q0   pmos  32     0.13  8   d0     b0b    tune
-    v0   pmos  8      1     2   tune   pv     v0
-    sv0  pmos  12     0.13  3   v0     b0b    avdd
+    v0   pmos  24     1     6   tune   pv     v0
+    sv0  pmos  36     0.13  9   v0     b0b    avdd
     s1   pmos  80     2     20  d1     ps     s1
     ss1  pmos  96     0.13  24  s1     enb    avdd
     t1   nmos  64     0.13  16  d1     b1     tune
     u1   nmos  8      0.13  2   d1     b1b    vss
     q1   pmos  64     0.13  16  d1     b1b    tune
-    v1   pmos  16     1     4   tune   pv     v1
-    sv1  pmos  24     0.13  6   v1     b1b    avdd
+    v1   pmos  48     1     12  tune   pv     v1
+    sv1  pmos  72     0.13  18  v1     b1b    avdd
     s2   pmos  160    2     40  d2     ps     s2
     ss2  pmos  192    0.13  48  s2     enb    avdd
     t2   nmos  128    0.13  32  d2     b2     tune
     u2   nmos  16     0.13  4   d2     b2b    vss
     q2   pmos  128    0.13  32  d2     b2b    tune
-    v2   pmos  32     1     8   tune   pv     v2
-    sv2  pmos  48     0.13  12  v2     b2b    avdd
+    v2   pmos  96     1     24  tune   pv     v2
+    sv2  pmos  144    0.13  36  v2     b2b    avdd
     nt   nmos  124    1     31  tune   tune   vss
 }
 # name kind w length segments ends, as in spice/tapro_bands.spice
 set resistors {
     rf   rhigh  0.5  250  20  pd  ps
-    rt   rhigh  0.5  250  20  en  timer
+    rt   rhigh  0.5  250  20  active  timer
     rv   rppd   4    14   1   sr  vss
 }
 # MIM side and count a side, for cf between ps (top plate) and avdd
@@ -77,12 +86,15 @@ set capacitor {55 2}
 set rows {
     pmos avdd {s5}
     pmos avdd {s2 s0}
-    pmos avdd {s1 ds dv v5 v0 v1 v2}
-    pmos avdd {ss5 ss2 ss1 ss0 sds sdv sv5 sv0 sv1 sv2}
+    pmos avdd {s1 ds dv}
+    pmos avdd {v5 v0 v1 v2}
+    pmos avdd {ss5 ss2 ss1 ss0 sds sdv}
+    pmos avdd {sv5 sv0 sv1 sv2 sdb}
     pmos avdd {db}
     pmos avdd {db}
-    pmos avdd {sdb byq q0 q1 q2 pod pos pov pe p0 p1 p2 f1 f2 fi}
-    nmos vss {t0 t1 t2 u0 u1 u2 byp nto ne n0 n1 n2 tr f3 f4 fn gnb gno}
+    pmos avdd {q0 q1 q2 park pod pov pe pa p0 p1 p2 f1 f2 ti gi fi}
+    pmos pd {byq}
+    nmos vss {t0 t1 t2 u0 u1 u2 byp join nto ne na n0 n1 n2 tr f3 f4 h1 h2 tn gn fn gnb gno}
     nmos vss {nbb nv nse nb}
     nmos vss {nbb nt}
     nmos vss {rf rt rv ct}
