@@ -75,7 +75,7 @@ set devices {
 # name kind w length segments ends, as in spice/tapro_bands.spice
 set resistors {
     rf   rhigh  0.5  250  20  pd  ps
-    rt   rhigh  0.5  250  20  en  timer
+    rt   rhigh  0.5  250  20  active  timer
     rv   rppd   4    14   1   sr  vss
 }
 # MIM side and count a side, for cf between ps (top plate) and avdd
