@@ -6,7 +6,7 @@
 * and the filter turns most of what is left into an in-phase term that offsets the ring's own.
 Xni a ph4 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small, about 3 fF on ph4
 Xpi a ph4 vin vin sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u  ; twelve times the NMOS, so the stage switches near 0.68 V at tt, where ph4 is high for half its period, in its own well on vin
-Xrin avdd vin vss rppd w=2u l=13u  ; about 2.1 kohm, with Xcin a corner near 28 MHz, which centres the in-phase term between ss and ff
+Xrin avdd vin vss rppd w=2u l=18u  ; about 2.9 kohm, with Xcin a corner near 20 MHz, which centres the in-phase term between ss and ff
 Xcin vss vin vss vss sg13_lv_nmos w=64u l=4u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; about 2.7 pF, sets the corner with Xrin and holds the stage's own pulses to about 12 mV on vin
 * clkout chain, fan-out of about four per stage
 Xno1 b a vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; second stage, skewed high so b rises early and takes back part of the late fall of a behind the small input NMOS

@@ -46,3 +46,22 @@ With the higher threshold the supply bench's quadrature term at ss fell from +73
 | ff | 6.81 ps | 6.09 ps | -127.0 MHz/V | -118.5 MHz/V | -11.0 MHz/V | -24.9 MHz/V |
 
 no_glitch reads 0.8596 at ff in the vco bench on the schematic, against 0.8605 before (`signoff sim build/schematic.toml vco --corner ff`).
+
+## After the repairs of the band legs and the bias
+
+With the repaired band legs and bias in the tree, the supply bench read -0.1, +135.7 and -104.3 MHz/V in phase at tt, ss and ff, so the centre of the term had moved up by about 15 MHz/V and ss kept only 14 MHz/V to its row. Xrin is now 18 um long instead of 13 um, which lowers the filter's corner from near 28 to near 20 MHz and moves about 3 MHz/V out of phase for every micrometre. vin then sits about 11 mV lower at tt, which takes about 0.4 points off clkout's duty.
+
+| Corner | edge_pp_ps | In phase | Quadrature |
+|---|---|---|---|
+| tt | 1.56 ps | -14.6 MHz/V | -7.3 MHz/V |
+| ss | 6.83 ps | +119.7 MHz/V | +17.2 MHz/V |
+| ff | 6.07 ps | -117.0 MHz/V | -26.2 MHz/V |
+
+| Corner | Target | Band and vctrl | ph4 | clkout | clkdiv |
+|---|---|---|---|---|---|
+| tt | 600 MHz | 3, 0.666 V | 52.35% | 49.65% | 50.37% |
+| tt | 400 MHz | 1, 0.406 V | 53.44% | 48.50% | 49.00% |
+| ss | 600 MHz | 4, 0.634 V | 51.26% | 51.62% | 52.63% |
+| ss | 400 MHz | 1, 0.499 V | 52.37% | 49.87% | 50.52% |
+| ff | 600 MHz | 3, 0.590 V | 53.60% | 48.65% | 49.22% |
+| ff | 400 MHz | 0, 0.582 V | 54.87% | 47.80% | 48.22% |
