@@ -9,8 +9,8 @@ Xpi a ph4 vin vin sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.72p as=2.72p pd=17.36u ps
 Xrin avdd vin vss rppd w=2u l=18u  ; about 2.9 kohm, with Xcin a corner near 20 MHz, which centres the in-phase term between ss and ff
 Xcin vss vin vss vss sg13_lv_nmos w=64u l=4u ng=16 ad=10.88p as=12.24p pd=69.44u ps=78.12u  ; about 2.7 pF, sets the corner with Xrin and holds the stage's own pulses to about 12 mV on vin
 * clkout chain, fan-out of about four per stage
-Xno1 b a vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u  ; second stage, skewed high so b rises early and takes back part of the late fall of a behind the small input NMOS
-Xpo1 b a avdd avdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; second stage, skewed
+Xno1 b a vss vss sg13_lv_nmos w=1.75u l=0.13u ad=0.595p as=0.595p pd=4.18u ps=4.18u  ; second stage, near balance, so b's edges add little fixed time to clkout's high time
+Xpo1 b a avdd avdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  ; second stage
 Xno2 clkout b vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  ; drives eight flop clock pins and 20 fF
 Xpo2 clkout b avdd avdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u  ; drives eight flop clock pins and 20 fF
 * clkdiv chain, a separate copy so the divider does not load clkout

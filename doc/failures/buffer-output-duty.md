@@ -49,19 +49,23 @@ no_glitch reads 0.8596 at ff in the vco bench on the schematic, against 0.8605 b
 
 ## After the repairs of the band legs and the bias
 
-With the repaired band legs and bias in the tree, the supply bench read -0.1, +135.7 and -104.3 MHz/V in phase at tt, ss and ff, so the centre of the term had moved up by about 15 MHz/V and ss kept only 14 MHz/V to its row. Xrin is now 18 um long instead of 13 um, which lowers the filter's corner from near 28 to near 20 MHz and moves about 3 MHz/V out of phase for every micrometre. vin then sits about 11 mV lower at tt, which takes about 0.4 points off clkout's duty.
+With the repaired band legs and bias in the tree, the supply bench read -0.1, +135.7 and -104.3 MHz/V in phase at tt, ss and ff, so the centre of the term had moved up by about 15 MHz/V and ss kept only 14 MHz/V to its row. Xrin is now 18 um long instead of 13 um, which lowers the filter's corner from near 28 to near 20 MHz and lowers the in-phase term by about 3 MHz/V for every micrometre at each corner. vin then sits about 11 mV lower at tt, which took 0.3 to 0.5 points off clkout's duty, 49.65% at 600 MHz and 48.50% at 400 MHz at tt. The second stage's NMOS is now 1.75 um instead of 1.5 um, which brings the stage near balance (b rises 60 ps after a falls and falls 63 ps after a rises at tt and 600 MHz) and gives the half point back. At 1.2 um the duty had fallen to 48.80% at tt and 600 MHz instead.
+
+Supply bench on the schematic, `signoff sim build/schematic.toml supply --corner C`:
 
 | Corner | edge_pp_ps | In phase | Quadrature |
 |---|---|---|---|
-| tt | 1.56 ps | -14.6 MHz/V | -7.3 MHz/V |
-| ss | 6.83 ps | +119.7 MHz/V | +17.2 MHz/V |
-| ff | 6.07 ps | -117.0 MHz/V | -26.2 MHz/V |
+| tt | 1.58 ps | -16.1 MHz/V | -6.7 MHz/V |
+| ss | 6.74 ps | +118.7 MHz/V | +17.6 MHz/V |
+| ff | 6.05 ps | -117.6 MHz/V | -25.0 MHz/V |
+
+Duty deck on the schematic, as above:
 
 | Corner | Target | Band and vctrl | ph4 | clkout | clkdiv |
 |---|---|---|---|---|---|
-| tt | 600 MHz | 3, 0.666 V | 52.35% | 49.65% | 50.37% |
-| tt | 400 MHz | 1, 0.406 V | 53.44% | 48.50% | 49.00% |
-| ss | 600 MHz | 4, 0.634 V | 51.26% | 51.62% | 52.63% |
-| ss | 400 MHz | 1, 0.499 V | 52.37% | 49.87% | 50.52% |
-| ff | 600 MHz | 3, 0.590 V | 53.60% | 48.65% | 49.22% |
-| ff | 400 MHz | 0, 0.582 V | 54.87% | 47.80% | 48.22% |
+| tt | 600 MHz | 3, 0.665 V | 52.35% | 50.16% | 50.33% |
+| tt | 400 MHz | 1, 0.405 V | 53.44% | 48.83% | 48.96% |
+| ss | 600 MHz | 4, 0.635 V | 51.26% | 52.39% | 52.61% |
+| ss | 400 MHz | 1, 0.499 V | 52.37% | 50.36% | 50.51% |
+| ff | 600 MHz | 3, 0.591 V | 53.60% | 49.02% | 49.18% |
+| ff | 400 MHz | 0, 0.582 V | 54.87% | 48.05% | 48.18% |
