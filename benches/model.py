@@ -12,8 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tapro import (blocks, jitter_budget, jitter_transfer, loop_fit, model_parameters, model_runs,  # noqa: E402
-                   noise_decks, phase_noise, presets, static_phase, tuning)
+from tapro import (blocks, drift, jitter_budget, jitter_transfer, loop_fit, model_parameters,  # noqa: E402
+                   model_runs, noise_decks, phase_noise, presets, static_phase, tuning)
 from tapro.model_runs import ModelError  # noqa: E402
 from tapro.waves import WaveformError, read_wrdata  # noqa: E402
 
@@ -288,7 +288,8 @@ def loop_figures(values, parameters, work):
         print(f"fit_crossover_n{n}_mhz = {fit['crossover_hz'] / 1e6:.4f}")
         print(f"fit_phase_margin_n{n}_deg = {fit['phase_margin_deg']:.2f}")
         print(f"fit_gap_n{n}_pct = {gap:.2f}")
-        results[n] = {"bandwidth_hz": measured["bandwidth_hz"], "margin_deg": delayed,
+        results[n] = {"bandwidth_hz": measured["bandwidth_hz"], "crossover_hz": measured["crossover_hz"],
+                      "margin_deg": delayed,
                       "lock_time_s": measured["lock_time_s"], "band": band, "trim": trim, "vctrl": vctrl,
                       "gain_a": gain, "kvco_hz_per_v": local_kvco(values, band, vctrl)}
     return results
@@ -312,6 +313,131 @@ def static_phase_figures(values, results, work):
         print(f"static_phase_error_{vctrl * 1e3:.0f}mv_ps = {worst * 1e12:.2f}")
         print(f"static_phase_error_ps = {worst * 1e12:.2f}")
     print(f"static_phase_minutes = {child_minutes() - before:.2f}")
+
+
+def drift_runs(setting, name, runs):
+    """One ngspice run of drift transients, and each one's frequency by level."""
+    folder = spice(setting.folder / name, drift.deck(setting.models, setting.top, setting.dvdd, runs))
+    return {run.name: drift.read_run(folder, run, setting.vdd) for run in runs}
+
+
+def drift_middle(setting, values, targets):
+    """Each band's frequency at 0.6 V at both temperature ends, for as many bands as the choice
+    of every target needs."""
+    corner = {band: model_parameters.band_hz(values, band, drift.MIDDLE_V) for band in range(model_parameters.BANDS)}
+    wanted = sorted({band for target in targets for band in drift.bracket(corner, target)})
+    wanted = {end: set(range(wanted[0], wanted[-1] + 1)) for end in drift.ENDS}
+    middle = {end: {} for end in drift.ENDS}
+    for attempt in range(drift.ROUNDS + 1):
+        runs = [drift.Run(f"{end}_b{band}", end, band, [drift.MIDDLE_V], [corner[band]], drift.QUICK_PERIODS)
+                for end in drift.ENDS for band in sorted(wanted[end] - set(middle[end]))]
+        if not runs:
+            return middle
+        if attempt == drift.ROUNDS:
+            raise ModelError(f"after {drift.ROUNDS} runs the bands at {drift.MIDDLE_V} V still miss a target")
+        for run_name, measured in drift_runs(setting, f"drift/middle{attempt}", runs).items():
+            end, band = run_name.split("_b")
+            middle[end][int(band)] = measured[drift.MIDDLE_V]
+        for end in drift.ENDS:
+            for target in targets:
+                band = drift.missing_band(middle[end], target)
+                if band is not None:
+                    wanted[end].add(band)
+
+
+def drift_figures(setting, values, results):
+    """Bandwidth and margin at each N with band and trim chosen at one temperature end and the
+    loop locked at the other, both ways.
+
+    The trim comes from the band's frequencies at the taps at the end where it was chosen, and
+    Kvco from the slope of the other end's curve at the lock voltage. The model's measured
+    figures at each N are moved by the fit's ratio between its own lock point and that one.
+    """
+    before = child_minutes()
+    vdd = setting.vdd
+    targets = {n: n * presets.REFERENCE_HZ for n in results}
+    middle = drift_middle(setting, values, targets.values())
+    taps = (values["tap_v_0"], values["tap_v_2"])
+
+    # each end's curve of a band is the corner's, scaled to its frequency at 0.6 V, until measured
+    def estimate(end, band, vctrl):
+        measured = middle[end].get(band)
+        ratio = (measured / model_parameters.band_hz(values, band, drift.MIDDLE_V) if measured else
+                 np.median([hz / model_parameters.band_hz(values, code, drift.MIDDLE_V)
+                            for code, hz in middle[end].items()]))
+        return model_parameters.band_hz(values, band, vctrl) * ratio
+
+    cases, centres, runs = [], {}, []
+    for n, target in targets.items():
+        for chosen in drift.ENDS:
+            end, band = drift.OTHER[chosen], tuning.best_band(middle[chosen], target)
+            cases.append((end, n, band))
+            for k, tap in enumerate(taps):
+                name = f"taps_{chosen}_b{band}_{k}"
+                if all(run.name != name for run in runs):
+                    runs.append(drift.Run(name, chosen, band, [tap], [estimate(chosen, band, tap)],
+                                          drift.QUICK_PERIODS))
+            grid = model_parameters.ring_grid(values)
+            centres[(end, n)] = tuning.vctrl_for(grid, [estimate(end, band, v) for v in grid], target)
+
+    # three points about each lock voltage, again about a lock voltage found too far from them
+    locks, tapped = {}, {}
+    for attempt in range(drift.ROUNDS + 1):
+        pending = [case for case in cases if case[:2] not in locks]
+        if not pending:
+            break
+        if attempt == drift.ROUNDS:
+            end, n, _ = pending[0]
+            raise ModelError(f"the lock voltage at {end} and N = {n} lies beyond {drift.REACH_V} V of its "
+                             f"points after {drift.ROUNDS} runs")
+        for end, n, band in pending:
+            levels = drift.points_about(centres[(end, n)], vdd)
+            runs.append(drift.Run(f"lock_{end}_n{n}", end, band, levels,
+                                  [estimate(end, band, level) for level in levels]))
+        measured = drift_runs(setting, f"drift/points{attempt}", runs)
+        tapped.update({name: hz for name, hz in measured.items() if name.startswith("taps_")})
+        for end, n, band in pending:
+            points = measured[f"lock_{end}_n{n}"]
+            vctrl, slope = drift.lock_point(list(points), list(points.values()), targets[n])
+            if abs(vctrl - centres[(end, n)]) <= drift.REACH_V:
+                locks[(end, n)] = vctrl, slope
+            else:
+                centres[(end, n)] = vctrl
+        runs = []
+
+    r1, c0, c2 = values["r1_ohm"], values["c0_f"], values["c2_f"]
+    figures = []
+    for end, n, band in cases:
+        chosen = drift.OTHER[end]
+        low, high = (tapped[f"taps_{chosen}_b{band}_{k}"][tap] for k, tap in enumerate(taps))
+        trim = drift.trim_for(low, high, n)
+        secant = (high - low) / (taps[1] - taps[0])
+        vctrl, slope = locks[(end, n)]
+        gain = near_lock_gain(values, trim, vctrl)[1]
+        drifted = loop_fit.fit_figures(gain, r1, c0, c2, slope, n, presets.REFERENCE_HZ)
+        nominal = loop_fit.fit_figures(results[n]["gain_a"], r1, c0, c2, results[n]["kvco_hz_per_v"], n,
+                                       presets.REFERENCE_HZ)
+        case = drift.scaled_figures(results[n], nominal, drifted, r1, c0, c2)
+        case["vctrl"] = vctrl
+        figures.append(case)
+        name = f"drift_{end}_n{n}"
+        print(f"{name}_band = {band}")
+        print(f"{name}_trim = {trim}")
+        print(f"{name}_vctrl_v = {vctrl:.4f}")
+        print(f"{name}_kvco_mhz_per_v = {slope / 1e6:.2f}")
+        print(f"{name}_secant_mhz_per_v = {secant / 1e6:.2f}")
+        print(f"{name}_gain_ratio = {slope / secant:.4f}")
+        print(f"{name}_near_lock_gain_ua = {gain * 1e6:.3f}")
+        print(f"{name}_bandwidth_mhz = {case['bandwidth_hz'] / 1e6:.4f}")
+        print(f"{name}_crossover_mhz = {case['crossover_hz'] / 1e6:.4f}")
+        print(f"{name}_phase_margin_deg = {case['margin_deg']:.2f}")
+    lowest, highest, margin = drift.worst(figures)
+    print(f"drift_lock_min_v = {min(case['vctrl'] for case in figures):.4f}")
+    print(f"drift_lock_max_v = {max(case['vctrl'] for case in figures):.4f}")
+    print(f"drift_bandwidth_min_mhz = {lowest / 1e6:.4f}")
+    print(f"drift_bandwidth_max_mhz = {highest / 1e6:.4f}")
+    print(f"drift_phase_margin_min_deg = {margin:.2f}")
+    print(f"drift_minutes = {child_minutes() - before:.2f}")
 
 
 class Noise:
@@ -419,6 +545,7 @@ def main():
     trims = sorted({result["trim"] for result in results.values()})
     sources = measure_sources(setting, band, held, trims, noise)
     jitter_figures(setting, values, noise, sources, results)
+    drift_figures(setting, values, results)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"model_minutes = {(usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60:.2f}")

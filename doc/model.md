@@ -82,6 +82,39 @@ The margin row takes the loop's phase at the model's measured crossover with the
 | static_phase_minutes | CPU minutes of the static phase runs |
 | dither_pp_nN_ps | the static current's periodic edge deviation, deterministic and not part of the jitter |
 
+## Loop after a temperature swing
+
+The logic chooses the band and the pump trim once, at the temperature the chip has when the sequence runs. If the temperature then swings to the other end of its range while the loop stays locked, the lock voltage moves in the same band (the vco bench's rows `band_drift_low` and `band_drift_high` allow 0.3 to 0.9 V), and the ring's local Kvco there is no longer the secant between the taps that the trim counted. The loop's bandwidth and margin move with it. The model bench therefore works out the loop figures at each N with the band and trim chosen at one temperature end and the loop locked at the other, both ways, and the own rows `drift_bandwidth_low`, `drift_bandwidth_high` and `drift_phase_margin` hold the worst of the six cases to the specification's 1.2 to 3 MHz and 55 degrees.
+
+### What is measured
+
+Only the oscillator is measured at the temperature ends. The bench runs the bias, band legs, ring, buffer and div2 load of the oscillator runs above at the corner's process and supply, at -40 and 125 C, with vctrl from a source, in short transients of three kinds:
+
+| Transients | Temperature | Use |
+|---|---|---|
+| the bands about each target at 0.6 V | both ends | the band that the drift rows choose there, the one nearest N x 50 MHz at 0.6 V |
+| the chosen band at the low and the high tap | the end where it was chosen | the trim code, from the fb count difference over 128 reference cycles as the logic counts it |
+| the chosen band at three levels 50 mV apart about its lock voltage | the other end | the lock voltage and the local Kvco there, from the parabola through the three points |
+
+Each transient starts from an operating point with the ring's phases kicked, so no start-up sequence is simulated. The three levels about a lock voltage are one staircase, each level held for three periods after its step and then read over six. The lock voltage is first estimated from the corner's curve of that band, scaled to the band's measured frequency at 0.6 V at that end. Where the parabola puts the lock more than 0.1 V from the levels' centre, the three levels are measured again about it.
+
+At -40 C the ring's period on the schematic wanders by up to 0.15% from period to period with vctrl held, so the slope needs more periods than a band choice or a tap count. Two versions of these runs on the schematic at tt, one reading eight periods a level and one reading six, gave local slopes within 3.3% of each other and bandwidths within 3%, on the block figures of the model bench at tt on commit 26bb2e5.
+
+### What is computed
+
+The detector, pump and filter are those that the bench measured at the corner's own temperature. The near-lock gain is taken at the trim code chosen at the first end and on the pump's static current at the new lock voltage, as for the loop fit above. The fit Kd/2pi x Z(s) x Kvco/(N s) x e^(-sT/2) is evaluated twice, once with that gain and the local Kvco at the moved lock point and once with the model's own gain and Kvco at its lock point. The model's measured bandwidth and crossover at that N are multiplied by the ratio of the two fits' figures, and the margin is the loop's phase with e^(-sT/2) at the moved crossover. The model is not run again at the moved lock points, so these figures come from measured slopes through the fit, not from the model's own transfer.
+
+| Figure | Meaning |
+|---|---|
+| drift_E_nN_band, drift_E_nN_trim | band and trim code chosen at the other end, for the loop locked at E (cold or hot) |
+| drift_E_nN_vctrl_v, drift_E_nN_kvco_mhz_per_v | lock voltage at E and the local Kvco there |
+| drift_E_nN_secant_mhz_per_v, drift_E_nN_gain_ratio | the band's secant between the taps at the other end, and the local Kvco over it |
+| drift_E_nN_near_lock_gain_ua | near-lock gain at the trim code and the lock voltage |
+| drift_E_nN_bandwidth_mhz, drift_E_nN_crossover_mhz, drift_E_nN_phase_margin_deg | the moved figures |
+| drift_lock_min_v, drift_lock_max_v | lowest and highest lock voltage over the six cases |
+| drift_bandwidth_min_mhz, drift_bandwidth_max_mhz, drift_phase_margin_min_deg | the rows' figures, over every N and both directions |
+| drift_minutes | CPU minutes of the drift runs |
+
 ## Static current of the open pump
 
 With both switches open the pump still moves a current into vctrl and into zero. With pump_en high most of it over the middle of the range is the DN bleed, about Icp/125 drawn from vctrl. Near the ends of the range the open output devices add their own current. Each output's source is clamped to its own gate line while its switch is open, so the device conducts backwards once its drain lies below vbn on the DN side or above vbpu on the UP side, and the assist legs on zero do the same four times over. With pump_en low the bleed is off and only this conduction is left. The loop parks where each cycle's pulse returns the charge that the static currents draw in that cycle, so the static current at the lock voltage sets the static phase error. The lock voltage can lie anywhere from 0.3 to 0.9 V after a temperature swing, so the model carries the current over the whole range.
@@ -164,6 +197,21 @@ With the plan's bleed of Icp/250 the loop parked at 33.6, 25.4 and 45.0 ps, wher
 | ff | 12 | 2 | 3 | 0.626 V | 1.94 MHz | 1.40 MHz | 66.7 deg | 70.7 deg | 17.2 us | 9.7% |
 
 The bandwidth, margin, lock time and fit rows are met at every corner. The least margin to a limit is the bandwidth at ss and N = 10, 3.4% under its 3 MHz.
+
+### Loop after a temperature swing
+
+These figures come from the schematic of the redesigned core on commit 26bb2e5 with the drift runs added (`signoff sim build/schematic.toml model --corner tt`), so they do not belong to the runs above. Each row is one N and one direction, named by the end where the loop locks. The band and trim are those chosen at the other end.
+
+| Corner | Locked at | N | Band | Trim | Lock voltage | Local Kvco | Over the secant | Bandwidth | Margin with e^(-sT/2) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 125 C | 8 | 0 | 5 | 0.692 V | 207 MHz/V | 0.99 | 1.92 MHz | 66.7 deg |
+| tt | -40 C | 8 | 0 | 7 | 0.583 V | 237 MHz/V | 1.29 | 2.78 MHz | 63.8 deg |
+| tt | 125 C | 10 | 1 | 6 | 0.871 V | 83 MHz/V | 0.35 | 0.67 MHz | 63.6 deg |
+| tt | -40 C | 10 | 2 | 6 | 0.488 V | 290 MHz/V | 1.16 | 2.49 MHz | 64.8 deg |
+| tt | 125 C | 12 | 3 | 6 | 0.670 V | 320 MHz/V | 1.07 | 2.26 MHz | 65.7 deg |
+| tt | -40 C | 12 | 3 | 7 | 0.611 V | 338 MHz/V | 1.21 | 2.66 MHz | 64.3 deg |
+
+At tt the row `drift_bandwidth_low` is missed at 0.67 MHz. Band 1, chosen at -40 C for N = 10, locks at 0.871 V at 125 C, where the tuning curve has flattened and the local Kvco is only 0.35 of the secant that the trim counted. The other two rows are met, the highest bandwidth at 2.78 MHz and the lowest margin at 63.6 degrees.
 
 ### Static phase error
 
