@@ -200,7 +200,7 @@ The bandwidth, margin, lock time and fit rows are met at every corner. The least
 
 ### Loop after a temperature swing
 
-These figures come from the schematic of the redesigned core on commit 26bb2e5 with the drift runs added (`signoff sim build/schematic.toml model --corner tt`), so they do not belong to the runs above. Each row is one N and one direction, named by the end where the loop locks. The band and trim are those chosen at the other end.
+These figures come from the schematic of the redesigned core on commit 26bb2e5 with the drift runs added (`signoff sim build/schematic.toml model --corner C`), so they do not belong to the runs above. Each row is one N and one direction, named by the end where the loop locks. The band and trim are those chosen at the other end.
 
 | Corner | Locked at | N | Band | Trim | Lock voltage | Local Kvco | Over the secant | Bandwidth | Margin with e^(-sT/2) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -210,8 +210,28 @@ These figures come from the schematic of the redesigned core on commit 26bb2e5 w
 | tt | -40 C | 10 | 2 | 6 | 0.488 V | 290 MHz/V | 1.16 | 2.49 MHz | 64.8 deg |
 | tt | 125 C | 12 | 3 | 6 | 0.670 V | 320 MHz/V | 1.07 | 2.26 MHz | 65.7 deg |
 | tt | -40 C | 12 | 3 | 7 | 0.611 V | 338 MHz/V | 1.21 | 2.66 MHz | 64.3 deg |
+| ss | 125 C | 8 | 0 | 7 | 0.691 V | 169 MHz/V | 1.08 | 2.50 MHz | 63.8 deg |
+| ss | -40 C | 8 | 0 | 7 | 0.704 V | 189 MHz/V | 1.17 | 2.87 MHz | 62.1 deg |
+| ss | 125 C | 10 | 2 | 7 | 0.570 V | 252 MHz/V | 1.27 | 3.05 MHz | 61.3 deg |
+| ss | -40 C | 10 | 2 | 7 | 0.614 V | 245 MHz/V | 1.18 | 2.95 MHz | 61.8 deg |
+| ss | 125 C | 12 | 4 | 7 | 0.529 V | 286 MHz/V | 1.20 | 2.88 MHz | 62.1 deg |
+| ss | -40 C | 12 | 4 | 7 | 0.584 V | 285 MHz/V | 1.20 | 2.86 MHz | 62.1 deg |
+| ff | 125 C | 8 | 0 | 3 | 0.711 V | 217 MHz/V | 0.89 | 1.58 MHz | 66.9 deg |
+| ff | -40 C | 8 | 0 | 6 | 0.685 V | 273 MHz/V | 1.46 | 2.79 MHz | 64.7 deg |
+| ff | 125 C | 10 | 2 | 2 | 0.596 V | 322 MHz/V | 0.99 | 1.66 MHz | 66.9 deg |
+| ff | -40 C | 10 | 2 | 4 | 0.593 V | 370 MHz/V | 1.40 | 2.82 MHz | 64.8 deg |
+| ff | 125 C | 12 | 4 | 2 | 0.532 V | 406 MHz/V | 1.01 | 1.61 MHz | 66.9 deg |
+| ff | -40 C | 12 | 4 | 4 | 0.548 V | 440 MHz/V | 1.30 | 2.56 MHz | 65.3 deg |
 
-At tt the row `drift_bandwidth_low` is missed at 0.67 MHz. Band 1, chosen at -40 C for N = 10, locks at 0.871 V at 125 C, where the tuning curve has flattened and the local Kvco is only 0.35 of the secant that the trim counted. The other two rows are met, the highest bandwidth at 2.78 MHz and the lowest margin at 63.6 degrees.
+| Row | tt | ss | ff |
+|---|---|---|---|
+| drift_bandwidth_low, lowest bandwidth | 0.67 MHz, missed | 2.50 MHz | 1.58 MHz |
+| drift_bandwidth_high, highest bandwidth | 2.78 MHz | 3.05 MHz, missed | 2.82 MHz |
+| drift_phase_margin, lowest margin | 63.6 deg | 61.3 deg | 64.7 deg |
+
+At tt the lowest bandwidth is 0.67 MHz. Band 1, chosen at -40 C for N = 10, locks at 0.871 V at 125 C, where the tuning curve has flattened and the local Kvco is only 0.35 of the secant that the trim counted. At ss the trim sits at its top code 7 at every N, and the model's own bandwidth is already 2.96 MHz at N = 10. Band 2, chosen at -40 C, locks at 0.570 V at 125 C with a local Kvco of 1.27 times the secant, which takes the bandwidth to 3.05 MHz. The ss corner itself runs at 125 C, so the case locked there differs from the model's own loop mainly in taking the ring's local slope in place of the straight segment of the model's band curve. The margin stays above 61 degrees in every case.
+
+The drift runs took 2.97, 2.14 and 2.53 of the bench's 17.65, 15.91 and 15.69 CPU minutes at tt, ss and ff (drift_minutes and model_minutes), with about five other simulations on the machine.
 
 ### Static phase error
 
