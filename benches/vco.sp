@@ -235,99 +235,100 @@ foreach phase 1 2 3 4
       set file = {$name}_curve_b{$&const.best}_{$&const.part}
     end
 
-    if const.go eq 0
-      continue
-    end
+    * ngspice 45 leaves the whole loop at a continue that follows an inner foreach, so a band
+    * that already has its curve is skipped by this if instead
+    if const.go eq 1
 
-    * band code
-    let const.bit[1] = const.dvdd*(const.code - 2*floor(const.code/2))
-    let const.bit[3] = const.bit[1]
-    alter @vb0[pwl] = const.bit
-    let const.bit[1] = const.dvdd*(floor(const.code/2) - 2*floor(const.code/4))
-    let const.bit[3] = const.bit[1]
-    alter @vb1[pwl] = const.bit
-    let const.bit[1] = const.dvdd*floor(const.code/4)
-    let const.bit[3] = const.bit[1]
-    alter @vb2[pwl] = const.bit
+      * band code
+      let const.bit[1] = const.dvdd*(const.code - 2*floor(const.code/2))
+      let const.bit[3] = const.bit[1]
+      alter @vb0[pwl] = const.bit
+      let const.bit[1] = const.dvdd*(floor(const.code/2) - 2*floor(const.code/4))
+      let const.bit[3] = const.bit[1]
+      alter @vb1[pwl] = const.bit
+      let const.bit[1] = const.dvdd*floor(const.code/4)
+      let const.bit[3] = const.bit[1]
+      alter @vb2[pwl] = const.bit
 
-    * vctrl staircase, with fest rounded to six digits as alterparam gave it
-    let const.fest = $&const.fe
-    let const.levels = vector(5)*0 + 0.6
-    let const.count = 1
-    if const.stair eq 1
-      let const.levels[0] = 0
-      let const.levels[1] = 0.55
-      let const.levels[2] = 0.6
-      let const.levels[3] = 0.65
-      let const.levels[4] = const.vdd
-      let const.count = 4 + (const.code eq 7)
-    end
-    if const.stair eq 2
-      let const.levels[0] = 0.3
-      let const.levels[1] = 0.45
-      let const.levels[2] = 0.75
-      let const.levels[3] = 0.9
-      let const.levels[4] = 0.9
-      let const.count = 4
-    end
-    if const.stair eq 5
-      let const.levels = vector(5)*0
-      let const.levels[0] = 0.45
-      let const.levels[1] = 0.3
-      let const.count = 3
-    end
-    if const.stair eq 6
-      let const.levels = vector(5)*0 + const.vdd
-      let const.levels[0] = 0.75
-      let const.levels[1] = 0.9
-      let const.count = 3
-    end
-    let const.t = 0
-    foreach n 0 1 2 3 4
-      let const.v = const.levels[$n]
-      if const.v > 1.2
-        let const.v = 1.2
+      * vctrl staircase, with fest rounded to six digits as alterparam gave it
+      let const.fest = $&const.fe
+      let const.levels = vector(5)*0 + 0.6
+      let const.count = 1
+      if const.stair eq 1
+        let const.levels[0] = 0
+        let const.levels[1] = 0.55
+        let const.levels[2] = 0.6
+        let const.levels[3] = 0.65
+        let const.levels[4] = const.vdd
+        let const.count = 4 + (const.code eq 7)
       end
-      let const.gain = 0.65 + 0.583*const.v
-      if 1.0 + 0.25*const.v < const.gain
-        let const.gain = 1.0 + 0.25*const.v
+      if const.stair eq 2
+        let const.levels[0] = 0.3
+        let const.levels[1] = 0.45
+        let const.levels[2] = 0.75
+        let const.levels[3] = 0.9
+        let const.levels[4] = 0.9
+        let const.count = 4
       end
-      if $n eq 0
-        let const.dwell = 3n + 7/(const.fest*const.gain)
-      else
-        let const.dwell = 0.4n
-        if const.count > $n
-          let const.dwell = 3n + 20n*abs(const.levels[$n] - const.levels[$n - 1]) + 7/(const.fest*const.gain)
+      if const.stair eq 5
+        let const.levels = vector(5)*0
+        let const.levels[0] = 0.45
+        let const.levels[1] = 0.3
+        let const.count = 3
+      end
+      if const.stair eq 6
+        let const.levels = vector(5)*0 + const.vdd
+        let const.levels[0] = 0.75
+        let const.levels[1] = 0.9
+        let const.count = 3
+      end
+      let const.t = 0
+      foreach n 0 1 2 3 4
+        let const.v = const.levels[$n]
+        if const.v > 1.2
+          let const.v = 1.2
         end
-        let const.stairs[4*$n] = const.t + 0.2n
+        let const.gain = 0.65 + 0.583*const.v
+        if 1.0 + 0.25*const.v < const.gain
+          let const.gain = 1.0 + 0.25*const.v
+        end
+        if $n eq 0
+          let const.dwell = 3n + 7/(const.fest*const.gain)
+        else
+          let const.dwell = 0.4n
+          if const.count > $n
+            let const.dwell = 3n + 20n*abs(const.levels[$n] - const.levels[$n - 1]) + 7/(const.fest*const.gain)
+          end
+          let const.stairs[4*$n] = const.t + 0.2n
+        end
+        let const.t = const.t + const.dwell
+        let const.stairs[4*$n + 1] = const.levels[$n]
+        let const.stairs[4*$n + 2] = const.t
+        let const.stairs[4*$n + 3] = const.levels[$n]
       end
-      let const.t = const.t + const.dwell
-      let const.stairs[4*$n + 1] = const.levels[$n]
-      let const.stairs[4*$n + 2] = const.t
-      let const.stairs[4*$n + 3] = const.levels[$n]
-    end
-    alter @vvctrl[pwl] = const.stairs
+      alter @vvctrl[pwl] = const.stairs
 
-    if $phase ge 3
-      option temp=$temperature
-    end
-    let const.tstop = const.stairs[18]
-    tran 40p $&const.tstop
-    wrdata {$file}.txt v(clkout) v(vctrl) i(vring)
+      if $phase ge 3
+        option temp=$temperature
+      end
+      let const.tstop = const.stairs[18]
+      tran 40p $&const.tstop
+      wrdata {$file}.txt v(clkout) v(vctrl) i(vring)
 
-    * the band's frequency at 0.6 V for the next estimate and the choice of bands
-    if $phase eq 1
-      let td = const.stairs[8] + 4n
-      meas tran tp trig v(clkout) val=0.55 rise=1 td=$&td targ v(clkout) val=0.55 rise=6 td=$&td
-      let const.fcorner[const.code] = 5/tp
-      let const.fe = 5/tp*(6 + const.code)/(5 + const.code)*0.93
-    end
-    if $phase eq 3
-      meas tran tp trig v(clkout) val=0.55 rise=1 td=3n targ v(clkout) val=0.55 rise=6 td=3n
-      if const.side eq 0
-        let const.fcold[const.code] = 5/tp
-      else
-        let const.fhot[const.code] = 5/tp
+      * the band's frequency at 0.6 V for the next estimate and the choice of bands
+      if $phase eq 1
+        let td = const.stairs[8] + 4n
+        meas tran tp trig v(clkout) val=0.55 rise=1 td=$&td targ v(clkout) val=0.55 rise=6 td=$&td
+        let const.fcorner[const.code] = 5/tp
+        let const.fe = 5/tp*(6 + const.code)/(5 + const.code)*0.93
+      end
+      if $phase eq 3
+        meas tran tp trig v(clkout) val=0.55 rise=1 td=3n targ v(clkout) val=0.55 rise=6 td=3n
+        if const.side eq 0
+          let const.fcold[const.code] = 5/tp
+        else
+          let const.fhot[const.code] = 5/tp
+        end
       end
     end
   end
