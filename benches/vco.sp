@@ -1,4 +1,4 @@
-Tapro oscillator bench: tuning curves, temperature drift and band switching
+Tapro oscillator bench: tuning curves, gain ratio, temperature drift and band switching
 .include spice/tapro_bias.spice
 .include spice/tapro_bands.spice
 .include spice/tapro_ring.spice
@@ -64,17 +64,14 @@ set wr_vecnames
 option method=trap
 save v(clkout) v(vctrl) i(vring) v(b2) v(sel_hi)
 
-* The control section times each band roughly (five periods at 0.55 V, below every corner's half
-* supply) only to size the plateaus and to choose which bands get a full curve. The post measures
-* everything again from the tables and fails if a curve it needs is missing.
+* The control section times each plateau only to size the next runs, to choose which bands get a
+* full curve and to decide whether a staircase must run again. The post measures everything again
+* from the tables and fails if a curve it needs is missing or a plateau still drifts.
 * Its own values live in the constants plot, because every tran makes a new current plot.
 setplot const
-let fcorner = vector(8)
-let fcold = vector(8)
-let fhot = vector(8)
-let curved = vector(8)*0
-let curvedcold = vector(8)*0
-let curvedhot = vector(8)*0
+let fcorner = vector(8)*0
+let fcold = vector(8)*0
+let fhot = vector(8)*0
 let targets = vector(3)
 let targets[0] = 400e6
 let targets[1] = 500e6
@@ -88,33 +85,64 @@ let k = 0
 let side = 0
 let go = 1
 
-* Every run sets the band code and the vctrl staircase by alter, which needs no reset, where
-* alterparam and a reset took about 0.25 CPU s a run.
-* A staircase holds count levels, each for a settling time that grows with the step and then seven
-* periods at the expected frequency fest.
-* Staircase 1 is the corner sweep, vctrl = 0, 0.55, 0.6 and 0.65 and AVDD in band 7, 2 the rest of
-* the tuning curve, 3 one plateau at 0.6 V, and 5 and 6 the lower or upper part of the curve only,
-* out to 0 V or AVDD.
+* Bands with a full curve, at the corner's own temperature and at each end, and the drift curves
+* already run at each end, low side and high side
+let curved = vector(8)*0
+let curvedcold = vector(8)*0
+let curvedhot = vector(8)*0
+let lowcold = vector(8)*0
+let highcold = vector(8)*0
+let lowhot = vector(8)*0
+let highhot = vector(8)*0
+let fullcurve = 0
+let corner = $temp
+
+* A plateau is settled when its last two windows of four periods agree within 300 ppm. That is
+* 0.5 mV of control voltage at a Kvco/f of 0.6 /V and at most 0.005 of a gain ratio taken over
+* 0.2 V, and about six times the scatter of one window. A staircase with a plateau that is not
+* settled runs again with that plateau's settling time doubled, three times at most, and its
+* table is then marked so that the post fails.
+let window = 4
+let tolerance = 300e-6
+let tries = 4
+
+* The plateaus run at a relative tolerance of 1e-4, about 100 time points a period. With the
+* 40 ps step alone the frequency over four periods wandered by up to 0.7% in band 7 and by 0.1%
+* at 600 MHz, and sat 0.2 to 0.5% low. The switching run keeps the default.
+option reltol=1e-4
+
+* Every run sets the band code and the vctrl staircase by alter, which needs no reset. A plateau
+* settles for 5 ns plus 20 ns/V of its step (15 ns from the start) and then holds ten periods at
+* the frequency estimated from fe, the band's frequency at 0.6 V less 7%.
 let vdd = @vavdd[dc]
 let dvdd = @vdvdd[dc]
 let code = 0
-let stair = 1
-let fest = 300e6
 let count = 1
-let levels = vector(5)
-let stairs = vector(20)
-let bit = vector(4)
+let levels = vector(12)*0
+let stretch = vector(12)*0
+let frequency = vector(12)*0
+let stairs = vector(4)*0
+let bit = vector(4)*0
 let bit[2] = 1
 let t = 0
 let v = 0
 let gain = 0
 let dwell = 0
-let tstop = 0
+let ok = 0
+let runs = 0
 
-* Runs by phase: 1 the corner sweep of every band, 2 the rest of the tuning curve in the best band
-* for each target, 3 the switching run and every band at 0.6 V at -40 and at 125 C, and 4 the tuning
-* curve at one end in the band chosen at the other, on the side of 0.6 V where the target lies
-foreach phase 1 2 3 4
+* The trim counts between the taps at a quarter and three quarters of AVDD, so the full curves
+* hold those two levels too where they are not 0.3 and 0.9 V
+let taplow = const.vdd/4
+let taphigh = 3*const.vdd/4
+let addlow = abs(const.taplow - 0.3) gt 1e-3
+let addhigh = abs(const.taphigh - 0.9) gt 1e-3
+
+* Runs by phase: 1 the corner sweep of every band, 2 the full curve in the best band for each
+* target, 3 the switching run and every band at 0.6 V at -40 and at 125 C, 4 the full curve in the
+* best band for each target at each end, and 5 the drift curve at one end in the band chosen at
+* the other, on the side of 0.6 V where the target lies, out to 0 V or AVDD
+foreach phase 1 2 3 4 5
   if $phase eq 1
     set items = ( 0 1 2 3 4 5 6 7 )
   end
@@ -124,9 +152,10 @@ foreach phase 1 2 3 4
   if $phase eq 3
     set items = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
   end
-  if $phase eq 4
+  if $phase ge 4
     set items = ( 0 1 2 3 4 5 )
   end
+
   * band code 3 to 4 and back and taps mid, high, low, with vctrl on the filter, at the corner's
   * own temperature before the drift runs; the events are spread over different phases of the
   * output cycle
@@ -139,12 +168,22 @@ foreach phase 1 2 3 4
     alter @vlo[pwl] = [ 0 0 54.12n 0 54.17n $&const.dvdd ]
     alter @vvctrl[pwl] = [ 0 0.6 1 0.6 ]
     alter rsrc = 1e12
+    option reltol=1e-3
     tran 40p 84n
     wrdata switching.txt v(clkout) v(vctrl) v(b2) v(sel_hi)
     alter rsrc = 1m
     alter @vmid[pwl] = [ 0 0 1 0 ]
     alter @vhi[pwl] = [ 0 0 1 0 ]
     alter @vlo[pwl] = [ 0 0 1 0 ]
+    option reltol=1e-4
+
+    * an end at the corner's own temperature shares the corner's full curves
+    if const.corner eq -40
+      let const.curvedcold = const.curved
+    end
+    if const.corner eq 125
+      let const.curvedhot = const.curved
+    end
   end
 
   foreach item $items
@@ -153,11 +192,16 @@ foreach phase 1 2 3 4
     * corner sweep of band item
     if $phase eq 1
       let const.code = $item
-      let const.stair = 1
+      let const.levels[0] = 0
+      let const.levels[1] = 0.55
+      let const.levels[2] = 0.6
+      let const.levels[3] = 0.65
+      let const.levels[4] = const.vdd
+      let const.count = 4 + (const.code eq 7)
       set file = corner_b{$item}
     end
 
-    * curve for target item in the band nearest it at 0.6 V, unless that band has one
+    * full curve for target item in the band nearest it at 0.6 V, unless that band has one
     if $phase eq 2
       let const.gap = 1e12
       foreach c 0 1 2 3 4 5 6 7
@@ -170,7 +214,6 @@ foreach phase 1 2 3 4
       let const.curved[const.best] = 1
       let const.fe = const.fcorner[const.best]*0.93
       let const.code = const.best
-      let const.stair = 2
       set file = corner_curve_b{$&const.best}
     end
 
@@ -179,7 +222,8 @@ foreach phase 1 2 3 4
       let const.side = $item gt 7
       let const.code = $item - 8*const.side
       let const.fe = const.fcorner[const.code]*0.85
-      let const.stair = 3
+      let const.levels[0] = 0.6
+      let const.count = 1
       set name = cold
       set temperature = -40
       if const.side eq 1
@@ -189,9 +233,75 @@ foreach phase 1 2 3 4
       set file = {$name}_scan_b{$&const.code}
     end
 
-    * drift curve for target item / 2, at -40 C for even item in the band chosen at 125 C, and at
-    * 125 C for odd item in the band chosen at -40 C
+    * full curve for target item / 2 in the band nearest it at 0.6 V, at -40 C for even item and
+    * at 125 C for odd item, unless that band has one there
     if $phase eq 4
+      let const.k = floor($item/2)
+      let const.side = $item - 2*const.k
+      let const.gap = 1e12
+      foreach c 0 1 2 3 4 5 6 7
+        let const.f = const.fcold[$c]
+        if const.side eq 1
+          let const.f = const.fhot[$c]
+        end
+        if abs(const.f - const.targets[const.k]) < const.gap
+          let const.gap = abs(const.f - const.targets[const.k])
+          let const.best = $c
+        end
+      end
+      set name = cold
+      set temperature = -40
+      let const.f = const.fcold[const.best]
+      if const.side eq 1
+        set name = hot
+        set temperature = 125
+        let const.f = const.fhot[const.best]
+        let const.go = const.curvedhot[const.best] lt 0.5
+        let const.curvedhot[const.best] = 1
+      else
+        let const.go = const.curvedcold[const.best] lt 0.5
+        let const.curvedcold[const.best] = 1
+      end
+      let const.fe = const.f*0.93
+      let const.code = const.best
+      set file = {$name}_gain_b{$&const.best}
+    end
+
+    * Full curves: 0.45 V first and down to the low tap, then up to the high tap, with 0.55 and
+    * 0.65 V at the ends where the corner sweep does not hold them. The local slope is taken over
+    * neighbours 0.1 V apart, closer at 0.35 and 0.85 V.
+    if ($phase eq 2) + ($phase eq 4)
+      let const.levels = vector(12)*0
+      let const.levels[0] = 0.45
+      let const.levels[1] = 0.35
+      let const.levels[2] = 0.3
+      let const.count = 3
+      if const.addlow
+        let const.levels[3] = const.taplow
+        let const.count = 4
+      end
+      if $phase eq 4
+        let const.levels[$&const.count] = 0.55
+        let const.count = const.count + 1
+        let const.levels[$&const.count] = 0.65
+        let const.count = const.count + 1
+      end
+      let const.levels[$&const.count] = 0.75
+      let const.count = const.count + 1
+      let const.levels[$&const.count] = 0.85
+      let const.count = const.count + 1
+      let const.levels[$&const.count] = 0.9
+      let const.count = const.count + 1
+      if const.addhigh
+        let const.levels[$&const.count] = const.taphigh
+        let const.count = const.count + 1
+      end
+    end
+
+    * drift curve for target item / 2, at -40 C for even item in the band chosen at 125 C, and at
+    * 125 C for odd item in the band chosen at -40 C; a band with a full curve at that end needs
+    * only 0 V or AVDD
+    if $phase eq 5
       let const.k = floor($item/2)
       let const.side = $item - 2*const.k
       let const.gap = 1e12
@@ -206,6 +316,7 @@ foreach phase 1 2 3 4
         end
       end
       let const.f = const.fhot[const.best]
+      let const.part = 6
       set name = hot
       set temperature = 125
       if const.side eq 0
@@ -213,116 +324,146 @@ foreach phase 1 2 3 4
         set name = cold
         set temperature = -40
       end
-      let const.part = 6
       if const.targets[const.k] < const.f
         let const.part = 5
       end
       if const.side eq 0
-        let const.go = const.curvedcold[const.best] ne const.part
-        let const.curvedcold[const.best] = const.part
+        let const.fullcurve = const.curvedcold[const.best]
+        if const.part eq 5
+          let const.go = const.lowcold[const.best] lt 0.5
+          let const.lowcold[const.best] = 1
+        else
+          let const.go = const.highcold[const.best] lt 0.5
+          let const.highcold[const.best] = 1
+        end
       else
-        let const.go = const.curvedhot[const.best] ne const.part
-        let const.curvedhot[const.best] = const.part
+        let const.fullcurve = const.curvedhot[const.best]
+        if const.part eq 5
+          let const.go = const.lowhot[const.best] lt 0.5
+          let const.lowhot[const.best] = 1
+        else
+          let const.go = const.highhot[const.best] lt 0.5
+          let const.highhot[const.best] = 1
+        end
+      end
+      let const.levels = vector(12)*0
+      let const.count = 1
+      if const.fullcurve lt 0.5
+        let const.levels[0] = 0.45
+        let const.levels[1] = 0.3
+        let const.count = 3
+      end
+      if const.part eq 6
+        let const.levels = vector(12)*0 + const.vdd
+        if const.fullcurve lt 0.5
+          let const.levels[0] = 0.75
+          let const.levels[1] = 0.9
+        end
       end
       let const.fe = const.f*0.93
       let const.code = const.best
-      let const.stair = const.part
       set file = {$name}_curve_b{$&const.best}_{$&const.part}
     end
 
-    if const.go eq 0
-      continue
-    end
-
-    * band code
-    let const.bit[1] = const.dvdd*(const.code - 2*floor(const.code/2))
-    let const.bit[3] = const.bit[1]
-    alter @vb0[pwl] = const.bit
-    let const.bit[1] = const.dvdd*(floor(const.code/2) - 2*floor(const.code/4))
-    let const.bit[3] = const.bit[1]
-    alter @vb1[pwl] = const.bit
-    let const.bit[1] = const.dvdd*floor(const.code/4)
-    let const.bit[3] = const.bit[1]
-    alter @vb2[pwl] = const.bit
-
-    * vctrl staircase, with fest rounded to six digits as alterparam gave it
-    let const.fest = $&const.fe
-    let const.levels = vector(5)*0 + 0.6
-    let const.count = 1
-    if const.stair eq 1
-      let const.levels[0] = 0
-      let const.levels[1] = 0.55
-      let const.levels[2] = 0.6
-      let const.levels[3] = 0.65
-      let const.levels[4] = const.vdd
-      let const.count = 4 + (const.code eq 7)
-    end
-    if const.stair eq 2
-      let const.levels[0] = 0.3
-      let const.levels[1] = 0.45
-      let const.levels[2] = 0.75
-      let const.levels[3] = 0.9
-      let const.levels[4] = 0.9
-      let const.count = 4
-    end
-    if const.stair eq 5
-      let const.levels = vector(5)*0
-      let const.levels[0] = 0.45
-      let const.levels[1] = 0.3
-      let const.count = 3
-    end
-    if const.stair eq 6
-      let const.levels = vector(5)*0 + const.vdd
-      let const.levels[0] = 0.75
-      let const.levels[1] = 0.9
-      let const.count = 3
-    end
-    let const.t = 0
-    foreach n 0 1 2 3 4
-      let const.v = const.levels[$n]
-      if const.v > 1.2
-        let const.v = 1.2
+    * ngspice's continue ends a foreach loop here rather than moving to the next item, so
+    * the run sits inside an if
+    if const.go eq 1
+      * band code
+      let const.bit[1] = const.dvdd*(const.code - 2*floor(const.code/2))
+      let const.bit[3] = const.bit[1]
+      alter @vb0[pwl] = const.bit
+      let const.bit[1] = const.dvdd*(floor(const.code/2) - 2*floor(const.code/4))
+      let const.bit[3] = const.bit[1]
+      alter @vb1[pwl] = const.bit
+      let const.bit[1] = const.dvdd*floor(const.code/4)
+      let const.bit[3] = const.bit[1]
+      alter @vb2[pwl] = const.bit
+      if $phase ge 3
+        option temp=$temperature
       end
-      let const.gain = 0.65 + 0.583*const.v
-      if 1.0 + 0.25*const.v < const.gain
-        let const.gain = 1.0 + 0.25*const.v
-      end
-      if $n eq 0
-        let const.dwell = 3n + 7/(const.fest*const.gain)
-      else
-        let const.dwell = 0.4n
-        if const.count > $n
-          let const.dwell = 3n + 20n*abs(const.levels[$n] - const.levels[$n - 1]) + 7/(const.fest*const.gain)
+
+      let const.stretch = vector(12)*0 + 1
+      let const.ok = 0
+      let const.runs = 0
+      while const.ok lt 0.5
+        * vctrl staircase
+        let const.stairs = vector(4*const.count)*0
+        let const.t = 0
+        foreach n 0 1 2 3 4 5 6 7 8 9 10 11
+          if $n < const.count
+            let const.v = const.levels[$n]
+            if const.v > 1.2
+              let const.v = 1.2
+            end
+            let const.gain = 0.65 + 0.583*const.v
+            if 1.0 + 0.25*const.v < const.gain
+              let const.gain = 1.0 + 0.25*const.v
+            end
+            let const.dwell = 15n
+            if $n > 0
+              let const.dwell = 5n + 20n*abs(const.levels[$n] - const.levels[$n - 1])
+              let const.stairs[4*$n] = const.t + 0.2n
+            end
+            let const.t = const.t + const.dwell*const.stretch[$n] + (2*const.window + 2)/(const.fe*const.gain)
+            let const.stairs[4*$n + 1] = const.levels[$n]
+            let const.stairs[4*$n + 2] = const.t
+            let const.stairs[4*$n + 3] = const.levels[$n]
+          end
         end
-        let const.stairs[4*$n] = const.t + 0.2n
+        alter @vvctrl[pwl] = const.stairs
+        tran 40p $&const.t
+
+        * settle check, on the rising edges that each plateau holds
+        let const.ok = 1
+        let half = const.vdd/2
+        let above = v(clkout) gt half
+        let last = length(above) - 1
+        let before = last - 1
+        let rising = (above[1,$&last] - above[0,$&before]) gt 0.5
+        let early = time[0,$&before]
+        let late = time[1,$&last]
+        foreach n 0 1 2 3 4 5 6 7 8 9 10 11
+          if $n < const.count
+            let start = const.stairs[4*$n]
+            let stop = const.stairs[4*$n + 2]
+            let edges = floor(mean(rising*(early gt start)*(late le stop))*last + 0.5)
+            let still = 1
+            if edges > 2*const.window
+              let first = edges - 2*const.window
+              let middle = edges - const.window
+              meas tran span_first trig v(clkout) val=$&half rise=$&first td=$&start targ v(clkout) val=$&half rise=$&middle td=$&start
+              meas tran span_last trig v(clkout) val=$&half rise=$&middle td=$&start targ v(clkout) val=$&half rise=$&edges td=$&start
+              let const.frequency[$n] = const.window/span_last
+              let still = abs(span_first/span_last - 1) gt const.tolerance
+            end
+            if still
+              let const.ok = 0
+              let const.stretch[$n] = 2*const.stretch[$n]
+            end
+          end
+        end
+        let const.runs = const.runs + 1
+        if const.runs ge const.tries
+          break
+        end
       end
-      let const.t = const.t + const.dwell
-      let const.stairs[4*$n + 1] = const.levels[$n]
-      let const.stairs[4*$n + 2] = const.t
-      let const.stairs[4*$n + 3] = const.levels[$n]
-    end
-    alter @vvctrl[pwl] = const.stairs
+      if const.runs > 1
+        echo $file ran $&const.runs times
+      end
+      let settled = v(vctrl)*0 + const.ok
+      wrdata {$file}.txt v(clkout) v(vctrl) i(vring) settled
 
-    if $phase ge 3
-      option temp=$temperature
-    end
-    let const.tstop = const.stairs[18]
-    tran 40p $&const.tstop
-    wrdata {$file}.txt v(clkout) v(vctrl) i(vring)
-
-    * the band's frequency at 0.6 V for the next estimate and the choice of bands
-    if $phase eq 1
-      let td = const.stairs[8] + 4n
-      meas tran tp trig v(clkout) val=0.55 rise=1 td=$&td targ v(clkout) val=0.55 rise=6 td=$&td
-      let const.fcorner[const.code] = 5/tp
-      let const.fe = 5/tp*(6 + const.code)/(5 + const.code)*0.93
-    end
-    if $phase eq 3
-      meas tran tp trig v(clkout) val=0.55 rise=1 td=3n targ v(clkout) val=0.55 rise=6 td=3n
-      if const.side eq 0
-        let const.fcold[const.code] = 5/tp
-      else
-        let const.fhot[const.code] = 5/tp
+      * the band's frequency at 0.6 V for the next estimate and the choice of bands
+      if $phase eq 1
+        let const.fcorner[const.code] = const.frequency[2]
+        let const.fe = const.frequency[2]*(6 + const.code)/(5 + const.code)*0.93
+      end
+      if $phase eq 3
+        if const.side eq 0
+          let const.fcold[const.code] = const.frequency[0]
+        else
+          let const.fhot[const.code] = const.frequency[0]
+        end
       end
     end
   end

@@ -8,20 +8,32 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tapro.tuning import best_band, kvco_per_f, pulse_ratio, vctrl_for  # noqa: E402
+from tapro.tuning import best_band, gain_ratios, kvco_per_f, pulse_ratio, secant_slope, vctrl_for  # noqa: E402
 from tapro.waves import WaveformError, crossings, read_wrdata  # noqa: E402
 
 BANDS = range(8)
 TARGETS = (400e6, 500e6, 600e6)
 CYCLES = 5
 CURVE = (0.3, 0.45, 0.6, 0.75, 0.9)
+# Each plateau ends in two windows of WINDOW periods whose frequencies agree within TOLERANCE.
+# 300 ppm is 0.5 mV of control voltage at a Kvco/f of 0.6 /V and at most 0.005 of a gain ratio
+# taken over 0.2 V, and about six times the scatter of one window in the deck.
+WINDOW = 4
+TOLERANCE = 300e-6
+# full curves: the local slope at every lock point from 0.35 to 0.85 V, over neighbours at most
+# 0.1 V apart, against the secant between the trim's taps at a quarter and three quarters of AVDD
+GAIN_LEVELS = (0.3, 0.35, 0.45, 0.55, 0.6, 0.65, 0.75, 0.85, 0.9)
+LOCK_SPAN = (0.35, 0.85)
+GAIN_SPACING = 0.1
+TAPS = (0.25, 0.75)
+ENDS = {"cold": -40.0, "hot": 125.0}
 # switching run: the first band code event and the end of the run
 FIRST_EVENT = 20.37e-9
 STEADY_CYCLES = 5
 
 
 def settle(step):
-    """Settling time that the deck leaves after a vctrl step of this size."""
+    """Settling time that a deck with fixed plateaus leaves after a vctrl step of this size."""
     return 3e-9 + 20e-9 * abs(step)
 
 
@@ -60,13 +72,54 @@ def measure(path, vdd):
     return points
 
 
+def windows(edges, count=WINDOW):
+    """Frequencies over the last two windows of count periods each, the earlier first."""
+    if edges.size < 2 * count + 1:
+        raise WaveformError(f"{edges.size} edges, {2 * count + 1} needed for two windows of {count} periods")
+    last = edges[-(2 * count + 1):]
+    return count / (last[count] - last[0]), count / (last[-1] - last[count])
+
+
+def settled(path, vdd):
+    """Frequency and mean ring current on each plateau of one table, over its last window.
+
+    The plateau counts only where the deck found every plateau of the table settled and the
+    frequencies over its last two windows agree within TOLERANCE.
+    """
+    table = read_wrdata(path, ["v(clkout)", "v(vctrl)", "i(vring)", "settled"])
+    time, clkout, vctrl, ring = table["time"], table["v(clkout)"], table["v(vctrl)"], table["i(vring)"]
+    if not np.all(table["settled"] == 1):
+        raise WaveformError(f"{path.name}: a plateau still drifted after the deck's longest settling time")
+    rises = crossings(time, clkout, vdd / 2, "rise", 0.1 * vdd)
+    points = {}
+    for start, stop, level, _ in plateaus(time, vctrl):
+        edges = rises[(rises > start) & (rises <= stop)]
+        try:
+            first, last = windows(edges)
+        except WaveformError as error:
+            raise WaveformError(f"{path.name} at vctrl = {level:.3f} V: {error}") from None
+        drift = last / first - 1
+        if abs(drift) > TOLERANCE:
+            raise WaveformError(f"{path.name}: the frequency at vctrl = {level:.3f} V moved {drift * 1e6:+.0f} ppm "
+                                f"between its last two windows, {TOLERANCE * 1e6:.0f} ppm allowed")
+        window = (time >= edges[-(WINDOW + 1)]) & (time <= edges[-1])
+        points[round(level, 4)] = (last, abs(float(np.mean(ring[window]))))
+    return points
+
+
 def gather(folder, pattern, vdd):
-    """Plateaus of every table matching pattern, merged by band code."""
+    """Settled plateaus of every table matching pattern, merged by band code."""
     merged = {}
     for code in BANDS:
         for path in sorted(folder.glob(pattern.format(code=code))):
-            merged.setdefault(code, {}).update(measure(path, vdd))
+            merged.setdefault(code, {}).update(settled(path, vdd))
     return merged
+
+
+def merge(into, more):
+    for code, points in more.items():
+        into.setdefault(code, {}).update(points)
+    return into
 
 
 def curve(points, code, where, needed=CURVE, span=(CURVE[0], CURVE[-1])):
@@ -93,6 +146,37 @@ def at_mid(points, where):
     return {code: points[code][0.6][0] for code in BANDS}
 
 
+def level_near(points, wanted):
+    found = [v for v in points if abs(v - wanted) < 1e-3]
+    if not found:
+        raise WaveformError(f"no plateau within 1 mV of {wanted:.4f} V")
+    return found[0]
+
+
+def gain_ratio(points, code, vdd, where):
+    """Local-to-secant gain ratios of one band over the lock points, and the lock points."""
+    if code not in points:
+        raise WaveformError(f"band {code} has no table {where}")
+    missing = [v for v in GAIN_LEVELS if v not in points[code]]
+    if missing:
+        raise WaveformError(f"band {code} has no plateau at {missing} V {where}")
+    try:
+        low, high = (level_near(points[code], share * vdd) for share in TAPS)
+    except WaveformError as error:
+        raise WaveformError(f"band {code} {where}: {error}") from None
+    levels = sorted(points[code])
+    secant = secant_slope(levels, [points[code][v][0] for v in levels], low, high)
+    return gain_ratios(GAIN_LEVELS, [points[code][v][0] for v in GAIN_LEVELS], secant, LOCK_SPAN, GAIN_SPACING)
+
+
+def extremes(ratios):
+    """Lowest and highest gain ratio over every curve, each with the control voltage where it lies."""
+    if not ratios:
+        raise ValueError("no gain ratios to judge")
+    pairs = [(float(r), float(v)) for levels, values in ratios for v, r in zip(levels, values)]
+    return min(pairs), max(pairs)
+
+
 def switching(folder, vdd):
     """Shortest output pulse while the band code and the taps switch, over half the shorter steady period."""
     table = read_wrdata(folder / "switching.txt", ["v(clkout)"])
@@ -114,10 +198,11 @@ def main():
     if not 1.0 < vdd < 1.4:
         raise WaveformError(f"band 7 reached no plateau at AVDD (highest vctrl {vdd:.3f} V)")
 
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
     # corner sweep
     corner = gather(folder, "corner_b{code}.txt", vdd)
-    for code, points in gather(folder, "corner_curve_b{code}.txt", vdd).items():
-        corner[code].update(points)
+    merge(corner, gather(folder, "corner_curve_b{code}.txt", vdd))
     for code in BANDS:
         points = corner.get(code, {})
         for level in (0.0, 0.55, 0.6, 0.65):
@@ -133,8 +218,10 @@ def main():
     print(f"fmax_mhz = {fmax[0] / 1e6:.2f}")
 
     mid = at_mid(corner, "at the corner")
+    ratios = []
     for target in TARGETS:
         code = best_band(mid, target)
+        ratios.append(gain_ratio(corner, code, vdd, "at the corner"))
         levels, frequency = curve(corner, code, "at the corner")
         voltage = vctrl_for(levels, frequency, target)
         name = f"{target / 1e6:.0f}"
@@ -144,14 +231,27 @@ def main():
             currents = [corner[code][v][1] for v in levels]
             print(f"ring_ma_600 = {np.interp(voltage, levels, currents) * 1e3:.4f}")
 
+    # Each end holds the full curves of its own bands and the drift curves. An end at the
+    # corner's own temperature shares the corner's tables, so the deck runs only what they lack.
+    ends, middles = {}, {}
+    for name, degrees in ENDS.items():
+        points = gather(folder, f"{name}_scan_b{{code}}.txt", vdd)
+        middles[name] = at_mid(points, f"at {degrees:.0f} C")
+        merge(points, gather(folder, f"{name}_gain_b{{code}}.txt", vdd))
+        merge(points, gather(folder, f"{name}_curve_b{{code}}_*.txt", vdd))
+        if temperature == degrees:
+            merge(points, corner)
+        ends[name] = points
+        for target in TARGETS:
+            ratios.append(gain_ratio(points, best_band(middles[name], target), vdd, f"at {degrees:.0f} C"))
+    (lowest, lowest_at), (highest, highest_at) = extremes(ratios)
+    print(f"gain_ratio_min = {lowest:.4f}")
+    print(f"gain_ratio_min_at_v = {lowest_at:.2f}")
+    print(f"gain_ratio_max = {highest:.4f}")
+    print(f"gain_ratio_max_at_v = {highest_at:.2f}")
+
     # drift: band chosen at one temperature end, control voltage found at the other
-    cold = gather(folder, "cold_scan_b{code}.txt", vdd)
-    hot = gather(folder, "hot_scan_b{code}.txt", vdd)
-    cold_mid, hot_mid = at_mid(cold, "at -40 C"), at_mid(hot, "at 125 C")
-    for code, points in gather(folder, "cold_curve_b{code}_*.txt", vdd).items():
-        cold[code].update(points)
-    for code, points in gather(folder, "hot_curve_b{code}_*.txt", vdd).items():
-        hot[code].update(points)
+    cold, hot, cold_mid, hot_mid = ends["cold"], ends["hot"], middles["cold"], middles["hot"]
     drift = []
     for target in TARGETS:
         for chosen, other, where in ((hot_mid, cold, "at -40 C"), (cold_mid, hot, "at 125 C")):

@@ -79,6 +79,47 @@ def kvco_per_f(vctrl_points, frequencies, at=0.6):
     return float(slope / np.interp(at, vctrl, frequency))
 
 
+def secant_slope(vctrl_points, frequencies, low, high):
+    """Slope of the line through the tuning points at low and high, as the trim counts it between its taps."""
+    vctrl, frequency = _curve(vctrl_points, frequencies)
+    ends = [np.flatnonzero(np.isclose(vctrl, end, rtol=0, atol=1e-4)) for end in (low, high)]
+    if any(found.size == 0 for found in ends):
+        raise ValueError(f"the curve has no point at the secant's ends, {low} and {high} V")
+    slope = (frequency[ends[1][0]] - frequency[ends[0][0]]) / (vctrl[ends[1][0]] - vctrl[ends[0][0]])
+    if not slope > 0:
+        raise ValueError(f"the secant from {low} to {high} V is {slope:.4g} Hz/V, not positive")
+    return float(slope)
+
+
+def gain_ratios(vctrl_points, frequencies, secant, span, spacing):
+    """Local tuning slope over secant at every tuning point from span[0] to span[1].
+
+    The local slope at a point is that of the parabola through it and its two neighbours, so it
+    is exact on a quadratic curve. Both ends of span must be points, with one more beyond each,
+    and no two neighbours over that reach may lie more than spacing apart.
+    Returns the control voltages and the ratios at them.
+    """
+    vctrl, frequency = _curve(vctrl_points, frequencies)
+    if not secant > 0:
+        raise ValueError(f"the secant slope must be positive, not {secant}")
+    inside = np.flatnonzero((vctrl >= span[0] - 1e-4) & (vctrl <= span[1] + 1e-4))
+    if (inside.size < 2 or not np.isclose(vctrl[inside[0]], span[0], rtol=0, atol=1e-4)
+            or not np.isclose(vctrl[inside[-1]], span[1], rtol=0, atol=1e-4)):
+        raise ValueError(f"the curve has no point at {span[0]} or {span[1]} V")
+    if inside[0] == 0 or inside[-1] == vctrl.size - 1:
+        raise ValueError(f"the curve needs a point beyond each end of {span[0]} to {span[1]} V")
+    reach = vctrl[inside[0] - 1:inside[-1] + 2]
+    if np.any(np.diff(reach) > spacing + 1e-4):
+        raise ValueError(f"the curve leaves a gap over {spacing} V between {reach[0]} and {reach[-1]} V")
+
+    # three-point derivative on an uneven grid
+    before, after = vctrl[inside] - vctrl[inside - 1], vctrl[inside + 1] - vctrl[inside]
+    slope = (-after / (before * (before + after)) * frequency[inside - 1]
+             + (after - before) / (before * after) * frequency[inside]
+             + before / (after * (before + after)) * frequency[inside + 1])
+    return vctrl[inside], slope / secant
+
+
 def pulse_ratio(time, value, level, steady_period):
     """Shortest high or low time of a clock, over half of steady_period (1 for a clean 50% clock)."""
     if not np.isfinite(steady_period) or steady_period <= 0:
