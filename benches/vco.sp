@@ -95,21 +95,22 @@ let highcold = vector(8)*0
 let lowhot = vector(8)*0
 let highhot = vector(8)*0
 let fullcurve = 0
+let fastest = 0
+let step = 40p
 let corner = $temp
 
 * A plateau is settled when its last two windows of four periods agree within 300 ppm. That is
-* 0.5 mV of control voltage at a Kvco/f of 0.6 /V and at most 0.005 of a gain ratio taken over
-* 0.2 V, and about six times the scatter of one window. A staircase with a plateau that is not
-* settled runs again with that plateau's settling time doubled, three times at most, and its
-* table is then marked so that the post fails.
+* 0.5 mV of control voltage at a Kvco/f of 0.6 /V and at most 0.007 of a gain ratio taken over
+* 0.15 V, and about four times the scatter that the time step leaves between two windows. A
+* staircase with a plateau that is not settled runs again with that plateau's settling time
+* doubled, three times at most, and its table is then marked so that the post fails.
 let window = 4
 let tolerance = 300e-6
 let tries = 4
 
-* The plateaus run at a relative tolerance of 1e-4, about 100 time points a period. With the
-* 40 ps step alone the frequency over four periods wandered by up to 0.7% in band 7 and by 0.1%
-* at 600 MHz, and sat 0.2 to 0.5% low. The switching run keeps the default.
-option reltol=1e-4
+* Each staircase runs with a time step of a 100th of the period estimated at its top level,
+* about 107 points a period. With 40 ps in every band the frequency over four periods wandered by up to
+* 0.7% in band 7 and by 0.1% at 600 MHz, and sat 0.2 to 0.5% low.
 
 * Every run sets the band code and the vctrl staircase by alter, which needs no reset. A plateau
 * settles for 5 ns plus 20 ns/V of its step (15 ns from the start) and then holds ten periods at
@@ -168,14 +169,12 @@ foreach phase 1 2 3 4 5
     alter @vlo[pwl] = [ 0 0 54.12n 0 54.17n $&const.dvdd ]
     alter @vvctrl[pwl] = [ 0 0.6 1 0.6 ]
     alter rsrc = 1e12
-    option reltol=1e-3
     tran 40p 84n
     wrdata switching.txt v(clkout) v(vctrl) v(b2) v(sel_hi)
     alter rsrc = 1m
     alter @vmid[pwl] = [ 0 0 1 0 ]
     alter @vhi[pwl] = [ 0 0 1 0 ]
     alter @vlo[pwl] = [ 0 0 1 0 ]
-    option reltol=1e-4
 
     * an end at the corner's own temperature shares the corner's full curves
     if const.corner eq -40
@@ -267,9 +266,9 @@ foreach phase 1 2 3 4 5
       set file = {$name}_gain_b{$&const.best}
     end
 
-    * Full curves: 0.45 V first and down to the low tap, then up to the high tap, with 0.55 and
-    * 0.65 V at the ends where the corner sweep does not hold them. The local slope is taken over
-    * neighbours 0.1 V apart, closer at 0.35 and 0.85 V.
+    * Full curves: 0.45 V first and down to the low tap, then up to the high tap, with 0.6 V from
+    * the corner sweep or the scan. The local slope is taken over neighbours 0.15 V apart, closer
+    * at 0.35 and 0.85 V.
     if ($phase eq 2) + ($phase eq 4)
       let const.levels = vector(12)*0
       let const.levels[0] = 0.45
@@ -279,12 +278,6 @@ foreach phase 1 2 3 4 5
       if const.addlow
         let const.levels[3] = const.taplow
         let const.count = 4
-      end
-      if $phase eq 4
-        let const.levels[$&const.count] = 0.55
-        let const.count = const.count + 1
-        let const.levels[$&const.count] = 0.65
-        let const.count = const.count + 1
       end
       let const.levels[$&const.count] = 0.75
       let const.count = const.count + 1
@@ -389,6 +382,7 @@ foreach phase 1 2 3 4 5
         * vctrl staircase
         let const.stairs = vector(4*const.count)*0
         let const.t = 0
+        let const.fastest = 0
         foreach n 0 1 2 3 4 5 6 7 8 9 10 11
           if $n < const.count
             let const.v = const.levels[$n]
@@ -398,6 +392,9 @@ foreach phase 1 2 3 4 5
             let const.gain = 0.65 + 0.583*const.v
             if 1.0 + 0.25*const.v < const.gain
               let const.gain = 1.0 + 0.25*const.v
+            end
+            if const.gain > const.fastest
+              let const.fastest = const.gain
             end
             let const.dwell = 15n
             if $n > 0
@@ -411,7 +408,11 @@ foreach phase 1 2 3 4 5
           end
         end
         alter @vvctrl[pwl] = const.stairs
-        tran 40p $&const.t
+        let const.step = 1/(100*const.fe*const.fastest)
+        if const.step > 40p
+          let const.step = 40p
+        end
+        tran $&const.step $&const.t
 
         * settle check, on the rising edges that each plateau holds
         let const.ok = 1

@@ -16,15 +16,16 @@ TARGETS = (400e6, 500e6, 600e6)
 CYCLES = 5
 CURVE = (0.3, 0.45, 0.6, 0.75, 0.9)
 # Each plateau ends in two windows of WINDOW periods whose frequencies agree within TOLERANCE.
-# 300 ppm is 0.5 mV of control voltage at a Kvco/f of 0.6 /V and at most 0.005 of a gain ratio
-# taken over 0.2 V, and about six times the scatter of one window in the deck.
+# 300 ppm is 0.5 mV of control voltage at a Kvco/f of 0.6 /V and at most 0.007 of a gain ratio
+# taken over 0.15 V, and about four times the scatter that the deck's time step leaves between
+# two windows.
 WINDOW = 4
 TOLERANCE = 300e-6
 # full curves: the local slope at every lock point from 0.35 to 0.85 V, over neighbours at most
-# 0.1 V apart, against the secant between the trim's taps at a quarter and three quarters of AVDD
-GAIN_LEVELS = (0.3, 0.35, 0.45, 0.55, 0.6, 0.65, 0.75, 0.85, 0.9)
+# 0.15 V apart, against the secant between the trim's taps at a quarter and three quarters of AVDD
+GAIN_LEVELS = (0.3, 0.35, 0.45, 0.6, 0.75, 0.85, 0.9)
 LOCK_SPAN = (0.35, 0.85)
-GAIN_SPACING = 0.1
+GAIN_SPACING = 0.15
 TAPS = (0.25, 0.75)
 ENDS = {"cold": -40.0, "hot": 125.0}
 # switching run: the first band code event and the end of the run

@@ -63,8 +63,8 @@ def test_windows_need_two_full_windows():
 def test_straight_line_gives_one_everywhere():
     levels, ratios = gain_ratios(LEVELS, quadratic(LEVELS, 0), secant_slope(LEVELS, quadratic(LEVELS, 0), 0.3, 0.9),
                                  vco_post.LOCK_SPAN, vco_post.GAIN_SPACING)
-    assert list(levels) == [0.35, 0.45, 0.55, 0.6, 0.65, 0.75, 0.85]
-    assert ratios == pytest.approx(np.ones(7), abs=1e-9)
+    assert list(levels) == [0.35, 0.45, 0.6, 0.75, 0.85]
+    assert ratios == pytest.approx(np.ones(5), abs=1e-9)
 
 
 @pytest.mark.parametrize("curvature", [-150e6, 150e6])
