@@ -14,7 +14,9 @@ PERIOD = 1 / REFERENCE_HZ
 EDGE = 100e-12
 RING_SETTLE = 8e-9
 RING_MEASURE = 12e-9
-FIRST_PLATEAU = 100e-9
+# The fast start lets go some 275 to 300 ns after en and the ring settles with it, so the first
+# plateau runs well past that. At 100 ns the ring at ss had not yet started.
+FIRST_PLATEAU = 400e-9
 EN_AT = 2e-9
 DIVIDER_CLOCK_HZ = 500e6
 # the model bench's two oscillator runs

@@ -157,7 +157,7 @@ def test_the_model_benchs_deck_up_to_the_chosen_band():
     for name in ("ven ", "vb0 ", "vb1 ", "vb2 ", "vvctrl "):
         source, model_source = [next(line for line in text.splitlines() if line.startswith(name)) for text in (ours, theirs)]
         assert list(pwl_levels(source, times)) == pytest.approx(list(pwl_levels(model_source, times)))
-    assert [line for line in ours.splitlines() if line.startswith("tran")] == [f"tran {band_step([5]):.4e} 3.740000e-07 0 {band_step([5]):.4e}"]
+    assert [line for line in ours.splitlines() if line.startswith("tran")] == [f"tran {band_step([5]):.4e} 6.740000e-07 0 {band_step([5]):.4e}"]
     with pytest.raises(ValueError):
         model_band_points(8)
 
