@@ -361,12 +361,15 @@ was repaired on the schematic before the cells were redrawn, so that nothing had
        0.65 to 0.8 V. In band 7 at ss, 125 C and 1.14 V the tune current's relative slope fell from
        0.59 /V at 0.55 V to 0.13 /V at 0.88 V. The trim's secant over 0.3 to 0.9 V then overstated
        the gain at high lock points, and in triode the V-to-I followed AVDD.
-     - The V-to-I's PMOS diode and legs are wider at the same length, so pv sits higher and the
-       NMOS stays saturated over 0.25 to 0.95 V at AVDD 1.14 V at every corner and temperature end
+     - The V-to-I's PMOS diode and legs are three times as wide at the same length, so pv sits 0.10
+       to 0.19 V higher. The NMOS now stays saturated to 0.80 to 0.91 V, and the local gain from
+       0.35 to 0.85 V stays within 0.86 to 1.10 of the secant at 125 C. At ss and -40 C it falls to
+       0.56 at 0.35 V, where the NMOS is near its threshold
        (``doc/failures/bands-vto-i-saturation.md``).
-     - Rows of our own gain_ratio_low and gain_ratio_high (vco bench, local gain over the trim's
-       secant from 0.35 to 0.85 V at both temperature ends), and drift_bandwidth_low,
-       drift_bandwidth_high and drift_phase_margin (model bench, at the drift rows' lock voltages).
+     - Rows of our own drift_bandwidth_low, drift_bandwidth_high and drift_phase_margin (model
+       bench, band and trim chosen at one temperature end and the loop locked at the other). The
+       vco bench's rows of the local gain over the trim's secant are listed in ``signoff/pending``
+       until the deck that measures their curves fits CI's time.
    * - DR28
      - serious
      - Once the fast start let go, its 336 um boost NMOS leaked 11 to 21 uA out of the reference
@@ -390,7 +393,9 @@ was repaired on the schematic before the cells were redrawn, so that nothing had
      - Xm subtracted a MOS-defined current from a resistor-defined one, so the reference current
        spanned about 29 to 86 uA at -40 C between ff devices with slow passives and ss devices with
        fast ones, against the plan's 1.45:1.
-     - The subtracted current follows the resistor-defined current
+     - Apart from a small share of the beta multiplier, every current into the reference diode is
+       a copy of the resistor-defined cell, and a PMOS pair splits one more copy between the
+       reference and vss, so the reference follows the resistor at the crossings
        (``doc/failures/bias-crossing-spread.md``).
      - The oscillator bench run once at the two crossings, outside CI, with reach and Kvco/f
        recorded with its command in the failure note.

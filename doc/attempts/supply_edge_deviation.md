@@ -223,3 +223,15 @@ Commit 3286601 joins the tuning chain of `doc/attempts/jitter.md` attempt 5 (com
 | ff | 5.15 ps | -100.8 | -27.7 | 0.686, 0.594, 0.554 V | 0.535, 0.712 V | 0.798 (missed) | 377, 792 MHz | 0.35 uA, 100.6 ns |
 
 The row supply_edge_deviation is met at every corner on the schematic. The in-phase term of our own misses at ss by 9 MHz/V, because the finished chain moved it up from the +125.7 of attempt 25, and no_glitch misses at ff by 0.002, from the output's duty cycle (`doc/failures/no-glitch-output-duty.md`). Every other row of the three benches is met.
+
+## Attempt 27, the repaired core drawn and extracted
+
+The core of attempt 26 was repaired before it was drawn (DR27 to DR31 in `doc/design_review.rst`). The V-to-I's PMOS side is three times as wide, the boost pair of the fast start sits on its own node, the bias follows its resistor, and the buffer's input threshold is raised for a 50% output, with its input filter resistor at 18 um. On the schematic the supply bench then read 1.58, 6.74 and 6.05 ps at tt, ss and ff, in phase -16.1, +118.7 and -117.6 MHz/V (`signoff sim build/schematic.toml supply` on the buffer's commit 9714565, a copy of signoff/tapro.toml without the three cells' extraction). The three cells were then redrawn, and the same bench ran on their folded extraction (`signoff sim signoff/tapro.toml supply --corner C` on the tree of commit ea02944).
+
+| Corner | edge_pp_ps | in phase | quadrature | band, vctrl |
+|---|---|---|---|---|
+| tt | 5.95 ps | +104.6 | -7.2 | 4, 0.636 V |
+| ss | 15.59 ps (missed) | +287.9 (missed) | +45.7 | 5, 0.718 V |
+| ff | 2.73 ps | -19.4 | -35.9 | 3, 0.654 V |
+
+Extraction raised the in-phase term by about 120, 170 and 100 MHz/V at tt, ss and ff. The tune line of the band legs picks up about 85 fF of wiring from ps, pv and avdd, which all follow AVDD at 100 MHz, beside some 8 pF to vss, and that alone is worth several tens of MHz/V. The spread between ss and ff is now 307 MHz/V, wider than the 300 MHz/V that the row allows, so no setting of the buffer's filter, which moves every corner alike by about 3 MHz/V per um, can meet the in-phase row at both ends. The next step is to keep the tune wiring of the band legs away from the lines that follow AVDD, or the local regulator of attempt 20.

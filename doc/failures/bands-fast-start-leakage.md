@@ -36,4 +36,6 @@ The scratch transient, run on to 20 us after en, then gave these figures. The re
 ## What is left
 The line still moves by up to 2.2 mV after BAND's first count, against about 1 mV wanted, and the tune current is up to 1.15% off its settled value at 1 us, against 0.5% of frequency wanted. What is left is the legs' gate leakage. Its drop is the filter's time constant times the leakage over the line's capacitance, so at a corner of 8 to 10 kHz it stays near 3.5 to 5 mV at ff whatever the resistor is, and the fast start's own charge at release moves the line by about 2 mV more or less at different corners. Reaching 1 mV at the same corner frequency needs about four times the line's capacitance, some 90 pF more of MIM, or a line whose leakage is compensated. A small capacitor from `fastb` onto the line, kicking it up as the release comes, was tried and dropped. Its effect changed with the timing of `fast` against `fastb` from corner to corner. A 25 um2 capacitor moved ps at 1 us by 0.4 mV at ff and 125 C but by 1.7 mV at ss and 125 C, and a 49 um2 one by 1.6 to 3.3 mV.
 
-With the boost pair on its own node, the vco bench's operating point at ss and -40 C fails to converge in its drift scan. Gmin and source stepping both fail, and the pseudo-transient that follows does not finish (a copy of that run with only the drift scans, on this netlist, stopped at band 5 after 5 of 16 scans, where the netlist of commit 26bb2e5 finished all 16). Removing the join, holding the boost node on its own diode instead of the park PMOS, removing the hysteresis, narrowing the V-to-I again or moving the bypass PMOS's well back to avdd did not help, and only putting the boost pair back on `pd` did. A lone operating point of the same circuit at -40 C, band 5 and vctrl 0.6 V converges by source stepping, so the circuit has its solution there and the trouble is in reaching it, but until it is solved the vco bench cannot run at ss on this netlist.
+With the boost pair on its own node, the vco bench's operating point at ss and -40 C fails to converge in its drift scan. Gmin and source stepping both fail, and the pseudo-transient that follows does not finish (a copy of that run with only the drift scans, on this netlist, stopped at band 5 after 5 of 16 scans, where the netlist of commit 26bb2e5 finished all 16). Removing the join, holding the boost node on its own diode instead of the park PMOS, removing the hysteresis, narrowing the V-to-I again or moving the bypass PMOS's well back to avdd did not help, and only putting the boost pair back on `pd` did. A lone operating point of the same circuit at -40 C, band 5 and vctrl 0.6 V converges by source stepping, so the circuit has its solution there and the trouble is in reaching it.
+
+The vco bench's decks now carry a shunt of 1 Tohm on every node, which gives those off nodes a path, and with it the bench met every row at ss on the extraction (`doc/failures/vco-bench-operating-point.md`).
