@@ -54,11 +54,6 @@ xf6 clkout dvdd 0 flop_clock_pin
 xf7 clkout dvdd 0 flop_clock_pin
 xf8 clkout dvdd 0 flop_clock_pin
 
-* A shunt of 1 Tohm on every node gives the operating point a path where only off devices meet.
-* Without it the drift scans at -40 C on the repaired band legs at ss failed gmin and source
-* stepping and crawled on, and with it the run met every row (signoff sim at ss on the extraction).
-.option rshunt=1e12
-
 * a kick on the phases starts the ring at once
 .ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0 v(ph3)={vdd}
 
