@@ -34,7 +34,7 @@ refin -> refbuf -ref-> pfd -up/dn-> cp (3-bit trim, I0 = (AVDD/4)/Rref, DN bleed
 
 ## How it works
 
-The ring's frequency follows its tuning current. tapro_bands turns vctrl into a current with a degenerated NMOS, adds an offset current from tapro_bias so that the ring still runs at vctrl = 0, and mirrors the sum into a base leg of 5 units and binary legs of 1, 2 and 4. Every band is therefore (5 + code) times one unit, and Kvco scales with frequency. The offset comes from a Vgs/R cell whose current falls with temperature, which cancels most of the ring's own rise.
+The ring's frequency follows its tuning current, which tapro_bands sums into the tune diode from two sets of legs, a base of 5 units and binary legs of 1, 2 and 4. The static legs take their gates from a line filtered to about 8 kHz by 750 kohm and 18 pF of MIM, so the bias and the reference diode reach the ring only far below the loop's bandwidth. The V-to-I legs carry vctrl's tuning from a degenerated NMOS downstream of that filter, so no filter sits inside the loop. Every band is therefore (5 + code) times one unit, and Kvco scales with frequency. The static current is a copy of a Vgs/R cell in tapro_bias whose current falls with temperature, which cancels most of the ring's own rise, and follows its resistor at every corner. For the first 300 ns or so after en a boost pair 24 times the reference charges the filtered line with the filter shorted, and a release with hysteresis ends it once.
 
 With en low the bias and bands turn their currents off, tune is pulled to vss and vp to avdd, so every starve device is off, and minimum pulls hold each phase at a rail. The core then draws only leakage, and on the schematic the ring starts from that held state within 57 ns of en rising at ss, the slowest corner (`doc/power_down.md` names the runs).
 
