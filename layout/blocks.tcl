@@ -325,3 +325,12 @@ proc blocks::mim {side count x y} {
     units $units
     return [dict create bottom $bottom top $top]
 }
+
+# port label at one point, for the flattened cell
+proc blocks::pin {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}

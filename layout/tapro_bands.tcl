@@ -349,15 +349,7 @@ vwire metal6 $xt [lindex [dict get $plates top] 3] $yp 0.82
 # flat cell for extraction and GDS, with the ports labelled on its own metal
 flatten $cell
 load $cell
-
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
+interp alias {} pin {} blocks::pin
 foreach supply {avdd vss} {pin $supply metal2 $strap($supply) [lindex $strap_y($supply) 0]}
 foreach net {en vctrl vbn b0 b1 b2 tune} {
     set r [lindex $channels($net) 0]

@@ -233,14 +233,7 @@ blocks::vwire metal1 [expr {$left + 0.15}] $middle_tap $bottom_tap
 # flat cell for extraction and GDS, with its ports labelled on its own metal
 flatten $cell
 load $cell
-
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+interp alias {} pin {} blocks::pin
 pin avdd metal1 0 $well_tap
 pin vss metal1 0 $middle_tap
 foreach net {en vbn vbp} {
