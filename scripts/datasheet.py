@@ -111,6 +111,10 @@ def main(run, output, drawn=None):
                      "drift_vctrl_min_v", "drift_vctrl_max_v", "fmax_mhz", "ring_ma_600"]
             text += [figure_table(runs["vco"], names), ""]
             continue
+        if bench == "loop":
+            text += ["power_avdd_mw is tapro_pll on AVDD. power_dvdd_mw is the clock pins of the load's eight flops, "
+                     "the only load on DVDD in the run, and power_mw is the sum of the two. tapro_ctrl is not simulated, "
+                     "and its power is included in none of them.", ""]
         text += [figure_table(runs[bench]), ""]
         if bench == "pfd" and samples and None not in samples:
             text += [f"Under mismatch at tt, {len(samples)} samples with fixed seeds gave offset_ps from {min(samples):.4g} to {max(samples):.4g}.", ""]

@@ -48,7 +48,7 @@ The logic runs OFF, BIAS, BAND, TRIM, ASSIST, ACQUIRE and LOCKED. In BAND the mi
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 8a58fb4, a clean clone run by `.ci/run` with an empty HOME). CI passed. Its sign-off runs took 132.7 CPU minutes on four cores against the limit of 200, on a day when the machine ran fast, and every row it judged was met or listed. The same work would take some 200 to 210 CPU minutes on a day like that of CI on commit 609f0aa, which failed at 225.9, so CI is not yet sure to pass on a slow day (`doc/failures/ci-cpu-minutes-host-speed.md`). The ring, band legs and bias are simulated from Magic's extraction of their layout, capacitance only, with each device's identical fingers folded into one kit device, and the rows of the vco, supply and powerdown benches are marked extraction. The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner, the oscillator's from its extraction. The loop's lock, static phase error and spur come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the extracted ring, and its power, fb counts and corrections from the whole loop on transistors, started flat, with a phase step of each sign. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
+Every figure below comes from one whole sign-off run (`signoff run signoff/tapro.toml` in CI on commit 8a58fb4, a clean clone run by `.ci/run` with an empty HOME). CI passed. Its sign-off runs took 132.7 CPU minutes on four cores against the limit of 200, on a day when the machine ran fast, and every row it judged was met or listed. The same work would take some 200 to 210 CPU minutes on a day like that of CI on commit 609f0aa, which failed at 225.9, so CI is not yet sure to pass on a slow day (`doc/failures/ci-cpu-minutes-host-speed.md`). The ring, band legs and bias are simulated from Magic's extraction of their layout, capacitance only, with each device's identical fingers folded into one kit device, and the rows of the vco, supply and powerdown benches are marked extraction. The other blocks are schematics with junction areas and estimated wire loads. The model rows come from the real-number model, built at each corner on the block figures that the model bench measured on transistors at that corner, the oscillator's from its extraction. The loop's lock, static phase error and spur come from its settling run, whose oscillator and dividers are behavioural and fitted at each corner to the extracted ring, and its power, fb counts and corrections from the whole loop on transistors, started flat, with a phase step of each sign. That power is tapro_pll on AVDD plus the clock pins of the load's eight flops on DVDD. tapro_ctrl is not in the run, and its power is not measured. `doc/datasheet.md` holds every figure of that run at each corner, written from its logs by `scripts/datasheet.py`.
 
 Each cell is the figure at that corner. The From column says which run gave it. A row marked listed stands in `signoff/pending` with its reason. The table is written by `scripts/results_table.py` from that run's `report.json` and `spec/values.csv`, and its Status column follows the run's verdict on each row. The stretch rows are no part of the verdict, so the script holds their figures to their limits itself.
 

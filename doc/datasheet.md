@@ -700,6 +700,8 @@ Under mismatch at tt, 10 samples with fixed seeds gave offset_ps from 75.28 to 1
 
 ## Closed loop at N = 12 (loop bench, the settling run with a behavioural oscillator and dividers, and ten reference cycles on transistors)
 
+power_avdd_mw is tapro_pll on AVDD. power_dvdd_mw is the clock pins of the load's eight flops, the only load on DVDD in the run, and power_mw is the sum of the two. tapro_ctrl is not simulated, and its power is included in none of them.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | tuning_lag_ps | 3195 | 4381 | 2634 |
